@@ -1,0 +1,477 @@
+// Testbench of the whole logic around the stand-in slice: bring-up, selection, user data and map.
+`timescale 1ps / 1fs
+module tb_slice_logic #(
+    parameter int DWELL_WORDS = 128
+);
+
+  // CLOCKS AND RESET
+  logic clk_word = 1'b0;
+  logic clk_2g = 1'b0;
+  logic rst_n = 1'b0;
+
+  initial begin
+    #200;
+    forever begin
+      clk_2g = 1'b1;
+      #250 clk_2g = 1'b0;
+      #250;
+    end
+  end
+
+  initial begin
+    #200;
+    forever begin
+      clk_word = 1'b1;
+      #1000 clk_word = 1'b0;
+      #1000;
+    end
+  end
+
+  // DEVICE
+  logic        reg_write = 1'b0, reg_read = 1'b0;
+  logic [ 7:0] reg_addr = 8'd0;
+  logic [31:0] reg_wdata = 32'd0, reg_rdata;
+  logic [23:0] tx_word = 24'd0, rx_word;
+  logic        rx_valid, done;
+  logic [ 3:0] d_up, d_dn, d_up_post, d_dn_post, seg_en, pt_en;
+  logic [ 1:0] tap_en;
+  logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
+  logic        zq_step, zq_swap, zq_clk, zq_cmp, cal, div_reset;
+  logic [ 5:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
+
+  slice_logic #(
+      .DWELL_WORDS(DWELL_WORDS)
+  ) dut (
+      .*
+  );
+
+  slice_standin standin (
+      .ck0(clk_2g),
+      .*
+  );
+
+  int failures = 0;
+
+  // SCENARIOS
+  // Each swing code gets ladder windows around its nominal thresholds and an eye width; the delay
+  // line gives 62.5 codes a UI, so 75 ps is 0.6 UI and 50 ps is 0.4 UI.
+  int scenario = 1;
+  int expected_code, expected_tap, expected_status, expected_retry;
+
+  function automatic int nominal_h(input int k);
+    int table_h[9] = '{0, 11, 21, 32, 43, 53, 64, 75, 80};
+    return table_h[k];
+  endfunction
+
+  function automatic int nominal_l(input int k);
+    int table_l[9] = '{0, 117, 107, 96, 85, 75, 64, 53, 48};
+    return table_l[k];
+  endfunction
+
+  // open_h and open_l codes of ladder, centred 2 codes inside the nominal thresholds
+  task set_eye(input int k, input int t, input int open_h, input int open_l, input real width_ps);
+    standin.upper_low[k][t] = nominal_h(k) - 2 - (open_h - 1) / 2;
+    standin.upper_high[k][t] = standin.upper_low[k][t] + open_h - 1;
+    standin.lower_low[k][t] = nominal_l(k) + 2 - (open_l - 1) / 2;
+    standin.lower_high[k][t] = standin.lower_low[k][t] + open_l - 1;
+    standin.upper_width_ps[k][t] = width_ps;
+    standin.lower_width_ps[k][t] = width_ps;
+  endtask
+
+  // after the stand-in's own defaults at time 0
+  initial begin
+    #1;
+    void'($value$plusargs("scenario=%d", scenario));
+    expected_tap = 3;
+    expected_status = 0;
+    expected_retry = 0;
+    case (scenario)
+      // normal: codes 1 and 2 closed, code 3 too narrow, code 4 clears
+      1, 7: begin
+        for (int t = 0; t < 4; t++) begin
+          for (int k = 3; k <= 8; k++) set_eye(k, t, 10 * k, 10 * k, (k == 3) ? 50.0 : 75.0);
+        end
+        expected_code = 4;
+        if (scenario == 7) expected_tap = 2;
+      end
+      // boundary: code 4 has 35 open codes on its upper eye (34 steps), code 5 exactly 36 (35 steps)
+      2: begin
+        for (int t = 0; t < 4; t++) begin
+          for (int k = 3; k <= 8; k++) set_eye(k, t, 10 * k, 10 * k, 75.0);
+          set_eye(3, t, 30, 36, 75.0);
+          set_eye(4, t, 35, 40, 75.0);
+          set_eye(5, t, 36, 36, 75.0);
+        end
+        expected_code = 5;
+      end
+      // second pass: too narrow everywhere at tap 3, codes 6 to 8 open wide enough at tap 2
+      3: begin
+        for (int k = 1; k <= 8; k++) set_eye(k, 3, 60, 60, 50.0);
+        for (int k = 1; k <= 8; k++) set_eye(k, 2, 60, 60, (k >= 6) ? 75.0 : 50.0);
+        expected_code = 6;
+        expected_tap = 2;
+        expected_retry = 1;
+      end
+      // no code clears: code 8 is loaded with its centred settings
+      4, 6: begin
+        for (int t = 0; t < 4; t++) for (int k = 1; k <= 8; k++) set_eye(k, t, 60, 60, 50.0);
+        expected_code = 8;
+        expected_status = 1 << 12;
+        expected_retry = (scenario == 4);
+        if (scenario == 4) expected_tap = 2;
+      end
+      // worst case for time: every code wide enough and too low, so every sweep runs twice over
+      8: begin
+        for (int t = 0; t < 4; t++) for (int k = 1; k <= 8; k++) set_eye(k, t, 30, 30, 75.0);
+        expected_code = 8;
+        expected_tap = 2;
+        expected_status = 1 << 12;
+        expected_retry = 1;
+      end
+      // reference resistor outside the calibration range
+      5: begin
+        for (int t = 0; t < 4; t++) for (int k = 3; k <= 8; k++) set_eye(k, t, 10 * k, 10 * k, 75.0);
+        standin.rzq_ohm = 1000.0;
+        expected_code = 4;
+        expected_status = 1 << 0;
+      end
+      default: begin
+        $display("FAIL unknown scenario %0d", scenario);
+        $finish;
+      end
+    endcase
+  end
+
+  // REGISTER ACCESS
+  // Inputs change on the falling edge: Verilator lets a testbench assignment made on the rising
+  // edge reach the flops of that same edge.
+  task write_register(input logic [7:0] address, input logic [31:0] data);
+    @(negedge clk_word);
+    reg_write = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk_word);
+    reg_write = 1'b0;
+  endtask
+
+  logic [31:0] read_value;
+
+  task read_register(input logic [7:0] address);
+    @(negedge clk_word);
+    reg_read = 1'b1;
+    reg_addr = address;
+    @(negedge clk_word);
+    reg_read = 1'b0;
+    read_value = reg_rdata;
+  endtask
+
+  // PIN CHECKS
+  // Outputs must be known from reset on, and the delay moves one coarse tap at a time.
+  logic [6:0] last_dly;
+  int unknown_outputs = 0;
+  int checked_cycles = 0;
+
+  always @(posedge clk_word) begin
+    // reduction rather than $isunknown, which misreads some concatenations in Icarus 13
+    if ((^{reg_rdata, rx_word, rx_valid, done, d_up, d_dn, d_up_post, d_dn_post, seg_en, tap_en, pt_en, zq_pu, zq_pd,
+           zq_step, zq_swap, zq_clk, dly, code_h, code_l, trim_uck, trim_lck, trim_ucb, trim_lcb, cal,
+           div_reset}) === 1'bx && checked_cycles > 2) begin
+      if (unknown_outputs < 5) $display("FAIL unknown output at %0t", $time);
+      unknown_outputs++;
+    end
+    checked_cycles++;
+    last_dly <= dly;
+    if (checked_cycles > 2 && (int'(dly[6:3]) > int'(last_dly[6:3]) + 1 || int'(last_dly[6:3]) > int'(dly[6:3]) + 1)) begin
+      $display("FAIL delay jumped from %0d to %0d", last_dly, dly);
+      failures++;
+    end
+  end
+
+  // tap seen by the driver while the scan runs at the default tap
+  int tap_seen_scan[4];
+
+  always @(posedge clk_word) if (dut.scanning) tap_seen_scan[tap_en]++;
+
+  // USER DATA
+  // Every received word must equal a sent one, in order, once the first one is found.
+  logic [23:0] sent_words[$];
+  logic [23:0] received_words[$];
+  bit          user_traffic = 1'b0;
+  int          user_seed = 5;
+
+  always @(negedge clk_word) begin
+    if (user_traffic) begin
+      tx_word = 24'($random(user_seed));
+      sent_words.push_back(tx_word);
+      if (rx_valid) received_words.push_back(rx_word);
+    end
+  end
+
+  int position;
+  bit same;
+
+  task check_user_data(input string name);
+    sent_words.delete();
+    received_words.delete();
+    write_register(8'h00, 32'h2);
+    repeat (8) @(posedge clk_word);
+    user_traffic = 1'b1;
+    repeat (300) @(posedge clk_word);
+    user_traffic = 1'b0;
+    write_register(8'h00, 32'h0);
+    // the first received words may still be PRBS
+    while (received_words.size() > 0 && received_words.size() > 200) void'(received_words.pop_front());
+    position = -1;
+    for (int start = 0; start + received_words.size() <= sent_words.size() && position < 0; start++) begin
+      same = 1'b1;
+      for (int j = 0; j < received_words.size() && same; j++) if (received_words[j] != sent_words[start+j]) same = 1'b0;
+      if (same) position = start;
+    end
+    if (received_words.size() < 150 || position < 0) begin
+      $display("FAIL %s: %0d user words received, not a run of the words sent", name, received_words.size());
+      failures++;
+    end else begin
+      $display("%s: %0d user words received as sent", name, received_words.size());
+    end
+  endtask
+
+  // RESULTS
+  int status, selection, receive, trims, zq, words, state;
+
+  function automatic int signed_trim(input logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  function automatic int ones(input int value);
+    int total = 0;
+    for (int i = 0; i < 32; i++) total += (value >> i) & 1;
+    return total;
+  endfunction
+
+  task report();
+    read_register(8'h04);
+    status = read_value;
+    read_register(8'h08);
+    state = read_value;
+    read_register(8'h14);
+    selection = read_value;
+    read_register(8'h18);
+    zq = read_value;
+    read_register(8'h1C);
+    receive = read_value;
+    read_register(8'h20);
+    trims = read_value;
+    read_register(8'h24);
+    words = read_value;
+    $display("bring_up_us = %0.3f", words * 0.002);
+    $display("bring_up_failures = %0d", ones(status));
+    $display("swing_code = %0d", selection & 15);
+    $display("ffe_tap = %0d", (selection >> 4) & 3);
+    $display("zq_pu = %0d", zq & 127);
+    $display("zq_pd = %0d", (zq >> 8) & 127);
+    $display("delay_code = %0d", receive & 127);
+    $display("code_h = %0d", (receive >> 8) & 127);
+    $display("code_l = %0d", (receive >> 16) & 127);
+    $display("trim_uck = %0d", signed_trim(6'(trims)));
+    $display("trim_lck = %0d", signed_trim(6'(trims >> 8)));
+    $display("trim_ucb = %0d", signed_trim(6'(trims >> 16)));
+    $display("trim_lcb = %0d", signed_trim(6'(trims >> 24)));
+    for (int k = 1; k <= 8; k++) begin
+      int eye, width;
+      read_register(8'(8'h40 + 8 * (k - 1)));
+      eye = read_value;
+      read_register(8'(8'h44 + 8 * (k - 1)));
+      width = read_value;
+      if ((eye >> 24) & 1) begin
+        $display("code_%0d: height_upper = %0d height_lower = %0d width_upper = %0d/%0d width_lower = %0d/%0d tap = %0d cleared = %0d",
+                 k, eye & 127, (eye >> 8) & 127, width & 127, (width >> 8) & 127, (width >> 16) & 127,
+                 (width >> 24) & 127, (eye >> 16) & 3, (eye >> 26) & 1);
+        check_code(k, eye, width);
+      end
+    end
+  endtask
+
+  // EXPECTED EYES
+  // Heights are the open ladder codes less one, clipped at the ladder ends. Widths come from the
+  // stand-in's sampling phase, (95 + 2 * dly) mod 125 ps, against its window: the widest run with
+  // a closed code on both sides, less one code, over the distance between two like edges.
+  function automatic int open_steps(input int low, input int high);
+    int first, last;
+    first = (low < 0) ? 0 : low;
+    last = (high > 127) ? 127 : high;
+    return (last >= first) ? last - first : 0;
+  endfunction
+
+  int expected_numerator, expected_denominator;
+
+  task expected_width(input real width_ps);
+    bit open_at[128];
+    int rises[$], falls[$], start, longest;
+    rises.delete();
+    falls.delete();
+    longest = 0;
+    for (int d = 0; d < 128; d++) begin
+      real phase;
+      phase = real'((95 + 2 * d) % 125);
+      open_at[d] = (phase >= 62.5 - width_ps / 2.0) && (phase <= 62.5 + width_ps / 2.0);
+    end
+    for (int d = 1; d < 128; d++) begin
+      if (open_at[d] && !open_at[d-1]) begin
+        rises.push_back(d);
+        start = d;
+      end
+      if (!open_at[d] && open_at[d-1]) begin
+        falls.push_back(d - 1);
+        if (rises.size() > 0 && start <= d - 1 && d - start > longest) longest = d - start;
+      end
+    end
+    expected_numerator = (longest > 0) ? longest - 1 : 0;
+    if (rises.size() >= 2) expected_denominator = rises[1] - rises[0];
+    else if (falls.size() >= 2) expected_denominator = falls[1] - falls[0];
+    else expected_denominator = 0;
+  endtask
+
+  task check_code(input int k, input int eye, input int width);
+    int t, want_upper, want_lower;
+    t = (eye >> 16) & 3;
+    t = (k == 8) ? t : ((t > k / 2) ? k / 2 : t);
+    if ((eye >> 25) & 1) begin
+      want_upper = open_steps(standin.upper_low[k][t], standin.upper_high[k][t]);
+      want_lower = open_steps(standin.lower_low[k][t], standin.lower_high[k][t]);
+      if ((eye & 127) != want_upper || ((eye >> 8) & 127) != want_lower) begin
+        $display("FAIL code %0d heights %0d/%0d, expected %0d/%0d", k, eye & 127, (eye >> 8) & 127, want_upper,
+                 want_lower);
+        failures++;
+      end
+    end
+    expected_width(standin.upper_width_ps[k][t]);
+    if ((width & 127) != expected_numerator || ((width >> 8) & 127) != expected_denominator) begin
+      $display("FAIL code %0d upper width %0d/%0d, expected %0d/%0d", k, width & 127, (width >> 8) & 127,
+               expected_numerator, expected_denominator);
+      failures++;
+    end
+    expected_width(standin.lower_width_ps[k][t]);
+    if (((width >> 16) & 127) != expected_numerator || ((width >> 24) & 127) != expected_denominator) begin
+      $display("FAIL code %0d lower width %0d/%0d, expected %0d/%0d", k, (width >> 16) & 127, (width >> 24) & 127,
+               expected_numerator, expected_denominator);
+      failures++;
+    end
+  endtask
+
+  // SELECTION CHECKS
+  // The centred codes must sit in the middle of the stand-in's windows.
+  task check_selection();
+    int k, t, centre_h, centre_l, phase;
+    k = selection & 15;
+    t = (selection >> 4) & 3;
+    if (k != expected_code || t != expected_tap) begin
+      $display("FAIL selected code %0d tap %0d, expected %0d tap %0d", k, t, expected_code, expected_tap);
+      failures++;
+    end
+    if (status != expected_status) begin
+      $display("FAIL status %h, expected %h", status, expected_status);
+      failures++;
+    end
+    if (((state >> 1) & 1) != expected_retry) begin
+      $display("FAIL second pass ran %0d, expected %0d", (state >> 1) & 1, expected_retry);
+      failures++;
+    end
+    centre_h = (standin.upper_low[k][t] + standin.upper_high[k][t]) / 2;
+    centre_l = (standin.lower_low[k][t] + standin.lower_high[k][t]) / 2;
+    if (((receive >> 8) & 127) - centre_h > 1 || centre_h - ((receive >> 8) & 127) > 1 ||
+        ((receive >> 16) & 127) - centre_l > 1 || centre_l - ((receive >> 16) & 127) > 1) begin
+      $display("FAIL thresholds %0d/%0d, window centres %0d/%0d", (receive >> 8) & 127, (receive >> 16) & 127,
+               centre_h, centre_l);
+      failures++;
+    end
+    // eye centre phase of the stand-in: (95 + 2 dly) mod 125 against 62.5
+    phase = (95 + 2 * (receive & 127)) % 125;
+    if (phase < 57 || phase > 68) begin
+      $display("FAIL delay %0d samples %0d ps into the symbol, the eye centre is at 62.5 ps", receive & 127, phase);
+      failures++;
+    end
+    if (words * 2 > 500000) begin
+      $display("FAIL bring-up took %0d words", words);
+      failures++;
+    end
+  endtask
+
+  // ERROR MAP
+  // A coarse map, checked point by point against the stand-in's eye.
+  task check_map();
+    int points, wrong, point, errors, delay, threshold, eye, k, t, phase, open_phase, open_level;
+    k = selection & 15;
+    t = (selection >> 4) & 3;
+    write_register(8'h2C, 32'h2020);
+    write_register(8'h00, 32'h1);
+    points = 0;
+    wrong = 0;
+    forever begin
+      read_register(8'h30);
+      point = read_value;
+      if ((point >> 31) & 1) begin
+        read_register(8'h34);
+        errors = read_value;
+        delay = point & 127;
+        threshold = (point >> 8) & 127;
+        eye = (point >> 16) & 1;
+        phase = (95 + 2 * delay) % 125;
+        open_phase = (phase >= 25 && phase <= 100);
+        if (eye == 0) open_level = threshold >= standin.upper_low[k][t] && threshold <= standin.upper_high[k][t];
+        else open_level = threshold >= standin.lower_low[k][t] && threshold <= standin.lower_high[k][t];
+        if ((errors == 0) != (open_phase && open_level)) begin
+          if (wrong < 5) $display("FAIL map delay %0d %s threshold %0d: %0d errors", delay, eye ? "lower" : "upper",
+                                  threshold, errors);
+          wrong++;
+        end
+        points++;
+        write_register(8'h38, 32'h0);
+      end else if ((point >> 30) & 1) begin
+        break;
+      end
+    end
+    $display("map: %0d points, %0d wrong", points, wrong);
+    if (points != 32 || wrong != 0) failures++;
+  endtask
+
+  // RUN
+  initial begin
+    #10000 rst_n = 1'b1;
+    repeat (4) @(posedge clk_word);
+
+    // a tap written in the first microsecond applies to the scan
+    if (scenario == 7) begin
+      #400000;
+      write_register(8'h0C, 32'd2);
+    end
+    if (scenario == 6) write_register(8'h10, 32'd3);
+
+    fork
+      wait (done);
+      #800000000;
+    join_any
+    if (!done) begin
+      $display("FAIL done not asserted within 800 us");
+      failures++;
+    end
+    repeat (4) @(posedge clk_word);
+    report();
+    check_selection();
+    if (scenario == 7 && (tap_seen_scan[2] == 0 || tap_seen_scan[3] != 0)) begin
+      $display("FAIL scan ran at taps 3: %0d cycles, 2: %0d cycles", tap_seen_scan[3], tap_seen_scan[2]);
+      failures++;
+    end
+    check_user_data("after bring-up");
+    if (scenario == 1) begin
+      check_map();
+      check_user_data("after the map");
+    end
+
+    $display("reset_unknown_outputs = %0d", unknown_outputs);
+    if (unknown_outputs != 0) failures++;
+    if (failures == 0) $display("PASS tb_slice_logic scenario %0d", scenario);
+    $finish;
+  end
+
+endmodule

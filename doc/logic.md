@@ -1,21 +1,168 @@
-# Logic rules for the word-clock controller
+# Logic
 
-The logic is not built yet. These rules bind its design, and each has a pending row until its bench shows it.
+The logic of julswingslice runs on the 500 MHz word clock (`clk_word`) and holds both ends of the write path. It maps 24-bit words to 16 PAM3 symbols and hands them to the serialisers at 2 GHz, takes the eight demux bits of the receiver back into 16-symbol words, calibrates the driver impedance and the slicer offsets, scans the eye of every swing code, picks the lowest code that clears the selection rule, and aligns the receive path for user data before it asserts `done`. It is synthesisable SystemVerilog in `rtl/`, one module a file, with `slice_logic` as its top.
+
+## Blocks
+
+| Module | Clock | Role |
+|---|---|---|
+| `slice_logic` | all | top, the pins of the analog slice plus clocks, reset, register port and user words |
+| `tx_gearbox` | `clk_word` to `clk_2g` | 16 symbols a word to groups of four at 2 GHz, main rails and the same rails one symbol later |
+| `rx_gearbox` | `ck2_i` | retiming of the eight demux bits, symbol order, 16-symbol words on `ck2_i` / 4, symbol slip |
+| `rx_fifo` | `ck2_i` / 4 to `clk_word` | asynchronous FIFO of eight words, Gray pointers and two-flop synchronisers |
+| `pam3_map`, `pam3_demap` | none | 3 bits to a symbol pair and back, the unused pair and the no-symbol pattern flagged |
+| `prbs` | `clk_word` | PRBS7 and PRBS15 word generator and the checker with its alignment search |
+| `zq_calibration` | `clk_word` | pull-up and pull-down searches, each with the comparator both ways round |
+| `offset_calibration` | `clk_word` | signed trim search of the four slicers with `cal` set |
+| `sequencer` | `clk_word` | bring-up, scan, selection, user alignment, error map, time-outs and status |
+| `edge_tracker` | `clk_word` | open runs and the period between like edges along one sweep, three instances in the sequencer |
+| `swing_decoder` | none | `seg_en`, `tap_en` and `pt_en` from the swing code and the tap |
+| `registers` | `clk_word` | register block, table below |
+| `reset_sync` | each clock | asynchronous assertion, release on the second edge |
+
+`rst_n` is asserted asynchronously and released on the second edge of each clock. Register writes are taken from the third `clk_word` edge after `rst_n` rises.
+
+## Bring-up
+
+Bring-up starts by itself when reset is released.
+
+1. The receive path is started (divider, `rx_gearbox` and FIFO released as after a delay change) at the reset value of the delay (code 64).
+2. `zq_calibration` trims the pull-up against `rzq` and then the pull-down against the trimmed pull-up copy.
+3. `offset_calibration` trims the four slicers.
+4. The scan starts no earlier than 1024 words after reset release, so a register write in the first two microseconds still applies. `ffe_tap`, `ffe_tap_retry` and the PRBS order are latched at that moment.
+5. For each swing code from 1 up, the delay is swept at the nominal thresholds of that code and centred, then the upper threshold is swept and centred, then the lower one. The scan stops at the first code that clears the selection rule.
+6. When no code clears at `ffe_tap`, codes 6 to 8 are scanned again at `ffe_tap_retry`, unless the two taps are equal. When still none clears, `no_code_clears` is set and code 8 stays loaded with the settings that its own scan centred.
+7. The receive path is aligned for user data and `done` is asserted. `done` is also asserted when a step failed, so that the link can be run for diagnosis.
+
+The nominal thresholds are the ideal eye centres of each code, vrefh at VDD/2 + swing/4 and vrefl at VDD/2 - swing/4 with the swing at 4k/30 of VDD (all of VDD at code 8).
+
+| Code | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| `code_h` | 11 | 21 | 32 | 43 | 53 | 64 | 75 | 80 |
+| `code_l` | 117 | 107 | 96 | 85 | 75 | 64 | 53 | 48 |
+
+## Scan points
+
+Every point settles for 8 words and then dwells for 128 words. An eye is open at a point when its own error count over the dwell is zero.
+
+- A delay point holds the divider, `rx_gearbox` and both FIFO sides in reset, moves the delay, releases them in order and counts the 8 settle words from the last delay step.
+- The checker then realigns on the stream that the transmitter sent (below), skipping three words first, and counts upper-eye and lower-eye errors separately over the dwell.
+- A point of a delay sweep aligns on both eyes, a point of the upper threshold sweep on the lower eye, and a point of the lower threshold sweep on the upper eye.
+
+Each sweep covers the 128 codes at 0, 4, ..., 124 and 127. Where two neighbouring points differ on an eye that the sweep tracks, the codes between them are measured in order before the sweep moves on, so every edge is found to one code. A ladder end counts as an edge, a delay end does not.
+
+- Height is the widest open run of ladder codes less one, in ladder steps. The threshold is loaded at the centre of that run.
+- Width is the widest open run of delay codes with an edge on both sides, less one, over the delay sweep's own period. The period is the distance between the first two rising edges, or between the first two falling edges when only one rising edge is in range. Both go to the registers as numerator and denominator in delay codes.
+- The delay is centred on the widest run with edges on both sides where both eyes are open. Without one it is centred on the widest run that touches a delay end, and it goes to code 64 when the eyes never open together.
+
+A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0.665 V / 128 a step, counting one code fewer than was seen open) and both widths are at least 0.48 UI (25 x numerator >= 12 x denominator). When the delay sweep of a code already fails the width, its threshold sweeps are skipped, except at code 8, whose centred settings are needed when no code clears.
 
 ## Strobe delay moves
 
-- Every delay move is one coarse tap at a time, including sweep restarts and the final load of the centred code. A fine move inside a tap may go in one step. The delay line switches a tap only while both the old and the new tap are low, and at ff taps eight apart are half a strobe period apart and never both low, so a larger jump would leave the line on the old tap while the logic believes it has moved.
-- After each move the sequencer waits the settle time of 8 words before it counts errors.
+- Every delay move is one coarse tap at a time, the sweep restarts and the final load included, with two words between steps. The last step sets the fine code of the target tap in one go. The delay line switches a tap only while both taps are low, and at ff taps eight codes apart are never both low, so a longer jump would leave the line on the old tap while the logic believes it has moved.
+- The divider, `rx_gearbox` and both FIFO sides are held in reset from two words before the first step until two words after the last one. The divider is released first, `rx_gearbox` with the FIFO write side one word later and the FIFO read side one word after that, all inside the 8 settle words.
 
-## Resets after a delay change
+## Receive path
 
-- Each delay change resets the clock divider, `rx_gearbox` and both sides of the receive FIFO. The write side is released first and the read side one word later, so the pointers start equal and occupancy never exceeds the depth. The logic bench asserts that occupancy stays within the depth.
+All eight demux bits are retimed for `rx_gearbox`, and the four symbols of a group in time order are (uck0, lck0), (ucb1, lcb1), (uck1, lck1), (ucb0, lcb0). Six of the bits are taken on `ck2_i` rising. q_ucb0 and q_lcb0 change on `ck2_i` rising, so they are taken on its falling edge and join the other six on the next rising edge. A flop sampling them on the rising edge would race their own update and move one symbol out of place in every group.
+
+Words are built on `ck2_i` / 4, a divided clock from a counter bit (`receive.count[1]`), which rises two `ck2_i` periods after the word it takes has changed. The symbol slip (0 to 15) selects 16 symbols out of the last two words, ahead of `pam3_demap`. It comes from the word clock through a synchroniser and is taken only after two equal samples.
+
+The FIFO holds eight words. The read side starts once it sees two words and then reads every cycle, so the latency stays fixed when a pointer edge falls on a synchroniser edge. Overflow (write side) and underflow (read side) are flagged, reset with their side, and set the `fifo_fault` status bit. The steady occupancy seen by the write side is four or five words.
+
+## PRBS checker
+
+The transmitter sends PRBS7 (or PRBS15) from seed 0x7F, 24 bits a word with the first bit of each triple as the MSB of its pair index, bit for bit as `lane/pam3.py` generates it. The checker keeps the generator's state for the last 16 words and aligns each received word against the stream that was sent. For every candidate word delay it computes the errors of all 16 slips at once, and the alignment with the fewest errors on the eyes in use wins. Ties go to the last alignment that had no errors. A point first tries three word delays around the last good one and searches all 16 when none of them is clean.
+
+We align on the sent stream rather than seeding from the received data for three reasons. The eyes are counted separately, and a threshold sweep drives one eye far into errors while the other stays clean, so the clean eye must carry the alignment. A checker that seeds itself needs a clean run of both eyes and multiplies each bit error by the taps of the polynomial. And a self-seeded PRBS locks at any bit offset, so it can never find the word boundary that user data needs.
 
 ## Alignment of user data
 
-- After the final delay load the receive path aligns on PRBS with a symbol slip ahead of `pam3_demap`, holds that slip for user data, and only then asserts done. The logic bench checks words that are not PRBS: every received 24-bit word must equal the one sent.
+- After the final delay load the checker searches all word delays on both eyes. The slip it finds is added to the slip of `rx_gearbox`, and after 16 words a second search must find the words aligned as sent (slip 0) with no errors. Up to four attempts are made, each after a restart of the receive path, before `lock_failure` is set.
+- The slip is then held, and `done` is asserted. With `user_mode` set, `tx_word` replaces the PRBS and `rx_word` carries the words received, one for every `rx_valid`, in the order sent.
+- Invalid pairs in user words (the pair (0, 0) and the slicer pattern (1, 0)) are counted in `code_errors`.
 
 ## ZQ calibration
 
-- Each search runs with the comparator inputs in both orders, and the code kept is the geometric mean of the two results, rounded to the nearer code. Leg conductance is proportional to the code, so a comparator offset scales one result by r and the other by 1/r, and only the geometric mean cancels r. With a 45 mV offset at 0.665 V the arithmetic mean leaves pull-down 3.7% strong against the 2% budget (a hand calculation from the leg conductances, not a simulation).
-- The mismatch loop fails when the worst pull-up to pull-down mismatch over its 16 seeds exceeds 2%.
+- Each search starts at code 64 and moves one code at a time towards the comparator's change. The comparator is read 8 settle words after each code change plus two words for its own latency. A search that reaches code 29 or 127 without a change sets its status bit (`zq_pull_up`, `zq_pull_down`) and keeps that end. A reference resistor outside the calibration range ends this way.
+- Each search runs with the comparator inputs in both orders. The result of one search is the midpoint of the two codes around the change, in half codes, and the code kept is the geometric mean of the two results rounded to the nearer code, n = (isqrt(a b) + 1) / 2 with a and b in half codes. Leg conductance is proportional to the code, so a comparator offset scales one result by r and the other by 1/r, and only the geometric mean cancels r. With a 45 mV offset and `rzq` at 200 ohm the two searches end at 49.5 and 82.5 and the mean gives 64, where the arithmetic mean gives 66 (unit testbench `tb_zq_calibration`).
+- With no offset both orders find the same pair of codes, and their common midpoint rounds up. The code kept is then within one code of balance but not always the nearer one.
+
+## Offset calibration
+
+With `cal` set each slicer compares its reference with itself. All four slicers are trimmed at once from trim 0: each counts its own 128 decisions over 16 words after 8 settle words, and a majority of ones means a negative offset, so the trim rises, otherwise it falls. At the first change of the majority the trim of the two around the change whose count of ones lies nearer half is kept (the changed one on a tie). A slicer that reaches -31 or 31 without a change sets its status bit and keeps that end. Even symbols of a word come from the ck slicers and odd ones from the ckb slicers.
+
+## Time-outs and status
+
+Every step has a time-out in words, and every failure has its own status bit. The status register holds only failure bits, so the count of failures is the number of bits set.
+
+| Bit | Name | Set when |
+|---|---|---|
+| 0 | `zq_pull_up` | the pull-up search reached 29 or 127 without a change |
+| 1 | `zq_pull_down` | the pull-down search reached 29 or 127 without a change |
+| 2 to 5 | `trim_uck`, `trim_lck`, `trim_ucb`, `trim_lcb` | the slicer reached -31 or 31 without a change |
+| 6 | `zq_timeout` | ZQ calibration not finished in 16384 words |
+| 7 | `offset_timeout` | offset calibration not finished in 8192 words |
+| 8 | `delay_timeout` | a delay sweep ran over 32768 words, or an eye had an open run with edges on both sides but no period in the delay range |
+| 9 | `threshold_timeout` | a threshold sweep ran over 32768 words |
+| 10 | `receive_timeout` | a scan point saw no receive word for 64 cycles |
+| 11 | `lock_failure` | user alignment failed four times or ran over 8192 words |
+| 12 | `no_code_clears` | no code cleared the selection rule in either pass |
+| 13 | `map_timeout` | an error-map point was not popped within 65536 words |
+| 14 | `fifo_fault` | the receive FIFO overflowed or underflowed outside reset |
+
+## Error map
+
+Writing 1 to `ctrl.map_request` after `done` starts the map at the selected code (a request before `done` is dropped). Delay is the outer loop, from 0 in steps of `map_step.delay` codes. At each delay point the receive path is aligned with both thresholds centred, then `code_h` is swept from 0 in steps of `map_step.threshold` while the checker aligns on the lower eye, then `code_l` while it aligns on the upper eye. Each point waits in `map_point` and `map_errors` until a write to `map_pop`. When the map ends the centred settings are loaded again and user alignment is repeated. While `state.map_busy` is set the transmitter sends PRBS and `rx_valid` stays low.
+
+## Registers
+
+All registers are 32 bits on `clk_word`. Read data is valid the cycle after `reg_read`. Reserved bits read as 0, and unlisted addresses read as 0.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | `ctrl` | RW | 0x00000000 | [0] map_request (write 1 to start, reads 0), [1] user_mode, [2] prbs15 (latched when the scan or the map starts) |
+| 0x04 | `status` | RO | 0x00000000 | [14:0] failure bits, table above |
+| 0x08 | `state` | RO | 0x00000100 | [0] done, [1] second pass ran, [2] scanning, [3] map_busy, [4] map_finished, [11:8] swing code loaded (the one under scan while scanning) |
+| 0x0C | `ffe_tap` | RW | 0x00000003 | [1:0] tap of the scan, read when the scan starts |
+| 0x10 | `ffe_tap_retry` | RW | 0x00000002 | [1:0] tap of the second pass over codes 6 to 8, none when equal to `ffe_tap` |
+| 0x14 | `selection` | RO | 0x00000001 | [3:0] swing code, [5:4] tap, [8] a code cleared (with `done`) |
+| 0x18 | `zq` | RO | 0x00004040 | [6:0] zq_pu, [14:8] zq_pd |
+| 0x1C | `receive` | RO | 0x00404040 | [6:0] delay code, [14:8] code_h, [22:16] code_l, [27:24] symbol slip of `rx_gearbox`, [31:28] word delay of the last alignment |
+| 0x20 | `trims` | RO | 0x00000000 | [5:0] trim_uck, [13:8] trim_lck, [21:16] trim_ucb, [29:24] trim_lcb, sign-magnitude (bit 5 set for negative) |
+| 0x24 | `bring_up_words` | RO | 0x00000000 | [31:0] words from reset release to `done` |
+| 0x28 | `code_errors` | RO, write clears | 0x00000000 | [15:0] invalid pairs in user words, saturating |
+| 0x2C | `map_step` | RW | 0x00000404 | [6:0] delay step, [14:8] threshold step |
+| 0x30 | `map_point` | RO | 0x00000000 | [6:0] delay code, [14:8] threshold code, [16] eye (0 upper, 1 lower), [30] map finished, [31] point valid |
+| 0x34 | `map_errors` | RO | 0x00000000 | [11:0] errors of that eye over the dwell, 0xFFF when no words came |
+| 0x38 | `map_pop` | WO | | any write releases the point |
+| 0x40 + 8 (k - 1) | `eye_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper height in ladder steps, [14:8] lower height, [17:16] tap of the scan, [24] scanned, [25] thresholds swept, [26] cleared |
+| 0x44 + 8 (k - 1) | `width_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper width numerator, [14:8] upper period, [22:16] lower width numerator, [30:24] lower period, in delay codes |
+
+The bring-up time in microseconds is `bring_up_words` x 0.002. A code scanned in both passes keeps the record of the second.
+
+## Assertions
+
+Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yosys skips them. A failed check prints a line with `ASSERTION`. They cover the delay moving more than one coarse tap or moving with the divider running, swing codes outside 1..8, ZQ codes below 29, trims beyond 31, unknown slice settings, FIFO occupancy over its depth and writes into a full FIFO, and the handshakes (a calibration or a measurement started while busy, finished outside its step, a map point popped out of turn).
+
+## Results
+
+All figures here come from the RTL in its own testbenches around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The bring-up on the model is run by the logic bench.
+
+| Run | Selected | Bring-up |
+|---|---|---|
+| `tb_slice_logic` scenario 1, 128 words a point, Icarus 13 and Verilator 5.046 | code 4 (codes 1 and 2 closed, code 3 too narrow) | 39 187 words, 78.4 us |
+| scenario 3, 128 words a point, Icarus and Verilator | code 6 in the second pass | 86 843 words, 173.7 us |
+| scenario 8, 128 words a point, Icarus and Verilator | none clears, every sweep of both passes | 213 148 words, 426.3 us |
+
+In scenario 8 a code with all three sweeps takes 19 372 words (38.7 us), which is 33 coarse points and 6 to 12 edge points a sweep at 153 words for a threshold point and 155 to 175 words for a delay point (more where the point is closed, because its alignment falls back to the full search). Calibration ended inside the 1024 words before the scan. The final alignment took 86 words. A normal bring-up that scans all eight codes in full and selects code 8 is therefore about 1026 + 8 x 19 372 + 86 = 156 100 words (312 us), and 213 100 words (426 us) with the second pass. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
+
+The checks that were run on the RTL:
+
+- `iverilog -g2012` compiles `rtl/*.sv` with no message.
+- `verilator --lint-only -Wall --timing --top-module slice_logic rtl/*.sv` passes. The waivers are marked in the source: `ck2_q` is a pin that the logic does not use, `fifo_occupancy` is read by testbenches through the hierarchy, the sequencer reads only the tracker outputs that each sweep needs, and not every bit of a register write is a field.
+- `yosys -p "read_slang rtl/*.sv; hierarchy -top slice_logic; proc; check -assert"` passes with no latch.
+- `synth -top slice_logic` gives about 14 100 cells, 2 415 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
+- `tests/test_rtl.py` runs the unit testbenches and eight bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
+
+The place-and-route flow on ASAP7 has not been run.
