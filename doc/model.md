@@ -1,0 +1,139 @@
+# Slice model
+
+The slice model (`model/slice_model.sv`) stands in for the analog slice when the logic calibrates and scans. It has the same pins as the transistor slice seen from the logic, runs in Verilator 5.046 with `--timing` and in Icarus 13, and takes every analog figure from parameter files that the lane measures on the blocks at one corner. It is event-driven. Analog values are computed only at the slicers' sampling instants, as sums of pulse responses over a short history of symbols, and nothing runs on a fine time grid.
+
+Each block of the plan has its own file, and the top wires them:
+
+| File | Block | What it holds |
+|---|---|---|
+| `driver.sv` | serialiser timing and driver | open-circuit level and output resistance of every rail state, t_tx per serialiser phase |
+| `channel.sv` | package, board, pads, aggressors | victim pulse response, two FEXT responses, the symbol history, the bench aggressors |
+| `strobe_line.sv` | strobe receiver and delay line | ck and ckb edges from wck and the delay table, coarse-move rule |
+| `clock_divider.sv` | clock divider | master and slave latches, reset |
+| `reference_ladder.sv` | reference ladder | vrefh and vrefl per code |
+| `slicer.sv` | slicer_upper, slicer_lower | offset per trim code, sampling instant, time to the latch output |
+| `sr_latch.sv`, `demux.sv` | SR latch, demux | decision hold and the demux edges |
+| `zq_replica.sv` | ZQ replica | replica node and clocked comparator |
+| `model_files.sv` | | reading of the parameter folder |
+
+## Transmitter and channel
+
+The serialiser takes the group that the logic presents after a ck0_in rising edge at T on the following ck90_in rising edge, where it is stable, and symbol k of the group starts at t_n = T + 50 ps + k * 125 ps + t_tx[k].
+
+The driver counts slices per PAM3 half from the enables: main M = seg_en weighted 1, 2, 4, 8, tap T = tap_en weighted 1, 2, and termination P = pt_en weighted 1, 2, 4, 8 (both legs on). Half A's main slices pull up when up = 1 and half B's when dn = 0, and the tap slices follow the previous symbol inverted (half A up when up_post = 0, half B up when dn_post = 1). With u pull-up and d pull-down legs and the leg resistances at the ZQ codes:
+
+- G_pu = 1 / r_pu(zq_pu), G_pd = 1 / r_pd(zq_pd)
+- u = M (up + 1 - dn) + T (1 - up_post + dn_post) + P, d = M (1 - up + dn) + T (up_post + 1 - dn_post) + P
+- V_n = VDD u G_pu / (u G_pu + d G_pd), R_n = 1 / (u G_pu + d G_pd)
+
+The 16 levels are recomputed when an enable or ZQ code changes. A driver with every slice off leaves the line at VDD/2.
+
+The slicer input is the superposition
+
+v(t) = sum_n V_n p(t - t_n) / VDD + sum_a sum_j A_aj f_a(t - t_aj) / VDD
+
+where p is the victim's response to a one-UI full-swing pulse from a 26.67 ohm source and f_a the response to the same pulse on aggressor a. The aggressors are bench sources inside the model: PRBS7 with seeds 0x35 and 0x4B through the 3b/2s map, levels 0, VDD/2 and VDD, symbol j starting at t_aj = 312.5 ps + j * 125 ps. Victim symbols before the first one launched are held at the middle level, and the aggressors at VDD/2 before their symbol 0. Responses are interpolated linearly between samples and are zero outside their files.
+
+While the launches are regular (every symbol exactly 500 ps after the one four before it), we cache the responses at the ages of the held symbols per sampling phase, so a slicer decision costs one multiply-add per symbol in reach of the pulse and per aggressor symbol. A symbol launched after a slicer has taken an instant it would reach stops the run.
+
+## Receiver
+
+A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low, at the ckb rising edge after dly changes. A fine move is always taken. A coarse move is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), otherwise the line stays on its tap and takes only the fine part. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
+
+Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
+
+The divider follows the circuit. The master is open while ck is high and takes ck2_i = !ck2_q && !reset, the slave is open while ck is low and takes ck2_q = ck2_i. A reset edge while ck is high therefore reaches ck2_i at once, and a release while ck is low shows at the next ck rising edge. The ck-slicer demuxes run on ck2_q and the ckb-slicer demuxes on ck2_i, and each demux takes q0 on its clock's rising edge and q1 on the falling edge.
+
+Number the ck rising edges c_j so that the ck slicers at c_j take symbol 2j + 1 and the ckb slicers half a period later symbol 2j + 2. At ck2_i rising on c_j the demux outputs hold:
+
+| Output | Symbol |
+|---|---|
+| q_ucb0, q_lcb0 | 2j - 4, and 2j from just after this edge |
+| q_uck0, q_lck0 | 2j - 3 |
+| q_ucb1, q_lcb1 | 2j - 2 |
+| q_uck1, q_lck1 | 2j - 1 |
+
+So flops that take all eight bits on ck2_i rising see them oldest first as (ucb0, uck0, ucb1, uck1). The order (uck0, ucb1, uck1, ucb0) holds only when ucb0 and lcb0 are taken after they move, for example on ck2_i falling as `rx_gearbox` does. Which ck edge ck2_i starts on after a release rotates the stream by two symbols.
+
+## ZQ replica
+
+Step 0 puts four pull-up legs at zq_pu against rzq to ground, step 1 four pull-up legs at zq_pu against four pull-down legs at zq_pd:
+
+- step 0: v = VDD 4 G_pu / (4 G_pu + 1 / rzq)
+- step 1: v = VDD G_pu / (G_pu + G_pd)
+
+The comparator compares v with VDD/2 (v on the plus input when swap = 0, on the minus input when swap = 1) and gives 1 iff v_plus - v_minus + offset > 0. It takes the codes at a zq_clk rising edge, and the logic reads the decision at the next edge.
+
+## Parameter folder
+
+The folder is given as `+params=DIR`. Files are plain text with decimal numbers, and a missing file or key, a short or long table, a code column out of order or an unparsed number stops the run with `$fatal`.
+
+| File | Lines |
+|---|---|
+| `model.txt` | `key value`: vdd_v, tx_latency0_ps to tx_latency3_ps, tx_edge_ps, agg_edge_ps, pulse_source_ohm, rzq_ohm, zq_offset_mv, upper_sample_ps, lower_sample_ps, upper_aperture_ps, lower_aperture_ps, upper_resolve_ps, lower_resolve_ps, switch_overlap_ps, each once |
+| `legs.txt` | 128 lines `code r_pu_ohm r_pd_ohm`, legs at VDD/2 |
+| `pulse.txt`, `fext1.txt`, `fext2.txt` | `dt_ps n`, then n volts, the pulse's rising ramp starting at 0 |
+| `strobe.txt` | 128 lines `code t_ck_ps t_ckb_ps` from a wck edge, with t_ck < t_ckb < t_ck + 250 ps |
+| `ladder.txt` | 128 lines `code vrefh_v vrefl_v` |
+| `trim_upper.txt`, `trim_lower.txt` | 64 lines `trim offset_mv` |
+
+A response may hold up to 16384 samples with its aperture pads and must end within 250 UI (victim) or 94 UI (FEXT).
+
+The model takes a ck0_in rising edge as the start of the lane's ck0 ramp, because t_tx counts from the slot after it, and a wck rising edge as the 50% point of the lane's strobe source, because the strobe table does. A bench that reproduces the lane's timing therefore has ck0_in rising at 200 ps + m * 500 ps and wck rising at 297.5 ps + j * 250 ps (the lane's strobe ramp starts at 285 ps and lasts 25 ps).
+
+## Fault knobs
+
+Bench settings for the logic's test cases, all off unless given. Each prints a `model: fault knob` line.
+
+| Plusarg | Effect |
+|---|---|
+| `+slip_on_delay` | the divider misses the first ck pulse after each change of dly |
+| `+zq_offset_mv=X` | comparator offset X instead of zq_offset_mv |
+| `+rzq_ohm=X` | reference resistor X instead of rzq_ohm |
+| `+slicer_offset_mv_uck=X` (`lck`, `ucb`, `lcb`) | X added to that slicer's offset |
+| `+no_aggressors` | both aggressors quiet |
+| `+pulse_scale=X` | victim cursors from one UI after the peak scaled by X, blended in over that UI |
+
+Note that `+pulse_scale` also moves the middle level, because the pulse's sum changes with its tail.
+
+## Eye bench
+
+`benches/model/eye_tb.sv` drives the model with the lane's bench timing and writes the victim's slicer-input voltage (no aperture) on a 1 ps grid, so that `lane/eye.py` can measure the model's eye on the symbols of a transistor run. The stimulus file holds, one per line and in this order, `swing_code K`, `tap T`, `zq_pu N`, `zq_pd N`, `code_h N`, `code_l N` and `symbols N`, then N lines of -1, 0 or 1. Symbol n is presented after the ck0 rising edge at 200 ps + (n / 4) * 500 ps with the post-cursor rails one symbol behind, and after the last symbol each serialiser input holds its last value, as the lane's sources do. The swing decoder in the bench clips the tap to code / 2 (to 3 at code 8).
+
+```
+build/sim/model_eye/eye_tb +params=DIR +stimulus=FILE +wave=OUT +from_ps=A +to_ps=B
+```
+
+OUT starts with `time v` and then holds `time_s volts` from A to B ps. The bench also prints `vrefh_v` and `vrefl_v` from the ladder at the given codes.
+
+## Speed
+
+`tests/model/link_tb.sv` runs PRBS7 through the model with the lane's bench clocks and checks every received symbol. On the synthetic folder `tests/cases/model_link` (a 4 ns pulse and 1.5 ns FEXT responses, both aggressors), 330 us (2.64 million symbols, no errors) took 7.0 to 7.4 CPU s in Verilator with `-O2` and `--no-sched-zero-delay`, and 1 us took 6.5 to 8.3 CPU s in Icarus, 0.8 s of it for loading (two runs each on the shared machine). These are model figures on synthetic parameters, not on a corner's tables.
+
+## What the model leaves out
+
+- The output resistance R_n is computed but not used. The pulse was taken from a 26.67 ohm source, so code 8 (28.57 ohm) and unequal legs give their echo at the pulse's source match.
+- The legs are linear at their VDD/2 resistance, so the levels carry no leg nonlinearity.
+- One latency per serialiser phase: no data-dependent edge timing, no edge-rate change with the code, and the ramps of the pulse files.
+- Slicers resolve in a fixed time whatever the overdrive, with no metastability, kickback, noise or jitter.
+- The divider, demux and latch outputs move with no delay of their own, and the replica node, comparator and ladder settle at once.
+- The delay line switches cleanly when the coarse rule allows it; glitches within a move are not modelled.
+- The driver counts the post-cursor segments of the plan (TX_400, FFE_400 and FFE_200). `circuits/tx_slice.sp` has no tap or TX_400 segment yet, so that part of the model is checked against the plan's counting only.
+
+## Tests
+
+`tests/test_model.py` builds the unit benches in `tests/model/` and runs them on the synthetic folders in `tests/cases/model_*`. Icarus runs the unit benches, and Verilator the receive bench again, the PRBS link and the eye bench, whose waveform must agree between the two simulators. The model itself must pass Verilator's lint with no warning.
+
+| Bench | Known answers |
+|---|---|
+| `driver_tb` | levels of codes 7 and 8 with and without tap, tap clipping, unequal legs and output resistance through a one-UI rectangular channel, and each phase's launch time to 0.5 ps |
+| `zq_tb` | replica decisions in both steps and both swaps, with the offset from the file, from the knob and with the rzq knob |
+| `strobe_tb` | ck and ckb edge times, slicer instants 5 ps either side of a symbol boundary, one-tap, four-tap, five-tap and half-period moves, a refused coarse move with its fine part |
+| `slicer_tb` | ladder volts, trim offsets with cal and on data 2.19 mV from the reference, the slicer offset knob |
+| `latch_tb` | a decision shown after its resolve time and not before, demux edges |
+| `receive_tb` | divider release in both ck phases, reset while ck is high, the symbols held at ck2_i rising and falling, the slip knob |
+| `channel_tb` | both aggressor patterns against `lane/pam3.py`, cached against direct sums, the quiet and pulse-scale knobs |
+| `link_tb` | PRBS7 with no symbol error through the smooth synthetic channel |
+| `eye_tb` | exact levels and the ideal eye through `lane/eye.py`, equal waveforms in Icarus and Verilator, refusal of a garbled stimulus |
+
+Every broken file in `tests/cases/model_broken` must stop the model, as must a missing file or a missing `+params`.
