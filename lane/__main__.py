@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, decisions, deck, energy, eye, linear, waves, zq
+from . import agreement, codes, decisions, deck, energy, eye, linear, waves, zq
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -29,6 +29,7 @@ SUPPLY_V = f"v({deck.SUPPLY})"
 SUPPLY_I = "i(vsup)"
 PROBES = sorted({SLICER_IN, PAD, VREFH, VREFL, CK, "v(xslice.xrx.ckb)", "v(tx_pad)", *AGGRESSORS,
                  *(g[0] for g in GROUPS), *(g[2] for g in GROUPS), *(g[3] for g in GROUPS), SUPPLY_V, SUPPLY_I})
+MIRROR_PROBES = [PAD, "v(rx_in)", "v(tx_pad)"]
 
 
 class LaneError(Exception):
@@ -46,7 +47,9 @@ def environment():
     return {n: os.environ[n] for n in names}
 
 
-def simulate(run_dir, text, name):
+# NGSPICE
+def start_run(run_dir, text, name):
+    """Starts ngspice on a deck in the background; finish_run() waits for it."""
     run_dir = Path(run_dir)
     (run_dir / ".spiceinit").write_text(
         f"set num_threads=1\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -54,13 +57,35 @@ def simulate(run_dir, text, name):
     data = run_dir / f"{name}.data"
     if data.exists():
         data.unlink()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=run_dir,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise LaneError(f"ngspice exited with {result.returncode}; see {run_dir / (name + '.log')}")
-    return data
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=run_dir,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return process, run_dir, name
 
 
+def finish_run(job):
+    """Waits for a started run; returns its waveform file and the CPU seconds that it used."""
+    process, run_dir, name = job
+    # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN cannot split between parallel runs
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise LaneError(f"ngspice exited with {process.returncode}; see {run_dir / (name + '.log')}")
+    return run_dir / f"{name}.data", usage.ru_utime + usage.ru_stime
+
+
+def stop_run(job):
+    """Ends a started run that is no longer wanted."""
+    process = job[0]
+    if process.returncode is None:
+        process.kill()
+        process.wait()
+
+
+def simulate(run_dir, text, name):
+    return finish_run(start_run(run_dir, text, name))[0]
+
+
+# CODES
 def zq_codes(env, vdd):
     """Pull-up and pull-down ZQ codes whose legs are nearest 800 ohm at the middle level at this corner.
 
@@ -74,21 +99,31 @@ def zq_codes(env, vdd):
     return zq.nearest(pull_up), zq.nearest(pull_down)
 
 
-def threshold_codes(env, vdd, run):
-    """Ladder codes at the eye centres of the channel's linear response at this corner.
-
-    The channel, its pads and a 26.67 ohm source are simulated for one UI pulse, and the victim's
-    symbols are superposed on it at the swing code's ideal swing.
-    """
+def pulse_response(env):
+    """The channel's response at the receiver pad to one full-swing UI pulse from a 26.67 ohm source."""
     data = simulate(env["SIGNOFF_DIR"], linear.pulse_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), "pulse")
     w = waves.read_wrdata(data, required=["v(rx_v)"])
     if w.time[-1] < 3.9e-9:
         raise LaneError("the pulse transient stopped early")
-    swing = codes.swing_fraction(run.swing_code) * vdd
-    centres, _ = linear.thresholds(w.time, w["v(rx_v)"], vdd, deck.sent_symbols(run), swing, run.window)
-    return linear.ladder_codes(centres, vdd)
+    return w.time, w["v(rx_v)"]
 
 
+def interim_codes(env, vdd, run, pulse, swing_code=codes.SWING_CODE):
+    """The codes that the lane runs with until the bring-up on the model hands over its own.
+
+    Fixed swing code, tap, delay code and trims (lane/codes.py), ZQ codes from a DC sweep of one
+    driver slice, and ladder codes at the eye centres of the linear estimate of the run's window.
+    """
+    zq_pu, zq_pd = zq_codes(env, vdd)
+    swing = codes.swing_fraction(swing_code) * vdd
+    centres, _ = linear.thresholds(*pulse, vdd, deck.sent_symbols(run), swing, run.window)
+    code_h, code_l = linear.ladder_codes(centres, vdd)
+    trims = {f"trim_{name}": codes.TRIM for name in codes.SLICERS}
+    return codes.Codes(swing_code=swing_code, tap=codes.TAP, zq_pu=zq_pu, zq_pd=zq_pd,
+                       delay_code=codes.DELAY_CODE, code_h=code_h, code_l=code_l, **trims)
+
+
+# MEASUREMENTS
 def measure_energy(w, run):
     """Average supply power over the window's symbols at the transmitter, every block of the slice included."""
     window = run.window
@@ -112,18 +147,13 @@ def measure(w, vdd, run):
     thresholds = {"upper": float(np.mean(w[VREFH])), "lower": float(np.mean(w[VREFL]))}
     span = (0.0, deck.LATENCY_SPAN)
     at_slicer = eye.measure(w.time, w[SLICER_IN], sent, deck.SYMBOL0, deck.UI, window, span, 1e-12, thresholds)
-    at_pad = eye.measure(w.time, w[PAD], sent, deck.SYMBOL0, deck.UI, window, span, 1e-12, thresholds)
-    figures["eye_height_mv"] = 1e3 * eye.smaller(at_slicer["upper"]["height"], at_slicer["lower"]["height"])[0]
-    figures["eye_width_ui"] = eye.smaller(at_slicer["upper"]["width_ui"], at_slicer["lower"]["width_ui"])[0]
+    height, width = eye.worst(at_slicer)
+    figures["eye_height_mv"] = 1e3 * height
+    figures["eye_width_ui"] = width
     figures["upper_eye_height_mv"] = 1e3 * at_slicer["upper"]["height"]
     figures["lower_eye_height_mv"] = 1e3 * at_slicer["lower"]["height"]
     figures["upper_eye_width_ui"] = at_slicer["upper"]["width_ui"]
     figures["lower_eye_width_ui"] = at_slicer["lower"]["width_ui"]
-    pad_up, pad_low = at_pad["upper"]["height"], at_pad["lower"]["height"]
-    if pad_up <= 0 or pad_low <= 0:
-        figures["pad_eye_ratio"] = 0.0
-    else:
-        figures["pad_eye_ratio"] = min(pad_up, pad_low) / max(pad_up, pad_low)
     figures["vrefh_mv"] = 1e3 * thresholds["upper"]
     figures["vrefl_mv"] = 1e3 * thresholds["lower"]
 
@@ -147,37 +177,147 @@ def measure(w, vdd, run):
     counts = [decisions.level_edges(w.time, w[a], vdd, start, stop, deck.UI / 3) for a in AGGRESSORS]
     figures["aggressor_edges"] = eye.smaller(*counts)[0]
     figures.update(measure_energy(w, run))
-    return figures, at_slicer
+    return figures, at_slicer, thresholds
+
+
+def measure_pad(w, mirrored, run, thresholds):
+    """Pad eye ratio over the window and its mirror image taken as one pattern, and over the window alone."""
+    sent = deck.sent_symbols(run)
+    span = (0.0, deck.LATENCY_SPAN)
+    window = eye.measure(w.time, w[PAD], sent, deck.SYMBOL0, deck.UI, run.window, span, 1e-12, thresholds)
+    both = eye.measure_runs([(w.time, w[PAD], sent), (mirrored.time, mirrored[PAD], -sent)],
+                            deck.SYMBOL0, deck.UI, run.window, span, 1e-12, thresholds)
+    return {
+        "pad_eye_ratio": eye.height_ratio(both),
+        "pad_upper_eye_height_mv": 1e3 * both["upper"]["height"],
+        "pad_lower_eye_height_mv": 1e3 * both["lower"]["height"],
+        "pad_eye_ratio_window": eye.height_ratio(window),
+    }
+
+
+def measure_linear(pulse, vdd, lane_codes, run, thresholds, at_slicer):
+    """Linear estimate of the same symbols at the same swing and thresholds, aggressors silent, and the loss against it."""
+    swing = codes.swing_fraction(lane_codes.swing_code) * vdd
+    estimate = linear.estimate(*pulse, vdd, deck.sent_symbols(run), swing, run.window, thresholds)
+    height, width = eye.worst(estimate)
+    height_loss, width_loss = linear.loss(estimate, at_slicer)
+    figures = {"linear_eye_height_mv": 1e3 * height, "linear_eye_width_ui": width}
+    for name in eye.EYES:
+        figures[f"linear_{name}_eye_height_mv"] = 1e3 * estimate[name]["height"]
+        figures[f"linear_{name}_eye_width_ui"] = estimate[name]["width_ui"]
+    figures["eye_height_loss_mv"] = 1e3 * height_loss
+    figures["eye_width_loss_ui"] = width_loss
+    return figures
+
+
+def read_run(data, probes, run):
+    w = waves.read_wrdata(data, required=probes)
+    if w.time[-1] < run.stop * 0.999:
+        raise LaneError(f"the transient of {data.name} stopped at {w.time[-1]:.3e} s of {run.stop:.3e} s")
+    return w
+
+
+def code_figures(lane_codes):
+    figures = {"swing_code": lane_codes.swing_code, "tap": lane_codes.tap,
+               "zq_pu_code": lane_codes.zq_pu, "zq_pd_code": lane_codes.zq_pd,
+               "delay_code": lane_codes.delay_code,
+               "ladder_code_h": lane_codes.code_h, "ladder_code_l": lane_codes.code_l}
+    for name in codes.SLICERS:
+        figures[f"trim_{name}"] = getattr(lane_codes, f"trim_{name}")
+    return figures
+
+
+# BENCHES
+def run_lane(env, vdd, lane_codes, pulse, run=deck.LANE, model_wave=None):
+    """The whole slice at the given codes, with the mirror-image deck for the pad eye beside it.
+
+    Both decks run at the same time as two ngspice processes. Returns the figures, the lane's
+    waveforms and its eye at the slicer input.
+    """
+    header, netlist, run_dir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    lane_text = deck.build(header, netlist, ROOT, PROBES, lane_codes, run)
+    mirror_text = deck.mirror(header, netlist, ROOT, MIRROR_PROBES, lane_codes, run)
+    lane_job = start_run(run_dir, lane_text, "lane")
+    try:
+        mirror_job = start_run(run_dir, mirror_text, "mirror")
+    except OSError:
+        stop_run(lane_job)
+        raise
+    try:
+        lane_data, lane_cpu = finish_run(lane_job)
+        mirror_data, mirror_cpu = finish_run(mirror_job)
+    finally:
+        stop_run(lane_job)
+        stop_run(mirror_job)
+
+    w = read_run(lane_data, PROBES, run)
+    mirrored = read_run(mirror_data, MIRROR_PROBES, run)
+    figures, at_slicer, thresholds = measure(w, vdd, run)
+    figures.update(measure_pad(w, mirrored, run, thresholds))
+    figures.update(measure_linear(pulse, vdd, lane_codes, run, thresholds, at_slicer))
+    if model_wave:
+        figures.update(agreement.measure(model_wave, deck.sent_symbols(run), run.window, thresholds, at_slicer))
+    figures["lane_deck_cpu_min"] = lane_cpu / 60
+    figures["mirror_deck_cpu_min"] = mirror_cpu / 60
+    return figures, w, at_slicer
+
+
+def run_energy(env, vdd, lane_codes, run=deck.ENERGY):
+    text = deck.build(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, PROBES, lane_codes, run)
+    data, cpu = finish_run(start_run(env["SIGNOFF_DIR"], text, "lane"))
+    w = read_run(data, PROBES, run)
+    figures = {**measure_symbols(w, vdd, run), **measure_energy(w, run)}
+    figures["lane_deck_cpu_min"] = cpu / 60
+    return figures
+
+
+def model_bench():
+    """Block parameters at the corner, written for the model."""
+    from . import params
+    try:
+        env = environment()
+        figures = params.measure(env, Path(env["SIGNOFF_DIR"]) / "params")
+    except (LaneError, params.ParamError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane")
-    parser.add_argument("--bench", choices=("lane", "energy"), default="lane",
-                        help="lane: code 7, 84 symbols compared; energy: full swing, 40 symbols")
+    parser.add_argument("--bench", choices=("lane", "energy", "model"), default="lane",
+                        help="lane: code 7, 84 symbols compared; energy: full swing, 40 symbols; "
+                             "model: block parameters and bring-up on the model")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the eye at the slicer input to this PNG (default: $LANE_PLOT)")
+    parser.add_argument("--codes", default=os.environ.get("LANE_CODES"),
+                        help="bring-up report whose code lines replace the interim codes (default: $LANE_CODES)")
+    parser.add_argument("--model-wave", default=os.environ.get("LANE_MODEL_WAVE"),
+                        help="the model's slicer-input waveform for the same symbols and codes "
+                             "(default: $LANE_MODEL_WAVE)")
     args = parser.parse_args(argv)
+    if args.bench == "model":
+        return model_bench()
     try:
         env = environment()
         vdd = float(env["SIGNOFF_VDD"])
         run = deck.ENERGY if args.bench == "energy" else deck.LANE
-        impedance = zq_codes(env, vdd)
-        ladder = threshold_codes(env, vdd, run)
-        text = deck.build(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, PROBES, ladder, impedance, run)
-        data = simulate(env["SIGNOFF_DIR"], text, "lane")
-        w = waves.read_wrdata(data, required=PROBES)
-        if w.time[-1] < run.stop * 0.999:
-            raise LaneError(f"the transient stopped at {w.time[-1]:.3e} s of {run.stop:.3e} s")
-        if args.bench == "energy":
-            figures, at_slicer = {**measure_symbols(w, vdd, run), **measure_energy(w, run)}, None
+        pulse = pulse_response(env)
+        if args.codes:
+            lane_codes = codes.from_report(Path(args.codes).read_text())
         else:
-            figures, at_slicer = measure(w, vdd, run)
-    except (LaneError, ValueError, waves.WaveError, eye.EyeError, decisions.DecisionError,
-            energy.EnergyError) as err:
+            lane_codes = interim_codes(env, vdd, run, pulse, 8 if args.bench == "energy" else codes.SWING_CODE)
+        if args.bench == "energy":
+            figures, at_slicer = run_energy(env, vdd, lane_codes, run), None
+        else:
+            figures, w, at_slicer = run_lane(env, vdd, lane_codes, pulse, run, args.model_wave)
+    except (LaneError, OSError, ValueError, waves.WaveError, eye.EyeError, decisions.DecisionError,
+            energy.EnergyError, agreement.AgreementError) as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
-    figures["ladder_code_h"], figures["ladder_code_l"] = ladder
-    figures["zq_pu_code"], figures["zq_pd_code"] = impedance
+    figures.update(code_figures(lane_codes))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot and at_slicer:

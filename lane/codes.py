@@ -1,48 +1,128 @@
-"""Codes of the first transistor lane, each with its source. The same codes serve every corner."""
+"""Codes of the transistor lane: what the bring-up hands over, and the interim codes used until it does."""
 
-# SWING
-# Code 7 is the plan's expected selection at ss, and one of the two expected at tt.
+import re
+from dataclasses import dataclass, fields
+
+# INTERIM CODES
+# Code 7 is the plan's expected selection at tt. Code 64 is mid range of the strobe delay, the
+# starting point of the delay sweep. Zero trim because the lane has no mismatch. The ZQ codes come
+# from a DC sweep of one driver slice at the corner (lane/zq.py) and the ladder codes from the eye
+# centres of the channel's linear response (lane/linear.py), because the ISI of the open receiver
+# pulls both centres about 30 mV towards the middle level at tt.
 SWING_CODE = 7
-
-# IMPEDANCE
-# ZQ codes come from a DC sweep of one driver slice at the corner (lane/zq.py): the code whose leg
-# is nearest 800 ohm at the middle level, which is where calibration against the reference resistor
-# ends. Code 64 is nominal at tt.
-
-# STROBE DELAY
-# Code 64 is mid range, the plan's starting point for the delay sweep.
+TAP = 0
 DELAY_CODE = 64
-
-# THRESHOLDS
-# The ladder codes sit at the eye centres of the channel's linear response at the corner
-# (lane/linear.py), because the ISI of the open receiver pulls both centres towards the middle
-# level, about 30 mV inside the midpoints of the DC levels at tt.
-
-# SLICER TRIM
-# Zero trim: no mismatch in the lane, and offset calibration is not built yet.
 TRIM = 0
 CAL = 0
 
+SLICERS = ("uck", "lck", "ucb", "lcb")
 
-def swing_enables(code):
-    """Segment enables of the swing decoder (Table 1 of the reference design).
 
-    Driver segments TX_200, TX_100 and TX_50 carry 2, 4 and 8 slices per half, termination segments
-    PT_800, PT_400, PT_200 and PT_100 carry 1, 2, 4 and 8 slices: code k uses 4k data slices and
-    15 - 2k termination slices, and code 8 drops the termination.
+class CodeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Codes:
+    swing_code: int             # 1..8
+    tap: int                    # ffe_tap register, clipped by the swing decoder
+    zq_pu: int                  # active high, the slice takes it inverted
+    zq_pd: int
+    delay_code: int
+    code_h: int
+    code_l: int
+    trim_uck: int               # signed, -31..31
+    trim_lck: int
+    trim_ucb: int
+    trim_lcb: int
+
+    def __post_init__(self):
+        limits = {"swing_code": (1, 8), "tap": (0, 3), "zq_pu": (0, 127), "zq_pd": (0, 127),
+                  "delay_code": (0, 127), "code_h": (0, 127), "code_l": (0, 127)}
+        limits.update({f"trim_{name}": (-31, 31) for name in SLICERS})
+        for name, (low, high) in limits.items():
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise CodeError(f"{name} must be an integer, not {value!r}")
+            if not low <= value <= high:
+                raise CodeError(f"{name} = {value} lies outside {low}..{high}")
+
+    @property
+    def trims(self):
+        return [getattr(self, f"trim_{name}") for name in SLICERS]
+
+
+# BRING-UP REPORT
+# The bring-up testbench prints its codes as "name = number" lines; ffe_tap is the tap.
+REPORT_NAMES = {"swing_code": "swing_code", "ffe_tap": "tap", "zq_pu": "zq_pu", "zq_pd": "zq_pd",
+                "delay_code": "delay_code", "code_h": "code_h", "code_l": "code_l",
+                **{f"trim_{name}": f"trim_{name}" for name in SLICERS}}
+
+
+def from_report(text):
+    """Codes from the bring-up's printed lines; a code missing, repeated or not an integer is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in REPORT_NAMES:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise CodeError(f"bring-up report gives {name} twice")
+        try:
+            found[name] = int(value)
+        except ValueError:
+            raise CodeError(f"bring-up report: {name} = {value} is not an integer") from None
+    missing = [name for name in REPORT_NAMES if name not in found]
+    if missing:
+        raise CodeError(f"bring-up report lacks {', '.join(missing)}")
+    return Codes(**{REPORT_NAMES[name]: value for name, value in found.items()})
+
+
+def as_report(codes):
+    """The codes as the bring-up prints them."""
+    names = {field: name for name, field in REPORT_NAMES.items()}
+    return "".join(f"{names[f.name]} = {getattr(codes, f.name)}\n" for f in fields(codes))
+
+
+# SWING DECODER
+def decode(swing_code, tap):
+    """Slices per half of the main and tap segments, and termination slices, for a swing code and tap.
+
+    Codes 1 to 7 clip the tap to half the code; code 8 clips it to 3 and drops the termination.
     """
-    if not 1 <= code <= 8:
-        raise ValueError("swing code runs from 1 to 8")
-    data = 7 if code == 8 else code
-    termination = 0 if code == 8 else 15 - 2 * code
-    tx = [(data >> bit) & 1 for bit in range(3)]
-    pt = [(termination >> bit) & 1 for bit in range(4)]
-    return tx, pt
+    if not 1 <= swing_code <= 8:
+        raise CodeError("swing code runs from 1 to 8")
+    if not 0 <= tap <= 3:
+        raise CodeError("tap runs from 0 to 3")
+    if swing_code == 8:
+        return 14 - tap, tap, 0
+    tap = min(tap, swing_code // 2)
+    return 2 * swing_code - tap, tap, 15 - 2 * swing_code
 
 
-def swing_fraction(code):
-    """Open-circuit swing at the receiver as a share of VDD."""
-    return 1.0 if code == 8 else 4 * code / 30
+def swing_enables(swing_code, tap=0):
+    """Enables of TX_200, TX_100, TX_50 and of PT_800, PT_400, PT_200, PT_100 on the transistor slice.
+
+    The transistor transmitter has no TX_400, FFE_400 or FFE_200 segment yet, so a code that needs
+    one is refused rather than sent without it.
+    """
+    main, taps, termination = decode(swing_code, tap)
+    lacking = []
+    if main & 1:
+        lacking.append(f"TX_400 ({main} main slices per half)")
+    if taps:
+        lacking.append(f"FFE_400 and FFE_200 ({taps} tap slices per half)")
+    if lacking:
+        raise CodeError(f"swing code {swing_code} with tap {tap} needs segments that the transistor "
+                        f"transmitter lacks: {', '.join(lacking)}")
+    return bits(main >> 1, 3), bits(termination, 4)
+
+
+def swing_fraction(swing_code):
+    """Open-circuit swing at the receiver as a share of VDD, without a tap."""
+    main, _, termination = decode(swing_code, 0)
+    return main / (main + termination)
 
 
 def bits(value, width):
@@ -52,5 +132,5 @@ def bits(value, width):
 def trim_bits(trim):
     """Sign-magnitude slicer trim: bit 5 is the sign, bits 4..0 the magnitude."""
     if not -31 <= trim <= 31:
-        raise ValueError("trim runs from -31 to 31")
+        raise CodeError("trim runs from -31 to 31")
     return bits(abs(trim), 5) + [1 if trim < 0 else 0]

@@ -1,8 +1,9 @@
-"""The transistor lane deck: bench sources around the slice."""
+"""The transistor lane decks: bench sources around the slice, and around the transmitter and channel."""
 
 from dataclasses import dataclass
 
-from . import codes, pam3
+from . import pam3
+from .codes import CAL, bits, swing_enables, trim_bits
 
 UI = 125e-12
 WORD_PERIOD = 4 * UI            # the 2 GHz serialiser clock
@@ -42,7 +43,6 @@ TAIL = 8                        # symbols sent after the window, so the pipeline
 
 @dataclass(frozen=True)
 class Run:
-    swing_code: int
     settle: int
     compared: int
 
@@ -60,9 +60,11 @@ class Run:
 
 
 # RUNS
-# The lane compares 84 symbols after 20 settling ones; the energy run takes 40 at full swing.
-LANE = Run(swing_code=codes.SWING_CODE, settle=20, compared=84)
-ENERGY = Run(swing_code=8, settle=20, compared=40)
+# The lane compares 84 symbols after 20 settling ones; the energy run takes 40.
+LANE = Run(settle=20, compared=84)
+ENERGY = Run(settle=20, compared=40)
+
+RECEIVED = ["q_uck0", "q_uck1", "q_lck0", "q_lck1", "q_ucb0", "q_ucb1", "q_lcb0", "q_lcb1", "ck2_i", "ck2_q"]
 
 
 def pwl(levels, start, period, edge):
@@ -97,17 +99,10 @@ def aggressor_symbols(run):
     return [pam3.prbs7_symbols(run.sent, seed) for seed in AGGRESSOR_SEEDS]
 
 
-def build(header, netlist, root, probes, ladder, impedance, run):
-    symbols = sent_symbols(run)
+def bench_sources(symbols, aggressors, inverted_strobe=False):
+    """Supply, transmit clocks, serialiser inputs, aggressors and the forwarded strobe."""
     up, dn = pam3.rails(symbols)
     lines = [
-        "julswingslice lane, PAM3 PRBS7 at 8 GBd with both aggressors",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/circuits/tx_slice.sp",
-        f".include {root}/circuits/rx_slice.sp",
-        f".include {root}/circuits/slice.sp",
-        "",
         "* SUPPLY",
         "* The run starts from rest with the supply ramping up, as at power-on; dynamic latches and",
         "* floating trim nodes give no DC operating point.",
@@ -130,7 +125,7 @@ def build(header, netlist, root, probes, ladder, impedance, run):
             lines.append(f"rd_{rail_name}{k} d_{rail_name}{k}_src d_{rail_name}{k} {DATA_SOURCE_OHM}")
 
     lines += ["", "* AGGRESSORS"]
-    for n, agg in enumerate(aggressor_symbols(run), start=1):
+    for n, agg in enumerate(aggressors, start=1):
         # edges half a UI after the victim's, so their crosstalk lands in the victim's eye centre
         start = SYMBOL0 + UI / 2
         lines.append(f"vagg{n} agg{n}_src 0 pwl({pwl(symbol_levels(agg), start, UI, AGGRESSOR_EDGE)})")
@@ -139,46 +134,25 @@ def build(header, netlist, root, probes, ladder, impedance, run):
     lines += ["", "* FORWARDED STROBE"]
     period = 2 * UI
     width = UI - STROBE_EDGE
-    lines.append(f"vwck_t wck_t_src 0 pulse(0 {{vdd}} {STROBE_FIRST_EDGE:.4e} {STROBE_EDGE:.1e} {STROBE_EDGE:.1e} "
+    low, high = ("{vdd}", "0") if inverted_strobe else ("0", "{vdd}")
+    lines.append(f"vwck_t wck_t_src 0 pulse({low} {high} {STROBE_FIRST_EDGE:.4e} {STROBE_EDGE:.1e} {STROBE_EDGE:.1e} "
                  f"{width:.4e} {period:.4e})")
-    lines.append(f"vwck_c wck_c_src 0 pulse({{vdd}} 0 {STROBE_FIRST_EDGE:.4e} {STROBE_EDGE:.1e} {STROBE_EDGE:.1e} "
+    lines.append(f"vwck_c wck_c_src 0 pulse({high} {low} {STROBE_FIRST_EDGE:.4e} {STROBE_EDGE:.1e} {STROBE_EDGE:.1e} "
                  f"{width:.4e} {period:.4e})")
     lines.append(f"rwck_t wck_t_src wck_t_tx {LINE_SOURCE_OHM}")
     lines.append(f"rwck_c wck_c_src wck_c_tx {LINE_SOURCE_OHM}")
+    return lines
 
-    lines += ["", "* DIVIDER RESET FROM THE SEQUENCER"]
-    lines.append(f"vreset reset_src 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + DATA_EDGE:.4e} 0)")
-    lines.append(f"rreset reset_src reset {DATA_SOURCE_OHM}")
 
-    tx, pt = codes.swing_enables(run.swing_code)
-    code_h, code_l = ladder
-    trim = codes.trim_bits(codes.TRIM)
-    ports = (
-        [f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
-        + [f"ck{p}_in" for p in (0, 90, 180, 270)]
-        + [tie(b) for b in tx] + [tie(b) for b in pt] + [tie(1 - b) for b in pt]
-        + [tie(1 - b) for b in codes.bits(impedance[0], 7)] + [tie(b) for b in codes.bits(impedance[1], 7)]
-        + ["agg1_tx", "agg2_tx", "agg1_rx", "agg2_rx", "wck_t_tx", "wck_c_tx"]
-        + [tie(b) for b in codes.bits(codes.DELAY_CODE, 7)]
-        + [tie(b) for b in codes.bits(code_h, 7)] + [tie(b) for b in codes.bits(code_l, 7)]
-        + [tie(b) for b in trim] * 4
-        + [tie(codes.CAL), "reset"]
-        + ["q_uck0", "q_uck1", "q_lck0", "q_lck1", "q_ucb0", "q_ucb1", "q_lcb0", "q_lcb1", "ck2_i", "ck2_q"]
-        + ["tx_pad", "rx_pad", SUPPLY, "0"]
-    )
-    lines += ["", "* THE SLICE", "* Static codes are tied to the rails as the logic's flops would hold them."]
-    lines.append("xslice " + " ".join(ports) + " slice")
+def transmitter_ties(codes):
+    """Static ports of tx_slice from seg_en0 to zq_pd6, tied as the logic's flops hold them."""
+    tx, pt = swing_enables(codes.swing_code, codes.tap)
+    return ([tie(b) for b in tx] + [tie(b) for b in pt] + [tie(1 - b) for b in pt]
+            + [tie(1 - b) for b in bits(codes.zq_pu, 7)] + [tie(b) for b in bits(codes.zq_pd, 7)])
 
-    lines += ["", "* THRESHOLDS START SETTLED",
-              "* The ladder codes were loaded before this run, so its decoupled outputs start at their values.",
-              f".ic v(xslice.xrx.vrefh)={{(0.5 + 0.4*{code_h}/128)*vdd}} v(xslice.xrx.vrefl)={{(0.1 + 0.4*{code_l}/128)*vdd}}"
-              f" v(xslice.xrx.vmid)={{vdd/2}}"]
 
-    lines += ["", "* RTL LOADS"]
-    for q in ("q_uck0", "q_uck1", "q_lck0", "q_lck1", "q_ucb0", "q_ucb1", "q_lcb0", "q_lcb1", "ck2_i", "ck2_q"):
-        lines.append(f"cl_{q} {q} 0 {{{DEMUX_LOAD}*cspread + cwire*cspread}}")
-
-    lines += [
+def transient(run, probes, name):
+    return [
         "",
         "* Gear integration takes about a third fewer steps than trapezoidal on this deck.",
         ".options method=gear klu",
@@ -188,8 +162,96 @@ def build(header, netlist, root, probes, ladder, impedance, run):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "wrdata lane.data " + " ".join(probes),
+        f"wrdata {name}.data " + " ".join(probes),
         ".endc",
         ".end",
     ]
+
+
+def build(header, netlist, root, probes, codes, run, name="lane"):
+    """The whole slice on the victim's PRBS7 symbols with both aggressors, at the given codes."""
+    ties = transmitter_ties(codes)
+    lines = [
+        "julswingslice lane, PAM3 PRBS7 at 8 GBd with both aggressors",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuits/tx_slice.sp",
+        f".include {root}/circuits/rx_slice.sp",
+        f".include {root}/circuits/slice.sp",
+        "",
+    ]
+    lines += bench_sources(sent_symbols(run), aggressor_symbols(run))
+
+    lines += ["", "* DIVIDER RESET FROM THE SEQUENCER"]
+    lines.append(f"vreset reset_src 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + DATA_EDGE:.4e} 0)")
+    lines.append(f"rreset reset_src reset {DATA_SOURCE_OHM}")
+
+    ports = (
+        [f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
+        + [f"ck{p}_in" for p in (0, 90, 180, 270)]
+        + ties
+        + ["agg1_tx", "agg2_tx", "agg1_rx", "agg2_rx", "wck_t_tx", "wck_c_tx"]
+        + [tie(b) for b in bits(codes.delay_code, 7)]
+        + [tie(b) for b in bits(codes.code_h, 7)] + [tie(b) for b in bits(codes.code_l, 7)]
+        + [tie(b) for trim in codes.trims for b in trim_bits(trim)]
+        + [tie(CAL), "reset"]
+        + RECEIVED
+        + ["tx_pad", "rx_pad", SUPPLY, "0"]
+    )
+    lines += ["", "* THE SLICE", "* Static codes are tied to the rails as the logic's flops would hold them."]
+    lines.append("xslice " + " ".join(ports) + " slice")
+
+    lines += ["", "* THRESHOLDS START SETTLED",
+              "* The ladder codes were loaded before this run, so its decoupled outputs start at their values.",
+              f".ic v(xslice.xrx.vrefh)={{(0.5 + 0.4*{codes.code_h}/128)*vdd}} "
+              f"v(xslice.xrx.vrefl)={{(0.1 + 0.4*{codes.code_l}/128)*vdd}} v(xslice.xrx.vmid)={{vdd/2}}"]
+
+    lines += ["", "* RTL LOADS"]
+    for q in RECEIVED:
+        lines.append(f"cl_{q} {q} 0 {{{DEMUX_LOAD}*cspread + cwire*cspread}}")
+
+    lines += transient(run, probes, name)
+    return "\n".join(lines) + "\n"
+
+
+def mirror(header, netlist, root, probes, codes, run, name="mirror"):
+    """Transmitter, pads and channel on the lane's pattern with every symbol negated, at the same codes.
+
+    The strobe is inverted too, so the deck is the lane's mirror image about the middle level. The
+    receiver ends at the slicer input network (pad, CDM resistor, wire load) of rx_slice; the slicer
+    gates and the strobe receiver are left out.
+    """
+    lines = [
+        "julswingslice pad eye, mirror image of the lane pattern",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuits/tx_slice.sp",
+        "",
+    ]
+    lines += bench_sources(-sent_symbols(run), [-agg for agg in aggressor_symbols(run)], inverted_strobe=True)
+
+    ports = ([f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
+             + [f"ck{p}_in" for p in (0, 90, 180, 270)] + transmitter_ties(codes) + ["tx_pad", SUPPLY, "0"])
+    lines += ["", "* TRANSMITTER"]
+    lines.append("xtx " + " ".join(ports) + " tx_slice")
+
+    lines += [
+        "",
+        "* CHANNEL",
+        f"xpad_a1 agg1_tx {SUPPLY} 0 pad",
+        f"xpad_a2 agg2_tx {SUPPLY} 0 pad",
+        "xch agg1_tx tx_pad agg2_tx wck_t_tx wck_c_tx agg1_rx rx_pad agg2_rx wck_t wck_c channel",
+        f"xpad_a1_rx agg1_rx {SUPPLY} 0 pad",
+        f"xpad_a2_rx agg2_rx {SUPPLY} 0 pad",
+        "",
+        "* RECEIVER PADS",
+        f"xpad_dq rx_pad {SUPPLY} 0 pad",
+        f"xpad_wt wck_t {SUPPLY} 0 pad",
+        f"xpad_wc wck_c {SUPPLY} 0 pad",
+        "rcdm rx_pad rx_in {50*rspread}",
+        "cw_rx_in rx_in 0 {cwire*cspread}",
+        "cw_wck_t wck_t 0 {cwire*cspread}",
+        "cw_wck_c wck_c 0 {cwire*cspread}",
+    ]
+    lines += transient(run, probes, name)
     return "\n".join(lines) + "\n"

@@ -53,10 +53,32 @@ def measure(time, volts, symbols, t0, ui, window, delay_span, step, thresholds):
     thresholds maps "upper" and "lower" to the slicer reference in volts. The delay is searched over
     delay_span = (start, stop) in steps of step seconds.
     """
+    return measure_runs([(time, volts, symbols)], t0, ui, window, delay_span, step, thresholds)
+
+
+def measure_runs(runs, t0, ui, window, delay_span, step, thresholds):
+    """The eye of several runs of one circuit taken as one pattern.
+
+    runs is a list of (time, volts, symbols) on the same time base. At every delay each sub-eye keeps
+    its lowest high sample and its highest low sample over all runs, so each height is the worst that
+    any run shows at a common sampling instant.
+    """
     delays = np.arange(delay_span[0], delay_span[1] + step / 2, step)
     if len(delays) < 3:
         raise EyeError("delay span holds fewer than three steps")
-    eyes = openings(time, volts, symbols, t0, ui, delays, window)
+    if not runs:
+        raise EyeError("no run to measure")
+    eyes = None
+    for time, volts, symbols in runs:
+        found = openings(time, volts, symbols, t0, ui, delays, window)
+        if eyes is None:
+            eyes = found
+            continue
+        for name in EYES:
+            eyes[name + "_high_min"] = np.minimum(eyes[name + "_high_min"], found[name + "_high_min"])
+            eyes[name + "_low_max"] = np.maximum(eyes[name + "_low_max"], found[name + "_low_max"])
+            eyes[name] = eyes[name + "_high_min"] - eyes[name + "_low_max"]
+
     result = {}
     for name in EYES:
         opening = eyes[name]
@@ -80,6 +102,20 @@ def measure(time, volts, symbols, t0, ui, window, delay_span, step, thresholds):
             "centre_v": float(centre_volts),
         }
     return result
+
+
+def worst(result):
+    """Smaller height (V) and smaller width (UI) of the two sub-eyes, each on its own."""
+    return (smaller(result["upper"]["height"], result["lower"]["height"])[0],
+            smaller(result["upper"]["width_ui"], result["lower"]["width_ui"])[0])
+
+
+def height_ratio(result):
+    """Smaller over larger sub-eye height; zero when either eye is closed."""
+    upper, lower = result["upper"]["height"], result["lower"]["height"]
+    if upper <= 0 or lower <= 0:
+        return 0.0
+    return min(upper, lower) / max(upper, lower)
 
 
 def smaller(first, second):

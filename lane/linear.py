@@ -59,14 +59,29 @@ def superpose(time, pulse, vdd, symbols, swing):
     return np.arange(length) * step, wave
 
 
+def estimate(time, pulse, vdd, symbols, swing, window, thresholds):
+    """Eyes of the linear estimate: an ideal transmitter at the given swing, aggressors silent.
+
+    Symbol 0 launches at t = 0 of the superposed waveform, so the delays are not those of the lane.
+    """
+    t, v = superpose(time, pulse, vdd, symbols, swing)
+    span = (0.0, min(1.5e-9, t[-1] - window[1] * deck.UI - deck.UI))
+    return eye.measure(t, v, symbols, 0.0, deck.UI, window, span, 1e-12, thresholds)
+
+
 def thresholds(time, pulse, vdd, symbols, swing, window):
     """Eye centres (V) of the upper and lower sub-eyes of the linear estimate."""
-    t, v = superpose(time, pulse, vdd, symbols, swing)
     mid = vdd / 2
     ideal = {"upper": mid + swing / 4, "lower": mid - swing / 4}
-    span = (0.0, min(1.5e-9, t[-1] - window[1] * deck.UI - deck.UI))
-    result = eye.measure(t, v, symbols, 0.0, deck.UI, window, span, 1e-12, ideal)
+    result = estimate(time, pulse, vdd, symbols, swing, window, ideal)
     return {name: result[name]["centre_v"] for name in ("upper", "lower")}, result
+
+
+def loss(linear_eye, measured):
+    """Height (V) and width (UI) that the measured eye lost against the estimate, smaller eye of each."""
+    height, width = eye.worst(linear_eye)
+    measured_height, measured_width = eye.worst(measured)
+    return height - measured_height, width - measured_width
 
 
 def ladder_codes(centres, vdd):

@@ -283,3 +283,104 @@ def test_zq_missing_or_wrong_sign_fails():
     log = "\n".join(f"i(vpu{c}) = {-1e-4:.6e}\ni(vpd{c}) = {-1e-4:.6e}" for c in zq.CODES)
     with pytest.raises(ValueError):
         zq.leg_resistances(zq.read_currents(log), 0.7)
+
+
+# PAD EYE OVER THE WINDOW AND ITS MIRROR IMAGE
+def slow_channel_pulse(time):
+    """A UI pulse with 30 ps ramps and a slow tail, which favours one eye on a short window."""
+    ramp = np.clip(time / 30e-12, 0, 1) - np.clip((time - UI) / 30e-12, 0, 1)
+    tail = 0.25 * np.exp(-np.clip(time - UI, 0, None) / 150e-12) * np.clip((time - UI) / 30e-12, 0, 1)
+    return 0.7 * (0.8 * ramp + tail)
+
+
+def pad_runs():
+    from lane import linear
+    time = np.arange(0, 2e-9, 1e-12)
+    pulse = slow_channel_pulse(time)
+    window = linear.superpose(time, pulse, 0.7, SYMBOLS, 0.6)
+    mirror = linear.superpose(time, pulse, 0.7, -SYMBOLS, 0.6)
+    return (*window, SYMBOLS), (*mirror, -SYMBOLS)
+
+
+def pad_eye(runs):
+    return eye.measure_runs(runs, 0.0, UI, (20, 104), (0.0, 1.2e-9), 1e-12, {"upper": 0.5, "lower": 0.2})
+
+
+def test_mirror_image_balances_a_linear_channel():
+    window, mirror = pad_runs()
+    assert np.allclose(mirror[1], 0.7 - window[1])
+    alone = pad_eye([window])
+    # the window alone favours the lower eye on this channel; its mirror image favours the upper one
+    assert alone["upper"]["height"] < 0.9 * alone["lower"]["height"]
+    assert eye.height_ratio(alone) < 0.9
+    flipped = pad_eye([mirror])
+    assert flipped["lower"]["height"] == pytest.approx(alone["upper"]["height"], abs=1e-6)
+    both = pad_eye([window, mirror])
+    assert eye.height_ratio(both) == pytest.approx(1.0, abs=1e-6)
+    assert both["lower"]["height"] == pytest.approx(alone["upper"]["height"], abs=1e-6)
+
+
+def test_runs_combine_to_the_worst_of_each_eye_in_both_orders():
+    full = pam3_wave(SYMBOLS, 0.0, UI, RISE)
+    squeezed = pam3_wave(SYMBOLS, 0.0, UI, RISE, levels=(0.0, 0.3, 1.0))
+    thresholds = {"upper": 0.65, "lower": 0.15}
+    for runs in ([(*full, SYMBOLS), (*squeezed, SYMBOLS)], [(*squeezed, SYMBOLS), (*full, SYMBOLS)]):
+        result = eye.measure_runs(runs, 0.0, UI, (20, 104), (0.0, 2 * UI), 0.5e-12, thresholds)
+        # upper: +1 at 1.0 against 0 at 0.5 in the full run; lower: 0 at 0.3 against -1 at 0
+        assert result["upper"]["height"] == pytest.approx(0.5, abs=1e-3)
+        assert result["lower"]["height"] == pytest.approx(0.3, abs=1e-3)
+        assert eye.height_ratio(result) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_combined_runs_share_one_sampling_instant():
+    # the second run is 40 ps late, so at any common delay one of the two sits on its ramps
+    early = pam3_wave(SYMBOLS, 0.0, UI, RISE)
+    late = pam3_wave(SYMBOLS, 40e-12, UI, RISE)
+    alone = measure(*early)
+    both = eye.measure_runs([(*early, SYMBOLS), (*late, SYMBOLS)], 0.0, UI, (20, 104), (0.0, 2 * UI), 0.5e-12,
+                            {"upper": 0.75, "lower": 0.25})
+    assert both["upper"]["width_ui"] == pytest.approx(alone["upper"]["width_ui"] - 40 / 125, abs=0.01)
+
+
+def test_ratio_and_worst_in_both_orders():
+    first = {"upper": {"height": 0.06, "width_ui": 0.45}, "lower": {"height": 0.08, "width_ui": 0.40}}
+    second = {"upper": first["lower"], "lower": first["upper"]}
+    for result in (first, second):
+        assert eye.height_ratio(result) == pytest.approx(0.75)
+        assert eye.worst(result) == (0.06, 0.40)
+    closed = {"upper": {"height": -0.01, "width_ui": 0.0}, "lower": {"height": 0.08, "width_ui": 0.40}}
+    assert eye.height_ratio(closed) == 0.0
+    assert eye.height_ratio({"upper": closed["lower"], "lower": closed["upper"]}) == 0.0
+
+
+def test_no_run_fails():
+    with pytest.raises(eye.EyeError):
+        eye.measure_runs([], 0.0, UI, (20, 104), (0.0, 2 * UI), 0.5e-12, {"upper": 0.75, "lower": 0.25})
+
+
+# LINEAR ESTIMATE AGAINST THE TRANSISTORS
+def test_linear_estimate_at_given_thresholds():
+    from lane import linear
+    time = np.arange(0, 1e-9, 1e-12)
+    pulse = 0.7 * np.clip(np.minimum(time / 50e-12, (UI + 50e-12 - time) / 50e-12), 0, 1)
+    swing = 0.6
+    centred = linear.estimate(time, pulse, 0.7, SYMBOLS, swing, (20, 104), {"upper": 0.5, "lower": 0.2})
+    for name in ("upper", "lower"):
+        assert centred[name]["height"] == pytest.approx(swing / 2, abs=2e-3)
+        assert centred[name]["width_ui"] == pytest.approx((UI - 25e-12) / UI, abs=0.01)
+    # 30 mV above the upper centre, a one-level ramp of 300 mV over 50 ps crosses 5 ps off its middle
+    high = linear.estimate(time, pulse, 0.7, SYMBOLS, swing, (20, 104), {"upper": 0.53, "lower": 0.2})
+    assert high["upper"]["width_ui"] < centred["upper"]["width_ui"] - 0.03
+    assert high["lower"]["width_ui"] == pytest.approx(centred["lower"]["width_ui"])
+
+
+def test_loss_against_the_estimate():
+    from lane import linear
+    estimate = {"upper": {"height": 0.30, "width_ui": 0.60}, "lower": {"height": 0.25, "width_ui": 0.70}}
+    measured = {"upper": {"height": 0.20, "width_ui": 0.50}, "lower": {"height": 0.22, "width_ui": 0.45}}
+    height, width = linear.loss(estimate, measured)
+    assert height == pytest.approx(0.05)
+    assert width == pytest.approx(0.15)
+    height, width = linear.loss(measured, estimate)
+    assert height == pytest.approx(-0.05)
+    assert width == pytest.approx(-0.15)

@@ -1,0 +1,181 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from lane import codes, deck
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "lane_codes"
+
+# Every code with a pattern of its own, so a swapped or inverted port shows.
+CODES = codes.Codes(swing_code=6, tap=0, zq_pu=83, zq_pd=44, delay_code=97, code_h=61, code_l=70,
+                    trim_uck=-3, trim_lck=7, trim_ucb=0, trim_lcb=-17)
+
+
+def ports_of(path, name):
+    """Port names of a subcircuit, continuation lines joined."""
+    text = path.read_text()
+    match = re.search(rf"^\.subckt {name} (.*?)\n(?!\+)", text, re.M | re.S)
+    return match.group(1).replace("\n+", " ").split()
+
+
+def instance(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return line.split()[1:-1]
+
+
+def tied(nodes, port):
+    return {deck.SUPPLY: 1, "0": 0}[nodes[port]]
+
+
+def value(nodes, prefix, width, inverted=False):
+    bits = [tied(nodes, f"{prefix}{bit}") for bit in range(width)]
+    if inverted:
+        bits = [1 - b for b in bits]
+    return sum(b << n for n, b in enumerate(bits))
+
+
+def signed_trim(nodes, slicer):
+    magnitude = value(nodes, f"trim_{slicer}", 5)
+    return -magnitude if tied(nodes, f"trim_{slicer}5") else magnitude
+
+
+# BRING-UP REPORT
+def test_report_gives_every_code():
+    assert codes.from_report((CASES / "bring_up.txt").read_text()) == CODES
+
+
+def test_report_round_trip():
+    assert codes.from_report(codes.as_report(CODES)) == CODES
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("zq_pd = 44\n", ""),
+    lambda text: text.replace("code_l = 70", "code_l = 7O"),
+    lambda text: text.replace("trim_lcb = -17", "trim_lcb = -17.5"),
+    lambda text: text + "swing_code = 7\n",
+    lambda text: text.replace("trim_uck = -3", "trim_uck = -32"),
+    lambda text: "",
+])
+def test_bad_report_fails(change):
+    text = change((CASES / "bring_up.txt").read_text())
+    with pytest.raises(codes.CodeError):
+        codes.from_report(text)
+
+
+def test_codes_out_of_range_fail():
+    for name, bad in (("swing_code", 0), ("swing_code", 9), ("tap", 4), ("zq_pu", 128), ("delay_code", -1),
+                      ("code_h", 128), ("trim_ucb", 32), ("zq_pd", True), ("code_l", 61.0)):
+        with pytest.raises(codes.CodeError):
+            replace(CODES, **{name: bad})
+
+
+# SWING DECODER
+def test_decoder_slices():
+    assert codes.decode(7, 0) == (14, 0, 1)
+    assert codes.decode(7, 3) == (11, 3, 1)
+    assert codes.decode(2, 3) == (3, 1, 11)
+    assert codes.decode(1, 3) == (2, 0, 13)
+    assert codes.decode(8, 3) == (11, 3, 0)
+    assert codes.decode(8, 0) == (14, 0, 0)
+
+
+def test_swing_enables_and_fraction():
+    assert codes.swing_enables(7) == ([1, 1, 1], [1, 0, 0, 0])
+    assert codes.swing_enables(4) == ([0, 0, 1], [1, 1, 1, 0])
+    assert codes.swing_enables(1) == ([1, 0, 0], [1, 0, 1, 1])
+    assert codes.swing_enables(8) == ([1, 1, 1], [0, 0, 0, 0])
+    assert codes.swing_fraction(7) == pytest.approx(28 / 30)
+    assert codes.swing_fraction(1) == pytest.approx(4 / 30)
+    assert codes.swing_fraction(8) == 1.0
+
+
+def test_tap_is_refused():
+    with pytest.raises(codes.CodeError, match="FFE_400"):
+        codes.swing_enables(7, 2)
+    # the decoder clips the tap to half the code, so code 1 sends no tap slice
+    assert codes.swing_enables(1, 3) == codes.swing_enables(1, 0)
+
+
+def test_odd_main_count_is_refused():
+    with pytest.raises(codes.CodeError, match="TX_400"):
+        codes.swing_enables(7, 1)
+    with pytest.raises(codes.CodeError, match="TX_400"):
+        codes.swing_enables(8, 3)
+
+
+# DECKS
+def test_lane_deck_ties_every_code_to_its_port():
+    text = deck.build("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
+    nodes = dict(zip(ports_of(ROOT / "circuits" / "slice.sp", "slice"), instance(text, "xslice")))
+    assert len(nodes) == len(instance(text, "xslice"))
+    assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
+    assert value(nodes, "zq_pd", 7) == 44
+    assert value(nodes, "dly", 7) == 97
+    assert value(nodes, "code_h", 7) == 61
+    assert value(nodes, "code_l", 7) == 70
+    assert [signed_trim(nodes, s) for s in codes.SLICERS] == [-3, 7, 0, -17]
+    assert [tied(nodes, f"seg_en{k}") for k in range(3)] == [0, 1, 1]
+    assert [tied(nodes, f"pt_en{k}") for k in range(4)] == [1, 1, 0, 0]
+    assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
+    assert tied(nodes, "cal") == 0
+    assert "vrefh)={(0.5 + 0.4*61/128)*vdd}" in text and "vrefl)={(0.1 + 0.4*70/128)*vdd}" in text
+
+
+def test_mirror_deck_ties_the_same_transmitter_codes():
+    text = deck.mirror("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
+    nodes = dict(zip(ports_of(ROOT / "circuits" / "tx_slice.sp", "tx_slice"), instance(text, "xtx")))
+    assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
+    assert value(nodes, "zq_pd", 7) == 44
+    assert [tied(nodes, f"seg_en{k}") for k in range(3)] == [0, 1, 1]
+    assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
+    assert nodes["pad"] == "tx_pad"
+
+
+def sources(text):
+    """Source values by name, a PWL as its list of points."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("v"):
+            name, _, _, value = line.split(None, 3)
+            found[name] = value[value.index("(") + 1:value.rindex(")")].split()
+    return found
+
+
+def test_mirror_deck_negates_every_symbol():
+    lane = sources(deck.build("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE))
+    mirror = sources(deck.mirror("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE))
+
+    # a negated symbol's up rail is the original's dn rail
+    for k in range(4):
+        assert mirror[f"vd_up{k}"] == lane[f"vd_dn{k}"]
+        assert mirror[f"vd_dn{k}"] == lane[f"vd_up{k}"]
+
+    negated = {"{vdd}": "0", "{vdd/2}": "{vdd/2}", "0": "{vdd}"}
+    for n in (1, 2):
+        assert mirror[f"vagg{n}"][0::2] == lane[f"vagg{n}"][0::2]
+        assert mirror[f"vagg{n}"][1::2] == [negated[level] for level in lane[f"vagg{n}"][1::2]]
+        assert "{vdd/2}" in lane[f"vagg{n}"]
+
+    assert mirror["vwck_t"] == lane["vwck_c"] and mirror["vwck_c"] == lane["vwck_t"]
+    assert mirror["vck0"] == lane["vck0"]
+
+
+def test_mirror_deck_keeps_the_receiver_input_network():
+    text = deck.mirror("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
+    receiver = (ROOT / "circuits" / "rx_slice.sp").read_text()
+    for line in ("rcdm rx_pad rx_in {50*rspread}", "xpad_dq rx_pad vdd vss pad", "cw_rx_in rx_in vss {cwire*cspread}"):
+        assert line in receiver
+        assert line.replace(" vdd vss", f" {deck.SUPPLY} 0").replace(" vss ", " 0 ") in text
+
+
+@pytest.mark.parametrize("build", [deck.build, deck.mirror])
+def test_decks_refuse_a_tap(build):
+    tapped = replace(CODES, swing_code=7, tap=2)
+    with pytest.raises(codes.CodeError, match="FFE_400"):
+        build("header", "netlist", ROOT, ["v(rx_pad)"], tapped, deck.LANE)
+    odd = replace(CODES, swing_code=7, tap=1)
+    with pytest.raises(codes.CodeError, match="TX_400"):
+        build("header", "netlist", ROOT, ["v(rx_pad)"], odd, deck.LANE)
