@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/julswingslice.toml
 CORNER ?= tt
 
-.PHONY: all venv test signoff check lane plots pending blocks clean
+.PHONY: all venv test signoff check lane plots pending blocks clean sim rtl-check
 
 all: check
 
@@ -23,13 +23,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-check: test signoff pending
+check: sim rtl-check test signoff pending
 
 # the main job: the transistor lane at one corner, with its eye plot
-lane: venv
+lane: venv sim
 	LANE_PLOT=$(CURDIR)/build/lane_eye_$(CORNER).png signoff sim $(CONFIG) lane --corner $(CORNER)
 
-plots: venv
+plots: venv sim
 	-LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt
 	-CHANNEL_PLOT=$(CURDIR)/doc/plots/channel_loss.png signoff sim $(CONFIG) channel --corner tt
 
@@ -45,3 +45,29 @@ blocks: venv
 	  'for corner in tt ss ff; do signoff sim $(CONFIG) {} --corner $$corner > build/blocks/{}.$$corner.txt 2>&1; \
 	   cat build/signoff/julswingslice.sim.{}/spec/{}/$$corner/*.log > build/blocks/{}.$$corner.log; done'
 	$(PYTHON) tools/blocks_table.py build/blocks
+
+# SIMULATION BUILDS
+# Verilator binaries of the model and logic benches, and the Icarus image of the reset test
+MODEL_SV := model/model_files.sv $(filter-out model/model_files.sv,$(sort $(wildcard model/*.sv)))
+RTL_SV := $(sort $(wildcard rtl/*.sv))
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay -O2 -j 2
+
+sim: build/sim/bringup/bringup_tb build/sim/model_eye/eye_tb build/sim/reset/reset_tb.vvp
+
+build/sim/bringup/bringup_tb: benches/logic/bringup_tb.sv $(MODEL_SV) $(RTL_SV)
+	rm -rf $(@D) && mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) -Mdir $(@D) -o $(@F) --top-module bringup_tb $(MODEL_SV) $(RTL_SV) $<
+
+build/sim/model_eye/eye_tb: benches/model/eye_tb.sv $(MODEL_SV)
+	rm -rf $(@D) && mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) -Mdir $(@D) -o $(@F) --top-module eye_tb $(MODEL_SV) $<
+
+build/sim/reset/reset_tb.vvp: benches/logic/reset_tb.sv $(RTL_SV)
+	mkdir -p $(@D)
+	iverilog -g2012 -s reset_tb -o $@ $< $(RTL_SV)
+
+# RTL CHECKS
+# no latch and no undriven net after proc, and Verilator's lint with every warning on
+rtl-check:
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SV); hierarchy -top slice_logic; proc; check -assert"
+	verilator --lint-only -Wall --timing --top-module slice_logic $(RTL_SV)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, codes, decisions, deck, energy, eye, linear, waves, zq
+from . import agreement, bringup, codes, decisions, deck, energy, eye, linear, model_eye, params, waves, zq
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -30,6 +30,9 @@ SUPPLY_I = "i(vsup)"
 PROBES = sorted({SLICER_IN, PAD, VREFH, VREFL, CK, "v(xslice.xrx.ckb)", "v(tx_pad)", *AGGRESSORS,
                  *(g[0] for g in GROUPS), *(g[2] for g in GROUPS), *(g[3] for g in GROUPS), SUPPLY_V, SUPPLY_I})
 MIRROR_PROBES = [PAD, "v(rx_in)", "v(tx_pad)"]
+
+
+LANE_TAP_PLUSARGS = ("+ffe_tap=0", "+ffe_tap_retry=0")
 
 
 class LaneError(Exception):
@@ -271,13 +274,31 @@ def run_energy(env, vdd, lane_codes, run=deck.ENERGY):
     return figures
 
 
+def bring_up(env, plusargs=()):
+    """Block parameters at the corner and the logic's bring-up on the model that they make.
+
+    Returns the parameter folder, the figures of both and the bring-up's own figures.
+    """
+    run_dir = Path(env["SIGNOFF_DIR"])
+    params_dir = run_dir / "params"
+    figures = dict(params.measure(env, params_dir))
+    result = bringup.run(params_dir, run_dir / "bringup", plusargs)
+    for name in ("bring_up_us", "bring_up_failures", "swing_code", "ffe_tap", "zq_pu", "zq_pd", "delay_code",
+                 "code_h", "code_l", "trim_uck", "trim_lck", "trim_ucb", "trim_lcb", "second_pass"):
+        figures[f"bring_up_{name}" if not name.startswith("bring_up") else name] = result[name]
+    figures["bring_up_failure_bits"] = sum(result[f"status_{bit}"] << k for k, bit in enumerate(bringup.FAILURE_BITS))
+    for code, record in sorted(bringup.scanned_codes(result).items()):
+        for field, value in record.items():
+            figures[f"code{code}_{field}"] = value
+    return params_dir, figures, result
+
+
 def model_bench():
-    """Block parameters at the corner, written for the model."""
-    from . import params
+    """Block parameters at the corner and the logic's bring-up on the model, at the default tap."""
     try:
         env = environment()
-        figures = params.measure(env, Path(env["SIGNOFF_DIR"]) / "params")
-    except (LaneError, params.ParamError) as err:
+        _, figures, _ = bring_up(env)
+    except (LaneError, params.ParamError, bringup.BringupError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -305,18 +326,31 @@ def main(argv=None):
         vdd = float(env["SIGNOFF_VDD"])
         run = deck.ENERGY if args.bench == "energy" else deck.LANE
         pulse = pulse_response(env)
+        found = {}
         if args.codes:
             lane_codes = codes.from_report(Path(args.codes).read_text())
+        elif args.bench == "energy":
+            lane_codes = interim_codes(env, vdd, run, pulse, 8)
         else:
-            lane_codes = interim_codes(env, vdd, run, pulse, 8 if args.bench == "energy" else codes.SWING_CODE)
+            # The transmitter of this deck has no tap segments yet, so the bring-up runs with the tap
+            # registers at 0 and the codes it loads are the ones this transmitter can use.
+            params_dir, found, result = bring_up(env, LANE_TAP_PLUSARGS)
+            lane_codes = bringup.codes(result)
+        model_wave = args.model_wave
+        if args.bench == "lane" and not model_wave and found:
+            window = run.window
+            model_wave = model_eye.wave(params_dir, Path(env["SIGNOFF_DIR"]) / "model_eye", lane_codes,
+                                        deck.sent_symbols(run), deck.SYMBOL0 + (window[0] - 1) * deck.UI, run.stop)
         if args.bench == "energy":
             figures, at_slicer = run_energy(env, vdd, lane_codes, run), None
         else:
-            figures, w, at_slicer = run_lane(env, vdd, lane_codes, pulse, run, args.model_wave)
+            figures, w, at_slicer = run_lane(env, vdd, lane_codes, pulse, run, model_wave)
     except (LaneError, OSError, ValueError, waves.WaveError, eye.EyeError, decisions.DecisionError,
-            energy.EnergyError, agreement.AgreementError) as err:
+            energy.EnergyError, agreement.AgreementError, params.ParamError, bringup.BringupError,
+            model_eye.ModelEyeError, codes.CodeError) as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
+    figures = {**found, **figures}
     figures.update(code_figures(lane_codes))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

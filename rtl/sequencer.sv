@@ -146,31 +146,42 @@ module sequencer #(
   localparam int FIFO_FAULT = 14;
 
   // NOMINAL THRESHOLDS
-  // Ideal eye centres of each code: vrefh at VDD/2 + swing/4 and vrefl at VDD/2 - swing/4.
-  function automatic logic [6:0] nominal_h(input logic [3:0] code);
-    case (code)
-      4'd1: return 7'd11;
-      4'd2: return 7'd21;
-      4'd3: return 7'd32;
-      4'd4: return 7'd43;
-      4'd5: return 7'd53;
-      4'd6: return 7'd64;
-      4'd7: return 7'd75;
-      default: return 7'd80;
+  // Ideal eye centres of each code at its tap, clipped as the swing decoder clips it. The tap
+  // takes its slices from the main segment, so the eyes close in towards the middle level:
+  // vrefh sits 16 (2k - t) / 3 ladder codes above VDD/2 for codes 1 to 7 and 40 (14 - t) / 7 for
+  // code 8, and vrefl as far below.
+  function automatic logic [6:0] nominal_h(input logic [3:0] code, input logic [1:0] slices);
+    logic [1:0] used;
+    used = (code != 4'd8 && slices > code[2:1]) ? code[2:1] : slices;
+    case ({code, used})
+      {4'd2, 2'd0}: return 7'd21;
+      {4'd2, 2'd1}: return 7'd16;
+      {4'd3, 2'd0}: return 7'd32;
+      {4'd3, 2'd1}: return 7'd27;
+      {4'd4, 2'd0}: return 7'd43;
+      {4'd4, 2'd1}: return 7'd37;
+      {4'd4, 2'd2}: return 7'd32;
+      {4'd5, 2'd0}: return 7'd53;
+      {4'd5, 2'd1}: return 7'd48;
+      {4'd5, 2'd2}: return 7'd43;
+      {4'd6, 2'd0}: return 7'd64;
+      {4'd6, 2'd1}: return 7'd59;
+      {4'd6, 2'd2}: return 7'd53;
+      {4'd6, 2'd3}: return 7'd48;
+      {4'd7, 2'd0}: return 7'd75;
+      {4'd7, 2'd1}: return 7'd69;
+      {4'd7, 2'd2}: return 7'd64;
+      {4'd7, 2'd3}: return 7'd59;
+      {4'd8, 2'd0}: return 7'd80;
+      {4'd8, 2'd1}: return 7'd74;
+      {4'd8, 2'd2}: return 7'd69;
+      {4'd8, 2'd3}: return 7'd63;
+      default:      return 7'd11;
     endcase
   endfunction
 
-  function automatic logic [6:0] nominal_l(input logic [3:0] code);
-    case (code)
-      4'd1: return 7'd117;
-      4'd2: return 7'd107;
-      4'd3: return 7'd96;
-      4'd4: return 7'd85;
-      4'd5: return 7'd75;
-      4'd6: return 7'd64;
-      4'd7: return 7'd53;
-      default: return 7'd48;
-    endcase
+  function automatic logic [6:0] nominal_l(input logic [3:0] code, input logic [1:0] slices);
+    return 7'(8'd128 - {1'b0, nominal_h(code, slices)});
   endfunction
 
   // one coarse tap at a time, the fine code within the last tap in one step
@@ -499,10 +510,10 @@ module sequencer #(
         end
 
         CODE_START: begin
-          code_h           <= nominal_h(swing_code);
-          code_l           <= nominal_l(swing_code);
-          centre_h         <= nominal_h(swing_code);
-          centre_l         <= nominal_l(swing_code);
+          code_h           <= nominal_h(swing_code, tap);
+          code_l           <= nominal_l(swing_code, tap);
+          centre_h         <= nominal_h(swing_code, tap);
+          centre_l         <= nominal_l(swing_code, tap);
           height_upper     <= 7'd0;
           height_lower     <= 7'd0;
           width_upper      <= 7'd0;

@@ -1,0 +1,216 @@
+"""The logic bench's synthetic slices, its expectations and its checks."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.logic import cases, logic
+from lane import bringup
+
+CASES = Path(__file__).resolve().parent / "cases"
+REPORT = (CASES / "logic_bringup" / "report.txt").read_text()
+RESET = (CASES / "logic_reset" / "reset.txt").read_text()
+
+
+# ZQ SEARCH
+def test_geometric_mean_of_a_known_offset():
+    # Ideal legs put the node at VDD c / (c + 64) against 200 ohm. With +45 mV the comparator
+    # changes between codes 48 and 49 one way round and between 84 and 85 the other.
+    legs = cases.Slice(cases.staircase(1.0), pull_up_scale=1.0, pull_down_scale=1.0).legs()
+    found = cases.zq_calibration(legs, 200.0, 45.0)
+    assert found.halves[:2] == (97, 169)
+    assert (found.pull_up, found.pull_down) == (64, 64)
+    assert cases.zq_calibration(legs, 200.0, -45.0).halves[:2] == (169, 97)
+    assert cases.zq_calibration(legs, 200.0, 45.0, mean=cases.arithmetic_code).pull_up == 67
+
+
+@pytest.mark.parametrize("rzq, end", [(60.0, 127), (900.0, 29)])
+def test_reference_outside_the_range_ends_in_a_failure(rzq, end):
+    found = cases.zq_calibration(cases.Slice(cases.staircase(1.0)).legs(), rzq, 0.0)
+    assert found.pull_up == end and found.pull_up_failed
+
+
+def test_offset_case_tells_the_means_apart():
+    legs = logic.clean().legs()
+    for offset in (40.0, -40.0):
+        assert abs(cases.zq_calibration(legs, 200.0, offset).mismatch(legs)) <= logic.MISMATCH_LIMIT
+        assert abs(cases.zq_calibration(legs, 200.0, offset, mean=cases.arithmetic_code).mismatch(legs)) > \
+            logic.MISMATCH_LIMIT
+
+
+# TRIM SEARCH
+def test_trim_search_keeps_the_trim_past_the_change():
+    upper, lower = cases.Slice.trims()
+    assert cases.trim_search(upper) == (-1, False)
+    assert cases.trim_search(lower) == (1, False)
+    assert cases.trim_offset(upper, -1) == pytest.approx(-0.1)
+    assert cases.trim_search(np.full(64, 5.0)) == (-31, True)
+    assert cases.trim_search(np.full(64, -5.0)) == (31, True)
+
+
+# EYES
+@pytest.fixture(scope="module")
+def ideal():
+    """A pulse with no ISI at tap 0."""
+    return cases.calibrate(cases.Slice(cases.staircase(1.0)))
+
+
+def open_codes(vref, low, high):
+    return int(np.sum((vref < high) & (vref >= low)))
+
+
+def test_eye_height_of_an_ideal_pulse(ideal):
+    eyes = ideal.eyes
+    g_up = 1 / eyes.legs[0][ideal.impedance.pull_up]
+    g_down = 1 / eyes.legs[1][ideal.impedance.pull_down]
+    # code 2: 4 main slices a half and 11 termination slices
+    top = cases.VDD_V * 19 * g_up / (19 * g_up + 11 * g_down)
+    middle = cases.VDD_V * g_up / (g_up + g_down)
+    bottom = cases.VDD_V * 11 * g_up / (11 * g_up + 19 * g_down)
+    upper = open_codes(eyes.vrefh, middle - eyes.offset[0], top - eyes.offset[0])
+    lower = open_codes(eyes.vrefl, bottom - eyes.offset[1], middle - eyes.offset[1])
+    found = cases.eye(eyes, 2, 0)
+    assert (found.height_upper, found.height_lower) == (upper - 1, lower - 1)
+    assert cases.eye(eyes, 4, 0).height_lower == pytest.approx(2 * found.height_lower, abs=2)
+
+
+def test_eye_width_of_an_ideal_pulse(ideal):
+    # At mid threshold the latest rising crossing is 3/4 into a 20 ps ramp and the earliest falling
+    # one 1/4 into the next: 115 ps open.
+    found = cases.eye(ideal.eyes, 2, 0)
+    assert found.width_upper == pytest.approx(115 / 125, abs=2 / 64)
+    assert found.width_lower == pytest.approx(115 / 125, abs=3 / 64)
+    assert found.clears and not cases.eye(ideal.eyes, 1, 0).clears
+
+
+def test_isi_closes_the_eye():
+    clean = cases.eye(cases.calibrate(cases.Slice(cases.staircase(1.0))).eyes, 3, 0)
+    smeared = cases.eye(cases.calibrate(cases.Slice(cases.staircase(0.8))).eyes, 3, 0)
+    # the first post-cursor takes twice its share off each eye
+    assert smeared.height == pytest.approx(clean.height * (0.8 - 2 * 0.2) / 1.0, abs=2)
+
+
+@pytest.mark.parametrize("name, main, steps", [("above", 0.9474, 35), ("below", 0.9406, 34)])
+def test_boundary_slices_sit_where_the_case_says(name, main, steps):
+    eyes = cases.calibrate(logic.clean(main)).eyes
+    found = cases.eye(eyes, 2, 0)
+    assert (found.height_upper, found.height_lower) == (steps, steps)
+    assert cases.edge_margin_mv(eyes, 2, 0, found.delay) > 0.3
+
+
+def test_placed_slice_puts_the_eye_centre_on_the_code():
+    slice_ = logic.clean()
+    calibration = cases.calibrate(slice_)
+    for target in (0, 63):
+        moved = cases.placed(slice_, 2, 0, target, calibration)
+        centre = cases.eye_centre(cases.calibrate(moved).eyes, 2, 0)
+        distance = (centre - target) % 64
+        assert min(distance, 64 - distance) <= 1
+
+
+# SELECTION
+def fake_eyes(monkeypatch, clearing):
+    """eye() answers from a table of codes and taps that clear."""
+    def eye(eyes, code, tap):
+        good = (code, tap) in clearing
+        return cases.Eye(40 if good else 30, 40, 0.6, 0.6)
+    monkeypatch.setattr(cases, "eye", eye)
+
+
+@pytest.mark.parametrize("clearing, expected", [
+    ({(5, 3), (4, 3)}, cases.Selection(4, 3, False, True)),
+    ({(4, 3), (5, 3)}, cases.Selection(4, 3, False, True)),
+    ({(7, 2), (6, 2)}, cases.Selection(6, 2, True, True)),
+    ({(5, 2)}, cases.Selection(8, 2, True, False)),
+    (set(), cases.Selection(8, 2, True, False)),
+])
+def test_selection_rule(monkeypatch, clearing, expected):
+    fake_eyes(monkeypatch, clearing)
+    assert cases.select(None, 3, 2) == expected
+
+
+def test_equal_taps_skip_the_second_pass(monkeypatch):
+    fake_eyes(monkeypatch, {(6, 2)})
+    assert cases.select(None, 2, 2) == cases.Selection(6, 2, False, True)
+    fake_eyes(monkeypatch, {(6, 2)})
+    assert cases.select(None, 3, 3) == cases.Selection(8, 3, False, False)
+
+
+def test_eye_at_the_rule():
+    assert cases.Eye(35, 36, 0.48, 0.5).clears
+    assert not cases.Eye(34, 36, 0.6, 0.6).clears
+    assert not cases.Eye(36, 34, 0.6, 0.6).clears
+    assert not cases.Eye(40, 40, 0.47, 0.6).clears
+    assert not cases.Eye(40, 40, 0.6, 0.47).clears
+
+
+# CENTRING
+def test_runs_and_centring_error():
+    flags = [False, True, True, True, False, False, True, True, True, True, True, False]
+    assert cases.runs(flags) == [(1, 3), (6, 5)]
+    assert cases.longest(flags) == (6, 5)
+    assert cases.Centring.error((6, 5), 8) == 0
+    assert cases.Centring.error((6, 5), 6) == pytest.approx(0.4)
+    assert cases.Centring.error((6, 5), 11) == 1.0
+    assert cases.containing(flags + [True], 12, ends_are_edges=False) == (0, 0)
+
+
+# CHECKS ON A KNOWN RUN
+@pytest.fixture
+def user_run(tmp_path):
+    run = next(run for run in logic.runs() if run.name == "user")
+    logic.prepare(run, tmp_path)
+    run.figures = bringup.parse(REPORT)
+    return run
+
+
+def test_known_run_passes_its_checks(user_run):
+    assert logic.selected(user_run) == []
+    assert logic.check_user_words(user_run, {}) == []
+    assert logic.check_fifo(user_run, {}) == []
+    assert logic.plausible_records(user_run) == []
+
+
+@pytest.mark.parametrize("name, value", [
+    ("swing_code", 3), ("zq_pu", 65), ("trim_uck", 1), ("delay_code", 40), ("code_h", 5),
+    ("delay_line_code", 127), ("status_delay_timeout", 1), ("assertion_failures", 1), ("bring_up_us", 501.0),
+])
+def test_wrong_figure_fails_the_checks(user_run, name, value):
+    user_run.figures[name] = value
+    assert logic.selected(user_run) != []
+
+
+def test_timed_out_run_fails(user_run):
+    user_run.figures, user_run.timed_out = None, "bringup_tb: time-out, done not asserted within 300000 words"
+    assert logic.selected(user_run) == [user_run.timed_out]
+    assert logic.check_fifo(user_run, {}) != []
+
+
+@pytest.mark.parametrize("name, value", [("user_word_errors", 3), ("user_words_received", 12)])
+def test_user_words_lost_fail(user_run, name, value):
+    user_run.figures[name] = value
+    assert logic.check_user_words(user_run, {}) != []
+
+
+def test_fifo_over_its_depth_fails(user_run):
+    user_run.figures["fifo_occupancy_max"] = 9
+    assert logic.check_fifo(user_run, {}) != []
+
+
+def test_width_over_one_ui_fails(user_run):
+    user_run.figures["code2_width_upper_ui"] = 7.8571
+    assert logic.plausible_records(user_run) != []
+
+
+# RESET TEST OUTPUT
+def test_reset_count_is_read():
+    assert logic.reset_figure(RESET) == 0
+    assert logic.reset_figure(RESET.replace("reset_unknown_outputs = 0", "reset_unknown_outputs = 3")) == 3
+
+
+@pytest.mark.parametrize("old, new", [("reset_unknown_outputs = 0\n", ""), ("reset_check_points = 52", "reset_check_points = 0"),
+                                      ("reset_unknown_outputs = 0", "reset_unknown_outputs = x")])
+def test_reset_output_missing_or_garbled_fails(old, new):
+    with pytest.raises(logic.BenchError):
+        logic.reset_figure(RESET.replace(old, new))
