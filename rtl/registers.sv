@@ -55,7 +55,7 @@ module registers (
     // scan results, one record per swing code
     input  logic        result_write,
     input  logic [ 3:0] result_code,
-    input  logic [26:0] result_eye,
+    input  logic [27:0] result_eye,
     input  logic [30:0] result_width
 );
 
@@ -78,13 +78,13 @@ module registers (
   localparam logic [7:0] RESULTS = 8'h40;      // eye at 0x40 + 8 (k - 1), width 4 above
 
   // RESULT TABLE
-  logic [26:0] eye_table[8];
+  logic [27:0] eye_table[8];
   logic [30:0] width_table[8];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < 8; k++) begin
-        eye_table[k]   <= 27'd0;
+        eye_table[k]   <= 28'd0;
         width_table[k] <= 31'd0;
       end
     end else if (result_write && result_code >= 4'd1 && result_code <= 4'd8) begin
@@ -155,7 +155,7 @@ module registers (
       MAP_ERRORS:     value = {20'd0, map_errors};
       default: begin
         if (reg_addr[7:6] == RESULTS[7:6]) begin
-          if (!reg_addr[2]) value = {5'd0, eye_table[entry]};
+          if (!reg_addr[2]) value = {4'd0, eye_table[entry]};
           else value = {1'b0, width_table[entry]};
         end
       end

@@ -6,6 +6,7 @@ module sequencer #(
     parameter int HEIGHT_MIN_STEPS  = 35,      // 72 mV at 0.4 * 0.665 V / 128 a step
     parameter int WIDTH_NUMERATOR   = 12,      // 0.48 UI = 12 / 25
     parameter int WIDTH_DENOMINATOR = 25,
+    parameter int WINDOW_CODES      = 12,      // centred sweep beyond the first sweep's eye, each side
     parameter int SLIP_WORDS        = 16,      // slip change to the next search
     parameter int ALIGN_ATTEMPTS    = 4,
     parameter int ZQ_LIMIT          = 16384,   // time-outs in words
@@ -75,7 +76,7 @@ module sequencer #(
     output logic [31:0] bring_up_words,
     output logic        result_write,       // pulse, one record per scanned code
     output logic [ 3:0] result_code,
-    output logic [26:0] result_eye,
+    output logic [27:0] result_eye,
     output logic [30:0] result_width,
 
     // error map point
@@ -98,10 +99,12 @@ module sequencer #(
     SWEEP_START,
     SWEEP_POINT,
     SWEEP_RESULT,
+    SWEEP_FEED,
     SWEEP_PENDING,
     SWEEP_FLUSH,
     SWEEP_END,
     THRESHOLD_START,
+    CENTRED_START,
     CODE_END,
     ALIGN_START,
     ALIGN_RESULT,
@@ -126,9 +129,10 @@ module sequencer #(
   } state_t;
 
   typedef enum logic [1:0] {
-    DELAY_SWEEP,
+    DELAY_SWEEP,            // at the nominal thresholds, over every delay code
     UPPER_SWEEP,
-    LOWER_SWEEP
+    LOWER_SWEEP,
+    CENTRED_SWEEP           // at the centred thresholds, over a window around the eye
   } sweep_t;
 
   // FAILURE BITS
@@ -191,10 +195,6 @@ module sequencer #(
     else return {from[6:3] - 4'd1, from[2:0]};
   endfunction
 
-  function automatic logic [6:0] coarse_code(input logic [5:0] index);
-    return (index == 6'd32) ? 7'd127 : {index[4:0], 2'b00};
-  endfunction
-
   function automatic logic [6:0] run_centre(input logic [6:0] start, input logic [7:0] length);
     logic [6:0] half;
     half = 7'((length - 8'd1) >> 1);
@@ -236,10 +236,21 @@ module sequencer #(
   logic        open_lower;
 
   // sweep walk
-  logic [ 5:0] coarse_index;
+  logic [ 6:0] sweep_first;
+  logic [ 6:0] sweep_last;
+  logic [ 6:0] coarse;
+  logic        coarse_started;
   logic        refining;
   logic [ 6:0] refine_code;
-  logic [ 6:0] refine_last;
+  logic [ 6:0] gap_first;       // interior codes of a gap, one to three
+  logic [ 1:0] gap_count;
+  logic [ 1:0] gap_middle;      // slot measured first
+  logic        gap_high_needed;
+  logic [ 2:0] gap_upper;       // per slot, measured or inferred
+  logic [ 2:0] gap_lower;
+  logic [ 1:0] feed_slot;
+  logic        before_upper;    // coarse point that opened the gap
+  logic        before_lower;
   logic [ 6:0] previous_code;
   logic        previous_upper;
   logic        previous_lower;
@@ -258,6 +269,10 @@ module sequencer #(
   logic [ 6:0] width_lower;
   logic [ 7:0] period_lower;
   logic        thresholds_swept;
+  logic        widths_centred;
+  logic        eyes_meet;         // both eyes open together somewhere on the first sweep
+  logic [ 6:0] window_first;
+  logic [ 6:0] window_last;
 
   logic [14:0] failures;
 
@@ -266,34 +281,41 @@ module sequencer #(
   logic       track_clear;
   logic       track_sample;
   logic [6:0] track_code;
+  logic       track_last;
   logic       track_upper;
   logic       track_lower;
+  logic       ladder_sweep;
   logic [6:0] upper_best_start, lower_best_start, both_best_start;
   logic [7:0] upper_best_length, lower_best_length, both_best_length;
   logic [6:0] both_any_start;
   logic [7:0] both_any_length;
-  logic [7:0] upper_period, lower_period;
-  logic       upper_bounded, lower_bounded;
+  logic [7:0] both_period;
+  logic       both_settled;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0] upper_any_start, lower_any_start;
   logic [7:0] upper_any_length, lower_any_length;
-  logic [7:0] both_period;
-  logic       both_bounded;
+  logic [7:0] upper_period, lower_period;
+  logic       upper_settled, lower_settled;
+  logic       upper_bounded, lower_bounded, both_bounded;
   /* verilator lint_on UNUSEDSIGNAL */
+
+  assign ladder_sweep = (sweep == UPPER_SWEEP) || (sweep == LOWER_SWEEP);
 
   edge_tracker upper_tracker (
       .clk           (clk),
       .rst_n         (rst_n),
       .clear         (track_clear),
-      .ends_are_edges(sweep != DELAY_SWEEP),
+      .ends_are_edges(ladder_sweep),
       .sample        (track_sample),
       .code          (track_code),
+      .last          (track_last),
       .open          (track_upper),
       .best_start    (upper_best_start),
       .best_length   (upper_best_length),
       .any_start     (upper_any_start),
       .any_length    (upper_any_length),
       .period        (upper_period),
+      .period_settled(upper_settled),
       .bounded_seen  (upper_bounded)
   );
 
@@ -301,15 +323,17 @@ module sequencer #(
       .clk           (clk),
       .rst_n         (rst_n),
       .clear         (track_clear),
-      .ends_are_edges(sweep != DELAY_SWEEP),
+      .ends_are_edges(ladder_sweep),
       .sample        (track_sample),
       .code          (track_code),
+      .last          (track_last),
       .open          (track_lower),
       .best_start    (lower_best_start),
       .best_length   (lower_best_length),
       .any_start     (lower_any_start),
       .any_length    (lower_any_length),
       .period        (lower_period),
+      .period_settled(lower_settled),
       .bounded_seen  (lower_bounded)
   );
 
@@ -317,36 +341,61 @@ module sequencer #(
       .clk           (clk),
       .rst_n         (rst_n),
       .clear         (track_clear),
-      .ends_are_edges(sweep != DELAY_SWEEP),
+      .ends_are_edges(ladder_sweep),
       .sample        (track_sample),
       .code          (track_code),
+      .last          (track_last),
       .open          (track_upper && track_lower),
       .best_start    (both_best_start),
       .best_length   (both_best_length),
       .any_start     (both_any_start),
       .any_length    (both_any_length),
       .period        (both_period),
+      .period_settled(both_settled),
       .bounded_seen  (both_bounded)
   );
 
   // SWEEP DECISIONS
+  // The first delay sweep needs exact edges only for the period and an eye to centre on, so it
+  // refines where the joint opening changes and ends once two whole joint runs are seen.
   logic       flags_differ;
   logic [6:0] sweep_code;
+  logic [1:0] point_slot;
+  logic       settled_end;
+  logic [7:0] coarse_next;
+  logic [6:0] eye_first;
+  logic [7:0] eye_length;
+  logic [6:0] eye_last;
   logic       widths_clear;
+  logic       heights_clear;
   logic       code_clears;
 
-  always @* begin
-    case (sweep)
-      UPPER_SWEEP: flags_differ = (open_upper != previous_upper);
-      LOWER_SWEEP: flags_differ = (open_lower != previous_lower);
-      default:     flags_differ = (open_upper != previous_upper) || (open_lower != previous_lower);
+  function automatic logic differs(input sweep_t kind, input logic upper_a, input logic lower_a,
+                                   input logic upper_b, input logic lower_b);
+    case (kind)
+      UPPER_SWEEP: return upper_a != upper_b;
+      LOWER_SWEEP: return lower_a != lower_b;
+      DELAY_SWEEP: return (upper_a && lower_a) != (upper_b && lower_b);
+      default:     return (upper_a != upper_b) || (lower_a != lower_b);
     endcase
-  end
+  endfunction
 
-  assign sweep_code   = refining ? refine_code : coarse_code(coarse_index);
-  assign widths_clear = width_clears(width_upper, period_upper) && width_clears(width_lower, period_lower);
-  assign code_clears  = widths_clear && thresholds_swept &&
-                        (height_upper >= 7'(HEIGHT_MIN_STEPS)) && (height_lower >= 7'(HEIGHT_MIN_STEPS));
+  assign flags_differ = differs(sweep, open_upper, open_lower, previous_upper, previous_lower) &&
+                        !(sweep == DELAY_SWEEP && both_settled);
+
+  assign sweep_code  = refining ? refine_code : coarse;
+  assign settled_end = (sweep == DELAY_SWEEP) && both_settled;
+  assign point_slot  = 2'(point_code - gap_first);
+  assign coarse_next = {1'b0, coarse} + 8'd4;
+
+  // joint run that centres the threshold sweeps, and the window of the centred sweep around it
+  assign eye_first  = (both_best_length != 8'd0) ? both_best_start : both_any_start;
+  assign eye_length = (both_best_length != 8'd0) ? both_best_length : both_any_length;
+  assign eye_last   = 7'({1'b0, eye_first} + eye_length - 8'd1);
+
+  assign widths_clear  = width_clears(width_upper, period_upper) && width_clears(width_lower, period_lower);
+  assign heights_clear = (height_upper >= 7'(HEIGHT_MIN_STEPS)) && (height_lower >= 7'(HEIGHT_MIN_STEPS));
+  assign code_clears   = widths_centred && widths_clear && thresholds_swept && heights_clear;
 
   assign status = failures;
   assign order15 = order_latched;
@@ -375,10 +424,21 @@ module sequencer #(
       point_code       <= 7'd0;
       open_upper       <= 1'b0;
       open_lower       <= 1'b0;
-      coarse_index     <= 6'd0;
+      sweep_first      <= 7'd0;
+      sweep_last       <= 7'd127;
+      coarse           <= 7'd0;
+      coarse_started   <= 1'b0;
       refining         <= 1'b0;
       refine_code      <= 7'd0;
-      refine_last      <= 7'd0;
+      gap_first        <= 7'd0;
+      gap_count        <= 2'd0;
+      gap_middle       <= 2'd0;
+      gap_high_needed  <= 1'b0;
+      gap_upper        <= 3'd0;
+      gap_lower        <= 3'd0;
+      feed_slot        <= 2'd0;
+      before_upper     <= 1'b0;
+      before_lower     <= 1'b0;
       previous_code    <= 7'd0;
       previous_upper   <= 1'b0;
       previous_lower   <= 1'b0;
@@ -395,6 +455,10 @@ module sequencer #(
       width_lower      <= 7'd0;
       period_lower     <= 8'd0;
       thresholds_swept <= 1'b0;
+      widths_centred   <= 1'b0;
+      eyes_meet        <= 1'b0;
+      window_first     <= 7'd0;
+      window_last      <= 7'd127;
       failures         <= 15'd0;
       zq_start         <= 1'b0;
       zq_abort         <= 1'b0;
@@ -421,7 +485,7 @@ module sequencer #(
       bring_up_words   <= 32'd0;
       result_write     <= 1'b0;
       result_code      <= 4'd0;
-      result_eye       <= 27'd0;
+      result_eye       <= 28'd0;
       result_width     <= 31'd0;
       map_valid        <= 1'b0;
       map_eye          <= 1'b0;
@@ -431,6 +495,7 @@ module sequencer #(
       track_clear      <= 1'b0;
       track_sample     <= 1'b0;
       track_code       <= 7'd0;
+      track_last       <= 1'b0;
       track_upper      <= 1'b0;
       track_lower      <= 1'b0;
     end else begin
@@ -521,16 +586,21 @@ module sequencer #(
           width_lower      <= 7'd0;
           period_lower     <= 8'd0;
           thresholds_swept <= 1'b0;
+          widths_centred   <= 1'b0;
+          eyes_meet        <= 1'b0;
           sweep            <= DELAY_SWEEP;
+          sweep_first      <= 7'd0;
+          sweep_last       <= 7'd127;
           state            <= SWEEP_START;
         end
 
         SWEEP_START: begin
-          track_clear  <= 1'b1;
-          coarse_index <= 6'd0;
-          refining     <= 1'b0;
-          step_words   <= 18'd0;
-          state        <= SWEEP_POINT;
+          track_clear    <= 1'b1;
+          coarse         <= sweep_first;
+          coarse_started <= 1'b0;
+          refining       <= 1'b0;
+          step_words     <= 18'd0;
+          state          <= SWEEP_POINT;
         end
 
         SWEEP_POINT: begin
@@ -542,7 +612,7 @@ module sequencer #(
           point_return  <= SWEEP_RESULT;
           point_delay   <= dly;
           case (sweep)
-            DELAY_SWEEP: begin
+            DELAY_SWEEP, CENTRED_SWEEP: begin
               point_delay <= sweep_code;
               point_eyes  <= 2'b11;
             end
@@ -558,26 +628,55 @@ module sequencer #(
           state <= POINT_BEGIN;
         end
 
-        // Interior codes are measured in order only where the coarse neighbours differ, and
-        // the coarse point that ended such a gap is fed to the trackers after them.
+        // Where coarse neighbours differ, the codes between them are refined by halves: the
+        // middle one first, then a side only if an edge lies there. Codes left out take the flags
+        // of the neighbour on their side, and all are fed to the trackers in order before the
+        // coarse point that ended the gap.
         SWEEP_RESULT: begin
           if (refining) begin
-            track_sample <= 1'b1;
-            track_code   <= point_code;
-            track_upper  <= open_upper;
-            track_lower  <= open_lower;
-            if (refine_code == refine_last) state <= SWEEP_PENDING;
-            else begin
-              refine_code <= refine_code + 7'd1;
+            gap_upper[point_slot] <= open_upper;
+            gap_lower[point_slot] <= open_lower;
+            if (point_slot == gap_middle) begin
+              // codes beside the middle take the flags of the neighbour on their side
+              if (gap_middle == 2'd1) begin
+                gap_upper[0] <= before_upper;
+                gap_lower[0] <= before_lower;
+              end
+              if (gap_count > 2'(gap_middle) + 2'd1) begin
+                gap_upper[gap_middle + 2'd1] <= pending_upper;
+                gap_lower[gap_middle + 2'd1] <= pending_lower;
+              end
+              gap_high_needed <= (gap_count > 2'(gap_middle) + 2'd1) &&
+                                 differs(sweep, open_upper, open_lower, pending_upper, pending_lower);
+              if (gap_middle == 2'd1 && differs(sweep, open_upper, open_lower, before_upper, before_lower)) begin
+                refine_code <= gap_first;
+                state       <= SWEEP_POINT;
+              end else if (gap_count > 2'(gap_middle) + 2'd1 &&
+                           differs(sweep, open_upper, open_lower, pending_upper, pending_lower)) begin
+                refine_code <= gap_first + 7'(gap_middle) + 7'd1;
+                state       <= SWEEP_POINT;
+              end else begin
+                feed_slot <= 2'd0;
+                state     <= SWEEP_FEED;
+              end
+            end else if (point_slot == 2'd0 && gap_high_needed) begin
+              refine_code <= gap_first + 7'(gap_middle) + 7'd1;
               state       <= SWEEP_POINT;
+            end else begin
+              feed_slot <= 2'd0;
+              state     <= SWEEP_FEED;
             end
-          end else if (coarse_index != 6'd0 && flags_differ && point_code > previous_code + 7'd1) begin
+          end else if (coarse_started && flags_differ && point_code > previous_code + 7'd1) begin
             pending_code   <= point_code;
             pending_upper  <= open_upper;
             pending_lower  <= open_lower;
+            before_upper   <= previous_upper;
+            before_lower   <= previous_lower;
             refining       <= 1'b1;
-            refine_code    <= previous_code + 7'd1;
-            refine_last    <= point_code - 7'd1;
+            gap_first      <= previous_code + 7'd1;
+            gap_count      <= 2'(point_code - previous_code - 7'd1);
+            gap_middle     <= (point_code - previous_code == 7'd4) ? 2'd1 : 2'd0;
+            refine_code    <= previous_code + ((point_code - previous_code == 7'd4) ? 7'd2 : 7'd1);
             previous_code  <= point_code;
             previous_upper <= open_upper;
             previous_lower <= open_lower;
@@ -585,52 +684,66 @@ module sequencer #(
           end else begin
             track_sample   <= 1'b1;
             track_code     <= point_code;
+            track_last     <= (point_code == sweep_last) || settled_end;
             track_upper    <= open_upper;
             track_lower    <= open_lower;
             previous_code  <= point_code;
             previous_upper <= open_upper;
             previous_lower <= open_lower;
-            if (coarse_index == 6'd32) state <= SWEEP_FLUSH;
+            coarse_started <= 1'b1;
+            if (point_code == sweep_last || settled_end) state <= SWEEP_FLUSH;
             else begin
-              coarse_index <= coarse_index + 6'd1;
-              state        <= SWEEP_POINT;
+              coarse <= (coarse_next >= {1'b0, sweep_last}) ? sweep_last : coarse_next[6:0];
+              state  <= SWEEP_POINT;
             end
           end
           if (step_words >= 18'(SWEEP_LIMIT)) begin
-            if (sweep == DELAY_SWEEP) failures[DELAY_TIMEOUT] <= 1'b1;
-            else failures[THRESHOLD_TIMEOUT] <= 1'b1;
-            state <= SWEEP_FLUSH;
+            if (ladder_sweep) failures[THRESHOLD_TIMEOUT] <= 1'b1;
+            else failures[DELAY_TIMEOUT] <= 1'b1;
+            refining <= 1'b0;
+            state    <= SWEEP_FLUSH;
           end
+        end
+
+        SWEEP_FEED: begin
+          track_sample <= 1'b1;
+          track_code   <= gap_first + 7'(feed_slot);
+          track_last   <= 1'b0;
+          track_upper  <= gap_upper[feed_slot];
+          track_lower  <= gap_lower[feed_slot];
+          feed_slot    <= feed_slot + 2'd1;
+          if (feed_slot + 2'd1 == gap_count) state <= SWEEP_PENDING;
         end
 
         SWEEP_PENDING: begin
           track_sample <= 1'b1;
           track_code   <= pending_code;
+          track_last   <= (pending_code == sweep_last) || settled_end;
           track_upper  <= pending_upper;
           track_lower  <= pending_lower;
           refining     <= 1'b0;
-          if (coarse_index == 6'd32) state <= SWEEP_FLUSH;
+          if (pending_code == sweep_last || settled_end) state <= SWEEP_FLUSH;
           else begin
-            coarse_index <= coarse_index + 6'd1;
-            state        <= SWEEP_POINT;
+            coarse <= (coarse_next >= {1'b0, sweep_last}) ? sweep_last : coarse_next[6:0];
+            state  <= SWEEP_POINT;
           end
         end
 
         // the trackers take the last sample on this edge
         SWEEP_FLUSH: state <= SWEEP_END;
 
+        // The first delay sweep gives the period and the eye to centre on. Widths and the final
+        // delay come from the centred sweep, because at the nominal thresholds an eye pulled by
+        // ISI is cut well short of its width.
         SWEEP_END: begin
           case (sweep)
             DELAY_SWEEP: begin
-              width_upper  <= steps_open(upper_best_length);
-              period_upper <= upper_period;
-              width_lower  <= steps_open(lower_best_length);
-              period_lower <= lower_period;
-              if ((upper_bounded && upper_period == 8'd0) || (lower_bounded && lower_period == 8'd0))
-                failures[DELAY_TIMEOUT] <= 1'b1;
-              if (both_best_length != 8'd0) centre_delay <= run_centre(both_best_start, both_best_length);
-              else if (both_any_length != 8'd0) centre_delay <= run_centre(both_any_start, both_any_length);
-              else centre_delay <= 7'd64;
+              period_upper <= both_period;
+              period_lower <= both_period;
+              eyes_meet    <= (both_any_length != 8'd0);
+              window_first <= (eye_first > 7'(WINDOW_CODES)) ? eye_first - 7'(WINDOW_CODES) : 7'd0;
+              window_last  <= ({1'b0, eye_last} + 8'(WINDOW_CODES) > 8'd127) ? 7'd127 : eye_last + 7'(WINDOW_CODES);
+              centre_delay <= (eye_length != 8'd0) ? run_centre(eye_first, eye_length) : 7'd64;
               state <= THRESHOLD_START;
             end
             UPPER_SWEEP: begin
@@ -644,7 +757,7 @@ module sequencer #(
               sweep <= LOWER_SWEEP;
               state <= SWEEP_START;
             end
-            default: begin
+            LOWER_SWEEP: begin
               height_lower     <= steps_open(lower_best_length);
               thresholds_swept <= 1'b1;
               if (lower_best_length != 8'd0) begin
@@ -653,15 +766,24 @@ module sequencer #(
               end else begin
                 code_l <= centre_l;
               end
+              state <= CENTRED_START;
+            end
+            default: begin
+              // an eye with no period in the delay range keeps a width of 0
+              width_upper    <= (period_upper != 8'd0) ? steps_open(upper_best_length) : 7'd0;
+              width_lower    <= (period_lower != 8'd0) ? steps_open(lower_best_length) : 7'd0;
+              widths_centred <= 1'b1;
+              if (both_best_length != 8'd0) centre_delay <= run_centre(both_best_start, both_best_length);
+              else if (both_any_length != 8'd0) centre_delay <= run_centre(both_any_start, both_any_length);
               state <= CODE_END;
             end
           endcase
         end
 
-        // A code whose delay sweep already fails the width skips its threshold sweeps, except
-        // code 8, whose centred settings are loaded when no code clears.
+        // Thresholds are swept only where the eyes meet on the first sweep, and always at code 8,
+        // whose centred settings are loaded when no code clears.
         THRESHOLD_START: begin
-          if (widths_clear || swing_code == 4'd8) begin
+          if (eyes_meet || swing_code == 4'd8) begin
             point_delay   <= centre_delay;
             point_restart <= 1'b0;
             point_measure <= 1'b1;
@@ -670,7 +792,22 @@ module sequencer #(
             point_eyes    <= 2'b11;
             point_return  <= SWEEP_START;
             sweep         <= UPPER_SWEEP;
+            sweep_first   <= 7'd0;
+            sweep_last    <= 7'd127;
             state         <= POINT_BEGIN;
+          end else begin
+            state <= CODE_END;
+          end
+        end
+
+        // The centred sweep is skipped when the heights already fail or no period was found,
+        // except at code 8, whose delay is centred for the fallback all the same.
+        CENTRED_START: begin
+          if (eyes_meet && ((heights_clear && period_upper != 8'd0) || swing_code == 4'd8)) begin
+            sweep       <= CENTRED_SWEEP;
+            sweep_first <= window_first;
+            sweep_last  <= window_last;
+            state       <= SWEEP_START;
           end else begin
             state <= CODE_END;
           end
@@ -679,7 +816,8 @@ module sequencer #(
         CODE_END: begin
           result_write <= 1'b1;
           result_code  <= swing_code;
-          result_eye   <= {code_clears, thresholds_swept, 1'b1, 6'd0, tap, 1'b0, height_lower, 1'b0, height_upper};
+          result_eye   <= {widths_centred, code_clears, thresholds_swept, 1'b1, 6'd0, tap, 1'b0, height_lower, 1'b0,
+                           height_upper};
           result_width <= {period_lower[6:0], 1'b0, width_lower, 1'b0, period_upper[6:0], 1'b0, width_upper};
           if (code_clears) begin
             state <= ALIGN_START;
@@ -706,7 +844,7 @@ module sequencer #(
           scanning      <= 1'b0;
           attempt       <= 3'd0;
           step_words    <= 18'd0;
-          point_delay   <= dly;
+          point_delay   <= centre_delay;
           point_restart <= 1'b0;
           point_measure <= 1'b1;
           point_dwell   <= 1'b0;

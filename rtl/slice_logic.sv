@@ -98,7 +98,7 @@ module slice_logic #(
   logic [31:0] bring_up_words;
   logic        result_write;
   logic [ 3:0] result_code;
-  logic [26:0] result_eye;
+  logic [27:0] result_eye;
   logic [30:0] result_width;
   logic        map_valid, map_eye;
   logic [ 6:0] map_delay, map_threshold;

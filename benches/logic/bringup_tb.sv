@@ -159,6 +159,19 @@ module bringup_tb;
       fail($sformatf("FIFO occupancy %0d over its depth %0d", dut.fifo_occupancy, FIFO_DEPTH));
   end
 
+  // SCAN TRACE
+  // With +trace every scan point prints its settings and error counts as it finishes. The sweep
+  // is 0 for the first delay sweep, 1 and 2 for the upper and lower thresholds, 3 for the
+  // centred delay sweep.
+  bit tracing = 0;
+  initial tracing = $test$plusargs("trace");
+
+  always @(posedge clk_word)
+    if (tracing && dut.control.state == dut.control.POINT_WAIT && dut.control.checker_finished)
+      $display("trace word %0d sweep %0d code %0d tap %0d delay %0d code_h %0d code_l %0d upper %0d lower %0d locked %0d slip %0d",
+               words, dut.control.sweep, dut.swing_code, dut.tap, dly, code_h, code_l,
+               dut.control.upper_errors, dut.control.lower_errors, dut.control.locked, dut.control.lock_slip);
+
   // USER WORDS
   // A counter goes out through tx_word once the logic is done, and the received words must hold
   // it as one run in the order sent.

@@ -121,9 +121,10 @@ module tb_slice_logic #(
         expected_retry = (scenario == 4);
         if (scenario == 4) expected_tap = 2;
       end
-      // worst case for time: every code wide enough and too low, so every sweep runs twice over
+      // worst case for time: every code high enough and as wide as can still fail (30 codes over a
+      // period of 62), so every code runs all four sweeps in both passes
       8: begin
-        for (int t = 0; t < 4; t++) for (int k = 1; k <= 8; k++) set_eye(k, t, 30, 30, 75.0);
+        for (int t = 0; t < 4; t++) for (int k = 1; k <= 8; k++) set_eye(k, t, 60, 60, 59.0);
         expected_code = 8;
         expected_tap = 2;
         expected_status = 1 << 12;
@@ -284,9 +285,9 @@ module tb_slice_logic #(
       read_register(8'(8'h44 + 8 * (k - 1)));
       width = read_value;
       if ((eye >> 24) & 1) begin
-        $display("code_%0d: height_upper = %0d height_lower = %0d width_upper = %0d/%0d width_lower = %0d/%0d tap = %0d cleared = %0d",
+        $display("code_%0d: height_upper = %0d height_lower = %0d width_upper = %0d/%0d width_lower = %0d/%0d tap = %0d cleared = %0d centred = %0d",
                  k, eye & 127, (eye >> 8) & 127, width & 127, (width >> 8) & 127, (width >> 16) & 127,
-                 (width >> 24) & 127, (eye >> 16) & 3, (eye >> 26) & 1);
+                 (width >> 24) & 127, (eye >> 16) & 3, (eye >> 26) & 1, (eye >> 27) & 1);
         check_code(k, eye, width);
       end
     end
@@ -294,8 +295,10 @@ module tb_slice_logic #(
 
   // EXPECTED EYES
   // Heights are the open ladder codes less one, clipped at the ladder ends. Widths come from the
-  // stand-in's sampling phase, (95 + 2 * dly) mod 125 ps, against its window: the widest run with
-  // a closed code on both sides, less one code, over the distance between two like edges.
+  // stand-in's sampling phase, (95 + 2 * dly) mod 125 ps, against its window. The period is the
+  // distance between the centres of the first two runs with a rise and a fall where both eyes are
+  // open. A width measured at the centred thresholds is the length less one of one of its eye's
+  // whole runs, because the first sweep may centre on either eye.
   function automatic int open_steps(input int low, input int high);
     int first, last;
     first = (low < 0) ? 0 : low;
@@ -303,58 +306,97 @@ module tb_slice_logic #(
     return (last >= first) ? last - first : 0;
   endfunction
 
-  int expected_numerator, expected_denominator;
+  function automatic bit open_phase(input int d, input real width_ps);
+    real phase;
+    phase = real'((95 + 2 * d) % 125);
+    return (phase >= 62.5 - width_ps / 2.0) && (phase <= 62.5 + width_ps / 2.0);
+  endfunction
 
-  task expected_width(input real width_ps);
+  localparam int JOINT = 0, UPPER = 1, LOWER = 2;
+  int expected_period;
+  int run_count[3];
+  int run_length[3][8];
+
+  // lengths of the runs between a rise and a fall, and from the joint runs the period
+  task whole_runs(input real upper_ps, input real lower_ps, input int eye);
     bit open_at[128];
-    int rises[$], falls[$], start, longest;
+    int rises[$], falls[$], centres[$], start;
+    bit rose;
     rises.delete();
     falls.delete();
-    longest = 0;
-    for (int d = 0; d < 128; d++) begin
-      real phase;
-      phase = real'((95 + 2 * d) % 125);
-      open_at[d] = (phase >= 62.5 - width_ps / 2.0) && (phase <= 62.5 + width_ps / 2.0);
-    end
+    centres.delete();
+    run_count[eye] = 0;
+    for (int d = 0; d < 128; d++)
+      open_at[d] = (eye == JOINT) ? open_phase(d, upper_ps) && open_phase(d, lower_ps) :
+                                    open_phase(d, (eye == LOWER) ? lower_ps : upper_ps);
+    rose = 1'b0;
     for (int d = 1; d < 128; d++) begin
       if (open_at[d] && !open_at[d-1]) begin
         rises.push_back(d);
         start = d;
+        rose = 1'b1;
       end
       if (!open_at[d] && open_at[d-1]) begin
         falls.push_back(d - 1);
-        if (rises.size() > 0 && start <= d - 1 && d - start > longest) longest = d - start;
+        if (rose && run_count[eye] < 8) begin
+          run_length[eye][run_count[eye]] = d - start;
+          run_count[eye]++;
+          centres.push_back(start + d - 1);
+        end
+        rose = 1'b0;
       end
     end
-    expected_numerator = (longest > 0) ? longest - 1 : 0;
-    if (rises.size() >= 2) expected_denominator = rises[1] - rises[0];
-    else if (falls.size() >= 2) expected_denominator = falls[1] - falls[0];
-    else expected_denominator = 0;
+    if (eye == JOINT) begin
+      if (centres.size() >= 2) expected_period = (centres[1] - centres[0] + 1) / 2;
+      else if (rises.size() >= 2) expected_period = rises[1] - rises[0];
+      else if (falls.size() >= 2) expected_period = falls[1] - falls[0];
+      else expected_period = 0;
+    end
   endtask
 
+  function automatic bit one_of(input int numerator, input int eye);
+    for (int i = 0; i < run_count[eye]; i++) if (numerator == run_length[eye][i] - 1) return 1'b1;
+    return 1'b0;
+  endfunction
+
   task check_code(input int k, input int eye, input int width);
-    int t, want_upper, want_lower;
+    int t, want_upper, want_lower, numerator_upper, numerator_lower, period_upper, period_lower;
+    bit swept, centred, heights_pass;
     t = (eye >> 16) & 3;
     t = (k == 8) ? t : ((t > k / 2) ? k / 2 : t);
-    if ((eye >> 25) & 1) begin
-      want_upper = open_steps(standin.upper_low[k][t], standin.upper_high[k][t]);
-      want_lower = open_steps(standin.lower_low[k][t], standin.lower_high[k][t]);
-      if ((eye & 127) != want_upper || ((eye >> 8) & 127) != want_lower) begin
-        $display("FAIL code %0d heights %0d/%0d, expected %0d/%0d", k, eye & 127, (eye >> 8) & 127, want_upper,
-                 want_lower);
-        failures++;
-      end
-    end
-    expected_width(standin.upper_width_ps[k][t]);
-    if ((width & 127) != expected_numerator || ((width >> 8) & 127) != expected_denominator) begin
-      $display("FAIL code %0d upper width %0d/%0d, expected %0d/%0d", k, width & 127, (width >> 8) & 127,
-               expected_numerator, expected_denominator);
+    swept = eye[25];
+    centred = eye[27];
+    want_upper = open_steps(standin.upper_low[k][t], standin.upper_high[k][t]);
+    want_lower = open_steps(standin.lower_low[k][t], standin.lower_high[k][t]);
+    heights_pass = want_upper >= 35 && want_lower >= 35;
+    if (swept && ((eye & 127) != want_upper || ((eye >> 8) & 127) != want_lower)) begin
+      $display("FAIL code %0d heights %0d/%0d, expected %0d/%0d", k, eye & 127, (eye >> 8) & 127, want_upper,
+               want_lower);
       failures++;
     end
-    expected_width(standin.lower_width_ps[k][t]);
-    if (((width >> 16) & 127) != expected_numerator || ((width >> 24) & 127) != expected_denominator) begin
-      $display("FAIL code %0d lower width %0d/%0d, expected %0d/%0d", k, (width >> 16) & 127, (width >> 24) & 127,
-               expected_numerator, expected_denominator);
+
+    for (int e = JOINT; e <= LOWER; e++) whole_runs(standin.upper_width_ps[k][t], standin.lower_width_ps[k][t], e);
+    numerator_upper = width & 127;
+    period_upper = (width >> 8) & 127;
+    numerator_lower = (width >> 16) & 127;
+    period_lower = (width >> 24) & 127;
+
+    // the centred sweep runs after the threshold sweeps when the heights pass, and always at code 8
+    if (centred != (swept && expected_period != 0 && (heights_pass || k == 8))) begin
+      $display("FAIL code %0d widths %s at the centred thresholds", k, centred ? "measured" : "not measured");
+      failures++;
+    end
+    if (centred) begin
+      if (!one_of(numerator_upper, UPPER) || !one_of(numerator_lower, LOWER) ||
+          period_upper != expected_period || period_lower != expected_period) begin
+        $display("FAIL code %0d widths %0d/%0d and %0d/%0d, expected one of the runs less one over %0d", k,
+                 numerator_upper, period_upper, numerator_lower, period_lower, expected_period);
+        failures++;
+      end
+    end else if (numerator_upper != 0 || numerator_lower != 0 ||
+                 (period_upper != expected_period && period_upper != 0) || period_lower != period_upper) begin
+      $display("FAIL code %0d widths %0d/%0d and %0d/%0d without a centred sweep", k, numerator_upper, period_upper,
+               numerator_lower, period_lower);
       failures++;
     end
   endtask

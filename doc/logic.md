@@ -30,11 +30,11 @@ Bring-up starts by itself when reset is released.
 2. `zq_calibration` trims the pull-up against `rzq` and then the pull-down against the trimmed pull-up copy.
 3. `offset_calibration` trims the four slicers.
 4. The scan starts no earlier than 1024 words after reset release, so a register write in the first two microseconds still applies. `ffe_tap`, `ffe_tap_retry` and the PRBS order are latched at that moment.
-5. For each swing code from 1 up, the delay is swept at the nominal thresholds of that code and centred, then the upper threshold is swept and centred, then the lower one. The scan stops at the first code that clears the selection rule.
+5. For each swing code from 1 up, the delay is swept at the nominal thresholds of that code, the upper and then the lower threshold are swept and centred at the middle of the eye that this sweep found, and the delay is swept again at the centred thresholds over a window around that eye and centred. The scan stops at the first code that clears the selection rule.
 6. When no code clears at `ffe_tap`, codes 6 to 8 are scanned again at `ffe_tap_retry`, unless the two taps are equal. When still none clears, `no_code_clears` is set and code 8 stays loaded with the settings that its own scan centred.
 7. The receive path is aligned for user data and `done` is asserted. `done` is also asserted when a step failed, so that the link can be run for diagnosis.
 
-The nominal thresholds are the ideal eye centres of each code, vrefh at VDD/2 + swing/4 and vrefl at VDD/2 - swing/4 with the swing at 4k/30 of VDD (all of VDD at code 8).
+The nominal thresholds are the ideal eye centres of each code, vrefh at VDD/2 + swing/4 and vrefl at VDD/2 - swing/4 with the swing at 4k/30 of VDD (all of VDD at code 8). The table holds them at tap 0. A tap takes its slices from the main segment, so the eyes close in towards the middle level, and vrefh sits 16 (2k - t) / 3 ladder codes above VDD/2 for codes 1 to 7 and 40 (14 - t) / 7 for code 8, with the tap clipped as the swing decoder clips it (code 5 at tap 3 uses 43 and 85).
 
 | Code | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -49,13 +49,33 @@ Every point settles for 8 words and then dwells for 128 words. An eye is open at
 - The checker then realigns on the stream that the transmitter sent (below), skipping three words first, and counts upper-eye and lower-eye errors separately over the dwell.
 - A point of a delay sweep aligns on both eyes, a point of the upper threshold sweep on the lower eye, and a point of the lower threshold sweep on the upper eye.
 
-Each sweep covers the 128 codes at 0, 4, ..., 124 and 127. Where two neighbouring points differ on an eye that the sweep tracks, the codes between them are measured in order before the sweep moves on, so every edge is found to one code. A ladder end counts as an edge, a delay end does not.
+## Sweeps
+
+A sweep walks up its range every fourth code and always ends on the last code of the range. Where two neighbouring coarse points differ on an eye that the sweep tracks, the codes between them are refined by halves before the sweep moves on. The middle code is measured first, and a code beside it only where an edge lies between the two. A code left out takes the result of the coarse point on its side, so an edge is found to one code with two points instead of three. A closed stretch shorter than four codes inside an open run is taken as open, because at an eye's edge the checker may align on one code and not on the next, and the model's eyes have notches one code wide. A ladder end counts as an edge, a delay end or the end of a window does not.
+
+Each swing code gets up to four sweeps:
+
+| Sweep | Thresholds | Range | Tracks | Gives |
+|---|---|---|---|---|
+| first delay sweep | nominal | delay 0 up, until two whole joint runs are seen | both eyes open together | the period, the joint run to centre on |
+| upper threshold sweep | upper swept | ladder 0 to 127 | upper eye | height and centre of `code_h` |
+| lower threshold sweep | lower swept, upper centred | ladder 0 to 127 | lower eye | height and centre of `code_l` |
+| centred delay sweep | both centred | the joint run widened by 12 codes each side | each eye and both together | widths and the final delay |
+
+A whole run lies between a rising and a falling edge. The first delay sweep refines only the edges of the joint opening, and it ends at the next coarse point once two whole joint runs are seen, because neither the period nor the eye to centre on needs more. Its joint run to centre on is the widest whole joint run, or without one the widest joint run that touches a delay end. Both threshold sweeps run with the delay at the middle of that run.
 
 - Height is the widest open run of ladder codes less one, in ladder steps. The threshold is loaded at the centre of that run.
-- Width is the widest open run of delay codes with an edge on both sides, less one, over the delay sweep's own period. The period is the distance between the first two rising edges, or between the first two falling edges when only one rising edge is in range. Both go to the registers as numerator and denominator in delay codes.
-- The delay is centred on the widest run with edges on both sides where both eyes are open. Without one it is centred on the widest run that touches a delay end, and it goes to code 64 when the eyes never open together.
+- The period is the distance between the centres of the two whole joint runs of the first delay sweep, rounded up to a whole code. Neighbouring eyes along the delay line are taken by the ck and ckb slicers on opposite symbol phases, so their widths differ a little about the same centre, and a distance between like edges would carry half that difference. With fewer than two whole joint runs in range, the distance between the first two rising edges is taken, or between the first two falling edges.
+- Width is the widest open run of delay codes with an edge on both sides on the centred sweep, less one, over the period. It is measured for each eye separately, and both eyes carry the same period.
+- The final delay is the centre of the widest run with edges on both sides where both eyes are open on the centred sweep, else of the widest such run that touches a window end. Without either it stays at the centre of the joint run of the first sweep, or at code 64 when the eyes never open together.
 
-A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0.665 V / 128 a step, counting one code fewer than was seen open) and both widths are at least 0.48 UI (25 x numerator >= 12 x denominator). When the delay sweep of a code already fails the width, its threshold sweeps are skipped, except at code 8, whose centred settings are needed when no code clears.
+We measure widths at the centred thresholds because the nominal thresholds are the ideal eye centres of each code. Eyes pulled by ISI have their centres 10 to 40 mV away, and there a diamond-shaped eye is much narrower. On the model at tt, both eyes of code 5 at tap 3 were open together over 14 delay codes at the nominal thresholds (43 and 85) and over 19 codes at the centred ones (29 and 89), with a period of 39 codes (bring-up testbench with `+trace`, model parameters measured at tt).
+
+A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0.665 V / 128 a step, counting one code fewer than was seen open) and both widths from the centred sweep are at least 0.48 UI (25 x numerator >= 12 x denominator).
+
+- The threshold sweeps are skipped when the two eyes never open together on the first delay sweep, except at code 8, whose centred settings are loaded when no code clears.
+- The centred sweep is skipped when a height already fails or the first sweep found no period, again except at code 8. Its widths then read 0, and bit 27 of `eye_k` stays clear.
+- An eye with no period in the delay range, or without an edge on both sides inside the window, keeps a width of 0. The code then fails the rule, and no status bit is set, because a narrow eye can legitimately look like that.
 
 ## Strobe delay moves
 
@@ -103,7 +123,7 @@ Every step has a time-out in words, and every failure has its own status bit. Th
 | 2 to 5 | `trim_uck`, `trim_lck`, `trim_ucb`, `trim_lcb` | the slicer reached -31 or 31 without a change |
 | 6 | `zq_timeout` | ZQ calibration not finished in 16384 words |
 | 7 | `offset_timeout` | offset calibration not finished in 8192 words |
-| 8 | `delay_timeout` | a delay sweep ran over 32768 words, or an eye had an open run with edges on both sides but no period in the delay range |
+| 8 | `delay_timeout` | a delay sweep ran over 32768 words |
 | 9 | `threshold_timeout` | a threshold sweep ran over 32768 words |
 | 10 | `receive_timeout` | a scan point saw no receive word for 64 cycles |
 | 11 | `lock_failure` | user alignment failed four times or ran over 8192 words |
@@ -136,8 +156,8 @@ All registers are 32 bits on `clk_word`. Read data is valid the cycle after `reg
 | 0x30 | `map_point` | RO | 0x00000000 | [6:0] delay code, [14:8] threshold code, [16] eye (0 upper, 1 lower), [30] map finished, [31] point valid |
 | 0x34 | `map_errors` | RO | 0x00000000 | [11:0] errors of that eye over the dwell, 0xFFF when no words came |
 | 0x38 | `map_pop` | WO | | any write releases the point |
-| 0x40 + 8 (k - 1) | `eye_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper height in ladder steps, [14:8] lower height, [17:16] tap of the scan, [24] scanned, [25] thresholds swept, [26] cleared |
-| 0x44 + 8 (k - 1) | `width_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper width numerator, [14:8] upper period, [22:16] lower width numerator, [30:24] lower period, in delay codes |
+| 0x40 + 8 (k - 1) | `eye_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper height in ladder steps, [14:8] lower height, [17:16] tap of the scan, [24] scanned, [25] thresholds swept, [26] cleared, [27] widths measured at the centred thresholds |
+| 0x44 + 8 (k - 1) | `width_k` (k = 1..8) | RO | 0x00000000 | [6:0] upper width numerator, [14:8] upper period, [22:16] lower width numerator, [30:24] lower period, in delay codes; the numerators are 0 unless `eye_k` [27] is set, and both periods come from the first delay sweep |
 
 The bring-up time in microseconds is `bring_up_words` x 0.002. A code scanned in both passes keeps the record of the second.
 
@@ -147,22 +167,31 @@ Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yo
 
 ## Results
 
-All figures here come from the RTL in its own testbenches around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The bring-up on the model is run by the logic bench.
+The figures in the table come from the RTL in its own testbench around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The logic bench runs the bring-up on the model over synthetic slices.
 
 | Run | Selected | Bring-up |
 |---|---|---|
-| `tb_slice_logic` scenario 1, 128 words a point, Icarus 13 and Verilator 5.046 | code 4 (codes 1 and 2 closed, code 3 too narrow) | 39 187 words, 78.4 us |
-| scenario 3, 128 words a point, Icarus and Verilator | code 6 in the second pass | 86 843 words, 173.7 us |
-| scenario 8, 128 words a point, Icarus and Verilator | none clears, every sweep of both passes | 213 148 words, 426.3 us |
+| `tb_slice_logic` scenario 1, 128 words a point, Verilator 5.046 | code 4 (codes 1 and 2 closed, code 3 too low) | 52 168 words, 104.3 us |
+| scenario 3, 128 words a point, Verilator | code 6 in the second pass | 145 070 words, 290.1 us |
+| scenario 8, 128 words a point, Verilator | none clears, all four sweeps of every code in both passes | 235 109 words, 470.2 us |
 
-In scenario 8 a code with all three sweeps takes 19 372 words (38.7 us), which is 33 coarse points and 6 to 12 edge points a sweep at 153 words for a threshold point and 155 to 175 words for a delay point (more where the point is closed, because its alignment falls back to the full search). Calibration ended inside the 1024 words before the scan. The final alignment took 86 words. A normal bring-up that scans all eight codes in full and selects code 8 is therefore about 1026 + 8 x 19 372 + 86 = 156 100 words (312 us), and 213 100 words (426 us) with the second pass. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
+Scenario 8 is the worst case for time. Every code is high enough and open over 30 delay codes in a period of 62, the widest eye that still fails, so every code runs all four sweeps in both passes. A code takes 21 416 words (42.8 us): 41 points on the first delay sweep (33 coarse and 8 refined), 38 and 37 on the threshold sweeps (one of them the short alignment at the centre of the eye) and 19 on the centred sweep, at 153 words for a threshold point and 155 to 175 words for a delay point (more where the point is closed, because its alignment falls back to the full search). Calibration ended inside the 1025 words before the scan, and the final alignment took 97 words. A normal bring-up that scans all eight codes in full and selects code 8 is therefore about 1025 + 8 x 21 416 + 97 = 172 450 words (345 us).
+
+The stand-in's delay line spans 2 UI, as the real line does at ff, so its first sweep runs to code 127. Its upper and lower eyes share their edges, and on the model they do not, which can add up to four refined points a code on the centred sweep, about 6 800 words (14 us) over both passes. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
+
+On the model the bring-up testbench gave the following with the parameters measured at tt and ss. At tt the delay line spans 3.3 UI and the first sweep ends after 27 points, so a code with all four sweeps takes 18 944 words (code 5 at tap 3). At ss no code clears, and code 8 at tap 2 stays loaded with its centred settings. Heights are counted at the rule's ladder step of 2.08 mV, as the testbench prints them.
+
+| Corner | Selected | Heights | Widths | Loaded delay, `code_h`, `code_l` | Bring-up |
+|---|---|---|---|---|---|
+| tt | code 6 at tap 3 | 81.0 and 85.2 mV | 0.564 and 0.513 UI | 15, 32, 85 | 81 462 words, 162.9 us |
+| ss | none clears, code 8 at tap 2 | 135.1 and 155.9 mV | 0.360 and 0.400 UI | 7, 56, 80 | 146 618 words, 293.2 us |
 
 The checks that were run on the RTL:
 
 - `iverilog -g2012` compiles `rtl/*.sv` with no message.
 - `verilator --lint-only -Wall --timing --top-module slice_logic rtl/*.sv` passes. The waivers are marked in the source: `ck2_q` is a pin that the logic does not use, `fifo_occupancy` is read by testbenches through the hierarchy, the sequencer reads only the tracker outputs that each sweep needs, and not every bit of a register write is a field.
 - `yosys -p "read_slang rtl/*.sv; hierarchy -top slice_logic; proc; check -assert"` passes with no latch.
-- `synth -top slice_logic` gives about 14 100 cells, 2 415 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
+- `synth -top slice_logic` gives about 14 600 cells, 2 403 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
 - `tests/test_rtl.py` runs the unit testbenches and eight bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
 
 The place-and-route flow on ASAP7 has not been run.
