@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. The first table holds the nine findings of that review. A second reading of the plan gave five more cases, in the second table. Each row names the run or test that covers it, or the pending row that stays open until it does. Bench figures are from ``signoff sim signoff/julswingslice.toml BENCH --corner CORNER`` on the schematic, gathered by ``make blocks`` in ``doc/blocks.md``. ``signoff run`` runs only the benches that rows of the specification use, so the block benches' design targets are recorded there and not held in CI.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. The first table holds the nine findings of that review. A second reading of the plan gave five more cases, in the second table, and the review of the post-cursor tap gave two more, in the third. Each row names the run or test that covers it, or the pending row that stays open until it does. Bench figures are from ``signoff sim signoff/julswingslice.toml BENCH --corner CORNER`` on the schematic, gathered by ``make blocks`` in ``doc/blocks.md``. ``signoff run`` runs only the benches that rows of the specification use, so the block benches' design targets are recorded there and not held in CI. The logic bench cases are named as ``benches/logic/logic.py`` prints them (``case_NAME``); they come from ``signoff sim signoff/julswingslice.toml logic`` on the RTL around the model with synthetic parameters, and every case passed in that run.
 
 Findings of the plan review
 ---------------------------
@@ -19,7 +19,7 @@ Findings of the plan review
      - An untrimmed ZQ comparator of about 21 mV sigma sets pull-up 11% off pull-down and the pad eye ratio near 0.80. The replica had no step select.
      - high
      - Searches with the comparator inputs in both orders, the geometric mean of the two codes (see case R5), a ``step`` input on ``zq_replica``, and a 2% mismatch budget.
-     - Not built yet: ``cell-zq_replica``, ``bench-offset`` and ``bench-logic`` in ``signoff/pending``. The driver bench prints the pull-up to pull-down mismatch at the ZQ codes it uses (``driver.pupd_mismatch_pct``).
+     - The logic bench's case ``zq_geometric_mean`` (see R5) checks the swap and the mean. The replica circuit and the mismatch loop are pending (``cell-zq_replica``, ``bench-offset``). The driver bench prints the pull-up to pull-down mismatch at the ZQ codes it uses (``driver.pupd_mismatch_pct``).
    * - 2
      - ZQ trimmed only the transistor part and could not absorb a 20% resistor spread. A transistor-heavy leg reads 56 to 59 ohm small-signal at the middle level.
      - high
@@ -29,17 +29,17 @@ Findings of the plan review
      - Quantisation and model error eat the 20% selection guard.
      - high
      - Count one ladder code fewer than seen open, use the ladder step at the lowest supply, and hold the model to 10%.
-     - Logic and model not built yet (``bench-logic``, ``bench-model``).
+     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case and the normal one. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner.
    * - 4
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
      - Taps switch only while both are low, ``clock_divider`` has a reset, and the sequencer resets divider, ``rx_gearbox`` and FIFO after each delay change (see cases R1 and R3).
-     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). The jump run of the ``delay`` bench and the logic case are pending (``bench-delay``, ``bench-logic``).
+     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The jump run on the transistor line is pending (``bench-delay``).
    * - 5
      - 200 ps of delay range sees no eye period when the scan starts inside a wide eye.
      - medium
      - max(1 + W, 2 - W) UI of range, 250 ps at ff, 16 coarse taps of 8 loads.
-     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 260 ps at ff. The ``delay`` bench that holds the rows is pending (``bench-delay``).
+     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 260 ps at ff. The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench that holds the rows is pending (``bench-delay``).
    * - 6
      - At 0.665 V with 4.8% echo and 2% FEXT, no code clears 72 mV, and the ladder stopped inside the code-8 eyes.
      - high
@@ -54,7 +54,7 @@ Findings of the plan review
      - Nothing holds the model's sampling point to the transistors'.
      - medium
      - The model takes each slicer's sampling instant from a block bench, and the lane prints the eye centre against the codes it used.
-     - The lane prints ``strobe_offset_ui`` and ``upper_centre_error_mv``, ``lower_centre_error_mv`` at every corner. The model side is pending (``bench-model``).
+     - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner.
    * - 9
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
@@ -77,17 +77,17 @@ Cases of the second reading
      - At ff a jump from tap 15 to tap 7 spans half a strobe period, the two taps are never both low, and the line stays on the old tap while the logic believes it is centred.
      - high
      - Every delay move is one coarse tap at a time, including restarts and the final load (``doc/logic.md``).
-     - Pending: ``case-delay-one-tap`` (logic) and the half-period jump run of ``bench-delay``.
+     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The half-period jump run on the transistor line is pending (``bench-delay``).
    * - R2
      - After the final delay load the receive path has no symbol alignment for user data, so every demapped word can be wrong while PRBS passes.
      - high
      - Align on PRBS with a symbol slip ahead of ``pam3_demap``, hold it for user data, then assert done (``doc/logic.md``).
-     - Pending: ``case-user-alignment``.
+     - The logic bench's case ``user_alignment``: 300 counter words sent through ``tx_word`` after done are received equal and in order, with no code error.
    * - R3
      - Resetting only the FIFO's write side leaves the pointers inconsistent, so full is never flagged and a word can be read while it changes.
      - high
      - Reset both sides at each delay change and release the read side after the write side (``doc/logic.md``).
-     - Pending: ``case-fifo-reset``.
+     - The logic bench's case ``fifo_reset``: occupancy never above the depth of eight at any write across every delay change of a bring-up (at most 5), and no ``fifo_fault``.
    * - R4
      - With the series resistor at the package ball the echo meets 73.33 ohm until the package round trip has passed.
      - high
@@ -97,4 +97,27 @@ Cases of the second reading
      - The arithmetic mean of the swapped ZQ codes leaves a comparator offset of 45 mV as 3.7% of pull-up to pull-down mismatch.
      - high
      - Take the geometric mean, which cancels the offset exactly, and fail the mismatch run above 2% (``doc/logic.md``).
-     - Pending: ``case-zq-geometric-mean``.
+     - The logic bench's case ``zq_geometric_mean``: a comparator offset of +40 mV and of -40 mV leaves the loaded codes 0.2% apart on the synthetic leg table, against the 2% budget. The mismatch loop on the transistor replica is pending (``bench-offset``).
+
+Review of the post-cursor tap
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
+     - high
+     - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
+     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). The transmitter's own timing figures are pending with the tap circuits.
+   * - 11
+     - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
+     - low
+     - The energy budget carries 0.08 pJ/bit for the tap.
+     - Pending: the energy bench at full swing with the default tap waits for the tap circuits.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, bringup, codes, decisions, deck, energy, eye, linear, model_eye, params, waves, zq
+from . import agreement, bringup, codes, decisions, deck, energy, eye, linear, margin, model_eye, pam3, params, waves, zq
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -33,6 +33,15 @@ MIRROR_PROBES = [PAD, "v(rx_in)", "v(tx_pad)"]
 
 
 LANE_TAP_PLUSARGS = ("+ffe_tap=0", "+ffe_tap_retry=0")
+
+# MARGIN ESTIMATE
+# Two PRBS7 periods of the model's eye at the selected codes.
+MARGIN_SYMBOLS = 508
+MARGIN_SETTLE = 24
+MARGIN_CODES = {"bring_up_swing_code": "swing_code", "bring_up_ffe_tap": "tap", "bring_up_zq_pu": "zq_pu",
+                "bring_up_zq_pd": "zq_pd", "bring_up_delay_code": "delay_code", "bring_up_code_h": "code_h",
+                "bring_up_code_l": "code_l", "bring_up_trim_uck": "trim_uck", "bring_up_trim_lck": "trim_lck",
+                "bring_up_trim_ucb": "trim_ucb", "bring_up_trim_lcb": "trim_lcb"}
 
 
 class LaneError(Exception):
@@ -293,12 +302,40 @@ def bring_up(env, plusargs=()):
     return params_dir, figures, result
 
 
+def ladder_volts(params_dir, code_h, code_l):
+    """Threshold voltages of two ladder codes from the model's own ladder table."""
+    table = {}
+    for line in (Path(params_dir) / "ladder.txt").read_text().splitlines():
+        code, high, low = line.split()
+        table[int(code)] = (float(high), float(low))
+    return {"upper": table[code_h][0], "lower": table[code_l][1]}
+
+
+def model_margin(params_dir, run_dir, found):
+    """Horizontal margin of the model's eye at the selected codes, an estimate at 1e-12 symbol error
+    rate with Gaussian noise and jitter (lane/margin.py)."""
+    selected = codes.Codes(**{field: found[name] for name, field in MARGIN_CODES.items()})
+    symbols = pam3.prbs7_symbols(MARGIN_SYMBOLS + 2 * MARGIN_SETTLE, deck.VICTIM_SEED)
+    window = (MARGIN_SETTLE, MARGIN_SETTLE + MARGIN_SYMBOLS)
+    start = deck.SYMBOL0 + (window[0] - 1) * deck.UI
+    stop = deck.SYMBOL0 + window[1] * deck.UI + deck.LATENCY_SPAN + deck.UI
+    path = model_eye.wave(params_dir, Path(run_dir) / "margin", selected, symbols, start, stop)
+    time, volts = agreement.read_wave(path, start, stop)
+    thresholds = ladder_volts(params_dir, selected.code_h, selected.code_l)
+    result = margin.margin(time, volts, symbols, deck.SYMBOL0, deck.UI, window, thresholds, (0.0, deck.LATENCY_SPAN))
+    return {"margin_ui_1e12": result["margin_ui"], "margin_upper_ui_1e12": result["upper"],
+            "margin_lower_ui_1e12": result["lower"], "margin_noise_mv": 1e3 * margin.NOISE_V,
+            "margin_jitter_ps": 1e12 * margin.JITTER_S, "margin_symbols": MARGIN_SYMBOLS}
+
+
 def model_bench():
     """Block parameters at the corner and the logic's bring-up on the model, at the default tap."""
     try:
         env = environment()
-        _, figures, _ = bring_up(env)
-    except (LaneError, params.ParamError, bringup.BringupError) as err:
+        params_dir, figures, _ = bring_up(env)
+        figures.update(model_margin(params_dir, env["SIGNOFF_DIR"], figures))
+    except (LaneError, OSError, ValueError, params.ParamError, bringup.BringupError, model_eye.ModelEyeError,
+            agreement.AgreementError, eye.EyeError, margin.MarginError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
