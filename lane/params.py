@@ -270,13 +270,153 @@ def load_table(w, vdd):
 
 
 # TRANSMITTER
-# After a word at the middle level, every ordered pair of distinct levels lands once on each of the
-# four phases (24 transitions). The first word is left out because it leaves the serialiser's
-# latches from rest, which moves its transitions by up to 7 ps at ss.
-TX_PATTERN = (0, 0, 0, 0, 1, -1, 1, -1, 0, -1, 0, 1, -1, 0, 1, 0, -1, 1, -1, 1, 0, 1, 0, -1, 1, 0, -1, 0)
-TX_SETTLE = 4
-TX_LONGEST = 4 * UI             # longest transmitter latency looked for
-IDEAL_EDGE = 20e-12             # ramp of the ideal copy in the deck
+# Half A of the driver follows the up rail and half B the dn rail. The serialiser's latches and
+# mux nodes keep charge from earlier symbols, so a rail's edge moves with that rail's bits two and
+# three symbols back (by up to 25 ps at ss). The model takes a table of that from the serialisers
+# alone, which cost a tenth of the whole transmitter to simulate, and adds the predriver's delay per
+# half and direction from a short run of the whole transmitter.
+TX_STEP = 3e-12                 # the lane's maximum step, with gear integration as there
+TX_SETTLE = 6                   # symbols left out: the first word leaves the latches from rest
+TX_LONGEST = 4 * UI             # longest latency looked for
+HALVES = ("a", "b")
+SEGMENT_SLICES = (2, 4, 8)      # TX_200, TX_100 and TX_50 of each half
+TERMINATION_SLICES = (1, 2, 4, 8)
+GATES = tuple(f"{kind}_{half}{segment}" for kind in ("pu", "pd") for half in HALVES for segment in range(3))
+GATE_EDGE = (0.2, 0.8)
+
+# Each rail edge key (phase, direction, rail bits two and three symbols back) occurs at least twice
+# on the two rails after the settling symbols.
+SERIALISER_PATTERN = (0, 0, 0, 0, 1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1,
+                      -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1, 1, -1, -1, -1, 1, 1, 1, -1, -1, -1, 1, 1, 1,
+                      -1, -1, -1, 0, 0, 1, -1, -1, -1, 1, 0, -1, -1, -1, 0)
+
+# After a word at the middle level each half switches up and down at least three times, alone and
+# together with the other half.
+TX_PATTERN = (0, 0, 0, 0, 1, 0, -1, 1, -1, 0, 1, -1, 0, -1, 1, 0)
+
+
+def pulls(symbols):
+    """Pull-up state of each half per symbol: half A pulls up while up = 1, half B while dn = 0."""
+    up, dn = pam3.rails(symbols)
+    return {"a": up.astype(int), "b": 1 - dn.astype(int)}
+
+
+def rail_key(rail, n):
+    """Table code of a change of a rail at symbol n: phase, direction and the bits two and three back."""
+    return 8 * (n % 4) + 4 * int(rail[n]) + 2 * int(rail[n - 2]) + int(rail[n - 3])
+
+
+def bench_lines(symbols):
+    """Supply, transmit clocks and serialiser inputs as in the lane."""
+    up, dn = pam3.rails(symbols)
+    lines = ["* SUPPLY", f"vsup {deck.SUPPLY} 0 pwl(0 0 {deck.SUPPLY_RAMP:.1e} {{vdd}})", "", "* TX CLOCKS AS IN THE LANE"]
+    for k, phase in enumerate((0, 90, 180, 270)):
+        delay = deck.FIRST_CLOCK + k * UI
+        width = deck.WORD_PERIOD / 2 - deck.CLOCK_EDGE
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} {deck.CLOCK_EDGE:.1e} "
+                     f"{deck.CLOCK_EDGE:.1e} {width:.4e} {deck.WORD_PERIOD:.4e})")
+        lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {deck.CLOCK_SOURCE_OHM}")
+    lines += ["", "* SERIALISER INPUTS AS IN THE LANE"]
+    for rail_name, rail in (("up", up), ("dn", dn)):
+        for k in range(4):
+            words = deck.pwl(deck.rail_levels(rail[k::4]), deck.SYMBOL0, deck.WORD_PERIOD, deck.DATA_EDGE)
+            lines.append(f"vd_{rail_name}{k} d_{rail_name}{k}_src 0 pwl({words})")
+            lines.append(f"rd_{rail_name}{k} d_{rail_name}{k}_src d_{rail_name}{k} {deck.DATA_SOURCE_OHM}")
+    return lines
+
+
+def transient_lines(probes, stop, data, scale=1.0):
+    return [
+        "",
+        "* Trapezoidal integration fails at ff on the clock inputs (100 ohm into a gate).",
+        ".options klu method=gear",
+        ".save " + " ".join(probes),
+        f".tran {TX_STEP * scale:.3e} {stop:.4e} uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"wrdata {data} " + " ".join(probes),
+        "echo deck done",
+        ".endc",
+        ".end",
+    ]
+
+
+def serialiser_stop():
+    return deck.SYMBOL0 + len(SERIALISER_PATTERN) * UI + TX_LONGEST
+
+
+def serialiser_deck(header, netlist, scale=1.0):
+    """Clock buffer, both serialisers and the predriver that loads them, without the driver slices."""
+    enables = " ".join(deck.tie(b) for b in codes.swing_enables(codes.SWING_CODE)[0])
+    outputs = " ".join(f"{kind}_{half}{segment}" for half in HALVES for kind in ("pu", "pd") for segment in range(3))
+    lines = [
+        "julswingslice serialiser edges against the rail history",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+    ]
+    lines += bench_lines(list(SERIALISER_PATTERN))
+    lines += [
+        "",
+        "* SERIALISERS AND PREDRIVER AS IN TX_SLICE",
+        f"xclk ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 {deck.SUPPLY} 0 tx_clock_buffer",
+        f"xser_up d_up0 d_up1 d_up2 d_up3 ck0 ck90 ck180 ck270 up {deck.SUPPLY} 0 serialiser",
+        f"xser_dn d_dn0 d_dn1 d_dn2 d_dn3 ck0 ck90 ck180 ck270 dn {deck.SUPPLY} 0 serialiser",
+        f"xpre up dn {enables} {outputs} {deck.SUPPLY} 0 predriver",
+    ]
+    for net in ("ck0", "ck90", "ck180", "ck270", "up", "dn") + GATES:
+        lines.append(f"cw_{net} {net} 0 {{cwire*cspread}}")
+    lines += transient_lines(["v(up)", "v(dn)"], serialiser_stop(), "serialiser.data", scale)
+    return "\n".join(lines) + "\n"
+
+
+def rail_edges(w, name, rail, vdd, first=TX_SETTLE):
+    """{n: time} of the VDD/2 crossing of every change of a rail from symbol `first` on.
+
+    The lag that lines the crossings up with the changes is found first; each change then takes
+    the one crossing of its direction within half a UI of its slot plus that lag.
+    """
+    rail = np.asarray(rail)
+    changes = [n for n in range(max(first, 1), len(rail)) if rail[n] != rail[n - 1]]
+    if len(changes) < 4:
+        raise ParamError(f"{name} changes fewer than four times in the pattern")
+    found = {True: w.crossings(name, vdd / 2, True), False: w.crossings(name, vdd / 2, False)}
+    slots = deck.SYMBOL0 + np.array(changes) * UI
+    rising = [bool(rail[n]) for n in changes]
+
+    def misfit(lag):
+        total = 0.0
+        for slot, direction in zip(slots, rising):
+            near = found[direction]
+            total += min(np.min(np.abs(near - slot - lag)), UI / 2) if len(near) else UI / 2
+        return total
+
+    lags = np.arange(0.0, TX_LONGEST, 1e-12)
+    lag = lags[int(np.argmin([misfit(x) for x in lags]))]
+    edges = {}
+    for n, slot, direction in zip(changes, slots, rising):
+        near = found[direction]
+        inside = near[(near > slot + lag - UI / 2) & (near <= slot + lag + UI / 2)]
+        if len(inside) != 1:
+            raise ParamError(f"{len(inside)} crossings of {name} for its change at symbol {n}, expected one")
+        edges[n] = float(inside[0])
+    return edges
+
+
+def serialiser_table(w, vdd, symbols=SERIALISER_PATTERN):
+    """Mean time from the slot start to the rail's VDD/2 crossing per table code, both rails alike."""
+    up, dn = pam3.rails(symbols)
+    found = {}
+    for name, rail in (("v(up)", up), ("v(dn)", dn)):
+        for n, t in rail_edges(w, name, rail, vdd).items():
+            found.setdefault(rail_key(rail, n), []).append(t - deck.SYMBOL0 - n * UI)
+    missing = [code for code in range(32) if code not in found]
+    if missing:
+        raise ParamError(f"the serialiser pattern leaves table codes {missing} without an edge")
+    return {code: float(np.mean(found[code])) for code in range(32)}
 
 
 def tx_symbols():
@@ -296,32 +436,20 @@ def tx_ports(zq_pu, zq_pd, swing_code=codes.SWING_CODE):
             + ["pad", deck.SUPPLY, "0"])
 
 
+def tx_probes():
+    return ["v(pad)", "v(xtx.up)", "v(xtx.dn)"] + [f"v(xtx.{gate})" for gate in GATES]
+
+
 def tx_deck(header, netlist, root, zq_pu, zq_pd, scale=1.0):
-    symbols = tx_symbols()
-    up, dn = pam3.rails(symbols)
+    """The whole transmitter at the lane's swing code into the line as it looks until the echo returns."""
     lines = [
-        "julswingslice transmitter latency against an ideal source",
+        "julswingslice transmitter: predriver delay and gate edges",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/circuits/tx_slice.sp",
         "",
-        "* SUPPLY",
-        f"vsup {deck.SUPPLY} 0 pwl(0 0 {deck.SUPPLY_RAMP:.1e} {{vdd}})",
-        "",
-        "* TX CLOCKS AS IN THE LANE",
     ]
-    for k, phase in enumerate((0, 90, 180, 270)):
-        delay = deck.FIRST_CLOCK + k * UI
-        width = deck.WORD_PERIOD / 2 - deck.CLOCK_EDGE
-        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} {deck.CLOCK_EDGE:.1e} "
-                     f"{deck.CLOCK_EDGE:.1e} {width:.4e} {deck.WORD_PERIOD:.4e})")
-        lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {deck.CLOCK_SOURCE_OHM}")
-    lines += ["", "* SERIALISER INPUTS AS IN THE LANE"]
-    for rail_name, rail in (("up", up), ("dn", dn)):
-        for k in range(4):
-            words = deck.pwl(deck.rail_levels(rail[k::4]), deck.SYMBOL0, deck.WORD_PERIOD, deck.DATA_EDGE)
-            lines.append(f"vd_{rail_name}{k} d_{rail_name}{k}_src 0 pwl({words})")
-            lines.append(f"rd_{rail_name}{k} d_{rail_name}{k}_src d_{rail_name}{k} {deck.DATA_SOURCE_OHM}")
+    lines += bench_lines(tx_symbols())
     lines += [
         "",
         "* TRANSMITTER AT THE LANE'S SWING CODE AND THE CORNER'S ZQ CODES",
@@ -331,25 +459,130 @@ def tx_deck(header, netlist, root, zq_pu, zq_pd, scale=1.0):
         f"rball pad line {BALL_OHM}",
         f"rline line mid {LINE_OHM}",
         "vmid mid 0 {vdd/2}",
-        "",
-        "* IDEAL SOURCE INTO THE SAME LOAD, RAMPS FROM THE START OF EACH SLOT",
-        f"videal ideal_src 0 pwl({deck.pwl(deck.symbol_levels(symbols), deck.SYMBOL0, UI, IDEAL_EDGE)})",
-        f"rideal ideal_src ideal_pad {SOURCE_OHM}",
-        f"xpad_ideal ideal_pad {deck.SUPPLY} 0 pad",
-        f"rball_ideal ideal_pad ideal_line {BALL_OHM}",
-        f"rline_ideal ideal_line mid {LINE_OHM}",
-        "",
-        "* Trapezoidal integration fails at ff on the clock inputs (100 ohm into a gate), so gear at",
-        "* 5 ps steps, which puts each phase 1 to 2 ps later than gear at 1 ps.",
-        ".options klu method=gear",
-        ".save v(pad) v(ideal_pad)",
-        f".tran {5e-12 * scale:.3e} {tx_stop():.4e} uic",
+    ]
+    lines += transient_lines(tx_probes(), tx_stop(), "tx.data", scale)
+    return "\n".join(lines) + "\n"
+
+
+def gate_crossing(w, gate, level, rising, after, within=UI):
+    found = w.crossings(f"v(xtx.{gate})", level, rising)
+    later = found[(found > after) & (found <= after + within)]
+    if len(later) == 0:
+        raise ParamError(f"no {'rising' if rising else 'falling'} edge of {gate} within "
+                         f"{within * 1e12:.0f} ps after {after * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def tx_figures(w, vdd, symbols=None):
+    """Predriver delay per half and direction, gate offsets and the gate edge, from the tx run.
+
+    Every change of a half takes its rail's crossing and then, on each of its six gates (both
+    legs of three segments), the first crossing after it; both gates fall while the half pulls up.
+    The delay is the mean gate crossing less the rail's, the offsets each gate's crossing less that
+    mean, and the edge the mean 20% to 80% time of all gate edges.
+    """
+    symbols = tx_symbols() if symbols is None else symbols
+    up, dn = pam3.rails(symbols)
+    rails = {"a": ("v(xtx.up)", up), "b": ("v(xtx.dn)", dn)}
+    pull = pulls(symbols)
+    delay, offsets, edges, serial = {}, {}, [], {}
+    low, high = (f * vdd for f in GATE_EDGE)
+    for half in HALVES:
+        name, rail = rails[half]
+        for n, t_rail in rail_edges(w, name, rail, vdd).items():
+            direction = "up" if pull[half][n] else "down"
+            gates = [f"{kind}_{half}{segment}" for kind in ("pu", "pd") for segment in range(3)]
+            cross = {g: gate_crossing(w, g, vdd / 2, direction == "down", t_rail) for g in gates}
+            middle = float(np.mean(list(cross.values())))
+            delay.setdefault((half, direction), []).append(middle - t_rail)
+            serial.setdefault(half, []).append(t_rail - deck.SYMBOL0 - n * UI)
+            for g, t in cross.items():
+                offsets.setdefault((half, g[:2], int(g[-1]), direction), []).append(t - middle)
+                first, last = (low, high) if direction == "down" else (high, low)
+                start = gate_crossing(w, g, first, direction == "down", t - UI / 2)
+                stop = gate_crossing(w, g, last, direction == "down", t)
+                edges.append(stop - start)
+    expected = [(h, d) for h in HALVES for d in ("up", "down")]
+    if any(key not in delay for key in expected):
+        raise ParamError(f"the tx pattern lacks a change of {[k for k in expected if k not in delay]}")
+    return {
+        "delay": {k: float(np.mean(v)) for k, v in delay.items()},
+        "delay_spread": max(float(np.ptp(v)) for v in delay.values()),
+        "offsets": {k: float(np.mean(v)) for k, v in offsets.items()},
+        "edge": float(np.mean(edges)),
+        "rail": {h: float(np.mean(v)) for h, v in serial.items()},
+    }
+
+
+def edge_table(serialiser, tx):
+    """Time from the slot start to each half's edge (mean gate crossing) per table code.
+
+    Half A pulls up when its rail (up) rises, half B when its rail (dn) falls.
+    """
+    table = {}
+    for code in range(32):
+        rising = bool(code & 4)
+        table[code] = (serialiser[code] + tx["delay"][("a", "up" if rising else "down")],
+                       serialiser[code] + tx["delay"][("b", "down" if rising else "up")])
+    return table
+
+
+# OUTPUT STAGE
+# The driver slices of the lane's swing code, both halves and every termination slice (enabled or
+# not, since each loads the pad), as tx_slice connects them. A half switching adds a short current
+# edge (its Norton current with the pad held) to an output network that is linear while the gates
+# stand still: the legs' conductance, the pad-side capacitance and, behind the legs' resistors, the
+# fingers' drain capacitance. The network is fitted to the stage's admittance in the middle state,
+# and the current edges are taken with the pad held half way between the two levels that the half
+# moves between, because the edge comes up to 2 ps earlier near the rail that it pulls to.
+STAGE_EDGES = {("b", "up"): 100e-12, ("b", "down"): 350e-12, ("a", "down"): 800e-12, ("a", "up"): 1050e-12}
+STAGE_HOLD_CHANGE = (600e-12, 650e-12)
+STAGE_STOP = 1300e-12
+SHAPE_SPAN = (-50e-12, 200e-12)    # of a current edge around its time
+AC_POINTS = "dec 10 1e8 4e10"
+AC_LIMIT = 0.05                 # largest relative misfit of the admittance
+
+
+def stage_lines(zq_pu, zq_pd, swing_code, gates, out="out"):
+    """Driver slices as tx_slice wires them; gates maps each of GATES to a node or a rail."""
+    zq = " ".join([deck.tie(1 - b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)])
+    _, termination = codes.swing_enables(swing_code)
+    lines = []
+    for half in HALVES:
+        for segment, slices in enumerate(SEGMENT_SLICES):
+            lines.append(f"x{half}{segment} {gates[f'pu_{half}{segment}']} {gates[f'pd_{half}{segment}']} {zq} {out} "
+                         f"{deck.SUPPLY} 0 driver_slice slices={slices}")
+    for segment, slices in enumerate(TERMINATION_SLICES):
+        on = termination[segment]
+        lines.append(f"xt{segment} {deck.tie(1 - on)} {deck.tie(on)} {zq} {out} {deck.SUPPLY} 0 driver_slice slices={slices}")
+    return lines
+
+
+def middle_gates():
+    """Gates of the middle level: half A pulling up (both gates low), half B pulling down (both high)."""
+    return {g: ("0" if g[3] == "a" else deck.SUPPLY) for g in GATES}
+
+
+def admittance_deck(header, netlist, zq_pu, zq_pd, swing_code=codes.SWING_CODE):
+    lines = [
+        "julswingslice output stage admittance at the middle level",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsup {deck.SUPPLY} 0 {{vdd}}",
+    ]
+    lines += stage_lines(zq_pu, zq_pd, swing_code, middle_gates())
+    lines += [
+        "iac 0 out dc 0 ac 1",
+        "* As in the legs deck: the direct operating point of a full output stage fails at ss, and",
+        "* source stepping alone finds it.",
+        ".options klu noopiter gminsteps=0",
+        ".save v(out)",
         ".control",
-        "run",
+        f"ac {AC_POINTS}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=8",
-        "wrdata tx.data v(pad) v(ideal_pad)",
+        "option numdgt=9",
+        "wrdata admittance.data real(v(out)) imag(v(out))",
         "echo deck done",
         ".endc",
         ".end",
@@ -357,186 +590,179 @@ def tx_deck(header, netlist, root, zq_pu, zq_pd, scale=1.0):
     return "\n".join(lines) + "\n"
 
 
-def pad_tau(cspread):
-    """Time constant of the pad behind the source and the line: 26.67 ohm against 73.33 ohm."""
-    load = BALL_OHM + LINE_OHM
-    return SOURCE_OHM * load / (SOURCE_OHM + load) * PAD_CAP * cspread
+def read_admittance(path):
+    """Frequencies and the complex admittance from the AC run (impedance of a 1 A source)."""
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise ParamError(f"cannot read {Path(path).name}: {err}") from None
+    if rows.shape[0] < 10 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ParamError(f"{Path(path).name} is short or garbled")
+    impedance = rows[:, 1] + 1j * rows[:, 2]
+    if np.any(np.abs(impedance) == 0):
+        raise ParamError(f"{Path(path).name} holds a zero impedance")
+    return rows[:, 0], 1 / impedance
 
 
-def ramp_time(fraction, edge, tau):
-    """Time from the start of a linear ramp of length edge until its first-order low-pass response
-    (time constant tau) has covered the given fraction of the step."""
-    if not 0 < fraction < 1 or edge < 0 or tau <= 0:
-        raise ParamError("ramp_time needs a fraction in (0, 1), edge >= 0 and tau > 0")
-
-    def covered(t):
-        if edge == 0:
-            return -math.expm1(-t / tau)
-        if t <= edge:
-            return (t + tau * math.expm1(-t / tau)) / edge
-        return 1 - tau / edge * math.expm1(edge / tau) * math.exp(-t / tau)
-
-    low, high = 0.0, edge + 50 * tau
-    for _ in range(200):
-        middle = (low + high) / 2
-        if covered(middle) < fraction:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def network_admittance(freq, network):
+    s = 2j * np.pi * np.asarray(freq)
+    g0, c0, r1, c1 = network
+    return g0 + s * c0 + s * c1 / (1 + s * r1 * c1)
 
 
-def edge_for_rise(rise, tau, fractions=(0.2, 0.8)):
-    """Ramp length whose response behind tau rises from the first to the second fraction in `rise`."""
-    def rise_of(edge):
-        return ramp_time(fractions[1], edge, tau) - ramp_time(fractions[0], edge, tau)
+def fit_network(freq, admittance):
+    """Conductance g0 with a capacitance c0 and a series r1, c1 branch in parallel, fitted to the
+    admittance in relative terms; returns (g0, c0, r1, c1) in siemens, farads and ohms."""
+    from scipy.optimize import least_squares
 
-    low, high = 0.0, 200e-12
-    if not rise_of(low) <= rise <= rise_of(high):
-        raise ParamError(f"an edge of {rise * 1e12:.2f} ps is outside what a ramp behind "
-                         f"{tau * 1e12:.2f} ps can give")
-    for _ in range(100):
-        middle = (low + high) / 2
-        if rise_of(middle) < rise:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    freq, admittance = np.asarray(freq), np.asarray(admittance)
+    g = float(np.real(admittance[0]))
+    if g <= 0:
+        raise ParamError("the output stage has no conductance at low frequency")
+    scale = np.array([g, 1e-13, 1 / g, 1e-13])
 
+    def misfit(x):
+        error = (network_admittance(freq, x * scale) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
 
-def crossing(time, volts, level, start, stop):
-    """The one crossing of a level between start and stop, linearly interpolated."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], volts[inside] - level
-    change = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
-    if len(change) != 1:
-        raise ParamError(f"{len(change)} crossings of {level:.4f} V between {start * 1e12:.1f} and "
-                         f"{stop * 1e12:.1f} ps, expected one")
-    i = change[0]
-    return float(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    fit = least_squares(misfit, [1.0, 1.0, 0.5, 2.0], bounds=(0, np.inf))
+    network = tuple(float(v) for v in fit.x * scale)
+    error = float(np.max(np.abs(network_admittance(freq, network) - admittance) / np.abs(admittance)))
+    if error > AC_LIMIT:
+        raise ParamError(f"the output network misses the stage's admittance by {100 * error:.1f}%")
+    return network, error
 
 
-def symbol_lag(time, volts, symbols, first, skip=0, longest=TX_LONGEST, step=1e-12):
-    """Lag after the start of each symbol's slot at which its plateau is centred.
-
-    The waveform, sampled once a symbol, is fitted to a set of three levels for every trial lag;
-    the answer is the middle of the run of lags that fit within twice the best residual (at least
-    2 mV). The first `skip` symbols are left out.
-    """
-    symbols = np.asarray(symbols, dtype=float)
-    index = np.arange(skip, len(symbols))
-    index = index[first + (index + 0.5) * UI + longest <= time[-1]]
-    if len(index) < 12:
-        raise ParamError("the waveform is too short to hold the symbol pattern")
-    basis = np.column_stack([np.ones(len(index)), symbols[index], symbols[index] ** 2])
-    lags = np.arange(0.0, longest, step)
-    residual = np.empty(len(lags))
-    for i, lag in enumerate(lags):
-        v = np.interp(first + (index + 0.5) * UI + lag, time, volts)
-        fit, *_ = np.linalg.lstsq(basis, v, rcond=None)
-        residual[i] = np.sqrt(np.mean((basis @ fit - v) ** 2))
-    best = int(np.argmin(residual))
-    good = residual <= max(2 * residual[best], 2e-3)
-    low = best
-    while low > 0 and good[low - 1]:
-        low -= 1
-    high = best
-    while high < len(lags) - 1 and good[high + 1]:
-        high += 1
-    return float(lags[(low + high) // 2]) + 0.5 * UI
+def stage_levels(legs, zq_pu, zq_pd, vdd, swing_code=codes.SWING_CODE):
+    """Open-circuit levels -1, 0 and +1 from the leg equations."""
+    main, _, termination = codes.decode(swing_code, 0)
+    g_up, g_down = 1 / legs[zq_pu][0], 1 / legs[zq_pd][1]
+    levels = {}
+    for symbol, halves in ((-1, 0), (0, 1), (1, 2)):
+        up = main * halves + termination
+        down = main * (2 - halves) + termination
+        levels[symbol] = vdd * up * g_up / (up * g_up + down * g_down)
+    return levels
 
 
-def transitions(time, volts, symbols, first, fractions=(0.5,), skip=0):
-    """Every level change of a PAM3 waveform after the first `skip` symbols.
-
-    Returns (index, phase, from, to, times) with the times at which each change covers the given
-    fractions of its step, counted from the start of the new symbol's slot, and the three levels.
-    """
-    lag = symbol_lag(time, volts, symbols, first, skip)
-    centres = first + np.arange(len(symbols)) * UI + lag
-    if centres[-1] > time[-1]:
-        raise ParamError("the waveform ends before the last symbol")
-    samples = np.interp(centres, time, volts)[skip:]
-    kept = np.asarray(symbols[skip:])
-    if not all(np.any(kept == s) for s in (-1, 0, 1)):
-        raise ParamError("the pattern lacks one of the three levels")
-    levels = {s: float(np.median(samples[kept == s])) for s in (-1, 0, 1)}
-    if not levels[-1] < levels[0] < levels[1]:
-        raise ParamError(f"PAM3 levels out of order: {levels}")
-    found = []
-    for n in range(max(skip, 1), len(symbols)):
-        a, b = symbols[n - 1], symbols[n]
-        if a == b:
-            continue
-        times = [crossing(time, volts, levels[a] + f * (levels[b] - levels[a]), centres[n - 1], centres[n])
-                 - (first + n * UI) for f in fractions]
-        found.append((n, n % 4, a, b, times))
-    return found, levels
-
-
-def tx_figures(w, cspread):
-    """Latency of each phase against the ideal source, and the ideal source's edge.
-
-    The edge is the ramp whose response behind the pad's time constant rises from 20% to 80% in
-    the mean time of the transmitter's own transitions. Each phase's latency is its mean crossing
-    minus the delay of that ramp to its 50% point, both from the start of the slot.
-    """
-    symbols = tx_symbols()
-    found, levels = transitions(w.time, w["v(pad)"], symbols, deck.SYMBOL0, (0.5, 0.2, 0.8), TX_SETTLE)
-    ideal, _ = transitions(w.time, w["v(ideal_pad)"], symbols, deck.SYMBOL0, (0.5,), TX_SETTLE)
-    if len(found) != 24 or len(ideal) != 24:
-        raise ParamError(f"{len(found)} transmitter and {len(ideal)} ideal transitions, expected 24")
-    tau = pad_tau(cspread)
-    check = ramp_time(0.5, IDEAL_EDGE, tau)
-    ideal_delay = np.array([t[4][0] for t in ideal])
-    if np.max(np.abs(ideal_delay - check)) > 0.3e-12:
-        raise ParamError(f"the ideal copy crosses {np.mean(ideal_delay) * 1e12:.2f} ps after its ramp starts, "
-                         f"the pad's time constant says {check * 1e12:.2f} ps")
-    rise = float(np.mean([t[4][2] - t[4][1] for t in found]))
-    edge = edge_for_rise(rise, tau)
-    delay = ramp_time(0.5, edge, tau)
-    phase = np.array([t[1] for t in found])
-    crossing_time = np.array([t[4][0] for t in found])
-    latency = [float(np.mean(crossing_time[phase == k])) - delay for k in range(4)]
-    spread = max(float(np.ptp(crossing_time[phase == k])) for k in range(4))
-    return {"latency": latency, "edge": edge, "rise": rise, "spread": spread, "levels": levels,
-            "ideal_error": float(np.mean(ideal_delay) - check)}
-
-
-# PULSE RESPONSES
-PULSE_START = 100e-12
-PULSE_LENGTH = {"pulse": 3.0e-9, "fext1": 1.5e-9, "fext2": 1.5e-9}
-PULSE_STEP = {"pulse": 1e-12, "fext1": 2e-12, "fext2": 2e-12}
-PULSE_DT = 1e-12
-CURSOR_LIMIT = 0.01             # largest share of VDD by which the victim's cursors may miss VDD
-
-
-def pulse_stop(kind):
-    return PULSE_START + PULSE_LENGTH[kind]
-
-
-def pulse_deck(header, netlist, kind, edge, rx_load, scale=1.0):
-    """A one-UI full-swing pulse on the victim (pulse) or on one aggressor (fext1, fext2).
-
-    Every line is driven by its own 26.67 ohm source, and every pad of the lane is present. The
-    victim's receiver is its pad, the CDM resistor and the slicers' lumped input load.
-    """
-    driven = {"pulse": "v", "fext1": "a1", "fext2": "a2"}[kind]
-    ramp = deck.AGGRESSOR_EDGE if kind != "pulse" else edge
-    stop = pulse_stop(kind)
-    step = PULSE_STEP[kind] * scale
+def norton_deck(header, netlist, zq_pu, zq_pd, ramp, offsets, holds, swing_code=codes.SWING_CODE, scale=1.0):
+    """Half B switches up and down with the pad held at holds['b'], then half A down and up at
+    holds['a'], from the middle level, with ideal gate ramps at the predriver's edge and offsets."""
     lines = [
-        f"julswingslice channel response, one UI on {driven}",
+        "julswingslice output stage current edges with the pad held",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsup {deck.SUPPLY} 0 {{vdd}}",
+        "",
+        "* GATES",
+    ]
+    for gate in GATES:
+        half, kind, segment = gate[3], gate[:2], int(gate[-1])
+        up_time = STAGE_EDGES[(half, "up")] + offsets[(half, kind, segment, "up")]
+        down_time = STAGE_EDGES[(half, "down")] + offsets[(half, kind, segment, "down")]
+        # both gates are high while the half pulls down
+        first, second = sorted([(up_time, "0"), (down_time, "{vdd}")])
+        start = "0" if first[1] == "{vdd}" else "{vdd}"
+        points = [(0.0, start)]
+        level = start
+        for t, new in (first, second):
+            points += [(t - ramp / 2, level), (t + ramp / 2, new)]
+            level = new
+        lines.append(f"v_{gate} {gate} 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
+    lines += ["", "* OUTPUT STAGE"]
+    lines += stage_lines(zq_pu, zq_pd, swing_code, {g: g for g in GATES})
+    a, b = STAGE_HOLD_CHANGE
+    lines += [
+        "",
+        "* PAD HELD BETWEEN THE LEVELS OF THE SWITCHING HALF",
+        f"vhold out 0 pwl(0 {holds['b']:.6f} {a:.4e} {holds['b']:.6f} {b:.4e} {holds['a']:.6f})",
+        "",
+        ".options klu method=gear noopiter gminsteps=0",
+        ".save i(vhold)",
+        f".tran {1e-12:.3e} {STAGE_STOP:.4e} 0 {TX_STEP * scale:.3e}",
+        ".control",
+        "run",
+        "linearize i(vhold)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata norton.data i(vhold)",
+        "echo deck done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def current_shapes(w, dt=1e-12):
+    """Each half's current edge in each direction, 0 before and 1 after, on a grid over SHAPE_SPAN
+    around its time. The stage's output current flows into the holding source's + node."""
+    grid = np.arange(SHAPE_SPAN[0], SHAPE_SPAN[1], dt)
+    shapes = {}
+    for (half, direction), at in STAGE_EDGES.items():
+        before = float(np.mean(w.at("i(vhold)", np.linspace(at - 80e-12, at - 40e-12, 9))))
+        after = float(np.mean(w.at("i(vhold)", np.linspace(at + 150e-12, at + 200e-12, 11))))
+        shape = (w.at("i(vhold)", at + grid) - before) / (after - before)
+        step = after - before
+        if (step > 0) != (direction == "up") or abs(step) < 1e-4:
+            raise ParamError(f"half {half} changes the output current by {1e3 * step:.3f} mA when it pulls {direction}")
+        if np.max(np.abs(shape[:5])) > 0.02 or np.max(np.abs(shape[-20:] - 1)) > 0.02:
+            raise ParamError(f"the current edge of half {half} pulling {direction} does not settle within its window")
+        shapes[(half, direction)] = shape
+    return grid, shapes
+
+
+# RESPONSES
+# The victim's responses start from one run: a current step into the output network at the pad,
+# through the package, board, pads and receiver input network to the slicer input. Each half's step
+# response is that convolved with the half's current edge. The aggressors' responses come from a
+# one-UI pulse of a bench source, with the victim's end held by the output network. Every response
+# deck integrates as the lane deck does (gear, at most 3 ps a step), so that the model and the lane
+# compare like with like; at 1 ps steps the slicer eye of the same lane run grows by about 5 mV at tt.
+RESPONSE_START = 100e-12
+RESPONSE_STEP = 3e-12
+RESPONSE_LENGTH = {"channel": 3.3e-9, "fext1": 1.5e-9, "fext2": 1.5e-9}
+PULSE_DT = 1e-12
+STEP_CURRENT = 1e-3
+STEP_NAMES = (("a", "up"), ("a", "down"), ("b", "up"), ("b", "down"))
+CURSOR_LIMIT = 0.01             # largest share of VDD by which the victim's cursors may miss VDD
+SETTLE_LIMIT = 0.002            # largest share of its step by which a response may move over its last 100 ps
+
+
+def response_stop(kind):
+    return RESPONSE_START + RESPONSE_LENGTH[kind]
+
+
+def network_lines(node, network):
+    g0, c0, r1, c1 = network
+    return [
+        f"rnet_{node} {node} 0 {1 / g0:.6g}",
+        f"cnet_{node} {node} 0 {c0:.6g}",
+        f"rnet1_{node} {node} net1_{node} {r1:.6g}",
+        f"cnet1_{node} net1_{node} 0 {c1:.6g}",
+    ]
+
+
+def response_deck(header, netlist, kind, network, rx_load, scale=1.0):
+    """channel: a current step into the victim's output network; fext1, fext2: a one-UI full-swing
+    pulse from that aggressor's bench source. Every pad of the lane is present."""
+    stop = response_stop(kind)
+    lines = [
+        f"julswingslice channel response, {'current step on the victim' if kind == 'channel' else 'one UI on ' + kind}",
         f".include {header}",
         f".include {netlist}",
         f"vsup {deck.SUPPLY} 0 {{vdd}}",
         "",
         "* SOURCES",
     ]
-    for line in ("a1", "v", "a2"):
-        if line == driven:
-            points = [(0.0, 0.0), (PULSE_START, 0.0), (PULSE_START + ramp, 1.0), (PULSE_START + UI, 1.0),
-                      (PULSE_START + UI + ramp, 0.0)]
+    if kind == "channel":
+        lines.append(f"iin 0 tx_v pwl(0 0 {RESPONSE_START:.6e} 0 {RESPONSE_START + PULSE_DT:.6e} {STEP_CURRENT:.3e})")
+    lines += network_lines("tx_v", network)
+    for line in ("a1", "a2"):
+        if kind == f"fext{line[1]}":
+            edge = deck.AGGRESSOR_EDGE
+            points = [(0.0, 0), (RESPONSE_START, 0), (RESPONSE_START + edge, 1), (RESPONSE_START + UI, 1),
+                      (RESPONSE_START + UI + edge, 0)]
             text = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
             lines.append(f"vs_{line} src_{line} 0 pwl({text})")
             lines.append(f"rs_{line} src_{line} tx_{line} {SOURCE_OHM}")
@@ -558,15 +784,15 @@ def pulse_deck(header, netlist, kind, edge, rx_load, scale=1.0):
         f"cslicers rx_in 0 {rx_load:.4e}",
         "cw_rx_in rx_in 0 {cwire*cspread}",
         "",
-        ".options klu",
+        ".options klu method=gear",
         ".save v(rx_in)",
-        f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        f".tran {PULSE_DT:.3e} {stop:.4e} 0 {RESPONSE_STEP * scale:.3e}",
         ".control",
         "run",
-        f"linearize v(rx_in)",
+        "linearize v(rx_in)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=8",
+        "option numdgt=9",
         f"wrdata {kind}.data v(rx_in)",
         "echo deck done",
         ".endc",
@@ -575,11 +801,50 @@ def pulse_deck(header, netlist, kind, edge, rx_load, scale=1.0):
     return "\n".join(lines) + "\n"
 
 
-def pulse_samples(w):
-    """The response from the start of the source's ramp, on a uniform 1 ps grid."""
-    times = np.arange(PULSE_START, w.time[-1] + 1e-15, PULSE_DT)
+def response_samples(w):
+    """The response from the start of its source's step or ramp, on a uniform 1 ps grid."""
+    times = np.arange(RESPONSE_START, w.time[-1] + 1e-15, PULSE_DT)
     n = len(times) - 1
     return w.at("v(rx_in)", times[:n]) if n > 0 else np.array([])
+
+
+def settled(samples, what):
+    final = float(np.mean(samples[-100:]))
+    if final == 0 or not np.all(np.isfinite(samples)):
+        raise ParamError(f"the {what} has no final value")
+    if abs(samples[-1] - samples[-100]) > SETTLE_LIMIT * abs(final):
+        raise ParamError(f"the {what} still moves at its end")
+    return final
+
+
+def victim_steps(channel, grid, shapes, vdd, dt=PULSE_DT):
+    """Slicer-input response to each half switching, from the channel's current step response and
+    the half's current edge; each rises from 0 to VDD, with t = 0 at the edge's time.
+
+    channel: response to a current step at t = 0; grid, shapes: the current edges (0 to 1) on a
+    grid of spacing dt that starts at or before 0.
+    """
+    channel = np.asarray(channel, dtype=float)
+    unit = channel / settled(channel, "victim's current step response")
+    lead = int(round(-grid[0] / dt))
+    if lead < 0 or abs(grid[0] + lead * dt) > 1e-3 * dt:
+        raise ParamError("the current edges must start on the response grid at or before their time")
+    steps = {}
+    for key in STEP_NAMES:
+        change = np.diff(np.concatenate([[0.0], shapes[key]]))
+        response = np.convolve(change, unit)[:len(unit)]
+        if np.max(np.abs(response[:lead])) > 1e-3:
+            raise ParamError(f"the step of half {key[0]} pulling {key[1]} reaches the slicers before its edge")
+        response = response[lead:]
+        steps[key] = vdd * response / settled(response, f"step of half {key[0]} pulling {key[1]}")
+    return steps
+
+
+def symmetric_pulse(steps, dt=PULSE_DT):
+    """One-UI pulse of the four steps' mean: the response to a symbol with every edge alike."""
+    mean = np.mean([steps[key] for key in STEP_NAMES], axis=0)
+    shift = int(round(UI / dt))
+    return mean - np.concatenate([np.zeros(shift), mean[:-shift]])
 
 
 def cursor_sum(samples, dt=PULSE_DT):
@@ -1035,6 +1300,16 @@ def write_wave(path, samples, dt=PULSE_DT):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_steps(path, columns, dt=PULSE_DT):
+    """`dt_ps n`, then n lines of one value per column."""
+    columns = np.asarray(columns, dtype=float)
+    if columns.ndim != 2 or columns.shape[1] < 100:
+        raise ParamError(f"{Path(path).name} would hold only {columns.shape[-1]} samples")
+    lines = [f"{decimal(dt * 1e12, 3)} {columns.shape[1]}"]
+    lines += [" ".join(decimal(v, 9) for v in row) for row in columns.T]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_model(path, values):
     Path(path).write_text("".join(f"{key} {decimal(value, 4)}\n" for key, value in values.items()))
 
@@ -1305,14 +1580,16 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     started = time.monotonic()
     run_dir = runner.run_dir
 
-    # DC DECKS AND LOADS FIRST, THEN THE TWO LONG TRANSIENTS
+    # DC DECKS, LOADS AND SERIALISERS FIRST, THEN THE TRANSMITTER AND ITS OUTPUT STAGE
     runner.submit("legs", legs_deck(header, netlist))
     runner.submit("loads", lambda scale: load_deck(header, netlist, vdd, scale))
     runner.submit("ladder", ladder_deck(header, netlist))
+    runner.submit("serialiser", lambda scale: serialiser_deck(header, netlist, scale))
     currents = printed_values(runner.wait("legs"), [f"i(v{side}{c})" for c in LEG_CODES for side in ("pu", "pd")])
     legs = leg_table(currents, vdd)
     zq_pu, zq_pd = zq_from_legs(legs)
     runner.submit("tx", lambda scale: tx_deck(header, netlist, root, zq_pu, zq_pd, scale))
+    runner.submit("admittance", admittance_deck(header, netlist, zq_pu, zq_pd))
     runner.wait("loads")
     loads = load_table(read_run(run_dir / "loads.data", ["i(vck)", "i(vckb)", "i(vin)"], LOAD_STOP), vdd)
     clock_load = (loads["ck_f"], loads["ckb_f"])
@@ -1320,11 +1597,21 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     refs = printed_values(runner.wait("ladder"), [f"v({side}{c})" for c in LADDER_CODES for side in ("h", "l")])
     ladder = ladder_table(refs)
 
-    # TRANSMITTER, THEN THE PULSES WITH ITS EDGE
+    # EDGE TIMES, THEN THE CURRENT EDGES AND THE CHANNEL RESPONSES
+    runner.wait("serialiser")
+    serialiser = serialiser_table(read_run(run_dir / "serialiser.data", ["v(up)", "v(dn)"], serialiser_stop()), vdd)
     runner.wait("tx")
-    tx = tx_figures(read_run(run_dir / "tx.data", ["v(pad)", "v(ideal_pad)"], tx_stop()), corner["cspread"])
-    for kind in PULSE_LENGTH:
-        runner.submit(kind, lambda scale, k=kind: pulse_deck(header, netlist, k, tx["edge"], loads["rx_in_f"], scale))
+    tx = tx_figures(read_run(run_dir / "tx.data", tx_probes(), tx_stop()), vdd)
+    edge_times = edge_table(serialiser, tx)
+    ramp = tx["edge"] / (GATE_EDGE[1] - GATE_EDGE[0])
+    levels = stage_levels(legs, zq_pu, zq_pd, vdd)
+    holds = {"a": (levels[-1] + levels[0]) / 2, "b": (levels[0] + levels[1]) / 2}
+    runner.submit("norton", lambda scale: norton_deck(header, netlist, zq_pu, zq_pd, ramp, tx["offsets"], holds,
+                                                      scale=scale))
+    runner.wait("admittance")
+    network, network_error = fit_network(*read_admittance(run_dir / "admittance.data"))
+    for kind in RESPONSE_LENGTH:
+        runner.submit(kind, lambda scale, k=kind: response_deck(header, netlist, k, network, loads["rx_in_f"], scale))
 
     # STROBE, THEN THE SLICERS ON ITS CLOCK EDGE
     runner.wait("strobe")
@@ -1337,18 +1624,22 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     slicers = {kind: slicer_timing(w_first, first, kind, vdd) for kind in ("upper", "lower")}
     trim = {kind: trim_table(trims[kind], kind, vdd) for kind in ("upper", "lower")}
 
-    pulses = {}
-    for kind in PULSE_LENGTH:
+    runner.wait("norton")
+    grid, shapes = current_shapes(read_run(run_dir / "norton.data", ["i(vhold)"], STAGE_STOP))
+    responses = {}
+    for kind in RESPONSE_LENGTH:
         runner.wait(kind)
-        samples = pulse_samples(read_run(run_dir / f"{kind}.data", ["v(rx_in)"], pulse_stop(kind)))
+        samples = response_samples(read_run(run_dir / f"{kind}.data", ["v(rx_in)"], response_stop(kind)))
         if not np.all(np.isfinite(samples)) or len(samples) < 100:
             raise ParamError(f"the {kind} response is short or not finite")
-        pulses[kind] = samples
-    cursor_error = cursor_sum(pulses["pulse"]) / vdd - 1
+        responses[kind] = samples
+    steps = victim_steps(responses["channel"], grid, shapes, vdd)
+    pulse = symmetric_pulse(steps)
+    cursor_error = cursor_sum(pulse) / vdd - 1
     if abs(cursor_error) > CURSOR_LIMIT:
-        raise ParamError(f"the victim's cursors sum to {cursor_sum(pulses['pulse']):.4f} V at VDD = {vdd} V")
+        raise ParamError(f"the victim's cursors sum to {cursor_sum(pulse):.4f} V at VDD = {vdd} V")
     for kind in ("fext1", "fext2"):
-        if np.max(np.abs(pulses[kind])) > 0.1 * np.max(pulses["pulse"]):
+        if np.max(np.abs(responses[kind])) > 0.1 * np.max(pulse):
             raise ParamError(f"the {kind} response is over a tenth of the victim's pulse")
 
     # FILES
@@ -1358,15 +1649,18 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     write_table(folder / "strobe.txt", [(c, strobe["t_ck"][c] * 1e12, strobe["t_ckb"][c] * 1e12) for c in range(128)], 4)
     for kind in ("upper", "lower"):
         write_table(folder / f"trim_{kind}.txt", [(c, trim[kind][c]) for c in range(64)], 4)
-    for kind, samples in pulses.items():
-        write_wave(folder / f"{kind}.txt", samples)
+    write_wave(folder / "pulse.txt", pulse)
+    for kind in ("fext1", "fext2"):
+        write_wave(folder / f"{kind}.txt", responses[kind])
+    write_steps(folder / "steps.txt", [steps[key] for key in STEP_NAMES])
+    write_table(folder / "tx_timing.txt", [(c, edge_times[c][0] * 1e12, edge_times[c][1] * 1e12) for c in range(32)], 4)
     model = {"vdd_v": vdd}
     for k in range(4):
-        model[f"tx_latency{k}_ps"] = tx["latency"][k] * 1e12
+        model[f"tx_latency{k}_ps"] = 1e12 * float(np.mean([edge_times[c] for c in range(8 * k, 8 * k + 8)]))
     model.update({
-        "tx_edge_ps": tx["edge"] * 1e12,
+        "tx_edge_ps": ramp * 1e12,
         "agg_edge_ps": deck.AGGRESSOR_EDGE * 1e12,
-        "pulse_source_ohm": SOURCE_OHM,
+        "pulse_source_ohm": 1 / network[0],
         "rzq_ohm": RZQ_OHM,
         "zq_offset_mv": ZQ_OFFSET_MV,
         "upper_sample_ps": slicers["upper"]["sample"] * 1e12,
@@ -1386,13 +1680,22 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
         "zq_pd_code": zq_pd,
         "r_pu_zq_ohm": legs[zq_pu][0],
         "r_pd_zq_ohm": legs[zq_pd][1],
-        "tx_rise_2080_ps": tx["rise"] * 1e12,
-        "tx_type_spread_ps": tx["spread"] * 1e12,
-        "tx_ideal_check_ps": tx["ideal_error"] * 1e12,
-        "pulse_peak_v": float(np.max(pulses["pulse"])),
+        "tx_gate_edge_2080_ps": tx["edge"] * 1e12,
+        "tx_predriver_spread_ps": tx["delay_spread"] * 1e12,
+        "tx_serialiser_spread_ps": 1e12 * max(float(np.ptp([serialiser[c] for c in range(8 * k, 8 * k + 8)
+                                                            if (c >> 2) & 1 == r])) for k in range(4) for r in (0, 1)),
+        "tx_half_skew_ps": 1e12 * float(np.mean([edge_times[c][1] - edge_times[c][0] for c in range(32)])),
+        "stage_ohm": 1 / network[0],
+        "stage_c0_ff": network[1] * 1e15,
+        "stage_r1_ohm": network[2],
+        "stage_c1_ff": network[3] * 1e15,
+        "stage_fit_error_pct": 100 * network_error,
+        "pulse_peak_v": float(np.max(pulse)),
         "pulse_cursor_error_pct": 100 * cursor_error,
-        "fext1_peak_mv": 1e3 * float(np.max(np.abs(pulses["fext1"]))),
-        "fext2_peak_mv": 1e3 * float(np.max(np.abs(pulses["fext2"]))),
+        "step_rise_2080_ps": 1e12 * PULSE_DT * float(np.mean([np.argmax(steps[k] >= 0.8 * vdd)
+                                                            - np.argmax(steps[k] >= 0.2 * vdd) for k in STEP_NAMES])),
+        "fext1_peak_mv": 1e3 * float(np.max(np.abs(responses["fext1"]))),
+        "fext2_peak_mv": 1e3 * float(np.max(np.abs(responses["fext2"]))),
         "rx_load_ff": loads["rx_in_f"] * 1e15,
         "ck_load_ff": loads["ck_f"] * 1e15,
         "ckb_load_ff": loads["ckb_f"] * 1e15,

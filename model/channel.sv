@@ -1,4 +1,4 @@
-// Package, board and pads as pulse responses at the victim's slicer input, with both aggressors.
+// Package, board and pads as step and pulse responses at the victim's slicer input, with both aggressors.
 `timescale 1ps/1fs
 module channel;
   import model_files::*;
@@ -6,58 +6,79 @@ module channel;
   localparam real UI_PS = 125.0;
   localparam real AGGRESSOR_START_PS = 312.5;   // bench sources, half a UI after the victim
   localparam int AGGRESSOR_PERIOD = 254;        // PRBS7 symbols through 3b/2s
-  localparam int VICTIM = 0, FEXT1 = 1, FEXT2 = 2;
   localparam int RAW = 0, UPPER = 1, LOWER = 2;
   localparam int SAMPLES = 16384;               // longest response with its pads
+  localparam int SHAPES = 4;                    // half A up, half A down, half B up, half B down
+  localparam int KINDS = 144;                   // edge kinds of the driver, shape in the lowest two bits
+  localparam real LONGEST_OFFSET_PS = 500.0;    // latest edge after its slot
+  localparam int EDGES = 1024;                  // victim edges held
   localparam int RING = 256;                    // victim symbols held
 
   real vdd;
   real aperture_ps [3];
+  real widest;
 
-  // Each response is held in three views (raw, and averaged over the upper and the lower
-  // slicer's aperture), on a grid that starts pad samples before the response does.
-  real grid [3][3][SAMPLES];
-  real dt_ps [3];
-  real per_dt [3];
-  int pad [3];
-  int size [3];
+  // RESPONSES
+  // Each response is held in three views (raw, and averaged over the upper and the lower slicer's
+  // aperture) on a grid that starts pad samples before it. A step holds its last value after its
+  // end, a pulse falls to zero.
+  real step [SHAPES][3][SAMPLES];
+  real step_end [SHAPES][3];
+  real step_dt_ps, step_per_dt;
+  int step_pad, step_size;
+  real pulse [2][3][SAMPLES];
+  real pulse_dt_ps [2], pulse_per_dt [2];
+  int pulse_pad [2], pulse_size [2];
+  real work [SAMPLES];        // raw response being averaged, and its running integral
   real area [SAMPLES];
-
-  // victim symbols as launched: ramp start and open-circuit level over vdd
-  real launch_ps [RING];
-  real weight [RING];
-  int launched = 0;
-  real oldest_ps;             // age beyond which a symbol no longer reaches the slicers
-  real first_age_ps;          // earliest age at which a symbol reaches a slicer view
+  real reach_ps;              // age from which every step holds its end value
+  real first_age_ps;          // earliest age at which a step reaches a slicer view
   real asked_ps = -1e30;      // latest instant a slicer has taken
+
+  // victim edges as launched: time, driver kind, level change and level after (over vdd), symbol
+  real edge_ps [EDGES];
+  int edge_kind [EDGES];
+  real edge_weight [EDGES];
+  real edge_level [EDGES];
+  int edge_symbol [EDGES];
+  int edges = 0;
+  real start_level = 0;
+  real level_now = 0;
+
+  // victim symbol slots and the first edge of each
+  real slot_ps [RING];
+  int first_edge [RING];
+  int symbols = 0;
+  int regular = 0;            // slots in a row exactly a UI after the one before
+  real kind_offset [KINDS];
+  bit kind_seen [KINDS];
 
   // aggressor levels over vdd, one PRBS7 period each
   real aggressor [2][AGGRESSOR_PERIOD];
   bit aggressors_on;
 
   // CURSOR CACHE
-  // While every symbol lies exactly a group after its lane's previous one, the ages of the held
-  // symbols follow from the newest one's age. The responses at those ages are then kept per view
-  // and reused for as long as the strobe phase stays put, so each term is one multiply-add.
+  // While the slots are regular, the ages of the held edges follow from the newest slot's age, the
+  // edge's distance in symbols and its kind. The step values are kept per view and age of the
+  // newest slot, filled as edges need them, so each term is one multiply-add.
   localparam int ENTRIES = 8;
-  localparam int SPAN = 96;                     // most victim symbols a cached view covers
-  real victim_cursor [3][ENTRIES][SPAN];
-  int victim_from [3][ENTRIES];               // nonzero cursors only
-  int victim_to [3][ENTRIES];
-  int victim_tag [3][ENTRIES];                // age of the newest symbol in fs, and its lane
+  localparam int SPAN = 64;                     // most victim symbols a cached view covers
+  real victim_cursor [3][ENTRIES][SPAN][KINDS];
+  int victim_stamp [3][ENTRIES][SPAN][KINDS];
+  int entry_stamp [3][ENTRIES];
+  int victim_tag [3][ENTRIES];                  // age of the newest slot in fs
   bit victim_valid [3][ENTRIES];
   int victim_next [3];
+  int stamps = 0;
   real aggressor_cursor [3][ENTRIES][2][SPAN];
-  int aggressor_tag [3][ENTRIES];             // phase in fs
+  int aggressor_tag [3][ENTRIES];               // phase in fs
   bit aggressor_valid [3][ENTRIES];
   int aggressor_next [3];
   int aggressor_span [2];     // aggressor symbols that reach the slicers
-  int span;                   // victim symbols that reach the slicers, future ones included
-  int regular = 0;            // launches in a row that are regular
+  int span;                   // victim symbols that a cached sum takes
 
   // PARAMETERS
   initial begin
-    real widest;
     vdd = key("vdd_v");
     aperture_ps[RAW] = 0;
     aperture_ps[UPPER] = key("upper_aperture_ps");
@@ -68,21 +89,23 @@ module channel;
     void'(key("tx_edge_ps"));
     void'(key("agg_edge_ps"));
 
-    load(VICTIM, "pulse.txt", widest);
-    load(FEXT1, "fext1.txt", widest);
-    load(FEXT2, "fext2.txt", widest);
-    scale_post_cursors(knob("pulse_scale", 1.0));
-    for (int r = 0; r < 3; r++) build_views(r);
-
-    oldest_ps = (size[VICTIM] - pad[VICTIM]) * dt_ps[VICTIM] + UI_PS;
-    if (oldest_ps + 4 * UI_PS > RING * UI_PS) $fatal(1, "model: pulse.txt is longer than %0d UI", RING - 6);
-    first_age_ps = oldest_ps;
-    for (int i = size[VICTIM] - 1; i >= 0; i--)
-      if (grid[VICTIM][RAW][i] != 0) first_age_ps = (i - pad[VICTIM]) * dt_ps[VICTIM] - widest / 2;
-
-    span = $rtoi(oldest_ps / UI_PS) + 12;
+    load_steps(knob("pulse_scale", 1.0));
     for (int a = 0; a < 2; a++) begin
-      aggressor_span[a] = $rtoi(size[FEXT1 + a] * dt_ps[FEXT1 + a] / UI_PS) + 2;
+      load_pulse(a, $sformatf("fext%0d.txt", a + 1));
+      pulse_views(a);
+    end
+
+    reach_ps = (step_size - 1 - step_pad) * step_dt_ps;
+    first_age_ps = reach_ps;
+    for (int s = 0; s < SHAPES; s++)
+      for (int i = step_size - 1; i >= 0; i--)
+        if (step[s][RAW][i] != 0 && (i - step_pad) * step_dt_ps - widest / 2 < first_age_ps)
+          first_age_ps = (i - step_pad) * step_dt_ps - widest / 2;
+    span = $rtoi((reach_ps + 2 * LONGEST_OFFSET_PS) / UI_PS) + 2;
+    if (span > SPAN) $fatal(1, "model: the victim's responses are longer than %0d UI", SPAN - 10);
+    if (span + 8 > RING) $fatal(1, "model: the victim's responses outlast the symbols held");
+    for (int a = 0; a < 2; a++) begin
+      aggressor_span[a] = $rtoi(pulse_size[a] * pulse_dt_ps[a] / UI_PS) + 2;
       if (aggressor_span[a] > SPAN) $fatal(1, "model: fext%0d.txt is longer than %0d UI", a + 1, SPAN - 2);
     end
     for (int view = 0; view < 3; view++)
@@ -90,6 +113,7 @@ module channel;
         victim_valid[view][e] = 0;
         aggressor_valid[view][e] = 0;
       end
+    foreach (kind_seen[k]) kind_seen[k] = 0;
 
     aggressors_on = !$test$plusargs("no_aggressors");
     if (!aggressors_on) $display("model: fault knob no_aggressors");
@@ -97,59 +121,142 @@ module channel;
     prbs_levels(1, 7'h4B);
   end
 
-  task automatic load(input int r, input string name, input real widest);
-    real samples [];
-    real dt;
-    read_response(name, dt, samples);
-    dt_ps[r] = dt;
-    per_dt[r] = 1.0 / dt;
-    pad[r] = $rtoi(widest / 2 / dt_ps[r]) + 2;
-    size[r] = samples.size() + 2 * pad[r];
-    if (size[r] > SAMPLES) $fatal(1, "model: %s has more than %0d samples", name, SAMPLES - 2 * pad[r]);
-    for (int i = 0; i < size[r]; i++) grid[r][RAW][i] = 0;
-    foreach (samples[i]) grid[r][RAW][pad[r] + i] = samples[i];
+  // VICTIM STEPS
+  // From steps.txt when the folder has it, otherwise every shape is the step that pulse.txt sums to.
+  // pulse.txt is read either way.
+  task automatic load_steps(input real scale);
+    real dt, samples [], values [];
+    real shape [];
+    int count;
+    read_response("pulse.txt", dt, samples);
+    if (present("steps.txt")) begin
+      read_columns("steps.txt", SHAPES, dt, count, values);
+      for (int s = 0; s < SHAPES; s++) begin
+        shape = new[count];
+        foreach (shape[i]) shape[i] = values[i * SHAPES + s];
+        if (scale != 1.0) begin
+          real cursors [];
+          difference(dt, shape, cursors);
+          scale_post_cursors(dt, cursors, scale);
+          accumulate(dt, cursors, shape);
+        end
+        place(s, dt, shape);
+      end
+    end else begin
+      scale_post_cursors(dt, samples, scale);
+      accumulate(dt, samples, shape);
+      for (int s = 0; s < SHAPES; s++) place(s, dt, shape);
+    end
+    for (int s = 0; s < SHAPES; s++) step_views(s);
+
+    // Edges that have aged out are counted at the first shape's end value, so all must end alike.
+    for (int s = 1; s < SHAPES; s++)
+      if (step_end[s][RAW] - step_end[0][RAW] > 1e-4 * step_end[0][RAW]
+          || step_end[0][RAW] - step_end[s][RAW] > 1e-4 * step_end[0][RAW])
+        $fatal(1, "model: steps.txt column %0d ends at %g, column 1 at %g", s + 1, step_end[s][RAW], step_end[0][RAW]);
   endtask
+
+  // response to a one-UI pulse from a step response, and a step from a pulse
+  task automatic difference(input real dt, input real shape [], output real cursors []);
+    cursors = new[shape.size()];
+    foreach (shape[i]) cursors[i] = shape[i] - sample(dt, shape, i * dt - UI_PS, 0);
+  endtask
+
+  task automatic accumulate(input real dt, input real cursors [], output real shape []);
+    shape = new[cursors.size() + $rtoi(UI_PS / dt) + 1];
+    foreach (shape[i]) begin
+      shape[i] = 0;
+      for (real age = i * dt; age >= 0; age -= UI_PS) shape[i] += sample(dt, cursors, age, 0);
+    end
+  endtask
+
+  function automatic real sample(real dt, real values [], real age, real after);
+    real x = age / dt;
+    int i;
+    if (x < 0) return 0;
+    if (x >= values.size() - 1) return x > values.size() - 1 ? after : values[values.size() - 1];
+    i = $rtoi(x);
+    return values[i] + (x - i) * (values[i + 1] - values[i]);
+  endfunction
 
   // PULSE SCALE KNOB
   // Cursors after the main one are scaled, blended in over the UI after the peak.
-  function automatic void scale_post_cursors(real scale);
+  task automatic scale_post_cursors(input real dt, inout real cursors [], input real scale);
     int peak = 0;
     if (scale == 1.0) return;
-    for (int i = 0; i < size[VICTIM]; i++)
-      if (grid[VICTIM][RAW][i] > grid[VICTIM][RAW][peak]) peak = i;
-    for (int i = peak + 1; i < size[VICTIM]; i++) begin
-      real after = (i - peak) * dt_ps[VICTIM] / UI_PS;
-      grid[VICTIM][RAW][i] *= 1 + (scale - 1) * (after < 1 ? after : 1);
+    foreach (cursors[i]) if (cursors[i] > cursors[peak]) peak = i;
+    for (int i = peak + 1; i < cursors.size(); i++) begin
+      real after = (i - peak) * dt / UI_PS;
+      cursors[i] *= 1 + (scale - 1) * (after < 1 ? after : 1);
     end
+  endtask
+
+  function automatic void place(int s, real dt, real shape []);
+    step_dt_ps = dt;
+    step_per_dt = 1.0 / dt;
+    step_pad = $rtoi(widest / 2 / dt) + 2;
+    step_size = shape.size() + 2 * step_pad;
+    if (step_size > SAMPLES) $fatal(1, "model: the victim's step has more than %0d samples", SAMPLES - 2 * step_pad);
+    for (int i = 0; i < step_size; i++)
+      step[s][RAW][i] = i < step_pad ? 0 : i < step_pad + shape.size() ? shape[i - step_pad] : shape[shape.size() - 1];
   endfunction
 
   // VIEWS
   // An averaged view is the exact mean of the linearly interpolated response over the aperture.
-  function automatic void build_views(int r);
-    area[0] = 0;
-    for (int i = 1; i < size[r]; i++)
-      area[i] = area[i - 1] + dt_ps[r] * (grid[r][RAW][i - 1] + grid[r][RAW][i]) / 2;
+  function automatic void step_views(int s);
+    for (int i = 0; i < step_size; i++) work[i] = step[s][RAW][i];
+    integrate(step_size, step_dt_ps);
     for (int view = UPPER; view <= LOWER; view++)
-      for (int i = 0; i < size[r]; i++) begin
+      for (int i = 0; i < step_size; i++) begin
         real half = aperture_ps[view] / 2;
-        real at = (i - pad[r]) * dt_ps[r];
-        grid[r][view][i] = half > 0 ? (integral(r, at + half) - integral(r, at - half)) / (2 * half)
-                                    : grid[r][RAW][i];
+        real at = i * step_dt_ps;
+        step[s][view][i] = half > 0 ? (integral(step_size, step_dt_ps, at + half)
+                                       - integral(step_size, step_dt_ps, at - half)) / (2 * half) : work[i];
+      end
+    for (int view = RAW; view <= LOWER; view++) step_end[s][view] = step[s][RAW][step_size - 1];
+  endfunction
+
+  function automatic void pulse_views(int a);
+    for (int i = 0; i < pulse_size[a]; i++) work[i] = pulse[a][RAW][i];
+    integrate(pulse_size[a], pulse_dt_ps[a]);
+    for (int view = UPPER; view <= LOWER; view++)
+      for (int i = 0; i < pulse_size[a]; i++) begin
+        real half = aperture_ps[view] / 2;
+        real at = i * pulse_dt_ps[a];
+        pulse[a][view][i] = half > 0 ? (integral(pulse_size[a], pulse_dt_ps[a], at + half)
+                                        - integral(pulse_size[a], pulse_dt_ps[a], at - half)) / (2 * half) : work[i];
       end
   endfunction
 
-  function automatic real integral(int r, real at_ps);
-    real x = at_ps * per_dt[r] + pad[r];
+  function automatic void integrate(int size, real dt);
+    area[0] = 0;
+    for (int i = 1; i < size; i++) area[i] = area[i - 1] + dt * (work[i - 1] + work[i]) / 2;
+  endfunction
+
+  // Past the grid a response keeps its last sample (a step's end value, a pulse's zero).
+  function automatic real integral(int size, real dt, real at_ps);
+    real x = at_ps / dt;
     int i;
-    real f, low, high;
+    real f;
     if (x <= 0) return 0;
-    if (x >= size[r] - 1) return area[size[r] - 1];
+    if (x >= size - 1) return area[size - 1] + (at_ps - (size - 1) * dt) * work[size - 1];
     i = $rtoi(x);
     f = x - i;
-    low = grid[r][RAW][i];
-    high = grid[r][RAW][i + 1];
-    return area[i] + dt_ps[r] * f * (low + f * (high - low) / 2);
+    return area[i] + dt * f * (work[i] + f * (work[i + 1] - work[i]) / 2);
   endfunction
+
+  task automatic load_pulse(input int a, input string name);
+    real samples [];
+    real dt;
+    read_response(name, dt, samples);
+    pulse_dt_ps[a] = dt;
+    pulse_per_dt[a] = 1.0 / dt;
+    pulse_pad[a] = $rtoi(widest / 2 / dt) + 2;
+    pulse_size[a] = samples.size() + 2 * pulse_pad[a];
+    if (pulse_size[a] > SAMPLES) $fatal(1, "model: %s has more than %0d samples", name, SAMPLES - 2 * pulse_pad[a]);
+    for (int i = 0; i < pulse_size[a]; i++) pulse[a][RAW][i] = 0;
+    foreach (samples[i]) pulse[a][RAW][pulse_pad[a] + i] = samples[i];
+  endtask
 
   // AGGRESSOR PATTERNS
   function automatic void prbs_levels(int a, bit [6:0] seed);
@@ -171,81 +278,122 @@ module channel;
   endfunction
 
   // RESPONSE LOOKUP
-  function automatic real response(int r, int view, real age_ps);
-    real x = age_ps * per_dt[r] + pad[r];
+  function automatic real step_at(int s, int view, real age_ps);
+    real x = age_ps * step_per_dt + step_pad;
     int i;
-    if (x <= 0 || x >= size[r] - 1) return 0;
+    if (x <= 0) return 0;
+    if (x >= step_size - 1) return step_end[s][view];
     i = $rtoi(x);
-    return grid[r][view][i] + (x - i) * (grid[r][view][i + 1] - grid[r][view][i]);
+    return step[s][view][i] + (x - i) * (step[s][view][i + 1] - step[s][view][i]);
   endfunction
 
-  // VICTIM SYMBOLS
-  // Symbols before the first launch are held at the middle level.
-  function automatic void settle(real first_ps, real volts);
-    for (int n = 0; n < RING; n++) begin
-      launch_ps[n] = first_ps - (RING - n) * UI_PS;
-      weight[n] = volts / vdd;
-    end
-    launched = RING;
+  function automatic real response(int a, int view, real age_ps);
+    real x = age_ps * pulse_per_dt[a] + pulse_pad[a];
+    int i;
+    if (x <= 0 || x >= pulse_size[a] - 1) return 0;
+    i = $rtoi(x);
+    return pulse[a][view][i] + (x - i) * (pulse[a][view][i + 1] - pulse[a][view][i]);
   endfunction
 
-  function automatic void launch(real at_ps, real volts);
-    if (at_ps + first_age_ps <= asked_ps)
-      $fatal(1, "model: a symbol launched at %.1f ps reaches a slicer instant already taken (%.1f ps)",
-             at_ps, asked_ps);
-    if (at_ps - launch_ps[(launched - 4) & (RING - 1)] - 4 * UI_PS < 1e-6
-        && at_ps - launch_ps[(launched - 4) & (RING - 1)] - 4 * UI_PS > -1e-6) regular++;
+  // VICTIM EDGES
+  // The line rests at the given level until the first edge.
+  function automatic void start(real volts);
+    start_level = volts / vdd;
+    level_now = start_level;
+    edges = 0;
+    symbols = 0;
+    regular = 0;
+  endfunction
+
+  function automatic void symbol(real slot);
+    if (symbols > 0 && slot - slot_ps[(symbols - 1) % RING] - UI_PS < 1e-6
+        && slot - slot_ps[(symbols - 1) % RING] - UI_PS > -1e-6) regular++;
     else regular = 0;
-    launch_ps[launched & (RING - 1)] = at_ps;
-    weight[launched & (RING - 1)] = volts / vdd;
-    launched++;
+    slot_ps[symbols % RING] = slot;
+    first_edge[symbols % RING] = edges;
+    symbols++;
+  endfunction
+
+  // An edge of the newest symbol: the driver's kind, its time after the slot, the level after it.
+  function automatic void launch(int kind, real offset, real volts);
+    real at = slot_ps[(symbols - 1) % RING] + offset;
+    if (symbols == 0) $fatal(1, "model: an edge launched before any symbol");
+    if (kind < 0 || kind >= KINDS) $fatal(1, "model: edge kind %0d", kind);
+    if (offset < 0 || offset > LONGEST_OFFSET_PS)
+      $fatal(1, "model: an edge %.1f ps after its slot, outside 0 to %.0f ps", offset, LONGEST_OFFSET_PS);
+    if (at + first_age_ps <= asked_ps)
+      $fatal(1, "model: an edge launched at %.1f ps reaches a slicer instant already taken (%.1f ps)",
+             at, asked_ps);
+    if (kind_seen[kind] && kind_offset[kind] != offset)
+      for (int view = 0; view < 3; view++)
+        for (int e = 0; e < ENTRIES; e++) victim_valid[view][e] = 0;
+    kind_offset[kind] = offset;
+    kind_seen[kind] = 1;
+    edge_ps[edges % EDGES] = at;
+    edge_kind[edges % EDGES] = kind;
+    edge_weight[edges % EDGES] = volts / vdd - level_now;
+    level_now = volts / vdd;
+    edge_level[edges % EDGES] = level_now;
+    edge_symbol[edges % EDGES] = symbols - 1;
+    edges++;
   endfunction
 
   // SLICER INPUT
-  // v(t) = sum_n V_n p(t - t_n) / vdd + sum_a,j A_aj f_a(t - t_aj) / vdd
+  // v(t) = sum_e dV_e s_e(t - t_e) / vdd + sum_a,j A_aj f_a(t - t_aj) / vdd, with the level before
+  // the edges in reach times the steps' end value.
   function automatic real input_at(real t_ps, int view);
     real v = 0;
-    if (launched > 0)
-      v = regular >= span && span <= SPAN && t_ps - launch_ps[(launched - span) & (RING - 1)] > oldest_ps
+    if (symbols > 0)
+      v = regular >= span && t_ps - slot_ps[(symbols - span) % RING] - LONGEST_OFFSET_PS > reach_ps + UI_PS
         ? victim_cached(t_ps, view) : victim(t_ps, view);
+    else
+      v = start_level * step_end[0][view];
     if (aggressors_on) v += aggressors(t_ps, view);
     return v;
   endfunction
 
+  // Edges are held in launch order, and an edge of an earlier symbol can come up to
+  // LONGEST_OFFSET_PS after one of a later symbol, so the walk back goes that far past the reach.
   function automatic real victim(real t_ps, int view);
     real v = 0;
-    int n = launched - 1;
-    while (t_ps - launch_ps[n & (RING - 1)] <= oldest_ps) begin
-      if (n < launched - RING)
-        $fatal(1, "model: slicer input at %.1f ps lies too far back for the symbols held", t_ps);
-      v += weight[n & (RING - 1)] * response(VICTIM, view, t_ps - launch_ps[n & (RING - 1)]);
-      n--;
+    int e = edges - 1;
+    while (e >= 0 && t_ps - edge_ps[e % EDGES] <= reach_ps + LONGEST_OFFSET_PS) begin
+      if (e < edges - EDGES)
+        $fatal(1, "model: slicer input at %.1f ps lies too far back for the edges held", t_ps);
+      v += edge_weight[e % EDGES] * step_at(edge_kind[e % EDGES] % SHAPES, view, t_ps - edge_ps[e % EDGES]);
+      e--;
     end
-    return v;
+    if (e >= 0 && e < edges - EDGES)
+      $fatal(1, "model: slicer input at %.1f ps lies too far back for the edges held", t_ps);
+    return v + (e >= 0 ? edge_level[e % EDGES] : start_level) * step_end[0][view];
   endfunction
 
   function automatic real victim_cached(real t_ps, int view);
     real v = 0;
-    int newest = launched - 1;
-    int tag = 4 * $rtoi($floor((t_ps - launch_ps[newest & (RING - 1)]) * 1000 + 0.5)) + (newest & 3);
-    int e = 0;
-    while (e < ENTRIES && !(victim_valid[view][e] && victim_tag[view][e] == tag)) e++;
-    if (e == ENTRIES) begin
-      e = victim_next[view];
-      victim_next[view] = (e + 1) % ENTRIES;
-      victim_tag[view][e] = tag;
-      victim_valid[view][e] = 1;
-      victim_from[view][e] = span;
-      victim_to[view][e] = 0;
-      for (int i = 0; i < span; i++) begin
-        victim_cursor[view][e][i] = response(VICTIM, view, t_ps - launch_ps[(newest - i) & (RING - 1)]);
-        if (victim_cursor[view][e][i] != 0 && i < victim_from[view][e]) victim_from[view][e] = i;
-        if (victim_cursor[view][e][i] != 0) victim_to[view][e] = i + 1;
-      end
+    int newest = symbols - 1;
+    int oldest = symbols - span;
+    real since = t_ps - slot_ps[newest % RING];
+    int tag = $rtoi($floor(since * 1000 + 0.5));
+    int entry = 0;
+    int first = first_edge[oldest % RING];
+    while (entry < ENTRIES && !(victim_valid[view][entry] && victim_tag[view][entry] == tag)) entry++;
+    if (entry == ENTRIES) begin
+      entry = victim_next[view];
+      victim_next[view] = (entry + 1) % ENTRIES;
+      victim_tag[view][entry] = tag;
+      victim_valid[view][entry] = 1;
+      entry_stamp[view][entry] = ++stamps;
     end
-    for (int i = victim_from[view][e]; i < victim_to[view][e]; i++)
-      v += weight[(newest - i) & (RING - 1)] * victim_cursor[view][e][i];
-    return v;
+    for (int e = first; e < edges; e++) begin
+      int i = newest - edge_symbol[e % EDGES];
+      int k = edge_kind[e % EDGES];
+      if (victim_stamp[view][entry][i][k] != entry_stamp[view][entry]) begin
+        victim_cursor[view][entry][i][k] = step_at(k % SHAPES, view, since + i * UI_PS - kind_offset[k]);
+        victim_stamp[view][entry][i][k] = entry_stamp[view][entry];
+      end
+      v += edge_weight[e % EDGES] * victim_cursor[view][entry][i][k];
+    end
+    return v + (first > 0 ? edge_level[(first - 1) % EDGES] : start_level) * step_end[0][view];
   endfunction
 
   // Aggressor symbol j starts its ramp AGGRESSOR_START_PS + j UI after zero, and before symbol 0
@@ -265,7 +413,7 @@ module channel;
       aggressor_valid[view][e] = 1;
       for (int a = 0; a < 2; a++)
         for (int m = 0; m < aggressor_span[a]; m++)
-          aggressor_cursor[view][e][a][m] = response(FEXT1 + a, view, since - (newest - m) * UI_PS);
+          aggressor_cursor[view][e][a][m] = response(a, view, since - (newest - m) * UI_PS);
     end
     for (int a = 0; a < 2; a++) begin
       int index = newest >= 0 ? newest % AGGRESSOR_PERIOD : 0;

@@ -1,4 +1,4 @@
-// Segmented voltage-mode driver: open-circuit level and output resistance of every rail state.
+// Serialiser timing and segmented voltage-mode driver: levels of every rail state and the edges of each half.
 `timescale 1ps/1fs
 module driver (
   input logic [3:0] seg_en,
@@ -9,20 +9,38 @@ module driver (
 );
   import model_files::*;
 
+  localparam int A = 0, B = 1, TAP_A = 2, TAP_B = 3;
+  localparam int TIMED = 128;       // first kind of an edge timed by the serialiser phase alone
+
   real vdd;
   real latency_ps [4];        // t_tx of each serialiser phase
   real leg_ohm [];            // per ZQ code: pull-up, pull-down
+  real timing_ps [];          // per table code: half A, half B
+  bit timed = 0;              // tx_timing.txt given
   real level_volts [16];      // by {up, dn, up_post, dn_post}
   real level_ohm [16];
   bit loaded = 0;
+
+  // rails of the last three symbols, newest in bit 0, per group
+  bit [2:0] history [4];
+  bit [3:0] rails;
+  real emitted;               // level after the last edge handed out
+  int edge_count;             // edges of the last symbol, in time order
+  int edge_kind [5];
+  real edge_level [5];
 
   // PARAMETERS
   initial begin
     vdd = key("vdd_v");
     for (int k = 0; k < 4; k++) latency_ps[k] = key($sformatf("tx_latency%0d_ps", k));
     read_codes("legs.txt", 128, 3, leg_ohm);
+    if (present("tx_timing.txt")) begin
+      read_codes("tx_timing.txt", 32, 3, timing_ps);
+      timed = 1;
+    end
     loaded = 1;
     levels();
+    start();
   end
 
   always @(seg_en, tap_en, pt_en, zq_pu, zq_pd) if (loaded) levels();
@@ -61,5 +79,67 @@ module driver (
   function automatic real middle();
     return volts(1, 1, 1, 1);
   endfunction
+
+  // EDGES
+  // Every symbol before the first is taken at the middle level.
+  function automatic void start();
+    for (int g = 0; g < 4; g++) history[g] = 3'b111;
+    rails = 4'b1111;
+    emitted = middle();
+  endfunction
+
+  // Group g's rail is bit 3 - g of {up, dn, up_post, dn_post}. Half A and tap half B pull up when
+  // their rail rises, half B and tap half A when it falls.
+  function automatic int shape(int g, bit rising);
+    return 2 * (g == B || g == TAP_B) + (rising == (g == B || g == TAP_A));
+  endfunction
+
+  // Edge time after the slot start. With a table, by the rail's phase, direction and bits two and
+  // three symbols back, in the column of the half (tap halves take their main half's); otherwise
+  // by the phase alone.
+  function automatic real offset_ps(int kind);
+    if (kind >= TIMED) return latency_ps[(kind - TIMED) / 4];
+    return timing_ps[2 * (kind / 4) + (kind % 4) / 2];
+  endfunction
+
+  // The edges of symbol k of a group in time order, left in edge_count, edge_kind and edge_level:
+  // kind (offset and step shape together) and the level after it. A change of the enables or ZQ codes with no edge to carry it gets an edge of
+  // its own at the phase's latency.
+  task automatic symbol(input int phase, input bit [3:0] new_rails);
+    int order [4];
+    real at [4];
+    edge_count = 0;
+    for (int g = 0; g < 4; g++) begin
+      bit now = new_rails[3 - g];
+      bit was = history[g][0];
+      if (now != was) begin
+        int code = 8 * phase + 4 * now + 2 * history[g][1] + history[g][2];
+        int s = shape(g, now);
+        edge_kind[edge_count] = timed ? 4 * code + s : TIMED + 4 * phase + s;
+        at[edge_count] = offset_ps(edge_kind[edge_count]);
+        order[edge_count] = g;
+        edge_count++;
+      end
+      history[g] = {history[g][1:0], now};
+    end
+    for (int i = 1; i < edge_count; i++)
+      for (int j = i; j > 0 && at[j] < at[j - 1]; j--) begin
+        int swap_kind = edge_kind[j], swap_group = order[j];
+        real swap_at = at[j];
+        edge_kind[j] = edge_kind[j - 1]; order[j] = order[j - 1]; at[j] = at[j - 1];
+        edge_kind[j - 1] = swap_kind; order[j - 1] = swap_group; at[j - 1] = swap_at;
+      end
+    for (int i = 0; i < edge_count; i++) begin
+      rails[3 - order[i]] = new_rails[3 - order[i]];
+      edge_level[i] = level_volts[rails];
+    end
+    if (edge_count > 0) emitted = edge_level[edge_count - 1];
+    if (level_volts[rails] != emitted) begin
+      edge_kind[edge_count] = TIMED + 4 * phase + (level_volts[rails] > emitted ? 0 : 1);
+      edge_level[edge_count] = level_volts[rails];
+      emitted = edge_level[edge_count];
+      edge_count++;
+    end
+  endtask
 
 endmodule

@@ -14,6 +14,13 @@ package model_files;
     return fd;
   endfunction
 
+  function automatic bit present(string name);
+    int fd = $fopen({folder(), "/", name}, "r");
+    if (fd == 0) return 0;
+    $fclose(fd);
+    return 1;
+  endfunction
+
   // Icarus returns 0 and Verilator -1 at the end of a file, so a clean end is a failed read at EOF.
   function automatic void expect_end(int fd, string name);
     real extra;
@@ -75,6 +82,25 @@ package model_files;
     foreach (samples[i]) begin
       if ($fscanf(fd, "%f", sample) != 1) $fatal(1, "model: %s is short or garbled at sample %0d", name, i);
       samples[i] = sample;
+    end
+    expect_end(fd, name);
+  endtask
+
+  // Lines of `columns` values after the `dt_ps n` line; values holds column c of sample i at
+  // i * columns + c.
+  task automatic read_columns(input string name, input int columns, output real dt_ps, output int count,
+                              output real values []);
+    int fd = open(name);
+    real number, sample;
+    if ($fscanf(fd, "%f %f", dt_ps, number) != 2) $fatal(1, "model: %s has no 'dt_ps n' line", name);
+    if (dt_ps <= 0 || number < 2 || number != $rtoi(number))
+      $fatal(1, "model: %s has dt_ps %g and n %g", name, dt_ps, number);
+    count = $rtoi(number);
+    values = new[count * columns];
+    foreach (values[i]) begin
+      if ($fscanf(fd, "%f", sample) != 1)
+        $fatal(1, "model: %s is short or garbled at sample %0d", name, i / columns);
+      values[i] = sample;
     end
     expect_end(fd, name);
   endtask

@@ -72,7 +72,8 @@ module slice_model (
 
   // SERIALISER
   // The group that follows the ck0 rising edge at T is stable by ck90 rising, where it is taken.
-  // Its symbol k starts its ramp at T + 50 ps + k*125 ps + t_tx[k].
+  // Its symbol k has its slot from T + 50 ps + k*125 ps, and the driver times each half's edge
+  // from there.
   real group_ps;
   bit grouped = 0;
   bit started = 0;
@@ -84,11 +85,17 @@ module slice_model (
 
   always @(posedge ck90_in)
     if (grouped) begin
-      if (!started) channel.settle(group_ps + LAUNCH_PS + driver.latency_ps[0], driver.middle());
+      if (!started) begin
+        driver.start();
+        channel.start(driver.middle());
+      end
       started = 1;
-      for (int k = 0; k < 4; k++)
-        channel.launch(group_ps + LAUNCH_PS + k * UI_PS + driver.latency_ps[k],
-                       driver.volts(d_up[k], d_dn[k], d_up_post[k], d_dn_post[k]));
+      for (int k = 0; k < 4; k++) begin
+        channel.symbol(group_ps + LAUNCH_PS + k * UI_PS);
+        driver.symbol(k, {d_up[k], d_dn[k], d_up_post[k], d_dn_post[k]});
+        for (int e = 0; e < driver.edge_count; e++)
+          channel.launch(driver.edge_kind[e], driver.offset_ps(driver.edge_kind[e]), driver.edge_level[e]);
+      end
     end
 
   // SLICERS

@@ -91,8 +91,24 @@ def test_model_builds_without_warnings():
 
 
 # UNIT BENCHES
-def test_driver_levels(icarus):
-    passes(run(icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv"), case("model_ideal")), "driver_tb")
+@pytest.mark.parametrize("folder, scenario", [
+    ("model_ideal", "levels"),
+    ("model_ideal", "edges"),
+    ("model_timed", "edges_timed"),
+    ("model_timed", "timed"),
+])
+def test_driver_levels_and_edges(icarus, folder, scenario):
+    passes(run(icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv"), case(folder), f"+scenario={scenario}"),
+           "driver_tb")
+
+
+@pytest.mark.parametrize("folder, scenario", [("model_ideal", "edges_timed"), ("model_timed", "edges"),
+                                              ("model_ideal", "timed")])
+def test_driver_edges_follow_the_folder(icarus, folder, scenario):
+    # without tx_timing.txt and steps.txt the edges are those of the phase latencies and pulse.txt
+    result = run(icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv"), case(folder), f"+scenario={scenario}")
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
 
 
 @pytest.mark.parametrize("folder, args", [
@@ -138,6 +154,8 @@ def test_aggressor_patterns(icarus):
     ("model_aggressor", ["+scenario=quiet", "+no_aggressors"]),
     ("model_link", ["+scenario=cache"]),
     ("model_link", ["+scenario=scaled", "+pulse_scale=2"]),
+    ("model_link", ["+scenario=fallback", "+no_aggressors"]),
+    ("model_timed", ["+scenario=order"]),
 ])
 def test_channel_cache_and_knobs(icarus, folder, args):
     passes(run(icarus("channel_tb", BENCH, ROOT / "tests/model/channel_tb.sv"), case(folder), *args), "channel_tb")
@@ -173,6 +191,28 @@ def test_broken_parameter_file_fails(icarus, tmp_path, broken, target, message):
     shutil.copytree(case("model_receive"), folder)
     shutil.copy(CASES / "model_broken" / broken, folder / target)
     result = run(icarus("slicer_tb", BENCH, ROOT / "tests/model/slicer_tb.sv"), folder)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr, result.stdout + result.stderr
+
+
+TIMING_BROKEN = [
+    ("steps_short.txt", "steps.txt", "steps.txt is short or garbled at sample 39"),
+    ("steps_long.txt", "steps.txt", "steps.txt has more lines"),
+    ("steps_headless.txt", "steps.txt", "steps.txt has dt_ps 0"),
+    ("steps_columns.txt", "steps.txt", "steps.txt is short or garbled at sample 30"),
+    ("steps_ends.txt", "steps.txt", "steps.txt column 3 ends at"),
+    ("tx_timing_short.txt", "tx_timing.txt", "tx_timing.txt is short or garbled at line 32"),
+    ("tx_timing_code.txt", "tx_timing.txt", "tx_timing.txt line 10 gives code 10"),
+    ("tx_timing_garbled.txt", "tx_timing.txt", "tx_timing.txt is short or garbled at line 13"),
+]
+
+
+@pytest.mark.parametrize("broken, target, message", TIMING_BROKEN)
+def test_broken_edge_file_fails(icarus, tmp_path, broken, target, message):
+    folder = tmp_path / "params"
+    shutil.copytree(case("model_timed"), folder)
+    shutil.copy(CASES / "model_broken" / broken, folder / target)
+    result = run(icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv"), folder, "+scenario=edges_timed")
     assert result.returncode != 0
     assert message in result.stdout + result.stderr, result.stdout + result.stderr
 
@@ -235,10 +275,11 @@ def test_eye_bench_levels_and_eye(verilated, tmp_path):
         assert result[name]["delay"] == pytest.approx(262.5e-12, abs=2e-12)
 
 
-def test_eye_bench_same_in_both_simulators(icarus, verilated, tmp_path):
+@pytest.mark.parametrize("folder", ["model_link", "model_timed"])
+def test_eye_bench_same_in_both_simulators(icarus, verilated, tmp_path, folder):
     stim = stimulus(tmp_path / "stim.txt", tap=3)
-    _, fast, _ = wave(verilated["eye_tb"], case("model_link"), stim, tmp_path / "v.txt", 3000, 4000)
-    _, slow, _ = wave(icarus("eye_tb", EYE), case("model_link"), stim, tmp_path / "i.txt", 3000, 4000)
+    _, fast, _ = wave(verilated["eye_tb"], case(folder), stim, tmp_path / "v.txt", 3000, 4000)
+    _, slow, _ = wave(icarus("eye_tb", EYE), case(folder), stim, tmp_path / "i.txt", 3000, 4000)
     assert len(fast) == len(slow) == 1001
     assert np.max(np.abs(fast - slow)) < 2e-6
     assert np.ptp(fast) > 0.1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane import deck, params, spice, waves
+from lane import deck, pam3, params, spice, waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -120,104 +120,351 @@ def test_ladder_table_must_rise():
         params.ladder_table(values)
 
 
-# IDEAL SOURCE BEHIND THE PAD
-def test_ramp_time_known_answers():
-    tau = 4 * PS
-    assert params.ramp_time(0.5, 0.0, tau) == pytest.approx(tau * math.log(2), rel=1e-6)
-    # a ramp much longer than tau lags it by tau
-    assert params.ramp_time(0.5, 200 * PS, tau) == pytest.approx(100 * PS + tau, rel=1e-4)
-    assert params.pad_tau(1.0) == pytest.approx(26.67 * 73.33 / 100 * 200e-15, rel=1e-6)
-
-
-def test_edge_for_rise_inverts_the_ramp_response():
-    tau = params.pad_tau(1.2)
-    rise = params.ramp_time(0.8, 30 * PS, tau) - params.ramp_time(0.2, 30 * PS, tau)
-    assert params.edge_for_rise(rise, tau) == pytest.approx(30 * PS, rel=1e-6)
-    with pytest.raises(params.ParamError):
-        params.edge_for_rise(0.5 * PS, tau)
-
-
-def test_one_crossing_or_an_error():
-    t = np.arange(0, 100) * PS
-    v = np.clip((t - 40 * PS) / (20 * PS), 0, 1)
-    assert params.crossing(t, v, 0.5, 0, 99 * PS) == pytest.approx(50 * PS)
-    twice = np.concatenate([v[:70], v[69::-1][:30]])
-    with pytest.raises(params.ParamError):
-        params.crossing(t, twice, 0.5, 0, 99 * PS)
-
-
 # TRANSMITTER
-def pam3_response(symbols, first, latency, edge, tau, levels, step=0.25 * PS):
-    """Levels behind a first-order low pass, each symbol's ramp starting at its slot + latency[phase]."""
-    stop = first + (len(symbols) + 5) * deck.UI
-    time = np.arange(0, stop, step)
-    source = np.full(len(time), levels[symbols[0]])
-    for n in range(1, len(symbols)):
-        start = first + n * deck.UI + latency[n % 4]
-        ramp = np.clip((time - start) / edge, 0, 1)
-        source = source + (levels[symbols[n]] - levels[symbols[n - 1]]) * ramp
-    out = np.empty_like(source)
-    out[0] = source[0]
-    decay = math.exp(-step / tau)
-    for i in range(1, len(time)):
-        # exact for a source that is linear over each step
-        slope = (source[i] - source[i - 1]) / step
-        out[i] = source[i] - tau * slope + (out[i - 1] - source[i - 1] + tau * slope) * decay
-    return time, out
+def test_pull_of_each_half():
+    pull = params.pulls([1, 0, -1])
+    assert list(pull["a"]) == [1, 1, 0]
+    assert list(pull["b"]) == [1, 0, 0]
 
 
-def tx_waves(latency, edge, cspread=1.0):
-    tau = params.pad_tau(cspread)
+def test_rail_key_codes():
+    rail = [1, 0, 1, 1, 0, 1, 0]
+    # n = 4: phase 0, falling, two back 1, three back 0
+    assert params.rail_key(rail, 4) == 2
+    # n = 5: phase 1, rising, two back 1, three back 1
+    assert params.rail_key(rail, 5) == 8 + 4 + 2 + 1
+    # n = 6: phase 2, falling, two back 0, three back 1
+    assert params.rail_key(rail, 6) == 16 + 1
+
+
+def ramps(time, start, changes, edge=20 * PS, vdd=VDD):
+    """A level from start (0 or 1) that moves by one on a ramp of length edge centred on each (time, rising)."""
+    v = np.full(len(time), float(start))
+    for at, rising in changes:
+        v += (1 if rising else -1) * np.clip((time - at) / edge + 0.5, 0, 1)
+    return vdd * v
+
+
+def rail_changes(rail, delay):
+    return [(deck.SYMBOL0 + n * deck.UI + delay(rail, n), bool(rail[n]))
+            for n in range(1, len(rail)) if rail[n] != rail[n - 1]]
+
+
+def serialiser_delay(rail, n):
+    """240 ps after the slot, plus 6 ps a phase, 3 ps rising, 1.5 ps and 0.75 ps for the bits two and three back."""
+    return (240 + 6 * (n % 4) + 3 * int(rail[n]) + 1.5 * int(rail[n - 2]) + 0.75 * int(rail[n - 3])) * PS
+
+
+def code_delay(code):
+    return (240 + 6 * (code >> 3) + 3 * ((code >> 2) & 1) + 1.5 * ((code >> 1) & 1) + 0.75 * (code & 1)) * PS
+
+
+def serialiser_waves(symbols, alter=None):
+    """Both rails at serialiser_delay; alter, if given, edits the up rail's list of changes."""
+    up, dn = pam3.rails(symbols)
+    time = np.arange(0, deck.SYMBOL0 + len(symbols) * deck.UI + params.TX_LONGEST, 0.5 * PS)
+    columns = {}
+    for name, rail in (("v(up)", up), ("v(dn)", dn)):
+        changes = rail_changes(rail, serialiser_delay)
+        columns[name] = ramps(time, rail[0], alter(changes) if alter and name == "v(up)" else changes)
+    return waves.Waves(time, columns)
+
+
+def test_rail_edge_of_each_change_at_its_own_delay():
+    symbols = list(params.SERIALISER_PATTERN)
+    up, _ = pam3.rails(symbols)
+    edges = params.rail_edges(serialiser_waves(symbols), "v(up)", up, VDD)
+    changes = [n for n in range(params.TX_SETTLE, len(up)) if up[n] != up[n - 1]]
+    assert sorted(edges) == changes
+    for n in changes:
+        assert edges[n] == pytest.approx(deck.SYMBOL0 + n * deck.UI + serialiser_delay(up, n), abs=0.01 * PS)
+
+
+def test_rail_with_a_missing_or_an_extra_crossing_fails():
+    symbols = list(params.SERIALISER_PATTERN)
+    up, _ = pam3.rails(symbols)
+
+    # the rail stays where the pattern changes it twice
+    def missing(changes):
+        return changes[:10] + changes[12:]
+
+    # a runt after a change crosses VDD/2 twice more
+    def extra(changes):
+        at, rising = changes[10]
+        return changes + [(at + 25 * PS, not rising), (at + 45 * PS, rising)]
+
+    for alter in (missing, extra):
+        with pytest.raises(params.ParamError, match="crossings of v\\(up\\)"):
+            params.rail_edges(serialiser_waves(symbols, alter), "v(up)", up, VDD)
+
+
+def test_serialiser_table_per_code_from_both_rails():
+    table = params.serialiser_table(serialiser_waves(params.SERIALISER_PATTERN), VDD)
+    assert sorted(table) == list(range(32))
+    for code in range(32):
+        assert table[code] == pytest.approx(code_delay(code), abs=0.01 * PS)
+
+
+def test_serialiser_pattern_that_leaves_a_code_out_fails():
+    symbols = [0] * 4 + [1, -1] * 12
+    with pytest.raises(params.ParamError, match="without an edge"):
+        params.serialiser_table(serialiser_waves(symbols), VDD, symbols)
+
+
+TX_RAIL = 200 * PS
+TX_DELAY = {("a", "up"): 41 * PS, ("a", "down"): 36 * PS, ("b", "up"): 47 * PS, ("b", "down"): 30 * PS}
+GATE_OFFSET = {("pu", 0): -3 * PS, ("pu", 1): -1 * PS, ("pu", 2): 1.5 * PS,
+               ("pd", 0): -2 * PS, ("pd", 1): 2 * PS, ("pd", 2): 2.5 * PS}
+GATE_RAMP = 25 * PS             # 0 to 100%, so 15 ps from 20% to 80%
+
+
+def gate_offset(half, kind, segment, direction):
+    """Offsets from the mean gate crossing: twice as large on half B, and mirrored when pulling down."""
+    return (1 if half == "a" else 2) * (1 if direction == "up" else -1) * GATE_OFFSET[(kind, segment)]
+
+
+def tx_waves(extra=None, skip=None):
+    """Rails 200 ps after their slots, and every gate TX_DELAY plus its offset after its rail.
+
+    extra: (half, direction) whose first change after the settling symbols comes 4 ps late;
+    skip: a gate that leaves out its first change after the settling symbols and the one after it.
+    """
     symbols = params.tx_symbols()
-    time, pad = pam3_response(symbols, deck.SYMBOL0, latency, edge, tau, {-1: 0.10, 0: 0.33, 1: 0.56})
-    _, ideal = pam3_response(symbols, deck.SYMBOL0, [0.0] * 4, params.IDEAL_EDGE, tau,
-                             {-1: 0.09, 0: 0.33, 1: 0.58})
-    return waves.Waves(time, {"v(pad)": pad, "v(ideal_pad)": ideal})
+    up, dn = pam3.rails(symbols)
+    pull = params.pulls(symbols)
+    time = np.arange(0, params.tx_stop(), 0.25 * PS)
+    columns = {}
+    for half, name, rail in (("a", "v(xtx.up)", up), ("b", "v(xtx.dn)", dn)):
+        columns[name] = ramps(time, rail[0], rail_changes(rail, lambda r, n: TX_RAIL))
+        changed = [n for n in range(1, len(symbols)) if rail[n] != rail[n - 1]]
+        direction = {n: "up" if pull[half][n] else "down" for n in changed}
+        late = None
+        if extra and extra[0] == half:
+            late = next(n for n in changed if n >= params.TX_SETTLE and direction[n] == extra[1])
+        for kind in ("pu", "pd"):
+            for segment in range(3):
+                gate = f"{kind}_{half}{segment}"
+                changes = []
+                for n in changed:
+                    at = deck.SYMBOL0 + n * deck.UI + TX_RAIL + TX_DELAY[(half, direction[n])]
+                    at += gate_offset(half, kind, segment, direction[n]) + (4 * PS if n == late else 0.0)
+                    changes.append((at, direction[n] == "down"))
+                if gate == skip:
+                    first = next(k for k, n in enumerate(changed) if n >= params.TX_SETTLE)
+                    del changes[first:first + 2]
+                columns[f"v(xtx.{gate})"] = ramps(time, 1 - pull[half][0], changes, GATE_RAMP)
+    return waves.Waves(time, columns)
 
 
-def test_tx_latency_per_phase_and_edge():
-    latency = [330 * PS, 312 * PS, 329 * PS, 316 * PS]
-    result = params.tx_figures(tx_waves(latency, 31 * PS), 1.0)
-    assert result["edge"] == pytest.approx(31 * PS, abs=0.2 * PS)
-    for k in range(4):
-        assert result["latency"][k] == pytest.approx(latency[k], abs=0.2 * PS)
-    assert abs(result["ideal_error"]) < 0.1 * PS
-    assert result["spread"] < 0.2 * PS
-
-
-def test_tx_type_spread_is_the_worst_phase_in_either_order():
-    tau = params.pad_tau(1.0)
+def tx_count(half, direction):
     symbols = params.tx_symbols()
-    results = []
-    for late_phase in (0, 3):
-        time, pad = pam3_response(symbols, deck.SYMBOL0, [300 * PS] * 4, 25 * PS, tau, {-1: 0.1, 0: 0.33, 1: 0.56})
-        # one rising full-swing transition of the chosen phase comes 6 ps late
-        n = next(n for n in range(params.TX_SETTLE + 1, len(symbols))
-                 if n % 4 == late_phase and symbols[n - 1] == -1 and symbols[n] == 1)
-        start = deck.SYMBOL0 + n * deck.UI + 300 * PS
-        shifted = np.interp(time - 6 * PS, time, pad)
-        window = (time > start - 20 * PS) & (time < start + 90 * PS)
-        pad = np.where(window, shifted, pad)
-        _, ideal = pam3_response(symbols, deck.SYMBOL0, [0.0] * 4, params.IDEAL_EDGE, tau, {-1: 0.1, 0: 0.33, 1: 0.56})
-        results.append(params.tx_figures(waves.Waves(time, {"v(pad)": pad, "v(ideal_pad)": ideal}), 1.0))
-    for result in results:
-        assert result["spread"] == pytest.approx(6 * PS, abs=0.3 * PS)
+    rail = pam3.rails(symbols)[0 if half == "a" else 1]
+    pull = params.pulls(symbols)[half]
+    return sum(1 for n in range(params.TX_SETTLE, len(symbols))
+               if rail[n] != rail[n - 1] and (pull[n] == 1) == (direction == "up"))
 
 
-def test_tx_with_a_missing_transition_fails():
-    w = tx_waves([300 * PS] * 4, 25 * PS)
-    cut = w.time < deck.SYMBOL0 + 20 * deck.UI
+def test_tx_delay_offsets_and_gate_edge():
+    result = params.tx_figures(tx_waves(), VDD)
+    for key, delay in TX_DELAY.items():
+        assert result["delay"][key] == pytest.approx(delay, abs=0.02 * PS)
+    assert result["delay_spread"] < 0.05 * PS
+    for half in params.HALVES:
+        for kind, segment in GATE_OFFSET:
+            for direction in ("up", "down"):
+                assert result["offsets"][(half, kind, segment, direction)] == pytest.approx(
+                    gate_offset(half, kind, segment, direction), abs=0.02 * PS)
+    assert result["edge"] == pytest.approx(0.6 * GATE_RAMP, abs=0.05 * PS)
+    assert result["rail"] == pytest.approx({"a": TX_RAIL, "b": TX_RAIL}, abs=0.02 * PS)
+
+
+@pytest.mark.parametrize("key", [("a", "up"), ("b", "down")])
+def test_tx_delay_spread_is_the_worst_key_in_either_order(key):
+    result = params.tx_figures(tx_waves(extra=key), VDD)
+    assert result["delay_spread"] == pytest.approx(4 * PS, abs=0.05 * PS)
+    assert result["delay"][key] == pytest.approx(TX_DELAY[key] + 4 * PS / tx_count(*key), abs=0.02 * PS)
+
+
+def test_tx_gate_that_misses_an_edge_fails():
+    with pytest.raises(params.ParamError, match="pd_b1"):
+        params.tx_figures(tx_waves(skip="pd_b1"), VDD)
+
+
+def test_edge_table_adds_each_halfs_own_delay():
+    serialiser = {code: code_delay(code) for code in range(32)}
+    table = params.edge_table(serialiser, {"delay": TX_DELAY})
+    # code 5 has the rail rising: half A pulls up, half B down
+    assert table[5] == pytest.approx((code_delay(5) + 41 * PS, code_delay(5) + 30 * PS))
+    # code 10 has it falling: half A pulls down, half B up
+    assert table[10] == pytest.approx((code_delay(10) + 36 * PS, code_delay(10) + 47 * PS))
+    assert sorted(table) == list(range(32))
+
+
+# OUTPUT STAGE
+AC_FREQ = np.logspace(8, np.log10(4e10), 27)
+NETWORK = (1 / 26.0, 180e-15, 35.0, 420e-15)
+
+
+def test_network_admittance_known_answers():
+    assert params.network_admittance([0.0], NETWORK)[0] == pytest.approx(1 / 26.0)
+    # with s r1 c1 = j the branch gives (1 + j) / (2 r1)
+    corner = 1 / (2 * math.pi * 100 * 1e-12)
+    assert params.network_admittance([corner], (0.02, 0.0, 100.0, 1e-12))[0] == pytest.approx(0.025 + 0.005j)
+
+
+def admittance_file(path, rows):
+    path.write_text("frequency real(v(out)) imag(v(out))\n" + "".join(" ".join(map(str, r)) + "\n" for r in rows))
+    return path
+
+
+def test_network_fitted_to_the_stage_admittance(tmp_path):
+    impedance = 1 / params.network_admittance(AC_FREQ, NETWORK)
+    path = admittance_file(tmp_path / "admittance.data", zip(AC_FREQ, impedance.real, impedance.imag))
+    freq, admittance = params.read_admittance(path)
+    network, error = params.fit_network(freq, admittance)
+    assert network == pytest.approx(NETWORK, rel=1e-3)
+    assert error < 1e-4
+
+
+def test_stage_that_the_network_cannot_fit_fails():
+    # 0.3 nH in series adds 75 ohm at 40 GHz
+    admittance = 1 / (1 / params.network_admittance(AC_FREQ, NETWORK) + 2j * np.pi * AC_FREQ * 0.3e-9)
+    with pytest.raises(params.ParamError, match="misses"):
+        params.fit_network(AC_FREQ, admittance)
+    with pytest.raises(params.ParamError, match="no conductance"):
+        params.fit_network(AC_FREQ, -params.network_admittance(AC_FREQ, NETWORK))
+
+
+def test_short_garbled_or_zero_admittance_file_fails(tmp_path):
+    rows = [(f, 26.0, -1.0) for f in AC_FREQ]
+    assert params.read_admittance(admittance_file(tmp_path / "good.data", rows))[1][0] == pytest.approx(
+        1 / (26.0 - 1.0j))
+    broken = {
+        "short": rows[:5],
+        "garbled": rows[:10] + [(1e10, "nan(", 0.0)] + rows[11:],
+        "columns": [(f, 26.0) for f in AC_FREQ],
+        "zero": rows[:10] + [(1e10, 0.0, 0.0)] + rows[11:],
+    }
+    for name, bad in broken.items():
+        with pytest.raises(params.ParamError):
+            params.read_admittance(admittance_file(tmp_path / f"{name}.data", bad))
     with pytest.raises(params.ParamError):
-        params.tx_figures(waves.Waves(w.time[cut], {k: v[cut] for k, v in w.columns.items()}), 1.0)
+        params.read_admittance(tmp_path / "none.data")
 
 
-# PULSES
+def test_stage_levels_from_the_legs_at_each_zq_code():
+    # code 7: 14 main slices a half and one termination slice; each leg picked by its own ZQ code
+    legs = {64: (800.0, 1e9), 32: (1e9, 400.0)}
+    levels = params.stage_levels(legs, 64, 32, VDD)
+    assert levels[1] == pytest.approx(VDD * 29 / (29 + 2 * 1))
+    assert levels[0] == pytest.approx(VDD * 15 / (15 + 2 * 15))
+    assert levels[-1] == pytest.approx(VDD * 1 / (1 + 2 * 29))
+    equal = params.stage_levels({64: (800.0, 800.0)}, 64, 64, VDD)
+    assert [equal[s] for s in (-1, 0, 1)] == pytest.approx([VDD / 30, VDD / 2, VDD * 29 / 30])
+
+
+SHAPE_RAMP = {("a", "up"): 10 * PS, ("a", "down"): 20 * PS, ("b", "up"): 30 * PS, ("b", "down"): 40 * PS}
+SHAPE_STEP = {("a", "up"): 3e-3, ("a", "down"): -3e-3, ("b", "up"): 2e-3, ("b", "down"): -2e-3}
+
+
+def norton_waves(flip=None):
+    """Output current with each half's edge a ramp centred on its time, and a jump where the hold moves."""
+    time = np.arange(0, params.STAGE_STOP, 0.5 * PS)
+    current = np.full(len(time), 1e-3)
+    for key, at in params.STAGE_EDGES.items():
+        step = -SHAPE_STEP[key] if key == flip else SHAPE_STEP[key]
+        current += step * np.clip((time - at) / SHAPE_RAMP[key] + 0.5, 0, 1)
+    start, stop = params.STAGE_HOLD_CHANGE
+    current += 0.5e-3 * np.clip((time - start) / (stop - start), 0, 1)
+    return waves.Waves(time, {"i(vhold)": current})
+
+
+def test_current_shapes_rise_from_0_to_1_at_each_edge():
+    grid, shapes = params.current_shapes(norton_waves())
+    assert grid[0] == pytest.approx(params.SHAPE_SPAN[0])
+    for key, ramp in SHAPE_RAMP.items():
+        assert np.interp(0.0, grid, shapes[key]) == pytest.approx(0.5, abs=1e-6)
+        assert np.interp(ramp / 4, grid, shapes[key]) == pytest.approx(0.75, abs=1e-6)
+        assert shapes[key][0] == pytest.approx(0.0, abs=1e-12) and shapes[key][-1] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("key", [("a", "down"), ("b", "up")])
+def test_current_edge_of_the_wrong_sign_fails(key):
+    with pytest.raises(params.ParamError, match="changes the output current"):
+        params.current_shapes(norton_waves(flip=key))
+
+
+# RESPONSES
+CHANNEL_TAU = 20 * PS
+
+
+def channel_step(count=3000):
+    """A 1 mA step into 25 ohm and a 20 ps time constant, sampled at 1 ps."""
+    t = np.arange(count) * params.PULSE_DT
+    return 25 * 1e-3 * (1 - np.exp(-t / CHANNEL_TAU))
+
+
+def ramp_shapes(start=0.0):
+    grid = np.arange(params.SHAPE_SPAN[0], params.SHAPE_SPAN[1], params.PULSE_DT)
+    return grid, {key: np.clip((grid - start) / ramp, 0, 1) for key, ramp in SHAPE_RAMP.items()}
+
+
+def ramp_response(k, ramp):
+    """Sum over the ramp's samples g = 1..T of (1/T)(1 - exp(-(k - g) dt / tau)), in closed form."""
+    a = params.PULSE_DT / CHANNEL_TAU
+    count = int(round(ramp / params.PULSE_DT))
+    g = min(k, count)
+    return (g - math.exp(-k * a) * math.exp(a) * (math.exp(g * a) - 1) / (math.exp(a) - 1)) / count
+
+
+def test_victim_steps_convolve_each_current_edge_with_the_channel():
+    grid, shapes = ramp_shapes()
+    steps = params.victim_steps(channel_step(), grid, shapes, VDD)
+    for key, ramp in SHAPE_RAMP.items():
+        assert len(steps[key]) == 3000 + int(round(grid[0] / params.PULSE_DT))
+        for k in (0, 5, 10, 25, 40, 60, 150):
+            assert steps[key][k] == pytest.approx(VDD * ramp_response(k, ramp), abs=1e-9)
+    # the same channel and edges sum to VDD in one UI's cursors
+    assert params.cursor_sum(params.symmetric_pulse(steps)) == pytest.approx(VDD, abs=1e-6)
+
+
+def test_victim_step_that_leads_its_edge_or_an_off_grid_edge_fails():
+    grid, shapes = ramp_shapes(start=-20 * PS)
+    with pytest.raises(params.ParamError, match="before its edge"):
+        params.victim_steps(channel_step(), grid, shapes, VDD)
+    grid, shapes = ramp_shapes()
+    with pytest.raises(params.ParamError, match="grid"):
+        params.victim_steps(channel_step(), grid + 0.4 * PS, shapes, VDD)
+    with pytest.raises(params.ParamError, match="no final value"):
+        params.victim_steps(np.zeros(3000), grid, shapes, VDD)
+
+
+def test_symmetric_pulse_of_the_four_steps_mean():
+    steps = {}
+    for k, key in enumerate(params.STEP_NAMES):
+        step = np.zeros(400)
+        step[2 * k:] = VDD
+        steps[key] = step
+    pulse = params.symmetric_pulse(steps)
+    assert pulse[1] == pytest.approx(VDD / 4)
+    assert pulse[3] == pytest.approx(VDD / 2)
+    assert pulse[6] == pulse[124] == pytest.approx(VDD)
+    assert pulse[125] == pytest.approx(3 * VDD / 4)
+    assert pulse[131] == pulse[399] == 0
+    assert np.sum(pulse) == pytest.approx(125 * VDD)
+    assert params.cursor_sum(pulse) == pytest.approx(VDD)
+
+
 def test_cursor_sum_at_the_main_cursor_phase():
     samples = np.zeros(1000)
     samples[300:425] = 0.5
     samples[425:550] = 0.15
     samples[550:675] = 0.05
     assert params.cursor_sum(samples) == pytest.approx(0.70)
+    # a precursor counts, and samples between the cursors do not
+    samples[175] = 0.02
+    samples[240] = 0.3
+    assert params.cursor_sum(samples) == pytest.approx(0.72)
 
 
 # STROBE

@@ -1,4 +1,4 @@
-// Aggressor patterns, the cursor cache and the channel's fault knobs.
+// Aggressor patterns, the cursor cache, the victim's steps and the channel's fault knobs.
 `timescale 1ps/1fs
 module channel_tb;
 
@@ -48,33 +48,100 @@ module channel_tb;
         direct = 0;
         for (int a = 0; a < 2; a++)
           for (int j = $rtoi((t - 312.5) / 125) + 1; j >= 0 && j > (t - 312.5) / 125 - 40; j--)
-            direct += bench.dut.channel.aggressor[a][j % 254] * bench.dut.channel.response(1 + a, view, t - 312.5 - 125 * j);
+            direct += bench.dut.channel.aggressor[a][j % 254] * bench.dut.channel.response(a, view, t - 312.5 - 125 * j);
         near($sformatf("aggressors view %0d at %.2f ps", view, t), bench.dut.channel.aggressors(t, view), direct, 1e-12);
       end
     end
   endtask
 
-  // PULSE SCALE KNOB
-  // Cursors from one UI after the peak are scaled by the knob's value, and those before the peak not.
-  task automatic scaled(real scale);
-    int fd, n, peak;
-    real dt, sample [];
-    #1;
+  // PULSE FILE
+  real pulse_dt;
+  real pulse [];
+
+  task automatic read_pulse();
+    int fd, n;
     fd = $fopen({model_files::folder(), "/pulse.txt"}, "r");
-    void'($fscanf(fd, "%f %d", dt, n));
-    sample = new[n];
-    peak = 0;
-    for (int i = 0; i < n; i++) begin
+    void'($fscanf(fd, "%f %d", pulse_dt, n));
+    pulse = new[n];
+    foreach (pulse[i]) begin
       real x;
       void'($fscanf(fd, "%f", x));
-      sample[i] = x;
-      if (x > sample[peak]) peak = i;
+      pulse[i] = x;
     end
     $fclose(fd);
-    for (int i = 0; i < n; i += 7) begin
-      real factor;
-      factor = i <= peak ? 1 : i * dt >= peak * dt + 125 ? scale : 1 + (scale - 1) * (i - peak) * dt / 125;
-      near($sformatf("scaled pulse at %.0f ps", i * dt), bench.dut.channel.response(0, 0, i * dt), sample[i] * factor, 1e-12);
+  endtask
+
+  // linear between samples, and from zero one sample before the first and after the last
+  function automatic real pulse_at(real age);
+    real x = age / pulse_dt;
+    int i;
+    if (x <= -1 || x >= pulse.size()) return 0;
+    i = $rtoi($floor(x));
+    return (i < 0 ? 0 : pulse[i]) + (x - i) * ((i + 1 < pulse.size() ? pulse[i + 1] : 0) - (i < 0 ? 0 : pulse[i]));
+  endfunction
+
+  // STEP FALLBACK
+  // Without steps.txt every shape is the step that pulse.txt sums to. With regular slots the input
+  // is then each symbol's level times the pulse from its launch, as a pulse model has it, up to the
+  // pulse's tail at the end of the step (under 6 uV in model_link).
+  task automatic fallback();
+    read_pulse();
+    #20000;
+    for (int k = 0; k < 400; k++) begin
+      real t, direct;
+      t = 15000 + 4.37 * k;
+      direct = 0;
+      for (int n = $rtoi((t - 250) / 125); n >= -40 && t - bench.launch_ps(n) < pulse.size() * pulse_dt; n--) begin
+        int s, previous;
+        s = bench.sent(n);
+        previous = bench.sent(n - 1);
+        direct += bench.dut.driver.volts(s >= 0, s <= 0, previous >= 0, previous <= 0) / 0.7
+                  * pulse_at(t - bench.launch_ps(n));
+      end
+      near($sformatf("victim at %.2f ps", t), bench.dut.channel.at(t), direct, 1e-5);
+    end
+  endtask
+
+  // PULSE SCALE KNOB
+  // Cursors from one UI after the peak are scaled by the knob's value, and those before the peak
+  // not; every shape is the step that the scaled pulse sums to.
+  task automatic scaled(real scale);
+    int peak;
+    #1;
+    read_pulse();
+    peak = 0;
+    foreach (pulse[i]) if (pulse[i] > pulse[peak]) peak = i;
+    for (int i = 0; i < pulse.size(); i += 7) begin
+      real factor, age;
+      factor = i <= peak ? 1 : i * pulse_dt >= peak * pulse_dt + 125 ? scale : 1 + (scale - 1) * (i - peak) * pulse_dt / 125;
+      age = i * pulse_dt;
+      for (int s = 0; s < 4; s++)
+        near($sformatf("scaled pulse of shape %0d at %.0f ps", s, age),
+             bench.dut.channel.step_at(s, 0, age) - bench.dut.channel.step_at(s, 0, age - 125), pulse[i] * factor, 1e-12);
+    end
+  endtask
+
+  // EDGES OUT OF TIME ORDER
+  // A channel of its own takes an edge 400 ps after its slot and then one of the next symbol at its
+  // slot, 275 ps earlier. In model_timed half A's shapes are ramps of 8 ps (up) and 16 ps (down).
+  channel unit ();
+
+  function automatic real ramp(real age, real length);
+    return age <= 0 ? 0 : age >= length ? 1 : age / length;
+  endfunction
+
+  task automatic out_of_order();
+    #1;
+    unit.start(0.35);
+    unit.symbol(1000);
+    unit.launch(128, 400, 0.7);
+    unit.symbol(1125);
+    unit.launch(133, 0, 0.35);
+    for (int k = 0; k < 200; k++) begin
+      real t;
+      t = 1000 + 3.7 * k;
+      near($sformatf("out of order at %.1f ps", t), unit.at(t),
+           0.35 + 0.35 * ramp(t - 1400, 8) - 0.35 * ramp(t - 1125, 16), 1e-9);
     end
   endtask
 
@@ -91,6 +158,8 @@ module channel_tb;
     end
     else if (scenario == "cache") cache();
     else if (scenario == "scaled") scaled(2.0);
+    else if (scenario == "fallback") fallback();
+    else if (scenario == "order") out_of_order();
     else $fatal(1, "channel_tb: unknown scenario %s", scenario);
 
     if (failures > 0) $fatal(1, "channel_tb: %0d failures", failures);
