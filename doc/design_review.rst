@@ -29,7 +29,7 @@ Findings of the plan review
      - Quantisation and model error eat the 20% selection guard.
      - high
      - Count one ladder code fewer than seen open, use the ladder step at the lowest supply, and hold the model to 10%.
-     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case and the normal one. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner.
+     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner.
    * - 4
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high

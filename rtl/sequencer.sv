@@ -129,7 +129,7 @@ module sequencer #(
   } state_t;
 
   typedef enum logic [1:0] {
-    DELAY_SWEEP,            // at the nominal thresholds, over every delay code
+    DELAY_SWEEP,            // at the nominal or the inner thresholds, from delay 0 up
     UPPER_SWEEP,
     LOWER_SWEEP,
     CENTRED_SWEEP           // at the centred thresholds, over a window around the eye
@@ -186,6 +186,17 @@ module sequencer #(
 
   function automatic logic [6:0] nominal_l(input logic [3:0] code, input logic [1:0] slices);
     return 7'(8'd128 - {1'b0, nominal_h(code, slices)});
+  endfunction
+
+  // INNER THRESHOLDS
+  // Three quarters of the nominal distance from VDD/2, rounded to the nearer code. vrefl counts
+  // up towards VDD/2, which would be its code 128.
+  function automatic logic [6:0] inner_h(input logic [3:0] code, input logic [1:0] slices);
+    return 7'((9'(nominal_h(code, slices)) * 9'd3 + 9'd2) >> 2);
+  endfunction
+
+  function automatic logic [6:0] inner_l(input logic [3:0] code, input logic [1:0] slices);
+    return 7'(8'd128 - {1'b0, inner_h(code, slices)});
   endfunction
 
   // one coarse tap at a time, the fine code within the last tap in one step
@@ -271,6 +282,9 @@ module sequencer #(
   logic        thresholds_swept;
   logic        widths_centred;
   logic        eyes_meet;         // both eyes open together somewhere on the first sweep
+  logic        inner_swept;       // the first sweep of this code ran at the inner thresholds
+  logic        start_known;       // the eyes of a code have met, so later codes start alike
+  logic        start_inner;       // at the inner thresholds
   logic [ 6:0] window_first;
   logic [ 6:0] window_last;
 
@@ -369,6 +383,9 @@ module sequencer #(
   logic       widths_clear;
   logic       heights_clear;
   logic       code_clears;
+  logic [6:0] start_h;
+  logic [6:0] start_l;
+  logic       inner_useful;
 
   function automatic logic differs(input sweep_t kind, input logic upper_a, input logic lower_a,
                                    input logic upper_b, input logic lower_b);
@@ -396,6 +413,12 @@ module sequencer #(
   assign widths_clear  = width_clears(width_upper, period_upper) && width_clears(width_lower, period_lower);
   assign heights_clear = (height_upper >= 7'(HEIGHT_MIN_STEPS)) && (height_lower >= 7'(HEIGHT_MIN_STEPS));
   assign code_clears   = widths_centred && widths_clear && thresholds_swept && heights_clear;
+
+  // An eye inside a nominal threshold fewer than HEIGHT_MIN_STEPS + 1 codes from VDD/2 is too
+  // low to clear, so the inner thresholds are tried only beyond that.
+  assign start_h      = start_inner ? inner_h(swing_code, tap) : nominal_h(swing_code, tap);
+  assign start_l      = start_inner ? inner_l(swing_code, tap) : nominal_l(swing_code, tap);
+  assign inner_useful = nominal_h(swing_code, tap) > 7'(HEIGHT_MIN_STEPS);
 
   assign status = failures;
   assign order15 = order_latched;
@@ -457,6 +480,9 @@ module sequencer #(
       thresholds_swept <= 1'b0;
       widths_centred   <= 1'b0;
       eyes_meet        <= 1'b0;
+      inner_swept      <= 1'b0;
+      start_known      <= 1'b0;
+      start_inner      <= 1'b0;
       window_first     <= 7'd0;
       window_last      <= 7'd127;
       failures         <= 15'd0;
@@ -575,10 +601,10 @@ module sequencer #(
         end
 
         CODE_START: begin
-          code_h           <= nominal_h(swing_code, tap);
-          code_l           <= nominal_l(swing_code, tap);
-          centre_h         <= nominal_h(swing_code, tap);
-          centre_l         <= nominal_l(swing_code, tap);
+          code_h           <= start_h;
+          code_l           <= start_l;
+          centre_h         <= start_h;
+          centre_l         <= start_l;
           height_upper     <= 7'd0;
           height_lower     <= 7'd0;
           width_upper      <= 7'd0;
@@ -588,6 +614,7 @@ module sequencer #(
           thresholds_swept <= 1'b0;
           widths_centred   <= 1'b0;
           eyes_meet        <= 1'b0;
+          inner_swept      <= start_inner;
           sweep            <= DELAY_SWEEP;
           sweep_first      <= 7'd0;
           sweep_last       <= 7'd127;
@@ -738,13 +765,31 @@ module sequencer #(
         SWEEP_END: begin
           case (sweep)
             DELAY_SWEEP: begin
-              period_upper <= both_period;
-              period_lower <= both_period;
-              eyes_meet    <= (both_any_length != 8'd0);
-              window_first <= (eye_first > 7'(WINDOW_CODES)) ? eye_first - 7'(WINDOW_CODES) : 7'd0;
-              window_last  <= ({1'b0, eye_last} + 8'(WINDOW_CODES) > 8'd127) ? 7'd127 : eye_last + 7'(WINDOW_CODES);
-              centre_delay <= (eye_length != 8'd0) ? run_centre(eye_first, eye_length) : 7'd64;
-              state <= THRESHOLD_START;
+              // ISI can pull both eyes inside the nominal thresholds, so a first sweep that never
+              // sees them open together is repeated once at the inner thresholds. ISI moves the
+              // eyes by the same fraction of the swing at every code, so once the eyes of a code
+              // have met, later codes start at the same thresholds and are not repeated, which also
+              // keeps the repeats out of the worst case for time.
+              if (both_any_length == 8'd0 && !start_known && !inner_swept && inner_useful) begin
+                inner_swept <= 1'b1;
+                code_h      <= inner_h(swing_code, tap);
+                code_l      <= inner_l(swing_code, tap);
+                centre_h    <= inner_h(swing_code, tap);
+                centre_l    <= inner_l(swing_code, tap);
+                state       <= SWEEP_START;
+              end else begin
+                if (both_any_length != 8'd0 && !start_known) begin
+                  start_known <= 1'b1;
+                  start_inner <= inner_swept;
+                end
+                period_upper <= both_period;
+                period_lower <= both_period;
+                eyes_meet    <= (both_any_length != 8'd0);
+                window_first <= (eye_first > 7'(WINDOW_CODES)) ? eye_first - 7'(WINDOW_CODES) : 7'd0;
+                window_last  <= ({1'b0, eye_last} + 8'(WINDOW_CODES) > 8'd127) ? 7'd127 : eye_last + 7'(WINDOW_CODES);
+                centre_delay <= (eye_length != 8'd0) ? run_centre(eye_first, eye_length) : 7'd64;
+                state        <= THRESHOLD_START;
+              end
             end
             UPPER_SWEEP: begin
               height_upper <= steps_open(upper_best_length);

@@ -109,6 +109,41 @@ def test_placed_slice_puts_the_eye_centre_on_the_code():
         assert min(distance, 64 - distance) <= 1
 
 
+# START THRESHOLDS
+def test_start_thresholds_follow_the_logic_table():
+    assert [cases.nominal_h(code, 0) for code in range(1, 9)] == [11, 21, 32, 43, 53, 64, 75, 80]
+    assert [cases.nominal_h(code, 3) for code in range(1, 9)] == [11, 16, 27, 32, 43, 48, 59, 63]
+    assert cases.nominal_h(8, 1) == 74
+    # three quarters of the distance, rounded to the nearer code and halves up
+    assert [cases.inner_h(code, 0) for code in (4, 5, 8)] == [32, 40, 60]
+    assert cases.inner_h(8, 1) == 56
+
+
+def test_joint_runs_take_vrefl_below_vdd_half(ideal):
+    runs = cases.joint_runs(ideal.eyes, 2, 0, cases.nominal_h(2, 0))
+    assert max(length for start, length in runs if start > 0 and start + length < cases.CODES) >= 50
+    assert cases.joint_runs(ideal.eyes, 2, 0, 60) == []
+
+
+def test_flat_tail_holds_its_cursors():
+    pulse = cases.flat_tail(0.665, 13)
+    middle = 200 + 62
+    assert pulse[middle] == pytest.approx(0.665)
+    assert pulse[middle + 125] == pytest.approx(0.335 / 13)
+    assert pulse[middle + 13 * 125] == pytest.approx(0.335 / 13)
+    assert pulse[middle + 14 * 125] == pytest.approx(0.0)
+    assert pulse.sum() / cases.UI_PS == pytest.approx(1.0, abs=1e-6)
+
+
+def test_inner_channel_opens_only_at_the_inner_thresholds():
+    run = next(run for run in logic.runs() if run.name == "inner")
+    eyes = cases.calibrate(run.slice).eyes
+    assert cases.select(eyes, 0, 0) == cases.Selection(6, 0, False, True)
+    assert (cases.eye(eyes, 5, 0).height, cases.eye(eyes, 6, 0).height) == (31, 38)
+    assert all(cases.joint_runs(eyes, code, 0, cases.nominal_h(code, 0)) == [] for code in range(1, 7))
+    assert max(length for _, length in cases.joint_runs(eyes, 6, 0, cases.inner_h(6, 0))) >= 40
+
+
 # SELECTION
 def fake_eyes(monkeypatch, clearing):
     """eye() answers from a table of codes and taps that clear."""
@@ -179,6 +214,11 @@ def test_known_run_passes_its_checks(user_run):
 def test_wrong_figure_fails_the_checks(user_run, name, value):
     user_run.figures[name] = value
     assert logic.selected(user_run) != []
+
+
+def test_inner_case_fails_where_the_nominal_thresholds_open(user_run):
+    problems = logic.check_inner(user_run, {})
+    assert "code 2 opens at its nominal thresholds on the synthetic channel" in problems
 
 
 def test_timed_out_run_fails(user_run):

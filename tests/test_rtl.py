@@ -40,6 +40,9 @@ SCENARIOS = {
     6: "second pass skipped when both taps are equal",
     7: "tap written after reset",
     8: "every sweep of both passes",
+    9: "eyes found only at the inner thresholds",
+    10: "repeats in both passes until the eyes meet",
+    11: "no repeat once the eyes have met",
 }
 
 

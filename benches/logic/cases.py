@@ -63,6 +63,16 @@ def staircase(main, delay_ps=200.0, edge_ps=20.0, length_ps=1000):
     return pulse_from_step(step, length_ps)
 
 
+def flat_tail(main, uis, delay_ps=200.0, edge_ps=20.0):
+    """A main cursor held flat over its UI and the rest of the step in equal parts over the next uis
+    UIs, so the eyes are flat across the UI and pulled towards the middle level."""
+    def step(t):
+        x = t - delay_ps
+        rest = sum(ramp_step(x - UI_PS * j, edge_ps) for j in range(1, uis + 1)) / uis
+        return main * ramp_step(x, edge_ps) + (1 - main) * rest
+    return pulse_from_step(step, int(delay_ps + UI_PS * (uis + 3)))
+
+
 def tailed(post, tail, slow_ps=400.0, delay_ps=200.0, edge_ps=20.0, length_ps=5000):
     """Fast edges, a flat first post-cursor post times the main one, and a slow tail of the given share."""
     def step(t):
@@ -446,6 +456,13 @@ def bounds(eyes, code, tap):
     return Eye(heights[0], heights[1], widths[0], widths[1])
 
 
+def joint_runs(eyes, code, tap, code_h):
+    """Runs of delay codes where both eyes are open, at code_h and at the vrefl code as far below
+    VDD/2 (vrefl's code 128 would be VDD/2)."""
+    upper, lower = grids_cached(eyes, code, tap)
+    return runs(upper[:, code_h] & lower[:, CODES - code_h])
+
+
 def grids_cached(eyes, code, tap):
     key = ("grids", code, tap)
     if key not in eyes.cache:
@@ -514,6 +531,19 @@ def edge_margin_mv(eyes, code, tap, delay):
     edges_l = [lower[delay][symbols >= 0].min() - eyes.offset[1], lower[delay][symbols < 0].max() - eyes.offset[1]]
     return 1e3 * min([np.abs(eyes.vrefh - edge).min() for edge in edges_h] +
                      [np.abs(eyes.vrefl - edge).min() for edge in edges_l])
+
+
+# START THRESHOLDS
+# vrefh ladder codes of the logic's first delay sweep: the ideal eye centre of each code at its
+# clipped tap, and three quarters of that distance from VDD/2 for the repeat.
+def nominal_h(code, tap):
+    if code == 8:
+        return (40 * (14 - min(tap, 3)) + 3) // 7
+    return (16 * (2 * code - min(tap, code // 2)) + 1) // 3
+
+
+def inner_h(code, tap):
+    return (3 * nominal_h(code, tap) + 2) // 4
 
 
 # CALIBRATION AND SELECTION

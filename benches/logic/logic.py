@@ -30,8 +30,9 @@ class BenchError(Exception):
 
 
 # RUNS
-# One simulation each. Unless a run is about the tap, it runs at tap 0 on a channel with little
-# ISI, where the ideal thresholds that the delay sweep starts from sit at the eye centres.
+# One simulation each. Unless a run is about the tap or the start thresholds, it runs at tap 0 on a
+# channel with little ISI, where the ideal thresholds that the delay sweep starts from sit at the
+# eye centres.
 @dataclass
 class Run:
     name: str
@@ -73,6 +74,7 @@ def runs():
         tap_zero("start_wide", clean()),
         tap_zero("start_narrow", cases.Slice(cases.staircase(0.985, edge_ps=105.0))),
         Run("second_pass", cases.Slice(cases.tailed(-0.09, 0.05, slow_ps=400.0))),
+        tap_zero("inner", cases.Slice(cases.flat_tail(0.665, 13))),
     ]
 
 
@@ -275,6 +277,22 @@ def check_second_pass(run, runs_by_name):
     return problems
 
 
+def check_inner(run, runs_by_name):
+    """The lowest code that clears has its eyes inside the nominal thresholds, like every code
+    below it, so the logic reaches it only through the repeat at the inner thresholds."""
+    problems = selected(run)
+    want = run.selection
+    eyes = run.calibration.eyes
+    if not want.cleared:
+        problems.append("no code clears on the synthetic channel")
+    for code in range(1, want.code + 1):
+        if cases.joint_runs(eyes, code, want.tap, cases.nominal_h(code, want.tap)):
+            problems.append(f"code {code} opens at its nominal thresholds on the synthetic channel")
+    if not cases.joint_runs(eyes, want.code, want.tap, cases.inner_h(want.code, want.tap)):
+        problems.append(f"code {want.code} stays closed at its inner thresholds on the synthetic channel")
+    return problems
+
+
 # case name: the run it reads and its check
 CASES = {
     "normal": ("normal", check_normal),
@@ -287,6 +305,7 @@ CASES = {
     "slip_on_delay": ("slip", check_slip),
     "start_inside_eye": ("start_wide", check_start_inside),
     "second_pass": ("second_pass", check_second_pass),
+    "inner_thresholds": ("inner", check_inner),
     "eye_records": ("normal", check_records),
 }
 

@@ -79,6 +79,17 @@ module tb_slice_logic #(
     standin.lower_width_ps[k][t] = width_ps;
   endtask
 
+  // windows given by their ends, for eyes that ISI has pulled inside the nominal thresholds
+  task set_window(input int k, input int t, input int low_h, input int high_h, input int low_l, input int high_l,
+                  input real width_ps);
+    standin.upper_low[k][t] = low_h;
+    standin.upper_high[k][t] = high_h;
+    standin.lower_low[k][t] = low_l;
+    standin.lower_high[k][t] = high_l;
+    standin.upper_width_ps[k][t] = width_ps;
+    standin.lower_width_ps[k][t] = width_ps;
+  endtask
+
   // after the stand-in's own defaults at time 0
   initial begin
     #1;
@@ -129,6 +140,39 @@ module tb_slice_logic #(
         expected_tap = 2;
         expected_status = 1 << 12;
         expected_retry = 1;
+      end
+      // Eyes inside the nominal thresholds at tap 0, open at three quarters of their distance
+      // from VDD/2. Code 3 (32 codes) is not repeated. Code 4 (43) is, meets and is too low, and
+      // later codes start at the inner thresholds with no repeat: code 5, open only at its
+      // nominal thresholds, is skipped, and code 6 clears.
+      9: begin
+        set_window(3, 0, 16, 30, 98, 112, 75.0);
+        set_window(4, 0, 22, 41, 87, 106, 75.0);
+        set_window(5, 0, 45, 60, 68, 83, 75.0);
+        set_window(6, 0, 27, 62, 66, 103, 75.0);
+        expected_code = 6;
+        expected_tap = 0;
+      end
+      // Nothing meets in the first pass, where codes 5 to 8 are repeated for nothing and code 8
+      // sweeps its thresholds all the same. In the second pass code 6 meets only at the inner
+      // thresholds and codes 7 and 8 start there.
+      10: begin
+        set_window(8, 3, 10, 40, 88, 118, 59.0);
+        set_window(6, 2, 0, 52, 76, 127, 59.0);
+        set_eye(7, 2, 60, 60, 59.0);
+        set_eye(8, 2, 60, 60, 59.0);
+        expected_code = 8;
+        expected_tap = 2;
+        expected_status = 1 << 12;
+        expected_retry = 1;
+      end
+      // Code 3 meets at its nominal thresholds and is too narrow, so code 5, which would clear at
+      // its inner thresholds, is not repeated, and code 6 clears at its nominal ones.
+      11: begin
+        set_window(3, 1, 12, 42, 86, 116, 50.0);
+        set_window(5, 2, 6, 41, 87, 122, 75.0);
+        set_window(6, 3, 18, 78, 50, 110, 75.0);
+        expected_code = 6;
       end
       // reference resistor outside the calibration range
       5: begin
@@ -188,6 +232,73 @@ module tb_slice_logic #(
       failures++;
     end
   end
+
+  // FIRST SWEEPS
+  // The ladder codes that every first delay sweep starts at, one visit of a code after another.
+  // The expectation follows the stand-in's windows. Until the eyes of a code have met, a sweep
+  // that sees no joint opening is repeated at the inner thresholds where the nominal threshold
+  // sits at least 36 codes from VDD/2. Every later code starts at the thresholds where they met,
+  // with no repeat.
+  int visit_code[$], visit_tap[$], visit_first[$], visit_second[$];
+  bit visit_swept = 1'b0;           // a threshold or centred sweep since the last first sweep
+  int last;
+
+  always @(posedge clk_word) begin
+    if (dut.control.measure && dut.control.sweep == 2'd0 && dut.scanning && dly == 7'd0) begin
+      last = visit_code.size() - 1;
+      if (last >= 0 && visit_code[last] == int'(dut.control.swing_code) && visit_tap[last] == int'(tap_en) &&
+          visit_second[last] < 0 && !visit_swept)
+        visit_second[last] = int'(code_h);
+      else begin
+        visit_code.push_back(int'(dut.control.swing_code));
+        visit_tap.push_back(int'(tap_en));
+        visit_first.push_back(int'(code_h));
+        visit_second.push_back(-1);
+      end
+      visit_swept = 1'b0;
+    end
+    if (dut.control.measure && dut.control.sweep != 2'd0) visit_swept = 1'b1;
+  end
+
+  function automatic int nominal_at(input int k, input int t);
+    if (k == 8) return (40 * (14 - t) + 3) / 7;
+    return (16 * (2 * k - t) + 1) / 3;
+  endfunction
+
+  function automatic int inner_at(input int k, input int t);
+    return (3 * nominal_at(k, t) + 2) / 4;
+  endfunction
+
+  function automatic bit meets(input int k, input int t, input int h);
+    return h >= standin.upper_low[k][t] && h <= standin.upper_high[k][t] && 128 - h >= standin.lower_low[k][t] &&
+           128 - h <= standin.lower_high[k][t] && standin.upper_width_ps[k][t] >= 20.0 &&
+           standin.lower_width_ps[k][t] >= 20.0;
+  endfunction
+
+  task check_first_sweeps();
+    bit known, inner;
+    int k, t, start, repeat_at;
+    known = 1'b0;
+    inner = 1'b0;
+    for (int v = 0; v < visit_code.size(); v++) begin
+      k = visit_code[v];
+      t = visit_tap[v];
+      start = inner ? inner_at(k, t) : nominal_at(k, t);
+      repeat_at = (!known && !meets(k, t, start) && nominal_at(k, t) >= 36) ? inner_at(k, t) : -1;
+      if (visit_first[v] != start || visit_second[v] != repeat_at) begin
+        $display("FAIL code %0d tap %0d first sweeps at code_h %0d and %0d, expected %0d and %0d", k, t,
+                 visit_first[v], visit_second[v], start, repeat_at);
+        failures++;
+      end
+      if (!known && meets(k, t, start)) known = 1'b1;
+      else if (repeat_at >= 0 && meets(k, t, repeat_at)) {known, inner} = 2'b11;
+    end
+    if (visit_code.size() == 0) begin
+      $display("FAIL no first delay sweep seen");
+      failures++;
+    end
+    $display("first sweeps: %0d code visits", visit_code.size());
+  endtask
 
   // tap seen by the driver while the scan runs at the default tap
   int tap_seen_scan[4];
@@ -488,6 +599,10 @@ module tb_slice_logic #(
       write_register(8'h0C, 32'd2);
     end
     if (scenario == 6) write_register(8'h10, 32'd3);
+    if (scenario == 9) begin
+      write_register(8'h0C, 32'd0);
+      write_register(8'h10, 32'd0);
+    end
 
     fork
       wait (done);
@@ -500,6 +615,7 @@ module tb_slice_logic #(
     repeat (4) @(posedge clk_word);
     report();
     check_selection();
+    check_first_sweeps();
     if (scenario == 7 && (tap_seen_scan[2] == 0 || tap_seen_scan[3] != 0)) begin
       $display("FAIL scan ran at taps 3: %0d cycles, 2: %0d cycles", tap_seen_scan[3], tap_seen_scan[2]);
       failures++;

@@ -30,7 +30,7 @@ Bring-up starts by itself when reset is released.
 2. `zq_calibration` trims the pull-up against `rzq` and then the pull-down against the trimmed pull-up copy.
 3. `offset_calibration` trims the four slicers.
 4. The scan starts no earlier than 1024 words after reset release, so a register write in the first two microseconds still applies. `ffe_tap`, `ffe_tap_retry` and the PRBS order are latched at that moment.
-5. For each swing code from 1 up, the delay is swept at the nominal thresholds of that code, the upper and then the lower threshold are swept and centred at the middle of the eye that this sweep found, and the delay is swept again at the centred thresholds over a window around that eye and centred. The scan stops at the first code that clears the selection rule.
+5. For each swing code from 1 up, the delay is swept at the start thresholds of that code (below), and once more at the inner thresholds when that sweep finds no joint opening. The upper and then the lower threshold are swept and centred at the middle of the eye that this sweep found, and the delay is swept again at the centred thresholds over a window around that eye and centred. The scan stops at the first code that clears the selection rule.
 6. When no code clears at `ffe_tap`, codes 6 to 8 are scanned again at `ffe_tap_retry`, unless the two taps are equal. When still none clears, `no_code_clears` is set and code 8 stays loaded with the settings that its own scan centred.
 7. The receive path is aligned for user data and `done` is asserted. `done` is also asserted when a step failed, so that the link can be run for diagnosis.
 
@@ -40,6 +40,18 @@ The nominal thresholds are the ideal eye centres of each code, vrefh at VDD/2 + 
 |---|---|---|---|---|---|---|---|---|
 | `code_h` | 11 | 21 | 32 | 43 | 53 | 64 | 75 | 80 |
 | `code_l` | 117 | 107 | 96 | 85 | 75 | 64 | 53 | 48 |
+| inner `code_h` | 8 | 16 | 24 | 32 | 40 | 48 | 56 | 60 |
+| inner `code_l` | 120 | 112 | 104 | 96 | 88 | 80 | 72 | 68 |
+
+ISI pulls both eyes towards VDD/2, and on a long channel at a small tap by more than half their height, so the eyes may lie inside the nominal thresholds and never open there together. A first delay sweep that finds no joint opening is therefore repeated once at the inner thresholds, three quarters of the nominal distance from VDD/2. vrefh's ladder starts at VDD/2 (code 0) and vrefl's ends one step below it (code 127, so that its code 128 would be VDD/2), so inner `code_h` is 3/4 of nominal `code_h` rounded to the nearer code (halves up) and inner `code_l` is 128 less inner `code_h`. A repeat that finds a joint run stands in for the first sweep, and the code goes on as if that sweep had found it.
+
+- Until the eyes of some code have met, every code starts at its nominal thresholds.
+- ISI moves the eye centres by the same fraction of the swing at every code, so once the eyes of a code have met, every later code of the bring-up starts at the thresholds where they met (nominal or inner) and is not repeated.
+- A code whose nominal `code_h` is below 36 is not repeated, because an eye that lies between VDD/2 and a nominal threshold that near it is at most 34 ladder steps high and cannot clear. Codes 1 to 3 are never repeated.
+
+The second pass keeps the start thresholds of the first although its tap differs. When the eyes met at the nominal thresholds in the first pass, a second-pass code whose eyes lie inside them is skipped and not repeated.
+
+On the model at tt with both taps at 0, no code opened together at its nominal thresholds, and code 8 was loaded at delay 64 with its strobe untrained. With the repeat, code 4 met at its inner thresholds (32 and 96), codes 5 to 8 started there, and code 8 was loaded at delay 60 with `code_h` 58 and `code_l` 63. The bring-up took 106 577 words (213.2 us) instead of 57 827 (115.7 us). At ss code 8 was loaded at delay 33, where before it stayed at 64 and user alignment failed as well (bring-up testbench with `+trace`, model parameters measured at tt and ss).
 
 ## Scan points
 
@@ -53,11 +65,11 @@ Every point settles for 8 words and then dwells for 128 words. An eye is open at
 
 A sweep walks up its range every fourth code and always ends on the last code of the range. Where two neighbouring coarse points differ on an eye that the sweep tracks, the codes between them are refined by halves before the sweep moves on. The middle code is measured first, and a code beside it only where an edge lies between the two. A code left out takes the result of the coarse point on its side, so an edge is found to one code with two points instead of three. A closed stretch shorter than four codes inside an open run is taken as open, because at an eye's edge the checker may align on one code and not on the next, and the model's eyes have notches one code wide. A ladder end counts as an edge, a delay end or the end of a window does not.
 
-Each swing code gets up to four sweeps:
+Each swing code gets up to four sweeps, and the first of them may be repeated once (above):
 
 | Sweep | Thresholds | Range | Tracks | Gives |
 |---|---|---|---|---|
-| first delay sweep | nominal | delay 0 up, until two whole joint runs are seen | both eyes open together | the period, the joint run to centre on |
+| first delay sweep | start (nominal or inner) | delay 0 up, until two whole joint runs are seen | both eyes open together | the period, the joint run to centre on |
 | upper threshold sweep | upper swept | ladder 0 to 127 | upper eye | height and centre of `code_h` |
 | lower threshold sweep | lower swept, upper centred | ladder 0 to 127 | lower eye | height and centre of `code_l` |
 | centred delay sweep | both centred | the joint run widened by 12 codes each side | each eye and both together | widths and the final delay |
@@ -73,7 +85,7 @@ We measure widths at the centred thresholds because the nominal thresholds are t
 
 A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0.665 V / 128 a step, counting one code fewer than was seen open) and both widths from the centred sweep are at least 0.48 UI (25 x numerator >= 12 x denominator).
 
-- The threshold sweeps are skipped when the two eyes never open together on the first delay sweep, except at code 8, whose centred settings are loaded when no code clears.
+- The threshold sweeps are skipped when the two eyes never open together on the first delay sweep or its repeat, except at code 8, whose centred settings are loaded when no code clears.
 - The centred sweep is skipped when a height already fails or the first sweep found no period, again except at code 8. Its widths then read 0, and bit 27 of `eye_k` stays clear.
 - An eye with no period in the delay range, or without an edge on both sides inside the window, keeps a width of 0. The code then fails the rule, and no status bit is set, because a narrow eye can legitimately look like that.
 
@@ -174,8 +186,17 @@ The figures in the table come from the RTL in its own testbench around the behav
 | `tb_slice_logic` scenario 1, 128 words a point, Verilator 5.046 | code 4 (codes 1 and 2 closed, code 3 too low) | 52 168 words, 104.3 us |
 | scenario 3, 128 words a point, Verilator | code 6 in the second pass | 145 070 words, 290.1 us |
 | scenario 8, 128 words a point, Verilator | none clears, all four sweeps of every code in both passes | 235 109 words, 470.2 us |
+| scenario 9, 128 words a point, Verilator | code 6 at tap 0, eyes found only at the inner thresholds | 69 114 words, 138.2 us |
+| scenario 10, 128 words a point, Verilator | none clears, codes 5 to 8 repeated in the first pass and code 6 in the second | 148 622 words, 297.2 us |
 
 Scenario 8 is the worst case for time. Every code is high enough and open over 30 delay codes in a period of 62, the widest eye that still fails, so every code runs all four sweeps in both passes. A code takes 21 416 words (42.8 us): 41 points on the first delay sweep (33 coarse and 8 refined), 38 and 37 on the threshold sweeps (one of them the short alignment at the centre of the eye) and 19 on the centred sweep, at 153 words for a threshold point and 155 to 175 words for a delay point (more where the point is closed, because its alignment falls back to the full search). Calibration ended inside the 1025 words before the scan, and the final alignment took 97 words. A normal bring-up that scans all eight codes in full and selects code 8 is therefore about 1025 + 8 x 21 416 + 97 = 172 450 words (345 us).
+
+A repeat costs one more first sweep with no joint opening, 33 closed points or 5 607 words (11.2 us) in scenario 10. Repeating every code that finds no joint opening could add eleven repeats to scenario 8, about 61 700 words (123 us), and repeating only codes from nominal `code_h` 36 up could still add eight (codes 4 to 8 at tap 0 or 1 and codes 6 to 8 of the second pass), about 44 900 words (90 us). Either is well over the 500 us limit. Ending the repeats once the eyes of a code have met keeps them out of the worst case:
+
+- Codes 1 to 3 are never repeated, and when one of them meets, no code is. A repeat therefore comes only after codes 1 to 3 of the first pass found no joint opening and ran a single sweep each, 5 610 words where scenario 8 spends 20 761 to 21 106, 45 833 words less in all.
+- Before the eyes first meet, a code that is repeated and still finds nothing costs two closed sweeps (11 217 words), less than a code with four sweeps, except code 8, whose threshold sweeps follow (22 213 words, 797 more than its four sweeps in scenario 8). The repeat that finds the eyes adds 5 607 words to that code's four sweeps. Together that is at most 5 607 + 2 x 797 = 7 201 words.
+
+A bring-up with a repeat therefore takes at most 235 109 - 45 833 + 7 201 = 196 477 words (393 us), and scenario 8 stays the worst case for time at 470.2 us.
 
 The stand-in's delay line spans 2 UI, as the real line does at ff, so its first sweep runs to code 127. Its upper and lower eyes share their edges, and on the model they do not, which can add up to four refined points a code on the centred sweep, about 6 800 words (14 us) over both passes. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
 
@@ -191,7 +212,7 @@ The checks that were run on the RTL:
 - `iverilog -g2012` compiles `rtl/*.sv` with no message.
 - `verilator --lint-only -Wall --timing --top-module slice_logic rtl/*.sv` passes. The waivers are marked in the source: `ck2_q` is a pin that the logic does not use, `fifo_occupancy` is read by testbenches through the hierarchy, the sequencer reads only the tracker outputs that each sweep needs, and not every bit of a register write is a field.
 - `yosys -p "read_slang rtl/*.sv; hierarchy -top slice_logic; proc; check -assert"` passes with no latch.
-- `synth -top slice_logic` gives about 14 600 cells, 2 403 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
-- `tests/test_rtl.py` runs the unit testbenches and eight bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
+- `synth -top slice_logic` gives about 14 700 cells, 2 406 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
+- `tests/test_rtl.py` runs the unit testbenches and eleven bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
 
 The place-and-route flow on ASAP7 has not been run.
