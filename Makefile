@@ -14,7 +14,7 @@ build/venv/.done: requirements.txt
 	touch $@
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 --dist loadfile tests
 
 signoff: venv
 	$(PYTHON) tools/cputime.py signoff run $(CONFIG)
@@ -29,8 +29,12 @@ check: sim rtl-check test signoff pending
 lane: venv sim
 	LANE_PLOT=$(CURDIR)/build/lane_eye_$(CORNER).png signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# the training and bathtub plots take the parameter folder that the lane run has just measured
+LANE_PARAMS := build/signoff/julswingslice.sim.lane/spec/lane/tt/params
+
 plots: venv sim
 	-LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt
+	$(PYTHON) tools/plot_training.py $(LANE_PARAMS) doc/plots --corner tt --label "the tt block parameters of the lane bench"
 	-CHANNEL_PLOT=$(CURDIR)/doc/plots/channel_loss.png signoff sim $(CONFIG) channel --corner tt
 
 clean:

@@ -63,8 +63,12 @@ def environment():
 def start_run(run_dir, text, name):
     """Starts ngspice on a deck in the background; finish_run() waits for it."""
     run_dir = Path(run_dir)
-    (run_dir / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    # Decks start in parallel in one folder, and a rewrite in place can meet another ngspice
+    # reading the file, which then starts without the device models. So the file is replaced whole.
+    init = f"set num_threads=1\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n"
+    spare = run_dir / f".spiceinit.{name}"
+    spare.write_text(init)
+    os.replace(spare, run_dir / ".spiceinit")
     (run_dir / f"{name}.sp").write_text(text)
     data = run_dir / f"{name}.data"
     if data.exists():
@@ -311,10 +315,9 @@ def ladder_volts(params_dir, code_h, code_l):
     return {"upper": table[code_h][0], "lower": table[code_l][1]}
 
 
-def model_margin(params_dir, run_dir, found):
-    """Horizontal margin of the model's eye at the selected codes, an estimate at 1e-12 symbol error
-    rate with Gaussian noise and jitter (lane/margin.py)."""
-    selected = codes.Codes(**{field: found[name] for name, field in MARGIN_CODES.items()})
+def margin_eye(params_dir, run_dir, selected):
+    """The model's waveform over the margin symbols at the given codes: time, volts, symbols, window
+    and the thresholds of the two ladder codes."""
     symbols = pam3.prbs7_symbols(MARGIN_SYMBOLS + 2 * MARGIN_SETTLE, deck.VICTIM_SEED)
     window = (MARGIN_SETTLE, MARGIN_SETTLE + MARGIN_SYMBOLS)
     start = deck.SYMBOL0 + (window[0] - 1) * deck.UI
@@ -322,6 +325,14 @@ def model_margin(params_dir, run_dir, found):
     path = model_eye.wave(params_dir, Path(run_dir) / "margin", selected, symbols, start, stop)
     time, volts = agreement.read_wave(path, start, stop)
     thresholds = ladder_volts(params_dir, selected.code_h, selected.code_l)
+    return time, volts, symbols, window, thresholds
+
+
+def model_margin(params_dir, run_dir, found):
+    """Horizontal margin of the model's eye at the selected codes, an estimate at 1e-12 symbol error
+    rate with Gaussian noise and jitter (lane/margin.py)."""
+    selected = codes.Codes(**{field: found[name] for name, field in MARGIN_CODES.items()})
+    time, volts, symbols, window, thresholds = margin_eye(params_dir, run_dir, selected)
     result = margin.margin(time, volts, symbols, deck.SYMBOL0, deck.UI, window, thresholds, (0.0, deck.LATENCY_SPAN))
     return {"margin_ui_1e12": result["margin_ui"], "margin_upper_ui_1e12": result["upper"],
             "margin_lower_ui_1e12": result["lower"], "margin_noise_mv": 1e3 * margin.NOISE_V,

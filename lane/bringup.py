@@ -138,3 +138,55 @@ def scanned_codes(figures):
         if match:
             records.setdefault(int(match.group(1)), {})[match.group(2)] = value
     return records
+
+
+# SCAN TRACE
+TRACE_FIELDS = ("word", "sweep", "code", "tap", "delay", "code_h", "code_l", "upper", "lower", "locked", "slip")
+TRACE = re.compile(r"trace " + " ".join(f"{name} (\\d+)" for name in TRACE_FIELDS))
+SWEEPS = ("first", "upper", "lower", "centred")
+DWELL_WORDS = 128
+
+
+def trace(text):
+    """Scan points of a run with +trace, in the order measured; a garbled or out-of-order line is an error."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("trace"):
+            continue
+        match = TRACE.fullmatch(line.strip())
+        if not match:
+            raise BringupError(f"garbled trace line: {line!r}")
+        point = dict(zip(TRACE_FIELDS, map(int, match.groups())))
+        if point["sweep"] >= len(SWEEPS) or not 1 <= point["code"] <= 8:
+            raise BringupError(f"trace line out of range: {line!r}")
+        if points and point["word"] <= points[-1]["word"]:
+            raise BringupError(f"trace line out of order: {line!r}")
+        points.append(point)
+    if not points:
+        raise BringupError("the output holds no trace lines; run the testbench with +trace")
+    return points
+
+
+def scan(points, code, tap):
+    """Points of each sweep of the last scan of a swing code at a tap, keyed by the names in SWEEPS.
+
+    Alignment points have no dwell and finish within a few tens of words, so a point that ends fewer
+    than DWELL_WORDS words after the one before it is left out. When the first delay sweep was
+    repeated at the inner thresholds, only the repeat is kept, because it stands in for the first.
+    """
+    ends = [index for index, point in enumerate(points) if (point["code"], point["tap"]) == (code, tap)]
+    if not ends:
+        raise BringupError(f"the trace holds no scan of swing code {code} at tap {tap}")
+    last = first = ends[-1]
+    while first > 0 and (points[first - 1]["code"], points[first - 1]["tap"]) == (code, tap):
+        first -= 1
+
+    sweeps = {name: [] for name in SWEEPS}
+    for index in range(first, last + 1):
+        before = points[index - 1]["word"] if index > 0 else 0
+        if points[index]["word"] - before >= DWELL_WORDS:
+            sweeps[SWEEPS[points[index]["sweep"]]].append(points[index])
+    if sweeps["first"]:
+        start = (sweeps["first"][-1]["code_h"], sweeps["first"][-1]["code_l"])
+        sweeps["first"] = [p for p in sweeps["first"] if (p["code_h"], p["code_l"]) == start]
+    return sweeps

@@ -1,5 +1,6 @@
 """Parsing of the bring-up testbench's output and the runner around its binary."""
 
+import re
 import stat
 from pathlib import Path
 
@@ -149,3 +150,86 @@ def test_missing_binary_fails(tmp_path):
 def test_bad_plusarg_fails(tmp_path, arg):
     with pytest.raises(bringup.BringupError):
         bringup.run(tmp_path, tmp_path / "run", [arg], binary=fake_binary(tmp_path, REPORT))
+
+
+# SCAN TRACE
+def trace_line(word, sweep, code, tap, delay, code_h, code_l, upper, lower, locked=1, slip=9):
+    return (f"trace word {word} sweep {sweep} code {code} tap {tap} delay {delay} code_h {code_h} code_l {code_l} "
+            f"upper {upper} lower {lower} locked {locked} slip {slip}")
+
+
+def scan_trace():
+    """Code 7 at tap 3, then code 8 at tap 3 with a repeated first sweep, then code 8 again at tap 2."""
+    lines, word = [], 1000
+
+    def point(sweep, code, tap, delay, code_h, code_l, upper, lower, words=150):
+        nonlocal word
+        word += words
+        lines.append(trace_line(word, sweep, code, tap, delay, code_h, code_l, upper, lower))
+
+    point(0, 7, 3, 0, 60, 68, 500, 400)
+    point(0, 7, 3, 4, 60, 68, 300, 200)
+    point(0, 8, 3, 0, 63, 65, 700, 600)
+    point(0, 8, 3, 4, 63, 65, 650, 640)
+    point(0, 8, 3, 0, 47, 81, 300, 20)
+    point(0, 8, 3, 4, 47, 81, 0, 0)
+    point(0, 8, 3, 8, 47, 81, 90, 0)
+    point(1, 8, 3, 4, 47, 81, 0, 0, words=40)
+    point(1, 8, 3, 4, 0, 81, 120, 0)
+    point(1, 8, 3, 4, 4, 81, 0, 0)
+    point(2, 8, 3, 4, 2, 0, 0, 700)
+    point(2, 8, 3, 4, 2, 4, 0, 3)
+    point(3, 8, 3, 1, 2, 6, 80, 10)
+    point(3, 8, 3, 5, 2, 6, 0, 0)
+    point(0, 8, 2, 0, 63, 65, 11, 12)
+    point(3, 8, 2, 5, 2, 6, 0, 0)
+    point(3, 8, 2, 5, 2, 6, 0, 0, words=44)
+    return "bring_up_us = 1.0\n" + "\n".join(lines) + "\n- Verilator: $finish\n"
+
+
+def test_trace_is_parsed_in_order():
+    points = bringup.trace(scan_trace())
+    assert len(points) == 17
+    assert points[0] == {"word": 1150, "sweep": 0, "code": 7, "tap": 3, "delay": 0, "code_h": 60, "code_l": 68,
+                         "upper": 500, "lower": 400, "locked": 1, "slip": 9}
+    assert (points[-1]["upper"], points[-1]["lower"], points[-1]["word"]) == (0, 0, 1000 + 15 * 150 + 40 + 44)
+
+
+def test_scan_keeps_the_repeat_and_drops_alignment_points():
+    sweeps = bringup.scan(bringup.trace(scan_trace()), 8, 3)
+    assert [(p["delay"], p["code_h"], p["upper"]) for p in sweeps["first"]] == [(0, 47, 300), (4, 47, 0), (8, 47, 90)]
+    assert [(p["code_h"], p["upper"]) for p in sweeps["upper"]] == [(0, 120), (4, 0)]
+    assert [(p["code_l"], p["lower"]) for p in sweeps["lower"]] == [(0, 700), (4, 3)]
+    assert [(p["delay"], p["upper"], p["lower"]) for p in sweeps["centred"]] == [(1, 80, 10), (5, 0, 0)]
+
+
+def test_scan_tells_taps_apart_and_skips_the_final_alignment():
+    sweeps = bringup.scan(bringup.trace(scan_trace()), 8, 2)
+    assert [(p["upper"], p["lower"]) for p in sweeps["first"]] == [(11, 12)]
+    assert len(sweeps["centred"]) == 1
+    assert sweeps["upper"] == sweeps["lower"] == []
+
+
+def test_trace_fields_follow_the_testbench():
+    source = (Path(__file__).resolve().parents[1] / "benches" / "logic" / "bringup_tb.sv").read_text()
+    shown = re.search(r'"trace (word %0d[^"]*)"', source).group(1)
+    assert re.findall(r"(\w+) %0d", shown) == list(bringup.TRACE_FIELDS)
+
+
+@pytest.mark.parametrize("old, new", [("code 7 tap 3 delay 4", "code 7 tap 3 delay x"),
+                                      ("code 7 tap 3 delay 4", "code 9 tap 3 delay 4"),
+                                      ("sweep 0 code 7 tap 3 delay 4", "sweep 4 code 7 tap 3 delay 4"),
+                                      (" slip 9\n", "\n"),
+                                      ("trace word 1300 ", "trace word 1100 ")])
+def test_garbled_trace_fails(old, new):
+    with pytest.raises(bringup.BringupError):
+        bringup.trace(replaced(scan_trace(), old, new))
+
+
+def test_missing_trace_or_scan_fails():
+    with pytest.raises(bringup.BringupError):
+        bringup.trace(REPORT)
+    with pytest.raises(bringup.BringupError):
+        bringup.scan(bringup.trace(scan_trace()), 6, 3)
+    with pytest.raises(bringup.BringupError):
+        bringup.scan(bringup.trace(scan_trace()), 7, 2)

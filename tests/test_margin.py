@@ -82,3 +82,66 @@ def test_window_outside_the_wave_fails():
     time, volts = pam3_wave(symbols)
     with pytest.raises(Exception):
         margin.margin(time, volts, symbols, 0.0, 125e-12, (10, 60), {"upper": 0.475, "lower": 0.225}, (0.0, 300e-12))
+
+
+# BATHTUB
+def test_phase_q_known_answer_at_the_centre():
+    # clearance 50 - |x| noise sigmas against a jitter reach of |x| - 0.5 ps: they cross between 25 and 26 ps
+    delays, high, low = triangle()
+    centre = np.flatnonzero(delays == 0)[0]
+    assert margin.phase_q(high, low, 0.0, 1e-12)[centre] == pytest.approx(25.0)
+    # reach (|x| - 0.5) / 2 against 50 - |x| at 2 ps rms jitter, 16.5 ps against 25 - |x| / 2 at 4 mV rms noise
+    assert margin.phase_q(high, low, 0.0, 1e-12, jitter_s=2e-12)[centre] == pytest.approx(16.75)
+    assert margin.phase_q(high, low, 0.0, 1e-12, noise_v=4e-3)[centre] == pytest.approx(16.5)
+
+
+@pytest.mark.parametrize("noise_v, jitter_s", [(2e-3, 1e-12), (4e-3, 1e-12), (2e-3, 2e-12)])
+def test_bathtub_at_1e12_spans_the_margin(noise_v, jitter_s):
+    _, high, low = triangle()
+    rate = margin.error_rate(margin.phase_q(high, low, 0.0, 1e-12, noise_v, jitter_s))
+    width = margin.eye_margin(high, low, 0.0, 1e-12, noise_v, jitter_s)
+    assert np.count_nonzero(rate < 1e-12) * 1e-12 == pytest.approx(width, abs=1e-12)
+
+
+def test_error_rate_of_known_tails():
+    assert margin.error_rate(margin.Q_1E12) == pytest.approx(1e-12, rel=0.01)
+    assert margin.error_rate(0.0) == pytest.approx(0.5)
+    assert margin.error_rate(-3.0) == pytest.approx(1 - 1.35e-3, rel=1e-3)
+
+
+def test_bathtub_follows_the_threshold_side():
+    delays, high, low = triangle()
+    centre = np.flatnonzero(delays == 0)[0]
+    up = margin.phase_q(high, low, 0.03, 1e-12)
+    down = margin.phase_q(high, low, -0.03, 1e-12)
+    assert up == pytest.approx(down)
+    # 35 - |x| noise sigmas against |x| - 0.5 ps
+    assert up[centre] == pytest.approx(17.5)
+    # 10 noise sigmas closed at the centre
+    assert margin.phase_q(high, low, 0.12, 1e-12)[centre] == pytest.approx(-10.0)
+
+
+def test_bathtub_of_a_wave_has_both_eyes_below_1e12_at_the_centre():
+    rng = np.random.default_rng(7)
+    symbols = rng.integers(-1, 2, 200)
+    time, volts = pam3_wave(symbols)
+    centred = {"upper": 0.475, "lower": 0.225}
+    delays, rates = margin.bathtub(time, volts, symbols, 0.0, 125e-12, (10, 180), centred, (0.0, 300e-12))
+    widths = margin.margin(time, volts, symbols, 0.0, 125e-12, (10, 180), centred, (0.0, 300e-12))
+    for name in ("upper", "lower"):
+        assert rates[name].shape == delays.shape
+        assert np.count_nonzero(rates[name] < 1e-12) * 1e-12 / 125e-12 == pytest.approx(widths[name], abs=0.01)
+
+
+def test_garbled_bathtub_input_fails():
+    _, high, low = triangle()
+    garbled = high.copy()
+    garbled[5] = np.inf
+    with pytest.raises(margin.MarginError):
+        margin.phase_q(garbled, low, 0.0, 1e-12)
+    with pytest.raises(margin.MarginError):
+        margin.phase_q(high, low[:-1], 0.0, 1e-12)
+    with pytest.raises(margin.MarginError):
+        margin.phase_q(high, low, float("nan"), 1e-12)
+    with pytest.raises(margin.MarginError):
+        margin.phase_q(high, low, 0.0, 1e-12, jitter_s=0.0)

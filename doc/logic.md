@@ -81,7 +81,7 @@ A whole run lies between a rising and a falling edge. The first delay sweep refi
 - Width is the widest open run of delay codes with an edge on both sides on the centred sweep, less one, over the period. It is measured for each eye separately, and both eyes carry the same period.
 - The final delay is the centre of the widest run with edges on both sides where both eyes are open on the centred sweep, else of the widest such run that touches a window end. Without either it stays at the centre of the joint run of the first sweep, or at code 64 when the eyes never open together.
 
-We measure widths at the centred thresholds because the nominal thresholds are the ideal eye centres of each code. Eyes pulled by ISI have their centres 10 to 40 mV away, and there a diamond-shaped eye is much narrower. On the model at tt, both eyes of code 5 at tap 3 were open together over 14 delay codes at the nominal thresholds (43 and 85) and over 19 codes at the centred ones (29 and 89), with a period of 39 codes (bring-up testbench with `+trace`, model parameters measured at tt).
+We measure widths at the centred thresholds because the nominal thresholds are the ideal eye centres of each code. Eyes pulled by ISI have their centres 10 to 40 mV away, and there a diamond-shaped eye is much narrower. On the model at tt, both eyes of code 5 at tap 3 were open together over 14 delay codes at the nominal thresholds (43 and 85) and over 19 codes at the centred ones (29 and 89), with a period of 39 codes (bring-up testbench with `+trace`, model parameters measured at tt when the model still launched its symbols from an ideal source).
 
 A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0.665 V / 128 a step, counting one code fewer than was seen open) and both widths from the centred sweep are at least 0.48 UI (25 x numerator >= 12 x denominator).
 
@@ -200,12 +200,13 @@ A bring-up with a repeat therefore takes at most 235 109 - 45 833 + 7 201 = 196 
 
 The stand-in's delay line spans 2 UI, as the real line does at ff, so its first sweep runs to code 127. Its upper and lower eyes share their edges, and on the model they do not, which can add up to four refined points a code on the centred sweep, about 6 800 words (14 us) over both passes. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
 
-On the model the bring-up testbench gave the following with the parameters measured at tt and ss. At tt the delay line spans 3.3 UI and the first sweep ends after 27 points, so a code with all four sweeps takes 18 944 words (code 5 at tap 3). At ss no code clears, and code 8 at tap 2 stays loaded with its centred settings. Heights are counted at the rule's ladder step of 2.08 mV, as the testbench prints them.
+On the model the bring-up gave the following at the default taps, with the parameters that `signoff sim signoff/julswingslice.toml model` measured at each corner on the schematic. The model carries the transistor transmitter's edge timing (`doc/model.md`), and at tt and ss no code clears the width rule. Code 8 at tap 2 then stays loaded with its centred settings. Heights are counted at the rule's ladder step of 2.08 mV, as the testbench prints them.
 
 | Corner | Selected | Heights | Widths | Loaded delay, `code_h`, `code_l` | Bring-up |
 |---|---|---|---|---|---|
-| tt | code 6 at tap 3 | 81.0 and 85.2 mV | 0.564 and 0.513 UI | 15, 32, 85 | 81 462 words, 162.9 us |
-| ss | none clears, code 8 at tap 2 | 135.1 and 155.9 mV | 0.360 and 0.400 UI | 7, 56, 80 | 146 618 words, 293.2 us |
+| tt | none clears, code 8 at tap 2 | 151.7 and 164.2 mV | 0.425 and 0.450 UI | 19, 48, 71 | 349.6 us |
+| ss | none clears, code 8 at tap 2 | 93.5 and 122.6 mV | 0.320 and 0.320 UI | 7, 46, 80 | 320.1 us |
+| ff | code 5 at tap 3 | 97.7 and 97.7 mV | 0.532 and 0.548 UI | 36, 30, 90 | 163.1 us |
 
 The checks that were run on the RTL:
 
