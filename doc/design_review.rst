@@ -29,7 +29,7 @@ Findings of the plan review
      - Quantisation and model error eat the 20% selection guard.
      - high
      - Count one ladder code fewer than seen open, use the ladder step at the lowest supply, and hold the model to 10%.
-     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner.
+     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner: 11.6% and 6.3% at tt, 10.6% and 9.6% at ff, and 22.5% and 63.2% at ss, where the model is not held to 10% yet (``signoff sim signoff/julswingslice.toml lane`` at each corner, code 8 at tap 0, ``doc/notes/model-agreement-slow-corner.md``).
    * - 4
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
@@ -54,7 +54,7 @@ Findings of the plan review
      - Nothing holds the model's sampling point to the transistors'.
      - medium
      - The model takes each slicer's sampling instant from a block bench, and the lane prints the eye centre against the codes it used.
-     - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner.
+     - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner. In the lane runs at tap 0 the strobe sat -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre, with no symbol error in 84 at either corner.
    * - 9
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
@@ -115,7 +115,7 @@ Review of the post-cursor tap
      - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
      - high
      - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
-     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). The transmitter's own timing figures are pending with the tap circuits.
+     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). At ss, code 8 at tap 0, the transistors lost 74.8 mV and 0.416 UI against it (``signoff sim signoff/julswingslice.toml lane --corner ss``). The model bench prints the serialiser's spread of edge times within a phase (``model.tx_serialiser_spread_ps``): 15.7 ps at tt and 24.6 ps at ss. On the model no code clears at tt or ss even at the default tap, so ``bring_up_failures`` stays pending with the tap circuits.
    * - 11
      - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
      - low

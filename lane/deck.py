@@ -99,17 +99,10 @@ def aggressor_symbols(run):
     return [pam3.prbs7_symbols(run.sent, seed) for seed in AGGRESSOR_SEEDS]
 
 
-def bench_sources(symbols, aggressors, inverted_strobe=False):
-    """Supply, transmit clocks, serialiser inputs, aggressors and the forwarded strobe."""
+def transmit_sources(symbols):
+    """Transmit clocks and serialiser inputs for a symbol stream."""
     up, dn = pam3.rails(symbols)
-    lines = [
-        "* SUPPLY",
-        "* The run starts from rest with the supply ramping up, as at power-on; dynamic latches and",
-        "* floating trim nodes give no DC operating point.",
-        f"vsup {SUPPLY} 0 pwl(0 0 {SUPPLY_RAMP:.1e} {{vdd}})",
-        "",
-        "* TX CLOCKS",
-    ]
+    lines = ["* TX CLOCKS"]
     for k, phase in enumerate((0, 90, 180, 270)):
         delay = FIRST_CLOCK + k * UI
         width = WORD_PERIOD / 2 - CLOCK_EDGE
@@ -123,6 +116,19 @@ def bench_sources(symbols, aggressors, inverted_strobe=False):
             words = rail[k::4]
             lines.append(f"vd_{rail_name}{k} d_{rail_name}{k}_src 0 pwl({pwl(rail_levels(words), SYMBOL0, WORD_PERIOD, DATA_EDGE)})")
             lines.append(f"rd_{rail_name}{k} d_{rail_name}{k}_src d_{rail_name}{k} {DATA_SOURCE_OHM}")
+    return lines
+
+
+def bench_sources(symbols, aggressors, inverted_strobe=False):
+    """Supply, transmit clocks, serialiser inputs, aggressors and the forwarded strobe."""
+    lines = [
+        "* SUPPLY",
+        "* The run starts from rest with the supply ramping up, as at power-on; dynamic latches and",
+        "* floating trim nodes give no DC operating point.",
+        f"vsup {SUPPLY} 0 pwl(0 0 {SUPPLY_RAMP:.1e} {{vdd}})",
+        "",
+    ]
+    lines += transmit_sources(symbols)
 
     lines += ["", "* AGGRESSORS"]
     for n, agg in enumerate(aggressors, start=1):

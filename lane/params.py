@@ -308,21 +308,8 @@ def rail_key(rail, n):
 
 def bench_lines(symbols):
     """Supply, transmit clocks and serialiser inputs as in the lane."""
-    up, dn = pam3.rails(symbols)
-    lines = ["* SUPPLY", f"vsup {deck.SUPPLY} 0 pwl(0 0 {deck.SUPPLY_RAMP:.1e} {{vdd}})", "", "* TX CLOCKS AS IN THE LANE"]
-    for k, phase in enumerate((0, 90, 180, 270)):
-        delay = deck.FIRST_CLOCK + k * UI
-        width = deck.WORD_PERIOD / 2 - deck.CLOCK_EDGE
-        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.4e} {deck.CLOCK_EDGE:.1e} "
-                     f"{deck.CLOCK_EDGE:.1e} {width:.4e} {deck.WORD_PERIOD:.4e})")
-        lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {deck.CLOCK_SOURCE_OHM}")
-    lines += ["", "* SERIALISER INPUTS AS IN THE LANE"]
-    for rail_name, rail in (("up", up), ("dn", dn)):
-        for k in range(4):
-            words = deck.pwl(deck.rail_levels(rail[k::4]), deck.SYMBOL0, deck.WORD_PERIOD, deck.DATA_EDGE)
-            lines.append(f"vd_{rail_name}{k} d_{rail_name}{k}_src 0 pwl({words})")
-            lines.append(f"rd_{rail_name}{k} d_{rail_name}{k}_src d_{rail_name}{k} {deck.DATA_SOURCE_OHM}")
-    return lines
+    lines = ["* SUPPLY", f"vsup {deck.SUPPLY} 0 pwl(0 0 {deck.SUPPLY_RAMP:.1e} {{vdd}})", ""]
+    return lines + deck.transmit_sources(symbols)
 
 
 def transient_lines(probes, stop, data, scale=1.0):

@@ -41,26 +41,42 @@ This is a pre-layout design on predictive models. Every circuit is hand-written 
 
 The parents `tx_slice`, `rx_slice` and `slice` wire the leaves together and are included by the lane deck.
 
+## Logic and model
+
+The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). It calibrates the driver impedance and the slicer offsets, scans the strobe delay and both thresholds at every swing code and picks the lowest code that clears the eye rows with 20% to spare. The real-number model in `model/` (`doc/model.md`) closes those loops. Its parameters are measured at each corner by short decks on the transistor netlist (`lane/params.py`), so the lane runs on the codes that the logic found on the model of the same corner.
+
 ## Results
 
-All figures below come from the schematic (hand-written SPICE on the ASAP7 models, no layout), from `signoff run signoff/julswingslice.toml` on 2026-12-19 unless a row names another run. Block-bench figures come from `make blocks` (`doc/blocks.md`). The model, the logic and the delay, impedance and offset benches are not built yet, and their rows stand in `signoff/pending`.
+The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner, unless a row names another run. Lane and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The transmitter has no tap segments yet, so the lane's bring-up runs at tap 0 (`+ffe_tap=0 +ffe_tap_retry=0`) and the model bench at the default tap 3 with its retry at tap 2.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors | 0 | 0 | 8 | 29 | met at tt; ss and ff pending |
-| Symbols compared | at least 84 | 84 | 84 | 84 | met |
-| Edges of the quieter aggressor in the window | at least 40 | 51 | 50 | 51 | met |
-| Eye height at the slicer input, code 7 | at least 60 mV at ss | 92.0 mV | 55.2 mV | 114.6 mV | pending |
-| Eye width at the slicer input, code 7 | at least 0.40 UI at ss | 0.400 UI | 0.272 UI | 0.448 UI | pending |
-| Upper over lower eye height at the pad | at least 0.92 | 0.825 | 0.766 | 0.848 | pending |
+| PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors (lane) | 0 | 0 | 0 | 0 | met |
+| Symbols compared (lane) | at least 84 | 84 | 84 | 84 | met |
+| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 50 | 51 | met |
+| Upper over lower eye height at the pad, one PRBS7 period (lane) | at least 0.92 | 0.976 | 0.984 | 0.961 | met |
+| Eye height at the slicer input, code 8 at tap 0 (lane) | at least 60 mV at ss | 93.2 mV | 53.5 mV | 114.6 mV | pending at ss |
+| Eye width at the slicer input, code 8 at tap 0 (lane) | at least 0.40 UI at ss | 0.384 UI | 0.152 UI | 0.416 UI | pending at ss |
+| Model against transistors, eye height (lane) | at most 20% | 11.6% | 22.5% | 10.6% | pending at ss |
+| Model against transistors, eye width (lane) | at most 20% | 6.3% | 63.2% | 9.6% | pending at ss |
+| Bring-up time on the model (model) | at most 500 us | 349.6 us | 320.1 us | 163.1 us | met |
+| Bring-up failures on the model (model) | 0 | 1 | 1 | 0 | pending at tt and ss |
+| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.303 UI | 0.263 UI | 0.319 UI | met |
+| Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
 | Energy at full swing (code 8), 60 bits | at most 2.0 pJ/bit at tt | 0.273 pJ/bit | | | met |
-| Output impedance, slicer offset, strobe delay, bring-up, model agreement, logic and flow rows | | | | | pending: benches not built |
+| Output impedance, slicer offset, strobe delay and flow rows | | | | | pending: benches not built |
 
-Other lane figures of the same run. The strobe delay code is the nominal 64 at every corner, so the sampling edge sits 0.02 UI (tt), 0.21 UI (ss) and 0.28 UI (ff) from the eye centre. That offset, not the eye, causes the errors at ss and ff. The ZQ codes are 64/64 (tt), 83/81 (ss) and 50/51 (ff) for pull-up/pull-down, and the threshold codes are 61/70, 60/70 and 61/69 for the upper and lower ladders. The whole sign-off run took 34.1 CPU minutes (about 15 minutes on 8 cores) when `.ci/run` ran on a clean clone on 2026-12-19, most of it in the three lane runs of about 7 CPU minutes each and the energy run.
+The lane's codes came from the bring-up on the model at tap 0. At tt it loaded delay code 60, ladder codes 58/63 and ZQ codes 64/65, at ss 33, 57/72 and 84/82, and at ff 43, 61/62 and 50/51. The strobe then sat -0.086 UI (tt), -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre. The energy figure is from `signoff run signoff/julswingslice.toml` on 2026-12-19 at the swing code of that time (code 8). The rows not met are in `signoff/pending` with their reasons, and the causes are in `doc/notes/`: at ss the transmitter's edge timing moves with the data by up to 24.6 ps (`model.tx_serialiser_spread_ps`), which costs the lane its width and leaves the model 22.5% and 63.2% off (`doc/notes/model-agreement-slow-corner.md`). With no tap, the ss eye's loss against the linear estimate of the same symbols is 74.8 mV and 0.416 UI.
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 
 ![Eye at the slicer input, tt](doc/plots/lane_eye_tt.png)
+
+The bring-up on the model at tt at the default taps, and the bathtub of the model's eye at the loaded codes (`make plots`, model with parameters measured on the schematic):
+
+![Bring-up on the model, tt](doc/plots/training_tt.png)
+
+![Bathtub of the model's eye, tt](doc/plots/bathtub_tt.png)
 
 The channel's loss between 50 ohm ports, 3.99 dB at 4 GHz (`channel` bench at tt):
 
@@ -68,7 +84,7 @@ The channel's loss between 50 ohm ports, 3.99 dB at 4 GHz (`channel` bench at tt
 
 ## Running it
 
-The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every figure against the locked limits in `signoff/julswingslice.limits.toml`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every figure against the locked limits in `signoff/julswingslice.limits.toml`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
@@ -77,7 +93,7 @@ make lane      # the transistor lane at tt, with its eye plot in build/lane_eye_
 make check     # the tests, then signoff run on signoff/julswingslice.toml, then the pending list
 ```
 
-`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured (the model rows are not yet). `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`.
+`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured. `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`.
 
 ## Layout of the repository
 
@@ -85,7 +101,10 @@ make check     # the tests, then signoff run on signoff/julswingslice.toml, then
 |---|---|
 | `circuits/` | leaf blocks and the parents `tx_slice`, `rx_slice`, `slice` |
 | `benches/blocks/` | block benches, one per block group |
-| `lane/` | the lane bench: deck, symbol comparison, eye measurement |
+| `lane/` | the lane and model benches: deck, symbol comparison, eye measurement, block parameters for the model, margin estimate |
+| `rtl/` | the word-clock logic, one module a file |
+| `model/` | the real-number model of the slice and channel |
+| `benches/logic/` | the bring-up testbench around the model, the reset test and the logic bench's cases |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table, plots and `doc/notes/` for design failures |
 | `tests/` | tests of the measurements that the project writes |
