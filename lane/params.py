@@ -312,13 +312,9 @@ def bench_lines(symbols):
     return lines + deck.transmit_sources(symbols)
 
 
-def transient_lines(probes, stop, data, scale=1.0):
+def control_lines(probes, data):
+    """Runs the analysis and writes the probes to the data file."""
     return [
-        "",
-        "* Trapezoidal integration fails at ff on the clock inputs (100 ohm into a gate).",
-        ".options klu method=gear",
-        ".save " + " ".join(probes),
-        f".tran {TX_STEP * scale:.3e} {stop:.4e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -329,6 +325,16 @@ def transient_lines(probes, stop, data, scale=1.0):
         ".endc",
         ".end",
     ]
+
+
+def transient_lines(probes, stop, data, scale=1.0):
+    return [
+        "",
+        "* Trapezoidal integration fails at ff on the clock inputs (100 ohm into a gate).",
+        ".options klu method=gear",
+        ".save " + " ".join(probes),
+        f".tran {TX_STEP * scale:.3e} {stop:.4e} uic",
+    ] + control_lines(probes, data)
 
 
 def serialiser_stop():
@@ -1156,16 +1162,8 @@ def slicer_deck(header, netlist, instances, clock, stop, data, max_step=None):
         ".options klu rshunt=1e9 noopiter gminsteps=0 method=gear reltol=2e-3",
         ".save " + " ".join(probes),
         f".tran {max_step or SLICER_STEP:.3e} {stop:.4e} 0 {max_step or SLICER_STEP:.3e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {data} " + " ".join(probes),
-        "echo deck done",
-        ".endc",
-        ".end",
     ]
+    lines += control_lines(probes, data)
     return "\n".join(lines) + "\n"
 
 
