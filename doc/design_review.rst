@@ -59,7 +59,7 @@ Findings of the plan review
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
      - A 50 CPU-minute ceiling counting the faults' reruns.
-     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README.
+     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. On 2026-12-20 it was 55.8 CPU minutes, above the ceiling, because the block measurements for the model run twice at every corner (about 3 CPU minutes each, in the model bench and in the lane), beside the lane and mirror decks of about 11 CPU minutes a corner (``.ci/run`` on a clean clone).
 
 Cases of the second reading
 ---------------------------

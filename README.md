@@ -68,6 +68,8 @@ The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corn
 
 The lane's codes came from the bring-up on the model at tap 0. At tt it loaded delay code 60, ladder codes 58/63 and ZQ codes 64/65, at ss 33, 57/72 and 84/82, and at ff 43, 61/62 and 50/51. The strobe then sat -0.086 UI (tt), -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre. The energy figure is from `signoff run signoff/julswingslice.toml` on 2026-12-19 at the swing code of that time (code 8). The rows not met are in `signoff/pending` with their reasons, and the causes are in `doc/notes/`: at ss the transmitter's edge timing moves with the data by up to 24.6 ps (`model.tx_serialiser_spread_ps`), which costs the lane its width and leaves the model 22.5% and 63.2% off (`doc/notes/model-agreement-slow-corner.md`). With no tap, the ss eye's loss against the linear estimate of the same symbols is 74.8 mV and 0.416 UI.
 
+`.ci/run` on a clean clone with an empty HOME on 2026-12-20 passed with SIGNOFF OPEN: 314 tests, and 55.8 CPU minutes for the sign-off run, in 20.9 minutes on 8 cores for the whole of CI. That is above the plan's ceiling of 50 CPU minutes. Each lane run costs about 14 CPU minutes (block measurements about 3, lane deck 7.4, mirror deck 3.4) and each model run about 3.5.
+
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 
 ![Eye at the slicer input, tt](doc/plots/lane_eye_tt.png)

@@ -29,3 +29,5 @@ for the spread of its output crossings over the four phases.
 Figures from `signoff sim signoff/julswingslice.toml model` at tt, ss and ff on the schematic
 (swing code 7, ZQ codes of the corner), and from one scratch run of the model bench's transmitter
 deck at ss with the internal nodes saved.
+
+The model bench has since dropped the ideal source. It now times each rail edge of the serialisers alone against the rail's history (`model.tx_serialiser_spread_ps`, the largest spread within one phase and direction: 15.7 ps at tt, 24.6 ps at ss and 11.2 ps at ff from `signoff sim signoff/julswingslice.toml model` at each corner on 2026-12-20), and the model carries that timing (`doc/notes/model-transmitter-edges.md`).
