@@ -35,7 +35,7 @@ def case(name):
 
 
 # BUILDS
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def icarus():
     tool("iverilog")
     built = {}
@@ -53,7 +53,7 @@ def icarus():
     return build
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def verilated():
     tool("verilator")
 

@@ -82,7 +82,7 @@ def verdict(returncode, output, top):
     return problems
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def reference_symbols(tmp_path_factory):
     folder = tmp_path_factory.mktemp("prbs")
     paths = {"prbs7": folder / "prbs7.txt", "prbs15": folder / "prbs15.txt"}
@@ -91,7 +91,7 @@ def reference_symbols(tmp_path_factory):
     return paths
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def results(tmp_path_factory, reference_symbols):
     """Every compile and run, two simulations at a time."""
     folder = tmp_path_factory.mktemp("rtl")
