@@ -185,14 +185,19 @@ BROKEN = [
 ]
 
 
-@pytest.mark.parametrize("broken, target, message", BROKEN)
-def test_broken_parameter_file_fails(icarus, tmp_path, broken, target, message):
+def refuses(image, tmp_path, base, broken, target, message, *args):
     folder = tmp_path / "params"
-    shutil.copytree(case("model_receive"), folder)
+    shutil.copytree(case(base), folder)
     shutil.copy(CASES / "model_broken" / broken, folder / target)
-    result = run(icarus("slicer_tb", BENCH, ROOT / "tests/model/slicer_tb.sv"), folder)
+    result = run(image, folder, *args)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("broken, target, message", BROKEN)
+def test_broken_parameter_file_fails(icarus, tmp_path, broken, target, message):
+    image = icarus("slicer_tb", BENCH, ROOT / "tests/model/slicer_tb.sv")
+    refuses(image, tmp_path, "model_receive", broken, target, message)
 
 
 TIMING_BROKEN = [
@@ -209,12 +214,8 @@ TIMING_BROKEN = [
 
 @pytest.mark.parametrize("broken, target, message", TIMING_BROKEN)
 def test_broken_edge_file_fails(icarus, tmp_path, broken, target, message):
-    folder = tmp_path / "params"
-    shutil.copytree(case("model_timed"), folder)
-    shutil.copy(CASES / "model_broken" / broken, folder / target)
-    result = run(icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv"), folder, "+scenario=edges_timed")
-    assert result.returncode != 0
-    assert message in result.stdout + result.stderr, result.stdout + result.stderr
+    image = icarus("driver_tb", BENCH, ROOT / "tests/model/driver_tb.sv")
+    refuses(image, tmp_path, "model_timed", broken, target, message, "+scenario=edges_timed")
 
 
 def test_missing_parameter_file_fails(icarus, tmp_path):
