@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/julswingslice.toml
 CORNER ?= tt
 
-.PHONY: all venv test signoff check lane plots pending blocks clean sim rtl-check
+.PHONY: all venv test signoff check lane plots pending blocks crossed-corners wire-loads clean sim rtl-check
 
 all: check
 
@@ -23,7 +23,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-check: sim rtl-check test signoff pending
+# The tests run beside the sign-off run, because each alone leaves cores idle for most of its time;
+# the tests' output is printed once both have ended, and either failing fails the check.
+check: venv sim rtl-check
+	$(PYTHON) -m pytest -q -n 4 --dist loadfile tests > build/tests.log 2>&1 & tests=$$!; \
+	$(PYTHON) tools/cputime.py signoff run $(CONFIG); signoff_status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	cat build/tests.log; \
+	echo "tests exit $$tests_status, signoff exit $$signoff_status"; \
+	test $$tests_status -eq 0 && test $$signoff_status -eq 0
+	@$(MAKE) --no-print-directory pending
 
 # the main job: the transistor lane at one corner, with its eye plot
 lane: venv sim
@@ -40,15 +49,37 @@ plots: venv sim
 clean:
 	rm -rf build
 
+# the model and the lane at every corner with the wire loads doubled, and the table of how each margin
+# moves from the last sign-off run at the corners' own 0.15 fF (not run by signoff run); without a
+# sign-off run the 0.15 fF runs are made here too. A failed run is written into the table as failed.
+WIRE_LOADS := build/wire_loads
+SIGNOFF_RUN := build/signoff/julswingslice
+WIRE_LOADS_LOW = $(if $(wildcard $(SIGNOFF_RUN)/spec/lane),$(SIGNOFF_RUN),$(WIRE_LOADS)/cwire_0.15)
+wire-loads: venv sim
+	$(if $(wildcard $(SIGNOFF_RUN)/spec/lane),,-signoff sim $(CONFIG) model lane --corner tt,ss,ff --out $(WIRE_LOADS)/cwire_0.15)
+	-signoff sim $(CONFIG) model lane --corner tt,ss,ff --at cwire=0.3e-15 --out $(WIRE_LOADS)/cwire_0.3
+	$(PYTHON) tools/wire_load_table.py $(WIRE_LOADS_LOW) $(WIRE_LOADS)/cwire_0.3 doc/wire_loads.md
+
 # every block bench at every corner, for the design targets of the block benches (not run by signoff run);
 # the corners of one bench run in turn because each run of a bench empties that bench's folder
-BLOCK_BENCHES := serialiser driver channel strobe receive slicer ladder
+BLOCK_BENCHES := serialiser driver channel strobe delay receive slicer ladder
 blocks: venv
 	mkdir -p build/blocks
 	printf '%s\n' $(BLOCK_BENCHES) | xargs -P $$(nproc) -I{} sh -c \
 	  'for corner in tt ss ff; do signoff sim $(CONFIG) {} --corner $$corner > build/blocks/{}.$$corner.txt 2>&1; \
 	   cat build/signoff/julswingslice.sim.{}/spec/{}/$$corner/*.log > build/blocks/{}.$$corner.log; done'
 	$(PYTHON) tools/blocks_table.py build/blocks
+
+# every block bench once at each crossing of the specification's ranges that the locked corners leave
+# out (not run by signoff run); each run has its own folder, and a failed run is written into the table.
+# CROSSED_BENCHES may name a few benches to rerun; the table is written from every run in the folder.
+CROSSED := build/crossed
+CROSSED_BENCHES ?= $(sort $(BLOCK_BENCHES) impedance delay)
+CROSSED_JOBS ?= 4
+crossed-corners: venv sim
+	mkdir -p $(CROSSED)
+	printf '%s\n' $(CROSSED_BENCHES) | xargs -P $(CROSSED_JOBS) -I{} tools/crossed_corners.sh {} $(CROSSED)
+	$(PYTHON) -m tools.crossed_table $(CROSSED) doc/crossed_corners.md
 
 # SIMULATION BUILDS
 # Verilator binaries of the model and logic benches, and the Icarus image of the reset test

@@ -1,5 +1,7 @@
-.subckt slice d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3 ck0_in ck90_in ck180_in ck270_in
-+ seg_en0 seg_en1 seg_en2 pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
+.subckt slice d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3
++ d_up_post0 d_up_post1 d_up_post2 d_up_post3 d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3
++ ck0_in ck90_in ck180_in ck270_in seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
++ pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
 + zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6
 + agg1_tx agg2_tx agg1_rx agg2_rx wck_t_tx wck_c_tx
@@ -10,8 +12,10 @@
 + cal reset q_uck0 q_uck1 q_lck0 q_lck1 q_ucb0 q_ucb1 q_lcb0 q_lcb1 ck2_i ck2_q tx_pad rx_pad vdd vss
 
 * TRANSMITTER
-xtx d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3 ck0_in ck90_in ck180_in ck270_in
-+ seg_en0 seg_en1 seg_en2 pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
+xtx d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3
++ d_up_post0 d_up_post1 d_up_post2 d_up_post3 d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3
++ ck0_in ck90_in ck180_in ck270_in seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
++ pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
 + zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 tx_pad vdd vss tx_slice
 

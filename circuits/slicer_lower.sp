@@ -7,18 +7,22 @@ Nmp_ck clkb clk vdd vdd pmos_rvt l=20n nfin=4 ; falls with clk rising into the t
 * CALIBRATION INPUT SELECT
 Nmn_calb calb cal vss vss nmos_rvt l=20n nfin=1
 Nmp_calb calb cal vdd vdd pmos_rvt l=20n nfin=1
-Nmn_data gp calb inp vss nmos_rvt l=20n nfin=2
-Nmp_data gp cal inp vdd pmos_rvt l=20n nfin=2
-Nmn_short gp cal inm vss nmos_rvt l=20n nfin=2
-Nmp_short gp calb inm vdd pmos_rvt l=20n nfin=2
-* The reference gate goes through an always-on copy of the data switch to match kickback.
-Nmn_ref gm vdd inm vss nmos_rvt l=20n nfin=2
-Nmp_ref gm vss inm vdd pmos_rvt l=20n nfin=2
+Nmn_data gp calb inp vss nmos_rvt l=20n nfin=8
+Nmp_data gp cal inp vdd pmos_rvt l=20n nfin=8
+Nmn_short gp cal inm vss nmos_rvt l=20n nfin=8
+Nmp_short gp calb inm vdd pmos_rvt l=20n nfin=8
+* The reference gate goes through an always-on copy of the data switch to match kickback,
+* with 8 fins like the data switch to keep the kick small.
+Nmn_ref gm vdd inm vss nmos_rvt l=20n nfin=8
+Nmp_ref gm vss inm vdd pmos_rvt l=20n nfin=8
+* An off copy of the short switch gives the reference gate the same switch load as the data gate.
+Nmn_dum gm vss inp vss nmos_rvt l=20n nfin=8
+Nmp_dum gm vdd inp vdd pmos_rvt l=20n nfin=8
 
 * INPUT PAIR AND TAIL
 Nmp_tail tail clkb vdd vdd pmos_rvt l=20n nfin=16 ; PMOS pair needs the larger tail to resolve in time
-Nmp_inp xp gp tail vdd pmos_rvt l=20n nfin=8 ; sets the trim step, one unit fin is about 6 mV
-Nmp_inm xn gm tail vdd pmos_rvt l=20n nfin=8
+Nmp_inp xp gp tail vdd pmos_rvt l=20n nfin=16 ; one unit fin moves the threshold less than 4 mV
+Nmp_inm xn gm tail vdd pmos_rvt l=20n nfin=16
 
 * LATCH
 Nmp_lp ap an xp vdd pmos_rvt l=20n nfin=3
@@ -29,8 +33,8 @@ Nmn_ln an ap vss vss nmos_rvt l=20n nfin=2
 * DISCHARGE
 Nmn_dap ap clkb vss vss nmos_rvt l=20n nfin=1
 Nmn_dan an clkb vss vss nmos_rvt l=20n nfin=1
-Nmn_dxp xp clkb vss vss nmos_rvt l=20n nfin=1
-Nmn_dxn xn clkb vss vss nmos_rvt l=20n nfin=1
+Nmn_dxp xp clkb vss vss nmos_rvt l=20n nfin=2 ; sized with the pair drains
+Nmn_dxn xn clkb vss vss nmos_rvt l=20n nfin=2
 
 * OUTPUT BUFFERS
 * The latch nodes rest low, so each output takes two inverters to rest low as well.
@@ -43,15 +47,29 @@ Nmp_bp apb ap vdd vdd pmos_rvt l=20n nfin=1
 Nmn_on outn apb vss vss nmos_rvt l=20n nfin=1
 Nmp_on outn apb vdd vdd pmos_rvt l=20n nfin=2
 
-* TRIM SIGN, UNIT GATES AT INM OR VDD
-Nmp_sb gb trim5 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_sb gb trim5 inm vss nmos_rvt l=20n nfin=1
-Nmp_sa ga gb vdd vdd pmos_rvt l=20n nfin=1
-Nmn_sa ga gb inm vss nmos_rvt l=20n nfin=1
+* TRIM SIGN
+* A positive code adds units beside the data device and a negative code adds units beside the
+* reference device, each gated by that device's own input, so both signs compress alike. The unit
+* gates take the pad side of the switches through a copy of the calibration select, because units
+* on the gate nodes themselves would load one side and leave an offset. The transmission
+* gates have 8 fins, where the 1-fin switch of the first cut left the unit gates settling for many
+* periods after each decision's kick.
+Nmp_sn sn trim5 vdd vdd pmos_rvt l=20n nfin=1
+Nmn_sn sn trim5 vss vss nmos_rvt l=20n nfin=1
+Nmn_ds gs calb inp vss nmos_rvt l=20n nfin=8
+Nmp_ds gs cal inp vdd pmos_rvt l=20n nfin=8
+Nmn_cs gs cal inm vss nmos_rvt l=20n nfin=8
+Nmp_cs gs calb inm vdd pmos_rvt l=20n nfin=8
+Nmn_pa ga sn gs vss nmos_rvt l=20n nfin=8
+Nmp_pa ga trim5 gs vdd pmos_rvt l=20n nfin=8
+Nmp_oa ga sn vdd vdd pmos_rvt l=20n nfin=1 ; holds the unused side off
+Nmn_pb gb trim5 inm vss nmos_rvt l=20n nfin=8
+Nmp_pb gb sn inm vdd pmos_rvt l=20n nfin=8
+Nmp_ob gb trim5 vdd vdd pmos_rvt l=20n nfin=1
 
 * TRIM UNITS
 * Each bit holds a unit on each side, switched at the drain by the bit. Only the side whose
-* gate sits at inm draws current, and both sides carry the same switch parasitics at every code.
+* gate follows its input draws current, and both sides carry the same switch parasitics at every code.
 Nmp_ua0 da0 ga tail vdd pmos_rvt l=20n nfin=1
 Nmn_wa0 xp trim0 da0 vss nmos_rvt l=20n nfin=1
 Nmp_ub0 db0 gb tail vdd pmos_rvt l=20n nfin=1
@@ -87,8 +105,10 @@ cw_anb anb vss {cwire*cspread}
 cw_apb apb vss {cwire*cspread}
 cw_ga ga vss {cwire*cspread}
 cw_gb gb vss {cwire*cspread}
-cd_ga ga vss {10f*cspread} ; holds the unit gates against kickback
+cd_ga ga vss {10f*cspread} ; holds the unit gates while the tail falls under them
 cd_gb gb vss {10f*cspread}
+cw_sn sn vss {cwire*cspread}
+cw_gs gs vss {cwire*cspread}
 cw_da0 da0 vss {cwire*cspread}
 cw_db0 db0 vss {cwire*cspread}
 cw_da1 da1 vss {cwire*cspread}

@@ -1,14 +1,108 @@
 .subckt strobe_delay_line ck_in code0 code1 code2 code3 code4 code5 code6 ck ckb vdd vss
 
-* TAP CHAIN
-* Each stage has equal delay in its two inverters, so rise and fall errors cancel. Stage 0
-* only buffers ck_in and carries the fine loads, so every tap shifts by the same fine step.
-Nmcp0a mid0 ck_in vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: drives the fine loads on mid0
+* FINE STAGE
+* Two copies of ck_in one chain stage apart (tap_e and tap_l, each loaded like a tap) are mixed
+* on x by the fine code, so the fine range follows the coarse step at every corner.
+Nmcp0a mid0 ck_in vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: drives tap_e and clocks the fine code
 Nmcn0a mid0 ck_in vss vss nmos_rvt l=20n nfin=4
-Nmcp0b tap0 mid0 vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: the tap load barely changes with the tree selection
-Nmcn0b tap0 mid0 vss vss nmos_rvt l=20n nfin=4
+Nmep tap_e mid0 vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins and ctap_e: tap_e is loaded like a chain tap
+Nmen tap_e mid0 vss vss nmos_rvt l=20n nfin=4
+ctap_e tap_e vss {1.95f*cspread}
+Nmlap mid_l tap_e vdd vdd pmos_rvt l=20n nfin=2 ; the same stage as the chain's, so tap_l trails tap_e by one coarse step
+Nmlan mid_l tap_e vss vss nmos_rvt l=20n nfin=2
+cmid_l mid_l vss {0.5f*cspread}
+Nmlbp tap_l mid_l vdd vdd pmos_rvt l=20n nfin=4
+Nmlbn tap_l mid_l vss vss nmos_rvt l=20n nfin=4
+ctap_l tap_l vss {1.95f*cspread}
+Nmldp dummy_l tap_l vdd vdd pmos_rvt l=20n nfin=2 ; stands in for the next stage, as on tap_e
+Nmldn dummy_l tap_l vss vss nmos_rvt l=20n nfin=2
+Nmebp tap_eb tap_e vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins, as on every tap: its slow edge into the legs keeps the mix linear
+Nmebn tap_eb tap_e vss vss nmos_rvt l=20n nfin=2
+Nmlcp tap_lb tap_l vdd vdd pmos_rvt l=20n nfin=2
+Nmlcn tap_lb tap_l vss vss nmos_rvt l=20n nfin=2
+
+* One leg from tap_e is always on. The two legs of each fine bit drive x from tap_e while the
+* bit is 0 and from tap_l while it is 1.
+Nmxepi xep tap_eb vdd vdd pmos_rvt l=20n nfin=4 ; 1.5 units against 1, 2 and 4: the code moves 7 of 8.5 units, about seven eighths of a coarse step
+Nmxepe x vss xep vdd pmos_rvt l=20n nfin=4
+Nmxene x vdd xen vss nmos_rvt l=20n nfin=3
+Nmxeni xen tap_eb vss vss nmos_rvt l=20n nfin=3
+Nmxe0pi xe0p tap_eb vdd vdd pmos_rvt l=20n nfin=3 ; a unit is 3 pull-up and 2 pull-down fins, so x rises and falls alike
+Nmxe0pe x en0 xe0p vdd pmos_rvt l=20n nfin=3
+Nmxe0ne x en0_b xe0n vss nmos_rvt l=20n nfin=2
+Nmxe0ni xe0n tap_eb vss vss nmos_rvt l=20n nfin=2
+Nmxl0pi xl0p tap_lb vdd vdd pmos_rvt l=20n nfin=3
+Nmxl0pe x en0_b xl0p vdd pmos_rvt l=20n nfin=3
+Nmxl0ne x en0 xl0n vss nmos_rvt l=20n nfin=2
+Nmxl0ni xl0n tap_lb vss vss nmos_rvt l=20n nfin=2
+Nmxe1pi xe1p tap_eb vdd vdd pmos_rvt l=20n nfin=6
+Nmxe1pe x en1 xe1p vdd pmos_rvt l=20n nfin=6
+Nmxe1ne x en1_b xe1n vss nmos_rvt l=20n nfin=4
+Nmxe1ni xe1n tap_eb vss vss nmos_rvt l=20n nfin=4
+Nmxl1pi xl1p tap_lb vdd vdd pmos_rvt l=20n nfin=6
+Nmxl1pe x en1_b xl1p vdd pmos_rvt l=20n nfin=6
+Nmxl1ne x en1 xl1n vss nmos_rvt l=20n nfin=4
+Nmxl1ni xl1n tap_lb vss vss nmos_rvt l=20n nfin=4
+Nmxe2pi xe2p tap_eb vdd vdd pmos_rvt l=20n nfin=12
+Nmxe2pe x en2 xe2p vdd pmos_rvt l=20n nfin=12
+Nmxe2ne x en2_b xe2n vss nmos_rvt l=20n nfin=8
+Nmxe2ni xe2n tap_eb vss vss nmos_rvt l=20n nfin=8
+Nmxl2pi xl2p tap_lb vdd vdd pmos_rvt l=20n nfin=12
+Nmxl2pe x en2_b xl2p vdd pmos_rvt l=20n nfin=12
+Nmxl2ne x en2 xl2n vss nmos_rvt l=20n nfin=8
+Nmxl2ni xl2n tap_lb vss vss nmos_rvt l=20n nfin=8
+cx x vss {6f*cspread} ; small, so x follows its legs and settles within each half period
+Nmxp x_b x vdd vdd pmos_rvt l=20n nfin=5 ; 5 fins against 4: restores the slow edge of x with equal high and low time
+Nmxn x_b x vss vss nmos_rvt l=20n nfin=4
+Nmcp0b tap0 x_b vdd vdd pmos_rvt l=20n nfin=4
+Nmcn0b tap0 x_b vss vss nmos_rvt l=20n nfin=4
 ctap0 tap0 vss {1.95f*cspread}
 
+* FINE CODE
+* The master follows the code while ck_in is high. The slave passes it on only while ck_in and
+* tap_l are both low, when tap_e and tap_l are low and every leg pulls x the same way.
+Nmfm0n fm0 ck_in code0 vss nmos_rvt l=20n nfin=1 ; master, open while ck_in is high
+Nmfm0p fm0 mid0 code0 vdd pmos_rvt l=20n nfin=1
+Nmfi0p fm0_b fm0 vdd vdd pmos_rvt l=20n nfin=1
+Nmfi0n fm0_b fm0 vss vss nmos_rvt l=20n nfin=1
+Nmfs0n1 fs0 mid0 fsn0 vss nmos_rvt l=20n nfin=1 ; slave, open while ck_in and tap_l are low
+Nmfs0n2 fsn0 tap_lb fm0_b vss nmos_rvt l=20n nfin=1
+Nmfs0p1 fs0 ck_in fsp0 vdd pmos_rvt l=20n nfin=1
+Nmfs0p2 fsp0 tap_l fm0_b vdd pmos_rvt l=20n nfin=1
+cfs0 fs0 vss {0.3f*cspread} ; holds fs0 against the slave's clock edges
+Nmfe0p en0 fs0 vdd vdd pmos_rvt l=20n nfin=1
+Nmfe0n en0 fs0 vss vss nmos_rvt l=20n nfin=1
+Nmfb0p en0_b en0 vdd vdd pmos_rvt l=20n nfin=1
+Nmfb0n en0_b en0 vss vss nmos_rvt l=20n nfin=1
+Nmfm1n fm1 ck_in code1 vss nmos_rvt l=20n nfin=1
+Nmfm1p fm1 mid0 code1 vdd pmos_rvt l=20n nfin=1
+Nmfi1p fm1_b fm1 vdd vdd pmos_rvt l=20n nfin=1
+Nmfi1n fm1_b fm1 vss vss nmos_rvt l=20n nfin=1
+Nmfs1n1 fs1 mid0 fsn1 vss nmos_rvt l=20n nfin=1
+Nmfs1n2 fsn1 tap_lb fm1_b vss nmos_rvt l=20n nfin=1
+Nmfs1p1 fs1 ck_in fsp1 vdd pmos_rvt l=20n nfin=1
+Nmfs1p2 fsp1 tap_l fm1_b vdd pmos_rvt l=20n nfin=1
+cfs1 fs1 vss {0.3f*cspread}
+Nmfe1p en1 fs1 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: en1 and en1_b drive 4-fin legs
+Nmfe1n en1 fs1 vss vss nmos_rvt l=20n nfin=2
+Nmfb1p en1_b en1 vdd vdd pmos_rvt l=20n nfin=2
+Nmfb1n en1_b en1 vss vss nmos_rvt l=20n nfin=2
+Nmfm2n fm2 ck_in code2 vss nmos_rvt l=20n nfin=1
+Nmfm2p fm2 mid0 code2 vdd pmos_rvt l=20n nfin=1
+Nmfi2p fm2_b fm2 vdd vdd pmos_rvt l=20n nfin=1
+Nmfi2n fm2_b fm2 vss vss nmos_rvt l=20n nfin=1
+Nmfs2n1 fs2 mid0 fsn2 vss nmos_rvt l=20n nfin=1
+Nmfs2n2 fsn2 tap_lb fm2_b vss nmos_rvt l=20n nfin=1
+Nmfs2p1 fs2 ck_in fsp2 vdd pmos_rvt l=20n nfin=1
+Nmfs2p2 fsp2 tap_l fm2_b vdd pmos_rvt l=20n nfin=1
+cfs2 fs2 vss {0.3f*cspread}
+Nmfe2p en2 fs2 vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: en2 and en2_b drive 8-fin legs
+Nmfe2n en2 fs2 vss vss nmos_rvt l=20n nfin=4
+Nmfb2p en2_b en2 vdd vdd pmos_rvt l=20n nfin=4
+Nmfb2n en2_b en2 vss vss nmos_rvt l=20n nfin=4
+
+* TAP CHAIN
+* Each stage has equal delay in its two inverters, so rise and fall errors cancel.
 Nmcp1a mid1 tap0 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins against 4 with cmid and ctap: about 25 ps a stage at tt, 16 ps at ff
 Nmcn1a mid1 tap0 vss vss nmos_rvt l=20n nfin=2
 Nmcp1b tap1 mid1 vdd vdd pmos_rvt l=20n nfin=4
@@ -114,63 +208,75 @@ Nmcn15b tap15 mid15 vss vss nmos_rvt l=20n nfin=4
 cmid15 mid15 vss {0.5f*cspread}
 ctap15 tap15 vss {1.95f*cspread}
 
-* FINE LOADS
-* The fine code is taken while ck_in is low, so a load changes only while mid0 is steady.
-Nmfw0n fine0 mid0 code0 vss nmos_rvt l=20n nfin=1 ; open while ck_in is low, when mid0 is steady
-Nmfw0p fine0 ck_in code0 vdd pmos_rvt l=20n nfin=1
-Nmfi0p fine0_b fine0 vdd vdd pmos_rvt l=20n nfin=1
-Nmfi0n fine0_b fine0 vss vss nmos_rvt l=20n nfin=1
-Nmfs0n mid0 fine0 load0 vss nmos_rvt l=20n nfin=1 ; 1 fin: switch grows with its load, so the steps stay binary
-Nmfs0p mid0 fine0_b load0 vdd pmos_rvt l=20n nfin=1
-cload0 load0 vss {0.85f*cspread}
-Nmfw1n fine1 mid0 code1 vss nmos_rvt l=20n nfin=1
-Nmfw1p fine1 ck_in code1 vdd pmos_rvt l=20n nfin=1
-Nmfi1p fine1_b fine1 vdd vdd pmos_rvt l=20n nfin=1
-Nmfi1n fine1_b fine1 vss vss nmos_rvt l=20n nfin=1
-Nmfs1n mid0 fine1 load1 vss nmos_rvt l=20n nfin=2 ; 2 fins: switch grows with its load, so the steps stay binary
-Nmfs1p mid0 fine1_b load1 vdd pmos_rvt l=20n nfin=2
-cload1 load1 vss {2.0f*cspread}
-Nmfw2n fine2 mid0 code2 vss nmos_rvt l=20n nfin=1
-Nmfw2p fine2 ck_in code2 vdd pmos_rvt l=20n nfin=1
-Nmfi2p fine2_b fine2 vdd vdd pmos_rvt l=20n nfin=1
-Nmfi2n fine2_b fine2 vss vss nmos_rvt l=20n nfin=1
-Nmfs2n mid0 fine2 load2 vss nmos_rvt l=20n nfin=4 ; 4 fins: switch grows with its load, so the steps stay binary
-Nmfs2p mid0 fine2_b load2 vdd pmos_rvt l=20n nfin=4
-cload2 load2 vss {4.6f*cspread}
+* TAP BUFFERS
+* Each tap drives only an inverter, so the tree's selection never loads the chain and every
+* coarse step is the same whatever the code.
+Nmbp0 tapb0 tap0 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: drives one leaf and, when selected, the tree
+Nmbn0 tapb0 tap0 vss vss nmos_rvt l=20n nfin=2
+Nmbp1 tapb1 tap1 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn1 tapb1 tap1 vss vss nmos_rvt l=20n nfin=2
+Nmbp2 tapb2 tap2 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn2 tapb2 tap2 vss vss nmos_rvt l=20n nfin=2
+Nmbp3 tapb3 tap3 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn3 tapb3 tap3 vss vss nmos_rvt l=20n nfin=2
+Nmbp4 tapb4 tap4 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn4 tapb4 tap4 vss vss nmos_rvt l=20n nfin=2
+Nmbp5 tapb5 tap5 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn5 tapb5 tap5 vss vss nmos_rvt l=20n nfin=2
+Nmbp6 tapb6 tap6 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn6 tapb6 tap6 vss vss nmos_rvt l=20n nfin=2
+Nmbp7 tapb7 tap7 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn7 tapb7 tap7 vss vss nmos_rvt l=20n nfin=2
+Nmbp8 tapb8 tap8 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn8 tapb8 tap8 vss vss nmos_rvt l=20n nfin=2
+Nmbp9 tapb9 tap9 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn9 tapb9 tap9 vss vss nmos_rvt l=20n nfin=2
+Nmbp10 tapb10 tap10 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn10 tapb10 tap10 vss vss nmos_rvt l=20n nfin=2
+Nmbp11 tapb11 tap11 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn11 tapb11 tap11 vss vss nmos_rvt l=20n nfin=2
+Nmbp12 tapb12 tap12 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn12 tapb12 tap12 vss vss nmos_rvt l=20n nfin=2
+Nmbp13 tapb13 tap13 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn13 tapb13 tap13 vss vss nmos_rvt l=20n nfin=2
+Nmbp14 tapb14 tap14 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn14 tapb14 tap14 vss vss nmos_rvt l=20n nfin=2
+Nmbp15 tapb15 tap15 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn15 tapb15 tap15 vss vss nmos_rvt l=20n nfin=2
 
 * TAP TREE
-Nmt00n0 lv0_0 sel3_b tap0 vss nmos_rvt l=20n nfin=2 ; 2 fins: fast path from the tap to pick_b
-Nmt00p0 lv0_0 sel3 tap0 vdd pmos_rvt l=20n nfin=2
-Nmt00n1 lv0_0 sel3 tap1 vss nmos_rvt l=20n nfin=2
-Nmt00p1 lv0_0 sel3_b tap1 vdd pmos_rvt l=20n nfin=2
-Nmt01n0 lv0_1 sel3_b tap2 vss nmos_rvt l=20n nfin=2
-Nmt01p0 lv0_1 sel3 tap2 vdd pmos_rvt l=20n nfin=2
-Nmt01n1 lv0_1 sel3 tap3 vss nmos_rvt l=20n nfin=2
-Nmt01p1 lv0_1 sel3_b tap3 vdd pmos_rvt l=20n nfin=2
-Nmt02n0 lv0_2 sel3_b tap4 vss nmos_rvt l=20n nfin=2
-Nmt02p0 lv0_2 sel3 tap4 vdd pmos_rvt l=20n nfin=2
-Nmt02n1 lv0_2 sel3 tap5 vss nmos_rvt l=20n nfin=2
-Nmt02p1 lv0_2 sel3_b tap5 vdd pmos_rvt l=20n nfin=2
-Nmt03n0 lv0_3 sel3_b tap6 vss nmos_rvt l=20n nfin=2
-Nmt03p0 lv0_3 sel3 tap6 vdd pmos_rvt l=20n nfin=2
-Nmt03n1 lv0_3 sel3 tap7 vss nmos_rvt l=20n nfin=2
-Nmt03p1 lv0_3 sel3_b tap7 vdd pmos_rvt l=20n nfin=2
-Nmt04n0 lv0_4 sel3_b tap8 vss nmos_rvt l=20n nfin=2
-Nmt04p0 lv0_4 sel3 tap8 vdd pmos_rvt l=20n nfin=2
-Nmt04n1 lv0_4 sel3 tap9 vss nmos_rvt l=20n nfin=2
-Nmt04p1 lv0_4 sel3_b tap9 vdd pmos_rvt l=20n nfin=2
-Nmt05n0 lv0_5 sel3_b tap10 vss nmos_rvt l=20n nfin=2
-Nmt05p0 lv0_5 sel3 tap10 vdd pmos_rvt l=20n nfin=2
-Nmt05n1 lv0_5 sel3 tap11 vss nmos_rvt l=20n nfin=2
-Nmt05p1 lv0_5 sel3_b tap11 vdd pmos_rvt l=20n nfin=2
-Nmt06n0 lv0_6 sel3_b tap12 vss nmos_rvt l=20n nfin=2
-Nmt06p0 lv0_6 sel3 tap12 vdd pmos_rvt l=20n nfin=2
-Nmt06n1 lv0_6 sel3 tap13 vss nmos_rvt l=20n nfin=2
-Nmt06p1 lv0_6 sel3_b tap13 vdd pmos_rvt l=20n nfin=2
-Nmt07n0 lv0_7 sel3_b tap14 vss nmos_rvt l=20n nfin=2
-Nmt07p0 lv0_7 sel3 tap14 vdd pmos_rvt l=20n nfin=2
-Nmt07n1 lv0_7 sel3 tap15 vss nmos_rvt l=20n nfin=2
-Nmt07p1 lv0_7 sel3_b tap15 vdd pmos_rvt l=20n nfin=2
+Nmt00n0 lv0_0 sel3_b tapb0 vss nmos_rvt l=20n nfin=2 ; 2 fins: fast path from the tap to pick_t
+Nmt00p0 lv0_0 sel3 tapb0 vdd pmos_rvt l=20n nfin=2
+Nmt00n1 lv0_0 sel3 tapb1 vss nmos_rvt l=20n nfin=2
+Nmt00p1 lv0_0 sel3_b tapb1 vdd pmos_rvt l=20n nfin=2
+Nmt01n0 lv0_1 sel3_b tapb2 vss nmos_rvt l=20n nfin=2
+Nmt01p0 lv0_1 sel3 tapb2 vdd pmos_rvt l=20n nfin=2
+Nmt01n1 lv0_1 sel3 tapb3 vss nmos_rvt l=20n nfin=2
+Nmt01p1 lv0_1 sel3_b tapb3 vdd pmos_rvt l=20n nfin=2
+Nmt02n0 lv0_2 sel3_b tapb4 vss nmos_rvt l=20n nfin=2
+Nmt02p0 lv0_2 sel3 tapb4 vdd pmos_rvt l=20n nfin=2
+Nmt02n1 lv0_2 sel3 tapb5 vss nmos_rvt l=20n nfin=2
+Nmt02p1 lv0_2 sel3_b tapb5 vdd pmos_rvt l=20n nfin=2
+Nmt03n0 lv0_3 sel3_b tapb6 vss nmos_rvt l=20n nfin=2
+Nmt03p0 lv0_3 sel3 tapb6 vdd pmos_rvt l=20n nfin=2
+Nmt03n1 lv0_3 sel3 tapb7 vss nmos_rvt l=20n nfin=2
+Nmt03p1 lv0_3 sel3_b tapb7 vdd pmos_rvt l=20n nfin=2
+Nmt04n0 lv0_4 sel3_b tapb8 vss nmos_rvt l=20n nfin=2
+Nmt04p0 lv0_4 sel3 tapb8 vdd pmos_rvt l=20n nfin=2
+Nmt04n1 lv0_4 sel3 tapb9 vss nmos_rvt l=20n nfin=2
+Nmt04p1 lv0_4 sel3_b tapb9 vdd pmos_rvt l=20n nfin=2
+Nmt05n0 lv0_5 sel3_b tapb10 vss nmos_rvt l=20n nfin=2
+Nmt05p0 lv0_5 sel3 tapb10 vdd pmos_rvt l=20n nfin=2
+Nmt05n1 lv0_5 sel3 tapb11 vss nmos_rvt l=20n nfin=2
+Nmt05p1 lv0_5 sel3_b tapb11 vdd pmos_rvt l=20n nfin=2
+Nmt06n0 lv0_6 sel3_b tapb12 vss nmos_rvt l=20n nfin=2
+Nmt06p0 lv0_6 sel3 tapb12 vdd pmos_rvt l=20n nfin=2
+Nmt06n1 lv0_6 sel3 tapb13 vss nmos_rvt l=20n nfin=2
+Nmt06p1 lv0_6 sel3_b tapb13 vdd pmos_rvt l=20n nfin=2
+Nmt07n0 lv0_7 sel3_b tapb14 vss nmos_rvt l=20n nfin=2
+Nmt07p0 lv0_7 sel3 tapb14 vdd pmos_rvt l=20n nfin=2
+Nmt07n1 lv0_7 sel3 tapb15 vss nmos_rvt l=20n nfin=2
+Nmt07p1 lv0_7 sel3_b tapb15 vdd pmos_rvt l=20n nfin=2
 Nmt10n0 lv1_0 sel4_b lv0_0 vss nmos_rvt l=20n nfin=2
 Nmt10p0 lv1_0 sel4 lv0_0 vdd pmos_rvt l=20n nfin=2
 Nmt10n1 lv1_0 sel4 lv0_1 vss nmos_rvt l=20n nfin=2
@@ -204,16 +310,22 @@ Nmt21n0 lv2_1 sel5_b lvb2 vss nmos_rvt l=20n nfin=3
 Nmt21p0 lv2_1 sel5 lvb2 vdd pmos_rvt l=20n nfin=3
 Nmt21n1 lv2_1 sel5 lvb3 vss nmos_rvt l=20n nfin=3
 Nmt21p1 lv2_1 sel5_b lvb3 vdd pmos_rvt l=20n nfin=3
-Nmt30n0 pick_b sel6_b lv2_0 vss nmos_rvt l=20n nfin=3
-Nmt30p0 pick_b sel6 lv2_0 vdd pmos_rvt l=20n nfin=3
-Nmt30n1 pick_b sel6 lv2_1 vss nmos_rvt l=20n nfin=3
-Nmt30p1 pick_b sel6_b lv2_1 vdd pmos_rvt l=20n nfin=3
+Nmt30n0 pick_t sel6_b lv2_0 vss nmos_rvt l=20n nfin=3
+Nmt30p0 pick_t sel6 lv2_0 vdd pmos_rvt l=20n nfin=3
+Nmt30n1 pick_t sel6 lv2_1 vss nmos_rvt l=20n nfin=3
+Nmt30p1 pick_t sel6_b lv2_1 vdd pmos_rvt l=20n nfin=3
 
 * CODE REGISTER
 * Master open while pick is high, slave open while pick is low. A new coarse code reaches the
 * tree just after the selected tap falls, while the old and the new tap are both low.
 Nmrm3n hold3 pick code3 vss nmos_rvt l=20n nfin=1 ; master, open while pick is high
 Nmrm3p hold3 pick_b code3 vdd pmos_rvt l=20n nfin=1
+Nmrh3p hold3_b hold3 vdd vdd pmos_rvt l=20n nfin=1
+Nmrh3n hold3_b hold3 vss vss nmos_rvt l=20n nfin=1
+Nmrq3p1 rqp3 hold3_b vdd vdd pmos_rvt l=20n nfin=1 ; keeper, off while the master is open: a code that changed late in the write reaches a full level before the slave opens
+Nmrq3p2 hold3 pick rqp3 vdd pmos_rvt l=20n nfin=1
+Nmrq3n2 hold3 pick_b rqn3 vss nmos_rvt l=20n nfin=1
+Nmrq3n1 rqn3 hold3_b vss vss nmos_rvt l=20n nfin=1
 Nmrs3p1 rsp3 hold3 vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: sel3_b drives 16 tree gates
 Nmrs3p2 sel3_b pick rsp3 vdd pmos_rvt l=20n nfin=4
 Nmrs3n2 sel3_b pick_b rsn3 vss nmos_rvt l=20n nfin=4
@@ -226,6 +338,12 @@ Nmrk3n2 sel3_b pick rkn3 vss nmos_rvt l=20n nfin=1
 Nmrk3n1 rkn3 sel3 vss vss nmos_rvt l=20n nfin=1
 Nmrm4n hold4 pick code4 vss nmos_rvt l=20n nfin=1
 Nmrm4p hold4 pick_b code4 vdd pmos_rvt l=20n nfin=1
+Nmrh4p hold4_b hold4 vdd vdd pmos_rvt l=20n nfin=1
+Nmrh4n hold4_b hold4 vss vss nmos_rvt l=20n nfin=1
+Nmrq4p1 rqp4 hold4_b vdd vdd pmos_rvt l=20n nfin=1
+Nmrq4p2 hold4 pick rqp4 vdd pmos_rvt l=20n nfin=1
+Nmrq4n2 hold4 pick_b rqn4 vss nmos_rvt l=20n nfin=1
+Nmrq4n1 rqn4 hold4_b vss vss nmos_rvt l=20n nfin=1
 Nmrs4p1 rsp4 hold4 vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel4_b drives 8 tree gates
 Nmrs4p2 sel4_b pick rsp4 vdd pmos_rvt l=20n nfin=3
 Nmrs4n2 sel4_b pick_b rsn4 vss nmos_rvt l=20n nfin=3
@@ -238,6 +356,12 @@ Nmrk4n2 sel4_b pick rkn4 vss nmos_rvt l=20n nfin=1
 Nmrk4n1 rkn4 sel4 vss vss nmos_rvt l=20n nfin=1
 Nmrm5n hold5 pick code5 vss nmos_rvt l=20n nfin=1
 Nmrm5p hold5 pick_b code5 vdd pmos_rvt l=20n nfin=1
+Nmrh5p hold5_b hold5 vdd vdd pmos_rvt l=20n nfin=1
+Nmrh5n hold5_b hold5 vss vss nmos_rvt l=20n nfin=1
+Nmrq5p1 rqp5 hold5_b vdd vdd pmos_rvt l=20n nfin=1
+Nmrq5p2 hold5 pick rqp5 vdd pmos_rvt l=20n nfin=1
+Nmrq5n2 hold5 pick_b rqn5 vss nmos_rvt l=20n nfin=1
+Nmrq5n1 rqn5 hold5_b vss vss nmos_rvt l=20n nfin=1
 Nmrs5p1 rsp5 hold5 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: sel5_b drives 4 tree gates
 Nmrs5p2 sel5_b pick rsp5 vdd pmos_rvt l=20n nfin=2
 Nmrs5n2 sel5_b pick_b rsn5 vss nmos_rvt l=20n nfin=2
@@ -250,6 +374,12 @@ Nmrk5n2 sel5_b pick rkn5 vss nmos_rvt l=20n nfin=1
 Nmrk5n1 rkn5 sel5 vss vss nmos_rvt l=20n nfin=1
 Nmrm6n hold6 pick code6 vss nmos_rvt l=20n nfin=1
 Nmrm6p hold6 pick_b code6 vdd pmos_rvt l=20n nfin=1
+Nmrh6p hold6_b hold6 vdd vdd pmos_rvt l=20n nfin=1
+Nmrh6n hold6_b hold6 vss vss nmos_rvt l=20n nfin=1
+Nmrq6p1 rqp6 hold6_b vdd vdd pmos_rvt l=20n nfin=1
+Nmrq6p2 hold6 pick rqp6 vdd pmos_rvt l=20n nfin=1
+Nmrq6n2 hold6 pick_b rqn6 vss nmos_rvt l=20n nfin=1
+Nmrq6n1 rqn6 hold6_b vss vss nmos_rvt l=20n nfin=1
 Nmrs6p1 rsp6 hold6 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: sel6_b drives 2 tree gates
 Nmrs6p2 sel6_b pick rsp6 vdd pmos_rvt l=20n nfin=2
 Nmrs6n2 sel6_b pick_b rsn6 vss nmos_rvt l=20n nfin=2
@@ -264,6 +394,8 @@ Nmrk6n1 rkn6 sel6 vss vss nmos_rvt l=20n nfin=1
 * OUTPUT GATE
 * block holds ck low from just after pick falls until the tree has settled, so the passing
 * selections of a change never reach ck.
+Nmtop pick_b pick_t vdd vdd pmos_rvt l=20n nfin=6 ; 6 fins: restores the tree output for the output gate and the register
+Nmton pick_b pick_t vss vss nmos_rvt l=20n nfin=6
 Nmpp pick pick_b vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: clocks the four masters and slaves
 Nmpn pick pick_b vss vss nmos_rvt l=20n nfin=3
 Nmgp1 gx pick_b vdd vdd pmos_rvt l=20n nfin=6 ; 6 fins: stacked, matches the 3 fin pull-down
@@ -275,8 +407,9 @@ Nmgin gated_b gated vss vss nmos_rvt l=20n nfin=1
 
 * BLOCK WINDOW
 * block is set when gated falls and cleared once late rises, if pick is low or rose only
-* lately (recent still high). A tap that has been high longer waits, so a large jump loses an
-* edge and never leaves a short pulse.
+* lately (recent still high). A tap that has been high longer waits and loses its edge. A jump
+* whose new tap rose just before the selects changed still passes a short pulse (code 127 to 0
+* at ss), because pick shows any newly selected high tap at about the same time.
 Nmlp0 late_b gated_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin with clate: block lasts until the tree has settled
 Nmln0 late_b gated_b vss vss nmos_rvt l=20n nfin=1
 clate0 late_b vss {0.3f*cspread}
@@ -288,17 +421,22 @@ Nmwp2 block gated wx vdd pmos_rvt l=20n nfin=6
 Nmwn1 block late wy vss nmos_rvt l=20n nfin=4
 Nmwn2 wy pick_b vss vss nmos_rvt l=20n nfin=4
 Nmwn3 wy recent vss vss nmos_rvt l=20n nfin=4
-Nmrcp recent pick vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin with crecent: a pick rise counts as recent for about 30 ps
-Nmrcn recent pick vss vss nmos_rvt l=20n nfin=1
-crecent recent vss {1.0f*cspread}
+Nmrap recent_a pick vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin with crecent_a: recent is pick inverted, about 35 ps late at ss, with sharp edges
+Nmran recent_a pick vss vss nmos_rvt l=20n nfin=1
+crecent_a recent_a vss {0.3f*cspread}
+Nmrbp recent_b recent_a vdd vdd pmos_rvt l=20n nfin=1
+Nmrbn recent_b recent_a vss vss nmos_rvt l=20n nfin=1
+crecent_b recent_b vss {0.3f*cspread}
+Nmrcp recent recent_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: drives the 4-fin clear device of block
+Nmrcn recent recent_b vss vss nmos_rvt l=20n nfin=2
 Nmwbp block_b block vdd vdd pmos_rvt l=20n nfin=1
 Nmwbn block_b block vss vss nmos_rvt l=20n nfin=1
 Nmwkp block block_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin keeper, overridden by the set and clear stacks
 Nmwkn block block_b vss vss nmos_rvt l=20n nfin=1
 
 * CK AND CKB
-Nmsn gated vdd ckb_pre vss nmos_rvt l=20n nfin=3 ; 3 fins: always-on pass gate matches the inverter on the ck side
-Nmsp gated vss ckb_pre vdd pmos_rvt l=20n nfin=3
+Nmsn gated vdd ckb_pre vss nmos_rvt l=20n nfin=2 ; 2 fins: always-on pass gate as slow as the 3-fin inverter on the ck side
+Nmsp gated vss ckb_pre vdd pmos_rvt l=20n nfin=2
 Nmip ck_pre gated vdd vdd pmos_rvt l=20n nfin=3
 Nmin ck_pre gated vss vss nmos_rvt l=20n nfin=3
 Nmdp1 ck ck_pre vdd vdd pmos_rvt l=20n nfin=10 ; 10 fins: 20 ps edges into two slicers and the divider (8 fF)
@@ -339,15 +477,66 @@ cw_mid14 mid14 vss {cwire*cspread}
 cw_tap14 tap14 vss {cwire*cspread}
 cw_mid15 mid15 vss {cwire*cspread}
 cw_tap15 tap15 vss {cwire*cspread}
-cw_fine0 fine0 vss {cwire*cspread}
-cw_fine0_b fine0_b vss {cwire*cspread}
-cw_load0 load0 vss {cwire*cspread}
-cw_fine1 fine1 vss {cwire*cspread}
-cw_fine1_b fine1_b vss {cwire*cspread}
-cw_load1 load1 vss {cwire*cspread}
-cw_fine2 fine2 vss {cwire*cspread}
-cw_fine2_b fine2_b vss {cwire*cspread}
-cw_load2 load2 vss {cwire*cspread}
+cw_tap_e tap_e vss {cwire*cspread}
+cw_mid_l mid_l vss {cwire*cspread}
+cw_tap_l tap_l vss {cwire*cspread}
+cw_dummy_l dummy_l vss {cwire*cspread}
+cw_tap_eb tap_eb vss {cwire*cspread}
+cw_tap_lb tap_lb vss {cwire*cspread}
+cw_x x vss {cwire*cspread}
+cw_x_b x_b vss {cwire*cspread}
+cw_xep xep vss {cwire*cspread}
+cw_xen xen vss {cwire*cspread}
+cw_xe0p xe0p vss {cwire*cspread}
+cw_xe0n xe0n vss {cwire*cspread}
+cw_xl0p xl0p vss {cwire*cspread}
+cw_xl0n xl0n vss {cwire*cspread}
+cw_fm0 fm0 vss {cwire*cspread}
+cw_fm0_b fm0_b vss {cwire*cspread}
+cw_fs0 fs0 vss {cwire*cspread}
+cw_fsn0 fsn0 vss {cwire*cspread}
+cw_fsp0 fsp0 vss {cwire*cspread}
+cw_en0 en0 vss {cwire*cspread}
+cw_en0_b en0_b vss {cwire*cspread}
+cw_xe1p xe1p vss {cwire*cspread}
+cw_xe1n xe1n vss {cwire*cspread}
+cw_xl1p xl1p vss {cwire*cspread}
+cw_xl1n xl1n vss {cwire*cspread}
+cw_fm1 fm1 vss {cwire*cspread}
+cw_fm1_b fm1_b vss {cwire*cspread}
+cw_fs1 fs1 vss {cwire*cspread}
+cw_fsn1 fsn1 vss {cwire*cspread}
+cw_fsp1 fsp1 vss {cwire*cspread}
+cw_en1 en1 vss {cwire*cspread}
+cw_en1_b en1_b vss {cwire*cspread}
+cw_xe2p xe2p vss {cwire*cspread}
+cw_xe2n xe2n vss {cwire*cspread}
+cw_xl2p xl2p vss {cwire*cspread}
+cw_xl2n xl2n vss {cwire*cspread}
+cw_fm2 fm2 vss {cwire*cspread}
+cw_fm2_b fm2_b vss {cwire*cspread}
+cw_fs2 fs2 vss {cwire*cspread}
+cw_fsn2 fsn2 vss {cwire*cspread}
+cw_fsp2 fsp2 vss {cwire*cspread}
+cw_en2 en2 vss {cwire*cspread}
+cw_en2_b en2_b vss {cwire*cspread}
+cw_tapb0 tapb0 vss {cwire*cspread}
+cw_tapb1 tapb1 vss {cwire*cspread}
+cw_tapb2 tapb2 vss {cwire*cspread}
+cw_tapb3 tapb3 vss {cwire*cspread}
+cw_tapb4 tapb4 vss {cwire*cspread}
+cw_tapb5 tapb5 vss {cwire*cspread}
+cw_tapb6 tapb6 vss {cwire*cspread}
+cw_tapb7 tapb7 vss {cwire*cspread}
+cw_tapb8 tapb8 vss {cwire*cspread}
+cw_tapb9 tapb9 vss {cwire*cspread}
+cw_tapb10 tapb10 vss {cwire*cspread}
+cw_tapb11 tapb11 vss {cwire*cspread}
+cw_tapb12 tapb12 vss {cwire*cspread}
+cw_tapb13 tapb13 vss {cwire*cspread}
+cw_tapb14 tapb14 vss {cwire*cspread}
+cw_tapb15 tapb15 vss {cwire*cspread}
+cw_pick_t pick_t vss {cwire*cspread}
 cw_lv0_0 lv0_0 vss {cwire*cspread}
 cw_lv0_1 lv0_1 vss {cwire*cspread}
 cw_lv0_2 lv0_2 vss {cwire*cspread}
@@ -368,6 +557,9 @@ cw_lv2_0 lv2_0 vss {cwire*cspread}
 cw_lv2_1 lv2_1 vss {cwire*cspread}
 cw_pick_b pick_b vss {cwire*cspread}
 cw_hold3 hold3 vss {cwire*cspread}
+cw_hold3_b hold3_b vss {cwire*cspread}
+cw_rqp3 rqp3 vss {cwire*cspread}
+cw_rqn3 rqn3 vss {cwire*cspread}
 cw_rsp3 rsp3 vss {cwire*cspread}
 cw_rsn3 rsn3 vss {cwire*cspread}
 cw_sel3 sel3 vss {cwire*cspread}
@@ -375,6 +567,9 @@ cw_sel3_b sel3_b vss {cwire*cspread}
 cw_rkp3 rkp3 vss {cwire*cspread}
 cw_rkn3 rkn3 vss {cwire*cspread}
 cw_hold4 hold4 vss {cwire*cspread}
+cw_hold4_b hold4_b vss {cwire*cspread}
+cw_rqp4 rqp4 vss {cwire*cspread}
+cw_rqn4 rqn4 vss {cwire*cspread}
 cw_rsp4 rsp4 vss {cwire*cspread}
 cw_rsn4 rsn4 vss {cwire*cspread}
 cw_sel4 sel4 vss {cwire*cspread}
@@ -382,6 +577,9 @@ cw_sel4_b sel4_b vss {cwire*cspread}
 cw_rkp4 rkp4 vss {cwire*cspread}
 cw_rkn4 rkn4 vss {cwire*cspread}
 cw_hold5 hold5 vss {cwire*cspread}
+cw_hold5_b hold5_b vss {cwire*cspread}
+cw_rqp5 rqp5 vss {cwire*cspread}
+cw_rqn5 rqn5 vss {cwire*cspread}
 cw_rsp5 rsp5 vss {cwire*cspread}
 cw_rsn5 rsn5 vss {cwire*cspread}
 cw_sel5 sel5 vss {cwire*cspread}
@@ -389,6 +587,9 @@ cw_sel5_b sel5_b vss {cwire*cspread}
 cw_rkp5 rkp5 vss {cwire*cspread}
 cw_rkn5 rkn5 vss {cwire*cspread}
 cw_hold6 hold6 vss {cwire*cspread}
+cw_hold6_b hold6_b vss {cwire*cspread}
+cw_rqp6 rqp6 vss {cwire*cspread}
+cw_rqn6 rqn6 vss {cwire*cspread}
 cw_rsp6 rsp6 vss {cwire*cspread}
 cw_rsn6 rsn6 vss {cwire*cspread}
 cw_sel6 sel6 vss {cwire*cspread}
@@ -402,6 +603,8 @@ cw_gated_b gated_b vss {cwire*cspread}
 cw_late_b late_b vss {cwire*cspread}
 cw_late late vss {cwire*cspread}
 cw_recent recent vss {cwire*cspread}
+cw_recent_a recent_a vss {cwire*cspread}
+cw_recent_b recent_b vss {cwire*cspread}
 cw_wx wx vss {cwire*cspread}
 cw_wy wy vss {cwire*cspread}
 cw_block block vss {cwire*cspread}

@@ -7,9 +7,9 @@ xb270 ck270_in ck270 vdd vss tx_clock_buffer_stage
 
 * ONE PHASE
 .subckt tx_clock_buffer_stage in out vdd vss
-Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: fanout 2 into the driver
-Nmn1 mid in vss vss nmos_rvt l=20n nfin=2 $ 2 fins: as the pull-up
-Nmp2 out mid vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 11 ps edge into two serialisers at ss
-Nmn2 out mid vss vss nmos_rvt l=20n nfin=4 $ 4 fins: as the pull-up
+Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fanout 2 into the driver
+Nmn1 mid in vss vss nmos_rvt l=20n nfin=3 $ 3 fins: as the pull-up
+Nmp2 out mid vdd vdd pmos_rvt l=20n nfin=6 $ 6 fins: 15 ps edge into four serialisers at ss
+Nmn2 out mid vss vss nmos_rvt l=20n nfin=6 $ 6 fins: as the pull-up
 cw_mid mid vss {cwire*cspread}
 .ends

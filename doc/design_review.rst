@@ -19,12 +19,12 @@ Findings of the plan review
      - An untrimmed ZQ comparator of about 21 mV sigma sets pull-up 11% off pull-down and the pad eye ratio near 0.80. The replica had no step select.
      - high
      - Searches with the comparator inputs in both orders, the geometric mean of the two codes (see case R5), a ``step`` input on ``zq_replica``, and a 2% mismatch budget.
-     - The logic bench's case ``zq_geometric_mean`` (see R5) checks the swap and the mean. The replica circuit and the mismatch loop are pending (``cell-zq_replica``, ``bench-offset``). The driver bench prints the pull-up to pull-down mismatch at the ZQ codes it uses (``driver.pupd_mismatch_pct``).
+     - The logic bench's case ``zq_geometric_mean`` (see R5) checks the swap and the mean. The ``offset`` bench runs the mismatch loop on the transistor replica and prints the worst pull-up to pull-down mismatch of 16 seeds (``offset.zq_mismatch_pct``; 0.80% at ss, ``doc/notes/zq_replica-mismatch-loop.md``). The driver bench prints the pull-up to pull-down mismatch at the ZQ codes it uses (``driver.pupd_mismatch_pct``).
    * - 2
      - ZQ trimmed only the transistor part and could not absorb a 20% resistor spread. A transistor-heavy leg reads 56 to 59 ohm small-signal at the middle level.
      - high
      - Whole-finger trim of 7 bits from 0.45x to 2x in 1.6% steps, each finger's resistor about 75% of the finger.
-     - The driver bench prints each leg's large-signal and small-signal resistance at the middle level and the on-chip output resistance of the code-7 stage at three levels (``driver.zout_*_ohm``). The ``impedance`` bench over 8 codes is pending (``bench-impedance``).
+     - The driver bench prints each leg's large-signal and small-signal resistance at the middle level and the on-chip output resistance of the code-7 stage at three levels (``driver.zout_*_ohm``). The ``impedance`` bench measures the whole stage at 8 codes, 3 levels and every tap after calibration and prints the ZQ codes it used (``impedance.zout_min_ohm``, ``impedance.zout_max_ohm``; 49.9 to 52.6 ohm over the three corners).
    * - 3
      - Quantisation and model error eat the 20% selection guard.
      - high
@@ -34,12 +34,12 @@ Findings of the plan review
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
      - Taps switch only while both are low, ``clock_divider`` has a reset, and the sequencer resets divider, ``rx_gearbox`` and FIFO after each delay change (see cases R1 and R3).
-     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The jump run on the transistor line is pending (``bench-delay``).
+     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner (one-tap moves both ways at every fine code, every coarse boundary crossed both ways, 0 to 127 and back) and prints ``runts`` and ``lost_edges``. No move loses an edge at any corner. The only runts are those of the jumps that the sequencer never makes: 127 to 0 at ss (a 33 ps pulse) and the half-period jump of R1 at ff (see the note Strobe delay line: slow corner).
    * - 5
      - 200 ps of delay range sees no eye period when the scan starts inside a wide eye.
      - medium
      - max(1 + W, 2 - W) UI of range, 250 ps at ff, 16 coarse taps of 8 loads.
-     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 260 ps at ff. The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench that holds the rows is pending (``bench-delay``).
+     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 260 ps at ff. The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench holds the rows from the steady delay of all 128 codes: ``range_ps`` is 400 ps at tt, 656 ps at ss and 256 ps at ff, the largest step 4.3, 6.6 and 3.3 ps, and no step goes back.
    * - 6
      - At 0.665 V with 4.8% echo and 2% FEXT, no code clears 72 mV, and the ladder stopped inside the code-8 eyes.
      - high
@@ -77,7 +77,7 @@ Cases of the second reading
      - At ff a jump from tap 15 to tap 7 spans half a strobe period, the two taps are never both low, and the line stays on the old tap while the logic believes it is centred.
      - high
      - Every delay move is one coarse tap at a time, including restarts and the final load (``doc/logic.md``).
-     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The half-period jump run on the transistor line is pending (``bench-delay``).
+     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The ``delay`` bench jumps from code 120 to 56 and back twice on the transistor line at every corner. At ff, where the two taps are never both low, each jump leaves ck low for 45 to 49 ps, under the 50 ps runt threshold, and loses no edge.
    * - R2
      - After the final delay load the receive path has no symbol alignment for user data, so every demapped word can be wrong while PRBS passes.
      - high
@@ -97,7 +97,7 @@ Cases of the second reading
      - The arithmetic mean of the swapped ZQ codes leaves a comparator offset of 45 mV as 3.7% of pull-up to pull-down mismatch.
      - high
      - Take the geometric mean, which cancels the offset exactly, and fail the mismatch run above 2% (``doc/logic.md``).
-     - The logic bench's case ``zq_geometric_mean``: a comparator offset of +40 mV and of -40 mV leaves the loaded codes 0.2% apart on the synthetic leg table, against the 2% budget. The mismatch loop on the transistor replica is pending (``bench-offset``).
+     - The logic bench's case ``zq_geometric_mean``: a comparator offset of +40 mV and of -40 mV leaves the loaded codes 0.2% apart on the synthetic leg table, against the 2% budget. The mismatch loop on the transistor replica is in the ``offset`` bench (``offset.zq_mismatch_pct``).
 
 Review of the post-cursor tap
 -----------------------------
@@ -115,7 +115,7 @@ Review of the post-cursor tap
      - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
      - high
      - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
-     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). At ss, code 8 at tap 0, the transistors lost 74.8 mV and 0.416 UI against it (``signoff sim signoff/julswingslice.toml lane --corner ss``). The model bench prints the serialiser's spread of edge times within a phase (``model.tx_serialiser_spread_ps``): 15.7 ps at tt and 24.6 ps at ss. On the model no code clears at tt or ss even at the default tap, so ``bring_up_failures`` stays pending with the tap circuits.
+     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). At ss, code 8 at tap 0, the transistors lost 74.8 mV and 0.416 UI against it (``signoff sim signoff/julswingslice.toml lane --corner ss``). The model bench prints the serialiser's spread of edge times within a phase (``model.tx_serialiser_spread_ps``): 15.7 ps at tt and 24.6 ps at ss. The driver bench prints the transmitter's skews at the slice gates at every corner, with the tap segments in (``driver.segment_skew_ps``, ``driver.half_skew_up_ps``, ``driver.tap_skew_up_ps`` and their pulling-down twins, ``doc/blocks.md``): the tap segments sit within 0.7 ps of the main segments' mean, and the main segments spread by 4.9 ps at ss. On the model no code clears at tt or ss even at the default tap, so ``bring_up_failures`` stays pending with the tap circuits.
    * - 11
      - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
      - low

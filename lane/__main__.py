@@ -1,6 +1,7 @@
 """The lane bench: the slice as transistors at one corner, its symbol errors and its eyes."""
 
 import argparse
+import importlib
 import os
 import subprocess
 import sys
@@ -32,7 +33,9 @@ PROBES = sorted({SLICER_IN, PAD, VREFH, VREFL, CK, "v(xslice.xrx.ckb)", "v(tx_pa
 MIRROR_PROBES = [PAD, "v(rx_in)", "v(tx_pad)"]
 
 
-LANE_TAP_PLUSARGS = ("+ffe_tap=0", "+ffe_tap_retry=0")
+# Benches that are modules of their own, each with a bench() that prints its figures and returns
+# the exit code.
+SHORT_BENCHES = ("impedance", "offset", "delay")
 
 # MARGIN ESTIMATE
 # Two PRBS7 periods of the model's eye at the selected codes.
@@ -132,7 +135,8 @@ def interim_codes(env, vdd, run, pulse, swing_code=codes.SWING_CODE):
     """
     zq_pu, zq_pd = zq_codes(env, vdd)
     swing = codes.swing_fraction(swing_code) * vdd
-    centres, _ = linear.thresholds(*pulse, vdd, deck.sent_symbols(run), swing, run.window)
+    post = codes.tap_weight(swing_code, codes.TAP)
+    centres, _ = linear.thresholds(*pulse, vdd, deck.sent_symbols(run), swing, run.window, post)
     code_h, code_l = linear.ladder_codes(centres, vdd)
     trims = {f"trim_{name}": codes.TRIM for name in codes.SLICERS}
     return codes.Codes(swing_code=swing_code, tap=codes.TAP, zq_pu=zq_pu, zq_pd=zq_pd,
@@ -214,7 +218,8 @@ def measure_pad(w, mirrored, run, thresholds):
 def measure_linear(pulse, vdd, lane_codes, run, thresholds, at_slicer):
     """Linear estimate of the same symbols at the same swing and thresholds, aggressors silent, and the loss against it."""
     swing = codes.swing_fraction(lane_codes.swing_code) * vdd
-    estimate = linear.estimate(*pulse, vdd, deck.sent_symbols(run), swing, run.window, thresholds)
+    post = codes.tap_weight(lane_codes.swing_code, lane_codes.tap)
+    estimate = linear.estimate(*pulse, vdd, deck.sent_symbols(run), swing, run.window, thresholds, post)
     height, width = eye.worst(estimate)
     height_loss, width_loss = linear.loss(estimate, at_slicer)
     figures = {"linear_eye_height_mv": 1e3 * height, "linear_eye_width_ui": width}
@@ -356,9 +361,11 @@ def model_bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane")
-    parser.add_argument("--bench", choices=("lane", "energy", "model"), default="lane",
+    parser.add_argument("--bench", choices=("lane", "energy", "model") + SHORT_BENCHES, default="lane",
                         help="lane: code 7, 84 symbols compared; energy: full swing, 40 symbols; "
-                             "model: block parameters and bring-up on the model")
+                             "model: block parameters and bring-up on the model; "
+                             "impedance, offset and delay: the benches of lane/impedance.py, "
+                             "lane/offset.py and lane/delay.py")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT"),
                         help="write the eye at the slicer input to this PNG (default: $LANE_PLOT)")
     parser.add_argument("--codes", default=os.environ.get("LANE_CODES"),
@@ -369,6 +376,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.bench == "model":
         return model_bench()
+    if args.bench in SHORT_BENCHES:
+        return importlib.import_module(f".{args.bench}", __package__).bench()
     try:
         env = environment()
         vdd = float(env["SIGNOFF_VDD"])
@@ -380,9 +389,7 @@ def main(argv=None):
         elif args.bench == "energy":
             lane_codes = interim_codes(env, vdd, run, pulse, 8)
         else:
-            # The transmitter of this deck has no tap segments yet, so the bring-up runs with the tap
-            # registers at 0 and the codes it loads are the ones this transmitter can use.
-            params_dir, found, result = bring_up(env, LANE_TAP_PLUSARGS)
+            params_dir, found, result = bring_up(env)
             lane_codes = bringup.codes(result)
         model_wave = args.model_wave
         if args.bench == "lane" and not model_wave and found:

@@ -10,7 +10,7 @@ from dataclasses import dataclass, fields
 # centres of the channel's linear response (lane/linear.py), because the ISI of the open receiver
 # pulls both centres about 30 mV towards the middle level at tt.
 SWING_CODE = 7
-TAP = 0
+TAP = 3                         # ffe_tap after reset
 DELAY_CODE = 64
 TRIM = 0
 CAL = 0
@@ -102,27 +102,24 @@ def decode(swing_code, tap):
 
 
 def swing_enables(swing_code, tap=0):
-    """Enables of TX_200, TX_100, TX_50 and of PT_800, PT_400, PT_200, PT_100 on the transistor slice.
+    """Enables of the transistor slice: TX_400 to TX_50, FFE_400 and FFE_200, PT_800 to PT_100.
 
-    The transistor transmitter has no TX_400, FFE_400 or FFE_200 segment yet, so a code that needs
-    one is refused rather than sent without it.
+    Each list runs from the segment of fewest slices, as seg_en, tap_en and pt_en count them.
     """
     main, taps, termination = decode(swing_code, tap)
-    lacking = []
-    if main & 1:
-        lacking.append(f"TX_400 ({main} main slices per half)")
-    if taps:
-        lacking.append(f"FFE_400 and FFE_200 ({taps} tap slices per half)")
-    if lacking:
-        raise CodeError(f"swing code {swing_code} with tap {tap} needs segments that the transistor "
-                        f"transmitter lacks: {', '.join(lacking)}")
-    return bits(main >> 1, 3), bits(termination, 4)
+    return bits(main, 4), bits(taps, 2), bits(termination, 4)
 
 
 def swing_fraction(swing_code):
     """Open-circuit swing at the receiver as a share of VDD, without a tap."""
     main, _, termination = decode(swing_code, 0)
     return main / (main + termination)
+
+
+def tap_weight(swing_code, tap):
+    """The post-cursor slices' share of the driving slices, the tap's c1 = -t/2k without its sign."""
+    main, taps, _ = decode(swing_code, tap)
+    return taps / (main + taps)
 
 
 def bits(value, width):

@@ -99,9 +99,16 @@ def aggressor_symbols(run):
     return [pam3.prbs7_symbols(run.sent, seed) for seed in AGGRESSOR_SEEDS]
 
 
+def post_symbols(symbols):
+    """The stream delayed by one symbol, as tx_gearbox hands it to the post-cursor serialisers. The
+    symbol before the first is the middle level that reset leaves on the rails."""
+    return [0] + [int(s) for s in symbols[:-1]]
+
+
 def transmit_sources(symbols):
-    """Transmit clocks and serialiser inputs for a symbol stream."""
+    """Transmit clocks and serialiser inputs, main and post-cursor, for a symbol stream."""
     up, dn = pam3.rails(symbols)
+    up_post, dn_post = pam3.rails(post_symbols(symbols))
     lines = ["* TX CLOCKS"]
     for k, phase in enumerate((0, 90, 180, 270)):
         delay = FIRST_CLOCK + k * UI
@@ -111,7 +118,7 @@ def transmit_sources(symbols):
         lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {CLOCK_SOURCE_OHM}")
 
     lines += ["", "* SERIALISER INPUTS"]
-    for rail_name, rail in (("up", up), ("dn", dn)):
+    for rail_name, rail in (("up", up), ("dn", dn), ("up_post", up_post), ("dn_post", dn_post)):
         for k in range(4):
             words = rail[k::4]
             lines.append(f"vd_{rail_name}{k} d_{rail_name}{k}_src 0 pwl({pwl(rail_levels(words), SYMBOL0, WORD_PERIOD, DATA_EDGE)})")
@@ -150,10 +157,15 @@ def bench_sources(symbols, aggressors, inverted_strobe=False):
     return lines
 
 
+def serialiser_inputs():
+    """Data ports of tx_slice: the main rails, then the post-cursor rails."""
+    return [f"d_{rail}{k}" for rail in ("up", "dn", "up_post", "dn_post") for k in range(4)]
+
+
 def transmitter_ties(codes):
     """Static ports of tx_slice from seg_en0 to zq_pd6, tied as the logic's flops hold them."""
-    tx, pt = swing_enables(codes.swing_code, codes.tap)
-    return ([tie(b) for b in tx] + [tie(b) for b in pt] + [tie(1 - b) for b in pt]
+    main, tap, pt = swing_enables(codes.swing_code, codes.tap)
+    return ([tie(b) for b in main] + [tie(b) for b in tap] + [tie(b) for b in pt] + [tie(1 - b) for b in pt]
             + [tie(1 - b) for b in bits(codes.zq_pu, 7)] + [tie(b) for b in bits(codes.zq_pd, 7)])
 
 
@@ -193,7 +205,7 @@ def build(header, netlist, root, probes, codes, run, name="lane"):
     lines.append(f"rreset reset_src reset {DATA_SOURCE_OHM}")
 
     ports = (
-        [f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
+        serialiser_inputs()
         + [f"ck{p}_in" for p in (0, 90, 180, 270)]
         + ties
         + ["agg1_tx", "agg2_tx", "agg1_rx", "agg2_rx", "wck_t_tx", "wck_c_tx"]
@@ -236,8 +248,8 @@ def mirror(header, netlist, root, probes, codes, run, name="mirror"):
     ]
     lines += bench_sources(-sent_symbols(run), [-agg for agg in aggressor_symbols(run)], inverted_strobe=True)
 
-    ports = ([f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
-             + [f"ck{p}_in" for p in (0, 90, 180, 270)] + transmitter_ties(codes) + ["tx_pad", SUPPLY, "0"])
+    ports = (serialiser_inputs() + [f"ck{p}_in" for p in (0, 90, 180, 270)] + transmitter_ties(codes)
+             + ["tx_pad", SUPPLY, "0"])
     lines += ["", "* TRANSMITTER"]
     lines.append("xtx " + " ".join(ports) + " tx_slice")
 

@@ -40,11 +40,12 @@ def pulse_deck(header, netlist):
     ]) + "\n"
 
 
-def superpose(time, pulse, vdd, symbols, swing):
+def superpose(time, pulse, vdd, symbols, swing, post=0.0):
     """Open-receiver waveform of a PAM3 symbol stream, from the response to one full-swing UI pulse.
 
     Symbol s adds s * swing/2 around the middle level, so a full-swing pulse scaled by swing/(2*vdd)
-    is the response to one symbol step of +1.
+    is the response to one symbol step of +1. With a post-cursor tap of weight post (the tap's share
+    of the driving slices), symbol n drives (1 - post) s[n] - post s[n-1].
     """
     step = time[1] - time[0]
     if not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
@@ -53,27 +54,29 @@ def superpose(time, pulse, vdd, symbols, swing):
     offset = int(round(deck.UI / step))
     length = len(symbols) * offset + len(unit)
     wave = np.full(length, vdd / 2)
-    for n, s in enumerate(symbols):
+    drive = np.asarray(symbols, dtype=float)
+    drive = (1 - post) * drive - post * np.concatenate([[0.0], drive[:-1]])
+    for n, s in enumerate(drive):
         if s:
             wave[n * offset:n * offset + len(unit)] += s * unit
     return np.arange(length) * step, wave
 
 
-def estimate(time, pulse, vdd, symbols, swing, window, thresholds):
-    """Eyes of the linear estimate: an ideal transmitter at the given swing, aggressors silent.
+def estimate(time, pulse, vdd, symbols, swing, window, thresholds, post=0.0):
+    """Eyes of the linear estimate: an ideal transmitter at the given swing and tap, aggressors silent.
 
     Symbol 0 launches at t = 0 of the superposed waveform, so the delays are not those of the lane.
     """
-    t, v = superpose(time, pulse, vdd, symbols, swing)
+    t, v = superpose(time, pulse, vdd, symbols, swing, post)
     span = (0.0, min(1.5e-9, t[-1] - window[1] * deck.UI - deck.UI))
     return eye.measure(t, v, symbols, 0.0, deck.UI, window, span, 1e-12, thresholds)
 
 
-def thresholds(time, pulse, vdd, symbols, swing, window):
+def thresholds(time, pulse, vdd, symbols, swing, window, post=0.0):
     """Eye centres (V) of the upper and lower sub-eyes of the linear estimate."""
     mid = vdd / 2
     ideal = {"upper": mid + swing / 4, "lower": mid - swing / 4}
-    result = estimate(time, pulse, vdd, symbols, swing, window, ideal)
+    result = estimate(time, pulse, vdd, symbols, swing, window, ideal, post)
     return {name: result[name]["centre_v"] for name in ("upper", "lower")}, result
 
 

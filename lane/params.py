@@ -18,8 +18,7 @@ BALL_OHM = 23.33
 LINE_OHM = 50.0
 PAD_CAP = 200e-15
 CDM_OHM = 50.0
-RZQ_OHM = 200.0
-ZQ_OFFSET_MV = 0.0
+RZQ_OHM = zq.RZQ_OHM
 OPEN_LEG_OHM = 1e9
 LADDER_OHM = 1e3                # the ladder's output resistance at every code
 LADDER_CAP = 1.2e-12
@@ -129,10 +128,11 @@ def leg_table(currents, vdd):
     return table
 
 
-def zq_from_legs(table):
-    pull_up = {c: table[c][0] for c in zq.CODES}
-    pull_down = {c: table[c][1] for c in zq.CODES}
-    return zq.nearest(pull_up), zq.nearest(pull_down)
+def zq_from_calibration(table, offset_mv, reference_mv, vdd, run_dir):
+    """ZQ codes that the logic's calibration reaches on the replica model with these legs and comparator."""
+    legs = {"pu": {c: table[c][0] for c in range(128)}, "pd": {c: table[c][1] for c in range(128)}}
+    result = zq.calibrate_on_model(legs, offset_mv, reference_mv, vdd, run_dir)
+    return result["zq_pu"], result["zq_pd"]
 
 
 # LADDERS
@@ -270,25 +270,57 @@ def load_table(w, vdd):
 
 
 # TRANSMITTER
-# Half A of the driver follows the up rail and half B the dn rail. The serialiser's latches and
-# mux nodes keep charge from earlier symbols, so a rail's edge moves with that rail's bits two and
-# three symbols back (by up to 25 ps at ss). The model takes a table of that from the serialisers
-# alone, which cost a tenth of the whole transmitter to simulate, and adds the predriver's delay per
-# half and direction from a short run of the whole transmitter.
+# Half A of the driver follows the up rail and half B the dn rail, and the tap halves follow
+# up_post and dn_post, the same rails one symbol later from serialisers of their own. A rail's
+# edge time is kept per phase, direction and the rail's bits two and three symbols back, where a
+# serialiser with dynamic nodes showed its history (the static one moves by under 1 ps). The model
+# takes that table from the serialisers alone, which cost a tenth of the whole transmitter to
+# simulate, and adds the predriver's delay per half and direction from a short run of the whole
+# transmitter.
+# A 6 ps step cut the tx deck's CPU by a third but moved the predriver delays by about 1 ps and
+# the rail crossings by 0.5 ps at ss, so both transmitter decks keep the lane's step.
 TX_STEP = 3e-12                 # the lane's maximum step, with gear integration as there
 TX_SETTLE = 6                   # symbols left out: the first word leaves the latches from rest
 TX_LONGEST = 4 * UI             # longest latency looked for
 HALVES = ("a", "b")
-SEGMENT_SLICES = (2, 4, 8)      # TX_200, TX_100 and TX_50 of each half
+TAP_HALVES = ("tap_a", "tap_b")
+SEGMENT_SLICES = (1, 2, 4, 8)   # TX_400, TX_200, TX_100 and TX_50 of each half
+TAP_SLICES = (1, 2)             # FFE_400 and FFE_200 of each tap half
 TERMINATION_SLICES = (1, 2, 4, 8)
-GATES = tuple(f"{kind}_{half}{segment}" for kind in ("pu", "pd") for half in HALVES for segment in range(3))
 GATE_EDGE = (0.2, 0.8)
 
+# The tap half whose stage pattern each main half shares: both pull up on a rising rail, or both
+# on a falling one.
+PATTERN_TWIN = {"a": "tap_b", "b": "tap_a"}
+
+
+def group_slices(group):
+    return TAP_SLICES if group in TAP_HALVES else SEGMENT_SLICES
+
+
+def group_gates(group):
+    return [f"{kind}_{group}{segment}" for kind in ("pu", "pd") for segment in range(len(group_slices(group)))]
+
+
+def gate_parts(gate):
+    """Kind (pu or pd), group and segment of a gate name such as pd_tap_b1."""
+    return gate[:2], gate[3:-1], int(gate[-1])
+
+
+GATES = tuple(gate for group in HALVES + TAP_HALVES for gate in group_gates(group))
+MAIN_GATES = tuple(gate for half in HALVES for gate in group_gates(half))
+
 # Each rail edge key (phase, direction, rail bits two and three symbols back) occurs at least twice
-# on the two rails after the settling symbols.
-SERIALISER_PATTERN = (0, 0, 0, 0, 1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1,
-                      -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1, 1, -1, -1, -1, 1, 1, 1, -1, -1, -1, 1, 1, 1,
-                      -1, -1, -1, 0, 0, 1, -1, -1, -1, 1, 0, -1, -1, -1, 0)
+# on the four rails after the settling symbols.
+SERIALISER_PATTERN = (0, 0, 0, 0, -1, 1, -1, 1, -1, 1, 0, -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1, -1, 1, 1,
+                      1, -1, -1, -1, 1, 1, 1, -1, -1, -1, 1, 0)
+
+# The post-cursor serialisers are the same cell on the same clocks as the main ones, and the tap
+# rail load gives their rails the gate load of up (dn has two PMOS fins fewer), so their edges go
+# into the same table. The post rails carry the stream one symbol later, at the next phase, which
+# lets the pattern be about half as long as with the main rails alone. The table came out 0.2 to
+# 0.3 ps later on average than from the main rails alone (ss and tt).
+SERIALISER_RAILS = ("up", "dn", "up_post", "dn_post")
 
 # After a word at the middle level each half switches up and down at least three times, alone and
 # together with the other half.
@@ -296,9 +328,20 @@ TX_PATTERN = (0, 0, 0, 0, 1, 0, -1, 1, -1, 0, 1, -1, 0, -1, 1, 0)
 
 
 def pulls(symbols):
-    """Pull-up state of each half per symbol: half A pulls up while up = 1, half B while dn = 0."""
+    """Pull-up state of each half per symbol: half A pulls up while up = 1, half B while dn = 0,
+    tap half A while up_post = 0 and tap half B while dn_post = 1."""
     up, dn = pam3.rails(symbols)
-    return {"a": up.astype(int), "b": 1 - dn.astype(int)}
+    up_post, dn_post = pam3.rails(deck.post_symbols(symbols))
+    return {"a": up.astype(int), "b": 1 - dn.astype(int), "tap_a": 1 - up_post.astype(int),
+            "tap_b": dn_post.astype(int)}
+
+
+def group_rails(symbols):
+    """The rail that each group follows, by its probe name in the tx run."""
+    up, dn = pam3.rails(symbols)
+    up_post, dn_post = pam3.rails(deck.post_symbols(symbols))
+    return {"a": ("v(xtx.up)", up), "b": ("v(xtx.dn)", dn), "tap_a": ("v(xtx.up_post)", up_post),
+            "tap_b": ("v(xtx.dn_post)", dn_post)}
 
 
 def rail_key(rail, n):
@@ -337,14 +380,20 @@ def transient_lines(probes, stop, data, scale=1.0):
     ] + control_lines(probes, data)
 
 
+# predriver output ports in their order
+PREDRIVER_OUTPUTS = ([f"{kind}_{half}{segment}" for half in HALVES for kind in ("pu", "pd") for segment in range(4)]
+                     + [f"{kind}_{half}{segment}" for half in TAP_HALVES for kind in ("pu", "pd") for segment in range(2)])
+
+
 def serialiser_stop():
     return deck.SYMBOL0 + len(SERIALISER_PATTERN) * UI + TX_LONGEST
 
 
 def serialiser_deck(header, netlist, scale=1.0):
-    """Clock buffer, both serialisers and the predriver that loads them, without the driver slices."""
-    enables = " ".join(deck.tie(b) for b in codes.swing_enables(codes.SWING_CODE)[0])
-    outputs = " ".join(f"{kind}_{half}{segment}" for half in HALVES for kind in ("pu", "pd") for segment in range(3))
+    """Clock buffer, the four serialisers and the predriver that loads them, without the driver slices."""
+    main, tap, _ = codes.swing_enables(codes.SWING_CODE, codes.TAP)
+    enables = " ".join(deck.tie(b) for b in main + tap)
+    outputs = " ".join(PREDRIVER_OUTPUTS)
     lines = [
         "julswingslice serialiser edges against the rail history",
         f".include {header}",
@@ -358,11 +407,13 @@ def serialiser_deck(header, netlist, scale=1.0):
         f"xclk ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 {deck.SUPPLY} 0 tx_clock_buffer",
         f"xser_up d_up0 d_up1 d_up2 d_up3 ck0 ck90 ck180 ck270 up {deck.SUPPLY} 0 serialiser",
         f"xser_dn d_dn0 d_dn1 d_dn2 d_dn3 ck0 ck90 ck180 ck270 dn {deck.SUPPLY} 0 serialiser",
-        f"xpre up dn {enables} {outputs} {deck.SUPPLY} 0 predriver",
+        f"xser_up_post d_up_post0 d_up_post1 d_up_post2 d_up_post3 ck0 ck90 ck180 ck270 up_post {deck.SUPPLY} 0 serialiser",
+        f"xser_dn_post d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3 ck0 ck90 ck180 ck270 dn_post {deck.SUPPLY} 0 serialiser",
+        f"xpre up dn up_post dn_post {enables} {outputs} {deck.SUPPLY} 0 predriver",
     ]
-    for net in ("ck0", "ck90", "ck180", "ck270", "up", "dn") + GATES:
+    for net in ("ck0", "ck90", "ck180", "ck270", "up", "dn", "up_post", "dn_post") + GATES:
         lines.append(f"cw_{net} {net} 0 {{cwire*cspread}}")
-    lines += transient_lines(["v(up)", "v(dn)"], serialiser_stop(), "serialiser.data", scale)
+    lines += transient_lines([f"v({rail})" for rail in SERIALISER_RAILS], serialiser_stop(), "serialiser.data", scale)
     return "\n".join(lines) + "\n"
 
 
@@ -400,10 +451,11 @@ def rail_edges(w, name, rail, vdd, first=TX_SETTLE):
 
 
 def serialiser_table(w, vdd, symbols=SERIALISER_PATTERN):
-    """Mean time from the slot start to the rail's VDD/2 crossing per table code, both rails alike."""
+    """Mean time from the slot start to the rail's VDD/2 crossing per table code, all four rails alike."""
     up, dn = pam3.rails(symbols)
+    up_post, dn_post = pam3.rails(deck.post_symbols(symbols))
     found = {}
-    for name, rail in (("v(up)", up), ("v(dn)", dn)):
+    for name, rail in (("v(up)", up), ("v(dn)", dn), ("v(up_post)", up_post), ("v(dn_post)", dn_post)):
         for n, t in rail_edges(w, name, rail, vdd).items():
             found.setdefault(rail_key(rail, n), []).append(t - deck.SYMBOL0 - n * UI)
     missing = [code for code in range(32) if code not in found]
@@ -420,21 +472,23 @@ def tx_stop():
     return deck.SYMBOL0 + len(TX_PATTERN) * UI + TX_LONGEST
 
 
-def tx_ports(zq_pu, zq_pd, swing_code=codes.SWING_CODE):
-    tx, pt = codes.swing_enables(swing_code)
-    return ([f"d_up{k}" for k in range(4)] + [f"d_dn{k}" for k in range(4)]
-            + [f"ck{p}_in" for p in (0, 90, 180, 270)]
-            + [deck.tie(b) for b in tx] + [deck.tie(b) for b in pt] + [deck.tie(1 - b) for b in pt]
+def tx_ports(zq_pu, zq_pd):
+    """Every main and tap segment enabled, so that each gate switches, and the termination off.
+
+    No swing code enables them all, but the gates' timing does not depend on the pad's levels."""
+    return (deck.serialiser_inputs() + [f"ck{p}_in" for p in (0, 90, 180, 270)]
+            + [deck.SUPPLY] * 6 + ["0"] * 4 + [deck.SUPPLY] * 4
             + [deck.tie(1 - b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)]
             + ["pad", deck.SUPPLY, "0"])
 
 
 def tx_probes():
-    return ["v(pad)", "v(xtx.up)", "v(xtx.dn)"] + [f"v(xtx.{gate})" for gate in GATES]
+    return (["v(pad)"] + [f"v(xtx.{rail})" for rail in ("up", "dn", "up_post", "dn_post")]
+            + [f"v(xtx.{gate})" for gate in GATES])
 
 
 def tx_deck(header, netlist, root, zq_pu, zq_pd, scale=1.0):
-    """The whole transmitter at the lane's swing code into the line as it looks until the echo returns."""
+    """The whole transmitter, every segment switching, into the line as it looks until the echo returns."""
     lines = [
         "julswingslice transmitter: predriver delay and gate edges",
         f".include {header}",
@@ -445,7 +499,7 @@ def tx_deck(header, netlist, root, zq_pu, zq_pd, scale=1.0):
     lines += bench_lines(tx_symbols())
     lines += [
         "",
-        "* TRANSMITTER AT THE LANE'S SWING CODE AND THE CORNER'S ZQ CODES",
+        "* TRANSMITTER WITH EVERY SEGMENT ENABLED AT THE CORNER'S ZQ CODES",
         "xtx " + " ".join(tx_ports(zq_pu, zq_pd)) + " tx_slice",
         "",
         "* LINE AS THE DRIVER SEES IT UNTIL THE ECHO RETURNS",
@@ -467,35 +521,36 @@ def gate_crossing(w, gate, level, rising, after, within=UI):
 
 
 def tx_figures(w, vdd, symbols=None):
-    """Predriver delay per half and direction, gate offsets and the gate edge, from the tx run.
+    """Predriver delay per group and direction, gate offsets and the gate edge, from the tx run.
 
-    Every change of a half takes its rail's crossing and then, on each of its six gates (both
-    legs of three segments), the first crossing after it; both gates fall while the half pulls up.
-    The delay is the mean gate crossing less the rail's, the offsets each gate's crossing less that
-    mean, and the edge the mean 20% to 80% time of all gate edges.
+    Every change of a group (main or tap half) takes its rail's crossing and then, on each of its
+    gates (both legs of every segment), the first crossing after it; both gates fall while the group
+    pulls up. The delay is the mean gate crossing less the rail's, the offsets each gate's crossing
+    less that mean, the rail the rail's crossing after the slot start, and the edge the mean 20% to
+    80% time of all gate edges.
     """
     symbols = tx_symbols() if symbols is None else symbols
-    up, dn = pam3.rails(symbols)
-    rails = {"a": ("v(xtx.up)", up), "b": ("v(xtx.dn)", dn)}
+    rails = group_rails(symbols)
     pull = pulls(symbols)
-    delay, offsets, edges, serial = {}, {}, [], {}
+    delay, offsets, edges, serial, keyed = {}, {}, [], {}, {}
     low, high = (f * vdd for f in GATE_EDGE)
-    for half in HALVES:
-        name, rail = rails[half]
+    for group in HALVES + TAP_HALVES:
+        name, rail = rails[group]
         for n, t_rail in rail_edges(w, name, rail, vdd).items():
-            direction = "up" if pull[half][n] else "down"
-            gates = [f"{kind}_{half}{segment}" for kind in ("pu", "pd") for segment in range(3)]
-            cross = {g: gate_crossing(w, g, vdd / 2, direction == "down", t_rail) for g in gates}
+            direction = "up" if pull[group][n] else "down"
+            cross = {g: gate_crossing(w, g, vdd / 2, direction == "down", t_rail) for g in group_gates(group)}
             middle = float(np.mean(list(cross.values())))
-            delay.setdefault((half, direction), []).append(middle - t_rail)
-            serial.setdefault(half, []).append(t_rail - deck.SYMBOL0 - n * UI)
+            delay.setdefault((group, direction), []).append(middle - t_rail)
+            serial.setdefault(group, []).append(t_rail - deck.SYMBOL0 - n * UI)
+            keyed.setdefault(group, []).append((rail_key(rail, n), t_rail - deck.SYMBOL0 - n * UI))
             for g, t in cross.items():
-                offsets.setdefault((half, g[:2], int(g[-1]), direction), []).append(t - middle)
+                kind, _, segment = gate_parts(g)
+                offsets.setdefault((group, kind, segment, direction), []).append(t - middle)
                 first, last = (low, high) if direction == "down" else (high, low)
                 start = gate_crossing(w, g, first, direction == "down", t - UI / 2)
                 stop = gate_crossing(w, g, last, direction == "down", t)
                 edges.append(stop - start)
-    expected = [(h, d) for h in HALVES for d in ("up", "down")]
+    expected = [(g, d) for g in HALVES + TAP_HALVES for d in ("up", "down")]
     if any(key not in delay for key in expected):
         raise ParamError(f"the tx pattern lacks a change of {[k for k in expected if k not in delay]}")
     return {
@@ -503,20 +558,81 @@ def tx_figures(w, vdd, symbols=None):
         "delay_spread": max(float(np.ptp(v)) for v in delay.values()),
         "offsets": {k: float(np.mean(v)) for k, v in offsets.items()},
         "edge": float(np.mean(edges)),
-        "rail": {h: float(np.mean(v)) for h, v in serial.items()},
+        "worst_edge": float(np.max(edges)),
+        "rail": {g: float(np.mean(v)) for g, v in serial.items()},
+        "rail_keyed": keyed,
     }
 
 
-def edge_table(serialiser, tx):
-    """Time from the slot start to each half's edge (mean gate crossing) per table code.
+def segment_times(tx):
+    """Time of each segment from the slot start, {(group, segment, direction): s}: the rail, the
+    group's delay and the mean offset of the segment's two gates."""
+    times = {}
+    for (group, kind, segment, direction), offset in tx["offsets"].items():
+        base = tx["rail"][group] + tx["delay"][(group, direction)]
+        times.setdefault((group, segment, direction), []).append(base + offset)
+    return {key: float(np.mean(v)) for key, v in times.items()}
 
-    Half A pulls up when its rail (up) rises, half B when its rail (dn) falls.
+
+def tx_skews(tx):
+    """Transmitter skews (s) from the tx figures, each the worst over both directions, with its sign.
+
+    segment: spread of the main segments within a half; halves: mean of half A less that of half B;
+    tap: mean of the tap segments less that of the main segments; twin: a tap half less the main
+    half whose stage pattern it shares.
     """
+    times = segment_times(tx)
+
+    def mean(groups, direction):
+        return float(np.mean([t for (g, _, d), t in times.items() if g in groups and d == direction]))
+
+    found = {"segment": [], "halves": [], "tap": [], "twin": []}
+    for direction in ("up", "down"):
+        for half in HALVES:
+            found["segment"].append(float(np.ptp([t for (g, _, d), t in times.items() if g == half and d == direction])))
+            found["twin"].append(mean([PATTERN_TWIN[half]], direction) - mean([half], direction))
+        found["halves"].append(mean(["a"], direction) - mean(["b"], direction))
+        found["tap"].append(mean(TAP_HALVES, direction) - mean(HALVES, direction))
+    return {name: max(values, key=abs) for name, values in found.items()}
+
+
+RAIL_MATE = {"tap_a": "a", "tap_b": "b"}     # the main half on the same rail one symbol earlier
+
+
+def rail_residual(serialiser, tx, group):
+    """Mean of a group's rail crossings in the tx run less the serialiser table's time for their codes."""
+    return float(np.mean([t - serialiser[code] for code, t in tx["rail_keyed"][group]]))
+
+
+def tap_rail_lag(serialiser, tx, tap):
+    """How much later a post-cursor rail crosses than its main rail at the same table code; its
+    serialiser drives only the tap segments' predriver."""
+    return rail_residual(serialiser, tx, tap) - rail_residual(serialiser, tx, RAIL_MATE[tap])
+
+
+def tap_against_main(serialiser, tx):
+    """Worst time (s) by which a tap half's edge differs from that of the main half on the same rail
+    at the same table code; the edge table gives the tap halves their own columns for it."""
+    table = edge_table(serialiser, tx)
+    return max((row[2 + k] - row[k] for row in table.values() for k in (0, 1)), key=abs)
+
+
+def edge_table(serialiser, tx):
+    """Time from the slot start to each group's edge (mean gate crossing) per table code: half A,
+    half B, tap half A and tap half B.
+
+    Half A pulls up when its rail (up) rises and half B when its rail (dn) falls; tap half A pulls
+    up when up_post falls and tap half B when dn_post rises. A tap half's rail comes from a
+    serialiser of its own, whose lag behind the main rail is added.
+    """
+    lag = {tap: tap_rail_lag(serialiser, tx, tap) for tap in TAP_HALVES}
     table = {}
     for code in range(32):
         rising = bool(code & 4)
         table[code] = (serialiser[code] + tx["delay"][("a", "up" if rising else "down")],
-                       serialiser[code] + tx["delay"][("b", "down" if rising else "up")])
+                       serialiser[code] + tx["delay"][("b", "down" if rising else "up")],
+                       serialiser[code] + lag["tap_a"] + tx["delay"][("tap_a", "down" if rising else "up")],
+                       serialiser[code] + lag["tap_b"] + tx["delay"][("tap_b", "up" if rising else "down")])
     return table
 
 
@@ -536,14 +652,24 @@ AC_POINTS = "dec 10 1e8 4e10"
 AC_LIMIT = 0.05                 # largest relative misfit of the admittance
 
 
+def stage_gates(swing_code):
+    """Gates that switch in the output-stage decks: the main segments of the swing code without a tap."""
+    main, _, _ = codes.swing_enables(swing_code, 0)
+    return tuple(g for g in MAIN_GATES if main[gate_parts(g)[2]])
+
+
 def stage_lines(zq_pu, zq_pd, swing_code, gates, out="out"):
-    """Driver slices as tx_slice wires them; gates maps each of GATES to a node or a rail."""
+    """Driver slices as tx_slice wires them at the swing code without a tap; gates maps each of
+    stage_gates() to a node or a rail, and the segments left off (tap segments among them) are tied off."""
     zq = " ".join([deck.tie(1 - b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)])
-    _, termination = codes.swing_enables(swing_code)
+    _, _, termination = codes.swing_enables(swing_code, 0)
+    switching = stage_gates(swing_code)
     lines = []
-    for half in HALVES:
-        for segment, slices in enumerate(SEGMENT_SLICES):
-            lines.append(f"x{half}{segment} {gates[f'pu_{half}{segment}']} {gates[f'pd_{half}{segment}']} {zq} {out} "
+    for group in HALVES + TAP_HALVES:
+        for segment, slices in enumerate(group_slices(group)):
+            pu, pd = f"pu_{group}{segment}", f"pd_{group}{segment}"
+            on = pu in switching
+            lines.append(f"x{group}{segment} {gates[pu] if on else deck.SUPPLY} {gates[pd] if on else '0'} {zq} {out} "
                          f"{deck.SUPPLY} 0 driver_slice slices={slices}")
     for segment, slices in enumerate(TERMINATION_SLICES):
         on = termination[segment]
@@ -551,9 +677,9 @@ def stage_lines(zq_pu, zq_pd, swing_code, gates, out="out"):
     return lines
 
 
-def middle_gates():
+def middle_gates(swing_code):
     """Gates of the middle level: half A pulling up (both gates low), half B pulling down (both high)."""
-    return {g: ("0" if g[3] == "a" else deck.SUPPLY) for g in GATES}
+    return {g: ("0" if gate_parts(g)[1] == "a" else deck.SUPPLY) for g in stage_gates(swing_code)}
 
 
 def admittance_deck(header, netlist, zq_pu, zq_pd, swing_code=codes.SWING_CODE):
@@ -563,7 +689,7 @@ def admittance_deck(header, netlist, zq_pu, zq_pd, swing_code=codes.SWING_CODE):
         f".include {netlist}",
         f"vsup {deck.SUPPLY} 0 {{vdd}}",
     ]
-    lines += stage_lines(zq_pu, zq_pd, swing_code, middle_gates())
+    lines += stage_lines(zq_pu, zq_pd, swing_code, middle_gates(swing_code))
     lines += [
         "iac 0 out dc 0 ac 1",
         "* As in the legs deck: the direct operating point of a full output stage fails at ss, and",
@@ -649,8 +775,9 @@ def norton_deck(header, netlist, zq_pu, zq_pd, ramp, offsets, holds, swing_code=
         "",
         "* GATES",
     ]
-    for gate in GATES:
-        half, kind, segment = gate[3], gate[:2], int(gate[-1])
+    gates = stage_gates(swing_code)
+    for gate in gates:
+        kind, half, segment = gate_parts(gate)
         up_time = STAGE_EDGES[(half, "up")] + offsets[(half, kind, segment, "up")]
         down_time = STAGE_EDGES[(half, "down")] + offsets[(half, kind, segment, "down")]
         # both gates are high while the half pulls down
@@ -663,7 +790,7 @@ def norton_deck(header, netlist, zq_pu, zq_pd, ramp, offsets, holds, swing_code=
             level = new
         lines.append(f"v_{gate} {gate} 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
     lines += ["", "* OUTPUT STAGE"]
-    lines += stage_lines(zq_pu, zq_pd, swing_code, {g: g for g in GATES})
+    lines += stage_lines(zq_pu, zq_pd, swing_code, {g: g for g in gates})
     a, b = STAGE_HOLD_CHANGE
     lines += [
         "",
@@ -858,7 +985,7 @@ def cursor_sum(samples, dt=PULSE_DT):
 # selection loads the tree, not the chain. So the run ends on code 8 (coarse 1), and odd coarse
 # codes take their taps and the tree's delay from it and the fine shifts from coarse 0. A change of
 # that bit moves every tap at once, so code 7 holds until its read edge has left tap 15.
-SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8, 8)
+SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8, 8, 8)
 READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 1}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
@@ -993,8 +1120,10 @@ def strobe_edges(w, vdd, edges):
         row["rcv_fall"] = after("v(ck_rcv)", row["rcv_rise"], False, STROBE_PERIOD)
         rise, fall = row["rcv_rise"], row["rcv_fall"]
         for j in range(16):
-            rise = after(f"v(xdly.tap{j})", rise, True, 0.1e-9)
-            fall = after(f"v(xdly.tap{j})", fall, False, 0.1e-9)
+            # tap 0 follows the interpolating fine stage, about 200 ps after ck_rcv at ss
+            within = 0.4e-9 if j == 0 else 0.1e-9
+            rise = after(f"v(xdly.tap{j})", rise, True, within)
+            fall = after(f"v(xdly.tap{j})", fall, False, within)
             if rise is not None:
                 row[f"tap{j}_rise"] = rise
             if fall is not None:
@@ -1326,9 +1455,8 @@ TRIM_READ = 100e-12             # decision read this long after the clock's 50% 
 # Thresholds from the zero code's, read at ss; they only place the first pair. None: the decision
 # was fixed there, and the pair goes to the end of the input range.
 EXPECTED_MV = {
-    "upper": {1: 4, 2: 12, 4: 27, 8: 50, 16: 83, 31: 115, 33: -4, 34: -15, 36: -40, 40: None, 48: None, 63: None},
-    "lower": {1: 8, 2: 17, 4: 35, 8: 79, 16: None, 31: None, 33: -8, 34: -15, 36: -28, 40: -51, 48: -89,
-              63: -143},
+    "upper": {1: 2, 2: 6, 4: 14, 8: 28, 16: 49, 31: 72, 33: -1, 34: -5, 36: -14, 40: -27, 48: -46, 63: -63},
+    "lower": {1: 4, 2: 7, 4: 14, 8: 25, 16: 44, 31: 68, 33: -4, 34: -7, 36: -14, 40: -26, 48: -48, 63: -80},
 }
 
 
@@ -1483,7 +1611,8 @@ def side_table(zero, points, direction, reach):
     slope, intercept = np.polyfit(m, m / y, 1)
     a, b = 1 / intercept, slope / intercept
     table = {0: zero}
-    if b >= 0 and not fixed and all(1 << bit in points for bit in range(5)):
+    rational = b >= 0 and not fixed and all(1 << bit in points for bit in range(5))
+    if rational:
         unit = [points[1 << bit] - zero for bit in range(5)]
         count = [u / (a - b * u) for u in unit]
         whole = sum(count)
@@ -1493,7 +1622,13 @@ def side_table(zero, points, direction, reach):
         for code in range(1, 32):
             x = sum(count[bit] for bit in range(5) if (code >> bit) & 1)
             table[code] = zero + a * x / (1 + b * x) + float(residual(x))
-    else:
+        # Single bits read alone carry the step of their own carry, so their sum can pass the next
+        # bit (code 15 above code 16) where the slicer itself need not. The counts read then say
+        # nothing about the codes between them, and the curve through the counts is used instead.
+        sums = [table[c] for c in range(32)]
+        rational = all(direction * (sums[c + 1] - sums[c]) > 0 for c in range(31))
+    if not rational:
+        table = {0: zero}
         spline = PchipInterpolator(np.concatenate([[0.0], m]), np.concatenate([[0.0], y]))
         last_slope = (y[-1] - y[-2]) / (m[-1] - m[-2])
         for code in range(1, 32):
@@ -1572,7 +1707,8 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     runner.submit("serialiser", lambda scale: serialiser_deck(header, netlist, scale))
     currents = printed_values(runner.wait("legs"), [f"i(v{side}{c})" for c in LEG_CODES for side in ("pu", "pd")])
     legs = leg_table(currents, vdd)
-    zq_pu, zq_pd = zq_from_legs(legs)
+    zq_offset_mv, zq_reference_mv, zq_resolve = zq.measure_offset(runner, header, netlist, vdd)
+    zq_pu, zq_pd = zq_from_calibration(legs, zq_offset_mv, zq_reference_mv, vdd, run_dir / "zq")
     runner.submit("tx", lambda scale: tx_deck(header, netlist, root, zq_pu, zq_pd, scale))
     runner.submit("admittance", admittance_deck(header, netlist, zq_pu, zq_pd))
     runner.wait("loads")
@@ -1584,9 +1720,11 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
 
     # EDGE TIMES, THEN THE CURRENT EDGES AND THE CHANNEL RESPONSES
     runner.wait("serialiser")
-    serialiser = serialiser_table(read_run(run_dir / "serialiser.data", ["v(up)", "v(dn)"], serialiser_stop()), vdd)
+    serialiser = serialiser_table(read_run(run_dir / "serialiser.data", [f"v({rail})" for rail in SERIALISER_RAILS],
+                                           serialiser_stop()), vdd)
     runner.wait("tx")
     tx = tx_figures(read_run(run_dir / "tx.data", tx_probes(), tx_stop()), vdd)
+    skews = tx_skews(tx)
     edge_times = edge_table(serialiser, tx)
     ramp = tx["edge"] / (GATE_EDGE[1] - GATE_EDGE[0])
     levels = stage_levels(legs, zq_pu, zq_pd, vdd)
@@ -1630,6 +1768,7 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     # FILES
     folder.mkdir(parents=True, exist_ok=True)
     write_table(folder / "legs.txt", [(c, *legs[c]) for c in range(128)], 4)
+    zq.write_reference(folder, zq_reference_mv)
     write_table(folder / "ladder.txt", [(c, *ladder[c]) for c in LADDER_CODES], 6)
     write_table(folder / "strobe.txt", [(c, strobe["t_ck"][c] * 1e12, strobe["t_ckb"][c] * 1e12) for c in range(128)], 4)
     for kind in ("upper", "lower"):
@@ -1638,16 +1777,16 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     for kind in ("fext1", "fext2"):
         write_wave(folder / f"{kind}.txt", responses[kind])
     write_steps(folder / "steps.txt", [steps[key] for key in STEP_NAMES])
-    write_table(folder / "tx_timing.txt", [(c, edge_times[c][0] * 1e12, edge_times[c][1] * 1e12) for c in range(32)], 4)
+    write_table(folder / "tx_timing.txt", [(c, *(t * 1e12 for t in edge_times[c])) for c in range(32)], 4)
     model = {"vdd_v": vdd}
     for k in range(4):
-        model[f"tx_latency{k}_ps"] = 1e12 * float(np.mean([edge_times[c] for c in range(8 * k, 8 * k + 8)]))
+        model[f"tx_latency{k}_ps"] = 1e12 * float(np.mean([edge_times[c][:2] for c in range(8 * k, 8 * k + 8)]))
     model.update({
         "tx_edge_ps": ramp * 1e12,
         "agg_edge_ps": deck.AGGRESSOR_EDGE * 1e12,
         "pulse_source_ohm": 1 / network[0],
         "rzq_ohm": RZQ_OHM,
-        "zq_offset_mv": ZQ_OFFSET_MV,
+        "zq_offset_mv": zq_offset_mv,
         "upper_sample_ps": slicers["upper"]["sample"] * 1e12,
         "lower_sample_ps": slicers["lower"]["sample"] * 1e12,
         "upper_aperture_ps": slicers["upper"]["aperture"] * 1e12,
@@ -1665,7 +1804,17 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
         "zq_pd_code": zq_pd,
         "r_pu_zq_ohm": legs[zq_pu][0],
         "r_pd_zq_ohm": legs[zq_pd][1],
+        "zq_reference_error_mv": zq_reference_mv,
+        "zq_resolve_ps": zq_resolve * 1e12,
         "tx_gate_edge_2080_ps": tx["edge"] * 1e12,
+        "tx_gate_edge_worst_ps": tx["worst_edge"] * 1e12,
+        "tx_segment_skew_ps": skews["segment"] * 1e12,
+        "tx_gate_half_skew_ps": skews["halves"] * 1e12,
+        "tx_tap_skew_ps": skews["tap"] * 1e12,
+        "tx_tap_twin_skew_ps": skews["twin"] * 1e12,
+        "tx_tap_rail_lag_a_ps": tap_rail_lag(serialiser, tx, "tap_a") * 1e12,
+        "tx_tap_rail_lag_b_ps": tap_rail_lag(serialiser, tx, "tap_b") * 1e12,
+        "tx_tap_against_main_ps": tap_against_main(serialiser, tx) * 1e12,
         "tx_predriver_spread_ps": tx["delay_spread"] * 1e12,
         "tx_serialiser_spread_ps": 1e12 * max(float(np.ptp([serialiser[c] for c in range(8 * k, 8 * k + 8)
                                                             if (c >> 2) & 1 == r])) for k in range(4) for r in (0, 1)),

@@ -9,7 +9,7 @@ module channel;
   localparam int RAW = 0, UPPER = 1, LOWER = 2;
   localparam int SAMPLES = 16384;               // longest response with its pads
   localparam int SHAPES = 4;                    // half A up, half A down, half B up, half B down
-  localparam int KINDS = 144;                   // edge kinds of the driver, shape in the lowest two bits
+  localparam int KINDS = 272;                   // edge kinds of the driver, shape in the lowest two bits
   localparam real LONGEST_OFFSET_PS = 500.0;    // latest edge after its slot
   localparam int EDGES = 1024;                  // victim edges held
   localparam int RING = 256;                    // victim symbols held

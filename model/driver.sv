@@ -11,11 +11,12 @@ module driver (
 
   localparam int A = 0, B = 1, TAP_A = 2, TAP_B = 3;
   localparam int TIMED = 128;       // first kind of an edge timed by the serialiser phase alone
+  localparam int TAP_KINDS = 144;   // first kind of a tap half's edge timed by the table
 
   real vdd;
   real latency_ps [4];        // t_tx of each serialiser phase
   real leg_ohm [];            // per ZQ code: pull-up, pull-down
-  real timing_ps [];          // per table code: half A, half B
+  real timing_ps [];          // per table code: half A, half B, tap half A, tap half B
   bit timed = 0;              // tx_timing.txt given
   real level_volts [16];      // by {up, dn, up_post, dn_post}
   real level_ohm [16];
@@ -35,7 +36,7 @@ module driver (
     for (int k = 0; k < 4; k++) latency_ps[k] = key($sformatf("tx_latency%0d_ps", k));
     read_codes("legs.txt", 128, 3, leg_ohm);
     if (present("tx_timing.txt")) begin
-      read_codes("tx_timing.txt", 32, 3, timing_ps);
+      read_codes("tx_timing.txt", 32, 5, timing_ps);
       timed = 1;
     end
     loaded = 1;
@@ -95,11 +96,12 @@ module driver (
   endfunction
 
   // Edge time after the slot start. With a table, by the rail's phase, direction and bits two and
-  // three symbols back, in the column of the half (tap halves take their main half's); otherwise
-  // by the phase alone.
+  // three symbols back, in the column of the group (tap halves have their own, since their rails
+  // come from serialisers of their own); otherwise by the phase alone.
   function automatic real offset_ps(int kind);
+    if (kind >= TAP_KINDS) return timing_ps[4 * ((kind - TAP_KINDS) / 4) + 2 + (kind % 4) / 2];
     if (kind >= TIMED) return latency_ps[(kind - TIMED) / 4];
-    return timing_ps[2 * (kind / 4) + (kind % 4) / 2];
+    return timing_ps[4 * (kind / 4) + (kind % 4) / 2];
   endfunction
 
   // The edges of symbol k of a group in time order, left in edge_count, edge_kind and edge_level:
@@ -115,7 +117,7 @@ module driver (
       if (now != was) begin
         int code = 8 * phase + 4 * now + 2 * history[g][1] + history[g][2];
         int s = shape(g, now);
-        edge_kind[edge_count] = timed ? 4 * code + s : TIMED + 4 * phase + s;
+        edge_kind[edge_count] = timed ? (g >= TAP_A ? TAP_KINDS : 0) + 4 * code + s : TIMED + 4 * phase + s;
         at[edge_count] = offset_ps(edge_kind[edge_count]);
         order[edge_count] = g;
         edge_count++;

@@ -83,27 +83,45 @@ def test_decoder_slices():
 
 
 def test_swing_enables_and_fraction():
-    assert codes.swing_enables(7) == ([1, 1, 1], [1, 0, 0, 0])
-    assert codes.swing_enables(4) == ([0, 0, 1], [1, 1, 1, 0])
-    assert codes.swing_enables(1) == ([1, 0, 0], [1, 0, 1, 1])
-    assert codes.swing_enables(8) == ([1, 1, 1], [0, 0, 0, 0])
+    assert codes.swing_enables(7) == ([0, 1, 1, 1], [0, 0], [1, 0, 0, 0])
+    assert codes.swing_enables(7, 3) == ([1, 1, 0, 1], [1, 1], [1, 0, 0, 0])
+    assert codes.swing_enables(7, 2) == ([0, 0, 1, 1], [0, 1], [1, 0, 0, 0])
+    assert codes.swing_enables(4) == ([0, 0, 0, 1], [0, 0], [1, 1, 1, 0])
+    assert codes.swing_enables(1) == ([0, 1, 0, 0], [0, 0], [1, 0, 1, 1])
+    assert codes.swing_enables(8, 1) == ([1, 0, 1, 1], [1, 0], [0, 0, 0, 0])
     assert codes.swing_fraction(7) == pytest.approx(28 / 30)
     assert codes.swing_fraction(1) == pytest.approx(4 / 30)
     assert codes.swing_fraction(8) == 1.0
 
 
-def test_tap_is_refused():
-    with pytest.raises(codes.CodeError, match="FFE_400"):
-        codes.swing_enables(7, 2)
-    # the decoder clips the tap to half the code, so code 1 sends no tap slice
+@pytest.mark.parametrize("swing_code", range(1, 9))
+@pytest.mark.parametrize("tap", range(4))
+def test_enables_count_the_slices_of_every_code_and_tap(swing_code, tap):
+    main, taps, termination = codes.swing_enables(swing_code, tap)
+    slices = [sum(b << k for k, b in enumerate(bits)) for bits in (main, taps, termination)]
+    # the decoder clips the tap to half the code below code 8, and to 3 at code 8
+    used = min(tap, swing_code // 2) if swing_code < 8 else tap
+    if swing_code < 8:
+        assert slices == [2 * swing_code - used, used, 15 - 2 * swing_code]
+        # 30 legs in parallel at every code and tap
+        assert 2 * (slices[0] + slices[1]) + 2 * slices[2] == 30
+    else:
+        assert slices == [14 - used, used, 0]
+    assert len(main) == 4 and len(taps) == 2 and len(termination) == 4
+
+
+def test_tap_is_clipped_at_small_codes():
     assert codes.swing_enables(1, 3) == codes.swing_enables(1, 0)
+    assert codes.swing_enables(3, 3) == codes.swing_enables(3, 1)
+    assert codes.swing_enables(3, 1) != codes.swing_enables(3, 0)
 
 
-def test_odd_main_count_is_refused():
-    with pytest.raises(codes.CodeError, match="TX_400"):
-        codes.swing_enables(7, 1)
-    with pytest.raises(codes.CodeError, match="TX_400"):
-        codes.swing_enables(8, 3)
+def test_tap_weight_is_t_over_2k():
+    assert codes.tap_weight(7, 3) == pytest.approx(3 / 14)
+    assert codes.tap_weight(7, 1) == pytest.approx(1 / 14)
+    assert codes.tap_weight(8, 2) == pytest.approx(2 / 14)
+    assert codes.tap_weight(2, 3) == pytest.approx(1 / 4)
+    assert codes.tap_weight(7, 0) == 0.0
 
 
 # DECKS
@@ -117,7 +135,9 @@ def test_lane_deck_ties_every_code_to_its_port():
     assert value(nodes, "code_h", 7) == 61
     assert value(nodes, "code_l", 7) == 70
     assert [signed_trim(nodes, s) for s in codes.SLICERS] == [-3, 7, 0, -17]
-    assert [tied(nodes, f"seg_en{k}") for k in range(3)] == [0, 1, 1]
+    # code 6 without a tap: 12 main slices (TX_100 and TX_50), 3 of termination
+    assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [0, 0, 1, 1]
+    assert [tied(nodes, f"tap_en{k}") for k in range(2)] == [0, 0]
     assert [tied(nodes, f"pt_en{k}") for k in range(4)] == [1, 1, 0, 0]
     assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
     assert tied(nodes, "cal") == 0
@@ -129,7 +149,8 @@ def test_mirror_deck_ties_the_same_transmitter_codes():
     nodes = dict(zip(ports_of(ROOT / "circuits" / "tx_slice.sp", "tx_slice"), instance(text, "xtx")))
     assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
     assert value(nodes, "zq_pd", 7) == 44
-    assert [tied(nodes, f"seg_en{k}") for k in range(3)] == [0, 1, 1]
+    assert len(nodes) == len(instance(text, "xtx"))
+    assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [0, 0, 1, 1]
     assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
     assert nodes["pad"] == "tx_pad"
 
@@ -171,11 +192,34 @@ def test_mirror_deck_keeps_the_receiver_input_network():
         assert line.replace(" vdd vss", f" {deck.SUPPLY} 0").replace(" vss ", " 0 ") in text
 
 
-@pytest.mark.parametrize("build", [deck.build, deck.mirror])
-def test_decks_refuse_a_tap(build):
-    tapped = replace(CODES, swing_code=7, tap=2)
-    with pytest.raises(codes.CodeError, match="FFE_400"):
-        build("header", "netlist", ROOT, ["v(rx_pad)"], tapped, deck.LANE)
-    odd = replace(CODES, swing_code=7, tap=1)
-    with pytest.raises(codes.CodeError, match="TX_400"):
-        build("header", "netlist", ROOT, ["v(rx_pad)"], odd, deck.LANE)
+@pytest.mark.parametrize("build, name, circuit, cell", [(deck.build, "xslice", "slice.sp", "slice"),
+                                                        (deck.mirror, "xtx", "tx_slice.sp", "tx_slice")])
+def test_decks_tie_the_tap_and_every_port(build, name, circuit, cell):
+    tapped = replace(CODES, swing_code=7, tap=3)
+    text = build("header", "netlist", ROOT, ["v(rx_pad)"], tapped, deck.LANE)
+    ports = ports_of(ROOT / "circuits" / circuit, cell)
+    assert len(instance(text, name)) == len(ports)
+    nodes = dict(zip(ports, instance(text, name)))
+    # code 7 with tap 3: 11 main slices (TX_400, TX_200, TX_50), FFE_400 and FFE_200, PT_800
+    assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [1, 1, 0, 1]
+    assert [tied(nodes, f"tap_en{k}") for k in range(2)] == [1, 1]
+    assert [tied(nodes, f"pt_en{k}") for k in range(4)] == [1, 0, 0, 0]
+    for rail in ("up", "dn", "up_post", "dn_post"):
+        assert [nodes[f"d_{rail}{k}"] for k in range(4)] == [f"d_{rail}{k}" for k in range(4)]
+
+
+def test_transmitter_has_51_slices_in_its_segments():
+    text = (ROOT / "circuits" / "tx_slice.sp").read_text()
+    slices = [int(n) for n in re.findall(r"driver_slice slices=(\d+)", text)]
+    assert sum(slices) == 51 and len(slices) == 16
+
+
+def test_post_cursor_rails_are_the_main_rails_one_symbol_later():
+    symbols = [1, -1, 0, 0, -1, 1, 1, 0]
+    assert deck.post_symbols(symbols) == [0, 1, -1, 0, 0, -1, 1, 1]
+    found = sources("\n".join(deck.transmit_sources(symbols)))
+    # slot k of the four-symbol groups: symbols k and 4 + k; the post rail holds the one before
+    assert found["vd_up_post1"][1::2][:1] == ["{vdd}"]
+    up = [level for level in found["vd_up0"][1::2]]
+    up_post = [level for level in found["vd_up_post1"][1::2]]
+    assert up == up_post

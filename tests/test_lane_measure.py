@@ -230,6 +230,26 @@ def test_linear_estimate_of_an_ideal_channel():
     assert linear.ladder_codes(centres, 0.7) == (round(0.15 / 0.7 / 0.4 * 128), round((0.2 / 0.7 - 0.1) / 0.4 * 128))
 
 
+def test_linear_estimate_with_a_post_cursor_tap():
+    from lane import linear
+    step = 1e-12
+    time = np.arange(0, 1e-9, step)
+    pulse = 0.7 * np.clip(np.minimum(time / 10e-12, (UI + 10e-12 - time) / 10e-12), 0, 1)
+    # +1 after 0, then 0: the tap takes a quarter of the slices, so 3/4 of the step, then -1/4
+    t, wave = linear.superpose(time, pulse, 0.7, [0, 1, 0, 0], 0.6, post=0.25)
+    at = lambda n: wave[int(round((n * UI + UI / 2) / step))]
+    assert at(1) == pytest.approx(0.35 + 0.75 * 0.3, abs=1e-6)
+    assert at(2) == pytest.approx(0.35 - 0.25 * 0.3, abs=1e-6)
+    assert at(3) == pytest.approx(0.35, abs=1e-6)
+    # held +1: the swing shrinks by the tap twice over
+    t, wave = linear.superpose(time, pulse, 0.7, [1, 1, 1], 0.6, post=0.25)
+    assert at(2) == pytest.approx(0.35 + 0.5 * 0.3, abs=1e-6)
+    # on a channel without ISI the tap only costs height
+    plain = linear.estimate(time, pulse, 0.7, SYMBOLS, 0.6, (20, 104), {"upper": 0.5, "lower": 0.2})
+    tapped = linear.estimate(time, pulse, 0.7, SYMBOLS, 0.6, (20, 104), {"upper": 0.5, "lower": 0.2}, 0.25)
+    assert tapped["upper"]["height"] < plain["upper"]["height"]
+
+
 def test_linear_estimate_rejects_uneven_time():
     from lane import linear
     time = np.array([0, 1e-12, 3e-12, 4e-12])

@@ -76,7 +76,6 @@ def test_leg_resistance_from_ammeter_currents():
     assert table[64] == pytest.approx((800.0, 640.0))
     assert table[29] == pytest.approx((51200.0 / 29, 40960.0 / 29))
     assert table[0] == table[28] == (params.OPEN_LEG_OHM, params.OPEN_LEG_OHM)
-    assert params.zq_from_legs(table) == (64, 51)
 
 
 def test_leg_current_of_the_wrong_sign_fails():
@@ -159,13 +158,16 @@ def code_delay(code):
     return (240 + 6 * (code >> 3) + 3 * ((code >> 2) & 1) + 1.5 * ((code >> 1) & 1) + 0.75 * (code & 1)) * PS
 
 
-def serialiser_waves(symbols, alter=None):
-    """Both rails at serialiser_delay; alter, if given, edits the up rail's list of changes."""
+def serialiser_waves(symbols, alter=None, post_late=0.0):
+    """All four rails at serialiser_delay, the post-cursor rails post_late later; alter, if given,
+    edits the up rail's list of changes."""
     up, dn = pam3.rails(symbols)
+    up_post, dn_post = pam3.rails(deck.post_symbols(symbols))
     time = np.arange(0, deck.SYMBOL0 + len(symbols) * deck.UI + params.TX_LONGEST, 0.5 * PS)
     columns = {}
-    for name, rail in (("v(up)", up), ("v(dn)", dn)):
-        changes = rail_changes(rail, serialiser_delay)
+    for name, rail, late in (("v(up)", up, 0.0), ("v(dn)", dn, 0.0), ("v(up_post)", up_post, post_late),
+                             ("v(dn_post)", dn_post, post_late)):
+        changes = rail_changes(rail, lambda r, n: serialiser_delay(r, n) + late)
         columns[name] = ramps(time, rail[0], alter(changes) if alter and name == "v(up)" else changes)
     return waves.Waves(time, columns)
 
@@ -205,63 +207,101 @@ def test_serialiser_table_per_code_from_both_rails():
         assert table[code] == pytest.approx(code_delay(code), abs=0.01 * PS)
 
 
+def test_serialiser_table_weighs_the_post_rails_by_their_edges():
+    symbols = params.SERIALISER_PATTERN
+    table = params.serialiser_table(serialiser_waves(symbols, post_late=4 * PS), VDD)
+    counts = {code: [0, 0] for code in range(32)}
+    for post, stream in ((0, symbols), (1, deck.post_symbols(symbols))):
+        for rail in pam3.rails(stream):
+            for n in range(params.TX_SETTLE, len(rail)):
+                if rail[n] != rail[n - 1]:
+                    counts[params.rail_key(rail, n)][post] += 1
+    assert all(post > 0 for _, post in counts.values())
+    for code, (main, post) in counts.items():
+        assert table[code] == pytest.approx(code_delay(code) + 4 * PS * post / (main + post), abs=0.01 * PS)
+
+
+def test_serialiser_table_without_the_post_rails_fails():
+    full = serialiser_waves(params.SERIALISER_PATTERN)
+    main_only = waves.Waves(full.time, {name: full[name] for name in ("v(up)", "v(dn)")})
+    with pytest.raises(waves.WaveError):
+        params.serialiser_table(main_only, VDD)
+
+
 def test_serialiser_pattern_that_leaves_a_code_out_fails():
     symbols = [0] * 4 + [1, -1] * 12
     with pytest.raises(params.ParamError, match="without an edge"):
         params.serialiser_table(serialiser_waves(symbols), VDD, symbols)
 
 
-TX_RAIL = 200 * PS
-TX_DELAY = {("a", "up"): 41 * PS, ("a", "down"): 36 * PS, ("b", "up"): 47 * PS, ("b", "down"): 30 * PS}
-GATE_OFFSET = {("pu", 0): -3 * PS, ("pu", 1): -1 * PS, ("pu", 2): 1.5 * PS,
-               ("pd", 0): -2 * PS, ("pd", 1): 2 * PS, ("pd", 2): 2.5 * PS}
+TX_RAIL = {"a": 200 * PS, "b": 200 * PS, "tap_a": 197 * PS, "tap_b": 196 * PS}
+TX_DELAY = {("a", "up"): 41 * PS, ("a", "down"): 36 * PS, ("b", "up"): 47 * PS, ("b", "down"): 30 * PS,
+            ("tap_a", "up"): 44 * PS, ("tap_a", "down"): 33 * PS, ("tap_b", "up"): 39 * PS, ("tap_b", "down"): 35 * PS}
+GATE_OFFSET = {("pu", 0): -3 * PS, ("pu", 1): -1 * PS, ("pu", 2): 1.5 * PS, ("pu", 3): 0.5 * PS,
+               ("pd", 0): -2 * PS, ("pd", 1): 2 * PS, ("pd", 2): 2.5 * PS, ("pd", 3): -0.5 * PS}
+TAP_OFFSET = {("pu", 0): -1 * PS, ("pu", 1): 1 * PS, ("pd", 0): 2 * PS, ("pd", 1): -2 * PS}
 GATE_RAMP = 25 * PS             # 0 to 100%, so 15 ps from 20% to 80%
+GROUP_SCALE = {"a": 1, "b": 2, "tap_a": 1, "tap_b": 3}
 
 
-def gate_offset(half, kind, segment, direction):
-    """Offsets from the mean gate crossing: twice as large on half B, and mirrored when pulling down."""
-    return (1 if half == "a" else 2) * (1 if direction == "up" else -1) * GATE_OFFSET[(kind, segment)]
+def gate_offset(group, kind, segment, direction):
+    """Offsets from the mean gate crossing: scaled per group, and mirrored when pulling down."""
+    table = TAP_OFFSET if group.startswith("tap") else GATE_OFFSET
+    return GROUP_SCALE[group] * (1 if direction == "up" else -1) * table[(kind, segment)]
 
 
 def tx_waves(extra=None, skip=None):
-    """Rails 200 ps after their slots, and every gate TX_DELAY plus its offset after its rail.
+    """Rails TX_RAIL after their slots, and every gate TX_DELAY plus its offset after its rail.
 
-    extra: (half, direction) whose first change after the settling symbols comes 4 ps late;
+    extra: (group, direction) whose first change after the settling symbols comes 4 ps late;
     skip: a gate that leaves out its first change after the settling symbols and the one after it.
     """
     symbols = params.tx_symbols()
-    up, dn = pam3.rails(symbols)
     pull = params.pulls(symbols)
     time = np.arange(0, params.tx_stop(), 0.25 * PS)
     columns = {}
-    for half, name, rail in (("a", "v(xtx.up)", up), ("b", "v(xtx.dn)", dn)):
-        columns[name] = ramps(time, rail[0], rail_changes(rail, lambda r, n: TX_RAIL))
+    for group, (name, rail) in params.group_rails(symbols).items():
+        columns[name] = ramps(time, rail[0], rail_changes(rail, lambda r, n: TX_RAIL[group]))
         changed = [n for n in range(1, len(symbols)) if rail[n] != rail[n - 1]]
-        direction = {n: "up" if pull[half][n] else "down" for n in changed}
+        direction = {n: "up" if pull[group][n] else "down" for n in changed}
         late = None
-        if extra and extra[0] == half:
+        if extra and extra[0] == group:
             late = next(n for n in changed if n >= params.TX_SETTLE and direction[n] == extra[1])
-        for kind in ("pu", "pd"):
-            for segment in range(3):
-                gate = f"{kind}_{half}{segment}"
-                changes = []
-                for n in changed:
-                    at = deck.SYMBOL0 + n * deck.UI + TX_RAIL + TX_DELAY[(half, direction[n])]
-                    at += gate_offset(half, kind, segment, direction[n]) + (4 * PS if n == late else 0.0)
-                    changes.append((at, direction[n] == "down"))
-                if gate == skip:
-                    first = next(k for k, n in enumerate(changed) if n >= params.TX_SETTLE)
-                    del changes[first:first + 2]
-                columns[f"v(xtx.{gate})"] = ramps(time, 1 - pull[half][0], changes, GATE_RAMP)
+        for gate in params.group_gates(group):
+            kind, _, segment = params.gate_parts(gate)
+            changes = []
+            for n in changed:
+                at = deck.SYMBOL0 + n * deck.UI + TX_RAIL[group] + TX_DELAY[(group, direction[n])]
+                at += gate_offset(group, kind, segment, direction[n]) + (4 * PS if n == late else 0.0)
+                changes.append((at, direction[n] == "down"))
+            if gate == skip:
+                first = next(k for k, n in enumerate(changed) if n >= params.TX_SETTLE)
+                del changes[first:first + 2]
+            columns[f"v(xtx.{gate})"] = ramps(time, 1 - pull[group][0], changes, GATE_RAMP)
     return waves.Waves(time, columns)
 
 
-def tx_count(half, direction):
+def tx_count(group, direction):
     symbols = params.tx_symbols()
-    rail = pam3.rails(symbols)[0 if half == "a" else 1]
-    pull = params.pulls(symbols)[half]
+    _, rail = params.group_rails(symbols)[group]
+    pull = params.pulls(symbols)[group]
     return sum(1 for n in range(params.TX_SETTLE, len(symbols))
                if rail[n] != rail[n - 1] and (pull[n] == 1) == (direction == "up"))
+
+
+def test_gate_names_and_groups():
+    assert len(params.GATES) == 2 * (2 * 4 + 2 * 2)
+    assert params.gate_parts("pd_tap_b1") == ("pd", "tap_b", 1)
+    assert params.gate_parts("pu_a3") == ("pu", "a", 3)
+    assert params.group_gates("tap_a") == ["pu_tap_a0", "pu_tap_a1", "pd_tap_a0", "pd_tap_a1"]
+
+
+def test_post_cursor_groups_pull_against_the_previous_symbol():
+    pull = params.pulls([1, 0, -1, -1])
+    # previous symbols 0 (reset), 1, 0, -1: tap half A pulls up while up_post is low, tap half B while
+    # dn_post is high
+    assert list(pull["tap_a"]) == [0, 0, 0, 1]
+    assert list(pull["tap_b"]) == [1, 0, 1, 1]
 
 
 def test_tx_delay_offsets_and_gate_edge():
@@ -269,35 +309,100 @@ def test_tx_delay_offsets_and_gate_edge():
     for key, delay in TX_DELAY.items():
         assert result["delay"][key] == pytest.approx(delay, abs=0.02 * PS)
     assert result["delay_spread"] < 0.05 * PS
-    for half in params.HALVES:
-        for kind, segment in GATE_OFFSET:
-            for direction in ("up", "down"):
-                assert result["offsets"][(half, kind, segment, direction)] == pytest.approx(
-                    gate_offset(half, kind, segment, direction), abs=0.02 * PS)
+    for gate in params.GATES:
+        kind, group, segment = params.gate_parts(gate)
+        for direction in ("up", "down"):
+            assert result["offsets"][(group, kind, segment, direction)] == pytest.approx(
+                gate_offset(group, kind, segment, direction), abs=0.02 * PS)
     assert result["edge"] == pytest.approx(0.6 * GATE_RAMP, abs=0.05 * PS)
-    assert result["rail"] == pytest.approx({"a": TX_RAIL, "b": TX_RAIL}, abs=0.02 * PS)
+    assert result["worst_edge"] == pytest.approx(0.6 * GATE_RAMP, abs=0.05 * PS)
+    assert result["rail"] == pytest.approx(TX_RAIL, abs=0.02 * PS)
 
 
-@pytest.mark.parametrize("key", [("a", "up"), ("b", "down")])
+@pytest.mark.parametrize("key", [("a", "up"), ("b", "down"), ("tap_b", "up")])
 def test_tx_delay_spread_is_the_worst_key_in_either_order(key):
     result = params.tx_figures(tx_waves(extra=key), VDD)
     assert result["delay_spread"] == pytest.approx(4 * PS, abs=0.05 * PS)
     assert result["delay"][key] == pytest.approx(TX_DELAY[key] + 4 * PS / tx_count(*key), abs=0.02 * PS)
 
 
-def test_tx_gate_that_misses_an_edge_fails():
-    with pytest.raises(params.ParamError, match="pd_b1"):
-        params.tx_figures(tx_waves(skip="pd_b1"), VDD)
+@pytest.mark.parametrize("gate", ["pd_b1", "pu_tap_a1"])
+def test_tx_gate_that_misses_an_edge_fails(gate):
+    with pytest.raises(params.ParamError, match=gate):
+        params.tx_figures(tx_waves(skip=gate), VDD)
 
 
-def test_edge_table_adds_each_halfs_own_delay():
+def tx_times(times):
+    """tx figures whose segment times from the slot are the given ones, offsets and delays split
+    so that only their sums matter."""
+    offsets, delay, rail = {}, {}, {}
+    for (group, segment, direction), t in times.items():
+        rail[group] = 100 * PS
+        delay[(group, direction)] = 40 * PS
+        for kind, sign in (("pu", 1), ("pd", -1)):
+            offsets[(group, kind, segment, direction)] = t - 140 * PS + sign * 1 * PS
+    return {"offsets": offsets, "delay": delay, "rail": rail}
+
+
+def test_segment_times_and_skews_known_answers():
+    times = {}
+    for direction in ("up", "down"):
+        for segment in range(4):
+            times[("a", segment, direction)] = (150 + segment) * PS
+            times[("b", segment, direction)] = 148 * PS
+        for segment in range(2):
+            times[("tap_a", segment, direction)] = 149 * PS
+            times[("tap_b", segment, direction)] = 153 * PS
+    # one main segment of half B pulling down 5 ps late
+    times[("b", 2, "down")] = 153 * PS
+    tx = tx_times(times)
+    assert params.segment_times(tx)[("a", 3, "up")] == pytest.approx(153 * PS)
+    skews = params.tx_skews(tx)
+    assert skews["segment"] == pytest.approx(5 * PS)
+    # half A at 151.5 against 148, or 149.25 pulling down
+    assert skews["halves"] == pytest.approx(3.5 * PS)
+    # taps at 151 against main 149.75 pulling up
+    assert skews["tap"] == pytest.approx(1.25 * PS)
+    # tap half B against half A pulling up or down: 153 - 151.5; tap half A against half B up: +1
+    assert skews["twin"] == pytest.approx(1.5 * PS)
+
+
+def test_skews_keep_the_sign_of_the_worst_in_either_direction():
+    times = {(g, s, d): 150 * PS for g in ("a", "b") for s in range(4) for d in ("up", "down")}
+    times.update({(g, s, d): 150 * PS for g in ("tap_a", "tap_b") for s in range(2) for d in ("up", "down")})
+    for late, early in (("up", "down"), ("down", "up")):
+        changed = dict(times)
+        for s in range(2):
+            changed[("tap_a", s, late)] = 152 * PS
+            changed[("tap_b", s, early)] = 146 * PS
+        skews = params.tx_skews(tx_times(changed))
+        assert skews["tap"] == pytest.approx(-2 * PS)
+        assert skews["twin"] == pytest.approx(-4 * PS)
+
+
+def test_edge_table_adds_each_groups_own_delay_and_rail_lag():
     serialiser = {code: code_delay(code) for code in range(32)}
-    table = params.edge_table(serialiser, {"delay": TX_DELAY})
-    # code 5 has the rail rising: half A pulls up, half B down
-    assert table[5] == pytest.approx((code_delay(5) + 41 * PS, code_delay(5) + 30 * PS))
-    # code 10 has it falling: half A pulls down, half B up
-    assert table[10] == pytest.approx((code_delay(10) + 36 * PS, code_delay(10) + 47 * PS))
+    # the tap rails cross 2 ps and 3 ps earlier than the table at every code, the main rails on it
+    keyed = {"a": [(5, code_delay(5)), (10, code_delay(10))], "b": [(12, code_delay(12))],
+             "tap_a": [(5, code_delay(5) - 2 * PS), (9, code_delay(9) - 2 * PS)],
+             "tap_b": [(30, code_delay(30) - 3 * PS)]}
+    table = params.edge_table(serialiser, {"delay": TX_DELAY, "rail_keyed": keyed})
+    # code 5 has the rail rising: half A pulls up, half B down, tap half A down, tap half B up
+    assert table[5] == pytest.approx((code_delay(5) + 41 * PS, code_delay(5) + 30 * PS,
+                                      code_delay(5) - 2 * PS + 33 * PS, code_delay(5) - 3 * PS + 39 * PS))
+    # code 10 has it falling: half A pulls down, half B up, tap half A up, tap half B down
+    assert table[10] == pytest.approx((code_delay(10) + 36 * PS, code_delay(10) + 47 * PS,
+                                       code_delay(10) - 2 * PS + 44 * PS, code_delay(10) - 3 * PS + 35 * PS))
     assert sorted(table) == list(range(32))
+    # worst tap edge against its main half: tap half B at 32 ps against half B's 47 ps on a falling rail
+    assert params.tap_against_main(serialiser, {"delay": TX_DELAY, "rail_keyed": keyed}) == pytest.approx(
+        -15 * PS)
+
+
+def test_rail_lag_missing_for_a_group_fails():
+    serialiser = {code: code_delay(code) for code in range(32)}
+    with pytest.raises(KeyError):
+        params.edge_table(serialiser, {"delay": TX_DELAY, "rail_keyed": {"a": [(5, 0.0)]}})
 
 
 # OUTPUT STAGE
@@ -350,6 +455,23 @@ def test_short_garbled_or_zero_admittance_file_fails(tmp_path):
             params.read_admittance(admittance_file(tmp_path / f"{name}.data", bad))
     with pytest.raises(params.ParamError):
         params.read_admittance(tmp_path / "none.data")
+
+
+def test_stage_ties_off_the_segments_that_code_7_leaves_off():
+    gates = params.stage_gates(7)
+    # 14 main slices a half: TX_200, TX_100 and TX_50 switch, TX_400 and the tap segments do not
+    assert sorted(gates) == sorted(f"{kind}_{half}{segment}" for kind in ("pu", "pd") for half in "ab"
+                                   for segment in (1, 2, 3))
+    lines = params.stage_lines(83, 44, 7, {g: g for g in gates})
+    by_name = {line.split()[0]: line.split() for line in lines}
+    assert by_name["xa3"][1:3] == ["pu_a3", "pd_a3"] and by_name["xa3"][-1] == "slices=8"
+    assert by_name["xa0"][1:3] == [deck.SUPPLY, "0"] and by_name["xa0"][-1] == "slices=1"
+    assert by_name["xtap_b1"][1:3] == [deck.SUPPLY, "0"] and by_name["xtap_b1"][-1] == "slices=2"
+    # PT_800 on with both legs, the others off
+    assert by_name["xt0"][1:3] == ["0", deck.SUPPLY] and by_name["xt1"][1:3] == [deck.SUPPLY, "0"]
+    assert sum(int(line.split()[-1].split("=")[1]) for line in lines) == 51
+    with pytest.raises(KeyError):
+        params.stage_lines(83, 44, 7, {})
 
 
 def test_stage_levels_from_the_legs_at_each_zq_code():
@@ -641,6 +763,28 @@ def test_trim_bits_of_unequal_weight_add_in_effective_units():
     assert table[7] == pytest.approx(rational(7.4, 8.0, 0.03), abs=0.5)
     # m-only interpolation would put code 3 at F(3), 1.6 mV lower
     assert table[3] - rational(3.0, 8.0, 0.03) > 1.5
+
+
+def test_trim_bits_whose_sum_passes_the_next_bit_fall_back_to_the_count_curve():
+    # each lower bit read alone steps 1.5 units' worth more than its weight, so bits 0 to 3 add up
+    # past bit 4; the table must stay monotonic and keep the thresholds read
+    units = [2.5, 3.5, 5.5, 9.5, 16.0]
+    points = {1 << bit: rational(units[bit], 8.0, 0.0) for bit in range(5)}
+    points[31] = rational(32.0, 8.0, 0.0)
+    table = params.side_table(0.0, points, 1, 400.0)
+    assert all(table[c + 1] > table[c] for c in range(31))
+    for count in (1, 2, 4, 8, 16, 31):
+        assert table[count] == pytest.approx(points[count], abs=1e-6)
+    assert table[15] < table[16]
+
+
+def test_trim_bits_whose_sum_passes_the_next_bit_on_the_negative_sign():
+    units = [2.5, 3.5, 5.5, 9.5, 16.0]
+    points = {1 << bit: -rational(units[bit], 8.0, 0.0) for bit in range(5)}
+    points[31] = -rational(32.0, 8.0, 0.0)
+    table = params.side_table(0.0, points, -1, 400.0)
+    assert all(table[c + 1] < table[c] for c in range(31))
+    assert table[16] == pytest.approx(points[16], abs=1e-6)
 
 
 def test_trim_sign_that_runs_away_ends_in_fixed_decisions():

@@ -10,11 +10,19 @@ from pathlib import Path
 FIGURES = {
     "serialiser": [("phase_error_ps", "ps", "at most 3"), ("clock_edge_ps", "ps", "at most 20"),
                    ("setup_margin_ps", "ps", "at least 20"), ("hold_margin_ps", "ps", "at least 20"),
-                   ("out_edge_ps", "ps", ""), ("latency_ps", "ps", ""), ("bit_errors", "", "0")],
+                   ("out_edge_ps", "ps", "at most 20"), ("edge_spread_ps", "ps", "at most 3"),
+                   ("phase_skew_ps", "ps", "at most 3"), ("rise_fall_ps", "ps", ""), ("latency_ps", "ps", ""),
+                   ("bit_errors", "", "0")],
     "driver": [("r_leg_pu_ohm", "ohm", "800 at code 64, tt"), ("r_leg_pd_ohm", "ohm", "800 at code 64, tt"),
                ("zq_code_pu", "", ""), ("zq_code_pd", "", ""), ("pupd_mismatch_cal_pct", "%", "within 2"),
                ("zout_high_ohm", "ohm", "26.67"), ("zout_mid_ohm", "ohm", "26.67"), ("zout_low_ohm", "ohm", "26.67"),
-               ("gate_edge_ps", "ps", "at most 25 at ss")],
+               ("gate_edge_ps", "ps", "at most 25 at ss"), ("gate_edge_worst_ps", "ps", "at most 25 at ss"),
+               ("segment_skew_ps", "ps", "at most 3"), ("half_skew_up_ps", "ps", "within 3"),
+               ("half_skew_down_ps", "ps", "within 3"), ("tap_skew_up_ps", "ps", "within 3"),
+               ("tap_skew_down_ps", "ps", "within 3"), ("swing_ratio_t3", "", "0.571"),
+               ("pad_drain_cap_ff", "fF", ""), ("pad_total_cap_ff", "fF", ""), ("zq_offset_mv", "mV", "near 0"),
+               ("zq_reference_error_mv", "mV", "near 0"), ("zq_resolve_ps", "ps", "at most 900"),
+               ("zq_cal_mismatch_pct", "%", "within 2")],
     "channel": [("loss_4ghz_db", "dB", "4"), ("fext_a1_pct", "%", "at most 1"), ("fext_a2_pct", "%", "at most 1"),
                 ("next_a1_pct", "%", ""), ("echo_pct", "%", "at most 2.5"), ("delay_ps", "ps", ""),
                 ("pulse_error_pct", "%", "")],
@@ -23,6 +31,13 @@ FIGURES = {
                ("fine_step_ps", "ps", "at most 6 at ss"), ("boundary_step_ps", "ps", "at most 8"),
                ("range_ps", "ps", "at least 250 at ff"), ("max_step_ps", "ps", "at most 8"),
                ("nonmonotonic_steps", "", "0")],
+    "delay": [("range_ps", "ps", "at least 125, 250 at ff"), ("max_step_ps", "ps", "at most 8, 6 at ss"),
+              ("nonmonotonic_steps", "", "0"), ("fine_step_max_ps", "ps", ""), ("boundary_step_max_ps", "ps", ""),
+              ("boundary_step_min_ps", "ps", "above 0"), ("code0_ps", "ps", ""), ("code127_ps", "ps", ""),
+              ("ckb_skew_ps", "ps", "at most 3"), ("ckb_max_step_ps", "ps", ""), ("ckb_nonmonotonic_steps", "", ""),
+              ("moves", "", ""), ("runts", "", "0"), ("lost_edges", "", "0"), ("unsettled_moves", "", "0"),
+              ("moves_far", "", ""), ("runts_far", "", "0"), ("lost_edges_far", "", "0"),
+              ("unsettled_moves_far", "", "0"), ("cpu_s", "s", "")],
     "receive": [("latch_to_demux_min_ps", "ps", "at least 50"), ("demux_errors", "", "0"),
                 ("divider_phase_ps", "ps", "125"), ("reset_ok", "", "1")],
     "slicer": [("upper_offset_mv", "mV", ""), ("lower_offset_mv", "mV", ""),
@@ -37,7 +52,8 @@ FIGURES = {
 CORNERS = ("tt", "ss", "ff")
 
 
-FIGURE_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
+# A command bench prints its figures as bench.name.
+FIGURE_LINE = re.compile(r"^\s*(?:[a-z]\w*\.)?([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
 
 
 def read_runs(folder):

@@ -26,6 +26,22 @@ rl5 cl l5 2k
 rl6 cl l6 2k
 xstep h0 h1 h2 h3 h4 h5 h6 l0 l1 l2 l3 l4 l5 l6 steph stepl stepm vdds vss reference_ladder
 
+* WIRE LOADS
+cw_h0 h0 0 {cwire*cspread}
+cw_h1 h1 0 {cwire*cspread}
+cw_h2 h2 0 {cwire*cspread}
+cw_h3 h3 0 {cwire*cspread}
+cw_h4 h4 0 {cwire*cspread}
+cw_h5 h5 0 {cwire*cspread}
+cw_h6 h6 0 {cwire*cspread}
+cw_l0 l0 0 {cwire*cspread}
+cw_l1 l1 0 {cwire*cspread}
+cw_l2 l2 0 {cwire*cspread}
+cw_l3 l3 0 {cwire*cspread}
+cw_l4 l4 0 {cwire*cspread}
+cw_l5 l5 0 {cwire*cspread}
+cw_l6 l6 0 {cwire*cspread}
+
 * STATIC CODES
 * code_h 127 and code_l 0, the final codes of the step
 xend vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss endh endl endm vdd vss reference_ladder

@@ -6,13 +6,13 @@ vck ck_src 0 pulse(0 {vdd} 50p 20p 20p 105p 250p)
 rck ck_src ck 200
 cw_ck ck 0 {cwire*cspread}
 
-* THRESHOLDS, SWING CODE 7, BEHIND THE LADDER IMPEDANCE
+* THRESHOLDS, SWING CODE 7, BEHIND THE LADDER'S OUTPUT RESISTANCE AND DECOUPLING
 vrefh refh_src 0 {0.733*vdd}
-rrefh refh_src vrefh 2k
-cdh vrefh 0 {200f*cspread}
+rrefh refh_src vrefh {1k*rspread}
+cdh vrefh 0 {1.2p*cspread}
 vrefl refl_src 0 {0.267*vdd}
-rrefl refl_src vrefl 2k
-cdl vrefl 0 {200f*cspread}
+rrefl refl_src vrefl {1k*rspread}
+cdl vrefl 0 {1.2p*cspread}
 
 * RECEIVER PADS
 * Each input is a level that the searches move plus a step pattern for the clocked run:

@@ -14,22 +14,23 @@ cpad_t wck_t 0 {200f*cspread}
 cpad_c wck_c 0 {200f*cspread}
 
 * CODE
-* Each bit comes from a logic flop (2 kohm, 20 ps edges). Codes of the high taps are held
-* longer, because a fine change reaches the output only after the whole chain.
+* Each bit comes from a logic flop (2 kohm, 20 ps edges). A new fine code waits up to a period
+* and a half for its window and then passes the whole chain, so each code is held for that and
+* one more period at the slow corner's delay (4 periods at tap 0 up to 7 at tap 15).
 * Sequence: 0 1 2 3 4 5 6 7 8 63 64 72 119 120 127
-vcode0 code0_src 0 pwl(0 {0*vdd} 2100p {0*vdd} 2120p {1*vdd} 2700p {1*vdd} 2720p {0*vdd} 3300p {0*vdd} 3320p {1*vdd} 3900p {1*vdd} 3920p {0*vdd} 4500p {0*vdd} 4520p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 5700p {0*vdd} 5720p {1*vdd} 6300p {1*vdd} 6320p {0*vdd} 6900p {0*vdd} 6920p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 10200p {0*vdd} 10220p {1*vdd} 11300p {1*vdd} 11320p {0*vdd} 12400p {0*vdd} 12420p {1*vdd})
+vcode0 code0_src 0 pwl(0 {0*vdd} 2100p {0*vdd} 2120p {1*vdd} 3100p {1*vdd} 3120p {0*vdd} 4100p {0*vdd} 4120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 6100p {0*vdd} 6120p {1*vdd} 7100p {1*vdd} 7120p {0*vdd} 8100p {0*vdd} 8120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode0 code0_src code0 2k
-vcode1 code1_src 0 pwl(0 {0*vdd} 2700p {0*vdd} 2720p {1*vdd} 3900p {1*vdd} 3920p {0*vdd} 5100p {0*vdd} 5120p {1*vdd} 6300p {1*vdd} 6320p {0*vdd} 6900p {0*vdd} 6920p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 10200p {0*vdd} 10220p {1*vdd} 11300p {1*vdd} 11320p {0*vdd} 12400p {0*vdd} 12420p {1*vdd})
+vcode1 code1_src 0 pwl(0 {0*vdd} 3100p {0*vdd} 3120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 7100p {0*vdd} 7120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode1 code1_src code1 2k
-vcode2 code2_src 0 pwl(0 {0*vdd} 3900p {0*vdd} 3920p {1*vdd} 6300p {1*vdd} 6320p {0*vdd} 6900p {0*vdd} 6920p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 10200p {0*vdd} 10220p {1*vdd} 11300p {1*vdd} 11320p {0*vdd} 12400p {0*vdd} 12420p {1*vdd})
+vcode2 code2_src 0 pwl(0 {0*vdd} 5100p {0*vdd} 5120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode2 code2_src code2 2k
-vcode3 code3_src 0 pwl(0 {0*vdd} 6300p {0*vdd} 6320p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 10200p {1*vdd} 10220p {0*vdd} 11300p {0*vdd} 11320p {1*vdd})
+vcode3 code3_src 0 pwl(0 {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 13100p {0*vdd} 13120p {1*vdd} 14100p {1*vdd} 14120p {0*vdd} 15850p {0*vdd} 15870p {1*vdd})
 rcode3 code3_src code3 2k
-vcode4 code4_src 0 pwl(0 {0*vdd} 6900p {0*vdd} 6920p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 10200p {0*vdd} 10220p {1*vdd})
+vcode4 code4_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd})
 rcode4 code4_src code4 2k
-vcode5 code5_src 0 pwl(0 {0*vdd} 6900p {0*vdd} 6920p {1*vdd} 8000p {1*vdd} 8020p {0*vdd} 10200p {0*vdd} 10220p {1*vdd})
+vcode5 code5_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd})
 rcode5 code5_src code5 2k
-vcode6 code6_src 0 pwl(0 {0*vdd} 8000p {0*vdd} 8020p {1*vdd})
+vcode6 code6_src 0 pwl(0 {0*vdd} 11600p {0*vdd} 11620p {1*vdd})
 rcode6 code6_src code6 2k
 
 * STROBE PATH
@@ -41,7 +42,7 @@ cload_ck ck 0 {8f*cspread}
 cload_ckb ckb 0 {8f*cspread}
 
 .control
-tran 1p 13500p 0 1p uic
+tran 1p 19550p 0 1p uic
 meas tran vfinal find v(vdd) at=1n
 let half = vfinal/2
 
@@ -83,7 +84,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=2450p
+meas tran ckr when v(ck)=$&half rise=1 td=2850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -108,7 +109,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=3050p
+meas tran ckr when v(ck)=$&half rise=1 td=3850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -133,7 +134,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=3650p
+meas tran ckr when v(ck)=$&half rise=1 td=4850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -158,7 +159,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=4250p
+meas tran ckr when v(ck)=$&half rise=1 td=5850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -183,7 +184,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=4850p
+meas tran ckr when v(ck)=$&half rise=1 td=6850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -208,7 +209,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=5450p
+meas tran ckr when v(ck)=$&half rise=1 td=7850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -233,7 +234,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=6050p
+meas tran ckr when v(ck)=$&half rise=1 td=8850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -259,7 +260,7 @@ if skx > skew
 end
 let fstep = (d7 - d0)/7
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=6650p
+meas tran ckr when v(ck)=$&half rise=1 td=9850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -285,7 +286,7 @@ if skx > skew
 end
 let cstep = d8 - d0
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=7750p
+meas tran ckr when v(ck)=$&half rise=1 td=11350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -310,7 +311,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=8850p
+meas tran ckr when v(ck)=$&half rise=1 td=12850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -335,7 +336,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=9950p
+meas tran ckr when v(ck)=$&half rise=1 td=13850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -360,7 +361,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=11050p
+meas tran ckr when v(ck)=$&half rise=1 td=15600p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -385,7 +386,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=12150p
+meas tran ckr when v(ck)=$&half rise=1 td=17350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -410,7 +411,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=13250p
+meas tran ckr when v(ck)=$&half rise=1 td=19100p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12

@@ -119,13 +119,13 @@ module driver_tb;
     expect_edge("+1", 0, 134, 46, 202, 178, 26);
 
     // -1 after +1: half A falls (code 19), half B rises (code 23) and tap half B falls (code 19);
-    // with the table half B comes first
+    // with the table half B comes first. Tap edges take kinds from 144 and the tap columns.
     unit.symbol(2, 4'b0110);
     count("-1", 3);
     if (timed) begin
       expect_edge("-1", 0, 0, 95, 0, 154, 15);
       expect_edge("-1", 1, 0, 77, 0, 159, 4);
-      expect_edge("-1", 2, 0, 79, 0, 162, 1);
+      expect_edge("-1", 2, 0, 223, 0, 163, 1);
     end else begin
       expect_edge("-1", 0, 137, 0, 204, 0, 15);
       expect_edge("-1", 1, 139, 0, 204, 0, 4);
@@ -137,8 +137,8 @@ module driver_tb;
     unit.symbol(3, 4'b1101);
     count("0", 3);
     if (timed) begin
-      expect_edge("0", 0, 0, 126, 0, 138, 4);
-      expect_edge("0", 1, 0, 108, 0, 175, 7);
+      expect_edge("0", 0, 0, 270, 0, 139, 4);
+      expect_edge("0", 1, 0, 252, 0, 176, 7);
       expect_edge("0", 2, 0, 124, 0, 183, 18);
     end else begin
       expect_edge("0", 0, 140, 0, 206, 0, 12);
@@ -149,7 +149,7 @@ module driver_tb;
     // 0 after 0: tap half A alone, code 7
     unit.symbol(0, 4'b1111);
     count("0 after 0", 1);
-    expect_edge("0 after 0", 0, 129, 29, 200, 135, 15);
+    expect_edge("0 after 0", 0, 129, 173, 200, 136, 15);
     unit.symbol(1, 4'b1111);
     count("no change", 0);
 
@@ -174,13 +174,13 @@ module driver_tb;
     // (code 29), each with unequal bits two and three back
     unit.symbol(1, 4'b1010);
     count("+1 after +1", 1);
-    expect_edge("+1 after +1", 0, 135, 47, 202, 178, 23);
+    expect_edge("+1 after +1", 0, 135, 191, 202, 179, 23);
     unit.symbol(2, 4'b1110);
     count("0 after +1", 1);
     expect_edge("0 after +1", 0, 139, 87, 204, 158, 12);
     unit.symbol(3, 4'b1111);
     count("0 after 0", 1);
-    expect_edge("0 after 0", 0, 142, 118, 206, 142, 15);
+    expect_edge("0 after 0", 0, 142, 262, 206, 143, 15);
   endtask
 
   // EDGES THROUGH THE SLICE

@@ -1,0 +1,171 @@
+// The offset calibration between four transistor slicers' decisions and their trim and cal inputs.
+`timescale 1ps / 1ps
+module offset_search #(
+    parameter int SETTLE_WORDS = 1,
+    parameter int COUNT_WORDS  = 1,
+    parameter int REST_PERIODS = 2     // clock periods before the calibration starts
+) (
+    input  logic [5:0]  sense,         // decisions of lcb, ucb, lck, uck, then the ckb and ck read strobes
+    output logic [25:0] drive          // done, trim_lcb, trim_ucb, trim_lck, trim_uck, cal
+);
+
+  // READ STROBES AND DECISIONS
+  logic read_ck, read_ckb;
+  logic [3:0] decision;                // uck, lck, ucb, lcb
+
+  assign read_ck  = sense[0];
+  assign read_ckb = sense[1];
+  assign decision = sense[5:2];
+
+  // WORDS
+  // A word carries one decision of each slicer in all eight of its places, one word a clock
+  // period, so that every trim step costs only a few periods of the transistor slicers.
+  logic [15:0] rx_upper, rx_lower;
+  logic [1:0]  held;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic        cal, busy, finished;
+  logic [5:0]  trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic [3:0]  failed;
+  logic        done = 1'b0;
+  int          period = 0;
+
+  always @(posedge read_ck) begin
+    held <= decision[1:0];
+    clk  <= 1'b1;
+  end
+
+  always @(posedge read_ckb) begin
+    period   <= period + 1;
+    clk      <= 1'b0;
+    rx_upper <= {8{decision[2], held[0]}};
+    rx_lower <= {8{decision[3], held[1]}};
+    if (period == REST_PERIODS - 1) begin
+      rst_n <= 1'b1;
+      start <= 1'b1;
+    end
+    if (busy) start <= 1'b0;
+  end
+
+  // SEARCH
+  offset_calibration #(
+      .SETTLE_WORDS(SETTLE_WORDS),
+      .COUNT_WORDS (COUNT_WORDS)
+  ) calibration (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .start   (start),
+      .abort   (1'b0),
+      .rx_valid(1'b1),
+      .rx_upper(rx_upper),
+      .rx_lower(rx_lower),
+      .cal     (cal),
+      .busy    (busy),
+      .finished(finished),
+      .trim_uck(trim_uck),
+      .trim_lck(trim_lck),
+      .trim_ucb(trim_ucb),
+      .trim_lcb(trim_lcb),
+      .failed  (failed)
+  );
+
+  assign drive = {done, trim_lcb, trim_ucb, trim_lck, trim_uck, cal};
+
+  // RESULT
+  // The codes go to a file in the run folder, because the simulator keeps no output of its own.
+  integer result;
+  string  name;
+
+  always @(posedge read_ckb) begin
+    if (finished && !done) begin
+      done <= 1'b1;
+      if (!$value$plusargs("out_%s", name)) name = "search.txt";
+      result = $fopen(name, "w");
+      $fdisplay(result, "end_ps = %0t", $time);
+      $fdisplay(result, "trim_uck = %0d", trim_uck);
+      $fdisplay(result, "trim_lck = %0d", trim_lck);
+      $fdisplay(result, "trim_ucb = %0d", trim_ucb);
+      $fdisplay(result, "trim_lcb = %0d", trim_lcb);
+      $fdisplay(result, "failed = %0d", failed);
+      $fclose(result);
+    end
+  end
+
+endmodule
+
+
+// A bisection of each of four slicers' thresholds through an input code per slicer.
+module offset_measure #(
+    parameter int REST_PERIODS = 2
+) (
+    input  logic [5:0]  sense,         // as offset_search
+    output logic [31:0] level = 32'd0  // input codes of lcb, ucb, lck, uck, mid code from the first read
+);
+
+  logic read_ck, read_ckb;
+  logic [3:0] decision;
+
+  assign read_ck  = sense[0];
+  assign read_ckb = sense[1];
+  assign decision = sense[5:2];
+
+  // BISECTION
+  // From mid code, which the first read sets, one decision a bit. Deciding each bit on the second
+  // period at its level moved no threshold of 16 trimmed slicers by more than 1 mV.
+  logic [7:0] code_uck = 8'd128, code_lck = 8'd128, code_ucb = 8'd128, code_lcb = 8'd128;
+  logic [3:0] measured = 4'd0;
+  int         bit_ck = 7, bit_ckb = 7;
+  int         period = 0;
+
+  always @(posedge read_ck) begin
+    if (period >= REST_PERIODS && !measured[0]) begin
+      if (decision[0]) code_uck[bit_ck] = 1'b0;
+      if (decision[1]) code_lck[bit_ck] = 1'b0;
+      if (bit_ck == 0) begin
+        measured[1:0] <= 2'b11;
+      end else begin
+        code_uck[bit_ck - 1] = 1'b1;
+        code_lck[bit_ck - 1] = 1'b1;
+        bit_ck <= bit_ck - 1;
+      end
+    end
+    level <= {code_lcb, code_ucb, code_lck, code_uck};
+  end
+
+  always @(posedge read_ckb) begin
+    period <= period + 1;
+    if (period >= REST_PERIODS && !measured[2]) begin
+      if (decision[2]) code_ucb[bit_ckb] = 1'b0;
+      if (decision[3]) code_lcb[bit_ckb] = 1'b0;
+      if (bit_ckb == 0) begin
+        measured[3:2] <= 2'b11;
+      end else begin
+        code_ucb[bit_ckb - 1] = 1'b1;
+        code_lcb[bit_ckb - 1] = 1'b1;
+        bit_ckb <= bit_ckb - 1;
+      end
+    end
+    level <= {code_lcb, code_ucb, code_lck, code_uck};
+  end
+
+  // RESULT
+  integer result;
+  string  name;
+  logic   written = 1'b0;
+
+  always @(posedge read_ckb) begin
+    if (&measured && !written) begin
+      written <= 1'b1;
+      if (!$value$plusargs("out_%s", name)) name = "measure.txt";
+      result = $fopen(name, "w");
+      $fdisplay(result, "end_ps = %0t", $time);
+      $fdisplay(result, "code_uck = %0d", code_uck);
+      $fdisplay(result, "code_lck = %0d", code_lck);
+      $fdisplay(result, "code_ucb = %0d", code_ucb);
+      $fdisplay(result, "code_lcb = %0d", code_lcb);
+      $fclose(result);
+    end
+  end
+
+endmodule

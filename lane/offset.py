@@ -1,0 +1,446 @@
+"""The offset bench: slicer mismatch over fixed seeds, trimmed by the logic's own search."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, deck, spice, waves, zq
+
+ROOT = Path(__file__).resolve().parent.parent
+SEARCH_SOURCES = [ROOT / "benches/blocks/offset_search.sv", ROOT / "rtl/offset_calibration.sv"]
+
+
+class OffsetError(Exception):
+    pass
+
+
+# MISMATCH
+SEEDS = tuple(range(1, 17))
+SIGMA_V = 15e-3
+KIND = {"uck": "upper", "lck": "lower", "ucb": "upper", "lcb": "lower"}
+CELL = {"upper": "slicer_upper", "lower": "slicer_lower"}
+
+
+def subckt_text(netlist_text, name):
+    """Lines of one subcircuit, .subckt to .ends, with continuation lines joined."""
+    joined = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    start = [i for i, line in enumerate(joined) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise OffsetError(f"the netlist holds {len(start)} subcircuits {name}")
+    for end in range(start[0] + 1, len(joined)):
+        if re.match(r"\.ends\b", joined[end], re.I):
+            return joined[start[0]:end + 1]
+        if re.match(r"\.subckt\b", joined[end], re.I):
+            break
+    raise OffsetError(f"subcircuit {name} has no .ends")
+
+
+def transistors(lines):
+    return [line.split()[0] for line in lines[1:-1] if line[:1] in ("N", "n")]
+
+
+def draw_mismatch(seed, cells):
+    """Threshold shifts (V) for every transistor of the four slicers, {slicer: {device: shift}}.
+
+    cells: {kind: device names in netlist order}. The draw order is fixed: slicers in the order of
+    codes.SLICERS, devices in netlist order.
+    """
+    rng = np.random.default_rng(seed)
+    shifts = {}
+    for slicer in codes.SLICERS:
+        names = cells[KIND[slicer]]
+        shifts[slicer] = dict(zip(names, rng.normal(0.0, SIGMA_V, len(names))))
+    return shifts
+
+
+def mismatched_copy(lines, name, shifts):
+    """A copy of a subcircuit under a new name, each transistor with its own delvtrand."""
+    out = []
+    for k, line in enumerate(lines):
+        if k == 0:
+            out.append(re.sub(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", line, flags=re.I))
+        elif k == len(lines) - 1:
+            out.append(f".ends {name}")
+        elif line[:1] in ("N", "n"):
+            device = line.split()[0]
+            body, semicolon, comment = line.partition(";")
+            out.append(f"{body.rstrip()} delvtrand={shifts[device]:.6e}")
+        else:
+            out.append(line)
+    missing = set(shifts) - {line.split()[0] for line in lines[1:-1] if line[:1] in ("N", "n")}
+    if missing:
+        raise OffsetError(f"no transistor {sorted(missing)[0]} in {name}")
+    return out
+
+
+def copy_name(slicer, seed):
+    return f"{CELL[KIND[slicer]]}_{slicer}_{seed}"
+
+
+def mismatched_cells(netlist_text, seed):
+    """Subcircuit text of the four slicers of one seed, each a copy with its own shifts."""
+    lines = {kind: subckt_text(netlist_text, CELL[kind]) for kind in CELL}
+    shifts = draw_mismatch(seed, {kind: transistors(lines[kind]) for kind in CELL})
+    text = []
+    for slicer in codes.SLICERS:
+        text += mismatched_copy(lines[KIND[slicer]], copy_name(slicer, seed), shifts[slicer]) + [""]
+    return "\n".join(text)
+
+
+# SLICERS AROUND THE LADDER
+# Swing code 7 puts the eye centres at 0.733 and 0.267 of vdd, ladder codes 75 and 53.
+CODE_H = 75
+CODE_L = 53
+PERIOD = 2 * deck.UI
+CLOCK_OHM = 200.0
+TRIM_OHM = 1e3                  # flop output behind its wire
+EDGE = 20e-12
+INPUT_OHM = 50.0
+PAD_CAP = 200e-15
+LOAD_CAP = 1e-15                # SR latch input
+READ_DELAY = 95e-12             # clock 50% to the read strobe, after the slow decisions at tt
+SHUNT = 1e9                     # as in the slicer benches, for the unit drains behind off switches
+SEARCH_IMAGE = "offset_search.vvp"
+MEASURE_IMAGE = "offset_measure.vvp"
+LEVEL_STEP = 1e-3               # input step of the bisection, 8 bits around the ideal reference
+
+
+def clock_lines():
+    """ck and ckb at 4 GHz behind the clock tree's resistance, and a read strobe after each."""
+    half = PERIOD / 2
+    rise = 50e-12
+    middle = rise + EDGE / 2
+    lines = [
+        "* CLOCKS",
+        f"vck ck_src 0 pulse(0 {{vdd}} {rise:.4e} {EDGE:.4e} {EDGE:.4e} {half - EDGE:.4e} {PERIOD:.4e})",
+        f"rck ck_src ck {{{CLOCK_OHM}*rspread}}",
+        f"vckb ckb_src 0 pulse({{vdd}} 0 {rise:.4e} {EDGE:.4e} {EDGE:.4e} {half - EDGE:.4e} {PERIOD:.4e})",
+        f"rckb ckb_src ckb {{{CLOCK_OHM}*rspread}}",
+        "cw_ck ck 0 {cwire*cspread}",
+        "cw_ckb ckb 0 {cwire*cspread}",
+        f"vread_ck read_ck 0 pulse(0 {{vdd}} {middle + READ_DELAY - 5e-12:.4e} 10p 10p 40p {PERIOD:.4e})",
+        f"vread_ckb read_ckb 0 pulse(0 {{vdd}} {middle + half + READ_DELAY - 5e-12:.4e} 10p 10p 40p {PERIOD:.4e})",
+    ]
+    return lines
+
+
+def ladder_lines():
+    bits_h = " ".join(deck.tie(b) for b in codes.bits(CODE_H, 7))
+    bits_l = " ".join(deck.tie(b) for b in codes.bits(CODE_L, 7))
+    return [f"xlad {bits_h} {bits_l} vrefh vrefl vmid {deck.SUPPLY} 0 reference_ladder",
+            "cw_vrefh vrefh 0 {cwire*cspread}",
+            "cw_vrefl vrefl 0 {cwire*cspread}"]
+
+
+def slicer_line(slicer, seed, data, trim, cal):
+    """One slicer of rx_slice: the ck or ckb clock, its reference, its trim nets and outputs."""
+    clock = "ck" if slicer.endswith("ck") else "ckb"
+    reference = "vrefh" if KIND[slicer] == "upper" else "vrefl"
+    name = slicer
+    return [f"xs_{name} {data} {reference} {clock} {' '.join(trim)} {cal} s_{name} r_{name} {deck.SUPPLY} 0 "
+            f"{copy_name(slicer, seed)}",
+            f"cs_{name} s_{name} 0 {{{LOAD_CAP}*cspread + cwire*cspread}}",
+            f"cr_{name} r_{name} 0 {{{LOAD_CAP}*cspread + cwire*cspread}}"]
+
+
+# The cosimulation takes the first node of a list as the top bit of its vector.
+SENSED = ["s_lcb", "s_ucb", "s_lck", "s_uck", "read_ckb", "read_ck"]
+DRIVEN = ["done"] + [f"t_{s}{b}" for s in reversed(codes.SLICERS) for b in range(5, -1, -1)] + ["cal"]
+LEVELS = [f"l_{s}{b}" for s in reversed(codes.SLICERS) for b in range(7, -1, -1)]
+
+
+def bridge_lines(vdd, module, image, result):
+    return [
+        # Equal thresholds, so that no bridge output passes through an unknown state: the logic
+        # takes a rise from unknown as a second edge.
+        f".model read adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model write dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={EDGE:.3e} "
+        f"t_fall={EDGE:.3e})",
+        f'.model {module} d_cosim simulation="ivlng" delay=1e-12 sim_args=["{image}" "+out_{result}"]',
+        "aread [" + " ".join(SENSED) + "] [" + " ".join(f"d_{n}" for n in SENSED) + "] read",
+    ]
+
+
+def run_lines(vdd, stop, max_step, data, probes, until_done):
+    return [
+        "",
+        f".options klu rshunt={SHUNT:.0e} method=gear reltol=2e-3",
+        f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
+        ".control",
+    ] + ([f"stop when v(done) > {vdd / 2:.4f}"] if until_done else []) + [
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"wrdata {data} " + " ".join(probes),
+        "echo deck done",
+        ".endc",
+        ".end",
+    ]
+
+
+def search_deck(header, netlist, cells, seed, vdd, stop, max_step):
+    """The four slicers of one seed with the ladder, cal and trim driven by the offset calibration."""
+    lines = [
+        f"julswingslice offset search, seed {seed}",
+        f".include {header}",
+        f".include {netlist}",
+        cells,
+        f"vsup {deck.SUPPLY} 0 {{vdd}}",
+    ] + clock_lines() + ["", "* THRESHOLDS"] + ladder_lines() + [
+        "",
+        "* DATA INPUT, HELD AWAY FROM THE SLICERS BY CAL",
+        "vin in_src 0 {0.5*vdd}",
+        f"rin in_src rx_in {INPUT_OHM}",
+        f"cin rx_in 0 {{{PAD_CAP}*cspread}}",
+        "",
+        "* CALIBRATION",
+    ] + bridge_lines(vdd, "search", SEARCH_IMAGE, f"search_{seed}.txt")
+    lines.append("asearch [" + " ".join(f"d_{n}" for n in SENSED) + "] [" + " ".join(f"d_{n}" for n in DRIVEN)
+                 + "] search")
+    lines.append("awrite [" + " ".join(f"d_{n}" for n in DRIVEN) + "] [" + " ".join(f"{n}_drv" for n in DRIVEN)
+                 + "] write")
+    for n in DRIVEN:
+        lines.append(f"r_{n} {n}_drv {n} {{{TRIM_OHM}*rspread}}")
+        lines.append(f"cw_{n} {n} 0 {{cwire*cspread}}")
+    lines += ["", "* SLICERS"]
+    for slicer in codes.SLICERS:
+        lines += slicer_line(slicer, seed, "rx_in", [f"t_{slicer}{b}" for b in range(6)], "cal")
+    return "\n".join(lines + run_lines(vdd, stop, max_step, f"search_{seed}.data", ["v(done)"], True)) + "\n"
+
+
+def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step):
+    """The four slicers of one seed at fixed trims with cal clear, each on its own input, whose code
+    the bisection moves. trims: {slicer: signed trim}."""
+    centre = {kind: reference_volts(kind, vdd) for kind in CELL}
+    lines = [
+        f"julswingslice offset measurement, seed {seed}",
+        f".include {header}",
+        f".include {netlist}",
+        cells,
+        f"vsup {deck.SUPPLY} 0 {{vdd}}",
+    ] + clock_lines() + ["", "* THRESHOLDS"] + ladder_lines() + ["", "* BISECTION"]
+    lines += bridge_lines(vdd, "measure", MEASURE_IMAGE, f"{name}.txt")
+    lines.append("ameasure [" + " ".join(f"d_{n}" for n in SENSED) + "] [" + " ".join(f"d_{n}" for n in LEVELS)
+                 + "] measure")
+    lines.append("alevel [" + " ".join(f"d_{n}" for n in LEVELS) + "] [" + " ".join(LEVELS) + "] write")
+    lines += ["", "* SLICERS, EACH ON ITS OWN INPUT"]
+    for slicer in codes.SLICERS:
+        weights = " + ".join(f"{1 << b}*v(l_{slicer}{b})" for b in range(8))
+        lines += [
+            f"bin_{slicer} in_{slicer}_src 0 v = {centre[KIND[slicer]]:.6f} + {LEVEL_STEP:.4e}*(({weights})/{vdd:.4f} "
+            f"- 128)",
+            f"rin_{slicer} in_{slicer}_src in_{slicer} {INPUT_OHM}",
+            f"cin_{slicer} in_{slicer} 0 {{{PAD_CAP}*cspread}}",
+        ]
+        trim = [deck.tie(b) for b in codes.trim_bits(trims[slicer])]
+        lines += slicer_line(slicer, seed, f"in_{slicer}", trim, "0")
+    probes = ["v(vrefh)", "v(vrefl)"]
+    return "\n".join(lines + run_lines(vdd, stop, max_step, f"{name}.data", probes, False)) + "\n"
+
+
+def result_name(seed):
+    return f"search_{seed}.txt"
+
+
+def reference_volts(kind, vdd):
+    """Ideal ladder output at the bench's code: 0.5 to 0.9 vdd and 0.1 to 0.5 vdd in 128 steps."""
+    if kind == "upper":
+        return vdd * (0.5 + 0.4 * CODE_H / 128)
+    return vdd * (0.1 + 0.4 * CODE_L / 128)
+
+
+# RUNS
+REST_PERIODS = 2                # as offset_search.sv and offset_measure
+MEASURE_STOP = (REST_PERIODS + 10) * PERIOD
+SEARCH_STOP = 110 * PERIOD      # 33 trim steps of three words, with room to spare
+MAX_STEP = 4e-12                # as the slicer parameter decks; 10 ps collapses the step
+SLOTS = 4
+
+
+def compile_images(run_dir):
+    """The search and the bisection as Icarus images in the run folder."""
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise OffsetError("iverilog is not on the path")
+    for top, image in (("offset_search", SEARCH_IMAGE), ("offset_measure", MEASURE_IMAGE)):
+        result = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(Path(run_dir) / image),
+                                 *map(str, SEARCH_SOURCES)], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise OffsetError(f"iverilog failed on {top}: {result.stderr.strip()}")
+
+
+def read_values(path, names):
+    """`name = integer` lines of a result file; each name must be there exactly once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise OffsetError(f"no result {Path(path).name}: {err}") from None
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(-?\d+)\s*", line)
+        if not match:
+            raise OffsetError(f"{Path(path).name}: unreadable line {line!r}")
+        if match.group(1) in found:
+            raise OffsetError(f"{Path(path).name}: {match.group(1)} given twice")
+        found[match.group(1)] = int(match.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise OffsetError(f"{Path(path).name} lacks {', '.join(missing)}")
+    return found
+
+
+def signed_trim(code):
+    """Sign-magnitude trim code (bit 5 the sign) as a signed count."""
+    if not 0 <= code < 64:
+        raise OffsetError(f"trim code {code} is not six bits")
+    return -(code & 31) if code & 32 else code & 31
+
+
+def threshold_volts(code, centre):
+    """Input threshold from the bisection's final code: between that code's level and the next."""
+    if not 0 < code < 255:
+        raise OffsetError(f"bisection ended at code {code}, the end of its +-128 mV range")
+    return centre + LEVEL_STEP * (code + 0.5 - 128)
+
+
+def offset_mv(threshold, reference):
+    """Offset of a slicer: its threshold less the reference it compares against, in mV."""
+    return 1e3 * (threshold - reference)
+
+
+def mean_reference(path, stop):
+    """Mean ladder outputs over a measurement run, after the rest periods."""
+    try:
+        w = waves.read_wrdata(path, ["v(vrefh)", "v(vrefl)"])
+    except waves.WaveError as err:
+        raise OffsetError(str(err)) from None
+    if w.time[-1] < stop * (1 - 1e-6):
+        raise OffsetError(f"{Path(path).name} ends at {w.time[-1] * 1e12:.1f} ps, before {stop * 1e12:.1f} ps")
+    keep = w.time >= REST_PERIODS * PERIOD
+    return {kind: float(np.trapezoid(w[probe][keep], w.time[keep]) / (w.time[keep][-1] - w.time[keep][0]))
+            for kind, probe in (("upper", "v(vrefh)"), ("lower", "v(vrefl)"))}
+
+
+def measured_offsets(run_dir, name, vdd):
+    """Offsets (mV) of the four slicers from one measurement run."""
+    codes_found = read_values(Path(run_dir) / f"{name}.txt", [f"code_{s}" for s in codes.SLICERS])
+    reference = mean_reference(Path(run_dir) / f"{name}.data", MEASURE_STOP)
+    return {s: offset_mv(threshold_volts(codes_found[f"code_{s}"], reference_volts(KIND[s], vdd)),
+                         reference[KIND[s]]) for s in codes.SLICERS}
+
+
+def search_result(run_dir, seed):
+    found = read_values(Path(run_dir) / f"search_{seed}.txt", [f"trim_{s}" for s in codes.SLICERS] + ["failed"])
+    return {s: signed_trim(found[f"trim_{s}"]) for s in codes.SLICERS}, found["failed"]
+
+
+def worst(values):
+    """Largest magnitude of a list of offsets, whatever their order."""
+    values = list(values)
+    if not values:
+        raise OffsetError("no offsets to take the worst of")
+    return max(abs(v) for v in values)
+
+
+def summary(untrimmed, trimmed):
+    """Figures over every slicer of every seed: {(seed, slicer): mV} before and after trim."""
+    if set(untrimmed) != set(trimmed):
+        raise OffsetError("the untrimmed and trimmed runs cover different slicers")
+    before = np.array([untrimmed[k] for k in sorted(untrimmed)])
+    if len(before) < 2:
+        raise OffsetError("a spread needs at least two slicers")
+    return {
+        "residual_mv": worst(trimmed.values()),
+        "slicers_trimmed": len(trimmed),
+        "untrimmed_sigma_mv": float(np.std(before, ddof=1)),
+        "untrimmed_worst_mv": worst(before),
+        "untrimmed_mean_mv": float(np.mean(before)),
+        "residual_mean_mv": float(np.mean(list(trimmed.values()))),
+    }
+
+
+def slicer_loop(env, run_dir):
+    """Mismatch, search and both measurements over every seed. Returns the figures."""
+    header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    compile_images(run_dir)
+    netlist_text = Path(netlist).read_text()
+    runner = spice.Runner(run_dir, SLOTS)
+    cells = {}
+    try:
+        for seed in SEEDS:
+            cells[seed] = mismatched_cells(netlist_text, seed)
+            runner.submit(f"search_{seed}", lambda scale, c=cells[seed], s=seed:
+                          search_deck(header, netlist, c, s, vdd, SEARCH_STOP, MAX_STEP * scale))
+            runner.submit(f"untrimmed_{seed}", lambda scale, c=cells[seed], s=seed:
+                          measure_deck(header, netlist, c, s, vdd, {n: 0 for n in codes.SLICERS}, f"untrimmed_{s}",
+                                       MEASURE_STOP, MAX_STEP * scale))
+        trims, failures = {}, 0
+        for seed in SEEDS:
+            runner.wait(f"search_{seed}")
+            trims[seed], failed = search_result(run_dir, seed)
+            failures += bin(failed).count("1")
+            runner.submit(f"trimmed_{seed}", lambda scale, c=cells[seed], s=seed:
+                          measure_deck(header, netlist, c, s, vdd, trims[s], f"trimmed_{s}", MEASURE_STOP,
+                                       MAX_STEP * scale))
+        untrimmed, trimmed = {}, {}
+        for seed in SEEDS:
+            for name, into in (("untrimmed", untrimmed), ("trimmed", trimmed)):
+                runner.wait(f"{name}_{seed}")
+                for slicer, value in measured_offsets(run_dir, f"{name}_{seed}", vdd).items():
+                    into[(seed, slicer)] = value
+    finally:
+        runner.stop()
+    figures = summary(untrimmed, trimmed)
+    figures["seeds"] = len(SEEDS)
+    figures["search_failures"] = failures
+    figures["largest_trim"] = max(abs(t) for seed in SEEDS for t in trims[seed].values())
+    figures["cpu_min"] = sum(runner.cpu.values()) / 60
+    return figures, untrimmed, trimmed, trims
+
+
+# BENCH
+def write_table(path, untrimmed, trimmed, trims):
+    lines = ["seed slicer trim untrimmed_mv trimmed_mv"]
+    for seed, slicer in sorted(untrimmed, key=lambda k: (k[0], codes.SLICERS.index(k[1]))):
+        lines.append(f"{seed} {slicer} {trims[seed][slicer]} {untrimmed[(seed, slicer)]:.2f} "
+                     f"{trimmed[(seed, slicer)]:.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise OffsetError(f"not set: {', '.join(missing)}")
+    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[n]).is_file():
+            raise OffsetError(f"{n} names no file: {os.environ[n]}")
+    return {n: os.environ[n] for n in names}
+
+
+def bench():
+    try:
+        env = environment()
+        run_dir = Path(env["SIGNOFF_DIR"]) / "offset"
+        figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir)
+        write_table(run_dir / "slicers.txt", untrimmed, trimmed, trims)
+        figures.update(zq.mismatch_loop(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir,
+                                        float(env["SIGNOFF_VDD"]))[0])
+    except (OffsetError, spice.SpiceError, OSError, ValueError) as err:
+        print(f"offset: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

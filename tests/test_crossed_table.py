@@ -1,0 +1,58 @@
+import pytest
+
+from tools import crossed_table as table
+
+
+def write_run(root, crossing, bench, text, suffix="x_1.0"):
+    corner = dict((name, corner) for name, corner, _ in table.CROSSINGS)[crossing]
+    folder = root / crossing / bench / "spec" / bench / f"{corner}_{suffix}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Circuit: bench\n" + text)
+
+
+def test_each_crossing_lands_in_its_own_column(tmp_path):
+    write_run(tmp_path, "slow_cold", "delay", "range_ps = 180\nmax_step_ps = 6.5\n")
+    write_run(tmp_path, "fast_hot_low", "delay", "range_ps = 140\nmax_step_ps = 9.1\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
+    assert "| max_step_ps | ps | at most 8 | 6.5 | 9.1 | not run | not run |" in text
+    assert "| range_ps | ps | at least 125 | 180 | 140 | not run | not run |" in text
+
+
+def test_figure_not_printed_is_marked(tmp_path):
+    write_run(tmp_path, "slow_cold", "delay", "range_ps = 180\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
+    assert "| runts |  | 0 | not printed | not run |" in text
+
+
+def test_run_with_no_figure_is_failed(tmp_path):
+    write_run(tmp_path, "fast_hot_low", "delay", "ngspice: timestep too small\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
+    assert "| range_ps | ps | at least 125 | not run | run failed | not run | not run |" in text
+
+
+def test_garbled_figure_fails(tmp_path):
+    write_run(tmp_path, "slow_cold", "ladder", "step_mv = 2.7x\n")
+    with pytest.raises(table.TableError):
+        table.collect(tmp_path)
+
+
+def test_two_run_folders_for_one_crossing_fail(tmp_path):
+    write_run(tmp_path, "slow_cold", "ladder", "step_mv = 2.7\n", suffix="temp_0.0")
+    write_run(tmp_path, "slow_cold", "ladder", "step_mv = 2.8\n", suffix="temp_10.0")
+    with pytest.raises(table.TableError):
+        table.collect(tmp_path)
+
+
+def test_no_runs_at_all_fails(tmp_path):
+    assert table.main([str(tmp_path), str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_console_notes_are_listed(tmp_path):
+    write_run(tmp_path, "slow_cold", "ladder", "step_mv = 2.7\n")
+    (tmp_path / "slow_cold.ladder.txt").write_text("ladder ss: ok\ncrossed_corners: rspread not applied\n")
+    (tmp_path / "fast_hot_low.slicer.txt").write_text("slicer ff: the deck exited with 1\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-20", table.run_notes(tmp_path))
+    assert "- slow_cold, ladder: crossed_corners: rspread not applied" in text
+    assert "- fast_hot_low, slicer: slicer ff: the deck exited with 1" in text
+    assert "ladder ss: ok" not in text

@@ -1,0 +1,212 @@
+"""Arithmetic, mismatch copies and result reading of the offset bench, and its search wrapper in Icarus."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lane import offset
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SUBCKT = """* a cell
+.subckt slicer_upper inp inm clk trim0 trim1 trim2 trim3 trim4 trim5 cal outp outn vdd vss
+Nmn_a x inp vss vss nmos_rvt l=20n nfin=2 ; a comment
+Nmp_b x inm vdd vdd pmos_rvt
++ l=20n nfin=1
+
+cw_x x vss {cwire*cspread}
+.ends slicer_upper
+.subckt slicer_lower inp inm clk trim0 trim1 trim2 trim3 trim4 trim5 cal outp outn vdd vss
+Nmp_c y inp vdd vdd pmos_rvt l=20n nfin=2
+.ends slicer_lower
+"""
+
+
+# ARITHMETIC
+def test_offset_is_threshold_less_reference_in_mv():
+    assert offset.offset_mv(0.515, 0.510) == pytest.approx(5.0)
+    assert offset.offset_mv(0.505, 0.510) == pytest.approx(-5.0)
+    assert offset.offset_mv(0.520, 0.510) == pytest.approx(10.0)
+
+
+def test_threshold_lies_half_a_step_above_the_final_code():
+    centre = 0.514
+    assert offset.threshold_volts(128, centre) == pytest.approx(centre + 0.5e-3)
+    assert offset.threshold_volts(100, centre) == pytest.approx(centre - 27.5e-3)
+    assert offset.threshold_volts(200, centre) == pytest.approx(centre + 72.5e-3)
+
+
+@pytest.mark.parametrize("code", [0, 255, 256, -1])
+def test_threshold_at_the_end_of_the_range_fails(code):
+    with pytest.raises(offset.OffsetError):
+        offset.threshold_volts(code, 0.5)
+
+
+def test_sign_magnitude_trim():
+    assert offset.signed_trim(5) == 5
+    assert offset.signed_trim(37) == -5
+    assert offset.signed_trim(63) == -31
+    assert offset.signed_trim(32) == 0
+    with pytest.raises(offset.OffsetError):
+        offset.signed_trim(64)
+
+
+def test_ideal_references():
+    assert offset.reference_volts("upper", 0.7) == pytest.approx(0.7 * (0.5 + 0.4 * 75 / 128))
+    assert offset.reference_volts("lower", 0.7) == pytest.approx(0.7 * (0.1 + 0.4 * 53 / 128))
+
+
+# WORST AND SPREAD
+def test_worst_in_both_orders():
+    assert offset.worst([3.0, -7.0]) == 7.0
+    assert offset.worst([-7.0, 3.0]) == 7.0
+    assert offset.worst([7.0, -3.0]) == 7.0
+    with pytest.raises(offset.OffsetError):
+        offset.worst([])
+
+
+def test_summary_known_answer_in_both_orders():
+    untrimmed = {(1, "uck"): -10.0, (1, "lck"): 10.0, (2, "uck"): 20.0}
+    for trimmed in ({(1, "uck"): 1.0, (1, "lck"): -6.0, (2, "uck"): 2.0},
+                    {(1, "uck"): -6.0, (1, "lck"): 1.0, (2, "uck"): 2.0}):
+        figures = offset.summary(untrimmed, trimmed)
+        assert figures["residual_mv"] == 6.0
+        assert figures["slicers_trimmed"] == 3
+    assert figures["untrimmed_sigma_mv"] == pytest.approx(float(np.std([-10, 10, 20], ddof=1)))
+    assert figures["untrimmed_worst_mv"] == 20.0
+
+
+def test_summary_needs_the_same_slicers():
+    with pytest.raises(offset.OffsetError):
+        offset.summary({(1, "uck"): 1.0, (1, "lck"): 2.0}, {(1, "uck"): 1.0})
+
+
+# MISMATCH
+def test_draw_is_fixed_by_the_seed_and_differs_between_seeds():
+    cells = {"upper": ["Nm1", "Nm2"], "lower": ["Nm3"]}
+    first = offset.draw_mismatch(3, cells)
+    assert first == offset.draw_mismatch(3, cells)
+    assert first != offset.draw_mismatch(4, cells)
+    rng = np.random.default_rng(3)
+    assert first["uck"]["Nm1"] == rng.normal(0.0, offset.SIGMA_V, 2)[0]
+
+
+def test_draw_has_the_sigma():
+    cells = {"upper": [f"N{k}" for k in range(4000)], "lower": ["Nx"]}
+    values = list(offset.draw_mismatch(1, cells)["uck"].values())
+    assert np.std(values) == pytest.approx(offset.SIGMA_V, rel=0.05)
+
+
+def test_copies_carry_a_shift_on_every_transistor():
+    text = offset.mismatched_cells(SUBCKT, 2)
+    for slicer in ("uck", "lck", "ucb", "lcb"):
+        assert f".subckt {offset.copy_name(slicer, 2)} " in text
+        assert f".ends {offset.copy_name(slicer, 2)}" in text
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert len(lines) == 2 * 2 + 2 * 1
+    assert all("delvtrand=" in line for line in lines)
+    assert all("+" not in line.split()[-1] for line in lines)
+    assert any("l=20n nfin=1 delvtrand=" in line for line in lines)
+    assert "; a comment" not in text
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.mismatched_cells(SUBCKT.replace("slicer_lower", "other"), 1)
+
+
+# RESULTS
+def test_result_file_reads(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("end_ps = 100\ntrim_uck = 37\n")
+    assert offset.read_values(path, ["trim_uck"]) == {"end_ps": 100, "trim_uck": 37}
+
+
+@pytest.mark.parametrize("text", ["trim_uck = 3\ntrim_uck = 4\n", "trim_uck = three\n", "end_ps = 1\n",
+                                  "trim_uck 3\n"])
+def test_garbled_or_incomplete_result_fails(tmp_path, text):
+    path = tmp_path / "r.txt"
+    path.write_text(text)
+    with pytest.raises(offset.OffsetError):
+        offset.read_values(path, ["trim_uck"])
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(offset.OffsetError):
+        offset.read_values(tmp_path / "none.txt", ["trim_uck"])
+
+
+def write_wave(path, stop, high=0.5, low=0.2, garble=False):
+    lines = ["time v(vrefh) v(vrefl)"]
+    for t in np.linspace(0, stop, 50):
+        lines.append(f"{t:.6e} {high:.6f} {low:.6f}")
+    if garble:
+        lines[20] = "1e-10 nan 0.2"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mean_reference(tmp_path):
+    path = tmp_path / "m.data"
+    write_wave(path, offset.MEASURE_STOP)
+    assert offset.mean_reference(path, offset.MEASURE_STOP) == {"upper": pytest.approx(0.5),
+                                                                "lower": pytest.approx(0.2)}
+
+
+def test_short_or_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "m.data"
+    write_wave(path, offset.MEASURE_STOP / 2)
+    with pytest.raises(offset.OffsetError):
+        offset.mean_reference(path, offset.MEASURE_STOP)
+    write_wave(path, offset.MEASURE_STOP, garble=True)
+    with pytest.raises(offset.OffsetError):
+        offset.mean_reference(path, offset.MEASURE_STOP)
+    with pytest.raises(offset.OffsetError):
+        offset.mean_reference(tmp_path / "none.data", offset.MEASURE_STOP)
+
+
+def test_measured_offsets_against_the_mean_reference(tmp_path):
+    vdd = 0.7
+    write_wave(tmp_path / "u.data", offset.MEASURE_STOP, high=0.515, low=0.185)
+    (tmp_path / "u.txt").write_text("end_ps = 1\ncode_uck = 130\ncode_lck = 120\ncode_ucb = 128\ncode_lcb = 127\n")
+    found = offset.measured_offsets(tmp_path, "u", vdd)
+    high, low = offset.reference_volts("upper", vdd), offset.reference_volts("lower", vdd)
+    assert found["uck"] == pytest.approx(1e3 * (high + 2.5e-3 - 0.515))
+    assert found["lck"] == pytest.approx(1e3 * (low - 7.5e-3 - 0.185))
+    assert found["lcb"] == pytest.approx(1e3 * (low - 0.5e-3 - 0.185))
+
+
+# DECKS
+def test_decks_name_their_copies_and_images():
+    cells = offset.mismatched_cells(SUBCKT, 5)
+    search = offset.search_deck("h.sp", "n.sp", cells, 5, 0.7, 1e-9, 4e-12)
+    assert search.count("slicer_upper_uck_5") == 3
+    assert "delay=1e-12" in search and offset.SEARCH_IMAGE in search
+    assert "stop when v(done)" in search
+    trims = {"uck": 3, "lck": -2, "ucb": 0, "lcb": 31}
+    measure = offset.measure_deck("h.sp", "n.sp", cells, 5, 0.7, trims, "trimmed_5", 1e-9, 4e-12)
+    assert offset.MEASURE_IMAGE in measure and "+out_trimmed_5.txt" in measure
+    line = next(l for l in measure.splitlines() if l.startswith("xs_lck "))
+    # lck at -2: bit 1 and the sign set
+    assert line.split()[4:10] == ["0", "vddq", "0", "0", "0", "vddq"]
+
+
+# SEARCH WRAPPER
+def test_search_wrapper_finds_the_trims(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        pytest.fail("Icarus is not installed")
+    image = tmp_path / "tb.vvp"
+    sources = [ROOT / "tests/rtl/tb_offset_search.sv", *offset.SEARCH_SOURCES]
+    built = subprocess.run([iverilog, "-g2012", "-s", "tb_offset_search", "-o", str(image), *map(str, sources)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run([vvp, "-n", str(image), "+out_search.txt"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = offset.read_values(tmp_path / "search.txt", ["trim_uck", "trim_lck", "trim_ucb", "trim_lcb", "failed"])
+    # first trim past each offset of -13.3, 7.2, 21.6 and -3.1 mV at 4 mV a code
+    assert [offset.signed_trim(found[f"trim_{s}"]) for s in ("uck", "lck", "ucb", "lcb")] == [4, -2, -6, 1]
+    assert found["failed"] == 0

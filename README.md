@@ -9,11 +9,12 @@ This is a pre-layout design on predictive models. Every circuit is hand-written 
 ## Block diagram
 
 ```
- d_up0..3, d_dn0..3 (2 GHz, from the RTL 16:4 stage)
+ d_up0..3, d_dn0..3, d_up_post0..3, d_dn_post0..3 (2 GHz, from the RTL 16:4 stage)
      |                      ck0..ck270 (tx_clock_buffer)
      v                           |
- serialiser x2 --up/dn--> predriver --> driver_slice x43 --> pad --> channel --> pad (rx_pad)
- (quarter rate 4:1)                    (TX_200/100/50, PT_800..100)   (23.33 ohm, 5 mm package,     |
+ serialiser x4 --up/dn--> predriver --> driver_slice x51 --> pad --> channel --> pad (rx_pad)
+ (quarter rate 4:1)                    (TX_400..50, FFE_400/200,      (23.33 ohm, 5 mm package,     |
+                                        PT_800..100)                                               |
                                                                         30 mm coupled microstrip,  |
                                                                         two aggressors, strobe pair)|
                                                                                                    v
@@ -26,13 +27,13 @@ This is a pre-layout design on predictive models. Every circuit is hand-written 
 | Block | File | What it is |
 |---|---|---|
 | tx_clock_buffer | `circuits/tx_clock_buffer.sp` | two inverters per 2 GHz phase |
-| serialiser | `circuits/serialiser.sp` | quarter-rate 4:1 with C2MOS retiming, one per PAM3 rail |
-| predriver | `circuits/predriver.sp` | segment enables and tapered chains for both halves |
+| serialiser | `circuits/serialiser.sp` | quarter-rate 4:1 with static retiming latches and a NAND tree, one per PAM3 rail |
+| predriver | `circuits/predriver.sp` | segment enables and tapered chains for both halves and both tap halves |
 | driver_slice | `circuits/driver_slice.sp` | 800 ohm pull-up and pull-down legs, seven binary fingers each with its own resistor |
 | pad | `circuits/pad.sp` | 200 fF of pad and ESD |
 | channel | `circuits/channel.sp` | RLGC ladder with skin and dielectric branches, three coupled lines and the strobe pair (`doc/channel.md`) |
 | strobe_receiver | `circuits/strobe_receiver.sp` | differential strobe to CMOS |
-| strobe_delay_line | `circuits/strobe_delay_line.sp` | 16 coarse taps of 8 switched loads, taps switch while both are low |
+| strobe_delay_line | `circuits/strobe_delay_line.sp` | 16 buffered coarse taps, 8 fine codes mixed from two copies of the strobe one stage apart, taps switch while both are low |
 | clock_divider | `circuits/clock_divider.sp` | master-slave divide by 2 with quadrature outputs and reset |
 | reference_ladder | `circuits/reference_ladder.sp` | two 7-bit resistor DACs, 0.5 to 0.9 and 0.1 to 0.5 VDD |
 | slicer_upper, slicer_lower | `circuits/slicer_*.sp` | NMOS and PMOS input StrongARM slicers with signed trim and `cal` |
@@ -47,7 +48,7 @@ The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). 
 
 ## Results
 
-The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner, unless a row names another run. Lane and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The transmitter has no tap segments yet, so the lane's bring-up runs at tap 0 (`+ffe_tap=0 +ffe_tap_retry=0`) and the model bench at the default tap 3 with its retry at tap 2.
+The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner, unless a row names another run. Lane and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). Rows marked tap 0 come from runs before the transmitter had its tap segments, when the lane's bring-up ran at tap 0. The lane now runs the bring-up at the register defaults, tap 3 with its retry at tap 2, as the model bench does.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -64,7 +65,17 @@ The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corn
 | Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.303 UI | 0.263 UI | 0.319 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
 | Energy at full swing (code 8), 60 bits | at most 2.0 pJ/bit at tt | 0.273 pJ/bit | | | met |
-| Output impedance, slicer offset, strobe delay and flow rows | | | | | pending: benches not built |
+| Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 8.59 mV | | | missed |
+| Slicers trimmed, 16 seeds of four (offset) | at least 64 at tt | 64 | | | met |
+| Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 17.5 mV | | | met |
+| Strobe delay range, 128 codes (delay) | at least 125 ps | 400.3 ps | 655.5 ps | 256.4 ps | met |
+| Largest strobe delay step (delay) | at most 8 ps | 4.23 ps | 6.58 ps | 3.31 ps | met |
+| Strobe delay steps that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
+| Runt strobe pulses over the sequencer's moves, end to end and the half-period jump (delay) | 0 | 0 | 2 | 4 | missed at ss and ff |
+| Strobe edges lost over the same moves (delay) | 0 | 0 | 0 | 0 | met |
+| Output impedance and flow rows | | | | | pending: benches not built |
+
+The strobe delay rows come from `signoff sim signoff/julswingslice.toml delay` at each corner on 2026-12-20, on the schematic. Those runs counted runts without the end-to-end and half-period jumps, so the runt figures above are read from the same runs' waves over every move (note Strobe delay line: slow corner, section Figures of the delay bench).
 
 The lane's codes came from the bring-up on the model at tap 0. At tt it loaded delay code 60, ladder codes 58/63 and ZQ codes 64/65, at ss 33, 57/72 and 84/82, and at ff 43, 61/62 and 50/51. The strobe then sat -0.086 UI (tt), -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre. The energy figure is from `signoff run signoff/julswingslice.toml` on 2026-12-19 at the swing code of that time (code 8). The rows not met are in `signoff/pending` with their reasons, and the causes are in `doc/notes/`: at ss the transmitter's edge timing moves with the data by up to 24.6 ps (`model.tx_serialiser_spread_ps`), which costs the lane its width and leaves the model 22.5% and 63.2% off (`doc/notes/model-agreement-slow-corner.md`). With no tap, the ss eye's loss against the linear estimate of the same symbols is 74.8 mV and 0.416 UI.
 

@@ -41,11 +41,11 @@ The driver switches in four groups, each following one rail: half A (up), half B
 | 2 | half B up | half B on dn falling, tap half B on dn_post falling |
 | 3 | half B down | half B on dn rising, tap half B on dn_post rising |
 
-The serialiser's latches keep charge from earlier symbols, so the edge time depends on the rail's history. The table code of a change is
+The edge time is kept per phase, direction and the rail's history, because the first serialiser, which had dynamic nodes, moved its edges with earlier bits. The static serialiser leaves the table nearly flat (note Serialiser: output timing depends on the phase and on the data). The table code of a change is
 
 c = 8 (n mod 4) + 4 r[n] + 2 r[n - 2] + r[n - 3]
 
-with r the group's rail, and the edge comes t_tx(c, half) after the slot, from `tx_timing.txt`. Tap halves take the column of their main half. Without that file every edge comes tx_latency[n mod 4] after the slot. The driver hands each edge to the channel as a kind, 4 c + shape with the table and 128 + 4 (n mod 4) + shape without it, together with the level after it.
+with r the group's rail, and the edge comes t_tx(c, group) after the slot, from `tx_timing.txt`. Each tap half has a column of its own, because its rail comes from a serialiser of its own with a lighter load and its predriver follows the opposite stage pattern. Without that file every edge comes tx_latency[n mod 4] after the slot. The driver hands each edge to the channel as a kind, 4 c + shape for a main half and 144 + 4 c + shape for a tap half with the table, and 128 + 4 (n mod 4) + shape without it, together with the level after it.
 
 The edges of a symbol are put in time order, ties in the group order above, and the level after each is V of the rail state with that edge and the earlier ones applied. So two halves that switch apart pass through the level between them. A change of an enable or ZQ code that moves the level while no rail changes gets an edge of its own at tx_latency[n mod 4], with shape 0 if the level rises and 1 if it falls.
 
@@ -118,7 +118,7 @@ The folder is given as `+params=DIR`. Files are plain text with decimal numbers,
 | `legs.txt` | 128 lines `code r_pu_ohm r_pd_ohm`, legs at VDD/2 |
 | `pulse.txt`, `fext1.txt`, `fext2.txt` | `dt_ps n`, then n volts, the pulse's rising ramp starting at 0 |
 | `steps.txt` (optional) | `dt_ps n`, then n lines of four volts: half A up, half A down, half B up, half B down, each from 0 at its edge |
-| `tx_timing.txt` (optional) | 32 lines `code half_a_ps half_b_ps`, the edge time after the slot |
+| `tx_timing.txt` (optional) | 32 lines `code half_a_ps half_b_ps tap_a_ps tap_b_ps`, the edge time after the slot |
 | `strobe.txt` | 128 lines `code t_ck_ps t_ckb_ps` from a wck edge, with t_ck < t_ckb < t_ck + 250 ps |
 | `ladder.txt` | 128 lines `code vrefh_v vrefl_v` |
 | `trim_upper.txt`, `trim_lower.txt` | 64 lines `trim offset_mv` |
@@ -164,7 +164,6 @@ OUT starts with `time v` and then holds `time_s volts` from A to B ps. The bench
 - Slicers resolve in a fixed time whatever the overdrive, with no metastability, kickback, noise or jitter.
 - The divider, demux and latch outputs move with no delay of their own, and the replica node, comparator and ladder settle at once.
 - The delay line switches cleanly when the coarse rule allows it; glitches within a move are not modelled.
-- The driver counts the post-cursor segments of the plan (TX_400, FFE_400 and FFE_200). `circuits/tx_slice.sp` has no tap or TX_400 segment yet, so that part of the model is checked against the plan's counting only.
 
 ## Tests
 

@@ -36,4 +36,6 @@ Even with the transistor transmitter's own gate times, the model stays at 16.6% 
 - Current edges taken at the level that each half leaves, not at the middle.
 - The cleaner fix is in the serialiser itself. Its history dependence is also the width that the transistors lose at ss, so the mux paths need equal charge at every input (`doc/notes/serialiser-phase-skew.md`).
 
+The serialiser has since been rebuilt without dynamic nodes, and its edge times now move with the data by about 1 ps at every corner (Serialiser: output timing depends on the phase and on the data, section Fix). The lane and model rows have not been rerun with it.
+
 The rows stay pending at ss.

@@ -10,3 +10,38 @@ chain. At ss every chain is now within about 5 ps of its 8-slice counterpart, an
 within 4.5 ps per segment (2.5 ps for segment 2).
 
 Figures from scratch transient runs of the predriver with its slice loads at ss, on the schematic, before the `driver` bench was final.
+
+## With TX_400 and the tap segments
+
+The `driver` bench now prints the skews at the slice gates with every main and tap segment switching (`signoff sim signoff/julswingslice.toml driver`, each corner, 2026-12-20, schematic). The spread of a half's four main segments is 4.80 ps at tt, 4.89 ps at ss and 4.68 ps at ff, against the 3 ps target. In the predriver's own scratch run at ss, half A pulling up puts TX_400 at 44.8 ps and TX_100 at 49.9 ps after the rail, and half B pulling down puts TX_100 at 49.9 ps against 46.2 to 46.8 ps for the others. TX_100's chains are the ones from the sizing above, and TX_400 was matched to TX_200 (Predriver: one-slice segments). The tap segments sit within 0.7 ps of the main segments' mean in both directions at every corner. The resizing tried since is described below, and the row stays open.
+
+## Trim of the early stages
+
+We sized the early stages again in a scratch transient of the whole predriver with its slice loads, 1 kohm rail sources and every segment enabled (schematic, ss and tt, 2026-12-20). A candidate chain was first tried on its own with its slice load, and the sizes were then checked in the whole predriver. The spread below is that of a half's four main segments in the worse direction, and the halves column is half A less half B for the half pulling up and pulling down.
+
+| Step | Change | Spread ss | Spread tt | Halves ss, up / down |
+|---|---|---|---|---|
+| Start | as in the section above | 5.1 ps | 4.9 ps | -4.3 / -0.1 ps |
+| 1 | segment 2 gates widened, TX_400 half A given trims, TX_200 half A pull-up drive 3/3 fins | 2.6 ps | 2.2 ps | -3.1 / 1.7 ps |
+| 2 | larger trims on segment 2 and on TX_400 half A | 1.5 ps | 2.0 ps | -3.0 / 2.0 ps |
+| 3 | final NMOS of half A and final PMOS of half B about a tenth narrower | 1.4 ps | 2.2 ps | -1.3 / 0.2 ps |
+| 4 | as 3, but half A keeps its final stages except in TX_400's pull-up and TX_200's pull-down | 1.5 ps | 2.2 ps | -2.4 / 0.8 ps |
+| 5 | trims as unloaded inverters instead of MOS capacitors, segment 2 trims one fin pair smaller | 1.7 ps | 2.2 ps | -2.1 / 1.1 ps |
+
+A one-fin stage is a coarse step. One more fin in the NOR pulldown of a segment 2 chain moved it by 8 to 9 ps at ss, against the 2 to 4 ps it was late. Those gates were widened (NOR pulldowns to two fins, half B's pull-down NAND to 2/3 fins), and extra gate load on the gate output (the trim) then took back the excess at about 1 ps per PMOS/NMOS fin pair. TX_400 half A, 2 to 3 ps early, got trims of one fin pair on the first node of both chains and on the second node of the pull-up chain. The widened gates raised the rails' input fins to 20/16 (up) and 19/17 (dn), and the tap rail capacitors were raised to match.
+
+Step 2 in the driver bench at ss gave a segment skew of 1.46 ps, but half A less half B pulling down was 3.23 ps, over the 3 ps target, because half A had been slowed in both directions. Narrowing the final NMOS of half A delays its pull-up and speeds its pull-down, and narrowing the final PMOS of half B does the opposite, so step 3 brought the halves to -0.02 and 1.52 ps in the bench at ss. The 20-80% gate edge then reached 24.5 ps on the segment 3 gates and 25.2 ps worst, over the 25 ps limit at ss, from the slower falling edges of half A's large chains. Step 4 kept half B's narrower PMOS and restored half A's final stages where the edge was slow. Its trims were MOS capacitors with drain, source and bulk on a rail.
+
+| Driver bench | Step 4, tt | Step 4, ss | Step 5, tt | Step 5, ss |
+|---|---|---|---|---|
+| segment_skew_ps | 2.032 | 1.555 | 1.921 | 1.647 |
+| half_skew_up_ps | -0.035 | -1.264 | 0.162 | -1.007 |
+| half_skew_down_ps | 2.099 | 2.107 | 2.352 | 2.460 |
+| tap_skew_up_ps | 0.597 | 0.869 | 0.712 | 1.007 |
+| tap_skew_down_ps | -0.070 | 0.184 | 0.057 | 0.348 |
+| gate_edge_ps | 16.37 | 22.14 | 16.38 | 22.15 |
+| gate_edge_worst_ps | 14.86 | 21.84 | 14.86 | 21.77 |
+
+At ff both step 4 and step 5 stopped the driver bench with "Transient op failed, timestep too small" (trouble with node up), after gmin and source stepping. The netlist of the section above, run on the same ff deck, found its operating point and gave 4.68 ps. Replacing the MOS capacitors with inverters did not cure it, and we have not yet found which change leaves the operating point at ff unsolvable. The scratch run at ff also showed a spread of 3.3 ps for step 5 (half B pulling down, TX_400 early), so ff would need one more pass in any case. The netlist therefore keeps the sizes of the section above, and step 5 is kept in the scratch area for the next attempt.
+
+The bench figures come from `signoff sim signoff/julswingslice.toml driver` at each corner on 2026-12-20, schematic, with the step's netlist in place.

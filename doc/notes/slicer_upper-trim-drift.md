@@ -30,9 +30,12 @@ threshold as the slicer bench, so the model does not show this.
 
 ## Fix
 
-Not made yet. The unit gates need to recover within one period, for example through switches a few
-fins wide or from a buffered copy of the reference, and the slicer bench needs the threshold after
-several periods beside the first decision.
+The unit gates now take 8-fin transmission gates from their inputs, still with 10 fF, and each sign
+gates its units from the input of the device that they join (slicer_upper-trim-sign). The slicer
+bench still reads the first decision only. The offset bench reads each threshold on data after
+several clocked periods, and there the trimmed slicers keep a few millivolts of difference between
+the code that calibration finds and the one that cancels the data offset
+(slicer_upper-calibration-against-data).
 
 Figures from scratch runs at ss on the schematic: bisections of the threshold over eleven runs, one
 decision each, with the input behind the line, pad and CDM resistor and the reference behind 1 kohm

@@ -22,9 +22,14 @@ neither the duty change nor ckb's reversals.
 
 ## Fix
 
-Not made yet. The loads need equal pull-up and pull-down strength on mid0 (a stronger PMOS in the
-first inverter), or loads switched by fine code on both edges separately. The strobe bench needs
-ckb's delay per code and ck's high time as figures.
+The loads were replaced by an interpolating fine stage (see the note Strobe delay line: slow
+corner), whose legs have 3 pull-up fins to 2 pull-down fins a unit, so x rises and falls alike. At
+tt ck's high time now stays within 1.1 ps over the fine codes (131.6 to 132.7 ps, against 127.9 ps
+out of the receiver, in a scratch run of the delay bench's deck), and the `delay` bench reads
+ckb's delay at every code: it never steps back at tt, ss or ff, and its largest step is 5.6 ps at
+tt, 8.5 ps at ss and 4.1 ps at ff. At ss ck's high time runs
+from 112.5 ps at tap 15 to 129.3 ps at tap 0, because each chain stage loses about 1 ps of high
+time there.
 
 The model takes t_ck and t_ckb per code from the measured table as they are; the bench refuses a
 t_ck that falls by more than 0.8 ps from one code to the next and counts ckb's reversals.

@@ -12,3 +12,6 @@ down by 0.16 ps. Switches of 1, 2 and 4 fins give 3.0, 6.0 and 11.7 ps. A fine c
 only after the whole chain, about 1 ns after the code at ss for the last tap.
 
 Figures from scratch code-stepping transients of the delay line at tt, on the schematic.
+
+The loads were later replaced by an interpolating fine stage, because their share of the coarse
+step moved from 0.60 at ss to 0.84 at ff (see the note Strobe delay line: slow corner).
