@@ -29,7 +29,7 @@ Findings of the plan review
      - Quantisation and model error eat the 20% selection guard.
      - high
      - Count one ladder code fewer than seen open, use the ladder step at the lowest supply, and hold the model to 10%.
-     - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner: 11.6% and 6.3% at tt, 10.6% and 9.6% at ff, and 22.5% and 63.2% at ss, where the model is not held to 10% yet (``signoff sim signoff/julswingslice.toml lane`` at each corner, code 8 at tap 0, ``doc/notes/model-agreement-slow-corner.md``).
+     -      - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner: 0.46% and 6.4% at tt, 0.21% and 3.8% at ss, 2.70% and 7.6% at ff, inside the 10% target (the sign-off run of ``.ci/run`` on 2026-12-20, schematic, selected code 5 at tap 3).
    * - 4
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
@@ -44,7 +44,7 @@ Findings of the plan review
      - At 0.665 V with 4.8% echo and 2% FEXT, no code clears 72 mV, and the ladder stopped inside the code-8 eyes.
      - high
      - FEXT at most 1% per aggressor with the spacing stated, source within 2.5%, ladders of 0.1 to 0.5 and 0.5 to 0.9 VDD, slicer ranges to match.
-     - Channel bench ``fext_a1_pct``, ``fext_a2_pct`` (0.79% at worst, ff) and ``echo_pct``, the ladder bench's end points (``doc/blocks.md``), and the lane's eye heights at every corner. At ss the lane's eye is 55 mV at code 7, so the row stays pending.
+     -      - Channel bench ``fext_a1_pct``, ``fext_a2_pct`` (0.79% at worst, ff) and ``echo_pct``, the ladder bench's end points (``doc/blocks.md``), and the lane's eye heights at every corner. At ss the lane's smaller eye at the slicer is 115.1 mV and 0.632 UI at the selected code 5 with tap 3 (the sign-off run of ``.ci/run`` on 2026-12-20).
    * - 7
      - Demuxes clocked from one divider output sample inside their latch's transition.
      - high
@@ -54,12 +54,12 @@ Findings of the plan review
      - Nothing holds the model's sampling point to the transistors'.
      - medium
      - The model takes each slicer's sampling instant from a block bench, and the lane prints the eye centre against the codes it used.
-     - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner. In the lane runs at tap 0 the strobe sat -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre, with no symbol error in 84 at either corner.
+     -      - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner. In the sign-off run of ``.ci/run`` on 2026-12-20 the strobe sat -0.081 UI (tt), -0.080 UI (ss) and -0.061 UI (ff) from the transistor eye's centre and the thresholds within 8 mV of the eye centres, with no symbol error in 84 at any corner.
    * - 9
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
      - A 50 CPU-minute ceiling counting the faults' reruns.
-     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. On 2026-12-20 it was 55.8 CPU minutes, above the ceiling, because the block measurements for the model run twice at every corner (about 3 CPU minutes each, in the model bench and in the lane), beside the lane and mirror decks of about 11 CPU minutes a corner (``.ci/run`` on a clean clone).
+     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. In the run of 2026-12-20 the spec check alone took 27.3 minutes of wall time on 8 cores, and the whole of CI is above 30 minutes. The lanes take about 20 CPU minutes a corner, the delay bench 17 to 18 and the offset bench 17.6 with as much again for its fault. The ceiling is not met.
 
 Cases of the second reading
 ---------------------------
@@ -115,9 +115,9 @@ Review of the post-cursor tap
      - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
      - high
      - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
-     - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols (``linear_eye_height_mv``, ``eye_height_loss_mv``). At ss, code 8 at tap 0, the transistors lost 74.8 mV and 0.416 UI against it (``signoff sim signoff/julswingslice.toml lane --corner ss``). The model bench prints the serialiser's spread of edge times within a phase (``model.tx_serialiser_spread_ps``): 15.7 ps at tt and 24.6 ps at ss. The driver bench prints the transmitter's skews at the slice gates at every corner, with the tap segments in (``driver.segment_skew_ps``, ``driver.half_skew_up_ps``, ``driver.tap_skew_up_ps`` and their pulling-down twins, ``doc/blocks.md``): the tap segments sit within 0.7 ps of the main segments' mean, and the main segments spread by 4.9 ps at ss. On the model no code clears at tt or ss even at the default tap, so ``bring_up_failures`` stays pending with the tap circuits.
+     -      - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols with the tap (``linear_eye_height_mv``, ``eye_width_loss_ui``). With the static serialiser (``model.tx_serialiser_spread_ps`` 0.33 to 0.40 ps, against 15.7 and 24.6 ps before) and the tap, the bring-up selects code 5 at tap 3 on its first pass at every corner, and at ss the lane reads 115.1 mV and 0.632 UI against the estimate's 114.7 mV and 0.664 UI (the sign-off run of ``.ci/run`` on 2026-12-20). The driver bench prints the transmitter's skews at every corner: main to tap within 0.7 ps, half A to half B within 2.9 ps, segment to segment 4.7 to 4.9 ps against the 3 ps target (``doc/notes/predriver-segment-delay.md``).
    * - 11
      - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
      - low
      - The energy budget carries 0.08 pJ/bit for the tap.
-     - Pending: the energy bench at full swing with the default tap waits for the tap circuits.
+     - The energy bench at full swing with the default tap (code 8, tap 3) reads 0.333 pJ/bit at tt (the sign-off run of ``.ci/run`` on 2026-12-20), against 0.273 pJ/bit at tap 0 on 2026-12-19.

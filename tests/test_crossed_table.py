@@ -11,23 +11,23 @@ def write_run(root, crossing, bench, text, suffix="x_1.0"):
 
 
 def test_each_crossing_lands_in_its_own_column(tmp_path):
-    write_run(tmp_path, "slow_cold", "delay", "range_ps = 180\nmax_step_ps = 6.5\n")
-    write_run(tmp_path, "fast_hot_low", "delay", "range_ps = 140\nmax_step_ps = 9.1\n")
+    write_run(tmp_path, "slow_cold", "impedance", "zout_min_ohm = 49.5\nzout_max_ohm = 52.6\n")
+    write_run(tmp_path, "fast_hot_low", "impedance", "zout_min_ohm = 44.1\nzout_max_ohm = 51.0\n")
     text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
-    assert "| max_step_ps | ps | at most 8 | 6.5 | 9.1 | not run | not run |" in text
-    assert "| range_ps | ps | at least 125 | 180 | 140 | not run | not run |" in text
+    assert "| zout_max_ohm | ohm | at most 55 | 52.6 | 51 | not run | not run |" in text
+    assert "| zout_min_ohm | ohm | at least 45 | 49.5 | 44.1 | not run | not run |" in text
 
 
 def test_figure_not_printed_is_marked(tmp_path):
-    write_run(tmp_path, "slow_cold", "delay", "range_ps = 180\n")
+    write_run(tmp_path, "slow_cold", "impedance", "zout_min_ohm = 49.5\n")
     text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
-    assert "| runts |  | 0 | not printed | not run |" in text
+    assert "| points |  | at least 24 | not printed | not run |" in text
 
 
 def test_run_with_no_figure_is_failed(tmp_path):
-    write_run(tmp_path, "fast_hot_low", "delay", "ngspice: timestep too small\n")
+    write_run(tmp_path, "fast_hot_low", "impedance", "ngspice: timestep too small\n")
     text = table.table(table.collect(tmp_path), "runs", "2026-12-20")
-    assert "| range_ps | ps | at least 125 | not run | run failed | not run | not run |" in text
+    assert "| zout_min_ohm | ohm | at least 45 | not run | run failed | not run | not run |" in text
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -48,38 +48,38 @@ The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). 
 
 ## Results
 
-The figures below come from `signoff sim signoff/julswingslice.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner, unless a row names another run. Lane and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). Rows marked tap 0 come from runs before the transmitter had its tap segments, when the lane's bring-up ran at tap 0. The lane now runs the bring-up at the register defaults, tap 3 with its retry at tap 2, as the model bench does.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of 2026-12-20 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors (lane) | 0 | 0 | 0 | 0 | met |
 | Symbols compared (lane) | at least 84 | 84 | 84 | 84 | met |
-| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 50 | 51 | met |
-| Upper over lower eye height at the pad, one PRBS7 period (lane) | at least 0.92 | 0.976 | 0.984 | 0.961 | met |
-| Eye height at the slicer input, code 8 at tap 0 (lane) | at least 60 mV at ss | 93.2 mV | 53.5 mV | 114.6 mV | pending at ss |
-| Eye width at the slicer input, code 8 at tap 0 (lane) | at least 0.40 UI at ss | 0.384 UI | 0.152 UI | 0.416 UI | pending at ss |
-| Model against transistors, eye height (lane) | at most 20% | 11.6% | 22.5% | 10.6% | pending at ss |
-| Model against transistors, eye width (lane) | at most 20% | 6.3% | 63.2% | 9.6% | pending at ss |
-| Bring-up time on the model (model) | at most 500 us | 349.6 us | 320.1 us | 163.1 us | met |
-| Bring-up failures on the model (model) | 0 | 1 | 1 | 0 | pending at tt and ss |
-| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.303 UI | 0.263 UI | 0.319 UI | met |
-| Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
-| Energy at full swing (code 8), 60 bits | at most 2.0 pJ/bit at tt | 0.273 pJ/bit | | | met |
+| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 51 | 51 | met |
+| Output impedance after calibration, 8 codes at 3 levels, tap 3 (impedance) | 45 to 55 ohm | 49.90 to 52.10 | 50.23 to 52.64 | 50.08 to 52.22 | met |
+| Upper over lower eye height at the pad, one PRBS7 period (lane) | at least 0.92 | 0.982 | 0.995 | 0.980 | met |
+| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 123.8 mV | 115.1 mV | 129.4 mV | met |
+| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.624 UI | 0.632 UI | 0.632 UI | met |
 | Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 8.59 mV | | | missed |
 | Slicers trimmed, 16 seeds of four (offset) | at least 64 at tt | 64 | | | met |
 | Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 17.5 mV | | | met |
-| Strobe delay range, 128 codes (delay) | at least 125 ps | 400.3 ps | 655.5 ps | 256.4 ps | met |
-| Largest strobe delay step (delay) | at most 8 ps | 4.23 ps | 6.58 ps | 3.31 ps | met |
-| Strobe delay steps that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
-| Runt strobe pulses over the sequencer's moves, end to end and the half-period jump (delay) | 0 | 0 | 2 | 4 | missed at ss and ff |
-| Strobe edges lost over the same moves (delay) | 0 | 0 | 0 | 0 | met |
-| Output impedance and flow rows | | | | | pending: benches not built |
+| Strobe delay range, steps and monotonicity, 128 codes (delay) | at least 125 ps, at most 8 ps, 0 | see below | | | see below |
+| Energy at full swing, code 8 at tap 3, 60 bits (energy) | at most 2.0 pJ/bit at tt | 0.333 pJ/bit | | | met |
+| Bring-up time on the model (model) | at most 500 us | 177.6 us | 161.8 us | 181.9 us | met |
+| Bring-up failures on the model (model) | 0 | 0 | 0 | 0 | met |
+| Model against transistors, eye height (lane) | at most 20% | 0.46% | 0.21% | 2.70% | met |
+| Model against transistors, eye width (lane) | at most 20% | 6.4% | 3.8% | 7.6% | met |
+| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.439 UI | 0.455 UI | 0.471 UI | met |
+| Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
+| Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.0014% | | | met |
+| Flow rows, crosstalk (stretch) | | | | | pending: not built |
 
-The strobe delay rows come from `signoff sim signoff/julswingslice.toml delay` at each corner on 2026-12-20, on the schematic. Those runs counted runts without the end-to-end and half-period jumps, so the runt figures above are read from the same runs' waves over every move (note Strobe delay line: slow corner, section Figures of the delay bench).
+At every corner the bring-up selected swing code 5 at tap 3 on its first pass. It loaded delay code 41, 40 and 82, ladder codes 33/92, 32/93 and 33/93, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.081, -0.080 and -0.061 UI from the transistor eye's centre, and the thresholds within 8 mV of the eye centres. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.06 UI of width and no height. The serialiser's spread of edge times within a phase and direction is 0.33, 0.40 and 0.27 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
-The lane's codes came from the bring-up on the model at tap 0. At tt it loaded delay code 60, ladder codes 58/63 and ZQ codes 64/65, at ss 33, 57/72 and 84/82, and at ff 43, 61/62 and 50/51. The strobe then sat -0.086 UI (tt), -0.088 UI (ss) and -0.063 UI (ff) from the transistor eye's centre. The energy figure is from `signoff run signoff/julswingslice.toml` on 2026-12-19 at the swing code of that time (code 8). The rows not met are in `signoff/pending` with their reasons, and the causes are in `doc/notes/`: at ss the transmitter's edge timing moves with the data by up to 24.6 ps (`model.tx_serialiser_spread_ps`), which costs the lane its width and leaves the model 22.5% and 63.2% off (`doc/notes/model-agreement-slow-corner.md`). With no tap, the ss eye's loss against the linear estimate of the same symbols is 74.8 mV and 0.416 UI.
+The strobe delay rows were not judged in that CI run. The `delay` bench takes 17 to 18 CPU minutes a corner, and under the full load of the sign-off run it did not finish inside the 15 minutes it then had, so its limit is now 45 minutes. Its own runs (`signoff sim signoff/julswingslice.toml delay --corner C`, 2026-12-20, schematic) read a range of 400.3, 655.5 and 256.4 ps, a largest step of 4.23, 6.58 and 3.31 ps and no step that goes back at tt, ss and ff. Over every move (one-tap moves both ways, every coarse boundary crossed both ways, end to end and the half-period jump of case R1) no edge is lost, and the jumps that the sequencer never makes leave 2 runts at ss and 4 at ff (`doc/notes/strobe_delay_line-slow-corner.md`).
 
-`.ci/run` on a clean clone with an empty HOME on 2026-12-20 passed with SIGNOFF OPEN: 314 tests, and 55.8 CPU minutes for the sign-off run, in 20.9 minutes on 8 cores for the whole of CI. That is above the plan's ceiling of 50 CPU minutes. Each lane run costs about 14 CPU minutes (block measurements about 3, lane deck 7.4, mirror deck 3.4) and each model run about 3.5.
+The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The rows not met are in `signoff/pending` with their reasons.
+
+`.ci/run` on a clean clone with an empty HOME on 2026-12-20 ended in SIGNOFF ERROR because of the delay bench's time-out above, with the other rows as in the table: 457 tests passed, and the sign-off run's spec check took 27.3 minutes of wall time. That is above the 30-minute aim for the whole of CI once the build and the faults are counted. The largest users are the lanes (about 20 CPU minutes a corner, of which the lane deck takes 9.3 to 10.5 and the mirror deck 5.1 to 5.9), the delay bench (17 to 18 a corner) and the offset bench with its fault rerun (17.6 each).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 
@@ -103,10 +103,10 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make lane      # the transistor lane at tt, with its eye plot in build/lane_eye_tt.png
-make check     # the tests, then signoff run on signoff/julswingslice.toml, then the pending list
+make check     # the tests beside signoff run on signoff/julswingslice.toml, then the pending list
 ```
 
-`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured. `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`.
+`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured. `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`. Two longer targets are not part of CI: `make wire-loads` reruns the model and the lane at every corner with the wire loads doubled and writes `doc/wire_loads.md`, and `make crossed-corners` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out and writes `doc/crossed_corners.md` (`doc/notes/crossed-corners.md`).
 
 ## Layout of the repository
 

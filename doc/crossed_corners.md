@@ -84,52 +84,42 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 | max_step_ps | ps | at most 8 | not run | not run | not run | not run |
 | nonmonotonic_steps |  | 0 | not run | not run | not run | not run |
 
-## delay
-
-| Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
-|---|---|---|---|---|---|---|
-| range_ps | ps | at least 125 | not run | not run | not run | not run |
-| max_step_ps | ps | at most 8 | not run | not run | not run | not run |
-| nonmonotonic_steps |  | 0 | not run | not run | not run | not run |
-| runts |  | 0 | not run | not run | not run | not run |
-| lost_edges |  | 0 | not run | not run | not run | not run |
-
 ## receive
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| latch_to_demux_min_ps | ps | at least 50 | not run | not run | not run | not run |
-| demux_errors |  | 0 | not run | not run | not run | not run |
-| divider_phase_ps | ps | 125 | not run | not run | not run | not run |
-| reset_ok |  | 1 | not run | not run | not run | not run |
+| latch_to_demux_min_ps | ps | at least 50 | 80.27 | 95.39 | 99.54 | 83.54 |
+| demux_errors |  | 0 | 0 | 0 | 0 | 0 |
+| divider_phase_ps | ps | 125 | 123.5 | 123.7 | 124.1 | 123.2 |
+| reset_ok |  | 1 | 1 | 1 | 1 | 1 |
 
 ## slicer
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| upper_offset_mv | mV |  | not run | not run | not run | not run |
-| lower_offset_mv | mV |  | not run | not run | not run | not run |
-| upper_trim_step1_pos_mv | mV | at most 4 | not run | not run | not run | not run |
-| lower_trim_step1_pos_mv | mV | at most 4 | not run | not run | not run | not run |
-| upper_trim_range_pos_mv | mV | at least 90 | not run | not run | not run | not run |
-| lower_trim_range_neg_mv | mV | at most -90 | not run | not run | not run | not run |
-| upper_resolve_ps | ps | about 60 at ss | not run | not run | not run | not run |
-| lower_resolve_ps | ps | about 60 at ss | not run | not run | not run | not run |
-| kickback_mv | mV | at most 2 | not run | not run | not run | not run |
-| upper_cal_ok |  | 1 | not run | not run | not run | not run |
-| lower_cal_ok |  | 1 | not run | not run | not run | not run |
+| upper_offset_mv | mV |  | 0.06104 | 0.1831 | 0.06104 | 0.06104 |
+| lower_offset_mv | mV |  | 0.06104 | -0.06104 | -0.1831 | 0.06104 |
+| upper_trim_step1_pos_mv | mV | at most 4 | 1.343 | 1.831 | 1.709 | 1.831 |
+| lower_trim_step1_pos_mv | mV | at most 4 | 2.319 | 3.418 | 2.93 | 3.418 |
+| upper_trim_range_pos_mv | mV | at least 90 | 62.87 | 72.88 | 70.43 | 74.22 |
+| lower_trim_range_neg_mv | mV | at most -90 | -57.37 | -82.4 | -70.43 | -82.89 |
+| upper_resolve_ps | ps | about 60 at ss | 42.57 | 28 | 25.15 | 39.23 |
+| lower_resolve_ps | ps | about 60 at ss | 67.4 | 43.68 | 40.23 | 61.14 |
+| kickback_mv | mV | at most 2 | 0.3409 | 0.7643 | 0.5605 | 0.5728 |
+| upper_cal_ok |  | 1 | 1 | 1 | 1 | 1 |
+| lower_cal_ok |  | 1 | 1 | 1 | 1 | 1 |
 
 ## ladder
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| vrefh_min_v | V | 0.5 VDD | not run | not run | not run | not run |
-| vrefh_max_v | V | 0.9 VDD | not run | not run | not run | not run |
-| vrefl_min_v | V | 0.1 VDD | not run | not run | not run | not run |
-| vrefl_max_v | V | 0.5 VDD | not run | not run | not run | not run |
-| step_mv | mV |  | not run | not run | not run | not run |
-| ladder_current_ua | uA |  | not run | not run | not run | not run |
-| kickback_mv | mV | at most 2 | not run | not run | not run | not run |
+| vrefh_min_v | V | 0.5 VDD | 0.3325 | 0.3328 | 0.3675 | 0.3328 |
+| vrefh_max_v | V | 0.9 VDD | 0.5964 | 0.5964 | 0.6592 | 0.5963 |
+| vrefl_min_v | V | 0.1 VDD | 0.06651 | 0.06656 | 0.07349 | 0.06655 |
+| vrefl_max_v | V | 0.5 VDD | 0.3304 | 0.3302 | 0.3653 | 0.33 |
+| step_mv | mV |  | 2.065 | 2.064 | 2.283 | 2.064 |
+| ladder_current_ua | uA |  | 290.9 | 436.6 | 482.4 | 290.9 |
+| kickback_mv | mV | at most 2 | 0.9488 | 1.471 | 1.063 | 1.442 |
 
 ## impedance
 
@@ -142,4 +132,8 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 ## Runs that failed or left a setting out
 
 - fast_passives_high, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it
+- fast_passives_high, receive: crossed_corners: rspread not applied, the deck of receive never uses it
+- fast_passives_high, ladder: crossed_corners: rspread not applied, the deck of ladder never uses it
 - slow_passives_low, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it
+- slow_passives_low, receive: crossed_corners: rspread not applied, the deck of receive never uses it
+- slow_passives_low, ladder: crossed_corners: rspread not applied, the deck of ladder never uses it

@@ -1,0 +1,26 @@
+# Crossed corners
+
+The locked corners pair slow transistors with 110 C, 0.665 V and R and C +20%, and fast ones with
+0 C, 0.735 V and R and C -20%. The specification's ranges allow other pairings, so `make
+crossed-corners` runs each block's shortest bench, and the impedance bench, once at four crossings
+(slow at 0 C, fast at 110 C and 0.665 V, fast with R and C +20%, slow with R and C -20%). The table
+is `doc/crossed_corners.md`, from the runs of 2026-12-20 on the schematic. These runs are not part
+of CI, and the locked corners are unchanged.
+
+## What the crossings showed
+
+- Serialiser, channel, receive path and output impedance hold their targets and rows at every
+  crossing. The impedance reads 50.02 to 53.61 ohm, the highest with slow transistors and R and C
+  -20% (code 8 at the middle level), inside the 45 to 55 ohm row.
+- The slicers miss the same two design targets as at the locked corners and nothing more. The trim
+  range stays short of +/-90 mV (57 to 83 mV), and the lower slicer resolves 10 mV in 67.4 ps when
+  slow and cold against the plan's 60 ps (69.9 ps at ss).
+- No block stopped working, so no crossing became a row of the project's own configuration.
+
+## What the crossings could not set
+
+`signoff sim --at` refuses a parameter that the deck's own text never uses. The serialiser bench
+has no resistor at all, and the receive and ladder benches reach their resistors only inside the
+cells, so these three ran the two passive crossings with `cspread` alone. For the serialiser this
+changes nothing. The ladder's thresholds are ratios of its resistors and do not move with a common
+`rspread`, and its settling was not checked at those two crossings.
