@@ -106,20 +106,7 @@ def stop_time(steps):
 
 # DECK
 def code_lines(steps):
-    lines = []
-    times = change_times(steps)
-    for bit in range(7):
-        level = (steps[0].code >> bit) & 1
-        points = [(0.0, level)]
-        for t, step in zip(times[1:], steps[1:]):
-            new = (step.code >> bit) & 1
-            if new != level:
-                points += [(t, level), (t + deck.DATA_EDGE, new)]
-                level = new
-        text = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
-        lines.append(f"vdly{bit} dly{bit}_src 0 pwl({text})")
-        lines.append(f"rdly{bit} dly{bit}_src dly{bit} {deck.DATA_SOURCE_OHM}")
-    return lines
+    return params.delay_code_sources([step.code for step in steps], change_times(steps)[1:])
 
 
 def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):

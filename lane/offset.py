@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, deck, spice, waves, zq
+from . import codes, deck, params, spice, waves, zq
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_SOURCES = [ROOT / "benches/blocks/offset_search.sv", ROOT / "rtl/offset_calibration.sv"]
@@ -176,17 +176,7 @@ def run_lines(vdd, stop, max_step, data, probes, until_done):
         "",
         f".options klu rshunt={SHUNT:.0e} method=gear reltol=2e-3",
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
-        ".control",
-    ] + ([f"stop when v(done) > {vdd / 2:.4f}"] if until_done else []) + [
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {data} " + " ".join(probes),
-        "echo deck done",
-        ".endc",
-        ".end",
-    ]
+    ] + params.control_lines(probes, data, [f"stop when v(done) > {vdd / 2:.4f}"] if until_done else [])
 
 
 def search_deck(header, netlist, cells, seed, vdd, stop, max_step):

@@ -355,10 +355,11 @@ def bench_lines(symbols):
     return lines + deck.transmit_sources(symbols)
 
 
-def control_lines(probes, data):
+def control_lines(probes, data, before_run=()):
     """Runs the analysis and writes the probes to the data file."""
     return [
         ".control",
+        *before_run,
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -1009,6 +1010,24 @@ def strobe_probes():
             + [f"v(xdly.tap{j})" for j in range(16)])
 
 
+def delay_code_sources(codes, changes):
+    """Sources of the seven delay code bits behind the logic's flop resistance: codes[0] from the
+    start, and codes[k] from changes[k - 1] on."""
+    lines = []
+    for bit in range(7):
+        level = (codes[0] >> bit) & 1
+        points = [(0.0, level)]
+        for t, code in zip(changes, codes[1:]):
+            new = (code >> bit) & 1
+            if new != level:
+                points += [(t, level), (t + deck.DATA_EDGE, new)]
+                level = new
+        text = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
+        lines.append(f"vdly{bit} dly{bit}_src 0 pwl({text})")
+        lines.append(f"rdly{bit} dly{bit}_src dly{bit} {deck.DATA_SOURCE_OHM}")
+    return lines
+
+
 def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
     lines = [
         "julswingslice strobe path with the delay code stepped",
@@ -1039,18 +1058,7 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
         "",
         "* DELAY CODE FROM THE LOGIC'S FLOPS, CHANGED IN CK_RCV'S LOW PHASE",
     ]
-    changes = wck_edges(len(schedule))[:-1] + CODE_CHANGE
-    for bit in range(7):
-        level = (schedule[0] >> bit) & 1
-        points = [(0.0, level)]
-        for t, code in zip(changes, schedule[1:]):
-            new = (code >> bit) & 1
-            if new != level:
-                points += [(t, level), (t + deck.DATA_EDGE, new)]
-                level = new
-        text = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
-        lines.append(f"vdly{bit} dly{bit}_src 0 pwl({text})")
-        lines.append(f"rdly{bit} dly{bit}_src dly{bit} {deck.DATA_SOURCE_OHM}")
+    lines += delay_code_sources(schedule, wck_edges(len(schedule))[:-1] + CODE_CHANGE)
     lines += [
         "",
         "* RECEIVER AND DELAY LINE",
