@@ -59,7 +59,7 @@ Findings of the plan review
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
      - A 50 CPU-minute ceiling counting the faults' reruns.
-     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. In the run of 2026-12-20 the spec check alone took 27.3 minutes of wall time on 8 cores, and the whole of CI is above 30 minutes. The lanes take about 20 CPU minutes a corner, the delay bench 17 to 18 and the offset bench 17.6 with as much again for its fault. The ceiling is not met.
+     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. In the run of 2026-12-20 the sign-off run took 167.4 CPU minutes, and the whole of CI 37.6 minutes on 8 cores. The lanes take about 20 CPU minutes a corner, the delay bench 17 to 18 and the offset bench 17.6 with as much again for its fault. The ceiling is not met.
 
 Cases of the second reading
 ---------------------------

@@ -79,7 +79,7 @@ The strobe delay rows were not judged in that CI run. The `delay` bench takes 17
 
 The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The rows not met are in `signoff/pending` with their reasons.
 
-`.ci/run` on a clean clone with an empty HOME on 2026-12-20 ended in SIGNOFF ERROR because of the delay bench's time-out above, with the other rows as in the table: 457 tests passed, and the sign-off run's spec check took 27.3 minutes of wall time. That is above the 30-minute aim for the whole of CI once the build and the faults are counted. The largest users are the lanes (about 20 CPU minutes a corner, of which the lane deck takes 9.3 to 10.5 and the mirror deck 5.1 to 5.9), the delay bench (17 to 18 a corner) and the offset bench with its fault rerun (17.6 each).
+`.ci/run` on a clean clone with an empty HOME on 2026-12-20 ended in SIGNOFF FAIL after 37.6 minutes on 8 cores, with 167.4 CPU minutes for the sign-off run and 457 tests passed. The delay rows had no value because of the time-out above, and the planted `slicer_trim_weight` fault could catch nothing because its row already fails without it. Both are now in the configuration and `signoff/pending`, but that configuration has not yet been through a whole CI run. The run is above the 30-minute aim. The largest users are the lanes (about 20 CPU minutes a corner, of which the lane deck takes 9.3 to 10.5 and the mirror deck 5.1 to 5.9), the delay bench (17 to 18 a corner) and the offset bench with its fault rerun (17.6 each, `doc/notes/ci-run-time.md`). The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures.
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

@@ -1,6 +1,6 @@
 # CI: the delay bench's time-out and the run time of the sign-off
 
-The sign-off run of `.ci/run` on a clean clone on 2026-12-20 ended in SIGNOFF ERROR. Every
+The sign-off run of `.ci/run` on a clean clone on 2026-12-20 ended in SIGNOFF FAIL after 37.6 minutes (167.4 CPU minutes for the sign-off run). Every
 strobe delay row read "the command of bench delay had not finished after 15 minutes" at tt, ss
 and ff, and the spec check took 27.3 minutes of wall time on 8 cores before the faults ran. Every
 other row came out as listed in the README.
