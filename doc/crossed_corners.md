@@ -33,28 +33,28 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| r_leg_pu_ohm | ohm | 800 at code 64, tt | not run | not run | not run | not run |
-| r_leg_pd_ohm | ohm | 800 at code 64, tt | not run | not run | not run | not run |
-| zq_code_pu |  |  | not run | not run | not run | not run |
-| zq_code_pd |  |  | not run | not run | not run | not run |
-| pupd_mismatch_cal_pct | % | within 2 | not run | not run | not run | not run |
-| zout_high_ohm | ohm | 26.67 | not run | not run | not run | not run |
-| zout_mid_ohm | ohm | 26.67 | not run | not run | not run | not run |
-| zout_low_ohm | ohm | 26.67 | not run | not run | not run | not run |
-| gate_edge_ps | ps | at most 25 at ss | not run | not run | not run | not run |
-| gate_edge_worst_ps | ps | at most 25 at ss | not run | not run | not run | not run |
-| segment_skew_ps | ps | at most 3 | not run | not run | not run | not run |
-| half_skew_up_ps | ps | within 3 | not run | not run | not run | not run |
-| half_skew_down_ps | ps | within 3 | not run | not run | not run | not run |
-| tap_skew_up_ps | ps | within 3 | not run | not run | not run | not run |
-| tap_skew_down_ps | ps | within 3 | not run | not run | not run | not run |
-| swing_ratio_t3 |  | 0.571 | not run | not run | not run | not run |
-| pad_drain_cap_ff | fF |  | not run | not run | not run | not run |
-| pad_total_cap_ff | fF |  | not run | not run | not run | not run |
-| zq_offset_mv | mV | near 0 | not run | not run | not run | not run |
-| zq_reference_error_mv | mV | near 0 | not run | not run | not run | not run |
-| zq_resolve_ps | ps | at most 900 | not run | not run | not run | not run |
-| zq_cal_mismatch_pct | % | within 2 | not run | not run | not run | not run |
+| r_leg_pu_ohm | ohm | 800 at code 64, tt | not printed | 673.8 | not printed | not run |
+| r_leg_pd_ohm | ohm | 800 at code 64, tt | not printed | 675.4 | not printed | not run |
+| zq_code_pu |  |  | not printed | 54 | not printed | not run |
+| zq_code_pd |  |  | not printed | 55 | not printed | not run |
+| pupd_mismatch_cal_pct | % | within 2 | not printed | 1.593 | not printed | not run |
+| zout_high_ohm | ohm | 26.67 | not printed | 26.32 | not printed | not run |
+| zout_mid_ohm | ohm | 26.67 | not printed | 27.09 | not printed | not run |
+| zout_low_ohm | ohm | 26.67 | not printed | 25.97 | not printed | not run |
+| gate_edge_ps | ps | at most 25 at ss | not printed | 16.51 | not printed | not run |
+| gate_edge_worst_ps | ps | at most 25 at ss | not printed | 14.17 | not printed | not run |
+| segment_skew_ps | ps | at most 3 | not printed | 5.347 | not printed | not run |
+| half_skew_up_ps | ps | within 3 | not printed | -0.2114 | not printed | not run |
+| half_skew_down_ps | ps | within 3 | not printed | 1.727 | not printed | not run |
+| tap_skew_up_ps | ps | within 3 | not printed | -0.4387 | not printed | not run |
+| tap_skew_down_ps | ps | within 3 | not printed | -0.8788 | not printed | not run |
+| swing_ratio_t3 |  | 0.571 | not printed | 0.5773 | not printed | not run |
+| pad_drain_cap_ff | fF |  | not printed | 288.5 | not printed | not run |
+| pad_total_cap_ff | fF |  | not printed | 448.5 | not printed | not run |
+| zq_offset_mv | mV | near 0 | not printed | -0.03125 | not printed | not run |
+| zq_reference_error_mv | mV | near 0 | not printed | 0.125 | not printed | not run |
+| zq_resolve_ps | ps | at most 900 | not printed | 50.88 | not printed | not run |
+| zq_cal_mismatch_pct | % | within 2 | not printed | 1.585 | not printed | not run |
 
 ## channel
 
@@ -72,17 +72,17 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| dcd_ps | ps | at most 3 | not run | not run | not run | not run |
-| skew_ps | ps | at most 3 | not run | not run | not run | not run |
-| delay_code0_ps | ps |  | not run | not run | not run | not run |
-| delay_code64_ps | ps |  | not run | not run | not run | not run |
-| delay_code127_ps | ps |  | not run | not run | not run | not run |
-| coarse_step_ps | ps |  | not run | not run | not run | not run |
-| fine_step_ps | ps | at most 6 at ss | not run | not run | not run | not run |
-| boundary_step_ps | ps | at most 8 | not run | not run | not run | not run |
-| range_ps | ps | at least 250 at ff | not run | not run | not run | not run |
-| max_step_ps | ps | at most 8 | not run | not run | not run | not run |
-| nonmonotonic_steps |  | 0 | not run | not run | not run | not run |
+| dcd_ps | ps | at most 3 | 1.692 | 1.892 | 0.09 | run failed |
+| skew_ps | ps | at most 3 | 2.28 | 1.34 | 1.16 | run failed |
+| delay_code0_ps | ps |  | 207.5 | 131.8 | 121.1 | run failed |
+| delay_code64_ps | ps |  | 515.7 | 293.2 | 288.4 | run failed |
+| delay_code127_ps | ps |  | 818.1 | 451.5 | 452.8 | run failed |
+| coarse_step_ps | ps |  | 38.67 | 20.62 | 21.31 | run failed |
+| fine_step_ps | ps | at most 6 at ss | 5.848 | 2.692 | 2.963 | run failed |
+| boundary_step_ps | ps | at most 8 | 5.503 | 3.596 | 3.356 | run failed |
+| range_ps | ps | at least 250 at ff | 610.6 | 319.6 | 331.6 | run failed |
+| max_step_ps | ps | at most 8 | 5.848 | 3.596 | 3.356 | run failed |
+| nonmonotonic_steps |  | 0 | 0 | 0 | 0 | run failed |
 
 ## receive
 
@@ -131,7 +131,9 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 ## Runs that failed or left a setting out
 
+- slow_cold, driver: driver ss temp=0.0: the command of bench driver exited with 1: driver bench failed: driver.log: Error: Transient op failed, timestep too small; see build/crossed/slow_cold/driver/spec/driver/ss_temp_0.0/command.log
 - fast_passives_high, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it
+- fast_passives_high, strobe: crossed_corners: rspread not applied, the deck of strobe never uses it
 - fast_passives_high, receive: crossed_corners: rspread not applied, the deck of receive never uses it
 - fast_passives_high, ladder: crossed_corners: rspread not applied, the deck of ladder never uses it
 - slow_passives_low, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it

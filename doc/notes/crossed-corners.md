@@ -15,7 +15,16 @@ of CI, and the locked corners are unchanged.
 - The slicers miss the same two design targets as at the locked corners and nothing more. The trim
   range stays short of +/-90 mV (57 to 83 mV), and the lower slicer resolves 10 mV in 67.4 ps when
   slow and cold against the plan's 60 ps (69.9 ps at ss).
-- No block stopped working, so no crossing became a row of the project's own configuration.
+- The strobe receiver and delay line hold their targets at the crossings that ran: duty-cycle
+  distortion 0.1 to 1.9 ps, ck to ckb skew 1.2 to 2.3 ps, largest step 3.4 to 5.8 ps, no step back,
+  and a range of 320 to 611 ps.
+- The driver bench stopped at slow and cold with "Transient op failed, timestep too small": its
+  deck found no operating point for the predriver and output stage at ss and 0 C. The same deck
+  runs at the three locked corners and at fast, hot and low supply, where the calibration loads
+  codes 54 and 55 and the segment skew is 5.3 ps (4.7 to 4.9 ps at the locked corners, against the
+  3 ps target). The lane starts from rest with the supply ramping and is not affected, but the
+  crossing was not run on the lane, and the bench's start is not mended yet. It is listed here
+  rather than kept as a row, because no row of the specification reads the driver bench.
 
 ## What the crossings could not set
 
