@@ -33,28 +33,28 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| r_leg_pu_ohm | ohm | 800 at code 64, tt | not printed | 673.8 | not printed | not run |
-| r_leg_pd_ohm | ohm | 800 at code 64, tt | not printed | 675.4 | not printed | not run |
-| zq_code_pu |  |  | not printed | 54 | not printed | not run |
-| zq_code_pd |  |  | not printed | 55 | not printed | not run |
-| pupd_mismatch_cal_pct | % | within 2 | not printed | 1.593 | not printed | not run |
-| zout_high_ohm | ohm | 26.67 | not printed | 26.32 | not printed | not run |
-| zout_mid_ohm | ohm | 26.67 | not printed | 27.09 | not printed | not run |
-| zout_low_ohm | ohm | 26.67 | not printed | 25.97 | not printed | not run |
-| gate_edge_ps | ps | at most 25 at ss | not printed | 16.51 | not printed | not run |
-| gate_edge_worst_ps | ps | at most 25 at ss | not printed | 14.17 | not printed | not run |
-| segment_skew_ps | ps | at most 3 | not printed | 5.347 | not printed | not run |
-| half_skew_up_ps | ps | within 3 | not printed | -0.2114 | not printed | not run |
-| half_skew_down_ps | ps | within 3 | not printed | 1.727 | not printed | not run |
-| tap_skew_up_ps | ps | within 3 | not printed | -0.4387 | not printed | not run |
-| tap_skew_down_ps | ps | within 3 | not printed | -0.8788 | not printed | not run |
-| swing_ratio_t3 |  | 0.571 | not printed | 0.5773 | not printed | not run |
-| pad_drain_cap_ff | fF |  | not printed | 288.5 | not printed | not run |
-| pad_total_cap_ff | fF |  | not printed | 448.5 | not printed | not run |
-| zq_offset_mv | mV | near 0 | not printed | -0.03125 | not printed | not run |
-| zq_reference_error_mv | mV | near 0 | not printed | 0.125 | not printed | not run |
-| zq_resolve_ps | ps | at most 900 | not printed | 50.88 | not printed | not run |
-| zq_cal_mismatch_pct | % | within 2 | not printed | 1.585 | not printed | not run |
+| r_leg_pu_ohm | ohm | 800 at code 64, tt | not printed | 673.8 | not printed | 813.2 |
+| r_leg_pd_ohm | ohm | 800 at code 64, tt | not printed | 675.4 | not printed | 779.8 |
+| zq_code_pu |  |  | not printed | 54 | not printed | 66 |
+| zq_code_pd |  |  | not printed | 55 | not printed | 64 |
+| pupd_mismatch_cal_pct | % | within 2 | not printed | 1.593 | not printed | 1.041 |
+| zout_high_ohm | ohm | 26.67 | not printed | 26.32 | not printed | 25.74 |
+| zout_mid_ohm | ohm | 26.67 | not printed | 27.09 | not printed | 28.18 |
+| zout_low_ohm | ohm | 26.67 | not printed | 25.97 | not printed | 25.58 |
+| gate_edge_ps | ps | at most 25 at ss | not printed | 16.51 | not printed | 21.38 |
+| gate_edge_worst_ps | ps | at most 25 at ss | not printed | 14.17 | not printed | 18.82 |
+| segment_skew_ps | ps | at most 3 | not printed | 5.347 | not printed | 5.918 |
+| half_skew_up_ps | ps | within 3 | not printed | -0.2114 | not printed | -1.524 |
+| half_skew_down_ps | ps | within 3 | not printed | 1.727 | not printed | 1.958 |
+| tap_skew_up_ps | ps | within 3 | not printed | -0.4387 | not printed | -0.6503 |
+| tap_skew_down_ps | ps | within 3 | not printed | -0.8788 | not printed | -0.9089 |
+| swing_ratio_t3 |  | 0.571 | not printed | 0.5773 | not printed | 0.5873 |
+| pad_drain_cap_ff | fF |  | not printed | 288.5 | not printed | 293.3 |
+| pad_total_cap_ff | fF |  | not printed | 448.5 | not printed | 453.3 |
+| zq_offset_mv | mV | near 0 | not printed | -0.03125 | not printed | -0.0625 |
+| zq_reference_error_mv | mV | near 0 | not printed | 0.125 | not printed | 0.09375 |
+| zq_resolve_ps | ps | at most 900 | not printed | 50.88 | not printed | 76.07 |
+| zq_cal_mismatch_pct | % | within 2 | not printed | 1.585 | not printed | 1.056 |
 
 ## channel
 
@@ -72,17 +72,17 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| dcd_ps | ps | at most 3 | 1.692 | 1.892 | 0.09 | run failed |
-| skew_ps | ps | at most 3 | 2.28 | 1.34 | 1.16 | run failed |
-| delay_code0_ps | ps |  | 207.5 | 131.8 | 121.1 | run failed |
-| delay_code64_ps | ps |  | 515.7 | 293.2 | 288.4 | run failed |
-| delay_code127_ps | ps |  | 818.1 | 451.5 | 452.8 | run failed |
-| coarse_step_ps | ps |  | 38.67 | 20.62 | 21.31 | run failed |
-| fine_step_ps | ps | at most 6 at ss | 5.848 | 2.692 | 2.963 | run failed |
-| boundary_step_ps | ps | at most 8 | 5.503 | 3.596 | 3.356 | run failed |
-| range_ps | ps | at least 250 at ff | 610.6 | 319.6 | 331.6 | run failed |
-| max_step_ps | ps | at most 8 | 5.848 | 3.596 | 3.356 | run failed |
-| nonmonotonic_steps |  | 0 | 0 | 0 | 0 | run failed |
+| dcd_ps | ps | at most 3 | 1.692 | 1.892 | 0.09 | 1.606 |
+| skew_ps | ps | at most 3 | 2.28 | 1.34 | 1.16 | 2.12 |
+| delay_code0_ps | ps |  | 207.5 | 131.8 | 121.1 | 187.9 |
+| delay_code64_ps | ps |  | 515.7 | 293.2 | 288.4 | 435.9 |
+| delay_code127_ps | ps |  | 818.1 | 451.5 | 452.8 | 679.1 |
+| coarse_step_ps | ps |  | 38.67 | 20.62 | 21.31 | 31.39 |
+| fine_step_ps | ps | at most 6 at ss | 5.848 | 2.692 | 2.963 | 4.358 |
+| boundary_step_ps | ps | at most 8 | 5.503 | 3.596 | 3.356 | 4.976 |
+| range_ps | ps | at least 250 at ff | 610.6 | 319.6 | 331.6 | 491.2 |
+| max_step_ps | ps | at most 8 | 5.848 | 3.596 | 3.356 | 4.976 |
+| nonmonotonic_steps |  | 0 | 0 | 0 | 0 | 0 |
 
 ## receive
 
@@ -133,9 +133,11 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 - slow_cold, driver: driver ss temp=0.0: the command of bench driver exited with 1: driver bench failed: driver.log: Error: Transient op failed, timestep too small; see build/crossed/slow_cold/driver/spec/driver/ss_temp_0.0/command.log
 - fast_passives_high, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it
+- fast_passives_high, driver: driver ff cspread=1.2 rspread=1.2: the command of bench driver exited with 1: driver bench failed: driver.log: Error: Transient op failed, timestep too small; see build/crossed/fast_passives_high/driver/spec/driver/ff_cspread_1.2_rspread_1.2/command.log
 - fast_passives_high, strobe: crossed_corners: rspread not applied, the deck of strobe never uses it
 - fast_passives_high, receive: crossed_corners: rspread not applied, the deck of receive never uses it
 - fast_passives_high, ladder: crossed_corners: rspread not applied, the deck of ladder never uses it
 - slow_passives_low, serialiser: crossed_corners: rspread not applied, the deck of serialiser never uses it
+- slow_passives_low, strobe: crossed_corners: rspread not applied, the deck of strobe never uses it
 - slow_passives_low, receive: crossed_corners: rspread not applied, the deck of receive never uses it
 - slow_passives_low, ladder: crossed_corners: rspread not applied, the deck of ladder never uses it

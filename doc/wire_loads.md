@@ -39,27 +39,27 @@ The rows' limits are in the Target column; a run that failed says so.
 
 | Figure | Unit | Target | 0.15 fF | 0.3 fF | Move |
 |---|---|---|---|---|---|
-| symbol_errors | symbols | 0 | 0 | run failed |  |
-| eye_height_mv | mV | 60 at ss | 115.1 | run failed |  |
-| eye_width_ui | UI | 0.40 at ss | 0.632 | run failed |  |
-| upper_eye_height_mv | mV |  | 120.1 | run failed |  |
-| lower_eye_height_mv | mV |  | 115.1 | run failed |  |
-| upper_eye_width_ui | UI |  | 0.632 | run failed |  |
-| lower_eye_width_ui | UI |  | 0.632 | run failed |  |
-| pad_eye_ratio |  | 0.92 | 0.9947 | run failed |  |
-| strobe_offset_ui | UI | within 0.1 | -0.08022 | run failed |  |
-| upper_centre_error_mv | mV | within 10 | -0.8246 | run failed |  |
-| lower_centre_error_mv | mV | within 10 | 7.406 | run failed |  |
-| model_height_error_pct | % | 20 | 0.2053 | run failed |  |
-| model_width_error_pct | % | 20 | 3.797 | run failed |  |
-| swing_code |  |  | 5 | run failed |  |
-| tap |  |  | 3 | run failed |  |
-| delay_code |  |  | 40 | run failed |  |
-| bring_up_us | us | 500 | 161.8 | run failed |  |
-| bring_up_failures | failures | 0 | 0 | run failed |  |
-| bring_up_swing_code |  |  | 5 | run failed |  |
-| bring_up_ffe_tap |  |  | 3 | run failed |  |
-| margin_ui_1e12 | UI | 0.25, estimate | 0.4555 | run failed |  |
+| symbol_errors | symbols | 0 | 0 | 0 | +0 |
+| eye_height_mv | mV | 60 at ss | 115.1 | 116.2 | +1.13 |
+| eye_width_ui | UI | 0.40 at ss | 0.632 | 0.624 | -0.008 |
+| upper_eye_height_mv | mV |  | 120.1 | 118.7 | -1.41 |
+| lower_eye_height_mv | mV |  | 115.1 | 116.2 | +1.13 |
+| upper_eye_width_ui | UI |  | 0.632 | 0.632 | +0 |
+| lower_eye_width_ui | UI |  | 0.632 | 0.624 | -0.008 |
+| pad_eye_ratio |  | 0.92 | 0.9947 | 0.9971 | +0.00232 |
+| strobe_offset_ui | UI | within 0.1 | -0.08022 | -0.07854 | +0.00168 |
+| upper_centre_error_mv | mV | within 10 | -0.8246 | 2.122 | +2.95 |
+| lower_centre_error_mv | mV | within 10 | 7.406 | 4.874 | -2.53 |
+| model_height_error_pct | % | 20 | 0.2053 | 0.1669 | -0.0384 |
+| model_width_error_pct | % | 20 | 3.797 | 3.846 | +0.0487 |
+| swing_code |  |  | 5 | 5 | +0 |
+| tap |  |  | 3 | 3 | +0 |
+| delay_code |  |  | 40 | 30 | -10 |
+| bring_up_us | us | 500 | 161.8 | 137.6 | -24.2 |
+| bring_up_failures | failures | 0 | 0 | 0 | +0 |
+| bring_up_swing_code |  |  | 5 | 5 | +0 |
+| bring_up_ffe_tap |  |  | 3 | 3 | +0 |
+| margin_ui_1e12 | UI | 0.25, estimate | 0.4555 | 0.4475 | -0.008 |
 
 ## ff
 

@@ -15,21 +15,22 @@ of CI, and the locked corners are unchanged.
 - The slicers miss the same two design targets as at the locked corners and nothing more. The trim
   range stays short of +/-90 mV (57 to 83 mV), and the lower slicer resolves 10 mV in 67.4 ps when
   slow and cold against the plan's 60 ps (69.9 ps at ss).
-- The strobe receiver and delay line hold their targets at the crossings that ran: duty-cycle
-  distortion 0.1 to 1.9 ps, ck to ckb skew 1.2 to 2.3 ps, largest step 3.4 to 5.8 ps, no step back,
-  and a range of 320 to 611 ps.
-- The driver bench stopped at slow and cold with "Transient op failed, timestep too small": its
-  deck found no operating point for the predriver and output stage at ss and 0 C. The same deck
-  runs at the three locked corners and at fast, hot and low supply, where the calibration loads
-  codes 54 and 55 and the segment skew is 5.3 ps (4.7 to 4.9 ps at the locked corners, against the
-  3 ps target). The lane starts from rest with the supply ramping and is not affected, but the
-  crossing was not run on the lane, and the bench's start is not mended yet. It is listed here
-  rather than kept as a row, because no row of the specification reads the driver bench.
+- The strobe receiver and delay line hold their targets at every crossing: duty-cycle distortion
+  0.1 to 1.9 ps, ck to ckb skew 1.2 to 2.3 ps, largest step 3.4 to 5.8 ps, no step back, and a
+  range of 320 to 611 ps.
+- The driver bench stopped at two crossings, slow and cold (ss, 0 C) and fast with R and C +20%,
+  with "Transient op failed, timestep too small": its deck found no operating point for the
+  predriver and output stage there. It runs at the three locked corners and at the other two
+  crossings, where the calibration's pull-up to pull-down mismatch is 1.0 to 1.6% and the segment
+  skew 5.3 to 5.9 ps (4.7 to 4.9 ps at the locked corners, against the 3 ps target). The lane
+  starts from rest with the supply ramping and was not run at the crossings. The bench's start is
+  not mended yet, and because no row of the specification reads the driver bench it is listed here
+  rather than kept as a row.
 
 ## What the crossings could not set
 
 `signoff sim --at` refuses a parameter that the deck's own text never uses. The serialiser bench
-has no resistor at all, and the receive and ladder benches reach their resistors only inside the
-cells, so these three ran the two passive crossings with `cspread` alone. For the serialiser this
+has no resistor at all, and the receive, strobe and ladder benches reach their resistors only
+inside the cells, so these four ran the two passive crossings with `cspread` alone. For the serialiser this
 changes nothing. The ladder's thresholds are ratios of its resistors and do not move with a common
 `rspread`, and its settling was not checked at those two crossings.

@@ -6,18 +6,20 @@ schematic for the lane, model for the bring-up and the margin).
 
 ## What moved
 
-- At tt and ff the bring-up still selects code 5 at tap 3 with no failure, the lane has no symbol
-  error, and the eyes move by less than 2.3 mV and 0.024 UI. The pad eye ratio and the model's
+- At every corner the bring-up still selects code 5 at tap 3 with no failure, the lane has no
+  symbol error, and the eyes move by less than 2.3 mV and 0.024 UI. At ss the smaller eye is
+  116.2 mV and 0.624 UI (115.1 mV and 0.632 UI at 0.15 fF). The pad eye ratio and the model's
   agreement barely move.
 - At tt the strobe sits -0.111 UI from the transistor eye's centre with doubled loads (-0.081 UI
   at 0.15 fF), past the 0.1 UI design target, and the delay code moves from 41 to 31.
 
-## What failed
+## What failed first
 
-At ss with 0.3 fF neither the model bench nor the lane produced a figure. Both stopped in the
-block measurements with "the run ends before code 8 reaches tap 15": the deck that measures the
-strobe line for the model runs a fixed 1.2 ns (`STROBE_TAIL` in `lane/params.py`) after its last
-strobe edge, which the line at ss already needs most of with the corners' own wire load (its range
-is 655.5 ps there), and the doubled loads slow it past the end of the run. The run length must
-follow the line's measured delay. Until then the doubled loads at ss are not measured, and the
-design's own margin there is unknown.
+At ss with 0.3 fF neither the model bench nor the lane first produced a figure. Both stopped in
+the block measurements with "the run ends before code 8 reaches tap 15": the deck that measures
+the strobe line for the model ran a fixed 1.2 ns after its last strobe edge (`STROBE_TAIL` in
+`lane/params.py`), which the line at ss already needs most of with the corners' own wire load, and
+the doubled loads slowed it past the end of the run. The tail is now 2 ns. The ss runs in the
+table are the reruns with that change (`signoff sim signoff/julswingslice.toml model lane --corner
+ss --at cwire=0.3e-15`, 2026-12-20), and the tt and ff runs at 0.3 fF are from before it, which
+moves no figure because the tail only lengthens the run after the last edge.
