@@ -84,6 +84,8 @@ The residual slicer offset misses its row by 0.59 mV after five recorded attempt
 
 `.ci/run` on a clean clone with an empty HOME on 2026-12-20 ended in SIGNOFF FAIL after 37.6 minutes on 8 cores, with 167.4 CPU minutes for the sign-off run and 457 tests passed. The delay rows had no value because of the time-out above, and the planted `slicer_trim_weight` fault could catch nothing because its row already fails without it. Both are now in the configuration and `signoff/pending`, but that configuration has not yet been through a whole CI run. The run is above the 30-minute aim. The largest users are the lanes (about 20 CPU minutes a corner, of which the lane deck takes 9.3 to 10.5 and the mirror deck 5.1 to 5.9), the delay bench (17 to 18 a corner) and the offset bench with its fault rerun (17.6 each, `doc/notes/ci-run-time.md`). The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures.
 
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the driver bench, whose deck finds no operating point at slow and cold and at fast with R and C +20% (`doc/notes/crossed-corners.md`).
+
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 
 ![Eye at the slicer input, tt](doc/plots/lane_eye_tt.png)
