@@ -1,8 +1,10 @@
 .subckt slicer_lower inp inm clk trim0 trim1 trim2 trim3 trim4 trim5 cal outp outn vdd vss
 
 * TAIL CLOCK
-Nmn_ck clkb clk vss vss nmos_rvt l=20n nfin=3
-Nmp_ck clkb clk vdd vdd pmos_rvt l=20n nfin=4 ; falls with clk rising into the tail and discharge gates
+* Sized for the resolve time at ss. An 8-fin NMOS resolved faster still but made the first trim
+* step larger than 4 mV at ss.
+Nmn_ck clkb clk vss vss nmos_rvt l=20n nfin=6
+Nmp_ck clkb clk vdd vdd pmos_rvt l=20n nfin=6 ; falls with clk rising into the tail and discharge gates
 
 * CALIBRATION INPUT SELECT
 Nmn_calb calb cal vss vss nmos_rvt l=20n nfin=1
@@ -38,14 +40,14 @@ Nmn_dxn xn clkb vss vss nmos_rvt l=20n nfin=2
 
 * OUTPUT BUFFERS
 * The latch nodes rest low, so each output takes two inverters to rest low as well.
-Nmn_bn anb an vss vss nmos_rvt l=20n nfin=1
-Nmp_bn anb an vdd vdd pmos_rvt l=20n nfin=1
-Nmn_op outp anb vss vss nmos_rvt l=20n nfin=1
-Nmp_op outp anb vdd vdd pmos_rvt l=20n nfin=2 ; rising edge into the latch input
-Nmn_bp apb ap vss vss nmos_rvt l=20n nfin=1
-Nmp_bp apb ap vdd vdd pmos_rvt l=20n nfin=1
-Nmn_on outn apb vss vss nmos_rvt l=20n nfin=1
-Nmp_on outn apb vdd vdd pmos_rvt l=20n nfin=2
+Nmn_bn anb an vss vss nmos_rvt l=20n nfin=3
+Nmp_bn anb an vdd vdd pmos_rvt l=20n nfin=3
+Nmn_op outp anb vss vss nmos_rvt l=20n nfin=2
+Nmp_op outp anb vdd vdd pmos_rvt l=20n nfin=4 ; rising edge into the latch input
+Nmn_bp apb ap vss vss nmos_rvt l=20n nfin=3
+Nmp_bp apb ap vdd vdd pmos_rvt l=20n nfin=3
+Nmn_on outn apb vss vss nmos_rvt l=20n nfin=2
+Nmp_on outn apb vdd vdd pmos_rvt l=20n nfin=4
 
 * TRIM SIGN
 * A positive code adds units beside the data device and a negative code adds units beside the

@@ -208,6 +208,13 @@ Nmcn15b tap15 mid15 vss vss nmos_rvt l=20n nfin=4
 cmid15 mid15 vss {0.5f*cspread}
 ctap15 tap15 vss {1.95f*cspread}
 
+Nmcp16a mid16 tap15 vdd vdd pmos_rvt l=20n nfin=2 ; stage 16 only gives tap 15 a next tap for the tree of the next taps
+Nmcn16a mid16 tap15 vss vss nmos_rvt l=20n nfin=2
+Nmcp16b tap16 mid16 vdd vdd pmos_rvt l=20n nfin=4
+Nmcn16b tap16 mid16 vss vss nmos_rvt l=20n nfin=4
+cmid16 mid16 vss {0.5f*cspread}
+ctap16 tap16 vss {1.95f*cspread}
+
 * TAP BUFFERS
 * Each tap drives only an inverter, so the tree's selection never loads the chain and every
 * coarse step is the same whatever the code.
@@ -243,6 +250,8 @@ Nmbp14 tapb14 tap14 vdd vdd pmos_rvt l=20n nfin=2
 Nmbn14 tapb14 tap14 vss vss nmos_rvt l=20n nfin=2
 Nmbp15 tapb15 tap15 vdd vdd pmos_rvt l=20n nfin=2
 Nmbn15 tapb15 tap15 vss vss nmos_rvt l=20n nfin=2
+Nmbp16 tapb16 tap16 vdd vdd pmos_rvt l=20n nfin=2
+Nmbn16 tapb16 tap16 vss vss nmos_rvt l=20n nfin=2
 
 * TAP TREE
 Nmt00n0 lv0_0 sel3_b tapb0 vss nmos_rvt l=20n nfin=2 ; 2 fins: fast path from the tap to pick_t
@@ -315,6 +324,78 @@ Nmt30p0 pick_t sel6 lv2_0 vdd pmos_rvt l=20n nfin=3
 Nmt30n1 pick_t sel6 lv2_1 vss nmos_rvt l=20n nfin=3
 Nmt30p1 pick_t sel6_b lv2_1 vdd pmos_rvt l=20n nfin=3
 
+* TREE OF THE NEXT TAPS
+* The same selection one tap further down the chain, on the same selects. A newly selected tap
+* that is high while its next tap is still low rose within about a coarse step.
+Nmn00n0 nv0_0 sel3_b tapb1 vss nmos_rvt l=20n nfin=1
+Nmn00p0 nv0_0 sel3 tapb1 vdd pmos_rvt l=20n nfin=1
+Nmn00n1 nv0_0 sel3 tapb2 vss nmos_rvt l=20n nfin=1
+Nmn00p1 nv0_0 sel3_b tapb2 vdd pmos_rvt l=20n nfin=1
+Nmn01n0 nv0_1 sel3_b tapb3 vss nmos_rvt l=20n nfin=1
+Nmn01p0 nv0_1 sel3 tapb3 vdd pmos_rvt l=20n nfin=1
+Nmn01n1 nv0_1 sel3 tapb4 vss nmos_rvt l=20n nfin=1
+Nmn01p1 nv0_1 sel3_b tapb4 vdd pmos_rvt l=20n nfin=1
+Nmn02n0 nv0_2 sel3_b tapb5 vss nmos_rvt l=20n nfin=1
+Nmn02p0 nv0_2 sel3 tapb5 vdd pmos_rvt l=20n nfin=1
+Nmn02n1 nv0_2 sel3 tapb6 vss nmos_rvt l=20n nfin=1
+Nmn02p1 nv0_2 sel3_b tapb6 vdd pmos_rvt l=20n nfin=1
+Nmn03n0 nv0_3 sel3_b tapb7 vss nmos_rvt l=20n nfin=1
+Nmn03p0 nv0_3 sel3 tapb7 vdd pmos_rvt l=20n nfin=1
+Nmn03n1 nv0_3 sel3 tapb8 vss nmos_rvt l=20n nfin=1
+Nmn03p1 nv0_3 sel3_b tapb8 vdd pmos_rvt l=20n nfin=1
+Nmn04n0 nv0_4 sel3_b tapb9 vss nmos_rvt l=20n nfin=1
+Nmn04p0 nv0_4 sel3 tapb9 vdd pmos_rvt l=20n nfin=1
+Nmn04n1 nv0_4 sel3 tapb10 vss nmos_rvt l=20n nfin=1
+Nmn04p1 nv0_4 sel3_b tapb10 vdd pmos_rvt l=20n nfin=1
+Nmn05n0 nv0_5 sel3_b tapb11 vss nmos_rvt l=20n nfin=1
+Nmn05p0 nv0_5 sel3 tapb11 vdd pmos_rvt l=20n nfin=1
+Nmn05n1 nv0_5 sel3 tapb12 vss nmos_rvt l=20n nfin=1
+Nmn05p1 nv0_5 sel3_b tapb12 vdd pmos_rvt l=20n nfin=1
+Nmn06n0 nv0_6 sel3_b tapb13 vss nmos_rvt l=20n nfin=1
+Nmn06p0 nv0_6 sel3 tapb13 vdd pmos_rvt l=20n nfin=1
+Nmn06n1 nv0_6 sel3 tapb14 vss nmos_rvt l=20n nfin=1
+Nmn06p1 nv0_6 sel3_b tapb14 vdd pmos_rvt l=20n nfin=1
+Nmn07n0 nv0_7 sel3_b tapb15 vss nmos_rvt l=20n nfin=1
+Nmn07p0 nv0_7 sel3 tapb15 vdd pmos_rvt l=20n nfin=1
+Nmn07n1 nv0_7 sel3 tapb16 vss nmos_rvt l=20n nfin=1
+Nmn07p1 nv0_7 sel3_b tapb16 vdd pmos_rvt l=20n nfin=1
+Nmn10n0 nv1_0 sel4_b nv0_0 vss nmos_rvt l=20n nfin=1
+Nmn10p0 nv1_0 sel4 nv0_0 vdd pmos_rvt l=20n nfin=1
+Nmn10n1 nv1_0 sel4 nv0_1 vss nmos_rvt l=20n nfin=1
+Nmn10p1 nv1_0 sel4_b nv0_1 vdd pmos_rvt l=20n nfin=1
+Nmn11n0 nv1_1 sel4_b nv0_2 vss nmos_rvt l=20n nfin=1
+Nmn11p0 nv1_1 sel4 nv0_2 vdd pmos_rvt l=20n nfin=1
+Nmn11n1 nv1_1 sel4 nv0_3 vss nmos_rvt l=20n nfin=1
+Nmn11p1 nv1_1 sel4_b nv0_3 vdd pmos_rvt l=20n nfin=1
+Nmn12n0 nv1_2 sel4_b nv0_4 vss nmos_rvt l=20n nfin=1
+Nmn12p0 nv1_2 sel4 nv0_4 vdd pmos_rvt l=20n nfin=1
+Nmn12n1 nv1_2 sel4 nv0_5 vss nmos_rvt l=20n nfin=1
+Nmn12p1 nv1_2 sel4_b nv0_5 vdd pmos_rvt l=20n nfin=1
+Nmn13n0 nv1_3 sel4_b nv0_6 vss nmos_rvt l=20n nfin=1
+Nmn13p0 nv1_3 sel4 nv0_6 vdd pmos_rvt l=20n nfin=1
+Nmn13n1 nv1_3 sel4 nv0_7 vss nmos_rvt l=20n nfin=1
+Nmn13p1 nv1_3 sel4_b nv0_7 vdd pmos_rvt l=20n nfin=1
+Nmnr0p nvb0 nv1_0 vdd vdd pmos_rvt l=20n nfin=2
+Nmnr0n nvb0 nv1_0 vss vss nmos_rvt l=20n nfin=2
+Nmnr1p nvb1 nv1_1 vdd vdd pmos_rvt l=20n nfin=2
+Nmnr1n nvb1 nv1_1 vss vss nmos_rvt l=20n nfin=2
+Nmnr2p nvb2 nv1_2 vdd vdd pmos_rvt l=20n nfin=2
+Nmnr2n nvb2 nv1_2 vss vss nmos_rvt l=20n nfin=2
+Nmnr3p nvb3 nv1_3 vdd vdd pmos_rvt l=20n nfin=2
+Nmnr3n nvb3 nv1_3 vss vss nmos_rvt l=20n nfin=2
+Nmn20n0 nv2_0 sel5_b nvb0 vss nmos_rvt l=20n nfin=1
+Nmn20p0 nv2_0 sel5 nvb0 vdd pmos_rvt l=20n nfin=1
+Nmn20n1 nv2_0 sel5 nvb1 vss nmos_rvt l=20n nfin=1
+Nmn20p1 nv2_0 sel5_b nvb1 vdd pmos_rvt l=20n nfin=1
+Nmn21n0 nv2_1 sel5_b nvb2 vss nmos_rvt l=20n nfin=1
+Nmn21p0 nv2_1 sel5 nvb2 vdd pmos_rvt l=20n nfin=1
+Nmn21n1 nv2_1 sel5 nvb3 vss nmos_rvt l=20n nfin=1
+Nmn21p1 nv2_1 sel5_b nvb3 vdd pmos_rvt l=20n nfin=1
+Nmn30n0 next_t sel6_b nv2_0 vss nmos_rvt l=20n nfin=1
+Nmn30p0 next_t sel6 nv2_0 vdd pmos_rvt l=20n nfin=1
+Nmn30n1 next_t sel6 nv2_1 vss nmos_rvt l=20n nfin=1
+Nmn30p1 next_t sel6_b nv2_1 vdd pmos_rvt l=20n nfin=1
+
 * CODE REGISTER
 * Master open while pick is high, slave open while pick is low. A new coarse code reaches the
 * tree just after the selected tap falls, while the old and the new tap are both low.
@@ -326,12 +407,12 @@ Nmrq3p1 rqp3 hold3_b vdd vdd pmos_rvt l=20n nfin=1 ; keeper, off while the maste
 Nmrq3p2 hold3 pick rqp3 vdd pmos_rvt l=20n nfin=1
 Nmrq3n2 hold3 pick_b rqn3 vss nmos_rvt l=20n nfin=1
 Nmrq3n1 rqn3 hold3_b vss vss nmos_rvt l=20n nfin=1
-Nmrs3p1 rsp3 hold3 vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: sel3_b drives 16 tree gates
-Nmrs3p2 sel3_b pick rsp3 vdd pmos_rvt l=20n nfin=4
-Nmrs3n2 sel3_b pick_b rsn3 vss nmos_rvt l=20n nfin=4
-Nmrs3n1 rsn3 hold3 vss vss nmos_rvt l=20n nfin=4
-Nmri3p sel3 sel3_b vdd vdd pmos_rvt l=20n nfin=4
-Nmri3n sel3 sel3_b vss vss nmos_rvt l=20n nfin=4
+Nmrs3p1 rsp3 hold3 vdd vdd pmos_rvt l=20n nfin=8 ; 8 fins: sel3_b drives 16 gates in each tree
+Nmrs3p2 sel3_b pick rsp3 vdd pmos_rvt l=20n nfin=8
+Nmrs3n2 sel3_b pick_b rsn3 vss nmos_rvt l=20n nfin=8
+Nmrs3n1 rsn3 hold3 vss vss nmos_rvt l=20n nfin=8
+Nmri3p sel3 sel3_b vdd vdd pmos_rvt l=20n nfin=8
+Nmri3n sel3 sel3_b vss vss nmos_rvt l=20n nfin=8
 Nmrk3p1 rkp3 sel3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin keeper, off while the slave is open
 Nmrk3p2 sel3_b pick_b rkp3 vdd pmos_rvt l=20n nfin=1
 Nmrk3n2 sel3_b pick rkn3 vss nmos_rvt l=20n nfin=1
@@ -344,12 +425,12 @@ Nmrq4p1 rqp4 hold4_b vdd vdd pmos_rvt l=20n nfin=1
 Nmrq4p2 hold4 pick rqp4 vdd pmos_rvt l=20n nfin=1
 Nmrq4n2 hold4 pick_b rqn4 vss nmos_rvt l=20n nfin=1
 Nmrq4n1 rqn4 hold4_b vss vss nmos_rvt l=20n nfin=1
-Nmrs4p1 rsp4 hold4 vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel4_b drives 8 tree gates
-Nmrs4p2 sel4_b pick rsp4 vdd pmos_rvt l=20n nfin=3
-Nmrs4n2 sel4_b pick_b rsn4 vss nmos_rvt l=20n nfin=3
-Nmrs4n1 rsn4 hold4 vss vss nmos_rvt l=20n nfin=3
-Nmri4p sel4 sel4_b vdd vdd pmos_rvt l=20n nfin=3
-Nmri4n sel4 sel4_b vss vss nmos_rvt l=20n nfin=3
+Nmrs4p1 rsp4 hold4 vdd vdd pmos_rvt l=20n nfin=5 ; 5 fins: sel4_b drives 8 gates in each tree
+Nmrs4p2 sel4_b pick rsp4 vdd pmos_rvt l=20n nfin=5
+Nmrs4n2 sel4_b pick_b rsn4 vss nmos_rvt l=20n nfin=5
+Nmrs4n1 rsn4 hold4 vss vss nmos_rvt l=20n nfin=5
+Nmri4p sel4 sel4_b vdd vdd pmos_rvt l=20n nfin=5
+Nmri4n sel4 sel4_b vss vss nmos_rvt l=20n nfin=5
 Nmrk4p1 rkp4 sel4 vdd vdd pmos_rvt l=20n nfin=1
 Nmrk4p2 sel4_b pick_b rkp4 vdd pmos_rvt l=20n nfin=1
 Nmrk4n2 sel4_b pick rkn4 vss nmos_rvt l=20n nfin=1
@@ -362,12 +443,12 @@ Nmrq5p1 rqp5 hold5_b vdd vdd pmos_rvt l=20n nfin=1
 Nmrq5p2 hold5 pick rqp5 vdd pmos_rvt l=20n nfin=1
 Nmrq5n2 hold5 pick_b rqn5 vss nmos_rvt l=20n nfin=1
 Nmrq5n1 rqn5 hold5_b vss vss nmos_rvt l=20n nfin=1
-Nmrs5p1 rsp5 hold5 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: sel5_b drives 4 tree gates
-Nmrs5p2 sel5_b pick rsp5 vdd pmos_rvt l=20n nfin=2
-Nmrs5n2 sel5_b pick_b rsn5 vss nmos_rvt l=20n nfin=2
-Nmrs5n1 rsn5 hold5 vss vss nmos_rvt l=20n nfin=2
-Nmri5p sel5 sel5_b vdd vdd pmos_rvt l=20n nfin=2
-Nmri5n sel5 sel5_b vss vss nmos_rvt l=20n nfin=2
+Nmrs5p1 rsp5 hold5 vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel5_b drives 4 gates in each tree
+Nmrs5p2 sel5_b pick rsp5 vdd pmos_rvt l=20n nfin=3
+Nmrs5n2 sel5_b pick_b rsn5 vss nmos_rvt l=20n nfin=3
+Nmrs5n1 rsn5 hold5 vss vss nmos_rvt l=20n nfin=3
+Nmri5p sel5 sel5_b vdd vdd pmos_rvt l=20n nfin=3
+Nmri5n sel5 sel5_b vss vss nmos_rvt l=20n nfin=3
 Nmrk5p1 rkp5 sel5 vdd vdd pmos_rvt l=20n nfin=1
 Nmrk5p2 sel5_b pick_b rkp5 vdd pmos_rvt l=20n nfin=1
 Nmrk5n2 sel5_b pick rkn5 vss nmos_rvt l=20n nfin=1
@@ -380,12 +461,12 @@ Nmrq6p1 rqp6 hold6_b vdd vdd pmos_rvt l=20n nfin=1
 Nmrq6p2 hold6 pick rqp6 vdd pmos_rvt l=20n nfin=1
 Nmrq6n2 hold6 pick_b rqn6 vss nmos_rvt l=20n nfin=1
 Nmrq6n1 rqn6 hold6_b vss vss nmos_rvt l=20n nfin=1
-Nmrs6p1 rsp6 hold6 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: sel6_b drives 2 tree gates
-Nmrs6p2 sel6_b pick rsp6 vdd pmos_rvt l=20n nfin=2
-Nmrs6n2 sel6_b pick_b rsn6 vss nmos_rvt l=20n nfin=2
-Nmrs6n1 rsn6 hold6 vss vss nmos_rvt l=20n nfin=2
-Nmri6p sel6 sel6_b vdd vdd pmos_rvt l=20n nfin=2
-Nmri6n sel6 sel6_b vss vss nmos_rvt l=20n nfin=2
+Nmrs6p1 rsp6 hold6 vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel6_b drives 2 gates in each tree
+Nmrs6p2 sel6_b pick rsp6 vdd pmos_rvt l=20n nfin=3
+Nmrs6n2 sel6_b pick_b rsn6 vss nmos_rvt l=20n nfin=3
+Nmrs6n1 rsn6 hold6 vss vss nmos_rvt l=20n nfin=3
+Nmri6p sel6 sel6_b vdd vdd pmos_rvt l=20n nfin=3
+Nmri6n sel6 sel6_b vss vss nmos_rvt l=20n nfin=3
 Nmrk6p1 rkp6 sel6 vdd vdd pmos_rvt l=20n nfin=1
 Nmrk6p2 sel6_b pick_b rkp6 vdd pmos_rvt l=20n nfin=1
 Nmrk6n2 sel6_b pick rkn6 vss nmos_rvt l=20n nfin=1
@@ -396,8 +477,8 @@ Nmrk6n1 rkn6 sel6 vss vss nmos_rvt l=20n nfin=1
 * selections of a change never reach ck.
 Nmtop pick_b pick_t vdd vdd pmos_rvt l=20n nfin=6 ; 6 fins: restores the tree output for the output gate and the register
 Nmton pick_b pick_t vss vss nmos_rvt l=20n nfin=6
-Nmpp pick pick_b vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: clocks the four masters and slaves
-Nmpn pick pick_b vss vss nmos_rvt l=20n nfin=3
+Nmpp pick pick_b vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins: clocks the four masters and slaves
+Nmpn pick pick_b vss vss nmos_rvt l=20n nfin=4
 Nmgp1 gx pick_b vdd vdd pmos_rvt l=20n nfin=6 ; 6 fins: stacked, matches the 3 fin pull-down
 Nmgp2 gated block gx vdd pmos_rvt l=20n nfin=6
 Nmgn1 gated pick_b vss vss nmos_rvt l=20n nfin=3
@@ -406,29 +487,39 @@ Nmgip gated_b gated vdd vdd pmos_rvt l=20n nfin=1
 Nmgin gated_b gated vss vss nmos_rvt l=20n nfin=1
 
 * BLOCK WINDOW
-* block is set when gated falls and cleared once late rises, if pick is low or rose only
-* lately (recent still high). A tap that has been high longer waits and loses its edge. A jump
-* whose new tap rose just before the selects changed still passes a short pulse (code 127 to 0
-* at ss), because pick shows any newly selected high tap at about the same time.
-Nmlp0 late_b gated_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin with clate: block lasts until the tree has settled
-Nmln0 late_b gated_b vss vss nmos_rvt l=20n nfin=1
+* block is set when gated falls and cleared once late rises, after both trees have settled. If
+* pick is high then, its tap is passed only if it rose lately, while its next tap was still low
+* (recent high). A tap that has been high longer would leave a short pulse, so ck waits for its
+* next rise. The choice is latched when late rises, so a tap that rises during the clear cannot
+* stop it halfway. At tt the jump from 127 to 0 switches every select and settles a few picoseconds
+* after late, so it still passes a short pulse.
+Nmwcp late_c gated_b vdd vdd pmos_rvt l=20n nfin=1 ; four inverters from gated: about 90 ps at ss, 40 ps at ff
+Nmwcn late_c gated_b vss vss nmos_rvt l=20n nfin=1
+clate_c late_c vss {0.3f*cspread}
+Nmwdp late_d late_c vdd vdd pmos_rvt l=20n nfin=1
+Nmwdn late_d late_c vss vss nmos_rvt l=20n nfin=1
+clate_d late_d vss {0.2f*cspread}
+Nmlp0 late_b late_d vdd vdd pmos_rvt l=20n nfin=1
+Nmln0 late_b late_d vss vss nmos_rvt l=20n nfin=1
 clate0 late_b vss {0.3f*cspread}
 Nmlp1 late late_b vdd vdd pmos_rvt l=20n nfin=1
 Nmln1 late late_b vss vss nmos_rvt l=20n nfin=1
 clate1 late vss {0.3f*cspread}
 Nmwp1 wx late vdd vdd pmos_rvt l=20n nfin=6 ; 6 fins: sets block before a passing selection reaches gated
 Nmwp2 block gated wx vdd pmos_rvt l=20n nfin=6
-Nmwn1 block late wy vss nmos_rvt l=20n nfin=4
-Nmwn2 wy pick_b vss vss nmos_rvt l=20n nfin=4
-Nmwn3 wy recent vss vss nmos_rvt l=20n nfin=4
-Nmrap recent_a pick vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin with crecent_a: recent is pick inverted, about 35 ps late at ss, with sharp edges
-Nmran recent_a pick vss vss nmos_rvt l=20n nfin=1
-crecent_a recent_a vss {0.3f*cspread}
-Nmrbp recent_b recent_a vdd vdd pmos_rvt l=20n nfin=1
-Nmrbn recent_b recent_a vss vss nmos_rvt l=20n nfin=1
-crecent_b recent_b vss {0.3f*cspread}
-Nmrcp recent recent_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: drives the 4-fin clear device of block
-Nmrcn recent recent_b vss vss nmos_rvt l=20n nfin=2
+Nmwn1 block late wy vss nmos_rvt l=20n nfin=8 ; 8 fins: a quick clear keeps the first edge after a move down
+Nmwn2 wy pick_b vss vss nmos_rvt l=20n nfin=8
+Nmwn3 wy pass vss vss nmos_rvt l=20n nfin=8
+Nmxbp recent next_t vdd vdd pmos_rvt l=20n nfin=2 ; recent is the next tap inverted
+Nmxbn recent next_t vss vss nmos_rvt l=20n nfin=2
+Nmdap skx pick_b vdd vdd pmos_rvt l=20n nfin=4 ; stale: pick high and recent low
+Nmdbp stale recent skx vdd pmos_rvt l=20n nfin=4
+Nmdan stale pick_b vss vss nmos_rvt l=20n nfin=2
+Nmdbn stale recent vss vss nmos_rvt l=20n nfin=2
+Nmdtn skip late_b stale vss nmos_rvt l=20n nfin=2 ; latch open while late is low, without a keeper: skip is held for a few hundred picoseconds at most
+Nmdtp skip late stale vdd pmos_rvt l=20n nfin=2
+Nmdip pass skip vdd vdd pmos_rvt l=20n nfin=2
+Nmdin pass skip vss vss nmos_rvt l=20n nfin=2
 Nmwbp block_b block vdd vdd pmos_rvt l=20n nfin=1
 Nmwbn block_b block vss vss nmos_rvt l=20n nfin=1
 Nmwkp block block_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin keeper, overridden by the set and clear stacks
@@ -602,13 +693,37 @@ cw_gated gated vss {cwire*cspread}
 cw_gated_b gated_b vss {cwire*cspread}
 cw_late_b late_b vss {cwire*cspread}
 cw_late late vss {cwire*cspread}
-cw_recent recent vss {cwire*cspread}
-cw_recent_a recent_a vss {cwire*cspread}
-cw_recent_b recent_b vss {cwire*cspread}
 cw_wx wx vss {cwire*cspread}
 cw_wy wy vss {cwire*cspread}
 cw_block block vss {cwire*cspread}
 cw_block_b block_b vss {cwire*cspread}
 cw_ck_pre ck_pre vss {cwire*cspread}
 cw_ckb_pre ckb_pre vss {cwire*cspread}
+cw_mid16 mid16 vss {cwire*cspread}
+cw_tap16 tap16 vss {cwire*cspread}
+cw_tapb16 tapb16 vss {cwire*cspread}
+cw_next_t next_t vss {cwire*cspread}
+cw_recent recent vss {cwire*cspread}
+cw_skx skx vss {cwire*cspread}
+cw_stale stale vss {cwire*cspread}
+cw_skip skip vss {cwire*cspread}
+cw_pass pass vss {cwire*cspread}
+cw_nv0_0 nv0_0 vss {cwire*cspread}
+cw_nv0_1 nv0_1 vss {cwire*cspread}
+cw_nv0_2 nv0_2 vss {cwire*cspread}
+cw_nv0_3 nv0_3 vss {cwire*cspread}
+cw_nv0_4 nv0_4 vss {cwire*cspread}
+cw_nv0_5 nv0_5 vss {cwire*cspread}
+cw_nv0_6 nv0_6 vss {cwire*cspread}
+cw_nv0_7 nv0_7 vss {cwire*cspread}
+cw_nv1_0 nv1_0 vss {cwire*cspread}
+cw_nv1_1 nv1_1 vss {cwire*cspread}
+cw_nv1_2 nv1_2 vss {cwire*cspread}
+cw_nv1_3 nv1_3 vss {cwire*cspread}
+cw_nvb0 nvb0 vss {cwire*cspread}
+cw_nvb1 nvb1 vss {cwire*cspread}
+cw_nvb2 nvb2 vss {cwire*cspread}
+cw_nvb3 nvb3 vss {cwire*cspread}
+cw_nv2_0 nv2_0 vss {cwire*cspread}
+cw_nv2_1 nv2_1 vss {cwire*cspread}
 .ends

@@ -5,6 +5,7 @@ import importlib
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,12 @@ PROBES = sorted({SLICER_IN, PAD, VREFH, VREFL, CK, "v(xslice.xrx.ckb)", "v(tx_pa
 MIRROR_PROBES = [PAD, "v(rx_in)", "v(tx_pad)"]
 
 
+# A transient's time step can collapse on the ASAP7 models about 45 ps after a clock edge, at a
+# point that moves with the exact sequence of steps. A step 5% shorter passes it in the lane at tt,
+# while the serialiser deck at ff needs 60%, so a collapsed deck is run again with its steps cut a
+# little at a time.
+STEP_SCALES = (1.0, 0.95, 0.9, 0.8, 0.6)
+
 # Benches that are modules of their own, each with a bench() that prints its figures and returns
 # the exit code.
 SHORT_BENCHES = ("impedance", "offset", "delay")
@@ -49,6 +56,13 @@ MARGIN_CODES = {"bring_up_swing_code": "swing_code", "bring_up_ffe_tap": "tap", 
 
 class LaneError(Exception):
     pass
+
+
+class RunFailed(LaneError):
+    def __init__(self, message, cpu, collapsed):
+        super().__init__(message)
+        self.cpu = cpu
+        self.collapsed = collapsed
 
 
 def environment():
@@ -87,9 +101,17 @@ def finish_run(job):
     # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN cannot split between parallel runs
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise LaneError(f"ngspice exited with {process.returncode}; see {run_dir / (name + '.log')}")
-    return run_dir / f"{name}.data", usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    log = run_dir / f"{name}.log"
+    try:
+        collapsed = "timestep too small" in log.read_text(errors="replace").lower()
+    except OSError:
+        collapsed = False
+    # ngspice can exit with 0 after the time step has collapsed
+    if process.returncode != 0 or collapsed:
+        raise RunFailed(f"ngspice exited with {process.returncode}{' after its time step collapsed' * collapsed}; "
+                        f"see {log}", cpu, collapsed)
+    return run_dir / f"{name}.data", cpu
 
 
 def stop_run(job):
@@ -102,6 +124,47 @@ def stop_run(job):
 
 def simulate(run_dir, text, name):
     return finish_run(start_run(run_dir, text, name))[0]
+
+
+def run_decks(run_dir, makers):
+    """Runs decks side by side and returns {name: (waveform file, CPU seconds, reruns)}.
+
+    makers maps each deck's name to a function of a file name and a step scale that gives its text.
+    A deck whose time step collapses is started again at once at the next of STEP_SCALES (as lane.sp,
+    then lane_2.sp and so on). The CPU of every attempt counts.
+    """
+    jobs = {}
+    attempts = {name: 0 for name in makers}
+    cpu = {name: 0.0 for name in makers}
+    results = {}
+    try:
+        for name, make in makers.items():
+            jobs[name] = start_run(run_dir, make(name, STEP_SCALES[0]), name)
+        while len(results) < len(makers):
+            for name, make in makers.items():
+                if name in results or not finished(jobs[name]):
+                    continue
+                try:
+                    data, seconds = finish_run(jobs[name])
+                except RunFailed as err:
+                    cpu[name] += err.cpu
+                    attempts[name] += 1
+                    if not err.collapsed or attempts[name] == len(STEP_SCALES):
+                        raise
+                    rerun = f"{name}_{attempts[name] + 1}"
+                    jobs[name] = start_run(run_dir, make(rerun, STEP_SCALES[attempts[name]]), rerun)
+                    continue
+                results[name] = (data, cpu[name] + seconds, attempts[name])
+            time.sleep(0.05)
+    finally:
+        for job in jobs.values():
+            stop_run(job)
+    return results
+
+
+def finished(job):
+    """True once a started run has ended, which finish_run() then reaps."""
+    return os.waitid(os.P_PID, job[0].pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None
 
 
 # CODES
@@ -256,20 +319,12 @@ def run_lane(env, vdd, lane_codes, pulse, run=deck.LANE, model_wave=None):
     waveforms and its eye at the slicer input.
     """
     header, netlist, run_dir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
-    lane_text = deck.build(header, netlist, ROOT, PROBES, lane_codes, run)
-    mirror_text = deck.mirror(header, netlist, ROOT, MIRROR_PROBES, lane_codes, run)
-    lane_job = start_run(run_dir, lane_text, "lane")
-    try:
-        mirror_job = start_run(run_dir, mirror_text, "mirror")
-    except OSError:
-        stop_run(lane_job)
-        raise
-    try:
-        lane_data, lane_cpu = finish_run(lane_job)
-        mirror_data, mirror_cpu = finish_run(mirror_job)
-    finally:
-        stop_run(lane_job)
-        stop_run(mirror_job)
+    found = run_decks(run_dir, {
+        "lane": lambda name, scale: deck.build(header, netlist, ROOT, PROBES, lane_codes, run, name, scale),
+        "mirror": lambda name, scale: deck.mirror(header, netlist, ROOT, MIRROR_PROBES, lane_codes, run, name, scale),
+    })
+    lane_data, lane_cpu, lane_reruns = found["lane"]
+    mirror_data, mirror_cpu, mirror_reruns = found["mirror"]
 
     w = read_run(lane_data, PROBES, run)
     mirrored = read_run(mirror_data, MIRROR_PROBES, run)
@@ -280,15 +335,22 @@ def run_lane(env, vdd, lane_codes, pulse, run=deck.LANE, model_wave=None):
         figures.update(agreement.measure(model_wave, deck.sent_symbols(run), run.window, thresholds, at_slicer))
     figures["lane_deck_cpu_min"] = lane_cpu / 60
     figures["mirror_deck_cpu_min"] = mirror_cpu / 60
+    figures["lane_deck_reruns"] = lane_reruns
+    figures["mirror_deck_reruns"] = mirror_reruns
     return figures, w, at_slicer
 
 
-def run_energy(env, vdd, lane_codes, run=deck.ENERGY):
-    text = deck.build(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, PROBES, lane_codes, run)
-    data, cpu = finish_run(start_run(env["SIGNOFF_DIR"], text, "lane"))
+def run_energy(env, lane_codes, run=deck.ENERGY):
+    """Supply energy of the whole slice over the run's window. The run ends with its window, before
+    the receiver has decided its symbols, so it compares none."""
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    data, cpu, reruns = run_decks(env["SIGNOFF_DIR"], {
+        "lane": lambda name, scale: deck.build(header, netlist, ROOT, PROBES, lane_codes, run, name, scale),
+    })["lane"]
     w = read_run(data, PROBES, run)
-    figures = {**measure_symbols(w, vdd, run), **measure_energy(w, run)}
+    figures = measure_energy(w, run)
     figures["lane_deck_cpu_min"] = cpu / 60
+    figures["lane_deck_reruns"] = reruns
     return figures
 
 
@@ -362,7 +424,7 @@ def model_bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane")
     parser.add_argument("--bench", choices=("lane", "energy", "model") + SHORT_BENCHES, default="lane",
-                        help="lane: code 7, 84 symbols compared; energy: full swing, 40 symbols; "
+                        help="lane: the codes of the bring-up, 84 symbols compared; energy: full swing, 24 symbols; "
                              "model: block parameters and bring-up on the model; "
                              "impedance, offset and delay: the benches of lane/impedance.py, "
                              "lane/offset.py and lane/delay.py")
@@ -397,7 +459,7 @@ def main(argv=None):
             model_wave = model_eye.wave(params_dir, Path(env["SIGNOFF_DIR"]) / "model_eye", lane_codes,
                                         deck.sent_symbols(run), deck.SYMBOL0 + (window[0] - 1) * deck.UI, run.stop)
         if args.bench == "energy":
-            figures, at_slicer = run_energy(env, vdd, lane_codes, run), None
+            figures, at_slicer = run_energy(env, lane_codes, run), None
         else:
             figures, w, at_slicer = run_lane(env, vdd, lane_codes, pulse, run, model_wave)
     except (LaneError, OSError, ValueError, waves.WaveError, eye.EyeError, decisions.DecisionError,

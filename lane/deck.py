@@ -14,6 +14,7 @@ CLOCK_EDGE = 20e-12
 AGGRESSOR_EDGE = 40e-12         # 0-100%, about 25 ps 20-80%
 STROBE_EDGE = 25e-12
 RESET_END = 1.5e-9
+STEP = 3e-12                    # largest time step of the lane decks
 
 # The top-level supply net must not be called vdd: ngspice then turns that net into the parameter
 # {vdd} four subcircuit levels down, and the blocks lose their supply.
@@ -45,6 +46,7 @@ TAIL = 8                        # symbols sent after the window, so the pipeline
 class Run:
     settle: int
     compared: int
+    after: float = LATENCY_SPAN     # run time after the window's end at the transmitter
 
     @property
     def sent(self):
@@ -56,13 +58,14 @@ class Run:
 
     @property
     def stop(self):
-        return SYMBOL0 + (self.settle + self.compared) * UI + LATENCY_SPAN + 0.1e-9
+        return SYMBOL0 + (self.settle + self.compared) * UI + self.after + 0.1e-9
 
 
 # RUNS
-# The lane compares 84 symbols after 20 settling ones; the energy run takes 40.
+# The lane compares 84 symbols after 20 settling ones. The energy run takes the supply power over
+# 24 symbols after the same 20 and decides none, so it stops at the end of its window.
 LANE = Run(settle=20, compared=84)
-ENERGY = Run(settle=20, compared=40)
+ENERGY = Run(settle=20, compared=24, after=0.0)
 
 RECEIVED = ["q_uck0", "q_uck1", "q_lck0", "q_lck1", "q_ucb0", "q_ucb1", "q_lcb0", "q_lcb1", "ck2_i", "ck2_q"]
 
@@ -169,12 +172,12 @@ def transmitter_ties(codes):
             + [tie(1 - b) for b in bits(codes.zq_pu, 7)] + [tie(b) for b in bits(codes.zq_pd, 7)])
 
 
-def transient(run, probes, name):
+def transient(run, probes, name, scale=1.0):
     return [
         "",
         "* Gear integration takes about a third fewer steps than trapezoidal on this deck.",
         ".options method=gear klu",
-        f".tran 3p {run.stop:.4e} uic",
+        f".tran {STEP * scale:.3e} {run.stop:.4e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -186,7 +189,7 @@ def transient(run, probes, name):
     ]
 
 
-def build(header, netlist, root, probes, codes, run, name="lane"):
+def build(header, netlist, root, probes, codes, run, name="lane", scale=1.0):
     """The whole slice on the victim's PRBS7 symbols with both aggressors, at the given codes."""
     ties = transmitter_ties(codes)
     lines = [
@@ -228,11 +231,11 @@ def build(header, netlist, root, probes, codes, run, name="lane"):
     for q in RECEIVED:
         lines.append(f"cl_{q} {q} 0 {{{DEMUX_LOAD}*cspread + cwire*cspread}}")
 
-    lines += transient(run, probes, name)
+    lines += transient(run, probes, name, scale)
     return "\n".join(lines) + "\n"
 
 
-def mirror(header, netlist, root, probes, codes, run, name="mirror"):
+def mirror(header, netlist, root, probes, codes, run, name="mirror", scale=1.0):
     """Transmitter, pads and channel on the lane's pattern with every symbol negated, at the same codes.
 
     The strobe is inverted too, so the deck is the lane's mirror image about the middle level. The
@@ -271,5 +274,5 @@ def mirror(header, netlist, root, probes, codes, run, name="mirror"):
         "cw_wck_t wck_t 0 {cwire*cspread}",
         "cw_wck_c wck_c 0 {cwire*cspread}",
     ]
-    lines += transient(run, probes, name)
+    lines += transient(run, probes, name, scale)
     return "\n".join(lines) + "\n"

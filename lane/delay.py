@@ -15,20 +15,46 @@ PAD_OHM = 50.0                  # source resistance of each strobe half, as the 
 PAD_CAP = 200e-15
 SLICER_CLOCK_CAP = 6e-15        # two StrongARM clock inputs of 3 fF on each phase
 FIRST_HOLD = 6                  # strobe periods at the first code, while the supply and line settle
-# Periods at each code. The first edge after a move can still be on its way through the tree (at
-# ss after moves up too), so every code is read on an edge at least two periods after its move.
-STAIR_HOLD = 3
+# A new fine code can make its first edge late (8.7 ps at ss when all three fine bits change), so
+# each fine code is read on its second and third edges.
+FINE_HOLD = 3                   # periods of each fine code in the tap run
+TAP_TAIL = 7                    # periods of the tap run's last code, so that its third edge reaches tap 15 at ss
+# The tap run changes the fine code 100 ps after a wck edge, while ck_in is high at every corner
+# (it rises 35 to 65 ps after wck), so the next wck edge carries it.
+TAP_AT = 100e-12
 MAX_STEP = 3e-12
 PROBES = ("v(ck_rcv)", "v(ck)", "v(ckb)")
 FINE_CODES = 8
 COARSE_TAPS = 16
 CODES = FINE_CODES * COARSE_TAPS
+TAP_PROBES = PROBES + ("v(xdly.pick)",) + tuple(f"v(xdly.tap{j})" for j in range(COARSE_TAPS))
+MOVE_PROBES = PROBES + ("v(xdly.pick)",)
 
-# A code is steady once two ck edges in a row agree within this, and a code of the jump runs has
-# reached its delay once it lies this close to the staircase's value.
+# A code is steady once two reads of it agree within this, and a move has reached its code once its
+# last ck edge lies this close to the table.
 STEADY_PS = 1.0
 MATCH_PS = 1.5
-START_PS = 5.0                  # the first edge from rest against the first code's steady delay
+
+# Holds of the move run. A coarse code reaches the tree at the first ck fall at least SWITCH_AFTER
+# after the change, and the new tap's first edge is the first one SKIP_AFTER after that fall. A read
+# edge must lie READ_MARGIN inside its hold.
+SWITCH_AFTER = 70e-12
+SKIP_AFTER = 60e-12
+READ_MARGIN = 25e-12
+LOOKAHEAD = 40e-12              # a step is read up to this long after the next change, well before it acts
+# A new fine code is carried by the next wck edge if it changes between just after ck_in falls and
+# this long after ck_in rises (at ss a change 55 ps after the rise waits a period).
+FINE_AT = (-115e-12, 25e-12)
+COARSE_AT = 10e-12              # a new coarse code changes this long before the old code's ck rises
+# A code that reaches the register just before pick falls is taken by some bits a cycle after the
+# others (Strobe delay line: slow corner, section Late writes into the code register), so no change
+# but the late writes below comes this long before the old code's ck fall.
+LATE_WRITE = (25e-12, 95e-12)
+# The late writes of the move run are placed so that the code source's midpoint comes before the
+# old code's pick fall by a share of the time from pick's fall to ck's at tap 0, because the
+# register's write time scales with the corner like that gate. The run must show each lead within
+# LATE_TOLERANCE of the plan.
+LATE_TOLERANCE = 5e-12
 
 # A high or low pulse shorter than this share of the half period is a runt, and so is a phase that
 # stays further than RAIL_SHARE of VDD from its rail.
@@ -46,62 +72,155 @@ class DelayError(Exception):
     pass
 
 
+CHANGE_AT = params.CODE_CHANGE - PERIOD    # the logic's code change, after the wck edge that starts a step
+
+
 @dataclass(frozen=True)
 class Step:
     code: int
     periods: int
+    at: float = CHANGE_AT
 
 
 # SCHEDULES
-def slow_bound(code):
-    """A bound on the line's delay at the slow corner, for holds planned before any measurement."""
-    return 300e-12 + 5.3e-12 * code
-
-
-def hold(old, new, delay=slow_bound):
-    """Periods to hold a new code. A new fine code first waits up to a period and a half for its
-    window and the next wck edge, then passes the whole line, and one more edge must follow."""
-    periods = STAIR_HOLD
-    if old % FINE_CODES != new % FINE_CODES:
-        periods = max(periods, math.ceil(delay(new) / PERIOD + 1.5) + 1)
-    return periods
-
-
-def moves(codes, delay=slow_bound):
-    return [Step(codes[0], FIRST_HOLD)] + [Step(new, hold(old, new, delay)) for old, new in zip(codes, codes[1:])]
-
-
-def staircase(fines):
-    """Coarse taps up at even fine codes and down at odd ones, so every coarse move is one tap."""
-    codes = []
-    for fine in fines:
-        taps = range(COARSE_TAPS) if fine % 2 == 0 else range(COARSE_TAPS - 1, -1, -1)
-        codes += [8 * tap + fine for tap in taps]
-    steps = moves(codes)
-    steps[-1] = Step(steps[-1].code, FIRST_HOLD)
+def tap_steps():
+    """Fine codes 0 to 7 at coarse tap 0, for the run that probes every tap."""
+    steps = [Step(0, FIRST_HOLD)] + [Step(fine, FINE_HOLD, TAP_AT) for fine in range(1, FINE_CODES)]
+    steps[-1] = Step(FINE_CODES - 1, TAP_TAIL, TAP_AT)
     return steps
 
 
-def boundary_codes(taps):
-    """Across each coarse boundary up and back, one tap up at fine code 7 between boundaries."""
-    codes = []
-    for tap in taps:
-        codes += [8 * tap - 1, 8 * tap, 8 * tap - 1]
-    return codes
+# The far jumps are moves the sequencer never makes: end to end both ways and the half-period jump
+# of case R1 (120 to 56 and back, half a strobe period at ff). Their share of the runts, lost edges
+# and misses is also given apart.
+END_TO_END = (0, 127)
+HALF_PERIOD = (56, 120)
+
+
+# The late writes come after the boundary 63/64, where a one-tap move changes all four coarse bits:
+# one tap up and down at fine code 7 and across the boundary up and back, with the code and its
+# lead as a share of the pick to ck delay. The two leads lie around those that split a code in
+# earlier runs (17 ps before pick fell at tt, 21 and 32 ps at ss).
+LATE_TAP = 8
+LATE_MOVES = ((71, 0.65), (63, 0.65), (64, 0.85), (63, 0.85))
+
+
+def move_schedule():
+    """End to end and back from code 127, then down the taps across every boundary, with the
+    half-period jump from code 120, and the moves written late (index and lead share).
+
+    Going down, each tap is left one tap down at fine code 7, and the boundary above it is crossed
+    up and back: 8t - 1, 8t, 8t - 1. The move up across a boundary switches the tree one tap up
+    while the edges in flight still carry fine code 7.
+    """
+    codes, late = [CODES - 1] + list(END_TO_END), {}
+    for tap in range(COARSE_TAPS - 1, 0, -1):
+        codes += [FINE_CODES * tap - 1, FINE_CODES * tap]
+        if FINE_CODES * tap == HALF_PERIOD[1]:
+            codes += list(HALF_PERIOD)
+        codes += [FINE_CODES * tap - 1]
+        if tap == LATE_TAP:
+            for code, share in LATE_MOVES:
+                late[len(codes)] = share
+                codes.append(code)
+    return codes, late
+
+
+def move_codes():
+    return move_schedule()[0]
+
+
+def far_moves(codes):
+    """Indices of the moves of a code list that are far jumps."""
+    return [n for n in range(1, len(codes))
+            if abs(codes[n] // FINE_CODES - codes[n - 1] // FINE_CODES) > 1]
 
 
 def change_times(steps):
-    """Times at which each step's code is applied: the strobe edge that ends the step before it,
-    plus the logic's code change time."""
-    times, periods = [0.0], 0
-    for step in steps[:-1]:
-        periods += step.periods
-        times.append(float(params.wck_edges(periods)[-1]) + params.CODE_CHANGE)
-    return np.array(times)
+    """Times at which each step's code is applied: its first wck edge plus its change time."""
+    starts = step_starts(steps)
+    return np.array([0.0] + [wck(int(start)) + step.at for step, start in zip(steps[1:], starts[1:])])
+
+
+def step_starts(steps):
+    """Index of the first wck edge of each step."""
+    return np.concatenate([[0], np.cumsum([s.periods for s in steps[:-1]])]).astype(int)
 
 
 def stop_time(steps):
     return float(params.wck_edges(sum(s.periods for s in steps) + 1)[-1]) + PERIOD / 4
+
+
+def wck(index):
+    return float(params.wck_edges(index + 1)[-1])
+
+
+def plan(codes, estimate, receiver, late=None, pick_falls=None):
+    """Steps that hold each code just until the line shows it, from estimated delays.
+
+    A code change with a new fine code is placed so that the next wck edge carries it, and is read
+    on the edge after that. One that only moves the coarse tap is placed just
+    before the old code's ck rises, so the tree switches when that pulse ends, and is read on the
+    new tap's second edge after the switch, because the first can be a few picoseconds off at ss.
+
+    A late move (an index into codes, with its lead) changes that long before the old code's pick
+    falls, from the estimated pick falls, and is held a period longer, because some of its bits can take a cycle more.
+    """
+    def first_edge(after, delay):
+        return math.ceil((after - delay - wck(0)) / PERIOD)
+
+    def fine_change(old, new, read):
+        """The first change clear of a late write whose fine code reaches ck soonest, and its read."""
+        fall = estimate[old] + PERIOD / 2
+        best = None
+        for at in np.arange(receiver + FINE_AT[1], receiver + FINE_AT[0] - 1e-12, -5e-12):
+            if LATE_WRITE[0] <= (fall - at) % PERIOD <= LATE_WRITE[1]:
+                continue
+            # a change before ck_in rises in its period is still carried by the next wck edge
+            edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at % PERIOD)
+            carried = edge + (1 if at % PERIOD <= receiver + FINE_AT[1] else 2)
+            candidate = (wck(carried + 1) + estimate[new], edge, at % PERIOD)
+            if best is None or candidate[0] < best[0]:
+                best = candidate
+        if best is None:
+            raise DelayError(f"no time for the change from code {old} clear of a late write")
+        return best
+
+    def late_change(old, new, read, lead):
+        at = (pick_falls[old] - lead - deck.DATA_EDGE / 2) % PERIOD
+        edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at)
+        read = wck(edge) + at
+        if old % FINE_CODES != new % FINE_CODES:
+            carried = edge + (1 if at <= receiver + FINE_AT[1] else 2)
+            read = wck(carried + 1) + estimate[new]
+        return read, edge, at
+
+    late = late or {}
+    if late and pick_falls is None:
+        raise DelayError("late moves need the pick falls")
+    steps, edges, read = [], [0], wck(FIRST_HOLD - 1)
+    for n, (old, new) in enumerate(zip(codes, codes[1:]), start=1):
+        if n in late:
+            read, edge, at = late_change(old, new, read, late[n])
+            change = wck(edge) + at
+        elif old % FINE_CODES != new % FINE_CODES:
+            read, edge, at = fine_change(old, new, read)
+            change = wck(edge) + at
+        else:
+            at = (estimate[old] - COARSE_AT) % PERIOD
+            edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at)
+            change = read = wck(edge) + at
+        if old // FINE_CODES != new // FINE_CODES:
+            fall = wck(first_edge(change + SWITCH_AFTER, estimate[old] + PERIOD / 2)) + estimate[old] + PERIOD / 2
+            first = wck(first_edge(fall + SKIP_AFTER, estimate[new])) + estimate[new]
+            read = max(read, first + PERIOD)
+        if n in late:
+            read += PERIOD
+        edges.append(edge)
+        steps.append(at)
+    edges.append(first_edge(read + READ_MARGIN, PERIOD / 4))
+    periods = np.diff(edges)
+    return [Step(codes[0], int(periods[0]))] + [Step(code, int(p), at) for code, p, at in zip(codes[1:], periods[1:], steps)]
 
 
 # DECK
@@ -164,9 +283,9 @@ def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):
 
 
 # EDGES AND DELAYS
-def run_waves(path, steps):
+def run_waves(path, steps, probes=PROBES):
     try:
-        return params.read_run(path, PROBES, stop_time(steps))
+        return params.read_run(path, probes, stop_time(steps))
     except params.ParamError as err:
         raise DelayError(str(err)) from None
 
@@ -188,46 +307,116 @@ def phase_error(t, delay):
 
 
 def windows(steps, stop):
+    """The span in which each step's code is read: from its change to LOOKAHEAD after the next."""
     times = change_times(steps)
-    return list(zip(times, list(times[1:]) + [stop]))
+    return list(zip(times, list(times[1:] + LOOKAHEAD) + [stop]))
 
 
-def staircase_delays(rises, steps, stop):
-    """Steady delay of ck at every code of a staircase run, from the last ck edge before each change.
+def chain_edges(w, vdd, count, kind):
+    """Rising (or falling) edge times of ck_rcv and of every tap for wck edges 0 to count - 1.
 
-    The line starts from rest, so its first ck edge belongs to the first wck edge, and that edge
-    fixes the whole periods of the first code's delay. Later codes follow by continuity, because no
-    step of the staircase moves the delay by half a period. A step held for more than the
-    staircase's periods must show its last two edges within STEADY_PS.
+    Each edge is followed down the chain: its edge at a tap is the first crossing after its edge at
+    the tap before, so edges in flight on the line are never mixed up. An edge that cannot be
+    followed while the run lasts is NaN; one that is missing inside the run is an error.
     """
-    delays = {}
-    first = rises[rises > wck_reference()]
-    if len(first) == 0:
-        raise DelayError("no ck edge after the first wck edge")
-    guess = first[0] - wck_reference()
-    for n, (step, (start, end)) in enumerate(zip(steps, windows(steps, stop))):
-        inside = rises[(rises > start) & (rises < end)]
-        if len(inside) == 0:
-            raise DelayError(f"no ck edge while code {step.code} is held")
-        value = delay_of(inside[-1], guess)
-        if n == 0 and abs(value - guess) > START_PS * 1e-12:
-            raise DelayError(f"the first ck edge lies {(guess - value) * 1e12:.1f} ps from the first code's "
-                             "steady delay, so it is not the first wck edge's")
-        if step.periods > STAIR_HOLD:
-            if len(inside) < 2:
-                raise DelayError(f"code {step.code} gives one ck edge in {step.periods} strobe periods")
-            before = delay_of(inside[-2], value)
-            if abs(value - before) > STEADY_PS * 1e-12:
-                raise DelayError(f"code {step.code} is not steady: its last two edges differ by "
-                                 f"{(value - before) * 1e12:.2f} ps")
-        if step.code in delays:
-            raise DelayError(f"code {step.code} is held twice in one staircase")
-        delays[step.code] = value
-        guess = value
-    return delays
+    rising = kind == "rise"
+    end = w.time[-1]
+    names = ["v(ck_rcv)"] + [f"v(xdly.tap{j})" for j in range(COARSE_TAPS)]
+    crossings = [w.crossings(name, vdd / 2, rising) for name in names]
+    table = np.full((count, len(names)), np.nan)
+    for n in range(count):
+        # the receiver's edge follows its wck edge within a period; a falling edge half a period later
+        t = wck(n) + (0.0 if rising else PERIOD / 2)
+        for j, found in enumerate(crossings):
+            within = PERIOD if j < 2 else PERIOD / 2
+            later = found[(found > t) & (found <= t + within)]
+            if len(later) == 0:
+                if t + within < end:
+                    raise DelayError(f"no {kind} of {names[j]} within {within * 1e12:.0f} ps after "
+                                     f"{t * 1e12:.1f} ps")
+                break
+            t = table[n, j] = later[0]
+    return table
 
 
-def staircase_figures(t_ck):
+def tap_reads(steps):
+    """The wck edge on which each step of the tap run is read: the last one that carries its fine
+    code, or for the last step the one FINE_HOLD periods in."""
+    starts = step_starts(steps)
+    reads = [start + step.periods for step, start in zip(steps[:-1], starts[:-1])]
+    return reads + [int(starts[-1]) + FINE_HOLD]
+
+
+def tap_table(w, vdd, steps):
+    """Delays from wck to every tap, rising and falling, at each fine code, from the tap run, and
+    the receiver's delay.
+
+    A fine code is read on the last edge of its step and must agree with the edge before it at
+    every tap.
+    """
+    count = sum(s.periods for s in steps)
+    taps, receiver = {}, []
+    for kind in ("rise", "fall"):
+        edges = chain_edges(w, vdd, count, kind) - np.array([wck(n) for n in range(count)])[:, None]
+        for step, last in zip(steps, tap_reads(steps)):
+            read, before = edges[last, 1:], edges[last - 1, 1:]
+            if not np.all(np.isfinite(read)):
+                raise DelayError(f"fine code {step.code} does not reach tap 15 before the tap run ends")
+            spread = np.max(np.abs(read - before))
+            if spread > STEADY_PS * 1e-12:
+                raise DelayError(f"fine code {step.code} is not steady: its last two edges differ by "
+                                 f"{spread * 1e12:.2f} ps at a tap")
+            taps[(step.code % FINE_CODES, kind)] = read
+            if kind == "rise":
+                receiver.append(edges[last, 0])
+    return taps, float(np.mean(receiver))
+
+
+def ck_after(rises, t, within=PERIOD):
+    later = rises[(rises > t) & (rises < t + within)]
+    if len(later) == 0:
+        raise DelayError(f"no ck edge within {within * 1e12:.0f} ps after {t * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def estimate(w, vdd, steps, taps):
+    """Every code's delay from the taps and the tree's delay at tap 0, good to a few picoseconds,
+    for the holds of the move run."""
+    rises = w.crossings("v(ck)", vdd / 2, True)
+    last = tap_reads(steps)[-1]
+    tap0 = float(chain_edges(w, vdd, last + 1, "rise")[last, 1])
+    tree = ck_after(rises, tap0) - tap0
+    return np.array([taps[(code % FINE_CODES, "rise")][code // FINE_CODES] + tree for code in range(CODES)])
+
+
+def pick_falls(w, vdd, steps, taps):
+    """Every code's pick fall after wck, from the taps' falls and the tree's fall delay at tap 0, and
+    the delay from pick's fall to ck's."""
+    last = tap_reads(steps)[-1]
+    tap0 = float(chain_edges(w, vdd, last + 1, "fall")[last, 1])
+    pick = ck_after(w.crossings("v(xdly.pick)", vdd / 2, False), tap0)
+    ck = ck_after(w.crossings("v(ck)", vdd / 2, False), pick)
+    if ck - pick > PERIOD / 4:
+        raise DelayError(f"pick falls {(ck - pick) * 1e12:.1f} ps before ck, not just ahead of it")
+    falls = [taps[(code % FINE_CODES, "fall")][code // FINE_CODES] + pick - tap0 for code in range(CODES)]
+    return np.array(falls), ck - pick
+
+
+def late_leads(w, vdd, steps, late):
+    """Time from the midpoint of each late move's code change to the next fall of pick."""
+    falls = w.crossings("v(xdly.pick)", vdd / 2, False)
+    times = change_times(steps) + deck.DATA_EDGE / 2
+    return [ck_after(falls, times[n]) - times[n] for n in late]
+
+
+def check_leads(leads, planned):
+    if not leads or len(leads) != len(planned) or np.any(np.abs(np.subtract(leads, planned)) > LATE_TOLERANCE):
+        raise DelayError("late writes came " + ", ".join(f"{lead * 1e12:.1f}" for lead in leads)
+                         + " ps before pick fell, against a plan of "
+                         + ", ".join(f"{lead * 1e12:.1f}" for lead in planned) + " ps")
+
+
+def table_figures(t_ck):
     """Range, steps and reversals of a delay table in code order (seconds in, picoseconds out)."""
     t_ck = np.asarray(t_ck, dtype=float)
     if t_ck.shape != (CODES,) or not np.all(np.isfinite(t_ck)):
@@ -297,23 +486,73 @@ def reaches(rises, start, end, delay):
     return len(after) > 0 and phase_error(after[-1], delay) <= MATCH_PS * 1e-12
 
 
-# BENCH
-STAIRS = {"stairs_low": (0, 1, 2, 3), "stairs_high": (4, 5, 6, 7)}
+def move_counts(w, vdd, steps, t_ck, moves):
+    """Runts, lost edges and misses over the given moves (indices into steps)."""
+    stop = stop_time(steps)
+    spans = windows(steps, stop)
+    rises = w.crossings("v(ck)", vdd / 2, True)
+    counts = {"moves": len(moves), "runts": 0, "lost_edges": 0, "unsettled_moves": 0}
+    for n in moves:
+        start, end = spans[n]
+        counts["unsettled_moves"] += not reaches(rises, start, end, t_ck[steps[n].code])
+        counts["lost_edges"] += lost_edges(rises, start - PERIOD, end)
+        for probe in ("v(ck)", "v(ckb)"):
+            counts["runts"] += runts(w.time, w[probe], vdd, start, end)
+    return counts
 
 
-# The half-period jump and the end-to-end jumps are moves the sequencer never makes. They run on
-# their own, and their share of the runts, lost edges and misses is also given apart.
-FAR_CODES = (120, 56, 120, 127, 0, 127)
+def settled_counts(w, vdd, steps, t_ck):
+    """Runts, lost edges and misses over a whole run after its first code has settled."""
+    stop = stop_time(steps)
+    spans = windows(steps, stop)
+    rises = w.crossings("v(ck)", vdd / 2, True)
+    settled = spans[0][0] + (steps[0].periods - 1) * PERIOD
+    unsettled = sum(not reaches(rises, *spans[n], t_ck[steps[n].code]) for n in range(1, len(steps)))
+    return {"moves": len(steps) - 1, "unsettled_moves": unsettled, "lost_edges": lost_edges(rises, settled, stop),
+            "runts": sum(runts(w.time, w[p], vdd, settled, stop) for p in ("v(ck)", "v(ckb)"))}
 
 
-def jump_decks(delay=slow_bound):
-    """The boundary crossings in two runs of about equal length, then the far jumps."""
-    half = COARSE_TAPS // 2
-    return {
-        "jumps_low": moves(boundary_codes(range(1, half)), delay),
-        "jumps_high": moves(boundary_codes(range(half, COARSE_TAPS)), delay),
-        "jumps_far": moves(FAR_CODES, delay),
-    }
+# TABLE
+def direct_reads(w, vdd, steps):
+    """ck and ckb delay of every step's code on the last ck edge of its hold, with the ckb skew."""
+    stop = stop_time(steps)
+    rises = w.crossings("v(ck)", vdd / 2, True)
+    falls = w.crossings("v(ck)", vdd / 2, False)
+    ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
+    ckb_falls = w.crossings("v(ckb)", vdd / 2, False)
+    reads = []
+    for step, (start, end) in zip(steps, windows(steps, stop)):
+        inside = rises[(rises > start) & (rises < end)]
+        whole = [t for t in inside if np.any(falls > t)]
+        if not whole:
+            raise DelayError(f"no whole ck pulse while code {step.code} is held")
+        rise = whole[-1]
+        fall = falls[falls > rise][0]
+        ckb_rise = ckb_rises[np.abs(ckb_rises - fall) < PERIOD / 4]
+        if len(ckb_rise) != 1:
+            raise DelayError(f"no single ckb rise at the ck fall of code {step.code}")
+        skew = max(abs(falling_near(ckb_falls, rise) - rise), abs(ckb_rise[0] - fall))
+        reads.append((step.code, rise, ckb_rise[0] - rise, skew))
+    return reads
+
+
+def compose(direct, taps):
+    """Delay tables of ck and ckb over the 128 codes.
+
+    Each coarse tap is read directly at fine code 7, and the other fine codes add the taps' own
+    shift from fine code 7, read at coarse tap 0 where every tap is probed.
+    """
+    top = FINE_CODES - 1
+    t_ck, t_ckb = np.zeros(CODES), np.zeros(CODES)
+    for code in range(CODES):
+        coarse, fine = divmod(code, FINE_CODES)
+        base = FINE_CODES * coarse + top
+        if base not in direct:
+            raise DelayError(f"code {base} is not read directly")
+        rise, ckb = direct[base]
+        t_ck[code] = rise + taps[(fine, "rise")][coarse] - taps[(top, "rise")][coarse]
+        t_ckb[code] = rise + ckb + taps[(fine, "fall")][coarse] - taps[(top, "fall")][coarse]
+    return t_ck, t_ckb
 
 
 def table_text(t_ck, t_ckb):
@@ -322,61 +561,51 @@ def table_text(t_ck, t_ckb):
     return "\n".join(rows) + "\n"
 
 
-def measure_stairs(run_dir, vdd, decks):
-    """Delay tables of ck and ckb over the 128 codes and their figures, from the staircase runs."""
-    t_ck, t_ckb, skew = {}, {}, []
-    for name in STAIRS:
-        steps = decks[name]
-        w = run_waves(run_dir / f"{name}.data", steps)
-        stop = stop_time(steps)
-        rises = w.crossings("v(ck)", vdd / 2, True)
-        delays = staircase_delays(rises, steps, stop)
-        ck_falls = w.crossings("v(ck)", vdd / 2, False)
-        ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
-        ckb_falls = w.crossings("v(ckb)", vdd / 2, False)
-        for step, (start, end) in zip(steps, windows(steps, stop)):
-            inside = rises[(rises > start) & (rises < end)]
-            # the run can end inside the last edge's high phase, so that code is read on the edge before
-            whole = [t for t in inside if np.any(ck_falls > t)]
-            if not whole or whole[-1] < inside[-1] - PERIOD - STEADY_PS * 1e-12:
-                raise DelayError(f"no whole ck pulse while code {step.code} is held")
-            rise = whole[-1]
-            fall = ck_falls[ck_falls > rise][0]
-            skew.append(abs(falling_near(ckb_falls, rise) - rise))
-            ckb_rise = ckb_rises[np.abs(ckb_rises - fall) < PERIOD / 4]
-            if len(ckb_rise) != 1:
-                raise DelayError(f"no single ckb rise at the ck fall of code {step.code}")
-            skew.append(abs(ckb_rise[0] - fall))
-            t_ck[step.code] = delays[step.code]
-            t_ckb[step.code] = delays[step.code] + (ckb_rise[0] - rise)
-    missing = sorted(set(range(CODES)) - set(t_ck))
-    if missing:
-        raise DelayError(f"codes {missing[:4]} are not in the staircase")
-    t_ck = np.array([t_ck[c] for c in range(CODES)])
-    t_ckb = np.array([t_ckb[c] for c in range(CODES)])
-    figures = staircase_figures(t_ck)
-    ckb = staircase_figures(t_ckb)
-    figures.update({"ckb_max_step_ps": ckb["max_step_ps"], "ckb_nonmonotonic_steps": ckb["nonmonotonic_steps"],
-                    "ckb_skew_ps": max(skew) * 1e12, "code0_ps": t_ck[0] * 1e12, "code127_ps": t_ck[-1] * 1e12})
+def measure(run_dir, vdd, tap_run, move_run, late=None):
+    """Figures of the bench from the tap run and the move run."""
+    w_taps = run_waves(run_dir / "taps.data", tap_run, TAP_PROBES)
+    taps, _ = tap_table(w_taps, vdd, tap_run)
+    w = run_waves(run_dir / "moves.data", move_run, MOVE_PROBES)
+    reads = direct_reads(w, vdd, move_run)
+    guess = estimate(w_taps, vdd, tap_run, taps)
+    direct, seen, skew = {}, {}, 0.0
+    for code, rise, ckb, edge_skew in reads:
+        value = delay_of(rise, guess[code])
+        seen.setdefault(code, []).append(value)
+        direct[code] = (value, ckb)
+        skew = max(skew, edge_skew)
+    t_ck, t_ckb = compose(direct, taps)
+
+    # composed codes read directly, at fine code 0 in the move run and at tap 0 in the tap run
+    checks = [abs(t_ck[code] - values[-1]) for code, values in seen.items() if code % FINE_CODES != FINE_CODES - 1]
+    rises = w_taps.crossings("v(ck)", vdd / 2, True)
+    for step, read in zip(tap_run, tap_reads(tap_run)):
+        edge = ck_after(rises, wck(read) + guess[step.code] - PERIOD / 2)
+        checks.append(abs(t_ck[step.code] - delay_of(edge, guess[step.code])))
+    repeat = max(max(values) - min(values) for values in seen.values())
+
+    figures = table_figures(t_ck)
+    ckb_figures = table_figures(t_ckb)
+    figures.update({"ckb_max_step_ps": ckb_figures["max_step_ps"],
+                    "ckb_nonmonotonic_steps": ckb_figures["nonmonotonic_steps"],
+                    "ckb_skew_ps": skew * 1e12, "code0_ps": t_ck[0] * 1e12, "code127_ps": t_ck[-1] * 1e12,
+                    "composed_error_ps": max(checks) * 1e12, "repeat_spread_ps": repeat * 1e12})
+    counts = settled_counts(w, vdd, move_run, t_ck)
+    taps_counts = settled_counts(w_taps, vdd, tap_run, t_ck)
+    for name in counts:
+        figures[name] = counts[name] + taps_counts[name]
+    far = move_counts(w, vdd, move_run, t_ck, far_moves([s.code for s in move_run]))
+    figures.update({f"{name}_far": value for name, value in far.items()})
+
+    # a late move that missed its window would step round the hazard it is there for
+    if late:
+        _, lag = pick_falls(w_taps, vdd, tap_run, taps)
+        leads = late_leads(w, vdd, move_run, list(late))
+        check_leads(leads, [share * lag for share in late.values()])
+        counts = move_counts(w, vdd, move_run, t_ck, list(late))
+        figures.update({f"{name}_late": value for name, value in counts.items()})
+        figures.update({"late_lead_min_ps": min(leads) * 1e12, "late_lead_max_ps": max(leads) * 1e12})
     return figures, t_ck, t_ckb
-
-
-def measure_moves(run_dir, vdd, decks, t_ck):
-    """Runts, lost edges and moves that miss their delay, over every run."""
-    lost, unsettled, runt_count, count = 0, 0, 0, 0
-    for name, steps in decks.items():
-        stop = stop_time(steps)
-        w = run_waves(run_dir / f"{name}.data", steps)
-        rises = w.crossings("v(ck)", vdd / 2, True)
-        spans = windows(steps, stop)
-        for n in range(1, len(steps)):
-            count += 1
-            unsettled += not reaches(rises, spans[n][0], spans[n][1], t_ck[steps[n].code])
-        settled = spans[0][0] + (steps[0].periods - 1) * PERIOD
-        lost += lost_edges(rises, settled, stop)
-        for probe in ("v(ck)", "v(ckb)"):
-            runt_count += runts(w.time, w[probe], vdd, settled, stop)
-    return {"moves": count, "runts": runt_count, "lost_edges": lost, "unsettled_moves": unsettled}
 
 
 def bench():
@@ -387,26 +616,25 @@ def bench():
         return 1
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     run_dir = Path(os.environ["SIGNOFF_DIR"]) / "delay_decks"
-    runner = spice.Runner(run_dir, slots=2)
+    runner = spice.Runner(run_dir, slots=1)
 
-    def run(decks):
-        for name, steps in decks.items():
-            runner.submit(name, lambda scale, steps=steps, name=name: delay_deck(header, netlist, steps, name, scale))
-        for name in decks:
-            runner.wait(name)
+    def run(name, steps, probes):
+        runner.submit(name, lambda scale: delay_deck(header, netlist, steps, name, scale, probes))
+        runner.wait(name)
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        stairs = {name: staircase(fines) for name, fines in STAIRS.items()}
-        run(stairs)
-        figures, t_ck, t_ckb = measure_stairs(run_dir, vdd, stairs)
+        tap_run = tap_steps()
+        run("taps", tap_run, TAP_PROBES)
+        w_taps = run_waves(run_dir / "taps.data", tap_run, TAP_PROBES)
+        taps, receiver = tap_table(w_taps, vdd, tap_run)
+        codes, late = move_schedule()
+        falls, lag = pick_falls(w_taps, vdd, tap_run, taps)
+        leads = {n: share * lag for n, share in late.items()}
+        move_run = plan(codes, estimate(w_taps, vdd, tap_run, taps), receiver, leads, falls)
+        run("moves", move_run, MOVE_PROBES)
+        figures, t_ck, t_ckb = measure(run_dir, vdd, tap_run, move_run, late)
         (run_dir / "delay.txt").write_text(table_text(t_ck, t_ckb))
-        # the jumps hold each code only as long as this corner's line needs
-        jumps = jump_decks(lambda code: t_ck[code])
-        run(jumps)
-        figures.update(measure_moves(run_dir, vdd, {**stairs, **jumps}, t_ck))
-        far = measure_moves(run_dir, vdd, {"jumps_far": jumps["jumps_far"]}, t_ck)
-        figures.update({f"{name}_far": value for name, value in far.items()})
     except (DelayError, spice.SpiceError, waves.WaveError, ValueError, OSError) as err:
         print(f"delay: {err}", file=sys.stderr)
         return 1

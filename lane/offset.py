@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -109,6 +110,8 @@ INPUT_OHM = 50.0
 PAD_CAP = 200e-15
 LOAD_CAP = 1e-15                # SR latch input
 READ_DELAY = 95e-12             # clock 50% to the read strobe, after the slow decisions at tt
+TICK_DELAY = 20e-12             # ck 50% to the logic's clock edge
+TOCK_DELAY = 50e-12             # and back
 SHUNT = 1e9                     # as in the slicer benches, for the unit drains behind off switches
 SEARCH_IMAGE = "offset_search.vvp"
 MEASURE_IMAGE = "offset_measure.vvp"
@@ -134,10 +137,82 @@ def clock_lines():
     return lines
 
 
+# LADDER
+# The ladder's two DACs are static at the bench's codes, so each stands in as its Thevenin
+# equivalent, measured on its transistors at the corner. Their transistors took 29% of a
+# bisection deck's time. The ladder's own resistors and decoupling stay.
+LADDER = "reference_ladder"
+DAC = "reference_ladder_dac"
+DAC_CODES = {"h": (CODE_H, "upper"), "l": (CODE_L, "lower")}
+DAC_PROBE = 20e-3               # probe levels either side of the reference
+
+
+def dac_deck(header, netlist, vdd):
+    """Each DAC at its code into two levels around its reference; prints the currents."""
+    lines = ["julswingslice offset bench, ladder DACs", f".include {header}", f".include {netlist}",
+             f"vsup {deck.SUPPLY} 0 {{vdd}}"]
+    for name, (code, kind) in DAC_CODES.items():
+        bits = " ".join(deck.tie(b) for b in codes.bits(code, 7))
+        for probe, shift in (("a", -DAC_PROBE), ("b", DAC_PROBE)):
+            lines += [f"xdac_{name}{probe} {bits} out_{name}{probe} {deck.SUPPLY} 0 {DAC}",
+                      f"v_{name}{probe} out_{name}{probe} 0 {reference_volts(kind, vdd) + shift:.6f}"]
+    sources = " ".join(f"v_{name}{probe}#branch" for name in DAC_CODES for probe in "ab")
+    return "\n".join(lines + [".options klu", ".control", "op", f"print {sources}", "echo deck done", ".endc",
+                              ".end"]) + "\n"
+
+
+def dac_thevenin(log_text, vdd):
+    """{name: (volts, ohms)} of each DAC from the currents that its two levels drew."""
+    found = {}
+    for match in re.finditer(r"^\s*(v_\w+)#branch\s*=\s*(\S+)\s*$", log_text, re.M):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise OffsetError(f"{match.group(1)} printed as {match.group(2)!r}") from None
+    result = {}
+    for name, (code, kind) in DAC_CODES.items():
+        try:
+            low, high = found[f"v_{name}a"], found[f"v_{name}b"]
+        except KeyError:
+            raise OffsetError(f"the DAC deck printed no current for DAC {name}") from None
+        # each current flows out of the DAC into its level
+        if not np.isfinite([low, high]).all() or low <= high:
+            raise OffsetError(f"DAC {name} drew {low:.3e} A and {high:.3e} A, no resistance")
+        ohms = 2 * DAC_PROBE / (low - high)
+        result[name] = (reference_volts(kind, vdd) - DAC_PROBE + low * ohms, ohms)
+    return result
+
+
+def ladder_copy(netlist_text, thevenin):
+    """The ladder as a subcircuit of its own with each DAC as a source behind its resistance."""
+    lines = subckt_text(netlist_text, LADDER)
+    ports = lines[0].split()[2:]
+    out = [re.sub(rf"^(\.subckt\s+){LADDER}\b", rf"\g<1>{LADDER}_bench", lines[0], flags=re.I)]
+    replaced = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if fields and fields[0][:1] in "Xx" and fields[-1] == DAC:
+            nodes = fields[1:-1]
+            if len(nodes) != 10 or nodes[0] not in ports:
+                raise OffsetError(f"{fields[0]} of the ladder is not a DAC on the ladder's code ports")
+            name = {0: "h", 7: "l"}.get(ports.index(nodes[0]))
+            if name is None or name in replaced:
+                raise OffsetError(f"{fields[0]} of the ladder takes no code of its own")
+            volts, ohms = thevenin[name]
+            out += [f"v{fields[0]}_thevenin {fields[0]}_thevenin {nodes[9]} {volts:.6f}",
+                    f"r{fields[0]}_thevenin {fields[0]}_thevenin {nodes[7]} {ohms:.3f}"]
+            replaced.append(name)
+        else:
+            out.append(line)
+    if sorted(replaced) != sorted(DAC_CODES):
+        raise OffsetError(f"the ladder holds DACs {sorted(replaced)}, not one for each threshold")
+    return "\n".join(out + [f".ends {LADDER}_bench"]) + "\n"
+
+
 def ladder_lines():
     bits_h = " ".join(deck.tie(b) for b in codes.bits(CODE_H, 7))
     bits_l = " ".join(deck.tie(b) for b in codes.bits(CODE_L, 7))
-    return [f"xlad {bits_h} {bits_l} vrefh vrefl vmid {deck.SUPPLY} 0 reference_ladder",
+    return [f"xlad {bits_h} {bits_l} vrefh vrefl vmid {deck.SUPPLY} 0 {LADDER}_bench",
             "cw_vrefh vrefh 0 {cwire*cspread}",
             "cw_vrefl vrefl 0 {cwire*cspread}"]
 
@@ -155,19 +230,33 @@ def slicer_line(slicer, seed, data, trim, cal):
 
 # The cosimulation takes the first node of a list as the top bit of its vector.
 SENSED = ["s_lcb", "s_ucb", "s_lck", "s_uck", "read_ckb", "read_ck"]
+SEARCH_SENSED = ["tock", "tick"] + SENSED
 DRIVEN = ["done"] + [f"t_{s}{b}" for s in reversed(codes.SLICERS) for b in range(5, -1, -1)] + ["cal"]
 LEVELS = [f"l_{s}{b}" for s in reversed(codes.SLICERS) for b in range(7, -1, -1)]
 
 
 def bridge_lines(vdd, module, image, result):
+    threshold = f"in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}"
     return [
         # Equal thresholds, so that no bridge output passes through an unknown state: the logic
         # takes a rise from unknown as a second edge.
-        f".model read adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model read adc_bridge({threshold} rise_delay=1e-12 fall_delay=1e-12)",
         f".model write dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={EDGE:.3e} "
         f"t_fall={EDGE:.3e})",
         f'.model {module} d_cosim simulation="ivlng" delay=1e-12 sim_args=["{image}" "+out_{result}"]',
         "aread [" + " ".join(SENSED) + "] [" + " ".join(f"d_{n}" for n in SENSED) + "] read",
+    ]
+
+
+def clock_edge_lines(vdd):
+    """The logic's clock edges of the search as delayed copies of ck, which cost no time steps of
+    their own as pulse sources would."""
+    threshold = f"in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}"
+    return [
+        f".model tick_edge adc_bridge({threshold} rise_delay={TICK_DELAY:.3e} fall_delay={TICK_DELAY:.3e})",
+        f".model tock_edge adc_bridge({threshold} rise_delay={TOCK_DELAY:.3e} fall_delay={TOCK_DELAY:.3e})",
+        "atick [ck] [d_tick] tick_edge",
+        "atock [ck] [d_tock] tock_edge",
     ]
 
 
@@ -195,8 +284,8 @@ def search_deck(header, netlist, cells, seed, vdd, stop, max_step):
         f"cin rx_in 0 {{{PAD_CAP}*cspread}}",
         "",
         "* CALIBRATION",
-    ] + bridge_lines(vdd, "search", SEARCH_IMAGE, f"search_{seed}.txt")
-    lines.append("asearch [" + " ".join(f"d_{n}" for n in SENSED) + "] [" + " ".join(f"d_{n}" for n in DRIVEN)
+    ] + bridge_lines(vdd, "search", SEARCH_IMAGE, f"search_{seed}.txt") + clock_edge_lines(vdd)
+    lines.append("asearch [" + " ".join(f"d_{n}" for n in SEARCH_SENSED) + "] [" + " ".join(f"d_{n}" for n in DRIVEN)
                  + "] search")
     lines.append("awrite [" + " ".join(f"d_{n}" for n in DRIVEN) + "] [" + " ".join(f"{n}_drv" for n in DRIVEN)
                  + "] write")
@@ -252,8 +341,10 @@ def reference_volts(kind, vdd):
 
 # RUNS
 REST_PERIODS = 2                # as offset_search.sv and offset_measure
-MEASURE_STOP = (REST_PERIODS + 10) * PERIOD
-SEARCH_STOP = 110 * PERIOD      # 33 trim steps of three words, with room to spare
+# The bisection writes its codes at the ckb read strobe after its last decision, 30 ps into the
+# period after that.
+MEASURE_STOP = (REST_PERIODS + 9) * PERIOD + 40e-12
+SEARCH_STOP = 80 * PERIOD       # 33 trim steps of two words, with room to spare
 MAX_STEP = 4e-12                # as the slicer parameter decks; 10 ps collapses the step
 SLOTS = 4
 
@@ -369,8 +460,10 @@ def slicer_loop(env, run_dir):
     runner = spice.Runner(run_dir, SLOTS)
     cells = {}
     try:
+        runner.submit("ladder_dacs", dac_deck(header, netlist, vdd))
+        ladder = ladder_copy(netlist_text, dac_thevenin(runner.wait("ladder_dacs"), vdd))
         for seed in SEEDS:
-            cells[seed] = mismatched_cells(netlist_text, seed)
+            cells[seed] = mismatched_cells(netlist_text, seed) + "\n" + ladder
             runner.submit(f"search_{seed}", lambda scale, c=cells[seed], s=seed:
                           search_deck(header, netlist, c, s, vdd, SEARCH_STOP, MAX_STEP * scale))
             runner.submit(f"untrimmed_{seed}", lambda scale, c=cells[seed], s=seed:
@@ -396,7 +489,7 @@ def slicer_loop(env, run_dir):
     figures["seeds"] = len(SEEDS)
     figures["search_failures"] = failures
     figures["largest_trim"] = max(abs(t) for seed in SEEDS for t in trims[seed].values())
-    figures["cpu_min"] = sum(runner.cpu.values()) / 60
+    figures["slicer_cpu_s"] = sum(runner.cpu.values())
     return figures, untrimmed, trimmed, trims
 
 
@@ -420,14 +513,22 @@ def environment():
     return {n: os.environ[n] for n in names}
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def bench():
     try:
         env = environment()
         run_dir = Path(env["SIGNOFF_DIR"]) / "offset"
+        start = children_cpu_s()
         figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir)
         write_table(run_dir / "slicers.txt", untrimmed, trimmed, trims)
         figures.update(zq.mismatch_loop(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir,
                                         float(env["SIGNOFF_VDD"]))[0])
+        # every simulator and Icarus run of the bench, the ZQ loop's included
+        figures["cpu_s"] = children_cpu_s() - start
     except (OffsetError, spice.SpiceError, OSError, ValueError) as err:
         print(f"offset: {err}", file=sys.stderr)
         return 1

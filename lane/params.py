@@ -1,5 +1,10 @@
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
+import shutil
 import time
 from pathlib import Path
 
@@ -1685,18 +1690,85 @@ def corner_params(header):
     return values
 
 
+# SHARED MEASUREMENT
+# The lane and model benches of one sign-off run measure the same blocks at the same corner. The
+# first bench to get there measures them into a folder beside the benches' own folders, keyed by
+# everything that the decks read, and a bench that comes later copies that folder instead.
+SHARED = "params_shared"
+ROOT = Path(__file__).resolve().parent.parent
+KEY_SOURCES = (("circuits/tx_slice.sp", "circuits/rx_slice.sp", "circuits/slice.sp")
+               + tuple(f"lane/{module}.py" for module in ("params", "codes", "deck", "pam3", "spice", "waves", "zq")))
+
+
+def shared_key(env):
+    """Hash of the header, the netlist without its comment lines, the circuits that the decks include,
+    the modules that measure and the ZQ calibration's sources."""
+    digest = hashlib.sha256()
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    texts = [Path(env["SIGNOFF_HEADER"]).read_text(), env["SIGNOFF_VDD"], spice.PDK_ROOT,
+             "\n".join(line for line in netlist.splitlines() if not line.lstrip().startswith("*"))]
+    texts += [(ROOT / name).read_text() for name in KEY_SOURCES]
+    texts += [Path(path).read_text() for path in zq.SOURCES]
+    for text in texts:
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:20]
+
+
+def shared_folder(env):
+    return Path(env["SIGNOFF_DIR"]).resolve().parent.parent / SHARED / shared_key(env)
+
+
 def measure(env, folder):
-    """Measures the blocks at the corner and writes the model's parameter folder; returns the summary."""
+    """Measures the blocks at the corner and writes the model's parameter folder; returns the summary.
+
+    A measurement that another bench of the same run has made at the same key is copied, and its
+    summary then lacks the CPU figures and holds params_shared = 1.
+    """
+    folder = Path(folder)
+    try:
+        check_corner(env)
+        shared = shared_folder(env)
+        shared.parent.mkdir(parents=True, exist_ok=True)
+        with open(shared.parent / f"{shared.name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            summary = shared / "summary.json"
+            if summary.is_file():
+                figures = json.loads(summary.read_text())
+                shutil.copytree(shared / "params", folder, dirs_exist_ok=True)
+                figures = {name: value for name, value in figures.items()
+                           if not name.startswith("cpu_") and name != "wall_s"}
+                figures["params_shared"] = 1
+                return figures
+            figures = measure_blocks(env, folder)
+            figures["params_shared"] = 0
+            partial = shared.parent / f"{shared.name}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            shutil.copytree(folder, partial / "params")
+            (partial / "summary.json").write_text(json.dumps(figures, default=lambda value: value.item()))
+            shutil.rmtree(shared, ignore_errors=True)
+            os.replace(partial, shared)
+            return figures
+    except (OSError, ValueError) as err:
+        raise ParamError(str(err)) from None
+
+
+def check_corner(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = corner_params(env["SIGNOFF_HEADER"])
+    if abs(corner["vdd"] - vdd) > 1e-6:
+        raise ParamError(f"the header sets vdd = {corner['vdd']}, SIGNOFF_VDD is {vdd}")
+    return vdd, corner
+
+
+def measure_blocks(env, folder):
+    """The block measurements themselves, in this bench's own folder."""
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     runner = None
     try:
-        vdd = float(env["SIGNOFF_VDD"])
-        corner = corner_params(header)
-        if abs(corner["vdd"] - vdd) > 1e-6:
-            raise ParamError(f"the header sets vdd = {corner['vdd']}, SIGNOFF_VDD is {vdd}")
-        root = Path(__file__).resolve().parent.parent
+        vdd, corner = check_corner(env)
         runner = spice.Runner(Path(env["SIGNOFF_DIR"]) / "model_decks", slots=1)
-        return run_decks(runner, header, netlist, root, vdd, corner, Path(folder))
+        return run_decks(runner, header, netlist, ROOT, vdd, corner, Path(folder))
     except (spice.SpiceError, waves.WaveError, OSError, ValueError) as err:
         raise ParamError(str(err)) from None
     finally:

@@ -15,6 +15,7 @@ BENCH = ROOT / "tests" / "model" / "model_bench.sv"
 EYE = ROOT / "benches" / "model" / "eye_tb.sv"
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "sim" / "test_model"
+MADE_EYE = Path("build") / "sim" / "model_eye" / "eye_tb"
 
 # Test builds need no speed, and an unoptimised C++ build takes half the time.
 VERILATOR = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-ZERODLY",
@@ -65,12 +66,19 @@ def verilated():
                                  *map(str, MODEL), *map(str, VERILATED[top])], capture_output=True, text=True)
         return top, result
 
+    # The eye bench of the sign-off runs is taken when make finds it up to date, as under make check,
+    # to avoid building it twice.
+    made = {}
+    if shutil.which("make") and subprocess.run(["make", "-q", "-C", str(ROOT), str(MADE_EYE)],
+                                               capture_output=True).returncode == 0:
+        made["eye_tb"] = [str(ROOT / MADE_EYE)]
+
     # two builds at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(build, VERILATED))
+        results = dict(pool.map(build, [top for top in VERILATED if top not in made]))
     for top, result in results.items():
         assert result.returncode == 0, f"{top}:\n{result.stdout}{result.stderr}"
-    return {top: [str(BUILD / top / top)] for top in VERILATED}
+    return {top: [str(BUILD / top / top)] for top in results} | made
 
 
 def run(command, params, *args):

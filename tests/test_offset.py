@@ -178,6 +178,77 @@ def test_measured_offsets_against_the_mean_reference(tmp_path):
     assert found["lcb"] == pytest.approx(1e3 * (low - 0.5e-3 - 0.185))
 
 
+# LADDER
+LADDER = """.subckt reference_ladder_dac bit0 bit1 bit2 bit3 bit4 bit5 bit6 out vdd vss
+Nmp0 bitn0 bit0 vdd vdd pmos_rvt l=20n nfin=1
+.ends reference_ladder_dac
+.subckt reference_ladder code_h0 code_h1 code_h2 code_h3 code_h4 code_h5 code_h6
++ code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 vrefh vrefl vmid vdd vss
+xdach code_h0 code_h1 code_h2 code_h3 code_h4 code_h5 code_h6 vrefh vdd vss reference_ladder_dac
+rtoph vdd vrefh 2k
+cdech vrefh vss 1.2p
+xdacl code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 vrefl vdd vss reference_ladder_dac
+rbotl vrefl vss 2k
+.ends reference_ladder
+"""
+
+
+def dac_log(volts_h, ohms_h, volts_l, ohms_l, vdd=0.7):
+    lines = []
+    for name, volts, ohms, kind in (("h", volts_h, ohms_h, "upper"), ("l", volts_l, ohms_l, "lower")):
+        for probe, shift in (("a", -offset.DAC_PROBE), ("b", offset.DAC_PROBE)):
+            level = offset.reference_volts(kind, vdd) + shift
+            lines.append(f"v_{name}{probe}#branch = {(volts - level) / ohms:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_thevenin_known_answer():
+    found = offset.dac_thevenin(dac_log(0.41, 2500.0, 0.29, 1200.0), 0.7)
+    assert found["h"] == pytest.approx((0.41, 2500.0), rel=1e-6)
+    assert found["l"] == pytest.approx((0.29, 1200.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [("v_ha#branch", "v_hb#branch"), ("v_la#branch = ", "v_la#branch = x"),
+                                    ("v_lb#branch", "v_lc#branch")])
+def test_dac_thevenin_swapped_garbled_or_missing_fails(change):
+    text = dac_log(0.41, 2500.0, 0.29, 1200.0)
+    if change[0] == "v_ha#branch":
+        # the two levels' currents in the other order give no positive resistance
+        lines = text.splitlines()
+        lines[0], lines[1] = lines[0].replace("v_ha", "v_hb"), lines[1].replace("v_hb", "v_ha")
+        text = "\n".join(lines)
+    else:
+        text = text.replace(*change)
+    with pytest.raises(offset.OffsetError):
+        offset.dac_thevenin(text, 0.7)
+
+
+def test_dac_deck_probes_each_code_either_side_of_its_reference():
+    text = offset.dac_deck("h.sp", "n.sp", 0.7)
+    high = offset.reference_volts("upper", 0.7)
+    assert f"v_hb out_hb 0 {high + offset.DAC_PROBE:.6f}" in text
+    bits = " ".join("vddq" if (offset.CODE_L >> b) & 1 else "0" for b in range(7))
+    assert f"xdac_la {bits} out_la vddq 0 reference_ladder_dac" in text
+
+
+def test_ladder_copy_puts_each_dac_behind_its_resistance():
+    text = offset.ladder_copy(LADDER, {"h": (0.41, 2500.0), "l": (0.29, 1200.0)})
+    assert text.startswith(".subckt reference_ladder_bench ")
+    assert "vxdach_thevenin xdach_thevenin vss 0.410000" in text
+    assert "rxdach_thevenin xdach_thevenin vrefh 2500.000" in text
+    assert "rxdacl_thevenin xdacl_thevenin vrefl 1200.000" in text
+    assert "reference_ladder_dac" not in text
+    assert "cdech vrefh vss 1.2p" in text and "rbotl vrefl vss 2k" in text
+    assert text.rstrip().endswith(".ends reference_ladder_bench")
+
+
+@pytest.mark.parametrize("change", [("xdacl code_l0", "xdacl code_h0"), ("xdacl ", "* xdacl "),
+                                    ("xdach code_h0", "xdach vrefl")])
+def test_ladder_copy_without_one_dac_per_threshold_fails(change):
+    with pytest.raises(offset.OffsetError):
+        offset.ladder_copy(LADDER.replace(*change), {"h": (0.41, 2500.0), "l": (0.29, 1200.0)})
+
+
 # DECKS
 def test_decks_name_their_copies_and_images():
     cells = offset.mismatched_cells(SUBCKT, 5)
@@ -185,6 +256,10 @@ def test_decks_name_their_copies_and_images():
     assert search.count("slicer_upper_uck_5") == 3
     assert "delay=1e-12" in search and offset.SEARCH_IMAGE in search
     assert "stop when v(done)" in search
+    # the logic's clock edges follow ck, and its sense vector carries them on top
+    assert "atick [ck] [d_tick] tick_edge" in search and "atock [ck] [d_tock] tock_edge" in search
+    assert "asearch [d_tock d_tick d_s_lcb d_s_ucb d_s_lck d_s_uck d_read_ckb d_read_ck]" in search
+    assert "reference_ladder_bench" in search
     trims = {"uck": 3, "lck": -2, "ucb": 0, "lcb": 31}
     measure = offset.measure_deck("h.sp", "n.sp", cells, 5, 0.7, trims, "trimmed_5", 1e-9, 4e-12)
     assert offset.MEASURE_IMAGE in measure and "+out_trimmed_5.txt" in measure

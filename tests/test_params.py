@@ -914,3 +914,87 @@ def test_measure_with_a_missing_header_or_supply_fails(tmp_path):
     env.update(SIGNOFF_HEADER=str(CASES / "params_header" / "tt.spice"), SIGNOFF_VDD="0.665")
     with pytest.raises(params.ParamError):
         params.measure(env, tmp_path / "params")
+
+
+# SHARED MEASUREMENT
+@pytest.fixture
+def benches(tmp_path, monkeypatch):
+    """Two benches' folders of one run, a netlist, and a stand-in for the block measurements that
+    counts its calls and writes one parameter file."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane\n.subckt pad pad vdd vss\n.ends\n")
+    calls = []
+
+    def measure_blocks(env, folder):
+        calls.append(env["SIGNOFF_DIR"])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "model.txt").write_text(f"vdd_v 0.7\ncall {len(calls)}\n")
+        return {"vdd_v": 0.7, "zq_pu_code": np.int64(65), "cpu_tx_s": 40.0, "cpu_decks_s": 240.0, "wall_s": 250.0}
+
+    monkeypatch.setattr(params, "measure_blocks", measure_blocks)
+
+    def env(bench, run="run", cells=netlist):
+        folder = tmp_path / run / "spec" / bench / "tt"
+        folder.mkdir(parents=True, exist_ok=True)
+        return {"SIGNOFF_HEADER": str(CASES / "params_header" / "tt.spice"), "SIGNOFF_NETLIST": str(cells),
+                "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7"}
+
+    return env, calls, tmp_path
+
+
+def test_second_bench_of_a_run_copies_the_measurement(benches):
+    env, calls, tmp_path = benches
+    lane = params.measure(env("lane"), tmp_path / "lane_params")
+    model = params.measure(env("model"), tmp_path / "model_params")
+    assert len(calls) == 1
+    assert lane == {"vdd_v": 0.7, "zq_pu_code": 65, "cpu_tx_s": 40.0, "cpu_decks_s": 240.0, "wall_s": 250.0,
+                    "params_shared": 0}
+    assert model == {"vdd_v": 0.7, "zq_pu_code": 65, "params_shared": 1}
+    assert (tmp_path / "model_params" / "model.txt").read_text() == "vdd_v 0.7\ncall 1\n"
+
+
+def test_another_netlist_or_run_is_measured_again(benches):
+    env, calls, tmp_path = benches
+    params.measure(env("lane"), tmp_path / "a")
+    # a comment line is no part of the circuit
+    relabelled = tmp_path / "model_cells.spice"
+    relabelled.write_text("* The cells of bench model\n.subckt pad pad vdd vss\n.ends\n")
+    assert params.measure(env("model", cells=relabelled), tmp_path / "b")["params_shared"] == 1
+    changed = tmp_path / "changed.spice"
+    changed.write_text("* The cells of bench model\n.subckt pad pad vdd vss\nc1 pad vss 1f\n.ends\n")
+    assert params.measure(env("model", cells=changed), tmp_path / "c")["params_shared"] == 0
+    assert params.measure(env("model", run="other"), tmp_path / "d")["params_shared"] == 0
+    assert len(calls) == 3
+
+
+def test_failed_measurement_leaves_nothing_to_copy(benches, monkeypatch):
+    env, calls, tmp_path = benches
+
+    def broken(env, folder):
+        raise params.ParamError("the tx run stopped early")
+
+    good = params.measure_blocks
+    monkeypatch.setattr(params, "measure_blocks", broken)
+    with pytest.raises(params.ParamError, match="stopped early"):
+        params.measure(env("lane"), tmp_path / "a")
+    monkeypatch.setattr(params, "measure_blocks", good)
+    assert params.measure(env("model"), tmp_path / "b")["params_shared"] == 0
+    assert len(calls) == 1
+
+
+def test_shared_measurement_with_a_missing_netlist_fails(benches):
+    env, calls, tmp_path = benches
+    with pytest.raises(params.ParamError):
+        params.measure(env("lane", cells=tmp_path / "none.spice"), tmp_path / "a")
+    assert calls == []
+
+
+def test_changed_source_gives_another_key(benches, monkeypatch):
+    env, calls, tmp_path = benches
+    source = tmp_path / "deck.py"
+    source.write_text("STEP = 3e-12\n")
+    monkeypatch.setattr(params, "KEY_SOURCES", (str(source),))
+    before = params.shared_key(env("lane"))
+    assert params.shared_key(env("model")) == before
+    source.write_text("STEP = 2e-12\n")
+    assert params.shared_key(env("lane")) != before

@@ -1,4 +1,4 @@
-"""Compile the logic and run its unit testbenches in Icarus."""
+"""Compile the logic and run its unit testbenches in Icarus, and the bring-up scenarios in Verilator."""
 
 import concurrent.futures
 import re
@@ -17,6 +17,7 @@ BENCHES = ROOT / "tests" / "rtl"
 STANDIN = str(BENCHES / "slice_standin.sv")
 TIMEOUT_S = 1200
 WORKERS = 2
+VERILATOR_FLAGS = ["--binary", "--timing", "--no-sched-zero-delay", "-O2", "-j", "1"]
 
 # benches and the files they need besides the RTL
 UNIT_BENCHES = {
@@ -31,6 +32,7 @@ UNIT_BENCHES = {
 }
 
 # bring-up scenarios of tb_slice_logic, run with 16 words a point instead of 128
+DWELL_WORDS = 16
 SCENARIOS = {
     1: "normal bring-up, user data, error map",
     2: "eye at the height boundary",
@@ -44,6 +46,9 @@ SCENARIOS = {
     10: "repeats in both passes until the eyes meet",
     11: "no repeat once the eyes have met",
 }
+
+# Verilator has no unknown values, so one scenario also runs in Icarus for the outputs from reset on
+ICARUS_SCENARIO = 1
 
 
 def tool(name):
@@ -61,18 +66,32 @@ def compile_bench(top, sources, out, parameters=()):
     return result.returncode, result.stdout + result.stderr
 
 
-def run_image(image, plusargs=()):
+def verilate_bench(top, sources, folder, parameters=()):
+    command = [tool("verilator"), *VERILATOR_FLAGS, "-Mdir", str(folder), "-o", top, "--top-module", top]
+    command += [f"-G{name}={value}" for name, value in parameters]
+    command += [str(BENCHES / f"{top}.sv"), *sources, *RTL]
     try:
-        result = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None, f"build timed out after {TIMEOUT_S} s"
+    return result.returncode, result.stdout + result.stderr
+
+
+def run_command(command):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         return None, f"timed out after {TIMEOUT_S} s"
     return result.returncode, result.stdout + result.stderr
 
 
+def run_image(image, plusargs=()):
+    return run_command([tool("vvp"), "-n", str(image), *plusargs])
+
+
 def verdict(returncode, output, top):
     """Problems in a testbench's output: a failure or assertion line, a missing pass line, a crash."""
-    problems = [line for line in output.splitlines() if "FAIL" in line or "ASSERTION" in line]
+    problems = [line for line in output.splitlines() if "FAIL" in line or "ASSERTION" in line or "%Error" in line]
     if returncode is None:
         problems.append(output)
     elif returncode != 0:
@@ -104,13 +123,21 @@ def results(tmp_path_factory, reference_symbols):
             return returncode, output
         return run_image(image, prbs_args if top == "tb_tx_path" else ())
 
-    logic_image = folder / "tb_slice_logic.vvp"
-    logic_build = compile_bench("tb_slice_logic", [STANDIN], logic_image, [("DWELL_WORDS", 16)])
+    def verilated_logic():
+        return verilate_bench("tb_slice_logic", [STANDIN], folder / "tb_slice_logic", [("DWELL_WORDS", DWELL_WORDS)])
 
     def scenario(number):
-        if logic_build[0] != 0:
-            return logic_build
-        return run_image(logic_image, [f"+scenario={number}"])
+        returncode, output = logic_build.result()
+        if returncode != 0:
+            return returncode, output
+        return run_command([str(folder / "tb_slice_logic" / "tb_slice_logic"), f"+scenario={number}"])
+
+    def icarus_scenario(number):
+        image = folder / "tb_slice_logic.vvp"
+        returncode, output = compile_bench("tb_slice_logic", [STANDIN], image, [("DWELL_WORDS", DWELL_WORDS)])
+        if returncode != 0:
+            return returncode, output
+        return run_image(image, [f"+scenario={number}"])
 
     def extra(name):
         image = folder / "tb_rx_path.vvp"
@@ -118,10 +145,13 @@ def results(tmp_path_factory, reference_symbols):
             return run_image(image, ["+demux_ps=0"])
         raise KeyError(name)
 
-    jobs = {top: (unit, top) for top in UNIT_BENCHES}
+    # the two longest jobs first
+    jobs = {"icarus_scenario": (icarus_scenario, ICARUS_SCENARIO)}
+    jobs.update({top: (unit, top) for top in UNIT_BENCHES})
     jobs.update({f"scenario{number}": (scenario, number) for number in SCENARIOS})
     outcome = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        logic_build = pool.submit(verilated_logic)
         futures = {name: pool.submit(function, argument) for name, (function, argument) in jobs.items()}
         for name, future in futures.items():
             outcome[name] = future.result()
@@ -154,6 +184,19 @@ def test_bring_up_scenario(results, number):
     returncode, output = results[f"scenario{number}"]
     assert verdict(returncode, output, "tb_slice_logic") == []
     assert "reset_unknown_outputs = 0" in output
+
+
+# The stand-in draws the same numbers in both simulators, so a report that differs means that the
+# logic or its testbench depends on the order in which a simulator runs its processes.
+def test_bring_up_scenario_in_icarus(results):
+    returncode, output = results["icarus_scenario"]
+    assert verdict(returncode, output, "tb_slice_logic") == []
+    assert "reset_unknown_outputs = 0" in output
+    assert report_lines(output) == report_lines(results[f"scenario{ICARUS_SCENARIO}"][1])
+
+
+def report_lines(output):
+    return [line for line in output.splitlines() if not line.startswith("- ") and "$finish" not in line]
 
 
 def test_zq_range_fault_is_reported(results):

@@ -35,7 +35,7 @@ FIGURES = {
               ("nonmonotonic_steps", "", "0"), ("fine_step_max_ps", "ps", ""), ("boundary_step_max_ps", "ps", ""),
               ("boundary_step_min_ps", "ps", "above 0"), ("code0_ps", "ps", ""), ("code127_ps", "ps", ""),
               ("ckb_skew_ps", "ps", "at most 3"), ("ckb_max_step_ps", "ps", ""), ("ckb_nonmonotonic_steps", "", ""),
-              ("moves", "", ""), ("runts", "", "0"), ("lost_edges", "", "0"), ("unsettled_moves", "", "0"),
+              ("composed_error_ps", "ps", ""), ("repeat_spread_ps", "ps", ""), ("moves", "", ""), ("runts", "", "0"), ("lost_edges", "", "0"), ("unsettled_moves", "", "0"),
               ("moves_far", "", ""), ("runts_far", "", "0"), ("lost_edges_far", "", "0"),
               ("unsettled_moves_far", "", "0"), ("cpu_s", "s", "")],
     "receive": [("latch_to_demux_min_ps", "ps", "at least 50"), ("demux_errors", "", "0"),

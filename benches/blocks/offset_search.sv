@@ -5,17 +5,19 @@ module offset_search #(
     parameter int COUNT_WORDS  = 1,
     parameter int REST_PERIODS = 2     // clock periods before the calibration starts
 ) (
-    input  logic [5:0]  sense,         // decisions of lcb, ucb, lck, uck, then the ckb and ck read strobes
+    input  logic [7:0]  sense,         // tock, tick, decisions of lcb, ucb, lck, uck, then the ckb and ck read strobes
     output logic [25:0] drive          // done, trim_lcb, trim_ucb, trim_lck, trim_uck, cal
 );
 
-  // READ STROBES AND DECISIONS
-  logic read_ck, read_ckb;
+  // STROBES AND DECISIONS
+  logic read_ck, read_ckb, tick, tock;
   logic [3:0] decision;                // uck, lck, ucb, lcb
 
   assign read_ck  = sense[0];
   assign read_ckb = sense[1];
   assign decision = sense[5:2];
+  assign tick     = sense[6];          // rises after the ckb read strobe, then tock
+  assign tock     = sense[7];
 
   // WORDS
   // A word carries one decision of each slicer in all eight of its places, one word a clock
@@ -31,9 +33,18 @@ module offset_search #(
   logic        done = 1'b0;
   int          period = 0;
 
+  // LOGIC CLOCK
+  // The logic takes each word at tick, 50 ps after the word is complete, and its step state, which
+  // reads no word, takes the ck read strobe of the same period. The trim then changes at the ck
+  // read strobe as it did with one edge a period, and the settle and count words hold the same
+  // decisions after the change, but a trim step costs two periods instead of three.
+  always @(posedge tick) clk <= 1'b1;
+
+  always @(posedge tock) clk <= 1'b0;
+
   always @(posedge read_ck) begin
     held <= decision[1:0];
-    clk  <= 1'b1;
+    if (calibration.phase == 2'd3) clk <= 1'b1;  // STEP
   end
 
   always @(posedge read_ckb) begin
@@ -99,7 +110,7 @@ endmodule
 module offset_measure #(
     parameter int REST_PERIODS = 2
 ) (
-    input  logic [5:0]  sense,         // as offset_search
+    input  logic [5:0]  sense,         // as offset_search, without tick
     output logic [31:0] level = 32'd0  // input codes of lcb, ucb, lck, uck, mid code from the first read
 );
 

@@ -101,7 +101,7 @@ module slice_standin (
   // SWING CODE SEEN BY THE DRIVER
   function automatic int swing_code();
     if (pt_en == 4'd0) return 8;
-    return (15 - pt_en) / 2;
+    return (15 - int'(pt_en)) / 2;
   endfunction
 
   // SLICER DECISIONS
@@ -109,42 +109,50 @@ module slice_standin (
   // outside its ladder window its threshold sits beyond a level.
   int eye_seed = 17;
 
+  // Draws come from a shift register of the stand-in's own rather than $random, whose sequence for
+  // a given seed differs between Icarus and Verilator, so that both simulators see the same eyes.
+  function automatic int next_draw(input int state);
+    state ^= state << 13;
+    state ^= state >> 17;
+    state ^= state << 5;
+    return state;
+  endfunction
+
   function automatic logic decide(input real when, input logic is_upper, input int slicer);
     real position, phase, width;
     int  n, k, t, value, low, high, code;
     real offset, trim_mv;
-    int  draw;
     logic [5:0] trim;
     if (cal) begin
       trim = (slicer == 0) ? trim_uck : (slicer == 1) ? trim_lck : (slicer == 2) ? trim_ucb : trim_lcb;
       trim_mv = 4.0 * (trim[5] ? -1.0 : 1.0) * real'(trim[4:0]);
-      // through an int, because Verilator takes $random as unsigned in the remainder
-      draw = $random(seed);
-      offset = offset_mv[slicer] + trim_mv + noise_mv * real'(draw % 10000) / 10000.0;
+      seed = next_draw(seed);
+      offset = offset_mv[slicer] + trim_mv + noise_mv * real'(seed % 10000) / 10000.0;
       return offset < 0.0;
     end
     k = swing_code();
-    t = tap_en;
+    t = int'(tap_en);
     position = when - channel_ps - first_slot;
-    n = $floor(position / 125.0);
+    n = int'($floor(position / 125.0));
     phase = position - 125.0 * n;
     width = is_upper ? upper_width_ps[k][t] : lower_width_ps[k][t];
     value = symbol_at(n);
-    if ($random(eye_seed) % 2 == 0) begin
+    eye_seed = next_draw(eye_seed);
+    if (eye_seed % 2 == 0) begin
       if (phase < eye_centre_ps - width / 2.0) value = symbol_at(n - 1);
       else if (phase > eye_centre_ps + width / 2.0) value = symbol_at(n + 1);
     end
     if (is_upper) begin
       low = upper_low[k][t];
       high = upper_high[k][t];
-      code = code_h;
+      code = int'(code_h);
       if (code < low) return value >= 0;
       if (code > high) return 1'b0;
       return value == 1;
     end else begin
       low = lower_low[k][t];
       high = lower_high[k][t];
-      code = code_l;
+      code = int'(code_l);
       if (code < low) return 1'b1;
       if (code > high) return value == 1;
       return value >= 0;

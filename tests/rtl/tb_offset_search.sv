@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 module tb_offset_search;
 
-  logic [5:0]  sense = 6'd0;
+  logic [7:0]  sense = 8'd0;
   logic [25:0] drive;
 
   offset_search search (
@@ -23,18 +23,23 @@ module tb_offset_search;
   endfunction
 
   // CLOCK PERIODS
-  // ck slicers decide before the ck read strobe, ckb slicers before the ckb one.
+  // tick and tock after the ckb read strobe, then the ck slicers decide before the ck read
+  // strobe, the ckb slicers before the ckb one.
   initial begin
     for (int p = 0; p < 400 && !drive[25]; p++) begin
+      #20 sense[6] = 1'b1;
+      #20 sense[7] = 1'b1;
       sense[2] = slicer(0);
       sense[3] = slicer(1);
-      #100 sense[0] = 1'b1;
-      #50 sense[0] = 1'b0;
+      #40 sense[0] = 1'b1;
+      #30 sense[6] = 1'b0;
+      #20 sense[0] = 1'b0;
       sense[4] = slicer(2);
       sense[5] = slicer(3);
+      #20 sense[7] = 1'b0;
       #20 sense[1] = 1'b1;
       #50 sense[1] = 1'b0;
-      #30;
+      #50;
     end
     if (!drive[25]) $display("FAIL the search did not finish");
     $finish;

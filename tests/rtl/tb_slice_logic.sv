@@ -129,7 +129,7 @@ module tb_slice_logic #(
         for (int t = 0; t < 4; t++) for (int k = 1; k <= 8; k++) set_eye(k, t, 60, 60, 50.0);
         expected_code = 8;
         expected_status = 1 << 12;
-        expected_retry = (scenario == 4);
+        expected_retry = int'(scenario == 4);
         if (scenario == 4) expected_tap = 2;
       end
       // worst case for time: every code high enough and as wide as can still fail (30 codes over a
@@ -395,7 +395,7 @@ module tb_slice_logic #(
       eye = read_value;
       read_register(8'(8'h44 + 8 * (k - 1)));
       width = read_value;
-      if ((eye >> 24) & 1) begin
+      if (((eye >> 24) & 1) != 0) begin
         $display("code_%0d: height_upper = %0d height_lower = %0d width_upper = %0d/%0d width_lower = %0d/%0d tap = %0d cleared = %0d centred = %0d",
                  k, eye & 127, (eye >> 8) & 127, width & 127, (width >> 8) & 127, (width >> 16) & 127,
                  (width >> 24) & 127, (eye >> 16) & 3, (eye >> 26) & 1, (eye >> 27) & 1);
@@ -553,7 +553,8 @@ module tb_slice_logic #(
   // ERROR MAP
   // A coarse map, checked point by point against the stand-in's eye.
   task check_map();
-    int points, wrong, point, errors, delay, threshold, eye, k, t, phase, open_phase, open_level;
+    int points, wrong, point, errors, delay, threshold, eye, k, t, phase;
+    bit open_phase, open_level;
     k = selection & 15;
     t = (selection >> 4) & 3;
     write_register(8'h2C, 32'h2020);
@@ -563,7 +564,7 @@ module tb_slice_logic #(
     forever begin
       read_register(8'h30);
       point = read_value;
-      if ((point >> 31) & 1) begin
+      if (((point >> 31) & 1) != 0) begin
         read_register(8'h34);
         errors = read_value;
         delay = point & 127;
@@ -574,13 +575,14 @@ module tb_slice_logic #(
         if (eye == 0) open_level = threshold >= standin.upper_low[k][t] && threshold <= standin.upper_high[k][t];
         else open_level = threshold >= standin.lower_low[k][t] && threshold <= standin.lower_high[k][t];
         if ((errors == 0) != (open_phase && open_level)) begin
-          if (wrong < 5) $display("FAIL map delay %0d %s threshold %0d: %0d errors", delay, eye ? "lower" : "upper",
-                                  threshold, errors);
+          if (wrong < 5)
+            $display("FAIL map delay %0d %s threshold %0d: %0d errors", delay, (eye == 1) ? "lower" : "upper",
+                     threshold, errors);
           wrong++;
         end
         points++;
         write_register(8'h38, 32'h0);
-      end else if ((point >> 30) & 1) begin
+      end else if (((point >> 30) & 1) != 0) begin
         break;
       end
     end

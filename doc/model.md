@@ -154,7 +154,7 @@ OUT starts with `time v` and then holds `time_s volts` from A to B ps. The bench
 
 ## Speed
 
-`tests/model/link_tb.sv` runs PRBS7 through the model with the lane's bench clocks and checks every received symbol. On the synthetic folder `tests/cases/model_link` (a 4 ns pulse and 1.5 ns FEXT responses, both aggressors), 330 us (2.64 million symbols, no errors) took 7.0 to 7.4 CPU s in Verilator with `-O2` and `--no-sched-zero-delay`, and 1 us took 6.5 to 8.3 CPU s in Icarus, 0.8 s of it for loading (two runs each on the shared machine). These are model figures on synthetic parameters, not on a corner's tables, and they were taken before the driver handed the channel separate edges for each half. With the edges and the tables measured at tt, the bring-up testbench in Verilator ran 116 us of bring-up in 5.3 CPU s (the bring-up of `signoff sim signoff/julswingslice.toml lane --corner tt`, tap 0).
+`tests/model/link_tb.sv` runs PRBS7 through the model with the lane's bench clocks and checks every received symbol. On the synthetic folder `tests/cases/model_link` (a 4 ns pulse and 1.5 ns FEXT responses, both aggressors), 330 us (2.64 million symbols, no errors) took 7.0 to 7.4 CPU s in Verilator with `-O2` and `--no-sched-zero-delay`, and 1 us took 6.5 to 8.3 CPU s in Icarus, 0.8 s of it for loading (two runs each on the shared machine). These are model figures on synthetic parameters, not on a corner's tables, and they were taken before the driver handed the channel separate edges for each half. On the parameter folders of the lane bench of 2026-12-20 (`signoff sim signoff/julswingslice.toml lane`, schematic), the bring-up testbench in Verilator runs 177 us of bring-up in 10.5 CPU s at tt and 158 us in 9.1 CPU s at ss, at the register defaults. The block measurements that write those folders take 4 to 7 CPU minutes a corner. The lane and model benches of one sign-off run make them once per corner, and the second bench copies the folder (note Lane: run time of the lane, model and energy benches).
 
 ## What the model leaves out
 

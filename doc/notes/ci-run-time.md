@@ -24,13 +24,69 @@ beside the tests.
 - The delay bench's limit is 45 minutes, so the rows are judged. CI then stays above its 30-minute
   aim until the bench is cheaper.
 
+## Run time of the tests
+
+The 11 bring-up scenarios of the logic testbench (`tb_slice_logic`, 16 words a point) now run on
+one Verilator build of it instead of in Icarus. Scenario 1 still runs in Icarus as well, because
+Verilator has no unknown values and the check that every output is known from reset on can only
+fail there. Its report must equal the Verilator one line for line. The unit testbenches stay in
+Icarus.
+
+The stand-in slice used to draw its slicer noise and its choice of neighbouring symbol with
+`$random(seed)`, which gives other numbers in Verilator than in Icarus. All 11 scenarios passed in
+both, but scenarios 4 and 6 reported bring-up times 0.038 us apart (140.638 against 140.600 us and
+102.634 against 102.596 us). The stand-in now has a shift register of its own, and every report
+line of the 11 scenarios is the same in both simulators.
+
+| Scenario run (2026-12-20, 8 shared cores) | CPU time |
+|---|---|
+| one scenario in Icarus | 29 to 135 s (729 s for all 11) |
+| Verilator build of the testbench | 34 s |
+| one scenario in Verilator | 0.7 to 3.3 s (18 s for all 11) |
+
+The model tests take the eye bench that make builds for the sign-off runs when make finds it up
+to date, as under `make check`, instead of building it again (27 CPU s). We left the channel cache
+case as it is: of its 12.5 s, about 4 s go into reading the model files, 2 s into the 20 ns of
+simulated time and 6 s into the 1200 compared sums.
+
+The whole suite (`pytest -q -n 4 --dist loadfile tests`) on 2026-12-20, with other simulations
+sharing the machine at a load of 5 to 12:
+
+| Suite run | Tests | Wall time | CPU time | Longest setup |
+|---|---|---|---|---|
+| before | 457 passed | 437 s | 890 s | 427 s, RTL benches |
+| after | 468 passed | 124 s | 239 s | 102 s, RTL benches |
+
 ## Open
 
 - The delay bench must come down to about 4 CPU minutes a corner. A larger time step moved ck
   edges by up to 6.8 ps (8 ps step), and two periods a code leave the second edge after a one-tap
   move up to 26.7 ps off at tt, so the code changes must first be timed to the line's own high
   phase (`doc/notes/strobe_delay_line-slow-corner.md`, section Run time of the delay bench).
-- The offset bench costs 17.6 CPU minutes and its fault as much again. About 1.2 to 1.4 CPU s go
-  into each clock period of the four slicers (`doc/notes/offset-cosimulation.md`).
-- The lane deck grew from 7.4 to 9.3 to 10.5 CPU minutes and the mirror deck from 3.4 to 5.1 to
-  5.9 with the 51 slices and four serialisers of the tap.
+- The offset bench cost 17.6 CPU minutes and its fault as much again. With the ladder's DACs as
+  Thevenin equivalents and two periods a trim step it takes 12.3 to 13.0 CPU minutes with the same
+  trims, still above its 8 (the offset bench's note, section Cost).
+- The lane bench still costs 17 to 22 CPU minutes a corner where no deck collapses (35 at ff with
+  four collapses) against the 10 that the plan leaves it, and the model bench 4 to 7 when it runs
+  alone (section Lane, model and energy benches). The collapses come first.
+
+## Lane, model and energy benches
+
+In the CI run of 2026-12-20 (commit e09418b) these benches took about 78 of the 185.6 CPU minutes:
+the lanes 17.4 to 21.6 a corner, the model benches 3.7 to 6.7 and the energy bench 6.6. Nearly all
+of it is ngspice loading the BSIM-CMG models, so it follows the Newton iterations and the number
+of transistors, and a coarser step does not pay. A 6 ps step saved about 13% of the mirror deck's
+CPU but moved the strobe's distance from the eye centre by 0.020 UI at tt, so the lane keeps 3 ps.
+
+- The energy bench takes its power over 24 symbols after the 20 settling ones and stops there,
+  without comparing symbols at its interim codes. Its lane deck runs 5.85 ns instead of 9.35 ns.
+- The lane and model benches of one sign-off run share the block measurements at each corner,
+  which saves one of the two measurements, 3.5 to 7.3 CPU minutes a corner. It worked in one
+  `signoff sim` of both benches at tt and has not yet been through a whole sign-off run.
+- A lane, mirror or energy deck whose time step collapses is run again at once at a step 5%, 10%,
+  20% and then 40% shorter. With the present predriver the lane and mirror decks collapsed in one
+  run at tt and four times each at ff, and the lane bench then took 25.0 and 34.8 CPU minutes,
+  against 19.6 at ss.
+
+The runs, the candidates that were tried and their figures are in the note Lane: run time of the
+lane, model and energy benches.

@@ -7,16 +7,34 @@ The offset bench runs `offset_calibration` in Icarus inside ngspice (d_cosim) on
 - Two output vectors. One d_cosim with a 26-bit and a 32-bit output vector drove neither correctly. The search and the bisection are now two modules with one output vector each, in separate runs.
 - Unpacked arrays. An output assigned continuously from an unpacked array of codes did not reach ngspice when an element changed; the outputs are registers now.
 
-Each word carries one decision of each slicer in all eight of its places, one word a clock period, and the search runs with one settle and one count word, so a trim step costs three clock periods. A transistor slicer without noise decides the same way every period, so more decisions a word would add time and no information. Four settle words instead of one changed one of twelve trimmed slicers (seed 10 uck, -7.5 mV to -0.5 mV) and cost 60% more time.
+Each word carries one decision of each slicer in all eight of its places, one word a clock period, and the search runs with one settle and one count word, so a trim step costs two clock periods (three before the step state had its own edge, below). A transistor slicer without noise decides the same way every period, so more decisions a word would add time and no information. Four settle words instead of one changed one of twelve trimmed slicers (seed 10 uck, -7.5 mV to -0.5 mV) and cost 60% more time.
 
 Bisecting each bit on the second period at its level instead of the first moved no threshold of 16 trimmed slicers by more than 1 mV. A 1.2 pF input network in place of the pad's 200 fF moved none of 12 by more than 1 mV, and neither did removing the mismatch of the data, short and reference switches.
 
-The bench took 15.7 CPU minutes for its slicers at tt (8.4 minutes on four processes with the ZQ part), about twice the 8 minutes planned.
-
 ## Cost
 
-The cost is set by clock periods of four transistor slicers. The first run spent about 490 periods in its 16 searches and 384 in its 32 bisections of 12 periods. A bisection run costs 16 to 18 CPU seconds (4 s when stopped after 2 periods), and a search with eight settle words 1.2 to 1.3 s a period. Our decks of the same four slicers without the cosimulation took 0.8 to 1.3 s a period, so the bridges and Icarus are not the main cost. The time step stays at its 4 ps limit: at 6 ps and 8 ps the step collapsed at tt, also with the transient tolerance that ngspice lowers for XSPICE devices set back to 7 (`set xtrtol=7`), which at 4 ps did not change the CPU time of a bisection (16.1 s both ways). With 24-fin input switches on a loaded machine the bench took 19.8 CPU minutes for its slicers (7.7 minutes on four processes with the ZQ part).
+The cost is set by clock periods of four transistor slicers, about 106 time steps a period at the 4 ps limit, and about 60 of them around the corners of the clock and read pulses. Before the changes below, the bench took 15.5 CPU minutes for its slicers and 17.6 with the ZQ part in the sign-off run of 2026-12-20. A 12-period bisection deck took 11.3 CPU s, its operating point 1.1 s.
 
-Reaching 8 minutes therefore needs fewer periods. A binary search of the trim would take about 18 periods where the linear search takes about 30, which by our estimate saves 3.8 minutes. One deck a seed that bisects, searches and bisects again would save two operating points and six rest and spare periods a seed, about 2.4 minutes. Together that is still about 9.5 minutes.
+We kept three changes, each of which leaves the decisions that the bench counts where they were:
 
-Figures from scratch runs of the bench's code at tt, 2026-12-20, schematic, and from `signoff sim ... offset --corner tt` on the same day.
+- The ladder's two DACs are static at the bench's codes, so each now stands in as its Thevenin equivalent, measured on its transistors at the corner in a deck of its own. The 28 DAC transistors, some with m up to 42, took 29% of a bisection deck (11.3 CPU s against 8.0 s, same codes).
+- The search's step state reads no word, so the bench gives it a clock edge of its own at the ck read strobe of the same period, and the other states take their word at a delayed copy of ck 20 ps after the clock. A trim step costs two periods instead of three. The trim changes at the ck read strobe as before, the settle word holds the same decisions and the count word the decisions of the next period as before, only the code is held one period less. The mean search fell from 7.5 ns to 5.3 ns a seed.
+- The bisection decks stop 40 ps after their result is written, 11.2 periods instead of 12.
+
+With these the bench took 614 CPU s for its slicers and 735 s in all (`signoff sim ... offset --corner tt`, 2026-12-20, schematic, on a machine loaded to 7 or 8 of its 8 cores). All 64 trims are those of the sign-off run, every offset is within 0.01 mV of it (the mean reference now spans the bisection decks' shorter end), and the figures are residual_mv 8.59, untrimmed_sigma_mv 17.5 and zq_mismatch_pct 0.0014. A second run after the lower slicer's clock inverter and output buffers grew took 652 s and 782 s. That change moved five lower-slicer trims by one to four codes and left the figures at 8.59 mV and 17.5 mV. The bench prints slicer_cpu_s and cpu_s, the latter over every simulator and Icarus run of the bench.
+
+The bench stays above the 8 CPU minutes it may take. These were tried and not kept, all in scratch runs of the bench's code at tt on 2026-12-20, schematic:
+
+| Variant | Cost | Result |
+|---|---|---|
+| Output stages left out of the copies, decisions read at the latch nodes | a further 26% of a bisection deck | seeds 5 and 8: three of eight trims one code away |
+| Output stages left out of the bisection decks only | slicers 434 CPU s for 16 seeds | every trim in place, but 18 of 64 untrimmed and 29 of 64 trimmed offsets 1 to 3 mV away, residual 8.47 mV |
+| Read strobes as delayed copies of ck and ckb instead of pulse sources | 23% fewer time steps | one bisection code 1 mV away, seed 5 uck one trim code away |
+| Both, with a step edge 20 ps after ckb | slicers 415 CPU s for 16 seeds | 13 of 64 trims one code away, residual 15.5 mV (seed 8 uck at -4) |
+| Clocks as the tanh of a sine, no corners | 11% fewer time steps | codes up to 2 mV away |
+| One deck a seed that bisects, searches and bisects again | | the cosimulation hung in its first time step, ngspice waiting on Icarus; cause not found |
+| Time step of 8 ps | | collapsed in the first clock edge |
+| reltol 5e-3, trapezoidal integration | no fewer time steps | |
+| Operating point without the direct Newton attempt (`noopiter`) | 0.58 CPU s against 0.85 s on one deck, about 2% of the bench | the same operating point on that deck; not yet taken |
+
+A read strobe or a latch load that moves by a picosecond or a femtofarad changes the decision of a slicer whose input lies a fraction of a millivolt from its threshold, and the search ends a code away when that happens at the code where it turns. The trim steps of up to 10 mV at the carries (the note Slicers: the trim found with cal set missed the data offset) turn one such code into a residual that moves by several millivolts, so we kept only changes that leave every trim in place.

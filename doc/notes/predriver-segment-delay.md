@@ -13,7 +13,7 @@ Figures from scratch transient runs of the predriver with its slice loads at ss,
 
 ## With TX_400 and the tap segments
 
-The `driver` bench now prints the skews at the slice gates with every main and tap segment switching (`signoff sim signoff/julswingslice.toml driver`, each corner, 2026-12-20, schematic). The spread of a half's four main segments is 4.80 ps at tt, 4.89 ps at ss and 4.68 ps at ff, against the 3 ps target. In the predriver's own scratch run at ss, half A pulling up puts TX_400 at 44.8 ps and TX_100 at 49.9 ps after the rail, and half B pulling down puts TX_100 at 49.9 ps against 46.2 to 46.8 ps for the others. TX_100's chains are the ones from the sizing above, and TX_400 was matched to TX_200 (Predriver: one-slice segments). The tap segments sit within 0.7 ps of the main segments' mean in both directions at every corner. The resizing tried since is described below, and the row stays open.
+The `driver` bench now prints the skews at the slice gates with every main and tap segment switching (`signoff sim signoff/julswingslice.toml driver`, each corner, 2026-12-20, schematic). The spread of a half's four main segments is 4.80 ps at tt, 4.89 ps at ss and 4.68 ps at ff, against the 3 ps target. In the predriver's own scratch run at ss, half A pulling up puts TX_400 at 44.8 ps and TX_100 at 49.9 ps after the rail, and half B pulling down puts TX_100 at 49.9 ps against 46.2 to 46.8 ps for the others. TX_100's chains are the ones from the sizing above, and TX_400 was matched to TX_200 (Predriver: one-slice segments). The tap segments sit within 0.7 ps of the main segments' mean in both directions at every corner. The resizing since is described below.
 
 ## Trim of the early stages
 
@@ -42,6 +42,45 @@ Step 2 in the driver bench at ss gave a segment skew of 1.46 ps, but half A less
 | gate_edge_ps | 16.37 | 22.14 | 16.38 | 22.15 |
 | gate_edge_worst_ps | 14.86 | 21.84 | 14.86 | 21.77 |
 
-At ff both step 4 and step 5 stopped the driver bench with "Transient op failed, timestep too small" (trouble with node up), after gmin and source stepping. The netlist of the section above, run on the same ff deck, found its operating point and gave 4.68 ps. Replacing the MOS capacitors with inverters did not cure it, and we have not yet found which change leaves the operating point at ff unsolvable. The scratch run at ff also showed a spread of 3.3 ps for step 5 (half B pulling down, TX_400 early), so ff would need one more pass in any case. The netlist therefore keeps the sizes of the section above, and step 5 is kept in the scratch area for the next attempt.
+At ff both step 4 and step 5 stopped the driver bench with "Transient op failed, timestep too small" (trouble with node up), after gmin and source stepping, while the netlist of the section above found its operating point on the same ff deck and gave 4.68 ps. The netlist of the section above already had nodes without a DC path, in the gates' series pairs of disabled segments and in the MOS capacitors on the post-cursor rails, and the predriver alone, with every segment off, already failed its operating point at ff. Step 4's trims added MOS capacitors of the same kind, and step 5 failed in the same way (Predriver: no operating point with segments off). With bleeds on the pairs and inverters in place of the capacitors, step 5 ran at ff.
 
-The bench figures come from `signoff sim signoff/julswingslice.toml driver` at each corner on 2026-12-20, schematic, with the step's netlist in place.
+The bench figures for steps 4 and 5 come from `signoff sim signoff/julswingslice.toml driver` at each corner on 2026-12-20, schematic, with the step's netlist in place.
+
+## Pass at ff
+
+With the operating point mended, step 5 gave a segment skew of 2.96 ps at ff, from half B pulling down (TX_400 at 25.2 ps after the rail against 28.1 ps for TX_50). Its tap rails still had MOS capacitors of 14/10 and 13/11 fins. As inverters of the same fins, the tap segments came about 0.45 ps later in both directions, which put the tap skew pulling up at 1.09 ps. Three more steps followed, the first two run on a scratch copy of the driver bench's deck with the calibrated codes of that corner (2026-12-20, schematic).
+
+- Step 6: the final PMOS of both TX_400 chains of half B one fin narrower (11 and 6 fins), and the same for tap half A's one-slice chains, which share that pattern. The tap rail inverters went down to 8/6 and 7/7 fins.
+- Step 7: the final PMOS of the two pull-down gate chains of step 6 back at 7 fins, because their rising edge reached 24.6 ps at ss. The final PMOS of tap half B's four chains one or two fins narrower (23, 14, 15 and 8 fins), and the tap rail inverters at 4/3 and 4/4 fins.
+- Step 8: the tap rail inverters back at 8/6 and 7/7 fins. At 4/3 and 4/4 fins the model bench at tt put the post-cursor rails 1.75 ps ahead of the main rails and the tap segments 2.73 ps ahead of the main segments (Predriver: tap segments early on their light rails).
+
+| Driver bench | Step 5, ff | Step 6, tt | Step 6, ss | Step 6, ff | Step 7, ss | Step 7, ff |
+|---|---|---|---|---|---|---|
+| segment_skew_ps | 2.961 | 1.491 | 1.658 | 2.590 | 1.658 | 2.804 |
+| half_skew_up_ps | 1.000 | 0.258 | -0.872 | 1.076 | -0.957 | 1.029 |
+| half_skew_down_ps | 2.488 | 2.212 | 2.223 | 2.396 | 2.361 | 2.449 |
+| tap_skew_up_ps | 1.094 | 0.902 | 1.143 | 0.841 | 0.660 | 0.499 |
+| tap_skew_down_ps | 0.361 | 0.423 | 0.712 | 0.226 | 0.693 | 0.147 |
+| gate_edge_worst_ps | 12.09 | 15.31 | 24.59 | 12.09 | 21.76 | 12.05 |
+
+Step 5 in this table has the inverter loads of its own fins. One fin off a one-slice chain's final PMOS moved that segment by +0.37 ps pulling down and -0.31 ps pulling up at ff. At ss, narrowing the final PMOS of every tap chain as in step 7, with the rail inverters at 4/3 and 4/4 fins, moved the tap skew by -0.68 ps pulling up and +0.42 ps pulling down. Cutting the rail inverters to one fin each moved it by only -0.22 ps in both directions, because the bench drives its rails through 1 kohm. In tap half B the narrowing moved the segments by about -0.93 ps pulling up and +0.22 ps pulling down, against -0.43 and +0.61 ps in tap half A, so it was kept for tap half B alone.
+
+Step 7 in the driver bench at tt gave 1.671 ps of segment skew and tap skews of 0.498 and 0.348 ps.
+
+Step 8 is the netlist, with a wire load on the outputs of the trims and rail inverters, which the lane needs for its time step (Predriver: no operating point with segments off, section Wire on the unloaded outputs). In the driver bench, from `signoff sim signoff/julswingslice.toml driver` at each corner on 2026-12-20 (schematic):
+
+| Driver bench | tt | ss | ff |
+|---|---|---|---|
+| segment_skew_ps | 1.702 | 1.758 | 2.807 |
+| half_skew_up_ps | 0.166 | -0.999 | 1.008 |
+| half_skew_down_ps | 2.271 | 2.323 | 2.437 |
+| tap_skew_up_ps | 0.681 | 0.838 | 0.669 |
+| tap_skew_down_ps | 0.512 | 0.855 | 0.293 |
+| gate_edge_ps | 16.40 | 22.15 | 13.94 |
+| gate_edge_worst_ps | 14.86 | 21.73 | 12.06 |
+
+The segment skew is now within 3 ps at every corner, with the least margin at ff, where TX_400 of half B still pulls down first. Step 8 put the tap skews 0.15 to 0.18 ps later than step 7, 0.86 ps at most (ss, pulling down).
+
+## Not kept
+
+The sizes of the section Pass at ff came with the bleeds and rail inverters of Predriver: operating point, and with them the lane deck at ff lost its time step on four attempts in a row (that note, section Withdrawn from the netlist). The netlist keeps the sizes of the section With TX_400 and the tap segments, whose segment skew is 4.80, 4.89 and 4.68 ps at tt, ss and ff, against the 3 ps target.

@@ -62,4 +62,4 @@ The bench's slicer loop with 3-fin drain switches in both slicers (scratch run o
 
 ## Open
 
-The row stays unmet at 8.59 mV, the figure of attempt 1, whose slicers are the present ones. A residual well inside 8 mV needs steps of about 4 mV at every code, including the first code and the carries. The binary weights of the upper slicer's groups must first be evened out at nominal in the offset bench's conditions, and the lower slicer's carries then checked against the draws of its units.
+The row stays unmet at 8.59 mV, the figure of attempt 1. The bench's cheaper decks (the offset bench's note, section Cost) kept every trim and read 8.59 mV, and after the lower slicer's clock inverter and output buffers grew the bench read 8.59 mV again, still at seed 8 lck (-8.59 mV at code -8), with 17.5 mV of untrimmed spread (`signoff sim ... offset --corner tt`, 2026-12-20, schematic, both). A residual well inside 8 mV needs steps of about 4 mV at every code, including the first code and the carries. The binary weights of the upper slicer's groups must first be evened out at nominal in the offset bench's conditions, and the lower slicer's carries then checked against the draws of its units.

@@ -18,13 +18,13 @@ The pairs have 12 fins (upper) and 16 fins (lower), so one unit fin is a smaller
 |---|---|---|---|
 | upper_trim_step1_pos_mv | 1.71 | 1.46 | 1.83 |
 | upper_trim_step1_neg_mv | -1.46 | -1.34 | -1.71 |
-| lower_trim_step1_pos_mv | 2.81 | 3.66 | 2.69 |
-| lower_trim_step1_neg_mv | -2.93 | -3.78 | -2.69 |
-| upper_trim_range_pos_mv | 69.8 | 76.0 | 68.6 |
+| lower_trim_step1_pos_mv | 2.93 | 3.78 | 2.69 |
+| lower_trim_step1_neg_mv | -2.93 | -3.91 | -2.81 |
+| upper_trim_range_pos_mv | 69.7 | 76.0 | 68.5 |
 | upper_trim_range_neg_mv | -59.6 | -65.7 | -58.7 |
-| lower_trim_range_pos_mv | 56.9 | 72.1 | 55.1 |
-| lower_trim_range_neg_mv | -69.2 | -85.3 | -68.2 |
+| lower_trim_range_pos_mv | 57.0 | 72.6 | 54.8 |
+| lower_trim_range_neg_mv | -69.8 | -86.9 | -68.7 |
 
-The range is now short of the 90 mV design target at every corner (slicer_lower-trim-range). Slicer bench (`signoff sim ... slicer`) at each corner, 2026-12-20, schematic. The four-seed figures come from the offset bench's own code run on seeds 1 to 4 only, at tt, schematic.
+The range is now short of the 90 mV design target at every corner (slicer_lower-trim-range). Slicer bench (`signoff sim ... slicer`) at each corner, 2026-12-20, schematic, with the lower slicer's larger clock inverter and output buffers (the note Lower slicer resolve time). The four-seed figures come from the offset bench's own code run on seeds 1 to 4 only, at tt, schematic.
 
 The model's trim reading (`lane/params.py`, single-bit codes and full code on each sign, first decision) at ss with the present slicers reads +2.3, +6.1, +14.3, +28.5, +49.6 and +72.5 mV for 1, 2, 4, 8, 16 and 31 units on the upper slicer and -0.8 to -62.9 mV on its other sign, and +2.9 to +67.9 mV and -4.1 to -80.8 mV on the lower slicer. Its table of expected thresholds, which only places the first pair of each search, now holds these values (scratch run of that code at ss with a 20 ps clock edge, 2026-12-20, schematic).

@@ -3,7 +3,7 @@
 At ss the coarse step is 41 ps, against 16 ps at ff and 25 ps at tt. Three problems were open at
 ss: the strobe testbench read a 15.1 ps step from code 63 to 64, one-tap moves down lost a ck edge,
 and nothing had yet run the code changes of the sequencer on the transistor line. The `delay` bench
-now does that at every corner (table at the end).
+now does that at every corner (figures near the end).
 
 ## Tree loading of the chain
 
@@ -70,7 +70,8 @@ and the pulse was held back, a 459 ps ck cycle. Doubling its capacitor made rece
 the same edge. recent is now pick inverted through three small inverters, about 35 ps late at ss
 with sharp edges, and the moves 73, 65, 57, 49, 41 keep every edge. The first edge after each of
 these moves is about 14 ps late, because the new tap's edge is already inside the tree when the
-selects change, and the next edge is steady.
+selects change, and the next edge is steady. The tree of the next taps (section Switching between
+two taps) has since taken the place of this recent.
 
 ## Late writes into the code register
 
@@ -82,46 +83,166 @@ when the master closes, so a half-written bit reaches a full level before the sl
 same moves (8, 16, 15, 16, 15) then showed no ck pulse under 68 ps, and no boundary move of the
 delay bench at ss leaves a runt.
 
+The keepers do not remove the hazard itself. The masters are open while pick is high, and a code
+that reaches them shortly before pick falls can be taken by some bits on that fall and by the others
+a cycle later, so for a cycle the tree shows a code that is neither the old one nor the new one.
+The logic changes the code at a fixed time after wck, so some codes meet this at every corner. The
+delay bench therefore writes four codes late, after the boundary 63/64, where a one-tap move changes
+all four coarse bits: 63 to 71 and 71 to 63 with the code's midpoint at its source 0.65 of the pick
+to ck fall delay before the old code's pick falls, and 63 to 64 and 64 to 63 with 0.85 of it. These
+moves count in the runts, lost edges and misses like every other move, and the `_late` figures give
+their share. `signoff sim signoff/julswingslice.toml delay --corner C`, 2026-12-20, schematic:
+
+| Late writes | tt | ss | ff |
+|---|---|---|---|
+| pick to ck fall at tap 0, tap run | 27.2 ps | 37.7 ps | 21.1 ps |
+| leads on the run (late_lead_min_ps to late_lead_max_ps) | 17.5 to 24.0 ps | 24.4 to 33.8 ps | 13.6 to 19.3 ps |
+| runts, lost edges, misses (runts_late, lost_edges_late, unsettled_moves_late) | 0, 2, 0 | 0, 0, 0 | 0, 0, 0 |
+
+At tt both moves down lose an edge. After 71 to 63 ck stays low for 296 ps and the cycle is 428 ps,
+and after 64 to 63 the cycle is 450 ps, against 1.7 periods (425 ps). At ss the move 64 to 63 makes
+a 409 ps cycle, just inside that limit, and no write split the code, although 48 to 47 split at 32
+ps on this line before (section Switching between two taps). At ff three of the four moves add a
+ck pulse a cycle after the change, with low phases of 53.6 to 56.2 ps, 4 to 6 ps above the
+runt limit.
+
+A first placement put every late write 17 ps before pick fell at all three corners (the same bench,
+2026-12-20, schematic):
+
+- tt: 4 runts and 2 lost edges. On 63 to 71 and 63 to 64 ck showed a 43.9 and a 43.8 ps high pulse a cycle
+  after the change, between pulses of 74 ps high and 77 ps low, because the tree showed a third
+  code for a cycle. The moves down made cycles of 429 and 450 ps.
+- ss: no runt or lost edge. On 63 to 71 the whole code was taken on the next pick fall.
+- ff: no runt or lost edge, but 63 to 71 left a 54 ps low phase, 4 ps above the runt limit.
+
+So the span in which a write splits moves with the corner, and at tt it is narrow (a lead of 18.7 ps
+on 63 to 71 gave no runt where 17.9 ps gave two). The fix is a change to the code register, so that
+every coarse bit is taken on the same pick fall whatever the phase of the write. It has not been
+made, and until it is, the late writes miss the lost-edge row at tt.
+
+## Switching between two taps
+
+A switch leaves no runt if ck stays low from the old tap's fall until the new tap's next rise, or
+if the new tap rose so lately that what is left of its high phase is still a full pulse. The
+selects change about 110 ps after the old tap falls at ss, so the tree shows the new tap only when
+it may already have risen, and pick alone cannot tell a tap that has just risen from one that was
+high before the old tap fell (127 to 0 at ss gave a 36.8 ps high pulse) or one that rose as the old
+tap fell (case R1 at ff left ck low for 45 to 47.5 ps).
+
+A second tree on the same selects now shows the next tap down the chain (tap c + 1 for tap c, and a
+stage 16 after tap 15 for this alone). recent is its output inverted. If pick is high when late
+rises and recent is low, the selected tap rose more than about a coarse step ago, and ck waits for
+its next rise, which comes at most 1.7 periods after the old tap's last rise. Otherwise the pulse
+passes. The choice is latched when late rises, and block is cleared if pick is low or the latch
+says pass. late rises about 90 ps after pick falls at ss and 59 ps at tt, after both trees have
+settled for nearly every move and before the old tap's next rise.
+
+The attempts, first on a scratch deck of 19 codes (the far jumps, one-tap moves at fine codes 1 and
+7, the boundaries 7/8 and 63/64, with the logic's change time and holds for the slow corner), then
+on the delay bench as described below (schematic, 2026-12-20):
+
+| Line | Seen |
+|---|---|
+| next-tap tree, recent through three inverters, late two stages longer (scratch deck) | ff: no runt or lost edge. ss: no runt, lost edges at 119 to 111 (459 ps cycle) and 57 to 7 (489 ps), because recent settled about 100 ps after pick fell, after late |
+| recent through one inverter (scratch deck) | ss: 9 lost edges (456 to 489 ps cycles, the one-tap moves down at fine code 1 and the boundaries): recent fell while block was being cleared and the clear stopped halfway |
+| choice latched when late rises, 8-fin clear stack, 8- and 5-fin drivers for sel3 and sel4 (scratch deck) | ff: no runt or lost edge, shortest low phase 53.7 ps. ss: 2 runts at 119 to 111 (43.3 ps high). The latch's 1-fin keeper held it against the stacked pull-up of stale, so it passed every tap |
+| the same on the delay bench, which then also made 15 one-tap moves up (71 moves) | tt: 4 runts, at 127 to 0 and 0 to 127. ss: no runt or lost edge |
+| late 5 ps later (0.4 fF on late_c) | tt: the same 4 runts. ss: 3 runts, at 120 to 56 and 48 to 47 |
+| late two capacitor-free stages longer | tt: the same. ss: 29 of 71 moves missed their delay and reads of one code spread by 5.4 ps, not examined further |
+| latch without keeper, 4-fin pull-up for stale, late as in the first bench run | tt: 2 runts at 127 to 0. ss: 2 runts at 48 to 47, a change that reached the register 32 ps before pick fell |
+| the same line, the bench keeping every change out of that span (final) | see the figures below |
+| the choice latched, and a high tap passed, two 1-fin stages after late (late_f) | tt: no runt, lost edge or miss. ss: 18 misses and 1 lost edge, not examined further |
+| the same with 2- and 3-fin stages | tt: no runt, lost edge or miss. ss: 10 misses and 1 lost edge |
+
+The first three bench rows, like the scratch row before them, ran with the latch held by its
+keeper. The last two ran the final bench
+outside the sign-off tool on lines that were not kept, so the final line is the one before them.
+
+The move 119 to 111 of the scratch deck shows the late write again: the code reached the register
+21 ps before pick fell, sel4 switched 40 ps after pick fell and sel3 a period later, so the tree
+showed tap 12 for a cycle and settled after late.
+
 ## Strobe table of the model bench
 
 Tap 0 now follows the fine stage, about 200 ps after ck_rcv at ss, and the model bench looked for
 it within 100 ps, so its strobe table failed. Its search for tap 0 now spans 400 ps, and its run
 ends with three periods at code 8 instead of two, because the coarse switch now reaches the edge
-that it reads a period later. Scratch runs of that deck and table on the final line (2026-12-20,
-schematic) give no reversal of t_ck or t_ckb at any corner, a range of 400 ps at tt, 655 ps at ss
-and 256 ps at ff, and a largest step of 3.9, 6.5 and 2.8 ps.
+that it reads a period later. Scratch runs of that deck and table on the line before the tree of
+the next taps (2026-12-20, schematic) give no reversal of t_ck or t_ckb at any corner, a range of 400 ps at tt, 655 ps at ss
+and 256 ps at ff, and a largest step of 3.9, 6.5 and 2.8 ps. The deck's recent probe now reads the
+inverted next tap, so its switch_overlap_ps is the late window less the time in which a newly
+selected tap still counts as fresh.
 
 ## Figures of the delay bench
 
-The bench measures every code's steady delay from wck to ck on two staircase runs (coarse taps up
-and down at each fine code, three strobe periods a code). Two more runs cross every coarse
-boundary both ways, with a one-tap move at fine code 7 between boundaries. The jumps that the
-sequencer never makes run on their own: the half-period jump of case R1 (120 to 56 and back, half
-a strobe period at ff), fine 0 to 7 at tap 15, and 127 to 0 and back. The runts, lost edges and
-misses count every move, and the `_far` figures give the share of this last run. Runts are high
-or low pulses under 50 ps (40% of the half period) or short of their rail, and a lost edge is a ck
-cycle longer than 1.7 periods. Figures from `signoff sim signoff/julswingslice.toml delay --corner C`
-on the final line, schematic, 2026-12-20:
+The bench makes two runs a corner. The tap run probes every tap. It holds code 0 for six strobe
+periods and then fine codes 1 to 7 at tap 0 for three periods each (the code changes 100 ps after a
+wck edge, while ck_in is high at every corner), and code 7 for seven periods, so that its edges
+reach tap 15 at ss. Each fine code is read on its third edge and must agree with its second within
+1 ps at every tap, because the first edge after a change of all three fine bits comes 8.7 ps late
+at ss. This gives the delay from wck to every tap at every fine code, rising and falling, and the
+receiver's delay.
+
+The move run starts at code 127, jumps end to end and back, and then walks down the taps. At each
+tap t from 15 to 1 it moves one tap down at fine code 7 and crosses the boundary above it, up and
+back (8t - 1, 8t, 8t - 1), and at code 120 it makes the half-period jump of case R1 and returns.
+These 49 moves cross every boundary both ways, make every one-tap move down and the far jumps.
+After the boundary 63/64 it adds four late writes (63 to 71, 71 to 63, 63 to 64, 64 to 63, section
+Late writes into the code register), 53 moves in all. The
+move up across a boundary switches the tree one tap up while the edges in flight still carry fine
+code 7, and its fine code reaches ck a few periods later. Each change is placed from the tap run's
+delays:
+
+- A change of the coarse tap alone comes 10 ps before the old code's ck rises, so the tree
+  switches when that pulse ends. It is read on the new tap's second edge after the switch, because
+  the first can be 1 to 3 ps off at ss.
+- A change of the fine code comes between just after ck_in falls and 25 ps after it rises, so the
+  next wck edge carries it (at ss a change 55 ps after the rise waits a period). It is read on the
+  second edge that carries it.
+- No other change comes 25 to 95 ps before the old code's ck fall, where it would reach the
+  register just before pick falls (section Late writes into the code register).
+- A late write is placed so that the code's midpoint at its source comes a share of the pick to ck
+  fall delay at tap 0 before the old code's pick falls, 0.65 of it for the one-tap pair and 0.85
+  for the boundary pair. The run probes pick, and the bench fails if a late write lands more than
+  5 ps off its plan. A late write is held a period longer than other moves.
+
+Each code is held until its read edge, which may come up to 40 ps after the next change. The plan
+takes a coarse change to reach the tree at the first ck fall at least 70 ps after it.
+
+The table of 128 codes is composed. Each tap is read directly at fine code 7 (on its last visit in
+the move run), and each other fine code adds that tap's own shift from fine code 7 in the tap run.
+The bench checks this against the codes it also reads directly, fine code 0 at every tap in the
+move run and every fine code at tap 0 in the tap run, and gives the largest difference as
+composed_error_ps. repeat_spread_ps is the largest spread of a code read more than once. The
+runts, lost edges and misses count every move of both runs, and the `_far` figures give the share
+of the end-to-end and half-period jumps. Runts are high or low pulses under 50 ps (40% of the half
+period) or short of their rail, and a lost edge is a ck cycle longer than 1.7 periods. Figures from
+`signoff sim signoff/julswingslice.toml delay --corner C` on the final line with the late writes,
+schematic, 2026-12-20:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_ps | 400.3 | 655.5 | 256.4 |
-| max_step_ps | 4.23 | 6.58 | 3.31 |
+| range_ps | 401.5 | 655.5 | 257.4 |
+| max_step_ps | 4.54 | 6.53 | 3.79 |
 | nonmonotonic_steps | 0 | 0 | 0 |
-| boundary steps | 2.7 to 4.2 ps | 4.2 to 5.7 ps | 2.1 to 3.3 ps |
-| ckb_skew_ps | 1.53 | 2.29 | 1.01 |
-| ckb_max_step_ps, ckb reversals | 5.60, 0 | 8.50, 0 | 4.05, 0 |
-| moves, runts, lost edges, misses | 174, 0, 0, 0 | 174, 2, 0, 0 | 174, 4, 0, 0 |
-| the same, far jumps only | 5, 0, 0, 0 | 5, 2, 0, 0 | 5, 4, 0, 0 |
-| cpu_s | 995 | 1050 | 1079 |
+| boundary steps | 2.4 to 4.5 ps | 4.2 to 6.3 ps | 1.9 to 3.8 ps |
+| ckb_skew_ps | 1.51 | 2.30 | 1.00 |
+| ckb_max_step_ps, ckb reversals | 5.08, 0 | 8.25, 0 | 3.96, 0 |
+| composed_error_ps, repeat_spread_ps | 0.24, 0.17 | 2.27, 0.39 | 0.37, 0.19 |
+| moves, runts, lost edges, misses | 60, 2, 2, 0 | 60, 0, 0, 1 | 60, 0, 0, 0 |
+| the same, far jumps only | 4, 2, 0, 0 | 4, 0, 0, 1 | 4, 0, 0, 0 |
+| the same, late writes only | 4, 0, 2, 0 | 4, 0, 0, 0 | 4, 0, 0, 0 |
+| cpu_s | 317 | 410 | 367 |
 
-The four boundary moves up that missed their delay at ss in the first runs now reach it, with a
-period and a half allowed for the fine code's window. The two runts at ss are the 127 to 0 jump,
-a 36.8 ps high pulse on ck and a 29.6 ps low pulse on ckb. The four at ff are the half-period
-jump of case R1, which leaves ck low for 44.9 ps (120 to 56) and 46.7 ps (56 to 120), and ckb high
-for 45.9 and 47.5 ps. The three runs printed the runts, lost edges and misses without the far
-run, so their rows read 0 runts at ff. The totals in the table are read from the same runs' waves
-with the bench's present count, which covers every move.
+The two lost edges at tt are the late writes of the moves down (section Late writes into the code
+register). The two runts at tt are the jump from 127 to 0, where ck edges come 202 and 146 ps apart. Probe
+runs of the same move on the earlier lines show the cause: tap 0 rose 1 to 2 ps before tap 15 fell,
+the tree showed it at pick_b 54 ps after pick fell and stale followed about 8 ps later, while late
+rises 59 ps after pick falls, so the latch takes the choice before stale has settled and a pulse of
+under 50 ps goes through. The miss at ss is the same jump: ck waits for tap 0's next rise, as it should (a 375
+ps cycle), but the new fine code reached ck a period after the bench's plan, so the hold ended on
+the first edge that carried it, 2.3 ps late. That read is also the largest composed_error_ps at
+ss, and the other codes agree within 0.4 ps.
 
 ## Holds of the strobe testbench
 
@@ -139,55 +260,68 @@ at the slow corner's delay, 4 periods at tap 0 up to 7 at tap 15, and the run is
 | max_step_ps | 3.98 | 6.39 | 2.97 |
 | nonmonotonic_steps | 0 | 0 | 0 |
 
-The model bench's strobe deck still reads its table on the final line:
+On the line with the tree of the next taps the same testbench at tt reads a range of 400.4 ps, a
+fine step of 3.57 ps, a boundary step of 4.65 ps and no step back (2026-12-20, schematic); ss and
+ff have not been run on it.
+
+The model bench's strobe deck still reads its table on this line:
 `signoff sim signoff/julswingslice.toml model --corner tt` (2026-12-20, schematic) gives t_ck of
-415.1, 616.7 and 815.4 ps at codes 0, 64 and 127, no reversal of t_ck or t_ckb, and meets its
-three rows.
+417.3, 618.6 and 818.3 ps at codes 0, 64 and 127, no reversal of t_ck or t_ckb, a switch_overlap_ps
+of 44.9 ps, and meets its three rows (bring-up 176.6 us, no failures, a margin of 0.439 UI).
 
 ## Run time of the delay bench
 
-CI runs the bench at three corners, so it should cost about 4 CPU minutes a corner. On the final
-line it costs 16.6 CPU minutes at tt (cpu_s in the figures of the delay bench). Most of that is the
-staircase: 128 codes at three strobe periods each, 52 ns of transient in two runs, about 10.8 CPU
-minutes at tt. We looked at three ways to cut it.
+The bench before held each of the 128 codes three strobe periods on two staircase runs and gave
+every move of its jump runs the whole line delay and a period and a half, 167 ns of transient a
+corner at the 3 ps step, and took 995 to 1079 CPU s. The present bench keeps the 3 ps step and
+simulates 51.7, 59.2 and 49.0 ns at tt, ss and ff (47, 54 and 44 ns before the late writes):
 
-- A larger time step. A 12 ns piece of the ss staircase deck took 87 CPU s at the 3 ps step (7.3 s
-  per ns) and 47 s at 8 ps. At 8 ps every ck edge moved by 4.6 ps on average and by up to 6.8 ps,
-  and the spread between codes (about 2 ps) is a third of a fine step, so we kept 3 ps. At 7.3 s
-  per ns, 4 CPU minutes buy 33 ns of line, about one strobe period per code with nothing left for
-  the moves. No run at a step finer than 3 ps has been made, so the error of the 3 ps step itself
-  is not known.
-- Two periods per code. In earlier staircase runs (2026-12-20, ss and ff on the final line, tt on
-  the line before the 2-fin ckb pass gate), the third ck edge after a
-  one-tap move lies within 0.3 ps of the steady delay at every corner. The second edge is
-  still one coarse step off after moves down at tt (26.7 ps) and 19.7 ps off at ss, and 2.4 ps
-  off after moves up at ss. This fits the code register, which takes a new coarse code while
-  pick is high and passes it on when pick falls, so a code that arrives while pick is low waits
-  a whole period.
-  Two periods per code will only work with each change placed in pick's high phase, which needs
-  the corner's delays before the run.
-- Fewer jumps. The half-period jump of case R1 now runs once each way instead of twice. The
-  bench's CPU at tt went from 1097 s (the run on the line before the 2-fin ckb pass gate) to 995 s.
+- The table comes from the tap run and 16 direct reads instead of 128 held codes.
+- Every change is placed from the corner's own delays and held only until its read edge. Two
+  periods a code were not enough before, because a change that came while pick was low waited a
+  period, and the first edge after a switch is off.
+- The fifteen one-tap moves up at fine code 7 were left out. The moves up across the boundaries
+  make the same switch of the tree, with fine code 7 in flight.
 
-The 4-minute figure is not met. The next step is the change placement above, which could cut the
-staircase by a third.
+Its runs before the late writes took 308, 314 and 307 CPU s at tt, ss and ff, on a machine that
+other benches kept busy. The four late writes add about 4.5 ns to the move run (51.1 against 46.6
+ns at ss), and the runs with them took 317, 410 and 367 CPU s. The tree of the next taps and its logic add 82 transistors to the line's 351, about a fifth of
+the deck's transistors. Reading each fine code on its second edge and each coarse move on the
+new tap's second edge costs about a period a move, and a boundary waits for the line's whole delay
+before its fine code shows.
+
+The composed codes agree with the direct reads within 0.24, 2.3 and 0.37 ps (composed_error_ps;
+the 2.3 ps at ss is the unsettled read of code 0), and a code read more than once within 0.4 ps
+(repeat_spread_ps). At tt the table lies 1.6 to 3.5 ps above the one of the bench before, which ran
+on the line before the tree of the next taps: 2.2 ps at code 0, 2.6 ps at code 8, 2.1 ps at code 64
+and 3.4 ps at code 127. The second tree loads every tap buffer and stage 16 loads tap 15, and the
+steps differ by at most 1.5 ps, at the last boundary. In earlier staircase runs a 12 ns piece of the
+ss deck took 87 CPU s at the 3 ps step and 47 s at 8 ps, where every ck edge moved by 4.6 ps on
+average and by up to 6.8 ps. A reltol of 3e-3 instead of 1e-3 did not shorten a tt run of the
+present line (58.6 against 54.4 CPU s for 8.6 ns on the busy machine).
 
 ## Open
 
-- The end-to-end jump from 127 to 0 at ss leaves a 36.8 ps high pulse on ck. Tap 0 is already
-  high when the selects change, it reaches pick about 46 ps later, just before late rises, so
-  recent lets it through, and tap 0 falls soon after. recent only sees when pick rises, and after
-  a switch that is about the same time whatever the new tap did before. A fix needs the loop from
-  a tap's fall to the select change (about 95 ps at ss, against a window of 84 ps for a move down)
-  short enough that one-tap moves switch while both taps are low, so that recent can go. No fix
-  has been tried yet. The sequencer never makes this jump, and its runts are also given apart
-  (runts_far).
-- At ff the half-period jump of case R1 leaves pulses of 44.9 to 47.5 ps, just under the runt
-  threshold of 50 ps, once on ck and once on ckb in each direction. The two taps are never both
-  low, which is why the sequencer moves one coarse tap at a time. No fix has been tried yet.
-- The largest step at ss is 6.6 ps, the second fine step, against the plan's 6 ps, because each
+- The jump from 127 to 0 leaves 2 runts at tt (section Figures of the delay bench). The choice is
+  latched before the tree has shown tap 0 there. Latching the choice and passing a high tap two
+  stages after late clears tt but gives misses and a lost edge at ss, and making late itself later
+  (with the latch still held by its keeper) did not clear tt (attempts above). A late that follows the tree's settling over the corners, or a block that is
+  set only when the selects change, has not been tried. The sequencer never makes this jump, and
+  its runts are also given apart (runts_far).
+- A code that reaches the register shortly before pick falls can be taken by some bits a cycle
+  after the others, so the tree shows a third code for a cycle. The bench's late writes lose 2
+  edges at tt, and a first placement at 17 ps gave 4 runts there (section Late writes into the
+  code register). The fix is a change to the code register and has not been made.
+- The first edge after a change of all three fine bits comes 8.7 ps late at ss, and the first edge
+  after a coarse switch 1 to 3 ps early. Both are left out of the reads.
+- At ss the fine code of the jump from 127 to 0 reaches ck a period after the bench's plan, so
+  that move counts as a miss and sets composed_error_ps to 2.3 ps.
+- The bench costs 5.3, 6.8 and 6.1 CPU minutes at tt, ss and ff, against about 4.
+- The largest step at ss is 6.5 ps, the second fine step, against the plan's 6 ps, because each
   added unit of the interpolator moves x less than the one before. The strobe testbench reads
   6.39 ps there.
-- ckb's delay steps by up to 8.5 ps at ss, and ck's high time runs from 112.5 ps at tap 15 to
-  129.3 ps at tap 0, because the chain stages lose about 1 ps of high time each at ss.
-- The bench costs 16.6 to 18.0 CPU minutes a corner against about 4 (section above).
+- ckb's delay steps by up to 8.25 ps at ss (7.8 ps before the late writes). Tap 8 is now read
+  directly on the late write 63 to 71, its last visit, where ckb comes 1.6 ps earlier against ck
+  than on the visit before, and the cause has not been examined.
+- ck's high time runs from 112.5 ps at tap 15 to 129.3 ps at tap 0, because the chain stages lose
+  about 1 ps of high time each at ss.
