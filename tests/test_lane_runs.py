@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from lane import __main__ as lane
@@ -21,13 +19,8 @@ printf 'deck done\\n' > "$4"
 
 
 @pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+def run_dir(tmp_path, install_ngspice):
+    install_ngspice(FAKE_NGSPICE)
     folder = tmp_path / "run"
     folder.mkdir()
     return folder

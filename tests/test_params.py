@@ -877,13 +877,8 @@ fi
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{__import__('os').environ['PATH']}")
+def fake_ngspice(tmp_path, install_ngspice):
+    install_ngspice(FAKE_NGSPICE)
     return tmp_path / "runs"
 
 

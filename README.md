@@ -48,44 +48,44 @@ The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of 2026-12-20 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads. Rows marked own run come from `signoff sim signoff/julswingslice.toml BENCH --corner C` on 2026-12-20 after the changes to the lane's run time (at tt, `lane model` in one command), on the schematic with the predriver and delay line of that evening (note Lane: run time of the lane, model and energy benches).
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit ef27305 on 2026-12-20 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors (lane, own run) | 0 | 0 | 0 | 0 | met |
-| Symbols compared (lane, own run) | at least 84 | 84 | 84 | 84 | met |
-| Edges of the quieter aggressor in the window (lane, own run) | at least 40 | 51 | 51 | 51 | met |
+| PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors (lane) | 0 | 0 | 0 | 0 | met |
+| Symbols compared (lane) | at least 84 | 84 | 84 | 84 | met |
+| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 51 | 51 | met |
 | Output impedance after calibration, 8 codes at 3 levels, tap 3 (impedance) | 45 to 55 ohm | 49.90 to 52.10 | 50.23 to 52.64 | 50.08 to 52.22 | met |
-| Upper over lower eye height at the pad, the window and its mirror image (lane, own run) | at least 0.92 | 0.979 | 0.989 | 0.984 | met |
-| Eye height at the slicer input, selected code (lane, own run) | at least 60 mV at ss | 123.7 mV | 114.7 mV | 130.0 mV | met |
-| Eye width at the slicer input, selected code (lane, own run) | at least 0.40 UI at ss | 0.616 UI | 0.632 UI | 0.632 UI | met |
-| Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset, own run) | at most 8 mV at tt | 8.59 mV | | | missed |
-| Slicers trimmed, 16 seeds of four (offset, own run) | at least 64 at tt | 64 | | | met |
-| Spread of the untrimmed offsets (offset, own run) | at least 15 mV at tt | 17.5 mV | | | met |
-| Strobe delay range, 128 codes (delay, own run) | at least 125 ps | 401.5 ps | 655.5 ps | 257.4 ps | met |
-| Largest strobe delay step (delay, own run) | at most 8 ps | 4.54 ps | 6.53 ps | 3.79 ps | met |
-| Strobe delay steps that do not increase the delay (delay, own run) | 0 | 0 | 0 | 0 | met |
-| Runt strobe pulses over every move, the project's row (delay, own run) | 0 | 2 | 0 | 0 | missed at tt |
-| Lost strobe edges over every move (delay, own run) | 0 | 2 | 0 | 0 | missed at tt |
-| Energy at full swing, code 8 at tap 3, 36 bits (energy, own run) | at most 2.0 pJ/bit at tt | 0.335 pJ/bit | | | met |
-| Bring-up time on the model (model at tt, lane at ss and ff, own runs) | at most 500 us | 176.7 us | 158.0 us | 181.0 us | met |
-| Bring-up failures on the model (model at tt, lane at ss and ff, own runs) | 0 | 0 | 0 | 0 | met |
-| Model against transistors, eye height (lane, own run) | at most 20% | 0.57% | 0.46% | 3.24% | met |
-| Model against transistors, eye width (lane, own run) | at most 20% | 6.5% | 3.8% | 8.9% | met |
+| Upper over lower eye height at the pad, the window and its mirror image (lane) | at least 0.92 | 0.982 | 0.994 | 0.980 | met |
+| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 123.8 mV | 115.0 mV | 129.4 mV | met |
+| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.624 UI | 0.632 UI | 0.632 UI | met |
+| Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 8.59 mV | | | missed |
+| Slicers trimmed, 16 seeds of four (offset) | at least 64 at tt | 64 | | | met |
+| Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 17.5 mV | | | met |
+| Strobe delay range, 128 codes (delay) | at least 125 ps | 401.5 ps | 655.5 ps | 257.4 ps | met |
+| Largest strobe delay step (delay) | at most 8 ps | 4.54 ps | 6.53 ps | 3.79 ps | met |
+| Strobe delay steps that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
+| Runt strobe pulses over every move, the project's row (delay) | 0 | 2 | 0 | 0 | missed at tt |
+| Lost strobe edges over every move, the project's row (delay) | 0 | 2 | 0 | 0 | missed at tt |
+| Energy at full swing, code 8 at tap 3, 36 bits (energy) | at most 2.0 pJ/bit at tt | 0.335 pJ/bit | | | met |
+| Bring-up time on the model (model) | at most 500 us | 177.2 us | 158.0 us | 181.8 us | met |
+| Bring-up failures on the model (model) | 0 | 0 | 0 | 0 | met |
+| Model against transistors, eye height (lane) | at most 20% | 0.45% | 0.29% | 2.70% | met |
+| Model against transistors, eye width (lane) | at most 20% | 6.4% | 3.8% | 7.6% | met |
 | Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.439 UI | 0.455 UI | 0.471 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
-| Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset, own run) | at most 2% at tt | 0.0014% | | | met |
+| Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.0014% | | | met |
 | Flow rows, crosstalk (stretch) | | | | | pending: not built |
 
-In the lane's own runs the bring-up selected swing code 5 at tap 3 on its first pass at every corner. It loaded delay code 40, 14 and 81, ladder codes 33/92, 32/94 and 33/93, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.082, -0.107 and -0.075 UI from the transistor eye's centre, so at ss it misses the 0.1 UI design target, and the thresholds lay within 8.6 mV of the eye centres. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.06 UI of width and no height. The model bench's own run at tt reads a margin of 0.431 UI. The serialiser's spread of edge times within a phase and direction is 0.33, 0.40 and 0.27 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
+At every corner the bring-up selected swing code 5 at tap 3 on its first pass. It loaded delay code 40, 14 and 81, ladder codes 33/92, 32/93 and 33/93, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.077, -0.103 and -0.054 UI from the transistor eye's centre, so at ss it misses the 0.1 UI design target by 0.003 UI. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.06 UI of width and no height. The serialiser's spread of edge times within a phase and direction is 0.33, 0.40 and 0.27 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
-The strobe delay rows were not judged in that CI run. The `delay` bench then took 15 to 16 CPU minutes a corner, and under the full load of the sign-off run it did not finish inside the 15 minutes it then had, so its limit is now 45 minutes. The bench now composes its table from a run that probes every tap and holds each move only until the line shows it, and the line has a second tree that shows the next tap. Its runs at the three corners (`signoff sim signoff/julswingslice.toml delay --corner C`, 2026-12-20, schematic, 5.3, 6.8 and 6.1 CPU minutes at tt, ss and ff) read a range of 401.5, 655.5 and 257.4 ps, a largest step of 4.54, 6.53 and 3.79 ps and no step that goes back at tt, ss and ff, so those three rows are met. The moves are one-tap moves down, every coarse boundary crossed both ways, end to end, the half-period jump of case R1, and four codes written shortly before pick falls, where the code register can take some bits a cycle late. The jump from 127 to 0, which the sequencer never makes, leaves 2 runts at tt, and the late writes of the two moves down (71 to 63 and 64 to 63) lose 2 edges at tt, so the runt and lost-edge rows are missed at tt. The late writes need a change to the code register, which has not been made (`doc/notes/strobe_delay_line-slow-corner.md`).
+The delay bench composes the 128-code table from a run that probes every tap, and holds each move only until the line shows it. Its moves are one-tap moves down, every coarse boundary crossed both ways, end to end, the half-period jump of case R1, and four codes written shortly before pick falls, where the code register can take some bits a cycle late. The line has a second tree that shows the next tap, so a newly chosen tap passes its pulse only if it rose lately. The jump from 127 to 0, which the sequencer never makes, leaves 2 runts at tt, and the late writes of the two moves down (71 to 63 and 64 to 63) lose 2 edges at tt. The late writes need a change to the code register, which has not been made (`doc/notes/strobe_delay_line-slow-corner.md`).
 
-The offset rows come from `signoff sim signoff/julswingslice.toml offset --corner tt` on 2026-12-20, after the lower slicer's clock inverter and output buffers grew. The sign-off run read the same four figures. The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The rows not met are in `signoff/pending` with their reasons.
+The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The planted `slicer_trim_weight` fault therefore catches nothing yet. The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The rows not met are in `signoff/pending` with their reasons.
 
-`.ci/run` on a clean clone with an empty HOME on 2026-12-20 ended in SIGNOFF FAIL after 37.6 minutes on 8 cores, with 167.4 CPU minutes for the sign-off run and 457 tests passed. The delay rows had no value because of the time-out above, and the planted `slicer_trim_weight` fault could catch nothing because its row already fails without it. Both are now in the configuration and `signoff/pending`, but that configuration has not yet been through a whole CI run. The run is above the 30-minute aim. The largest users are the lanes (about 20 CPU minutes a corner, of which the lane deck takes 9.3 to 10.5 and the mirror deck 5.1 to 5.9), the delay bench (17 to 18 a corner then, 5 to 7 now) and the offset bench with its fault rerun (17.6 each then, 13.0 now by the Cost section of the offset bench's note, `doc/notes/ci-run-time.md`). The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The lane's own runs took 19.6 and 34.8 CPU minutes at ss and ff (4.4 and 6.1 of them in the block measurements), and at tt, where it copied the model bench's block measurements, 16.2 for its two decks. With the present predriver the time steps of the lane and mirror decks can collapse (four times each at ff), and a collapsed deck is run again at a shorter step. The CPU of the lane, model and energy benches, what was tried to cut it and the collapse are in the note Lane: run time of the lane, model and energy benches.
+`.ci/run` took 24.8 minutes on 8 cores, and the sign-off run 111.4 CPU minutes, against 37.6 minutes and 167.4 CPU minutes before the benches were cut (`doc/notes/ci-run-time.md`). The lane and model benches of one run share the block measurements, the energy bench runs 24 symbols, the delay bench takes 5.5 to 5.8 CPU minutes a corner, the offset bench 11.3, and the tests run the logic's bring-up scenarios in Verilator (498 tests, 1.9 minutes). The lane deck takes 9.2 to 10.7 CPU minutes a corner and the mirror deck 5.0 to 5.6, and neither lost its time step in this run. The serialiser and trim decks of the block measurements at ff lost their time step (trouble at `ck0_in` for the serialiser) and ran again at a shorter step, as every deck of the lane does when that happens (note Lane: run time of the lane, model and energy benches).
 
-With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range and resolve time as at the locked corners, and the driver bench, whose deck finds no operating point at slow and cold and at fast with R and C +20% (`doc/notes/crossed-corners.md`).
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, runs before the benches were cut) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range and resolve time as at the locked corners (runs before the lower slicer was sped up), and the driver bench, whose deck finds no operating point at slow and cold and at fast with R and C +20% (`doc/notes/crossed-corners.md`). A predriver with bleeds on its gates' series pairs found those operating points and met the 3 ps segment skew, but the lane deck at ff then lost its time step on four attempts in a row, so it was withdrawn (`doc/notes/predriver-operating-point.md`).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

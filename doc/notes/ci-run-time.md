@@ -90,3 +90,17 @@ CPU but moved the strobe's distance from the eye centre by 0.020 UI at tt, so th
 
 The runs, the candidates that were tried and their figures are in the note Lane: run time of the
 lane, model and energy benches.
+
+## Run of commit ef27305
+
+`.ci/run` on a clean clone with an empty HOME (2026-12-20) passed in 24.8 minutes of wall time, with SIGNOFF OPEN, 111.4 CPU minutes for the sign-off run and 498 tests in 1.9 minutes beside it. The spec check took 19.0 minutes and the three faults 4.5. Shares of the sign-off run, from the benches' own figures:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| lane deck | 9.4 | 9.2 | 10.7 |
+| mirror deck | 5.0 | 5.0 | 5.6 |
+| delay | 5.5 | 5.8 | 5.6 |
+| offset (with the ZQ loop) | 11.3 | | |
+| energy deck | 4.0 | | |
+
+The model bench copied the lane bench's block measurements at every corner (`params_shared = 1`). The 30-minute aim is met. The plan's 100 CPU minutes is not: the lane and mirror decks alone take 45 of the 111, and a shorter time step or looser tolerance moved the eyes more than we allow (note Lane: run time of the lane, model and energy benches).
