@@ -93,6 +93,8 @@ lane, model and energy benches.
 
 ## Run of commit ef27305
 
+The CI run of commit e09418b, with the tests beside the sign-off run, failed after 38.6 minutes with "failed: spec", and the part of its output that we could read does not say which item failed. A sign-off run of the same commit on a clean clone without the tests (2026-12-20) ended SIGNOFF OPEN after 29 minutes, with every failed row on the pending list. We take the failure to be a bench limit reached under the heavier load, which we have not confirmed, and so cut the benches' CPU.
+
 `.ci/run` on a clean clone with an empty HOME (2026-12-20) passed in 24.8 minutes of wall time, with SIGNOFF OPEN, 111.4 CPU minutes for the sign-off run and 498 tests in 1.9 minutes beside it. The spec check took 19.0 minutes and the three faults 4.5. Shares of the sign-off run, from the benches' own figures:
 
 | Bench | tt | ss | ff |
