@@ -107,4 +107,4 @@ The CI run of commit e09418b, with the tests beside the sign-off run, failed aft
 
 The model bench copied the lane bench's block measurements at every corner (`params_shared = 1`). The 30-minute aim is met. The plan's 100 CPU minutes is not: the lane and mirror decks alone take 45 of the 111, and a shorter time step or looser tolerance moved the eyes more than we allow (note Lane: run time of the lane, model and energy benches).
 
-A second run, of commit 033ac0e (the same benches, the tests with a shared fixture), passed in 29.9 minutes with 134.7 CPU minutes and 498 tests. Each deck took 15 to 35% more CPU time than in the first run (lane deck 10.7 to 12.9 minutes, delay 7.1 to 7.8, offset 14.0), with no rerun of a lane or mirror deck, so the CPU figures of one run move that much with the machine's load. The 30-minute aim is met with almost no room.
+A second run, of commit 033ac0e (the same benches, the tests with a shared fixture), passed in 29.9 minutes with 134.7 CPU minutes and 498 tests. Each deck took 2 to 37% more CPU time than in the first run (lane deck 10.7 to 12.9 minutes, delay 7.1 to 7.8, offset 14.0), with no rerun of a lane or mirror deck, so the CPU figures of one run move that much with the machine's load. The 30-minute aim is met with almost no room.
