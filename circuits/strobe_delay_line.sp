@@ -396,14 +396,138 @@ Nmn30p0 next_t sel6 nv2_0 vdd pmos_rvt l=20n nfin=1
 Nmn30n1 next_t sel6 nv2_1 vss nmos_rvt l=20n nfin=1
 Nmn30p1 next_t sel6_b nv2_1 vdd pmos_rvt l=20n nfin=1
 
+* GRAY REGISTER
+* The coarse pins carry a Gray code, and a one-tap move changes one of them. A write that lands
+* just before pick falls can leave one master half written, so each master has a keeper, and the
+* decoded code is taken by the code register only on the next pick fall, a period later. The code
+* register therefore never sees a code that changes near its clock.
+Nmgdp pick1_d pick_b vdd vdd pmos_rvt l=20n nfin=2 ; own clock pair, so the 16 gates of this register do not slow pick
+Nmgdn pick1_d pick_b vss vss nmos_rvt l=20n nfin=2
+Nmgbp pick1_b pick1_d vdd vdd pmos_rvt l=20n nfin=3 ; pick1 trails pick by two inverters: the code register closes before this slave passes a new code
+Nmgbn pick1_b pick1_d vss vss nmos_rvt l=20n nfin=3
+Nmgcp pick1 pick1_b vdd vdd pmos_rvt l=20n nfin=3
+Nmgcn pick1 pick1_b vss vss nmos_rvt l=20n nfin=3
+Nmgm3n gm3 pick1 code3 vss nmos_rvt l=20n nfin=1 ; master, open while pick is high
+Nmgm3p gm3 pick1_b code3 vdd pmos_rvt l=20n nfin=1
+Nmgh3p gm3_b gm3 vdd vdd pmos_rvt l=20n nfin=1
+Nmgh3n gm3_b gm3 vss vss nmos_rvt l=20n nfin=1
+Nmgq3p1 gqp3 gm3_b vdd vdd pmos_rvt l=20n nfin=1 ; keeper, on once the master closes
+Nmgq3p2 gm3 pick1 gqp3 vdd pmos_rvt l=20n nfin=1
+Nmgq3n2 gm3 pick1_b gqn3 vss nmos_rvt l=20n nfin=1
+Nmgq3n1 gqn3 gm3_b vss vss nmos_rvt l=20n nfin=1
+Nmgs3p1 gsp3 gm3 vdd vdd pmos_rvt l=20n nfin=2 ; slave, open while pick is low, 2 fins to drive the XORs
+Nmgs3p2 gs3_b pick1 gsp3 vdd pmos_rvt l=20n nfin=2
+Nmgs3n2 gs3_b pick1_b gsn3 vss nmos_rvt l=20n nfin=2
+Nmgs3n1 gsn3 gm3 vss vss nmos_rvt l=20n nfin=2
+Nmgi3p gs3 gs3_b vdd vdd pmos_rvt l=20n nfin=2
+Nmgi3n gs3 gs3_b vss vss nmos_rvt l=20n nfin=2
+Nmgk3p1 gkp3 gs3 vdd vdd pmos_rvt l=20n nfin=1
+Nmgk3p2 gs3_b pick1_b gkp3 vdd pmos_rvt l=20n nfin=1
+Nmgk3n2 gs3_b pick1 gkn3 vss nmos_rvt l=20n nfin=1
+Nmgk3n1 gkn3 gs3 vss vss nmos_rvt l=20n nfin=1
+Nmgm4n gm4 pick1 code4 vss nmos_rvt l=20n nfin=1
+Nmgm4p gm4 pick1_b code4 vdd pmos_rvt l=20n nfin=1
+Nmgh4p gm4_b gm4 vdd vdd pmos_rvt l=20n nfin=1
+Nmgh4n gm4_b gm4 vss vss nmos_rvt l=20n nfin=1
+Nmgq4p1 gqp4 gm4_b vdd vdd pmos_rvt l=20n nfin=1
+Nmgq4p2 gm4 pick1 gqp4 vdd pmos_rvt l=20n nfin=1
+Nmgq4n2 gm4 pick1_b gqn4 vss nmos_rvt l=20n nfin=1
+Nmgq4n1 gqn4 gm4_b vss vss nmos_rvt l=20n nfin=1
+Nmgs4p1 gsp4 gm4 vdd vdd pmos_rvt l=20n nfin=2
+Nmgs4p2 gs4_b pick1 gsp4 vdd pmos_rvt l=20n nfin=2
+Nmgs4n2 gs4_b pick1_b gsn4 vss nmos_rvt l=20n nfin=2
+Nmgs4n1 gsn4 gm4 vss vss nmos_rvt l=20n nfin=2
+Nmgi4p gs4 gs4_b vdd vdd pmos_rvt l=20n nfin=2
+Nmgi4n gs4 gs4_b vss vss nmos_rvt l=20n nfin=2
+Nmgk4p1 gkp4 gs4 vdd vdd pmos_rvt l=20n nfin=1
+Nmgk4p2 gs4_b pick1_b gkp4 vdd pmos_rvt l=20n nfin=1
+Nmgk4n2 gs4_b pick1 gkn4 vss nmos_rvt l=20n nfin=1
+Nmgk4n1 gkn4 gs4 vss vss nmos_rvt l=20n nfin=1
+Nmgm5n gm5 pick1 code5 vss nmos_rvt l=20n nfin=1
+Nmgm5p gm5 pick1_b code5 vdd pmos_rvt l=20n nfin=1
+Nmgh5p gm5_b gm5 vdd vdd pmos_rvt l=20n nfin=1
+Nmgh5n gm5_b gm5 vss vss nmos_rvt l=20n nfin=1
+Nmgq5p1 gqp5 gm5_b vdd vdd pmos_rvt l=20n nfin=1
+Nmgq5p2 gm5 pick1 gqp5 vdd pmos_rvt l=20n nfin=1
+Nmgq5n2 gm5 pick1_b gqn5 vss nmos_rvt l=20n nfin=1
+Nmgq5n1 gqn5 gm5_b vss vss nmos_rvt l=20n nfin=1
+Nmgs5p1 gsp5 gm5 vdd vdd pmos_rvt l=20n nfin=2
+Nmgs5p2 gs5_b pick1 gsp5 vdd pmos_rvt l=20n nfin=2
+Nmgs5n2 gs5_b pick1_b gsn5 vss nmos_rvt l=20n nfin=2
+Nmgs5n1 gsn5 gm5 vss vss nmos_rvt l=20n nfin=2
+Nmgi5p gs5 gs5_b vdd vdd pmos_rvt l=20n nfin=2
+Nmgi5n gs5 gs5_b vss vss nmos_rvt l=20n nfin=2
+Nmgk5p1 gkp5 gs5 vdd vdd pmos_rvt l=20n nfin=1
+Nmgk5p2 gs5_b pick1_b gkp5 vdd pmos_rvt l=20n nfin=1
+Nmgk5n2 gs5_b pick1 gkn5 vss nmos_rvt l=20n nfin=1
+Nmgk5n1 gkn5 gs5 vss vss nmos_rvt l=20n nfin=1
+Nmgm6n gm6 pick1 code6 vss nmos_rvt l=20n nfin=1
+Nmgm6p gm6 pick1_b code6 vdd pmos_rvt l=20n nfin=1
+Nmgh6p gm6_b gm6 vdd vdd pmos_rvt l=20n nfin=1
+Nmgh6n gm6_b gm6 vss vss nmos_rvt l=20n nfin=1
+Nmgq6p1 gqp6 gm6_b vdd vdd pmos_rvt l=20n nfin=1
+Nmgq6p2 gm6 pick1 gqp6 vdd pmos_rvt l=20n nfin=1
+Nmgq6n2 gm6 pick1_b gqn6 vss nmos_rvt l=20n nfin=1
+Nmgq6n1 gqn6 gm6_b vss vss nmos_rvt l=20n nfin=1
+Nmgs6p1 gsp6 gm6 vdd vdd pmos_rvt l=20n nfin=2
+Nmgs6p2 gs6_b pick1 gsp6 vdd pmos_rvt l=20n nfin=2
+Nmgs6n2 gs6_b pick1_b gsn6 vss nmos_rvt l=20n nfin=2
+Nmgs6n1 gsn6 gm6 vss vss nmos_rvt l=20n nfin=2
+Nmgi6p gs6 gs6_b vdd vdd pmos_rvt l=20n nfin=2
+Nmgi6n gs6 gs6_b vss vss nmos_rvt l=20n nfin=2
+Nmgk6p1 gkp6 gs6 vdd vdd pmos_rvt l=20n nfin=1
+Nmgk6p2 gs6_b pick1_b gkp6 vdd pmos_rvt l=20n nfin=1
+Nmgk6n2 gs6_b pick1 gkn6 vss nmos_rvt l=20n nfin=1
+Nmgk6n1 gkn6 gs6 vss vss nmos_rvt l=20n nfin=1
+
+* GRAY TO BINARY
+* bin6 is gs6, bin5 is gs6 XOR gs5, bin4 is bin5 XOR gs4, and bin3 is bin5 XOR (gs4 XOR gs3), so
+* no bit is more than two gates deep and the code is settled well before pick rises again.
+Nmx5p1 xpa5 gs6 vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: static XOR, high for a low with b high or a high with b low
+Nmx5p2 bin5 gs5_b xpa5 vdd pmos_rvt l=20n nfin=2
+Nmx5p3 xpb5 gs6_b vdd vdd pmos_rvt l=20n nfin=2
+Nmx5p4 bin5 gs5 xpb5 vdd pmos_rvt l=20n nfin=2
+Nmx5n1 xna5 gs6 vss vss nmos_rvt l=20n nfin=2
+Nmx5n2 bin5 gs5 xna5 vss nmos_rvt l=20n nfin=2
+Nmx5n3 xnb5 gs6_b vss vss nmos_rvt l=20n nfin=2
+Nmx5n4 bin5 gs5_b xnb5 vss nmos_rvt l=20n nfin=2
+Nmxi5p bin5_b bin5 vdd vdd pmos_rvt l=20n nfin=2
+Nmxi5n bin5_b bin5 vss vss nmos_rvt l=20n nfin=2
+Nmx34p1 xpa34 gs4 vdd vdd pmos_rvt l=20n nfin=2
+Nmx34p2 par34 gs3_b xpa34 vdd pmos_rvt l=20n nfin=2
+Nmx34p3 xpb34 gs4_b vdd vdd pmos_rvt l=20n nfin=2
+Nmx34p4 par34 gs3 xpb34 vdd pmos_rvt l=20n nfin=2
+Nmx34n1 xna34 gs4 vss vss nmos_rvt l=20n nfin=2
+Nmx34n2 par34 gs3 xna34 vss nmos_rvt l=20n nfin=2
+Nmx34n3 xnb34 gs4_b vss vss nmos_rvt l=20n nfin=2
+Nmx34n4 par34 gs3_b xnb34 vss nmos_rvt l=20n nfin=2
+Nmxi34p par34_b par34 vdd vdd pmos_rvt l=20n nfin=2
+Nmxi34n par34_b par34 vss vss nmos_rvt l=20n nfin=2
+Nmx4p1 xpa4 bin5 vdd vdd pmos_rvt l=20n nfin=2
+Nmx4p2 bin4 gs4_b xpa4 vdd pmos_rvt l=20n nfin=2
+Nmx4p3 xpb4 bin5_b vdd vdd pmos_rvt l=20n nfin=2
+Nmx4p4 bin4 gs4 xpb4 vdd pmos_rvt l=20n nfin=2
+Nmx4n1 xna4 bin5 vss vss nmos_rvt l=20n nfin=2
+Nmx4n2 bin4 gs4 xna4 vss nmos_rvt l=20n nfin=2
+Nmx4n3 xnb4 bin5_b vss vss nmos_rvt l=20n nfin=2
+Nmx4n4 bin4 gs4_b xnb4 vss nmos_rvt l=20n nfin=2
+Nmx3p1 xpa3 bin5 vdd vdd pmos_rvt l=20n nfin=2
+Nmx3p2 bin3 par34_b xpa3 vdd pmos_rvt l=20n nfin=2
+Nmx3p3 xpb3 bin5_b vdd vdd pmos_rvt l=20n nfin=2
+Nmx3p4 bin3 par34 xpb3 vdd pmos_rvt l=20n nfin=2
+Nmx3n1 xna3 bin5 vss vss nmos_rvt l=20n nfin=2
+Nmx3n2 bin3 par34 xna3 vss nmos_rvt l=20n nfin=2
+Nmx3n3 xnb3 bin5_b vss vss nmos_rvt l=20n nfin=2
+Nmx3n4 bin3 par34_b xnb3 vss nmos_rvt l=20n nfin=2
+
 * CODE REGISTER
 * Master open while pick is high, slave open while pick is low. A new coarse code reaches the
 * tree just after the selected tap falls, while the old and the new tap are both low.
-Nmrm3n hold3 pick code3 vss nmos_rvt l=20n nfin=1 ; master, open while pick is high
-Nmrm3p hold3 pick_b code3 vdd pmos_rvt l=20n nfin=1
+Nmrm3n hold3 pick bin3 vss nmos_rvt l=20n nfin=1 ; master, open while pick is high
+Nmrm3p hold3 pick_b bin3 vdd pmos_rvt l=20n nfin=1
 Nmrh3p hold3_b hold3 vdd vdd pmos_rvt l=20n nfin=1
 Nmrh3n hold3_b hold3 vss vss nmos_rvt l=20n nfin=1
-Nmrq3p1 rqp3 hold3_b vdd vdd pmos_rvt l=20n nfin=1 ; keeper, off while the master is open: a code that changed late in the write reaches a full level before the slave opens
+Nmrq3p1 rqp3 hold3_b vdd vdd pmos_rvt l=20n nfin=1 ; keeper, off while the master is open
 Nmrq3p2 hold3 pick rqp3 vdd pmos_rvt l=20n nfin=1
 Nmrq3n2 hold3 pick_b rqn3 vss nmos_rvt l=20n nfin=1
 Nmrq3n1 rqn3 hold3_b vss vss nmos_rvt l=20n nfin=1
@@ -417,8 +541,8 @@ Nmrk3p1 rkp3 sel3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin keeper, off while the sl
 Nmrk3p2 sel3_b pick_b rkp3 vdd pmos_rvt l=20n nfin=1
 Nmrk3n2 sel3_b pick rkn3 vss nmos_rvt l=20n nfin=1
 Nmrk3n1 rkn3 sel3 vss vss nmos_rvt l=20n nfin=1
-Nmrm4n hold4 pick code4 vss nmos_rvt l=20n nfin=1
-Nmrm4p hold4 pick_b code4 vdd pmos_rvt l=20n nfin=1
+Nmrm4n hold4 pick bin4 vss nmos_rvt l=20n nfin=1
+Nmrm4p hold4 pick_b bin4 vdd pmos_rvt l=20n nfin=1
 Nmrh4p hold4_b hold4 vdd vdd pmos_rvt l=20n nfin=1
 Nmrh4n hold4_b hold4 vss vss nmos_rvt l=20n nfin=1
 Nmrq4p1 rqp4 hold4_b vdd vdd pmos_rvt l=20n nfin=1
@@ -435,8 +559,8 @@ Nmrk4p1 rkp4 sel4 vdd vdd pmos_rvt l=20n nfin=1
 Nmrk4p2 sel4_b pick_b rkp4 vdd pmos_rvt l=20n nfin=1
 Nmrk4n2 sel4_b pick rkn4 vss nmos_rvt l=20n nfin=1
 Nmrk4n1 rkn4 sel4 vss vss nmos_rvt l=20n nfin=1
-Nmrm5n hold5 pick code5 vss nmos_rvt l=20n nfin=1
-Nmrm5p hold5 pick_b code5 vdd pmos_rvt l=20n nfin=1
+Nmrm5n hold5 pick bin5 vss nmos_rvt l=20n nfin=1
+Nmrm5p hold5 pick_b bin5 vdd pmos_rvt l=20n nfin=1
 Nmrh5p hold5_b hold5 vdd vdd pmos_rvt l=20n nfin=1
 Nmrh5n hold5_b hold5 vss vss nmos_rvt l=20n nfin=1
 Nmrq5p1 rqp5 hold5_b vdd vdd pmos_rvt l=20n nfin=1
@@ -453,8 +577,8 @@ Nmrk5p1 rkp5 sel5 vdd vdd pmos_rvt l=20n nfin=1
 Nmrk5p2 sel5_b pick_b rkp5 vdd pmos_rvt l=20n nfin=1
 Nmrk5n2 sel5_b pick rkn5 vss nmos_rvt l=20n nfin=1
 Nmrk5n1 rkn5 sel5 vss vss nmos_rvt l=20n nfin=1
-Nmrm6n hold6 pick code6 vss nmos_rvt l=20n nfin=1
-Nmrm6p hold6 pick_b code6 vdd pmos_rvt l=20n nfin=1
+Nmrm6n hold6 pick gs6 vss nmos_rvt l=20n nfin=1
+Nmrm6p hold6 pick_b gs6 vdd pmos_rvt l=20n nfin=1
 Nmrh6p hold6_b hold6 vdd vdd pmos_rvt l=20n nfin=1
 Nmrh6n hold6_b hold6 vss vss nmos_rvt l=20n nfin=1
 Nmrq6p1 rqp6 hold6_b vdd vdd pmos_rvt l=20n nfin=1
@@ -726,4 +850,69 @@ cw_nvb2 nvb2 vss {cwire*cspread}
 cw_nvb3 nvb3 vss {cwire*cspread}
 cw_nv2_0 nv2_0 vss {cwire*cspread}
 cw_nv2_1 nv2_1 vss {cwire*cspread}
+cw_pick1 pick1 vss {cwire*cspread}
+cw_pick1_d pick1_d vss {cwire*cspread}
+cw_pick1_b pick1_b vss {cwire*cspread}
+cw_gm3 gm3 vss {cwire*cspread}
+cw_gm3_b gm3_b vss {cwire*cspread}
+cw_gqp3 gqp3 vss {cwire*cspread}
+cw_gqn3 gqn3 vss {cwire*cspread}
+cw_gsp3 gsp3 vss {cwire*cspread}
+cw_gsn3 gsn3 vss {cwire*cspread}
+cw_gs3_b gs3_b vss {cwire*cspread}
+cw_gs3 gs3 vss {cwire*cspread}
+cw_gkp3 gkp3 vss {cwire*cspread}
+cw_gkn3 gkn3 vss {cwire*cspread}
+cw_gm4 gm4 vss {cwire*cspread}
+cw_gm4_b gm4_b vss {cwire*cspread}
+cw_gqp4 gqp4 vss {cwire*cspread}
+cw_gqn4 gqn4 vss {cwire*cspread}
+cw_gsp4 gsp4 vss {cwire*cspread}
+cw_gsn4 gsn4 vss {cwire*cspread}
+cw_gs4_b gs4_b vss {cwire*cspread}
+cw_gs4 gs4 vss {cwire*cspread}
+cw_gkp4 gkp4 vss {cwire*cspread}
+cw_gkn4 gkn4 vss {cwire*cspread}
+cw_gm5 gm5 vss {cwire*cspread}
+cw_gm5_b gm5_b vss {cwire*cspread}
+cw_gqp5 gqp5 vss {cwire*cspread}
+cw_gqn5 gqn5 vss {cwire*cspread}
+cw_gsp5 gsp5 vss {cwire*cspread}
+cw_gsn5 gsn5 vss {cwire*cspread}
+cw_gs5_b gs5_b vss {cwire*cspread}
+cw_gs5 gs5 vss {cwire*cspread}
+cw_gkp5 gkp5 vss {cwire*cspread}
+cw_gkn5 gkn5 vss {cwire*cspread}
+cw_gm6 gm6 vss {cwire*cspread}
+cw_gm6_b gm6_b vss {cwire*cspread}
+cw_gqp6 gqp6 vss {cwire*cspread}
+cw_gqn6 gqn6 vss {cwire*cspread}
+cw_gsp6 gsp6 vss {cwire*cspread}
+cw_gsn6 gsn6 vss {cwire*cspread}
+cw_gs6_b gs6_b vss {cwire*cspread}
+cw_gs6 gs6 vss {cwire*cspread}
+cw_gkp6 gkp6 vss {cwire*cspread}
+cw_gkn6 gkn6 vss {cwire*cspread}
+cw_xpa5 xpa5 vss {cwire*cspread}
+cw_xpb5 xpb5 vss {cwire*cspread}
+cw_xna5 xna5 vss {cwire*cspread}
+cw_xnb5 xnb5 vss {cwire*cspread}
+cw_xpa34 xpa34 vss {cwire*cspread}
+cw_xpb34 xpb34 vss {cwire*cspread}
+cw_xna34 xna34 vss {cwire*cspread}
+cw_xnb34 xnb34 vss {cwire*cspread}
+cw_xpa4 xpa4 vss {cwire*cspread}
+cw_xpb4 xpb4 vss {cwire*cspread}
+cw_xna4 xna4 vss {cwire*cspread}
+cw_xnb4 xnb4 vss {cwire*cspread}
+cw_xpa3 xpa3 vss {cwire*cspread}
+cw_xpb3 xpb3 vss {cwire*cspread}
+cw_xna3 xna3 vss {cwire*cspread}
+cw_xnb3 xnb3 vss {cwire*cspread}
+cw_bin5 bin5 vss {cwire*cspread}
+cw_bin5_b bin5_b vss {cwire*cspread}
+cw_par34 par34 vss {cwire*cspread}
+cw_par34_b par34_b vss {cwire*cspread}
+cw_bin4 bin4 vss {cwire*cspread}
+cw_bin3 bin3 vss {cwire*cspread}
 .ends

@@ -34,7 +34,7 @@ Findings of the plan review
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
      - Taps switch only while both are low, ``clock_divider`` has a reset, and the sequencer resets divider, ``rx_gearbox`` and FIFO after each delay change (see cases R1 and R3).
-     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner (one-tap moves both ways at every fine code, every coarse boundary crossed both ways, 0 to 127 and back) and prints ``runts`` and ``lost_edges``. No move loses an edge at any corner. The only runts are those of the jumps that the sequencer never makes: 127 to 0 at ss (a 33 ps pulse) and the half-period jump of R1 at ff (see the note Strobe delay line: slow corner).
+     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner (one-tap moves both ways at every fine code, every coarse boundary crossed both ways, 0 to 127 and back) and prints ``runts`` and ``lost_edges``. It also writes four codes shortly before pick falls, where a binary code could be taken by some bits a cycle after the others. The logic therefore sends the coarse code in Gray code, and the line takes it into a register of its own and decodes it a period before its code register takes it. No move loses an edge at any corner, and the only runts are those of the jumps that the sequencer never makes, 127 to 0 and 0 to 127 at tt (``delay`` bench, 2026-12-21, schematic; see the note Strobe delay line: slow corner).
    * - 5
      - 200 ps of delay range sees no eye period when the scan starts inside a wide eye.
      - medium

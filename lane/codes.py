@@ -126,6 +126,14 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def line_code(delay_code):
+    """Levels of the delay line's code pins: the fine bits as they are, the coarse bits in Gray code."""
+    if not 0 <= delay_code <= 127:
+        raise CodeError("the delay code runs from 0 to 127")
+    coarse = delay_code >> 3
+    return ((coarse ^ (coarse >> 1)) << 3) | (delay_code & 7)
+
+
 def trim_bits(trim):
     """Sign-magnitude slicer trim: bit 5 is the sign, bits 4..0 the magnitude."""
     if not -31 <= trim <= 31:

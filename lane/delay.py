@@ -35,8 +35,9 @@ MOVE_PROBES = PROBES + ("v(xdly.pick)",)
 STEADY_PS = 1.0
 MATCH_PS = 1.5
 
-# Holds of the move run. A coarse code reaches the tree at the first ck fall at least SWITCH_AFTER
-# after the change, and the new tap's first edge is the first one SKIP_AFTER after that fall. A read
+# Holds of the move run. A coarse code enters the line's Gray register at the first ck fall at least
+# SWITCH_AFTER after the change and reaches the tree a period later, and the new tap's first edge is
+# the first one SKIP_AFTER after that fall. A read
 # edge must lie READ_MARGIN inside its hold.
 SWITCH_AFTER = 70e-12
 SKIP_AFTER = 60e-12
@@ -46,9 +47,10 @@ LOOKAHEAD = 40e-12              # a step is read up to this long after the next 
 # this long after ck_in rises (at ss a change 55 ps after the rise waits a period).
 FINE_AT = (-115e-12, 25e-12)
 COARSE_AT = 10e-12              # a new coarse code changes this long before the old code's ck rises
-# A code that reaches the register just before pick falls is taken by some bits a cycle after the
-# others (Strobe delay line: slow corner, section Late writes into the code register), so no change
-# but the late writes below comes this long before the old code's ck fall.
+# A code that reaches the register just before pick falls can be taken a cycle late, and a jump
+# that changes several coarse pins then by some of them a cycle after the others (Strobe delay
+# line: slow corner, section Late writes into the code register), so no change but the late writes
+# below comes this long before the old code's ck fall.
 LATE_WRITE = (25e-12, 95e-12)
 # The late writes of the move run are placed so that the code source's midpoint comes before the
 # old code's pick fall by a share of the time from pick's fall to ck's at tap 0, because the
@@ -97,7 +99,8 @@ END_TO_END = (0, 127)
 HALF_PERIOD = (56, 120)
 
 
-# The late writes come after the boundary 63/64, where a one-tap move changes all four coarse bits:
+# The late writes come after the boundary 63/64, where a one-tap move changes all four coarse bits
+# of the binary code and the top pin alone of the line's Gray code:
 # one tap up and down at fine code 7 and across the boundary up and back, with the code and its
 # lead as a share of the pick to ck delay. The two leads lie around those that split a code in
 # earlier runs (17 ps before pick fell at tt, 21 and 32 ps at ss).
@@ -159,12 +162,13 @@ def plan(codes, estimate, receiver, late=None, pick_falls=None):
     """Steps that hold each code just until the line shows it, from estimated delays.
 
     A code change with a new fine code is placed so that the next wck edge carries it, and is read
-    on the edge after that. One that only moves the coarse tap is placed just
-    before the old code's ck rises, so the tree switches when that pulse ends, and is read on the
-    new tap's second edge after the switch, because the first can be a few picoseconds off at ss.
+    on the edge after that. One that only moves the coarse tap is placed just before the old code's
+    ck rises, so the Gray register takes it when that pulse ends and the tree switches a period
+    later, and is read on the new tap's second edge after the switch, because the first can be a
+    few picoseconds off at ss.
 
     A late move (an index into codes, with its lead) changes that long before the old code's pick
-    falls, from the estimated pick falls, and is held a period longer, because some of its bits can take a cycle more.
+    falls, from the estimated pick falls, and is held a period longer, because the register can take it a cycle late.
     """
     def first_edge(after, delay):
         return math.ceil((after - delay - wck(0)) / PERIOD)
@@ -211,7 +215,7 @@ def plan(codes, estimate, receiver, late=None, pick_falls=None):
             edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at)
             change = read = wck(edge) + at
         if old // FINE_CODES != new // FINE_CODES:
-            fall = wck(first_edge(change + SWITCH_AFTER, estimate[old] + PERIOD / 2)) + estimate[old] + PERIOD / 2
+            fall = wck(first_edge(change + SWITCH_AFTER, estimate[old] + PERIOD / 2)) + estimate[old] + PERIOD * 1.5
             first = wck(first_edge(fall + SKIP_AFTER, estimate[new])) + estimate[new]
             read = max(read, first + PERIOD)
         if n in late:

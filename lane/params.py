@@ -990,8 +990,10 @@ def cursor_sum(samples, dt=PULSE_DT):
 # the odd ones while it is 1, which moves the later taps by up to 3 ps at ss; the rest of the
 # selection loads the tree, not the chain. So the run ends on code 8 (coarse 1), and odd coarse
 # codes take their taps and the tree's delay from it and the fine shifts from coarse 0. A change of
-# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15.
-SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8, 8, 8)
+# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15, and code 8
+# holds a period more than the fine codes, because the line's Gray register passes a coarse code on
+# a period after it takes it.
+SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8,) * 4
 READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 1}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
@@ -1015,14 +1017,14 @@ def strobe_probes():
             + [f"v(xdly.tap{j})" for j in range(16)])
 
 
-def delay_code_sources(codes, changes):
-    """Sources of the seven delay code bits behind the logic's flop resistance: codes[0] from the
-    start, and codes[k] from changes[k - 1] on."""
-    lines = []
+def delay_code_sources(delay_codes, changes):
+    """Sources of the seven delay line pins behind the logic's flop resistance: delay_codes[0] from
+    the start, and delay_codes[k] from changes[k - 1] on, with the coarse bits in Gray code."""
+    lines, pins = [], [codes.line_code(code) for code in delay_codes]
     for bit in range(7):
-        level = (codes[0] >> bit) & 1
+        level = (pins[0] >> bit) & 1
         points = [(0.0, level)]
-        for t, code in zip(changes, codes[1:]):
+        for t, code in zip(changes, pins[1:]):
             new = (code >> bit) & 1
             if new != level:
                 points += [(t, level), (t + deck.DATA_EDGE, new)]
@@ -1084,7 +1086,7 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
         "* 0.05 ps a stage), 4 ps within 1.7 ps; gear at 3 ps is 3.7 ps off there.",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {max_step or STROBE_STEP:.3e} {strobe_stop(schedule):.4e} uic",
+        f".tran {max_step or STROBE_STEP:.3e} {strobe_stop(schedule):.6e} uic",
         ".control",
         "run",
         "set wr_singlescale",

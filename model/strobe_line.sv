@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module strobe_line (
   input  logic       wck,
-  input  logic [6:0] dly,
+  input  logic [6:0] dly,     // coarse bits in Gray code
   output logic       ck = 0,
   output logic       ckb = 0
 );
@@ -15,6 +15,7 @@ module strobe_line (
   real fall_ps [128];         // wck edge to ckb rising
   real overlap_ps;            // least shared low phase for a coarse move
   bit [6:0] code;             // code in effect
+  bit [3:0] taken;            // coarse code in the Gray register, in binary
 
   real source_ps [HISTORY];   // recent wck rising edges
   int sources = 0;
@@ -59,13 +60,22 @@ module strobe_line (
     return {from[6:3], to[2:0]};
   endfunction
 
+  function automatic bit [6:0] binary(logic [6:0] pins);
+    bit [3:0] coarse;
+    coarse[3] = pins[6];
+    for (int b = 2; b >= 0; b--) coarse[b] = coarse[b + 1] ^ pins[b + 3];
+    return {coarse, pins[2:0]};
+  endfunction
+
   // EDGES
   // verilator lint_off ZERODLY
   initial begin
     real at;
     bit [6:0] moved;
+    bit [6:0] wanted;
     wait (sources > 0);
-    code = dly;
+    code = binary(dly);
+    taken = code[6:3];
     forever begin
       if (sources <= next) wait (sources > next);
       if (next < sources - HISTORY) $fatal(1, "model: strobe delay longer than %0d periods", HISTORY);
@@ -81,8 +91,11 @@ module strobe_line (
         ck = 0;
         ckb = 1;
 
-        // the new code reaches the tap tree while the selected tap is low
-        moved = move(code, dly);
+        // the new code reaches the tap tree while the selected tap is low, the coarse part from the
+        // Gray register, which took it at the fall before
+        wanted = binary(dly);
+        moved = move(code, {taken, wanted[2:0]});
+        taken = wanted[6:3];
         if (moved != code) begin
           code = moved;
           next = sources > HISTORY ? sources - HISTORY : 0;

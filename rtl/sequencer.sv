@@ -59,6 +59,7 @@ module sequencer #(
     output logic [ 3:0] swing_code,
     output logic [ 1:0] tap,
     output logic [ 6:0] dly,
+    output logic [ 6:0] dly_line,           // dly with the coarse bits in Gray code, for the delay line
     output logic [ 6:0] code_h,
     output logic [ 6:0] code_l,
     output logic        div_reset,
@@ -204,6 +205,13 @@ module sequencer #(
     if (from[6:3] == to[6:3]) return to;
     else if (to[6:3] > from[6:3]) return {from[6:3] + 4'd1, from[2:0]};
     else return {from[6:3] - 4'd1, from[2:0]};
+  endfunction
+
+  // The delay line takes its coarse code in Gray code from a flop of its own. A one-tap move then
+  // changes a single coarse bit, which the line's code register takes whole on one pick fall or
+  // the next whenever the write lands.
+  function automatic logic [6:0] line_code(input logic [6:0] code);
+    return {code[6], code[6:4] ^ code[5:3], code[2:0]};
   endfunction
 
   function automatic logic [6:0] run_centre(input logic [6:0] start, input logic [7:0] length);
@@ -497,6 +505,7 @@ module sequencer #(
       swing_code       <= 4'd1;
       tap              <= 2'd0;
       dly              <= 7'd64;
+      dly_line         <= line_code(7'd64);
       code_h           <= 7'd64;
       code_l           <= 7'd64;
       div_reset        <= 1'b1;
@@ -1061,6 +1070,7 @@ module sequencer #(
               state <= POINT_RELEASE_DIVIDER;
             end else begin
               dly          <= toward(dly, point_delay);
+              dly_line     <= line_code(toward(dly, point_delay));
               settle_words <= 7'd0;
             end
           end
@@ -1130,6 +1140,8 @@ module sequencer #(
         $display("ASSERTION sequencer: delay moved from %0d to %0d, more than one coarse tap", dly_before, dly);
       if (dly[6:3] != dly_before[6:3] && !div_reset)
         $display("ASSERTION sequencer: coarse delay move with the divider running");
+      if (dly_line != line_code(dly))
+        $display("ASSERTION sequencer: delay line code %0d does not match delay %0d", dly_line, dly);
       if (swing_code == 4'd0 || swing_code > 4'd8)
         $display("ASSERTION sequencer: swing code %0d outside 1..8", swing_code);
       if (measure && checker_busy)

@@ -35,7 +35,7 @@ module slice_logic #(
     input  logic        zq_cmp,
 
     // receiver
-    output logic [ 6:0] dly,
+    output logic [ 6:0] dly,              // delay line code, coarse bits in Gray code
     output logic [ 6:0] code_h,
     output logic [ 6:0] code_l,
     output logic [ 5:0] trim_uck,
@@ -91,6 +91,7 @@ module slice_logic #(
   logic [ 3:0] lock_slip, lock_delay;
   logic [ 3:0] swing_code;
   logic [ 1:0] tap;
+  logic [ 6:0] delay_code;
   logic        rx_reset, fifo_read_clear;
   logic [ 3:0] user_slip;
   logic        retry_ran, scanning, map_busy, map_finished;
@@ -332,7 +333,8 @@ module slice_logic #(
       .fifo_fault         (fifo_overflow_word || fifo_underflow),
       .swing_code         (swing_code),
       .tap                (tap),
-      .dly                (dly),
+      .dly                (delay_code),
+      .dly_line           (dly),
       .code_h             (code_h),
       .code_l             (code_l),
       .div_reset          (div_reset),
@@ -386,7 +388,7 @@ module slice_logic #(
       .tap               (tap),
       .zq_pu             (zq_pu),
       .zq_pd             (zq_pd),
-      .dly               (dly),
+      .dly               (delay_code),
       .code_h            (code_h),
       .code_l            (code_l),
       .user_slip         (user_slip),

@@ -316,9 +316,10 @@ RCV = 60 * PS
 
 def test_a_one_tap_move_is_read_on_the_new_taps_second_edge():
     steps = delay.plan([7, 15], flat(), RCV)
-    # code 7 rises 335 ps after wck: the change comes 10 ps before that, the tree switches at the end
-    # of that pulse, tap 1's first edge after it is wck(5)'s at 375 ps, and wck(6)'s is read
-    assert [s.periods for s in steps] == [5, 3]
+    # code 7 rises 335 ps after wck: the change comes 10 ps before that, the Gray register takes it
+    # at the end of that pulse and the tree a period later, tap 1's first edge after that is
+    # wck(6)'s, and wck(7)'s is read
+    assert [s.periods for s in steps] == [5, 4]
     assert steps[1].at == pytest.approx(75 * PS)
     assert delay.change_times(steps)[1] == pytest.approx(delay.wck(5) + 75 * PS)
 
@@ -339,10 +340,11 @@ def test_a_move_down_the_line_is_read_on_the_new_taps_second_edge():
     # 7 to 127: tap 15's first edge after the switch is wck(3)'s at 935 ps, the read wck(4)'s
     assert up[1].at == pytest.approx(75 * PS)
     assert delay.change_times(up)[1] == pytest.approx(delay.wck(5) + 75 * PS)
-    # 127 to 7: the change is at wck(5) + 175 ps, the switch at wck(2)'s fall (1060 ps), and tap 0's
-    # first edge after it is wck(6)'s, so the read is wck(7)'s at 335 ps
+    # 127 to 7: the change is at wck(5) + 175 ps, the Gray register takes it at wck(2)'s fall
+    # (1060 ps) and the tree at wck(3)'s, and tap 0's first edge after that is wck(7)'s, so the read
+    # is wck(8)'s at 335 ps
     assert down[1].at == pytest.approx(175 * PS)
-    assert [s.periods for s in down] == [5, 4]
+    assert [s.periods for s in down] == [5, 5]
 
 
 def test_a_fine_change_keeps_clear_of_the_old_codes_fall():
@@ -434,6 +436,14 @@ def test_deck_changes_the_code_after_the_strobe_edge():
     assert f"{change:.6e} 0 {change + 20 * PS:.6e} {{vdd}}" in line
     assert next(row for row in text.splitlines() if row.startswith("vdly1 ")).endswith("pwl(0.000000e+00 0)")
     assert "strobe_delay_line" in text and "clock_divider" in text and "echo deck done" in text
+
+
+def test_a_move_across_the_middle_boundary_drives_one_coarse_pin():
+    steps = [delay.Step(63, 6), delay.Step(64, 2)]
+    text = delay.delay_deck("h.spice", "n.spice", steps, "test")
+    rows = {row.split()[0]: row for row in text.splitlines() if row.startswith("vdly")}
+    moving = [bit for bit in range(7) if len(rows[f"vdly{bit}"].split("pwl(")[1].split()) > 2]
+    assert moving == [0, 1, 2, 6]
 
 
 def test_the_tap_run_probes_every_tap():

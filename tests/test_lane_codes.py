@@ -125,13 +125,30 @@ def test_tap_weight_is_t_over_2k():
 
 
 # DECKS
+@pytest.mark.parametrize("delay_code, pins", [(0, 0), (7, 7), (8, 8), (16, 24), (63, 39), (64, 96), (120, 64), (127, 71)])
+def test_line_code_is_gray_in_the_coarse_bits(delay_code, pins):
+    assert codes.line_code(delay_code) == pins
+
+
+def test_one_tap_moves_change_one_coarse_pin():
+    for coarse in range(15):
+        low, high = codes.line_code(8 * coarse + 5), codes.line_code(8 * coarse + 13)
+        assert bin((low ^ high) >> 3).count("1") == 1 and (low ^ high) & 7 == 0
+
+
+@pytest.mark.parametrize("delay_code", [-1, 128])
+def test_line_code_out_of_range_fails(delay_code):
+    with pytest.raises(codes.CodeError):
+        codes.line_code(delay_code)
+
+
 def test_lane_deck_ties_every_code_to_its_port():
     text = deck.build("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
     nodes = dict(zip(ports_of(ROOT / "circuits" / "slice.sp", "slice"), instance(text, "xslice")))
     assert len(nodes) == len(instance(text, "xslice"))
     assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
     assert value(nodes, "zq_pd", 7) == 44
-    assert value(nodes, "dly", 7) == 97
+    assert value(nodes, "dly", 7) == 81      # delay code 97: coarse 12 in Gray code (10), fine 1
     assert value(nodes, "code_h", 7) == 61
     assert value(nodes, "code_l", 7) == 70
     assert [signed_trim(nodes, s) for s in codes.SLICERS] == [-3, 7, 0, -17]

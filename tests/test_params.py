@@ -993,3 +993,9 @@ def test_changed_source_gives_another_key(benches, monkeypatch):
     assert params.shared_key(env("model")) == before
     source.write_text("STEP = 2e-12\n")
     assert params.shared_key(env("lane")) != before
+
+
+def test_strobe_deck_runs_to_the_stop_that_its_reader_needs():
+    text = params.strobe_deck("h.spice", "n.spice", (8e-15, 8e-15))
+    stop = float(next(row for row in text.splitlines() if row.startswith(".tran ")).split()[2])
+    assert params.strobe_stop() <= stop < params.strobe_stop() + 1e-15

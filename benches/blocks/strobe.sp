@@ -17,18 +17,18 @@ cpad_c wck_c 0 {200f*cspread}
 * Each bit comes from a logic flop (2 kohm, 20 ps edges). A new fine code waits up to a period
 * and a half for its window and then passes the whole chain, so each code is held for that and
 * one more period at the slow corner's delay (4 periods at tap 0 up to 7 at tap 15).
-* Sequence: 0 1 2 3 4 5 6 7 8 63 64 72 119 120 127
+* Sequence: 0 1 2 3 4 5 6 7 8 63 64 72 119 120 127, with the coarse bits in Gray code
 vcode0 code0_src 0 pwl(0 {0*vdd} 2100p {0*vdd} 2120p {1*vdd} 3100p {1*vdd} 3120p {0*vdd} 4100p {0*vdd} 4120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 6100p {0*vdd} 6120p {1*vdd} 7100p {1*vdd} 7120p {0*vdd} 8100p {0*vdd} 8120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode0 code0_src code0 2k
 vcode1 code1_src 0 pwl(0 {0*vdd} 3100p {0*vdd} 3120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 7100p {0*vdd} 7120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode1 code1_src code1 2k
 vcode2 code2_src 0 pwl(0 {0*vdd} 5100p {0*vdd} 5120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
 rcode2 code2_src code2 2k
-vcode3 code3_src 0 pwl(0 {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 13100p {0*vdd} 13120p {1*vdd} 14100p {1*vdd} 14120p {0*vdd} 15850p {0*vdd} 15870p {1*vdd})
+vcode3 code3_src 0 pwl(0 {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 10100p {1*vdd} 10120p {0*vdd} 13100p {0*vdd} 13120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd})
 rcode3 code3_src code3 2k
-vcode4 code4_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd})
+vcode4 code4_src 0 pwl(0 {0*vdd})
 rcode4 code4_src code4 2k
-vcode5 code5_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd})
+vcode5 code5_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 14100p {1*vdd} 14120p {0*vdd})
 rcode5 code5_src code5 2k
 vcode6 code6_src 0 pwl(0 {0*vdd} 11600p {0*vdd} 11620p {1*vdd})
 rcode6 code6_src code6 2k

@@ -91,7 +91,7 @@ module bringup_tb;
   int delay_moves = 0;
   int occupancy_max = 0;
   int stable_words = 0;
-  logic [6:0] last_dly;
+  logic [6:0] last_dly, last_delay, delay;
   bit released = 0;
 
   function automatic void fail(string text);
@@ -101,6 +101,15 @@ module bringup_tb;
 
   function automatic int coarse(logic [6:0] code);
     return int'(code[6:3]);
+  endfunction
+
+  // the delay line's pins carry the coarse code in Gray code
+  function automatic logic [6:0] binary(logic [6:0] pins);
+    logic [6:0] code;
+    code[6] = pins[6];
+    for (int b = 5; b >= 3; b--) code[b] = code[b + 1] ^ pins[b];
+    code[2:0] = pins[2:0];
+    return code;
   endfunction
 
   // slices per half of the main, tap and termination segments, as the swing decoder must give them
@@ -121,20 +130,23 @@ module bringup_tb;
     words++;
 
     // delay moves of one coarse tap at most
-    if (words > 1 && dly !== last_dly) begin
+    delay = binary(dly);
+    if (words > 1 && delay !== last_delay) begin
       delay_moves++;
       stable_words = 0;
-      if (int'(dly) - int'(last_dly) > 8 || int'(last_dly) - int'(dly) > 8 ||
-          coarse(dly) - coarse(last_dly) > 1 || coarse(last_dly) - coarse(dly) > 1)
-        fail($sformatf("delay moved from %0d to %0d", last_dly, dly));
+      if (int'(delay) - int'(last_delay) > 8 || int'(last_delay) - int'(delay) > 8 ||
+          coarse(delay) - coarse(last_delay) > 1 || coarse(last_delay) - coarse(delay) > 1 ||
+          ((dly[6:3] ^ last_dly[6:3]) & ((dly[6:3] ^ last_dly[6:3]) - 4'd1)) != 4'd0)
+        fail($sformatf("delay moved from %0d to %0d", last_delay, delay));
     end else begin
       stable_words++;
     end
     last_dly = dly;
+    last_delay = delay;
 
     // the delay line must be on the code it was given once a move has had a word
-    if (stable_words >= 1 && analog.strobe.code != dly)
-      fail($sformatf("delay line on code %0d while dly is %0d", analog.strobe.code, dly));
+    if (stable_words >= 1 && analog.strobe.code != delay)
+      fail($sformatf("delay line on code %0d while the delay is %0d", analog.strobe.code, delay));
 
     // settings known and in range
     if ((^{d_up, d_dn, d_up_post, d_dn_post, seg_en, tap_en, pt_en, zq_pu, zq_pd, zq_step, zq_swap,
@@ -169,7 +181,7 @@ module bringup_tb;
   always @(posedge clk_word)
     if (tracing && dut.control.state == dut.control.POINT_WAIT && dut.control.checker_finished)
       $display("trace word %0d sweep %0d code %0d tap %0d delay %0d code_h %0d code_l %0d upper %0d lower %0d locked %0d slip %0d",
-               words, dut.control.sweep, dut.swing_code, dut.tap, dly, code_h, code_l,
+               words, dut.control.sweep, dut.swing_code, dut.tap, binary(dly), code_h, code_l,
                dut.control.upper_errors, dut.control.lower_errors, dut.control.locked, dut.control.lock_slip);
 
   // USER WORDS

@@ -17,7 +17,7 @@ module model_bench;
   slice_model dut (
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd,
-    .zq_step, .zq_swap, .zq_clk, .zq_cmp, .dly, .code_h, .code_l,
+    .zq_step, .zq_swap, .zq_clk, .zq_cmp, .dly({dly[6], dly[6:4] ^ dly[5:3], dly[2:0]}), .code_h, .code_l,
     .trim_uck, .trim_lck, .trim_ucb, .trim_lcb, .cal, .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 

@@ -74,10 +74,11 @@ module strobe_tb;
     expect_bits(64, 1, 1, 0, 0);
 
     // ONE COARSE TAP
-    // The new tap is taken at the next ckb rising edge, and the ck edge after it comes 265.6 ps
-    // after the last one of the old tap.
+    // The line's Gray register takes the new tap at the next ckb rising edge and the tree at the
+    // one after, and the ck edge after that comes 265.6 ps after the last one of the old tap.
     #(20000 - $realtime);
     bench.dly = 72;
+    @(posedge bench.dut.ckb);
     @(posedge bench.dut.ckb);
     last_rise = rise_ps;
     @(posedge bench.dut.ck);

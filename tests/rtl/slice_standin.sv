@@ -15,7 +15,7 @@ module slice_standin (
     input  logic       zq_swap,
     input  logic       zq_clk,
     output logic       zq_cmp,
-    input  logic [6:0] dly,
+    input  logic [6:0] dly,       // coarse bits in Gray code
     input  logic [6:0] code_h,
     input  logic [6:0] code_l,
     input  logic [5:0] trim_uck,
@@ -167,12 +167,15 @@ module slice_standin (
   logic ckb;
   real  next_edge;
   int   wck_edge = 0;
+  logic [6:0] delay;
+
+  assign delay = {dly[6], ^dly[6:5], ^dly[6:4], ^dly[6:3], dly[2:0]};
 
   assign ckb = ~ck;
 
   initial begin
     forever begin
-      next_edge = 285.0 + 250.0 * wck_edge + ck_base_ps + step_ps * dly;
+      next_edge = 285.0 + 250.0 * wck_edge + ck_base_ps + step_ps * delay;
       if (next_edge > $realtime) #(next_edge - $realtime);
       ck = 1'b1;
       #125;

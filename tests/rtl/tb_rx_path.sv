@@ -6,7 +6,7 @@ module tb_rx_path;
   logic        ck0 = 1'b0;
   logic        rst_n = 1'b0;
   logic [3:0]  d_up = 4'hF, d_dn = 4'hF;
-  logic [6:0]  dly = 7'd64;
+  logic [6:0]  delay = 7'd64;
   logic        div_reset = 1'b1;
   logic        rx_reset = 1'b1;
   logic        read_clear = 1'b1;
@@ -68,7 +68,7 @@ module tb_rx_path;
       .zq_swap  (1'b0),
       .zq_clk   (clk_word),
       .zq_cmp   (),
-      .dly      (dly),
+      .dly      ({delay[6], delay[6:4] ^ delay[5:3], delay[2:0]}),
       .code_h   (7'd43),
       .code_l   (7'd85),
       .trim_uck (6'd0),
@@ -170,11 +170,11 @@ module tb_rx_path;
     rx_reset <= 1'b1;
     read_clear <= 1'b1;
     repeat (2) @(posedge clk_word);
-    while (dly[6:3] != 7'(code) >> 3) begin
-      dly <= (7'(code) >> 3 > dly[6:3]) ? {dly[6:3] + 4'd1, dly[2:0]} : {dly[6:3] - 4'd1, dly[2:0]};
+    while (delay[6:3] != 7'(code) >> 3) begin
+      delay <= (7'(code) >> 3 > delay[6:3]) ? {delay[6:3] + 4'd1, delay[2:0]} : {delay[6:3] - 4'd1, delay[2:0]};
       repeat (2) @(posedge clk_word);
     end
-    dly <= 7'(code);
+    delay <= 7'(code);
     repeat (2) @(posedge clk_word);
     div_reset <= 1'b0;
     @(posedge clk_word);

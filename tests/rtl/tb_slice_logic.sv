@@ -212,7 +212,8 @@ module tb_slice_logic #(
   endtask
 
   // PIN CHECKS
-  // Outputs must be known from reset on, and the delay moves one coarse tap at a time.
+  // Outputs must be known from reset on, and the delay line code is the delay in Gray code, which
+  // changes one coarse bit at a time.
   logic [6:0] last_dly;
   int unknown_outputs = 0;
   int checked_cycles = 0;
@@ -227,8 +228,12 @@ module tb_slice_logic #(
     end
     checked_cycles++;
     last_dly <= dly;
-    if (checked_cycles > 2 && (int'(dly[6:3]) > int'(last_dly[6:3]) + 1 || int'(last_dly[6:3]) > int'(dly[6:3]) + 1)) begin
-      $display("FAIL delay jumped from %0d to %0d", last_dly, dly);
+    if (checked_cycles > 2 && ((dly[6:3] ^ last_dly[6:3]) & ((dly[6:3] ^ last_dly[6:3]) - 4'd1)) != 4'd0) begin
+      $display("FAIL delay line code jumped from %0d to %0d", last_dly, dly);
+      failures++;
+    end
+    if (checked_cycles > 2 && dly != {dut.delay_code[6], dut.delay_code[6:4] ^ dut.delay_code[5:3], dut.delay_code[2:0]}) begin
+      $display("FAIL delay line code %0d for delay %0d", dly, dut.delay_code);
       failures++;
     end
   end

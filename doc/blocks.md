@@ -7,11 +7,12 @@ The slicer rows and the receive bench's ss column come from `signoff sim` runs o
 trim of both slicers changed and the lower slicer's clock inverter and output buffers grew, with the
 slicer bench's references behind the ladder's 1 kohm and 1.2 pF. The receive bench's tt and ff columns
 are from before the lower slicer's last change.
-The delay section comes from `signoff sim` runs of the `delay` command bench on 2026-12-20 on the
-line with the tree of the next taps, with four late writes in the move run.
-The strobe section is from `signoff sim` runs on 2026-12-20 with each code held 4 to 7 strobe
-periods, so that a new fine code has passed the line when it is read. Its tt column is from the
-line with the tree of the next taps, and its ss and ff columns from the line before it.
+The delay section comes from `signoff sim` runs of the `delay` command bench on 2026-12-21 on the
+line with the tree of the next taps and the Gray register, with four late writes in the move run,
+while other benches ran beside it (so its cpu_s is high).
+The strobe section is from `signoff sim` runs on 2026-12-21 on the line with the tree of the next
+taps and the Gray register, with each code held 4 to 7 strobe periods, so that a new code has passed
+the line when it is read.
 
 ## serialiser
 
@@ -83,50 +84,50 @@ The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, 
 
 | Figure | Unit | Target | tt | ss | ff |
 |---|---|---|---|---|---|
-| dcd_ps | ps | at most 3 | 0.724 | 1.58 | 0.144 |
-| skew_ps | ps | at most 3 | 1.49 | 1.99 | 0.91 |
-| delay_code0_ps | ps |  | 150.3 | 223.5 | 104.9 |
-| delay_code64_ps | ps |  | 351.7 | 554.1 | 233.8 |
-| delay_code127_ps | ps |  | 550.7 | 878.2 | 359.6 |
-| coarse_step_ps | ps |  | 25.9 | 41.23 | 16.4 |
-| fine_step_ps | ps | at most 6 at ss | 3.565 | 6.386 | 2.166 |
-| boundary_step_ps | ps | at most 8 | 4.647 | 5.23 | 2.971 |
-| range_ps | ps | at least 250 at ff | 400.4 | 654.6 | 254.7 |
-| max_step_ps | ps | at most 8 | 4.647 | 6.386 | 2.971 |
+| dcd_ps | ps | at most 3 | 0.724 | 1.58 | 0.142 |
+| skew_ps | ps | at most 3 | 1.48 | 1.95 | 0.877 |
+| delay_code0_ps | ps |  | 150.9 | 229.35 | 107.32 |
+| delay_code64_ps | ps |  | 352.33 | 558.11 | 236.18 |
+| delay_code127_ps | ps |  | 551.29 | 883.42 | 363.11 |
+| coarse_step_ps | ps |  | 25.89 | 41.95 | 16.73 |
+| fine_step_ps | ps | at most 6 at ss | 3.572 | 6.173 | 2.156 |
+| boundary_step_ps | ps | at most 8 | 4.63 | 6.47 | 3.458 |
+| range_ps | ps | at least 250 at ff | 400.39 | 654.08 | 255.79 |
+| max_step_ps | ps | at most 8 | 4.63 | 6.47 | 3.458 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 |
 
 ## delay
 
 | Figure | Unit | Target | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_ps | ps | at least 125, 250 at ff | 401.5 | 655.5 | 257.4 |
-| max_step_ps | ps | at most 8, 6 at ss | 4.538 | 6.529 | 3.787 |
+| range_ps | ps | at least 125, 250 at ff | 401.6 | 655.3 | 257.5 |
+| max_step_ps | ps | at most 8, 6 at ss | 4.665 | 6.53 | 3.655 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 |
-| fine_step_max_ps | ps |  | 3.824 | 6.529 | 2.483 |
-| boundary_step_max_ps | ps |  | 4.538 | 6.259 | 3.787 |
-| boundary_step_min_ps | ps | above 0 | 2.417 | 4.151 | 1.924 |
-| code0_ps | ps |  | 199.3 | 285.9 | 145.4 |
-| code127_ps | ps |  | 600.8 | 941.4 | 402.8 |
-| ckb_skew_ps | ps | at most 3 | 1.509 | 2.301 | 0.996 |
-| ckb_max_step_ps | ps |  | 5.076 | 8.253 | 3.963 |
+| fine_step_max_ps | ps |  | 3.824 | 6.53 | 2.483 |
+| boundary_step_max_ps | ps |  | 4.665 | 6.42 | 3.655 |
+| boundary_step_min_ps | ps | above 0 | 2.276 | 3.875 | 2.072 |
+| code0_ps | ps |  | 199.9 | 286.8 | 145.9 |
+| code127_ps | ps |  | 601.5 | 942.0 | 403.4 |
+| ckb_skew_ps | ps | at most 3 | 1.504 | 2.272 | 0.9545 |
+| ckb_max_step_ps | ps |  | 5.928 | 8.689 | 4.051 |
 | ckb_nonmonotonic_steps |  |  | 0 | 0 | 0 |
-| composed_error_ps | ps |  | 0.243 | 2.273 | 0.367 |
-| repeat_spread_ps | ps |  | 0.174 | 0.395 | 0.186 |
+| composed_error_ps | ps |  | 0.1909 | 0.9714 | 0.3089 |
+| repeat_spread_ps | ps |  | 0.1608 | 0.4271 | 0.153 |
 | moves |  |  | 60 | 60 | 60 |
-| runts |  | 0 | 2 | 0 | 0 |
-| lost_edges |  | 0 | 2 | 0 | 0 |
-| unsettled_moves |  | 0 | 0 | 1 | 0 |
+| runts |  | 0 | 3 | 0 | 0 |
+| lost_edges |  | 0 | 0 | 0 | 0 |
+| unsettled_moves |  | 0 | 0 | 0 | 0 |
 | moves_far |  |  | 4 | 4 | 4 |
-| runts_far |  | 0 | 2 | 0 | 0 |
+| runts_far |  | 0 | 3 | 0 | 0 |
 | lost_edges_far |  | 0 | 0 | 0 | 0 |
-| unsettled_moves_far |  | 0 | 0 | 1 | 0 |
+| unsettled_moves_far |  | 0 | 0 | 0 | 0 |
 | moves_late |  |  | 4 | 4 | 4 |
 | runts_late |  | 0 | 0 | 0 | 0 |
-| lost_edges_late |  | 0 | 2 | 0 | 0 |
+| lost_edges_late |  | 0 | 0 | 0 | 0 |
 | unsettled_moves_late |  | 0 | 0 | 0 | 0 |
-| late_lead_min_ps | ps |  | 17.48 | 24.40 | 13.59 |
-| late_lead_max_ps | ps |  | 24.01 | 33.85 | 19.28 |
-| cpu_s | s |  | 317.0 | 409.5 | 366.8 |
+| late_lead_min_ps | ps |  | 17.87 | 24.83 | 13.91 |
+| late_lead_max_ps | ps |  | 23.39 | 33 | 18.8 |
+| cpu_s | s |  | 601.2 | 652.8 | 590.6 |
 
 ## receive
 

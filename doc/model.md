@@ -82,7 +82,7 @@ An edge must come 0 to 500 ps after its slot. Edges are held in the order the dr
 
 ## Receiver
 
-A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low, at the ckb rising edge after dly changes. A fine move is always taken. A coarse move is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), otherwise the line stays on its tap and takes only the fine part. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
+A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part is taken at the ckb rising edge after `dly` changes, and the coarse part, which the pins carry in Gray code, at the ckb rising edge after that, because the line's Gray register holds it for a period. A fine move is always taken. A coarse move is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), otherwise the line stays on its tap and takes only the fine part. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
 
 Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
 

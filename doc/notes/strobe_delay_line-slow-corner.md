@@ -116,9 +116,45 @@ A first placement put every late write 17 ps before pick fell at all three corne
 - ff: no runt or lost edge, but 63 to 71 left a 54 ps low phase, 4 ps above the runt limit.
 
 So the span in which a write splits moves with the corner, and at tt it is narrow (a lead of 18.7 ps
-on 63 to 71 gave no runt where 17.9 ps gave two). The fix is a change to the code register, so that
-every coarse bit is taken on the same pick fall whatever the phase of the write. It has not been
-made, and until it is, the late writes miss the lost-edge row at tt.
+on 63 to 71 gave no runt where 17.9 ps gave two). The fix had to be in the code register, so that
+every coarse bit is taken on the same pick fall whatever the phase of the write.
+
+### Gray code on the pins
+
+The logic now sends the coarse code in Gray code from a flop of its own, so a one-tap move changes
+one pin, which a register can take only whole, on one pick fall or the next. Three ways of decoding
+it in the line were run, each with `signoff sim signoff/julswingslice.toml delay --corner C` at tt,
+ss and ff (2026-12-20, schematic):
+
+| Decoding | tt | ss | ff |
+|---|---|---|---|
+| Leaves of the tree in Gray order | the bench stopped: late writes 5.7 ps off their plan | the same, 8 ps off | 0 runts, 0 lost edges, one boundary step of -0.01 ps |
+| Gray register, then a ripple of three 1-fin XORs into the code register | 3 runts, 0 lost edges | 4 lost edges | 0, 0 |
+| Gray register, then XORs of 2 fins at most two deep (kept) | 3 runts, 0 lost edges | 0, 0 | 0, 0 |
+
+- **Gray leaves.** Each leaf of the tree took the tap whose Gray code is its path, so the tree
+  decoded the pins itself. The tree's delay then depended on which taps its unselected branches
+  carried: at ff the boundary steps spread from -0.01 to 6.3 ps (one step back), against 2.0 to 3.8
+  ps before, and pick fell 5.7 ps later at tap 8 than at tap 0 at tt, so the late writes missed
+  their plan. In binary order every branch carries taps at the same spacing from the selected one,
+  and the steps stay even.
+- **Ripple decoding.** A Gray register (master and keeper as in the code register, clocked from pick
+  through two inverters) takes the pins on a pick fall, the bits are decoded, and the code register
+  takes them on the next pick fall, so its input never changes near its clock. With three 1-fin
+  XORs in a ripple the lowest bit settled 242 ps after pick fell at ss, 7 ps before the code
+  register closed, so the moves 71 to 63 and 64 to 63 switched sel6 on one fall and sel3 a period
+  later, and four 460 to 495 ps cycles lost an edge.
+- **Two-deep decoding (kept).** bin5 is gs6 XOR gs5, bin4 is bin5 XOR gs4 and bin3 is bin5 XOR
+  (gs4 XOR gs3), with 2-fin XORs and slaves. No late write and no other move loses an edge at any
+  corner. A coarse move now reaches the tree a period later than before, which the bench's plan and
+  the logic's model allow for.
+
+The late writes lead pick by 17.9 to 23.4 ps at tt, 24.8 to 33.0 ps at ss and 13.9 to 18.8 ps at ff.
+The line's other figures moved by less than 0.1 ps against the single register. The runts at tt are
+those of the jumps that the sequencer never makes: two on 127 to 0 as before, and on 0 to 127 a
+bump of ck to 0.197 V inside a low phase, above the 0.175 V limit, at 80 ps after ck fell, where
+pick shows a 41 ps pulse that block holds back only in part. With the Gray register the fine code
+reaches the line a period before the coarse code on this jump, which it did not before.
 
 ## Switching between two taps
 
@@ -217,32 +253,38 @@ composed_error_ps. repeat_spread_ps is the largest spread of a code read more th
 runts, lost edges and misses count every move of both runs, and the `_far` figures give the share
 of the end-to-end and half-period jumps. Runts are high or low pulses under 50 ps (40% of the half
 period) or short of their rail, and a lost edge is a ck cycle longer than 1.7 periods. Figures from
-`signoff sim signoff/julswingslice.toml delay --corner C` on the final line with the late writes,
-schematic, 2026-12-20:
+`signoff sim signoff/julswingslice.toml delay --corner C` on the line with the Gray register, with
+the late writes, schematic, 2026-12-21:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_ps | 401.5 | 655.5 | 257.4 |
-| max_step_ps | 4.54 | 6.53 | 3.79 |
+| range_ps | 401.6 | 655.3 | 257.5 |
+| max_step_ps | 4.67 | 6.53 | 3.65 |
 | nonmonotonic_steps | 0 | 0 | 0 |
-| boundary steps | 2.4 to 4.5 ps | 4.2 to 6.3 ps | 1.9 to 3.8 ps |
-| ckb_skew_ps | 1.51 | 2.30 | 1.00 |
-| ckb_max_step_ps, ckb reversals | 5.08, 0 | 8.25, 0 | 3.96, 0 |
-| composed_error_ps, repeat_spread_ps | 0.24, 0.17 | 2.27, 0.39 | 0.37, 0.19 |
-| moves, runts, lost edges, misses | 60, 2, 2, 0 | 60, 0, 0, 1 | 60, 0, 0, 0 |
-| the same, far jumps only | 4, 2, 0, 0 | 4, 0, 0, 1 | 4, 0, 0, 0 |
-| the same, late writes only | 4, 0, 2, 0 | 4, 0, 0, 0 | 4, 0, 0, 0 |
-| cpu_s | 317 | 410 | 367 |
+| boundary steps | 2.3 to 4.7 ps | 3.9 to 6.4 ps | 2.1 to 3.7 ps |
+| ckb_skew_ps | 1.50 | 2.27 | 0.95 |
+| ckb_max_step_ps, ckb reversals | 5.93, 0 | 8.69, 0 | 4.05, 0 |
+| composed_error_ps, repeat_spread_ps | 0.19, 0.16 | 0.97, 0.43 | 0.31, 0.15 |
+| moves, runts, lost edges, misses | 60, 3, 0, 0 | 60, 0, 0, 0 | 60, 0, 0, 0 |
+| the same, far jumps only | 4, 3, 0, 0 | 4, 0, 0, 0 | 4, 0, 0, 0 |
+| the same, late writes only | 4, 0, 0, 0 | 4, 0, 0, 0 | 4, 0, 0, 0 |
+| cpu_s | 601 | 653 | 591 |
 
-The two lost edges at tt are the late writes of the moves down (section Late writes into the code
-register). The two runts at tt are the jump from 127 to 0, where ck edges come 202 and 146 ps apart. Probe
-runs of the same move on the earlier lines show the cause: tap 0 rose 1 to 2 ps before tap 15 fell,
-the tree showed it at pick_b 54 ps after pick fell and stale followed about 8 ps later, while late
-rises 59 ps after pick falls, so the latch takes the choice before stale has settled and a pulse of
-under 50 ps goes through. The miss at ss is the same jump: ck waits for tap 0's next rise, as it should (a 375
-ps cycle), but the new fine code reached ck a period after the bench's plan, so the hold ended on
-the first edge that carried it, 2.3 ps late. That read is also the largest composed_error_ps at
-ss, and the other codes agree within 0.4 ps.
+The three corners ran at once, beside a lane run and two runs of other benches, so cpu_s is higher
+than on a quiet machine. Every runt is on a jump that the sequencer never makes: two on 127 to 0,
+where ck edges come 202 and 146 ps apart, and one on 0 to 127 (section Gray code on the pins).
+Probe runs of 127 to 0 on the earlier lines show the cause: tap 0 rose 1 to 2 ps before tap 15
+fell, the tree showed it at pick_b 54 ps after pick fell and stale followed about 8 ps later, while
+late rises 59 ps after pick falls, so the latch takes the choice before stale has settled and a
+pulse of under 50 ps goes through. On the single code register the same jump at ss waited, as it
+should, for tap 0's next rise, but its fine code reached ck a period after the bench's plan and
+the read was a miss. With the Gray register the coarse code comes a period later and ss has no
+miss.
+
+The same bench on the single code register (2026-12-20, schematic) read 2 runts and 2 lost edges
+at tt, both edges on the late writes of the moves down, a miss at ss, and ranges, steps and skews
+within 0.2 ps of the table above except ckb_max_step_ps (5.08, 8.25, 3.96 ps) and the boundary
+steps at ff (1.9 to 3.8 ps).
 
 ## Holds of the strobe testbench
 
@@ -260,9 +302,9 @@ at the slow corner's delay, 4 periods at tap 0 up to 7 at tap 15, and the run is
 | max_step_ps | 3.98 | 6.39 | 2.97 |
 | nonmonotonic_steps | 0 | 0 | 0 |
 
-On the line with the tree of the next taps the same testbench at tt reads a range of 400.4 ps, a
-fine step of 3.57 ps, a boundary step of 4.65 ps and no step back (2026-12-20, schematic); ss and
-ff have not been run on it.
+On the line with the tree of the next taps and the Gray register the same testbench reads ranges
+of 400.4, 654.1 and 255.8 ps, fine steps of 3.57, 6.17 and 2.16 ps, boundary steps of 4.63, 6.47
+and 3.46 ps and no step back at tt, ss and ff (2026-12-21, schematic).
 
 The model bench's strobe deck still reads its table on this line:
 `signoff sim signoff/julswingslice.toml model --corner tt` (2026-12-20, schematic) gives t_ck of
@@ -302,25 +344,21 @@ present line (58.6 against 54.4 CPU s for 8.6 ns on the busy machine).
 
 ## Open
 
-- The jump from 127 to 0 leaves 2 runts at tt (section Figures of the delay bench). The choice is
-  latched before the tree has shown tap 0 there. Latching the choice and passing a high tap two
+- The jumps from 127 to 0 and from 0 to 127 leave 3 runts at tt (section Figures of the delay
+  bench). On 127 to 0 the choice is latched before the tree has shown tap 0. Latching the choice and passing a high tap two
   stages after late clears tt but gives misses and a lost edge at ss, and making late itself later
   (with the latch still held by its keeper) did not clear tt (attempts above). A late that follows the tree's settling over the corners, or a block that is
-  set only when the selects change, has not been tried. The sequencer never makes this jump, and
-  its runts are also given apart (runts_far).
-- A code that reaches the register shortly before pick falls can be taken by some bits a cycle
-  after the others, so the tree shows a third code for a cycle. The bench's late writes lose 2
-  edges at tt, and a first placement at 17 ps gave 4 runts there (section Late writes into the
-  code register). The fix is a change to the code register and has not been made.
+  set only when the selects change, has not been tried. The sequencer never makes these jumps,
+  and their runts are also given apart (runts_far).
 - The first edge after a change of all three fine bits comes 8.7 ps late at ss, and the first edge
   after a coarse switch 1 to 3 ps early. Both are left out of the reads.
-- At ss the fine code of the jump from 127 to 0 reaches ck a period after the bench's plan, so
-  that move counts as a miss and sets composed_error_ps to 2.3 ps.
-- The bench costs 5.3, 6.8 and 6.1 CPU minutes at tt, ss and ff, against about 4.
+- The bench cost 5.3, 6.8 and 6.1 CPU minutes at tt, ss and ff on the single code register,
+  against about 4, and the Gray register holds each coarse move a period longer.
 - The largest step at ss is 6.5 ps, the second fine step, against the plan's 6 ps, because each
   added unit of the interpolator moves x less than the one before. The strobe testbench reads
   6.39 ps there.
-- ckb's delay steps by up to 8.25 ps at ss (7.8 ps before the late writes). Tap 8 is now read
+- ckb's delay steps by up to 8.69 ps at ss (8.25 ps on the single code register, 7.8 ps before
+  the late writes). Tap 8 is now read
   directly on the late write 63 to 71, its last visit, where ckb comes 1.6 ps earlier against ck
   than on the visit before, and the cause has not been examined.
 - ck's high time runs from 112.5 ps at tap 15 to 129.3 ps at tap 0, because the chain stages lose
