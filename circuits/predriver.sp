@@ -45,7 +45,7 @@ Nbpu3_buffer_p bpu3_second bpu3_first vdd vdd pmos_rvt l=20n nfin=12 $ fanout ab
 Nbpu3_buffer_n bpu3_second bpu3_first vss vss nmos_rvt l=20n nfin=9
 Nbpu3_drive_p bpu3_third bpu3_second vdd vdd pmos_rvt l=20n nfin=35
 Nbpu3_drive_n bpu3_third bpu3_second vss vss nmos_rvt l=20n nfin=26
-Nbpu3_out_p pu_b3 bpu3_third vdd vdd pmos_rvt l=20n nfin=100 $ same final stage as half A
+Nbpu3_out_p pu_b3 bpu3_third vdd vdd pmos_rvt l=20n nfin=90 $ a tenth narrower, so half B pulls down with half A
 Nbpu3_out_n pu_b3 bpu3_third vss vss nmos_rvt l=20n nfin=72
 Nbpd3_gate_pa bpd3_first dn vdd vdd pmos_rvt l=20n nfin=2
 Nbpd3_gate_pb bpd3_first seg_en3 vdd vdd pmos_rvt l=20n nfin=2
@@ -55,7 +55,7 @@ Nbpd3_buffer_p bpd3_second bpd3_first vdd vdd pmos_rvt l=20n nfin=8
 Nbpd3_buffer_n bpd3_second bpd3_first vss vss nmos_rvt l=20n nfin=6
 Nbpd3_drive_p bpd3_third bpd3_second vdd vdd pmos_rvt l=20n nfin=21
 Nbpd3_drive_n bpd3_third bpd3_second vss vss nmos_rvt l=20n nfin=15
-Nbpd3_out_p pd_b3 bpd3_third vdd vdd pmos_rvt l=20n nfin=60 $ same final stage as half A
+Nbpd3_out_p pd_b3 bpd3_third vdd vdd pmos_rvt l=20n nfin=54 $ a tenth narrower, as pu_b3
 Nbpd3_out_n pd_b3 bpd3_third vss vss nmos_rvt l=20n nfin=44
 
 * SEGMENT 2, HALF A
@@ -67,44 +67,50 @@ Napu2_drive_p apu2_second apu2_first vdd vdd pmos_rvt l=20n nfin=11
 Napu2_drive_n apu2_second apu2_first vss vss nmos_rvt l=20n nfin=6
 Napu2_out_p pu_a2 apu2_second vdd vdd pmos_rvt l=20n nfin=50
 Napu2_out_n pu_a2 apu2_second vss vss nmos_rvt l=20n nfin=36
-Napd2_gate_pa apd2_first up apd2_gate_stack vdd pmos_rvt l=20n nfin=3
-Napd2_gate_pb apd2_gate_stack seg_off2 vdd vdd pmos_rvt l=20n nfin=3
-Napd2_gate_na apd2_first up vss vss nmos_rvt l=20n nfin=1
-Napd2_gate_nb apd2_first seg_off2 vss vss nmos_rvt l=20n nfin=1
+Napd2_gate_pa apd2_first up apd2_gate_stack vdd pmos_rvt l=20n nfin=4 $ gate widened with the trim below, one-fin steps were too coarse
+Napd2_gate_pb apd2_gate_stack seg_off2 vdd vdd pmos_rvt l=20n nfin=4
+Napd2_gate_na apd2_first up vss vss nmos_rvt l=20n nfin=2
+Napd2_gate_nb apd2_first seg_off2 vss vss nmos_rvt l=20n nfin=2
 Napd2_drive_p apd2_second apd2_first vdd vdd pmos_rvt l=20n nfin=8
 Napd2_drive_n apd2_second apd2_first vss vss nmos_rvt l=20n nfin=5
 Napd2_out_p pd_a2 apd2_second vdd vdd pmos_rvt l=20n nfin=30
 Napd2_out_n pd_a2 apd2_second vss vss nmos_rvt l=20n nfin=22
+Napd2_trim_first_p apd2_trim_first apd2_first vdd vdd pmos_rvt l=20n nfin=3 $ gate load, trims this chain's delay
+Napd2_trim_first_n apd2_trim_first apd2_first vss vss nmos_rvt l=20n nfin=3
 
 * SEGMENT 2, HALF B
-Nbpu2_gate_pa bpu2_first dn bpu2_gate_stack vdd pmos_rvt l=20n nfin=3 $ half of segment 3, early stages trimmed for equal delay
-Nbpu2_gate_pb bpu2_gate_stack seg_off2 vdd vdd pmos_rvt l=20n nfin=3
-Nbpu2_gate_na bpu2_first dn vss vss nmos_rvt l=20n nfin=1
-Nbpu2_gate_nb bpu2_first seg_off2 vss vss nmos_rvt l=20n nfin=1
+Nbpu2_gate_pa bpu2_first dn bpu2_gate_stack vdd pmos_rvt l=20n nfin=4 $ gate widened with the trim below
+Nbpu2_gate_pb bpu2_gate_stack seg_off2 vdd vdd pmos_rvt l=20n nfin=4
+Nbpu2_gate_na bpu2_first dn vss vss nmos_rvt l=20n nfin=2
+Nbpu2_gate_nb bpu2_first seg_off2 vss vss nmos_rvt l=20n nfin=2
 Nbpu2_buffer_p bpu2_second bpu2_first vdd vdd pmos_rvt l=20n nfin=8
 Nbpu2_buffer_n bpu2_second bpu2_first vss vss nmos_rvt l=20n nfin=4
 Nbpu2_drive_p bpu2_third bpu2_second vdd vdd pmos_rvt l=20n nfin=18
 Nbpu2_drive_n bpu2_third bpu2_second vss vss nmos_rvt l=20n nfin=14
-Nbpu2_out_p pu_b2 bpu2_third vdd vdd pmos_rvt l=20n nfin=50
+Nbpu2_out_p pu_b2 bpu2_third vdd vdd pmos_rvt l=20n nfin=45 $ a tenth narrower, as pu_b3
 Nbpu2_out_n pu_b2 bpu2_third vss vss nmos_rvt l=20n nfin=36
-Nbpd2_gate_pa bpd2_first dn vdd vdd pmos_rvt l=20n nfin=1
-Nbpd2_gate_pb bpd2_first seg_en2 vdd vdd pmos_rvt l=20n nfin=1
-Nbpd2_gate_na bpd2_first dn bpd2_gate_stack vss nmos_rvt l=20n nfin=2
-Nbpd2_gate_nb bpd2_gate_stack seg_en2 vss vss nmos_rvt l=20n nfin=2
+Nbpu2_trim_first_p bpu2_trim_first bpu2_first vdd vdd pmos_rvt l=20n nfin=2 $ gate load, trims this chain's delay
+Nbpu2_trim_first_n bpu2_trim_first bpu2_first vss vss nmos_rvt l=20n nfin=2
+Nbpd2_gate_pa bpd2_first dn vdd vdd pmos_rvt l=20n nfin=2 $ gate widened with the trim below
+Nbpd2_gate_pb bpd2_first seg_en2 vdd vdd pmos_rvt l=20n nfin=2
+Nbpd2_gate_na bpd2_first dn bpd2_gate_stack vss nmos_rvt l=20n nfin=3
+Nbpd2_gate_nb bpd2_gate_stack seg_en2 vss vss nmos_rvt l=20n nfin=3
 Nbpd2_buffer_p bpd2_second bpd2_first vdd vdd pmos_rvt l=20n nfin=4
 Nbpd2_buffer_n bpd2_second bpd2_first vss vss nmos_rvt l=20n nfin=5
 Nbpd2_drive_p bpd2_third bpd2_second vdd vdd pmos_rvt l=20n nfin=12
 Nbpd2_drive_n bpd2_third bpd2_second vss vss nmos_rvt l=20n nfin=9
-Nbpd2_out_p pd_b2 bpd2_third vdd vdd pmos_rvt l=20n nfin=30
+Nbpd2_out_p pd_b2 bpd2_third vdd vdd pmos_rvt l=20n nfin=27 $ a tenth narrower, as pu_b3
 Nbpd2_out_n pd_b2 bpd2_third vss vss nmos_rvt l=20n nfin=22
+Nbpd2_trim_first_p bpd2_trim_first bpd2_first vdd vdd pmos_rvt l=20n nfin=2 $ gate load, trims this chain's delay
+Nbpd2_trim_first_n bpd2_trim_first bpd2_first vss vss nmos_rvt l=20n nfin=2
 
 * SEGMENT 1, HALF A
 Napu1_gate_pa apu1_first up vdd vdd pmos_rvt l=20n nfin=1 $ quarter of segment 3, minimum fins set the early stages
 Napu1_gate_pb apu1_first seg_en1 vdd vdd pmos_rvt l=20n nfin=1
 Napu1_gate_na apu1_first up apu1_gate_stack vss nmos_rvt l=20n nfin=2
 Napu1_gate_nb apu1_gate_stack seg_en1 vss vss nmos_rvt l=20n nfin=2
-Napu1_drive_p apu1_second apu1_first vdd vdd pmos_rvt l=20n nfin=4
-Napu1_drive_n apu1_second apu1_first vss vss nmos_rvt l=20n nfin=4
+Napu1_drive_p apu1_second apu1_first vdd vdd pmos_rvt l=20n nfin=3 $ 3/3 fins: this chain was early
+Napu1_drive_n apu1_second apu1_first vss vss nmos_rvt l=20n nfin=3
 Napu1_out_p pu_a1 apu1_second vdd vdd pmos_rvt l=20n nfin=25
 Napu1_out_n pu_a1 apu1_second vss vss nmos_rvt l=20n nfin=18
 Napd1_gate_pa apd1_first up apd1_gate_stack vdd pmos_rvt l=20n nfin=2
@@ -114,7 +120,7 @@ Napd1_gate_nb apd1_first seg_off1 vss vss nmos_rvt l=20n nfin=1
 Napd1_drive_p apd1_second apd1_first vdd vdd pmos_rvt l=20n nfin=3
 Napd1_drive_n apd1_second apd1_first vss vss nmos_rvt l=20n nfin=2
 Napd1_out_p pd_a1 apd1_second vdd vdd pmos_rvt l=20n nfin=15
-Napd1_out_n pd_a1 apd1_second vss vss nmos_rvt l=20n nfin=11
+Napd1_out_n pd_a1 apd1_second vss vss nmos_rvt l=20n nfin=10 $ one fin narrower, halves within 3 ps
 
 * SEGMENT 1, HALF B
 Nbpu1_gate_pa bpu1_first dn bpu1_gate_stack vdd pmos_rvt l=20n nfin=2 $ quarter of segment 3, minimum fins set the early stages
@@ -125,7 +131,7 @@ Nbpu1_buffer_p bpu1_second bpu1_first vdd vdd pmos_rvt l=20n nfin=3
 Nbpu1_buffer_n bpu1_second bpu1_first vss vss nmos_rvt l=20n nfin=2
 Nbpu1_drive_p bpu1_third bpu1_second vdd vdd pmos_rvt l=20n nfin=10
 Nbpu1_drive_n bpu1_third bpu1_second vss vss nmos_rvt l=20n nfin=7
-Nbpu1_out_p pu_b1 bpu1_third vdd vdd pmos_rvt l=20n nfin=25
+Nbpu1_out_p pu_b1 bpu1_third vdd vdd pmos_rvt l=20n nfin=22 $ narrower, as pu_b3
 Nbpu1_out_n pu_b1 bpu1_third vss vss nmos_rvt l=20n nfin=18
 Nbpd1_gate_pa bpd1_first dn vdd vdd pmos_rvt l=20n nfin=1
 Nbpd1_gate_pb bpd1_first seg_en1 vdd vdd pmos_rvt l=20n nfin=1
@@ -135,7 +141,7 @@ Nbpd1_buffer_p bpd1_second bpd1_first vdd vdd pmos_rvt l=20n nfin=2
 Nbpd1_buffer_n bpd1_second bpd1_first vss vss nmos_rvt l=20n nfin=2
 Nbpd1_drive_p bpd1_third bpd1_second vdd vdd pmos_rvt l=20n nfin=5
 Nbpd1_drive_n bpd1_third bpd1_second vss vss nmos_rvt l=20n nfin=4
-Nbpd1_out_p pd_b1 bpd1_third vdd vdd pmos_rvt l=20n nfin=15
+Nbpd1_out_p pd_b1 bpd1_third vdd vdd pmos_rvt l=20n nfin=14 $ narrower, as pu_b3
 Nbpd1_out_n pd_b1 bpd1_third vss vss nmos_rvt l=20n nfin=11
 
 * SEGMENT 0, HALF A
@@ -146,7 +152,11 @@ Napu0_gate_nb apu0_gate_stack seg_en0 vss vss nmos_rvt l=20n nfin=2
 Napu0_drive_p apu0_second apu0_first vdd vdd pmos_rvt l=20n nfin=2
 Napu0_drive_n apu0_second apu0_first vss vss nmos_rvt l=20n nfin=2
 Napu0_out_p pu_a0 apu0_second vdd vdd pmos_rvt l=20n nfin=16 $ wider than half of segment 1, slows the drive stage to its delay
-Napu0_out_n pu_a0 apu0_second vss vss nmos_rvt l=20n nfin=12
+Napu0_out_n pu_a0 apu0_second vss vss nmos_rvt l=20n nfin=11 $ one fin narrower, halves within 3 ps
+Napu0_trim_first_p apu0_trim_first apu0_first vdd vdd pmos_rvt l=20n nfin=1 $ gate load, trims this chain's delay
+Napu0_trim_first_n apu0_trim_first apu0_first vss vss nmos_rvt l=20n nfin=1
+Napu0_trim_second_p apu0_trim_second apu0_second vdd vdd pmos_rvt l=20n nfin=1
+Napu0_trim_second_n apu0_trim_second apu0_second vss vss nmos_rvt l=20n nfin=1
 Napd0_gate_pa apd0_first up apd0_gate_stack vdd pmos_rvt l=20n nfin=2
 Napd0_gate_pb apd0_gate_stack seg_off0 vdd vdd pmos_rvt l=20n nfin=2
 Napd0_gate_na apd0_first up vss vss nmos_rvt l=20n nfin=1
@@ -155,6 +165,8 @@ Napd0_drive_p apd0_second apd0_first vdd vdd pmos_rvt l=20n nfin=2
 Napd0_drive_n apd0_second apd0_first vss vss nmos_rvt l=20n nfin=1
 Napd0_out_p pd_a0 apd0_second vdd vdd pmos_rvt l=20n nfin=9
 Napd0_out_n pd_a0 apd0_second vss vss nmos_rvt l=20n nfin=5
+Napd0_trim_first_p apd0_trim_first apd0_first vdd vdd pmos_rvt l=20n nfin=1 $ gate load, trims this chain's delay
+Napd0_trim_first_n apd0_trim_first apd0_first vss vss nmos_rvt l=20n nfin=1
 
 * SEGMENT 0, HALF B
 Nbpu0_gate_pa bpu0_first dn bpu0_gate_stack vdd pmos_rvt l=20n nfin=2 $ one slice: early stages kept near segment 1 for its delay
@@ -165,7 +177,7 @@ Nbpu0_buffer_p bpu0_second bpu0_first vdd vdd pmos_rvt l=20n nfin=2
 Nbpu0_buffer_n bpu0_second bpu0_first vss vss nmos_rvt l=20n nfin=1
 Nbpu0_drive_p bpu0_third bpu0_second vdd vdd pmos_rvt l=20n nfin=5
 Nbpu0_drive_n bpu0_third bpu0_second vss vss nmos_rvt l=20n nfin=3
-Nbpu0_out_p pu_b0 bpu0_third vdd vdd pmos_rvt l=20n nfin=13
+Nbpu0_out_p pu_b0 bpu0_third vdd vdd pmos_rvt l=20n nfin=11 $ narrower, as pu_b3
 Nbpu0_out_n pu_b0 bpu0_third vss vss nmos_rvt l=20n nfin=9
 Nbpd0_gate_pa bpd0_first dn vdd vdd pmos_rvt l=20n nfin=1
 Nbpd0_gate_pb bpd0_first seg_en0 vdd vdd pmos_rvt l=20n nfin=1
@@ -175,7 +187,7 @@ Nbpd0_buffer_p bpd0_second bpd0_first vdd vdd pmos_rvt l=20n nfin=1
 Nbpd0_buffer_n bpd0_second bpd0_first vss vss nmos_rvt l=20n nfin=1
 Nbpd0_drive_p bpd0_third bpd0_second vdd vdd pmos_rvt l=20n nfin=3
 Nbpd0_drive_n bpd0_third bpd0_second vss vss nmos_rvt l=20n nfin=3
-Nbpd0_out_p pd_b0 bpd0_third vdd vdd pmos_rvt l=20n nfin=8
+Nbpd0_out_p pd_b0 bpd0_third vdd vdd pmos_rvt l=20n nfin=7 $ narrower, as pu_b3
 Nbpd0_out_n pd_b0 bpd0_third vss vss nmos_rvt l=20n nfin=6
 
 * TAP SEGMENT 1, HALF A
@@ -189,7 +201,7 @@ Ntap_apu1_buffer_p tap_apu1_second tap_apu1_first vdd vdd pmos_rvt l=20n nfin=3
 Ntap_apu1_buffer_n tap_apu1_second tap_apu1_first vss vss nmos_rvt l=20n nfin=2
 Ntap_apu1_drive_p tap_apu1_third tap_apu1_second vdd vdd pmos_rvt l=20n nfin=10
 Ntap_apu1_drive_n tap_apu1_third tap_apu1_second vss vss nmos_rvt l=20n nfin=7
-Ntap_apu1_out_p pu_tap_a1 tap_apu1_third vdd vdd pmos_rvt l=20n nfin=25
+Ntap_apu1_out_p pu_tap_a1 tap_apu1_third vdd vdd pmos_rvt l=20n nfin=22 $ narrower, as the one-slice chains of main half B
 Ntap_apu1_out_n pu_tap_a1 tap_apu1_third vss vss nmos_rvt l=20n nfin=18
 Ntap_apd1_gate_pa tap_apd1_first up_post vdd vdd pmos_rvt l=20n nfin=1
 Ntap_apd1_gate_pb tap_apd1_first tap_en1 vdd vdd pmos_rvt l=20n nfin=1
@@ -199,7 +211,7 @@ Ntap_apd1_buffer_p tap_apd1_second tap_apd1_first vdd vdd pmos_rvt l=20n nfin=2
 Ntap_apd1_buffer_n tap_apd1_second tap_apd1_first vss vss nmos_rvt l=20n nfin=2
 Ntap_apd1_drive_p tap_apd1_third tap_apd1_second vdd vdd pmos_rvt l=20n nfin=5
 Ntap_apd1_drive_n tap_apd1_third tap_apd1_second vss vss nmos_rvt l=20n nfin=4
-Ntap_apd1_out_p pd_tap_a1 tap_apd1_third vdd vdd pmos_rvt l=20n nfin=15
+Ntap_apd1_out_p pd_tap_a1 tap_apd1_third vdd vdd pmos_rvt l=20n nfin=14 $ narrower, as tap_apu1_out_p
 Ntap_apd1_out_n pd_tap_a1 tap_apd1_third vss vss nmos_rvt l=20n nfin=11
 
 * TAP SEGMENT 1, HALF B
@@ -207,9 +219,9 @@ Ntap_bpu1_gate_pa tap_bpu1_first dn_post vdd vdd pmos_rvt l=20n nfin=1 $ as half
 Ntap_bpu1_gate_pb tap_bpu1_first tap_en1 vdd vdd pmos_rvt l=20n nfin=1
 Ntap_bpu1_gate_na tap_bpu1_first dn_post tap_bpu1_gate_stack vss nmos_rvt l=20n nfin=2
 Ntap_bpu1_gate_nb tap_bpu1_gate_stack tap_en1 vss vss nmos_rvt l=20n nfin=2
-Ntap_bpu1_drive_p tap_bpu1_second tap_bpu1_first vdd vdd pmos_rvt l=20n nfin=4
-Ntap_bpu1_drive_n tap_bpu1_second tap_bpu1_first vss vss nmos_rvt l=20n nfin=4
-Ntap_bpu1_out_p pu_tap_b1 tap_bpu1_second vdd vdd pmos_rvt l=20n nfin=25
+Ntap_bpu1_drive_p tap_bpu1_second tap_bpu1_first vdd vdd pmos_rvt l=20n nfin=3 $ 3/3 fins, as apu1_drive
+Ntap_bpu1_drive_n tap_bpu1_second tap_bpu1_first vss vss nmos_rvt l=20n nfin=3
+Ntap_bpu1_out_p pu_tap_b1 tap_bpu1_second vdd vdd pmos_rvt l=20n nfin=23 $ narrower, tap half B was early pulling up
 Ntap_bpu1_out_n pu_tap_b1 tap_bpu1_second vss vss nmos_rvt l=20n nfin=18
 Ntap_bpd1_gate_pa tap_bpd1_first dn_post tap_bpd1_gate_stack vdd pmos_rvt l=20n nfin=2
 Ntap_bpd1_gate_pb tap_bpd1_gate_stack tap_off1 vdd vdd pmos_rvt l=20n nfin=2
@@ -217,8 +229,8 @@ Ntap_bpd1_gate_na tap_bpd1_first dn_post vss vss nmos_rvt l=20n nfin=1
 Ntap_bpd1_gate_nb tap_bpd1_first tap_off1 vss vss nmos_rvt l=20n nfin=1
 Ntap_bpd1_drive_p tap_bpd1_second tap_bpd1_first vdd vdd pmos_rvt l=20n nfin=3
 Ntap_bpd1_drive_n tap_bpd1_second tap_bpd1_first vss vss nmos_rvt l=20n nfin=2
-Ntap_bpd1_out_p pd_tap_b1 tap_bpd1_second vdd vdd pmos_rvt l=20n nfin=15
-Ntap_bpd1_out_n pd_tap_b1 tap_bpd1_second vss vss nmos_rvt l=20n nfin=11
+Ntap_bpd1_out_p pd_tap_b1 tap_bpd1_second vdd vdd pmos_rvt l=20n nfin=14 $ narrower, as tap_bpu1_out_p
+Ntap_bpd1_out_n pd_tap_b1 tap_bpd1_second vss vss nmos_rvt l=20n nfin=10 $ one fin narrower
 
 * TAP SEGMENT 0, HALF A
 Ntap_apu0_gate_pa tap_apu0_first up_post tap_apu0_gate_stack vdd pmos_rvt l=20n nfin=2 $ as half B of segment 0
@@ -229,7 +241,7 @@ Ntap_apu0_buffer_p tap_apu0_second tap_apu0_first vdd vdd pmos_rvt l=20n nfin=2
 Ntap_apu0_buffer_n tap_apu0_second tap_apu0_first vss vss nmos_rvt l=20n nfin=1
 Ntap_apu0_drive_p tap_apu0_third tap_apu0_second vdd vdd pmos_rvt l=20n nfin=5
 Ntap_apu0_drive_n tap_apu0_third tap_apu0_second vss vss nmos_rvt l=20n nfin=3
-Ntap_apu0_out_p pu_tap_a0 tap_apu0_third vdd vdd pmos_rvt l=20n nfin=13
+Ntap_apu0_out_p pu_tap_a0 tap_apu0_third vdd vdd pmos_rvt l=20n nfin=11 $ narrower, as tap_apu1_out_p
 Ntap_apu0_out_n pu_tap_a0 tap_apu0_third vss vss nmos_rvt l=20n nfin=9
 Ntap_apd0_gate_pa tap_apd0_first up_post vdd vdd pmos_rvt l=20n nfin=1
 Ntap_apd0_gate_pb tap_apd0_first tap_en0 vdd vdd pmos_rvt l=20n nfin=1
@@ -239,7 +251,7 @@ Ntap_apd0_buffer_p tap_apd0_second tap_apd0_first vdd vdd pmos_rvt l=20n nfin=1
 Ntap_apd0_buffer_n tap_apd0_second tap_apd0_first vss vss nmos_rvt l=20n nfin=1
 Ntap_apd0_drive_p tap_apd0_third tap_apd0_second vdd vdd pmos_rvt l=20n nfin=3
 Ntap_apd0_drive_n tap_apd0_third tap_apd0_second vss vss nmos_rvt l=20n nfin=3
-Ntap_apd0_out_p pd_tap_a0 tap_apd0_third vdd vdd pmos_rvt l=20n nfin=8
+Ntap_apd0_out_p pd_tap_a0 tap_apd0_third vdd vdd pmos_rvt l=20n nfin=7 $ narrower, as tap_apu1_out_p
 Ntap_apd0_out_n pd_tap_a0 tap_apd0_third vss vss nmos_rvt l=20n nfin=6
 
 * TAP SEGMENT 0, HALF B
@@ -249,25 +261,31 @@ Ntap_bpu0_gate_na tap_bpu0_first dn_post tap_bpu0_gate_stack vss nmos_rvt l=20n 
 Ntap_bpu0_gate_nb tap_bpu0_gate_stack tap_en0 vss vss nmos_rvt l=20n nfin=2
 Ntap_bpu0_drive_p tap_bpu0_second tap_bpu0_first vdd vdd pmos_rvt l=20n nfin=2
 Ntap_bpu0_drive_n tap_bpu0_second tap_bpu0_first vss vss nmos_rvt l=20n nfin=2
-Ntap_bpu0_out_p pu_tap_b0 tap_bpu0_second vdd vdd pmos_rvt l=20n nfin=16
-Ntap_bpu0_out_n pu_tap_b0 tap_bpu0_second vss vss nmos_rvt l=20n nfin=12
+Ntap_bpu0_out_p pu_tap_b0 tap_bpu0_second vdd vdd pmos_rvt l=20n nfin=15 $ narrower, as tap_bpu1_out_p
+Ntap_bpu0_out_n pu_tap_b0 tap_bpu0_second vss vss nmos_rvt l=20n nfin=11 $ one fin narrower
+Ntap_bpu0_trim_first_p tap_bpu0_trim_first tap_bpu0_first vdd vdd pmos_rvt l=20n nfin=1 $ gate load, trims this chain's delay
+Ntap_bpu0_trim_first_n tap_bpu0_trim_first tap_bpu0_first vss vss nmos_rvt l=20n nfin=1
+Ntap_bpu0_trim_second_p tap_bpu0_trim_second tap_bpu0_second vdd vdd pmos_rvt l=20n nfin=1
+Ntap_bpu0_trim_second_n tap_bpu0_trim_second tap_bpu0_second vss vss nmos_rvt l=20n nfin=1
 Ntap_bpd0_gate_pa tap_bpd0_first dn_post tap_bpd0_gate_stack vdd pmos_rvt l=20n nfin=2
 Ntap_bpd0_gate_pb tap_bpd0_gate_stack tap_off0 vdd vdd pmos_rvt l=20n nfin=2
 Ntap_bpd0_gate_na tap_bpd0_first dn_post vss vss nmos_rvt l=20n nfin=1
 Ntap_bpd0_gate_nb tap_bpd0_first tap_off0 vss vss nmos_rvt l=20n nfin=1
 Ntap_bpd0_drive_p tap_bpd0_second tap_bpd0_first vdd vdd pmos_rvt l=20n nfin=2
 Ntap_bpd0_drive_n tap_bpd0_second tap_bpd0_first vss vss nmos_rvt l=20n nfin=1
-Ntap_bpd0_out_p pd_tap_b0 tap_bpd0_second vdd vdd pmos_rvt l=20n nfin=9
+Ntap_bpd0_out_p pd_tap_b0 tap_bpd0_second vdd vdd pmos_rvt l=20n nfin=8 $ narrower, as tap_bpu1_out_p
 Ntap_bpd0_out_n pd_tap_b0 tap_bpd0_second vss vss nmos_rvt l=20n nfin=5
+Ntap_bpd0_trim_first_p tap_bpd0_trim_first tap_bpd0_first vdd vdd pmos_rvt l=20n nfin=1 $ gate load, trims this chain's delay
+Ntap_bpd0_trim_first_n tap_bpd0_trim_first tap_bpd0_first vss vss nmos_rvt l=20n nfin=1
 
 * TAP RAIL LOAD
 * The post-cursor serialisers see a third of the main rails' gate load, and their rails then
-* cross about 3 ps early. MOS capacitors make up the difference, so that the tap lands with
-* the main edges.
-Nload_up_post_p vdd up_post vdd vdd pmos_rvt l=20n nfin=13 $ main rail's 19/15 input fins less the tap chains' 6/6
-Nload_up_post_n vss up_post vss vss nmos_rvt l=20n nfin=9
-Nload_dn_post_p vdd dn_post vdd vdd pmos_rvt l=20n nfin=13
-Nload_dn_post_n vss dn_post vss vss nmos_rvt l=20n nfin=9
+* cross about 3 ps early. Inverters make up the difference, so that the tap lands with the main
+* edges. An inverter has no node without a DC path, unlike a MOS capacitor on a rail.
+Nload_up_post_p up_post_load up_post vdd vdd pmos_rvt l=20n nfin=8 $ 8/6 and 7/7 fins set in the driver bench
+Nload_up_post_n up_post_load up_post vss vss nmos_rvt l=20n nfin=6
+Nload_dn_post_p dn_post_load dn_post vdd vdd pmos_rvt l=20n nfin=7
+Nload_dn_post_n dn_post_load dn_post vss vss nmos_rvt l=20n nfin=7
 
 * WIRE LOADS
 cw_seg_off0 seg_off0 vss {cwire*cspread}
@@ -360,4 +378,60 @@ cw_tap_bpu0_second tap_bpu0_second vss {cwire*cspread}
 cw_tap_bpd0_gate_stack tap_bpd0_gate_stack vss {cwire*cspread}
 cw_tap_bpd0_first tap_bpd0_first vss {cwire*cspread}
 cw_tap_bpd0_second tap_bpd0_second vss {cwire*cspread}
+cw_up_post_load up_post_load vss {cwire*cspread}
+cw_dn_post_load dn_post_load vss {cwire*cspread}
+cw_apd2_trim_first apd2_trim_first vss {cwire*cspread}
+cw_bpu2_trim_first bpu2_trim_first vss {cwire*cspread}
+cw_bpd2_trim_first bpd2_trim_first vss {cwire*cspread}
+cw_apu0_trim_first apu0_trim_first vss {cwire*cspread}
+cw_apu0_trim_second apu0_trim_second vss {cwire*cspread}
+cw_apd0_trim_first apd0_trim_first vss {cwire*cspread}
+cw_tap_bpu0_trim_first tap_bpu0_trim_first vss {cwire*cspread}
+cw_tap_bpu0_trim_second tap_bpu0_trim_second vss {cwire*cspread}
+cw_tap_bpd0_trim_first tap_bpd0_trim_first vss {cwire*cspread}
+
+* DUMMY OUTPUT LOADS
+* The trims and rail inverters drive no gate. With their own drains and a wire as the only load,
+* such an output settles within a fraction of a picosecond, and at the 3 ps step of the lane deck
+* the solver's corrections on it grew until the solution overflowed. Each output carries about
+* the load of the next stage that its pattern stands for.
+cl_up_post_load up_post_load vss {2.45e-15*cspread}
+cl_dn_post_load dn_post_load vss {2.45e-15*cspread}
+cl_apd2_trim_first apd2_trim_first vss {1.05e-15*cspread}
+cl_bpu2_trim_first bpu2_trim_first vss {0.7e-15*cspread}
+cl_bpd2_trim_first bpd2_trim_first vss {0.7e-15*cspread}
+cl_apu0_trim_first apu0_trim_first vss {0.35e-15*cspread}
+cl_apu0_trim_second apu0_trim_second vss {0.35e-15*cspread}
+cl_apd0_trim_first apd0_trim_first vss {0.35e-15*cspread}
+cl_tap_bpu0_trim_first tap_bpu0_trim_first vss {0.35e-15*cspread}
+cl_tap_bpu0_trim_second tap_bpu0_trim_second vss {0.35e-15*cspread}
+cl_tap_bpd0_trim_first tap_bpd0_trim_first vss {0.35e-15*cspread}
+
+* SERIES PAIR BLEEDS
+* While a segment is off, the middle node of its gates' series pair sits between two off
+* channels. 10 Mohm across the data device gives it a DC path (0.1 uA at most).
+rapu3_bleed apu3_first apu3_gate_stack {10meg*rspread}
+rapd3_bleed apd3_first apd3_gate_stack {10meg*rspread}
+rbpu3_bleed bpu3_first bpu3_gate_stack {10meg*rspread}
+rbpd3_bleed bpd3_first bpd3_gate_stack {10meg*rspread}
+rapu2_bleed apu2_first apu2_gate_stack {10meg*rspread}
+rapd2_bleed apd2_first apd2_gate_stack {10meg*rspread}
+rbpu2_bleed bpu2_first bpu2_gate_stack {10meg*rspread}
+rbpd2_bleed bpd2_first bpd2_gate_stack {10meg*rspread}
+rapu1_bleed apu1_first apu1_gate_stack {10meg*rspread}
+rapd1_bleed apd1_first apd1_gate_stack {10meg*rspread}
+rbpu1_bleed bpu1_first bpu1_gate_stack {10meg*rspread}
+rbpd1_bleed bpd1_first bpd1_gate_stack {10meg*rspread}
+rapu0_bleed apu0_first apu0_gate_stack {10meg*rspread}
+rapd0_bleed apd0_first apd0_gate_stack {10meg*rspread}
+rbpu0_bleed bpu0_first bpu0_gate_stack {10meg*rspread}
+rbpd0_bleed bpd0_first bpd0_gate_stack {10meg*rspread}
+rtap_apu1_bleed tap_apu1_first tap_apu1_gate_stack {10meg*rspread}
+rtap_apd1_bleed tap_apd1_first tap_apd1_gate_stack {10meg*rspread}
+rtap_bpu1_bleed tap_bpu1_first tap_bpu1_gate_stack {10meg*rspread}
+rtap_bpd1_bleed tap_bpd1_first tap_bpd1_gate_stack {10meg*rspread}
+rtap_apu0_bleed tap_apu0_first tap_apu0_gate_stack {10meg*rspread}
+rtap_apd0_bleed tap_apd0_first tap_apd0_gate_stack {10meg*rspread}
+rtap_bpu0_bleed tap_bpu0_first tap_bpu0_gate_stack {10meg*rspread}
+rtap_bpd0_bleed tap_bpd0_first tap_bpd0_gate_stack {10meg*rspread}
 .ends predriver

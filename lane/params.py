@@ -379,7 +379,8 @@ def control_lines(probes, data, before_run=()):
 def transient_lines(probes, stop, data, scale=1.0):
     return [
         "",
-        "* Trapezoidal integration fails at ff on the clock inputs (100 ohm into a gate).",
+        "* Gear integration, as in the runs that set the step. A stop at ff named ck0_in, the first node",
+        "* that no source holds, after the solution diverged on a lightly loaded predriver output.",
         ".options klu method=gear",
         ".save " + " ".join(probes),
         f".tran {TX_STEP * scale:.3e} {stop:.4e} uic",

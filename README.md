@@ -85,7 +85,7 @@ The residual slicer offset misses its row by 0.59 mV after five recorded attempt
 
 `.ci/run` took 24.8 minutes on 8 cores, and the sign-off run 111.4 CPU minutes, against 37.6 minutes and 167.4 CPU minutes before the benches were cut (`doc/notes/ci-run-time.md`). A second run, of commit 033ac0e, took 29.9 minutes and 134.7 CPU minutes for the same decks. The lane and model benches of one run share the block measurements, the energy bench runs 24 symbols, the delay bench takes 5.5 to 5.8 CPU minutes a corner, the offset bench 11.3, and the tests run the logic's bring-up scenarios in Verilator (498 tests, 1.9 minutes). The lane deck takes 9.2 to 10.7 CPU minutes a corner and the mirror deck 5.0 to 5.6, and neither lost its time step in this run. The serialiser and trim decks of the block measurements at ff lost their time step (trouble at `ck0_in` for the serialiser) and ran again at a shorter step, as every deck of the lane does when that happens (note Lane: run time of the lane, model and energy benches).
 
-With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, runs before the benches were cut) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range and resolve time as at the locked corners (runs before the lower slicer was sped up), and the driver bench, whose deck finds no operating point at slow and cold and at fast with R and C +20% (`doc/notes/crossed-corners.md`). A predriver with bleeds on its gates' series pairs found those operating points and met the 3 ps segment skew, but the lane deck at ff then lost its time step on four attempts in a row, so it was withdrawn (`doc/notes/predriver-operating-point.md`).
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, runs before the benches were cut) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range and resolve time as at the locked corners (runs before the lower slicer was sped up), and the driver bench, whose deck found no operating point at slow and cold and at fast with R and C +20% (Crossed corners). The predriver now has bleeds on its gates' series pairs and finds those operating points, with a segment skew of 1.9 to 2.8 ps against the 3 ps target. Its first version lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: no operating point with segments off).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

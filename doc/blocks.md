@@ -57,16 +57,18 @@ The driver rows below come from `signoff sim signoff/julswingslice.toml driver` 
 | pad_drain_cap_ff | fF |  | 308.9 | 309.3 | 296.6 |
 | pad_total_cap_ff | fF |  | 508.9 | 549.3 | 456.6 |
 
-The segment skew misses its target by about 2 ps at every corner. A resizing that met it at tt and ss left the bench without an operating point at ff and is not in the netlist (Predriver delay across segments, section Trim of the early stages).
+The driver rows above predate the present predriver. With the resizing of Predriver delay across segments (sections Pass at ff and Back in the netlist) the segment skew is 1.94, 2.25 and 2.81 ps at tt, ss and ff against the 3 ps target (`signoff sim` of the driver bench, 2026-12-20 and 21, schematic).
 
-The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, except the one-slice chains, which were sized for segment 1's delay (Predriver: one-slice segments). A tap half uses the chains of the opposite main half, and each post-cursor rail carries a 13/9-fin MOS capacitor so that it sees the main rail's load (Predriver: tap segments early on their light rails).
+The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, except the one-slice chains, which were sized for segment 1's delay (Predriver: one-slice segments). A tap half uses the chains of the opposite main half, and each post-cursor rail carries an inverter (8/6 fins on up_post, 7/7 on dn_post) with a 2.45 fF load on its output, so that it sees the main rail's load (Predriver: tap segments early on their light rails).
 
 | Segment | Slices a half | Pull-up gates, half A / B | Pull-down gates, half A / B |
 |---|---|---|---|
-| TX_50 | 8 | 100/72, 100/72 | 60/44, 60/44 |
-| TX_100 | 4 | 50/36, 50/36 | 30/22, 30/22 |
-| TX_200, FFE_200 | 2 | 25/18, 25/18 | 15/11, 15/11 |
-| TX_400, FFE_400 | 1 | 16/12, 13/9 | 9/5, 8/6 |
+| TX_50 | 8 | 100/72, 90/72 | 60/44, 54/44 |
+| TX_100 | 4 | 50/36, 45/36 | 30/22, 27/22 |
+| TX_200 | 2 | 25/18, 22/18 | 15/10, 14/11 |
+| TX_400 | 1 | 16/11, 11/9 | 9/5, 7/6 |
+| FFE_200 | 2 | 22/18, 23/18 | 14/11, 14/10 |
+| FFE_400 | 1 | 11/9, 15/11 | 7/6, 8/5 |
 
 ## channel
 

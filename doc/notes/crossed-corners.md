@@ -20,12 +20,14 @@ of CI, and the locked corners are unchanged.
   range of 320 to 611 ps.
 - The driver bench stopped at two crossings, slow and cold (ss, 0 C) and fast with R and C +20%,
   with "Transient op failed, timestep too small": its deck found no operating point for the
-  predriver and output stage there. It runs at the three locked corners and at the other two
-  crossings, where the calibration's pull-up to pull-down mismatch is 1.0 to 1.6% and the segment
-  skew 5.3 to 5.9 ps (4.7 to 4.9 ps at the locked corners, against the 3 ps target). The lane
-  starts from rest with the supply ramping and was not run at the crossings. The bench's start is
-  not mended yet, and because no row of the specification reads the driver bench it is listed here
-  rather than kept as a row.
+  predriver and output stage there. With the predriver's bleeds and rail inverters (Predriver: no
+  operating point with segments off) it now runs at both. The segment skew is 2.38 ps slow and
+  cold and 1.71 ps fast with R and C +20%, and the calibration's pull-up to pull-down mismatch is
+  1.02% and 0.03% (`signoff sim` as `make crossed-corners` runs it, 2026-12-21, schematic). The
+  other two crossings gave a mismatch of 1.0 to 1.6% and a segment skew of 5.3 to 5.9 ps with the
+  predriver before this change and have not been run with it. The lane starts from rest with the
+  supply ramping and was not run at the crossings. Because no row of the specification reads the
+  driver bench, it is listed here rather than kept as a row.
 
 ## What the crossings could not set
 

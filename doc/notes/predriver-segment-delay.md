@@ -81,6 +81,20 @@ Step 8 is the netlist, with a wire load on the outputs of the trims and rail inv
 
 The segment skew is now within 3 ps at every corner, with the least margin at ff, where TX_400 of half B still pulls down first. Step 8 put the tap skews 0.15 to 0.18 ps later than step 7, 0.86 ps at most (ss, pulling down).
 
-## Not kept
+## Back in the netlist
 
-The sizes of the section Pass at ff came with the bleeds and rail inverters of Predriver: operating point, and with them the lane deck at ff lost its time step on four attempts in a row (that note, section Withdrawn from the netlist). The netlist keeps the sizes of the section With TX_400 and the tap segments, whose segment skew is 4.80, 4.89 and 4.68 ps at tt, ss and ff, against the 3 ps target.
+The sizes of the section Pass at ff came with the bleeds and rail inverters of Predriver: no operating point with segments off, and with them the lane deck at ff lost its time step on four attempts in a row, so for a while the netlist went back to the sizes of the section With TX_400 and the tap segments (4.80, 4.89 and 4.68 ps at tt, ss and ff). The collapse came from the unloaded outputs of the trims and rail inverters (that note, section Time step collapse at ck0_in). Each of those outputs now carries a load capacitor of 0.35 fF per fin pair, and step 8 is back in the netlist with them.
+
+A loaded trim output swings later in its input edge, so the trim adds less Miller charge and its chain gets a little faster, and the tap rails with their loaded inverters cross a little earlier. In the driver bench (`signoff sim signoff/julswingslice.toml driver` at each corner, 2026-12-20 for ff and 2026-12-21 for tt and ss, schematic):
+
+| Driver bench | tt | ss | ff |
+|---|---|---|---|
+| segment_skew_ps | 1.940 | 2.247 | 2.812 |
+| half_skew_up_ps | 0.136 | -1.031 | 0.984 |
+| half_skew_down_ps | 2.222 | 2.215 | 2.410 |
+| tap_skew_up_ps | 0.566 | 0.750 | 0.568 |
+| tap_skew_down_ps | 0.363 | 0.722 | 0.156 |
+| gate_edge_ps | 16.42 | 22.16 | 13.96 |
+| gate_edge_worst_ps | 14.87 | 21.66 | 12.05 |
+
+Against step 8 the segment skew rose by 0.24 ps at tt and 0.49 ps at ss and is unchanged at ff, and the tap skews fell by 0.09 to 0.15 ps. The segment skew is within 3 ps at every corner, with 0.19 ps to spare at ff, where TX_400 of half B still pulls down first.
