@@ -115,7 +115,7 @@ Review of the post-cursor tap
      - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
      - high
      - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
-     -      - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols with the tap (``linear_eye_height_mv``, ``eye_width_loss_ui``). With the static serialiser (``model.tx_serialiser_spread_ps`` 0.33 to 0.40 ps, against 15.7 and 24.6 ps before) and the tap, the bring-up selects code 5 at tap 3 on its first pass at every corner, and at ss the lane reads 115.1 mV and 0.632 UI against the estimate's 114.7 mV and 0.664 UI (the sign-off run of ``.ci/run`` on 2026-12-20). The driver bench prints the transmitter's skews at every corner: main to tap within 0.7 ps, half A to half B within 2.9 ps, segment to segment 4.7 to 4.9 ps against the 3 ps target (``doc/notes/predriver-segment-delay.md``).
+     -      - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols with the tap (``linear_eye_height_mv``, ``eye_width_loss_ui``). With the static serialiser (``model.tx_serialiser_spread_ps`` 0.20 to 0.30 ps, against 15.7 and 24.6 ps before) and the tap, the bring-up selects tap 3 on its first pass at every corner (code 5 at tt and ss, code 6 at ff), and at ss the lane reads 115.1 mV and 0.640 UI against the estimate's 114.7 mV and 0.672 UI (the sign-off run of ``.ci/run`` on commit 586346f, 2026-12-21). The driver bench prints the transmitter's skews at every corner: main to tap within 0.8 ps, half A to half B within 2.5 ps, segment to segment 1.9 to 2.8 ps against the 3 ps target (``signoff sim`` of the driver bench, 2026-12-20 and 21, ``doc/notes/predriver-segment-delay.md``).
    * - 11
      - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
      - low

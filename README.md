@@ -48,44 +48,44 @@ The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit ef27305 on 2026-12-20 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 586346f on 2026-12-21 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, 84 symbols (126 bits) after 20, both aggressors (lane) | 0 | 0 | 0 | 0 | met |
 | Symbols compared (lane) | at least 84 | 84 | 84 | 84 | met |
-| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 51 | 51 | met |
+| Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 50 | 51 | met |
 | Output impedance after calibration, 8 codes at 3 levels, tap 3 (impedance) | 45 to 55 ohm | 49.90 to 52.10 | 50.23 to 52.64 | 50.08 to 52.22 | met |
-| Upper over lower eye height at the pad, the window and its mirror image (lane) | at least 0.92 | 0.982 | 0.994 | 0.980 | met |
-| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 123.8 mV | 115.0 mV | 129.4 mV | met |
-| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.624 UI | 0.632 UI | 0.632 UI | met |
+| Upper over lower eye height at the pad, the window and its mirror image (lane) | at least 0.92 | 0.978 | 0.990 | 0.983 | met |
+| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 123.1 mV | 115.1 mV | 130.9 mV | met |
+| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.624 UI | 0.640 UI | 0.656 UI | met |
 | Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 8.59 mV | | | missed |
 | Slicers trimmed, 16 seeds of four (offset) | at least 64 at tt | 64 | | | met |
 | Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 17.5 mV | | | met |
-| Strobe delay range, 128 codes (delay) | at least 125 ps | 401.5 ps | 655.5 ps | 257.4 ps | met |
-| Largest strobe delay step (delay) | at most 8 ps | 4.54 ps | 6.53 ps | 3.79 ps | met |
+| Strobe delay range, 128 codes (delay) | at least 125 ps | 401.6 ps | 655.3 ps | 257.5 ps | met |
+| Largest strobe delay step (delay) | at most 8 ps | 4.67 ps | 6.53 ps | 3.65 ps | met |
 | Strobe delay steps that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
-| Runt strobe pulses over every move, the project's row (delay) | 0 | 2 | 0 | 0 | missed at tt |
-| Lost strobe edges over every move, the project's row (delay) | 0 | 2 | 0 | 0 | missed at tt |
-| Energy at full swing, code 8 at tap 3, 36 bits (energy) | at most 2.0 pJ/bit at tt | 0.335 pJ/bit | | | met |
-| Bring-up time on the model (model) | at most 500 us | 177.2 us | 158.0 us | 181.8 us | met |
+| Runt strobe pulses over every move, the project's row (delay) | 0 | 3 | 0 | 0 | missed at tt |
+| Lost strobe edges over every move, the project's row (delay) | 0 | 0 | 0 | 0 | met |
+| Energy at full swing, code 8 at tap 3, 36 bits (energy) | at most 2.0 pJ/bit at tt | 0.336 pJ/bit | | | met |
+| Bring-up time on the model (model) | at most 500 us | 176.9 us | 158.0 us | 220.5 us | met |
 | Bring-up failures on the model (model) | 0 | 0 | 0 | 0 | met |
-| Model against transistors, eye height (lane) | at most 20% | 0.45% | 0.29% | 2.70% | met |
-| Model against transistors, eye width (lane) | at most 20% | 6.4% | 3.8% | 7.6% | met |
-| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.439 UI | 0.455 UI | 0.471 UI | met |
+| Model against transistors, eye height (lane) | at most 20% | 0.19% | 0.38% | 2.37% | met |
+| Model against transistors, eye width (lane) | at most 20% | 5.1% | 2.5% | 4.9% | met |
+| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.431 UI | 0.463 UI | 0.495 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
 | Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.0014% | | | met |
 | Flow rows, crosstalk (stretch) | | | | | pending: not built |
 
-At every corner the bring-up selected swing code 5 at tap 3 on its first pass. It loaded delay code 40, 14 and 81, ladder codes 33/92, 32/93 and 33/93, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.077, -0.103 and -0.054 UI from the transistor eye's centre, so at ss it misses the 0.1 UI design target by 0.003 UI. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.06 UI of width and no height. The serialiser's spread of edge times within a phase and direction is 0.33, 0.40 and 0.27 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
+The bring-up selected swing code 5 at tap 3 at tt and ss and code 6 at tap 3 at ff, each on its first pass. It loaded delay code 39, 14 and 79, ladder codes 33/92, 32/94 and 36/89, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.105, -0.096 and -0.058 UI from the transistor eye's centre, so at tt it misses the 0.1 UI design target by 0.005 UI. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.04 UI of width and no height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
-The delay bench composes the 128-code table from a run that probes every tap, and holds each move only until the line shows it. Its moves are one-tap moves down, every coarse boundary crossed both ways, end to end, the half-period jump of case R1, and four codes written shortly before pick falls, where the code register can take some bits a cycle late. The line has a second tree that shows the next tap, so a newly chosen tap passes its pulse only if it rose lately. The jump from 127 to 0, which the sequencer never makes, leaves 2 runts at tt, and the late writes of the two moves down (71 to 63 and 64 to 63) lose 2 edges at tt. The late writes need a change to the code register, which has not been made (`doc/notes/strobe_delay_line-slow-corner.md`).
+The delay bench composes the 128-code table from a run that probes every tap, and holds each move only until the line shows it. Its moves are one-tap moves down, every coarse boundary crossed both ways, end to end, the half-period jump of case R1, and four codes written shortly before pick falls. The logic sends the coarse code in Gray code, and the line takes it into a register of its own and decodes it a period before its code register takes it, so a late write is taken whole and no move loses an edge at any corner. The line has a second tree that shows the next tap, so a newly chosen tap passes its pulse only if it rose lately. The jumps from 127 to 0 and from 0 to 127, which the sequencer never makes, leave 3 runts at tt (`doc/notes/strobe_delay_line-slow-corner.md`).
 
 The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The planted `slicer_trim_weight` fault therefore catches nothing yet. The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The rows not met are in `signoff/pending` with their reasons.
 
-`.ci/run` took 24.8 minutes on 8 cores, and the sign-off run 111.4 CPU minutes, against 37.6 minutes and 167.4 CPU minutes before the benches were cut (`doc/notes/ci-run-time.md`). A second run, of commit 033ac0e, took 29.9 minutes and 134.7 CPU minutes for the same decks. The lane and model benches of one run share the block measurements, the energy bench runs 24 symbols, the delay bench takes 5.5 to 5.8 CPU minutes a corner, the offset bench 11.3, and the tests run the logic's bring-up scenarios in Verilator (498 tests, 1.9 minutes). The lane deck takes 9.2 to 10.7 CPU minutes a corner and the mirror deck 5.0 to 5.6, and neither lost its time step in this run. The serialiser and trim decks of the block measurements at ff lost their time step (trouble at `ck0_in` for the serialiser) and ran again at a shorter step, as every deck of the lane does when that happens (note Lane: run time of the lane, model and energy benches).
+`.ci/run` took 36.0 minutes on 8 cores and the sign-off run 168.9 CPU minutes, against 24.8 to 29.9 minutes and 111.4 to 134.7 CPU minutes for the two runs before the delay line's Gray register and the predriver's bleeds, rail inverters and trims (`doc/notes/ci-run-time.md`). The run misses the 30-minute aim. The spec check took 28.0 minutes and the faults 6.1. The lane bench at ff, the longest, took 17.9 CPU minutes with 8.7 for its lane and mirror decks, and its serialiser deck lost its time step twice before it ran through at a shorter step. The delay bench took 10.8 to 11.8 CPU minutes a corner and the offset bench 16.6, each with every core busy. The 511 tests took 3.0 minutes beside the sign-off run.
 
-With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, runs before the benches were cut) every corner still selects code 5 at tap 3 with no symbol error, and the eyes move by less than 2.3 mV and 0.024 UI (116.2 mV and 0.624 UI at ss). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range and resolve time as at the locked corners (runs before the lower slicer was sped up), and the driver bench, whose deck found no operating point at slow and cold and at fast with R and C +20% (Crossed corners). The predriver now has bleeds on its gates' series pairs and finds those operating points, with a segment skew of 1.9 to 2.8 ps against the 3 ps target. Its first version lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: no operating point with segments off).
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21) tt and ff run with no symbol error, and the eyes move by less than 1.6 mV and 0.032 UI (ff selects code 5 instead of 6). At ss the run failed in the block measurements, because the strobe table that the model takes steps back by 2.1 ps at every second coarse boundary with the doubled loads. The cause has not been found (Wire loads doubled, section Rerun with the Gray register and the present predriver). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range as at the locked corners, and the driver's skews, which miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%). The driver bench's deck found no operating point at slow and cold and at fast with R and C +20% until the predriver got bleeds on its gates' series pairs, and the segment skew is now 1.9 to 2.8 ps at the locked corners. The first version of that predriver lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: operating point, section Time step collapse at ck0_in).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

@@ -41,13 +41,13 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 | zout_high_ohm | ohm | 26.67 | 26.13 | 26.33 | 26.51 | 25.74 |
 | zout_mid_ohm | ohm | 26.67 | 27.03 | 27.09 | 26.75 | 28.17 |
 | zout_low_ohm | ohm | 26.67 | 25.98 | 25.97 | 26.5 | 25.58 |
-| gate_edge_ps | ps | at most 25 at ss | 18.77 | 16.71 | 13.93 | 22 |
-| gate_edge_worst_ps | ps | at most 25 at ss | 17.77 | 14.45 | 13 | 21.41 |
-| segment_skew_ps | ps | at most 3 | 1.916 | 3.066 | 1.506 | 2.449 |
-| half_skew_up_ps | ps | within 3 | -1.161 | 1.066 | 0.3394 | 0.2111 |
-| half_skew_down_ps | ps | within 3 | 2.137 | 2.699 | 1.868 | 3.126 |
-| tap_skew_up_ps | ps | within 3 | 0.9869 | 0.4341 | 0.6724 | 0.4143 |
-| tap_skew_down_ps | ps | within 3 | 1.075 | 0.1792 | 0.4067 | 0.3815 |
+| gate_edge_ps | ps | at most 25 at ss | 18.79 | 16.73 | 13.94 | 22 |
+| gate_edge_worst_ps | ps | at most 25 at ss | 17.78 | 14.46 | 13.01 | 21.32 |
+| segment_skew_ps | ps | at most 3 | 2.379 | 3.072 | 1.706 | 2.452 |
+| half_skew_up_ps | ps | within 3 | -1.194 | 1.048 | 0.3094 | 0.1914 |
+| half_skew_down_ps | ps | within 3 | 2.049 | 2.666 | 1.822 | 3.054 |
+| tap_skew_up_ps | ps | within 3 | 0.827 | 0.38 | 0.5201 | 0.3683 |
+| tap_skew_down_ps | ps | within 3 | 0.8819 | 0.07958 | 0.2268 | 0.2904 |
 | swing_ratio_t3 |  | 0.571 | 0.5774 | 0.5773 | 0.5728 | 0.5873 |
 | pad_drain_cap_ff | fF |  | 296.1 | 288.5 | 327.8 | 293.3 |
 | pad_total_cap_ff | fF |  | 536.1 | 448.5 | 567.8 | 453.3 |

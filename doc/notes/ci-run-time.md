@@ -108,3 +108,17 @@ The CI run of commit e09418b, with the tests beside the sign-off run, failed aft
 The model bench copied the lane bench's block measurements at every corner (`params_shared = 1`). The 30-minute aim is met. The plan's 100 CPU minutes is not: the lane and mirror decks alone take 45 of the 111, and a shorter time step or looser tolerance moved the eyes more than we allow (note Lane: run time of the lane, model and energy benches).
 
 A second run, of commit 033ac0e (the same benches, the tests with a shared fixture), passed in 29.9 minutes with 134.7 CPU minutes and 498 tests. Each deck took 2 to 37% more CPU time than in the first run (lane deck 10.7 to 12.9 minutes, delay 7.1 to 7.8, offset 14.0), with no rerun of a lane or mirror deck, so the CPU figures of one run move that much with the machine's load. The 30-minute aim is met with almost no room.
+
+## Run of commit 586346f
+
+`.ci/run` on a clean clone with an empty HOME (2026-12-21) passed with SIGNOFF OPEN and 511 tests, but took 36.0 minutes of wall time and 168.9 CPU minutes for the sign-off run, so it misses the 30-minute aim. The spec check took 28.0 minutes and the faults 6.1. Against the run of ef27305 this commit adds the delay line's Gray register (about 110 transistors and a period more for each coarse move) and the predriver's bleeds, rail inverters, trims and load capacitors, which every lane, mirror, energy and impedance deck carries.
+
+| Bench, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| lane bench, all decks | 13.7 | 11.5 | 17.9 |
+| of which lane and mirror decks | 6.7 | 5.6 | 8.7 |
+| delay | 11.7 | 11.8 | 10.8 |
+| offset (with the ZQ loop) | 16.6 | | |
+
+The delay bench took about twice its CPU time in the run of ef27305 (5.5 to 5.8 minutes). Its tap run at tt, timed alone on a quiet machine, took 101.9 CPU seconds on this line and 91.9 on the line before the Gray register (2026-12-21), so most of the rise is elsewhere, and the move run has not been timed alone. The lane bench at ff finished last. Its serialiser deck lost its time step at 3 ps and at 2.4 ps before it ran through (the same at tt once), because that deck loads the predriver's outputs with a wire alone (note Predriver: operating point, section Time step collapse at ck0_in), and the reruns cost 2.1 CPU minutes at ff. Loading those outputs as the driver slices do, and a cheaper delay bench, are the next steps; neither has been tried.
+

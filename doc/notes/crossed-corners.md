@@ -4,28 +4,34 @@ The locked corners pair slow transistors with 110 C, 0.665 V and R and C +20%, a
 0 C, 0.735 V and R and C -20%. The specification's ranges allow other pairings, so `make
 crossed-corners` runs each block's shortest bench, and the impedance bench, once at four crossings
 (slow at 0 C, fast at 110 C and 0.665 V, fast with R and C +20%, slow with R and C -20%). The table
-is `doc/crossed_corners.md`, from the runs of 2026-12-20 on the schematic. These runs are not part
-of CI, and the locked corners are unchanged.
+is `doc/crossed_corners.md`, on the schematic. The strobe, receive, slicer, driver and impedance
+benches were run again on 2026-12-21, after the delay line's Gray register, the lower slicer's
+faster clock inverter and the predriver's bleeds, rail inverters and load capacitors, and the
+serialiser, channel and ladder benches come from 2026-12-20. These runs are not part of CI, and the locked corners
+are unchanged.
 
 ## What the crossings showed
 
 - Serialiser, channel, receive path and output impedance hold their targets and rows at every
   crossing. The impedance reads 50.02 to 53.61 ohm, the highest with slow transistors and R and C
   -20% (code 8 at the middle level), inside the 45 to 55 ohm row.
-- The slicers miss the same two design targets as at the locked corners and nothing more. The trim
-  range stays short of +/-90 mV (57 to 83 mV), and the lower slicer resolves 10 mV in 67.4 ps when
-  slow and cold against the plan's 60 ps (69.9 ps at ss).
+- The slicers miss the trim range of +/-90 mV at every crossing (57.5 to 84.4 mV), as at the locked
+  corners. The lower slicer now resolves 10 mV in 56.5 ps when slow and cold, inside the plan's 60
+  ps (67.4 ps before its clock inverter and buffers grew).
 - The strobe receiver and delay line hold their targets at every crossing: duty-cycle distortion
-  0.1 to 1.9 ps, ck to ckb skew 1.2 to 2.3 ps, largest step 3.4 to 5.8 ps, no step back, and a
-  range of 320 to 611 ps.
+  0.1 to 1.9 ps, ck to ckb skew 1.1 to 2.3 ps, largest step 3.9 to 6.3 ps, no step back, and a
+  range of 321 to 611 ps. The moves of the `delay` bench were not run at the crossings.
 - The driver bench stopped at two crossings, slow and cold (ss, 0 C) and fast with R and C +20%,
   with "Transient op failed, timestep too small": its deck found no operating point for the
   predriver and output stage there. With the predriver's bleeds and rail inverters (Predriver: no
   operating point with segments off) it now runs at both. The segment skew is 2.38 ps slow and
   cold and 1.71 ps fast with R and C +20%, and the calibration's pull-up to pull-down mismatch is
-  1.02% and 0.03% (`signoff sim` as `make crossed-corners` runs it, 2026-12-21, schematic). The
-  other two crossings gave a mismatch of 1.0 to 1.6% and a segment skew of 5.3 to 5.9 ps with the
-  predriver before this change and have not been run with it. The lane starts from rest with the
+  1.02% and 0.03% (`signoff sim` as `make crossed-corners` runs it, 2026-12-21, schematic). At the
+  other two crossings the mismatch is 1.59% fast, hot and at low supply and 1.04% slow with R and
+  C -20%, and the segment skew 3.07 ps and 2.45 ps. Both miss a 3 ps design target by less than
+  0.1 ps: the segment skew fast, hot and low, and the skew between the halves' pull-down edges
+  (3.05 ps) slow with R and C -20%. The output impedance at the crossings is 50.02 to 53.61 ohm
+  with this predriver (all four crossings in `make crossed-corners`, 2026-12-21, schematic). The lane starts from rest with the
   supply ramping and was not run at the crossings. Because no row of the specification reads the
   driver bench, it is listed here rather than kept as a row.
 

@@ -23,3 +23,21 @@ the doubled loads slowed it past the end of the run. The tail is now 2 ns. The s
 table are the reruns with that change (`signoff sim signoff/julswingslice.toml model lane --corner
 ss --at cwire=0.3e-15`, 2026-12-20), and the tt and ff runs at 0.3 fF are from before it, which
 moves no figure because the tail only lengthens the run after the last edge.
+
+## Rerun with the Gray register and the present predriver
+
+`make wire-loads` on 2026-12-21 (0.3 fF in `build/wire_loads/cwire_0.3`, 0.15 fF from the sign-off
+run of `.ci/run` on commit 586346f, schematic) ran at tt and ff. At tt the smaller eye moves from
+123.1 to 124.7 mV and 0.624 to 0.616 UI, and the strobe sits -0.106 UI from the eye's centre
+(-0.105 UI at 0.15 fF). At ff the bring-up selects code 5 instead of 6 with doubled loads, and the
+eye moves from 130.9 to 131.7 mV and 0.656 to 0.624 UI. No symbol error at either corner.
+
+At ss with 0.3 fF the model and lane benches stopped in the block measurements: the strobe table
+that the model takes is not monotonic from code 15 to 16. Its coarse boundaries step by +13.7 and
+-2.1 ps in turn, against +7.0 and +2.5 ps at 0.15 fF, so the odd coarse codes, which take the
+tree's delay from the deck's read of code 8, sit about 8 ps late. The line before the Gray register
+passed this run (section What moved). The Gray register passes a coarse code a period later, and
+the deck holds code 8 a period longer to match, so a read that lands too close to the switch is one
+candidate for the cause. It has not been checked, and the ss row of `doc/wire_loads.md` shows the
+failed run.
+
