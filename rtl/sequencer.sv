@@ -208,7 +208,7 @@ module sequencer #(
   endfunction
 
   // The delay line takes its coarse code in Gray code from a flop of its own. A one-tap move then
-  // changes a single coarse bit, which the line's code register takes whole on one pick fall or
+  // changes a single coarse bit, which the line's Gray register takes whole on one pick fall or
   // the next whenever the write lands.
   function automatic logic [6:0] line_code(input logic [6:0] code);
     return {code[6], code[6:4] ^ code[5:3], code[2:0]};
