@@ -85,7 +85,7 @@ The residual slicer offset misses its row by 0.59 mV after five recorded attempt
 
 `.ci/run` took 36.0 minutes on 8 cores and the sign-off run 168.9 CPU minutes, against 24.8 to 29.9 minutes and 111.4 to 134.7 CPU minutes for the two runs before the delay line's Gray register and the predriver's bleeds, rail inverters and trims (`doc/notes/ci-run-time.md`). The run misses the 30-minute aim. The spec check took 28.0 minutes and the faults 6.1. The lane bench at ff, the longest, took 17.9 CPU minutes with 8.7 for its lane and mirror decks, and its serialiser deck lost its time step twice before it ran through at a shorter step. The delay bench took 10.8 to 11.8 CPU minutes a corner and the offset bench 16.6, each with every core busy. The 511 tests took 3.0 minutes beside the sign-off run.
 
-With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21) tt and ff run with no symbol error, and the eyes move by less than 1.6 mV and 0.032 UI (ff selects code 5 instead of 6). At ss the run failed in the block measurements, because the strobe table that the model takes steps back by 2.1 ps at every second coarse boundary with the doubled loads. The cause has not been found (Wire loads doubled, section Rerun with the Gray register and the present predriver). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`) every block holds its targets except the slicers, which miss the same trim range as at the locked corners, and the driver's skews, which miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%). The driver bench's deck found no operating point at slow and cold and at fast with R and C +20% until the predriver got bleeds on its gates' series pairs, and the segment skew is now 1.9 to 2.8 ps at the locked corners. The first version of that predriver lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: operating point, section Time step collapse at ck0_in).
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21, schematic for the lane and model for the bring-up) tt and ff run with no symbol error, and the eyes move by less than 1.6 mV and 0.032 UI (ff selects code 5 instead of 6). At ss the run failed in the block measurements, because the strobe table that the model takes steps back by 2.1 ps at every second coarse boundary with the doubled loads. The cause has not been found (Wire loads doubled, section Rerun with the Gray register and the present predriver). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`, schematic, the strobe, receive, slicer, driver and impedance benches on 2026-12-21 and the others on 2026-12-20) every block holds its targets except the slicers, which miss the same trim range as at the locked corners, and the driver's skews, which miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%). The driver bench's deck found no operating point at slow and cold and at fast with R and C +20% until the predriver got bleeds on its gates' series pairs, and the segment skew is now 1.9 to 2.8 ps at the locked corners (`signoff sim` of the driver bench, 2026-12-20 at ff and 2026-12-21 at tt and ss, schematic). The first version of that predriver lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: operating point, section Time step collapse at ck0_in).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

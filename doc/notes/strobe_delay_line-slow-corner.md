@@ -156,6 +156,12 @@ bump of ck to 0.197 V inside a low phase, above the 0.175 V limit, at 80 ps afte
 pick shows a 41 ps pulse that block holds back only in part. With the Gray register the fine code
 reaches the line a period before the coarse code on this jump, which it did not before.
 
+The model bench's strobe deck holds code 8 a period longer for the Gray register, and its run then
+ended at 10047.0 ps where its reader needed 10047.5 ps: the deck wrote its stop time to four
+digits, which had happened to be enough before. The first lane run at tt on this line stopped there
+(`signoff sim signoff/julswingslice.toml lane --corner tt`, 2026-12-21). The stop time is now
+written to seven digits, and a test holds the deck's stop at or after the reader's.
+
 ## Switching between two taps
 
 A switch leaves no runt if ck stays low from the old tap's fall until the new tap's next rise, or
