@@ -13,14 +13,16 @@ cw_ckb ckb 0 {cwire*cspread}
 vrst reset_src 0 pwl(0 {vdd} 980p {vdd} 1000p 0 5980p 0 6000p {vdd})
 rrst reset_src reset 2k
 
-* THRESHOLDS AND PAM3 LEVELS, 0.8 VDD OF SWING WITH UNTRIMMED SLICERS
+* THRESHOLDS
 .param vrefh_v = {0.7*vdd} vrefl_v = {0.3*vdd}
-.param vp = {0.9*vdd} vz = {vdd/2} vn = {0.1*vdd}
 vrefh vrefh 0 {vrefh_v}
 vrefl vrefl 0 {vrefl_v}
 
 * RECEIVED SYMBOLS, EVEN ONES CENTRED ON CK RISING AND ODD ONES ON CKB RISING
-vrx rx_src 0 pwl(
+* The symbol (+1, 0, -1) sets each slicer pair's input 10 mV above or below its own threshold,
+* the smallest overdrive that the eye budget leaves, so the latch and demux times are the slow ones.
+.param vp = 1 vz = 0 vn = -1 overdrive = 10m
+vsym symbol 0 pwl(
 + 2.5p {vz} 97.5p {vz} 127.5p {vp} 222.5p {vp} 252.5p {vn} 347.5p {vn} 377.5p {vp} 472.5p {vp}
 + 502.5p {vz} 597.5p {vz} 627.5p {vz} 722.5p {vz} 752.5p {vp} 847.5p {vp} 877.5p {vn} 972.5p {vn}
 + 1002.5p {vn} 1097.5p {vn} 1127.5p {vn} 1222.5p {vn} 1252.5p {vn} 1347.5p {vn} 1377.5p {vn} 1472.5p {vn}
@@ -36,14 +38,18 @@ vrx rx_src 0 pwl(
 + 6002.5p {vn} 6097.5p {vn} 6127.5p {vn} 6222.5p {vn} 6252.5p {vn} 6347.5p {vn} 6377.5p {vp} 6472.5p {vp}
 + 6502.5p {vp} 6597.5p {vp} 6627.5p {vp} 6722.5p {vp} 6752.5p {vp} 6847.5p {vp} 6877.5p {vn} 6972.5p {vn}
 + 7002.5p {vp} 7097.5p {vp} 7127.5p {vp} 7222.5p {vp} 7252.5p {vn} 7347.5p {vn} 7377.5p {vn} 7472.5p {vn})
-rrx rx_src rx 50
-cw_rx rx 0 {cwire*cspread}
+bu rx_u_src 0 v = {vrefh_v - overdrive} + {2*overdrive}*min(max(v(symbol), 0), 1)
+bl rx_l_src 0 v = {vrefl_v - overdrive} + {2*overdrive}*min(max(v(symbol) + 1, 0), 1)
+rrx_u rx_u_src rx_u 50
+rrx_l rx_l_src rx_l 50
+cw_rx_u rx_u 0 {cwire*cspread}
+cw_rx_l rx_l 0 {cwire*cspread}
 
 * SLICERS, TRIM AT ZERO
-xs_eu rx vrefh ck 0 0 0 0 0 0 0 s_eu r_eu vdd 0 slicer_upper
-xs_el rx vrefl ck 0 0 0 0 0 0 0 s_el r_el vdd 0 slicer_lower
-xs_ou rx vrefh ckb 0 0 0 0 0 0 0 s_ou r_ou vdd 0 slicer_upper
-xs_ol rx vrefl ckb 0 0 0 0 0 0 0 s_ol r_ol vdd 0 slicer_lower
+xs_eu rx_u vrefh ck 0 0 0 0 0 0 0 s_eu r_eu vdd 0 slicer_upper
+xs_el rx_l vrefl ck 0 0 0 0 0 0 0 s_el r_el vdd 0 slicer_lower
+xs_ou rx_u vrefh ckb 0 0 0 0 0 0 0 s_ou r_ou vdd 0 slicer_upper
+xs_ol rx_l vrefl ckb 0 0 0 0 0 0 0 s_ol r_ol vdd 0 slicer_lower
 cw_s_eu s_eu 0 {cwire*cspread}
 cw_r_eu r_eu 0 {cwire*cspread}
 cw_s_el s_el 0 {cwire*cspread}
