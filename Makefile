@@ -2,7 +2,8 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/julswingslice.toml
 CORNER ?= tt
 
-.PHONY: all venv test signoff check lane plots pending blocks crossed-corners wire-loads clean sim rtl-check
+.PHONY: all venv test signoff check lane plots pending blocks crossed-corners wire-loads clean sim rtl-check \
+	offset-product-words
 
 all: check
 
@@ -45,6 +46,11 @@ plots: venv sim
 	-LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) tools/plot_training.py $(LANE_PARAMS) doc/plots --corner tt --label "the tt block parameters of the lane bench"
 	-CHANNEL_PLOT=$(CURDIR)/doc/plots/channel_loss.png signoff sim $(CONFIG) channel --corner tt
+
+# one seed of the offset bench with the product's 8 settle and 16 count words on the transistor
+# slicers, about half an hour of CPU (not run by signoff run)
+offset-product-words: venv
+	OFFSET_PRODUCT_WORDS=1 signoff sim $(CONFIG) offset --corner tt --out build/offset_product_words
 
 clean:
 	rm -rf build

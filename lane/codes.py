@@ -31,7 +31,7 @@ class Codes:
     delay_code: int
     code_h: int
     code_l: int
-    trim_uck: int               # signed, -31..31
+    trim_uck: int               # trim register code: sign, coarse count and fine count
     trim_lck: int
     trim_ucb: int
     trim_lcb: int
@@ -39,13 +39,15 @@ class Codes:
     def __post_init__(self):
         limits = {"swing_code": (1, 8), "tap": (0, 3), "zq_pu": (0, 127), "zq_pd": (0, 127),
                   "delay_code": (0, 127), "code_h": (0, 127), "code_l": (0, 127)}
-        limits.update({f"trim_{name}": (-31, 31) for name in SLICERS})
+        limits.update({f"trim_{name}": (0, 255) for name in SLICERS})
         for name, (low, high) in limits.items():
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int):
                 raise CodeError(f"{name} must be an integer, not {value!r}")
             if not low <= value <= high:
                 raise CodeError(f"{name} = {value} lies outside {low}..{high}")
+        for name in SLICERS:
+            trim_parts(getattr(self, f"trim_{name}"))
 
     @property
     def trims(self):
@@ -134,8 +136,35 @@ def line_code(delay_code):
     return ((coarse ^ (coarse >> 1)) << 3) | (delay_code & 7)
 
 
-def trim_bits(trim):
-    """Sign-magnitude slicer trim: bit 5 is the sign, bits 4..0 the magnitude."""
-    if not -31 <= trim <= 31:
-        raise CodeError("trim runs from -31 to 31")
-    return bits(abs(trim), 5) + [1 if trim < 0 else 0]
+# SLICER TRIM
+# The trim register holds the sign (bit 7, set for a negative trim) and below it the coarse count
+# times FINE_UNITS + 1 plus the fine count of each slicer, and the logic drives the slicer with its
+# unit lines.
+COARSE_UNITS = 13
+FINE_UNITS = 8
+TRIM_LINES = 1 + COARSE_UNITS + FINE_UNITS
+
+
+def trim_code(negative, coarse, fine):
+    if not 0 <= coarse <= COARSE_UNITS or not 0 <= fine <= FINE_UNITS:
+        raise CodeError(f"trim {coarse}.{fine} lies outside {COARSE_UNITS} coarse and {FINE_UNITS} fine units")
+    if negative and coarse == 0 and fine == 0:
+        raise CodeError("a trim of no units is positive")
+    return (128 if negative else 0) | coarse * (FINE_UNITS + 1) + fine
+
+
+def trim_parts(code):
+    """(negative, coarse count, fine count) of a trim register code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 255:
+        raise CodeError(f"trim code {code!r} is not eight bits")
+    negative = bool(code & 128)
+    coarse, fine = divmod(code & 127, FINE_UNITS + 1)
+    trim_code(negative, coarse, fine)
+    return negative, coarse, fine
+
+
+def trim_lines(code):
+    """Levels of a slicer's trim ports: the sign, then the coarse and the fine unit lines."""
+    negative, coarse, fine = trim_parts(code)
+    return ([int(negative)] + [int(k < coarse) for k in range(COARSE_UNITS)]
+            + [int(k < fine) for k in range(FINE_UNITS)])

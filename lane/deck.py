@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import pam3
-from .codes import CAL, bits, line_code, swing_enables, trim_bits
+from .codes import CAL, bits, line_code, swing_enables, trim_lines
 
 UI = 125e-12
 WORD_PERIOD = 4 * UI            # the 2 GHz serialiser clock
@@ -214,7 +214,7 @@ def build(header, netlist, root, probes, codes, run, name="lane", scale=1.0):
         + ["agg1_tx", "agg2_tx", "agg1_rx", "agg2_rx", "wck_t_tx", "wck_c_tx"]
         + [tie(b) for b in bits(line_code(codes.delay_code), 7)]
         + [tie(b) for b in bits(codes.code_h, 7)] + [tie(b) for b in bits(codes.code_l, 7)]
-        + [tie(b) for trim in codes.trims for b in trim_bits(trim)]
+        + [tie(b) for trim in codes.trims for b in trim_lines(trim)]
         + [tie(CAL), "reset"]
         + RECEIVED
         + ["tx_pad", "rx_pad", SUPPLY, "0"]

@@ -209,6 +209,51 @@ def ladder_copy(netlist_text, thevenin):
     return "\n".join(out + [f".ends {LADDER}_bench"]) + "\n"
 
 
+# The Thevenin ladder is checked against the transistor ladder at the bench's codes, open and with
+# a load current either way on each output, a few times the mean current of the slicers' kick.
+CHECK_CURRENTS = (0.0, 10e-6, -10e-6)
+CHECK_LIMIT_MV = 0.1
+
+
+def ladder_check_deck(header, netlist, ladder):
+    """The transistor ladder and its Thevenin copy side by side at each load current; prints the
+    outputs."""
+    bits = " ".join(deck.tie(b) for b in codes.bits(CODE_H, 7) + codes.bits(CODE_L, 7))
+    lines = ["julswingslice offset bench, Thevenin ladder against the transistor ladder", f".include {header}",
+             f".include {netlist}", ladder, f"vsup {deck.SUPPLY} 0 {{vdd}}"]
+    probes = []
+    for k, current in enumerate(CHECK_CURRENTS):
+        for kind, cell in (("transistor", LADDER), ("thevenin", f"{LADDER}_bench")):
+            name = f"{kind}{k}"
+            lines.append(f"x{name} {bits} h_{name} l_{name} m_{name} {deck.SUPPLY} 0 {cell}")
+            for output in ("h", "l"):
+                lines.append(f"i{output}_{name} {output}_{name} 0 {current:.4e}")
+                probes.append(f"v({output}_{name})")
+    return "\n".join(lines + [".options klu", ".control", "op", "option numdgt=9", f"print {' '.join(probes)}",
+                              "echo deck done", ".endc", ".end"]) + "\n"
+
+
+def ladder_check_mv(log_text):
+    """Largest difference (mV) between the transistor ladder's outputs and the Thevenin copy's."""
+    found = {}
+    for match in re.finditer(r"^\s*v\((\w+)\)\s*=\s*(\S+)\s*$", log_text, re.M):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise OffsetError(f"v({match.group(1)}) printed as {match.group(2)!r}") from None
+    worst_mv = 0.0
+    for k in range(len(CHECK_CURRENTS)):
+        for output in ("h", "l"):
+            try:
+                transistor, thevenin = found[f"{output}_transistor{k}"], found[f"{output}_thevenin{k}"]
+            except KeyError:
+                raise OffsetError(f"the ladder check printed no output {output} at load {k}") from None
+            if not np.isfinite([transistor, thevenin]).all():
+                raise OffsetError(f"the ladder check printed {transistor} and {thevenin} at output {output}")
+            worst_mv = max(worst_mv, 1e3 * abs(transistor - thevenin))
+    return worst_mv
+
+
 def ladder_lines():
     bits_h = " ".join(deck.tie(b) for b in codes.bits(CODE_H, 7))
     bits_l = " ".join(deck.tie(b) for b in codes.bits(CODE_L, 7))
@@ -228,10 +273,11 @@ def slicer_line(slicer, seed, data, trim, cal):
             f"cr_{name} r_{name} 0 {{{LOAD_CAP}*cspread + cwire*cspread}}"]
 
 
-# The cosimulation takes the first node of a list as the top bit of its vector.
+# The cosimulation takes the first node of a list as the top bit of its vector, and the ports of
+# the search's module in their order: done and cal, then each slicer's trim unit lines.
 SENSED = ["s_lcb", "s_ucb", "s_lck", "s_uck", "read_ckb", "read_ck"]
 SEARCH_SENSED = ["tock", "tick"] + SENSED
-DRIVEN = ["done"] + [f"t_{s}{b}" for s in reversed(codes.SLICERS) for b in range(5, -1, -1)] + ["cal"]
+DRIVEN = ["done", "cal"] + [f"t_{s}{b}" for s in codes.SLICERS for b in range(codes.TRIM_LINES - 1, -1, -1)]
 LEVELS = [f"l_{s}{b}" for s in reversed(codes.SLICERS) for b in range(7, -1, -1)]
 
 
@@ -294,13 +340,13 @@ def search_deck(header, netlist, cells, seed, vdd, stop, max_step):
         lines.append(f"cw_{n} {n} 0 {{cwire*cspread}}")
     lines += ["", "* SLICERS"]
     for slicer in codes.SLICERS:
-        lines += slicer_line(slicer, seed, "rx_in", [f"t_{slicer}{b}" for b in range(6)], "cal")
+        lines += slicer_line(slicer, seed, "rx_in", [f"t_{slicer}{b}" for b in range(codes.TRIM_LINES)], "cal")
     return "\n".join(lines + run_lines(vdd, stop, max_step, f"search_{seed}.data", ["v(done)"], True)) + "\n"
 
 
 def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step):
     """The four slicers of one seed at fixed trims with cal clear, each on its own input, whose code
-    the bisection moves. trims: {slicer: signed trim}."""
+    the bisection moves. trims: {slicer: trim register code}."""
     centre = {kind: reference_volts(kind, vdd) for kind in CELL}
     lines = [
         f"julswingslice offset measurement, seed {seed}",
@@ -322,7 +368,7 @@ def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step)
             f"rin_{slicer} in_{slicer}_src in_{slicer} {INPUT_OHM}",
             f"cin_{slicer} in_{slicer} 0 {{{PAD_CAP}*cspread}}",
         ]
-        trim = [deck.tie(b) for b in codes.trim_bits(trims[slicer])]
+        trim = [deck.tie(b) for b in codes.trim_lines(trims[slicer])]
         lines += slicer_line(slicer, seed, f"in_{slicer}", trim, "0")
     probes = ["v(vrefh)", "v(vrefl)"]
     return "\n".join(lines + run_lines(vdd, stop, max_step, f"{name}.data", probes, False)) + "\n"
@@ -344,18 +390,26 @@ REST_PERIODS = 2                # as offset_search.sv and offset_measure
 # The bisection writes its codes at the ckb read strobe after its last decision, 30 ps into the
 # period after that.
 MEASURE_STOP = (REST_PERIODS + 9) * PERIOD + 40e-12
-SEARCH_STOP = 80 * PERIOD       # 33 trim steps of two words, with room to spare
+SEARCH_STOP = 60 * PERIOD       # 21 trim steps of two words, with room to spare
 MAX_STEP = 4e-12                # as the slicer parameter decks; 10 ps collapses the step
 SLOTS = 4
 
 
-def compile_images(run_dir):
-    """The search and the bisection as Icarus images in the run folder."""
+# The product's settle and count words, which one seed takes on transistors in a run of its own.
+PRODUCT_WORDS = (8, 16)
+PRODUCT_SEEDS = (8,)
+
+
+def compile_images(run_dir, words=(1, 1)):
+    """The search, with its settle and count words, and the bisection as Icarus images in the run
+    folder."""
     iverilog = shutil.which("iverilog")
     if not iverilog:
         raise OffsetError("iverilog is not on the path")
+    settle, count = words
     for top, image in (("offset_search", SEARCH_IMAGE), ("offset_measure", MEASURE_IMAGE)):
-        result = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(Path(run_dir) / image),
+        parameters = [f"-P{top}.SETTLE_WORDS={settle}", f"-P{top}.COUNT_WORDS={count}"] if top == "offset_search" else []
+        result = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(Path(run_dir) / image), *parameters,
                                  *map(str, SEARCH_SOURCES)], capture_output=True, text=True)
         if result.returncode != 0:
             raise OffsetError(f"iverilog failed on {top}: {result.stderr.strip()}")
@@ -381,11 +435,13 @@ def read_values(path, names):
     return found
 
 
-def signed_trim(code):
-    """Sign-magnitude trim code (bit 5 the sign) as a signed count."""
-    if not 0 <= code < 64:
-        raise OffsetError(f"trim code {code} is not six bits")
-    return -(code & 31) if code & 32 else code & 31
+def trim_name(code):
+    """A trim register code as its sign, coarse and fine counts, for the table (-4.3)."""
+    try:
+        negative, coarse, fine = codes.trim_parts(code)
+    except codes.CodeError as err:
+        raise OffsetError(str(err)) from None
+    return f"{'-' if negative else '+'}{coarse}.{fine}"
 
 
 def threshold_volts(code, centre):
@@ -422,8 +478,14 @@ def measured_offsets(run_dir, name, vdd):
 
 
 def search_result(run_dir, seed):
+    """Trim register codes of one seed's search, and the slicers whose search ran out of range."""
     found = read_values(Path(run_dir) / f"search_{seed}.txt", [f"trim_{s}" for s in codes.SLICERS] + ["failed"])
-    return {s: signed_trim(found[f"trim_{s}"]) for s in codes.SLICERS}, found["failed"]
+    trims = {s: found[f"trim_{s}"] for s in codes.SLICERS}
+    for code in trims.values():
+        trim_name(code)
+    if not 0 <= found["failed"] < 16:
+        raise OffsetError(f"search_{seed}.txt: failure bits {found['failed']} are not four")
+    return trims, {s for k, s in enumerate(codes.SLICERS) if found["failed"] >> k & 1}
 
 
 def worst(values):
@@ -434,8 +496,11 @@ def worst(values):
     return max(abs(v) for v in values)
 
 
-def summary(untrimmed, trimmed):
-    """Figures over every slicer of every seed: {(seed, slicer): mV} before and after trim."""
+def summary(untrimmed, trimmed, failed=()):
+    """Figures over every slicer of every seed: {(seed, slicer): mV} before and after trim.
+
+    failed: (seed, slicer) whose search ended at the end of its range; such a slicer is not counted
+    as trimmed, and its residual still counts towards the worst."""
     if set(untrimmed) != set(trimmed):
         raise OffsetError("the untrimmed and trimmed runs cover different slicers")
     before = np.array([untrimmed[k] for k in sorted(untrimmed)])
@@ -443,7 +508,7 @@ def summary(untrimmed, trimmed):
         raise OffsetError("a spread needs at least two slicers")
     return {
         "residual_mv": worst(trimmed.values()),
-        "slicers_trimmed": len(trimmed),
+        "slicers_trimmed": len(set(trimmed) - set(failed)),
         "untrimmed_sigma_mv": float(np.std(before, ddof=1)),
         "untrimmed_worst_mv": worst(before),
         "untrimmed_mean_mv": float(np.mean(before)),
@@ -451,44 +516,51 @@ def summary(untrimmed, trimmed):
     }
 
 
-def slicer_loop(env, run_dir):
+def slicer_loop(env, run_dir, seeds=SEEDS, words=(1, 1)):
     """Mismatch, search and both measurements over every seed. Returns the figures."""
     header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
     Path(run_dir).mkdir(parents=True, exist_ok=True)
-    compile_images(run_dir)
+    compile_images(run_dir, words)
+    search_stop = REST_PERIODS * PERIOD + (SEARCH_STOP - REST_PERIODS * PERIOD) * (sum(words) + 1) / 3
     netlist_text = Path(netlist).read_text()
     runner = spice.Runner(run_dir, SLOTS)
     cells = {}
     try:
         runner.submit("ladder_dacs", dac_deck(header, netlist, vdd))
         ladder = ladder_copy(netlist_text, dac_thevenin(runner.wait("ladder_dacs"), vdd))
-        for seed in SEEDS:
+        runner.submit("ladder_check", ladder_check_deck(header, netlist, ladder))
+        ladder_error = ladder_check_mv(runner.wait("ladder_check"))
+        if not ladder_error <= CHECK_LIMIT_MV:
+            raise OffsetError(f"the Thevenin ladder lies {ladder_error:.3f} mV from the transistor ladder, "
+                              f"more than {CHECK_LIMIT_MV} mV")
+        for seed in seeds:
             cells[seed] = mismatched_cells(netlist_text, seed) + "\n" + ladder
             runner.submit(f"search_{seed}", lambda scale, c=cells[seed], s=seed:
-                          search_deck(header, netlist, c, s, vdd, SEARCH_STOP, MAX_STEP * scale))
+                          search_deck(header, netlist, c, s, vdd, search_stop, MAX_STEP * scale))
             runner.submit(f"untrimmed_{seed}", lambda scale, c=cells[seed], s=seed:
                           measure_deck(header, netlist, c, s, vdd, {n: 0 for n in codes.SLICERS}, f"untrimmed_{s}",
                                        MEASURE_STOP, MAX_STEP * scale))
-        trims, failures = {}, 0
-        for seed in SEEDS:
+        trims, failed = {}, set()
+        for seed in seeds:
             runner.wait(f"search_{seed}")
-            trims[seed], failed = search_result(run_dir, seed)
-            failures += bin(failed).count("1")
+            trims[seed], out_of_range = search_result(run_dir, seed)
+            failed |= {(seed, slicer) for slicer in out_of_range}
             runner.submit(f"trimmed_{seed}", lambda scale, c=cells[seed], s=seed:
                           measure_deck(header, netlist, c, s, vdd, trims[s], f"trimmed_{s}", MEASURE_STOP,
                                        MAX_STEP * scale))
         untrimmed, trimmed = {}, {}
-        for seed in SEEDS:
+        for seed in seeds:
             for name, into in (("untrimmed", untrimmed), ("trimmed", trimmed)):
                 runner.wait(f"{name}_{seed}")
                 for slicer, value in measured_offsets(run_dir, f"{name}_{seed}", vdd).items():
                     into[(seed, slicer)] = value
     finally:
         runner.stop()
-    figures = summary(untrimmed, trimmed)
-    figures["seeds"] = len(SEEDS)
-    figures["search_failures"] = failures
-    figures["largest_trim"] = max(abs(t) for seed in SEEDS for t in trims[seed].values())
+    figures = summary(untrimmed, trimmed, failed)
+    figures["ladder_check_mv"] = ladder_error
+    figures["seeds"] = len(seeds)
+    figures["search_failures"] = len(failed)
+    figures["largest_coarse"] = max(codes.trim_parts(t)[1] for seed in seeds for t in trims[seed].values())
     figures["slicer_cpu_s"] = sum(runner.cpu.values())
     return figures, untrimmed, trimmed, trims
 
@@ -497,7 +569,7 @@ def slicer_loop(env, run_dir):
 def write_table(path, untrimmed, trimmed, trims):
     lines = ["seed slicer trim untrimmed_mv trimmed_mv"]
     for seed, slicer in sorted(untrimmed, key=lambda k: (k[0], codes.SLICERS.index(k[1]))):
-        lines.append(f"{seed} {slicer} {trims[seed][slicer]} {untrimmed[(seed, slicer)]:.2f} "
+        lines.append(f"{seed} {slicer} {trim_name(trims[seed][slicer])} {untrimmed[(seed, slicer)]:.2f} "
                      f"{trimmed[(seed, slicer)]:.2f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -519,17 +591,24 @@ def children_cpu_s():
 
 
 def bench():
+    """The bench over every seed with one-period words, or with OFFSET_PRODUCT_WORDS set one seed
+    with the product's words and no ZQ part."""
     try:
         env = environment()
         run_dir = Path(env["SIGNOFF_DIR"]) / "offset"
         start = children_cpu_s()
-        figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir)
+        if os.environ.get("OFFSET_PRODUCT_WORDS"):
+            figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir, PRODUCT_SEEDS, PRODUCT_WORDS)
+            figures["settle_words"], figures["count_words"] = PRODUCT_WORDS
+        else:
+            figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir)
         write_table(run_dir / "slicers.txt", untrimmed, trimmed, trims)
-        figures.update(zq.mismatch_loop(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir,
-                                        float(env["SIGNOFF_VDD"]))[0])
+        if not os.environ.get("OFFSET_PRODUCT_WORDS"):
+            figures.update(zq.mismatch_loop(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir,
+                                            float(env["SIGNOFF_VDD"]))[0])
         # every simulator and Icarus run of the bench, the ZQ loop's included
         figures["cpu_s"] = children_cpu_s() - start
-    except (OffsetError, spice.SpiceError, OSError, ValueError) as err:
+    except (OffsetError, spice.SpiceError, OSError, ValueError, codes.CodeError) as err:
         print(f"offset: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

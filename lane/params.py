@@ -1276,7 +1276,7 @@ def slicer_deck(header, netlist, instances, clock, stop, data, max_step=None):
     probes = []
     for k, inst in enumerate(instances):
         kind = inst["kind"]
-        trim = " ".join(deck.tie(b) for b in codes.bits(inst["trim"], 6))
+        trim = " ".join(deck.tie(b) for b in codes.trim_lines(inst["trim"]))
         lines.append(f"* INSTANCE {k}")
         lines.append(f"vref{k} ref{k}_src 0 {{{reference_level(kind, 1.0):.6f}*vdd}}")
         lines.append(f"rref{k} ref{k}_src ref{k} {{{LADDER_OHM}*rspread}}")
@@ -1447,37 +1447,50 @@ def write_model(path, values):
 # SLICER TRIM
 # Each threshold is the one of a slicer at rest: the first decision after the operating point, as
 # in the slicer block bench. Clocked on, the trim's unit gates drift with the kickback of every
-# decision (against their 1-fin switches) for more than eight periods, and the threshold with them:
-# by 16 mV at code 31 of the upper slicer at ss, and further near the end of a sign's range.
+# decision for several periods, and the threshold with them.
 #
-# The trim adds unit devices at the reference on one side of the pair. On one sign they sit on the
-# reference's side and the threshold grows and flattens with the unit count; on the other they sit
-# on the input's side, the threshold grows ever faster, and past some count the input can no longer
-# balance them and the decision is fixed (written as a threshold of +-1000 mV). The bits do not add,
-# and a bit's weight is not its unit count either (the upper slicer's lowest bit weighs 0.3 to 0.4
-# of the next one), so each sign is read at its single-bit codes and at 31 units, and the rest is
-# interpolated.
+# The trim has a coarse and a fine bank of equal units on each sign. Each sign is read with no
+# unit, one and all fine units, one, half and all coarse units, and all units of both banks, which
+# is as many codes as the binary trim took. The coarse readings make a curve of the threshold
+# against the number of coarse units, the fine bank counts as a share of a coarse unit found
+# where that curve passes its reading with every fine unit, and each code sits on the curve at its
+# coarse count plus that share of its fine count.
 #
 # A threshold is read from pairs of slicers at two levels: the first pair sits around the expected
 # threshold and moves outwards while both decide alike, and once a pair's decisions differ the
 # bracket shrinks by three a round to 2 mV; the latch's difference of the last pair, read while
 # both are still in its linear range, places the threshold inside it.
-TRIM_COUNTS = (1, 2, 4, 8, 16, 31)
 FIXED_MV = 1000.0               # written for a code whose decision no longer depends on the input
 FINE_MV = 2.0                   # width of the last pair
 TRIM_ROUNDS = 8
 TRIM_READ = 100e-12             # decision read this long after the clock's 50% point
+TRIM_POINTS = ((0, 1), (0, codes.FINE_UNITS), (1, 0), (codes.COARSE_UNITS // 2, 0), (codes.COARSE_UNITS, 0),
+               (codes.COARSE_UNITS, codes.FINE_UNITS))     # (coarse, fine) on each sign
 
-# Thresholds from the zero code's, read at ss; they only place the first pair. None: the decision
-# was fixed there, and the pair goes to the end of the input range.
-EXPECTED_MV = {
-    "upper": {1: 2, 2: 6, 4: 14, 8: 28, 16: 49, 31: 72, 33: -1, 34: -5, 36: -14, 40: -27, 48: -46, 63: -63},
-    "lower": {1: 4, 2: 7, 4: 14, 8: 25, 16: 44, 31: 68, 33: -4, 34: -7, 36: -14, 40: -26, 48: -48, 63: -80},
-}
+
+def trim_rows():
+    """(negative, coarse, fine) of each row of the model's trim table, in the table's order."""
+    return [(negative, coarse, fine) for negative in (False, True) for coarse in range(codes.COARSE_UNITS + 1)
+            for fine in range(codes.FINE_UNITS + 1)]
+
+
+def row_code(negative, coarse, fine):
+    return 0 if not (coarse or fine) else codes.trim_code(negative, coarse, fine)
 
 
 def trim_codes():
-    return [0] + list(TRIM_COUNTS) + [32 + m for m in TRIM_COUNTS]
+    return [0] + [codes.trim_code(negative, c, f) for negative in (False, True) for c, f in TRIM_POINTS]
+
+
+# Thresholds from the zero code's, read at ss, by (coarse, fine) on the positive sign and (1, coarse,
+# fine) on the negative one; they only place the first pair. None: the decision was fixed there, and
+# the pair goes to the end of the input range.
+EXPECTED_MV = {
+    "upper": {(0, 1): 3, (0, 8): 18, (1, 0): 13, (6, 0): 65, (13, 0): 130, (13, 8): 145,
+              (1, 0, 1): -3, (1, 0, 8): -18, (1, 1, 0): -13, (1, 6, 0): -55, (1, 13, 0): -90, (1, 13, 8): -95},
+    "lower": {(0, 1): 3, (0, 8): 20, (1, 0): 13, (6, 0): 65, (13, 0): 115, (13, 8): 125,
+              (1, 0, 1): -3, (1, 0, 8): -20, (1, 1, 0): -13, (1, 6, 0): -90, (1, 13, 0): -175, (1, 13, 8): -200},
+}
 
 
 def input_reach(kind, vdd, side):
@@ -1489,9 +1502,10 @@ def input_reach(kind, vdd, side):
 def first_pair(kind, code, vdd):
     if code == 0:
         return (-FINE_MV, FINE_MV)
-    expected = EXPECTED_MV[kind][code]
+    negative, coarse, fine = codes.trim_parts(code)
+    expected = EXPECTED_MV[kind][(1, coarse, fine) if negative else (coarse, fine)]
     if expected is None:
-        side = 1 if code < 32 else -1
+        side = -1 if negative else 1
         reach = input_reach(kind, vdd, side)
         return tuple(sorted((side * reach / 2, side * reach)))
     width = 0.15 * abs(expected) + 2.0
@@ -1600,81 +1614,88 @@ def read_trims(runner, header, netlist, vdd, edge, extra=()):
     return {kind: {code: found[(kind, code)] for code in trim_codes()} for kind in ("upper", "lower")}, first
 
 
-def side_table(zero, points, direction, reach):
-    """Thresholds at unit counts 0 to 31 of one trim sign from the counts read.
+def inverse(curve, x_end, value):
+    """The count at which a monotone rising curve on 0..x_end reaches a value, None past its end."""
+    x = np.linspace(0.0, x_end, 4001)
+    y = curve(x)
+    if value < y[0] or value > y[-1]:
+        return None
+    return float(np.interp(value, y, x))
 
-    points: {count: threshold in mV, or None where the decision is fixed}; the counts read are the
-    single bits and 31. On a sign whose threshold flattens, a rational curve F(x) = a*x/(1 + b*x)
-    through them gives each bit an effective count u = F^-1(its threshold), a code sits at
-    F(sum of its bits' u), and a monotone cubic in x through the residual at 31 makes the all-ones
-    code exact. On a sign whose threshold runs away (b < 0) a monotone cubic in the count through the
-    finite points, and past the last of them the last step's slope, up to the reach of the input
-    (mV on this side) and the first fixed count, beyond which the decision is fixed.
+
+def side_table(zero, points, direction, reach):
+    """Thresholds of one sign at every (coarse, fine) from the readings of TRIM_POINTS.
+
+    points: {(coarse, fine): threshold in mV, or None where the decision is fixed}. The coarse
+    readings and the origin make a monotone curve G of the threshold against the coarse count; the
+    fine bank counts as r coarse units a fine unit, with G(r * FINE_UNITS) at its reading with every
+    fine unit; the fine readings and the reading of both banks then join the curve at r, r *
+    FINE_UNITS and COARSE_UNITS + r * FINE_UNITS, and a code sits at G(coarse + r * fine). Codes at
+    or past the first fixed reading are fixed, as are codes whose threshold lies beyond the input's
+    reach (mV on this side).
     """
     from scipy.interpolate import PchipInterpolator
 
-    finite = sorted(m for m, v in points.items() if v is not None)
-    fixed = [m for m, v in points.items() if v is None]
-    first_fixed = min(fixed) if fixed else 32
-    if any(m > first_fixed for m in finite):
-        raise ParamError(f"a threshold exists at {max(finite)} units but not at {first_fixed}")
-    if len(finite) < 2:
-        raise ParamError(f"only {len(finite)} finite thresholds on one trim sign")
-    m = np.array(finite, dtype=float)
-    y = np.array([points[c] - zero for c in finite])
-    if np.any(y * direction <= 0):
-        raise ParamError("a trim threshold lies on the wrong side of the zero code's")
-    slope, intercept = np.polyfit(m, m / y, 1)
-    a, b = 1 / intercept, slope / intercept
-    table = {0: zero}
-    rational = b >= 0 and not fixed and all(1 << bit in points for bit in range(5))
-    if rational:
-        unit = [points[1 << bit] - zero for bit in range(5)]
-        count = [u / (a - b * u) for u in unit]
-        whole = sum(count)
-        top = points[31] - zero - a * whole / (1 + b * whole)
-        knots = sorted(set([0.0] + count + [whole]))
-        residual = PchipInterpolator(knots, [top if k == whole else 0.0 for k in knots])
-        for code in range(1, 32):
-            x = sum(count[bit] for bit in range(5) if (code >> bit) & 1)
-            table[code] = zero + a * x / (1 + b * x) + float(residual(x))
-        # Single bits read alone carry the step of their own carry, so their sum can pass the next
-        # bit (code 15 above code 16) where the slicer itself need not. The counts read then say
-        # nothing about the codes between them, and the curve through the counts is used instead.
-        sums = [table[c] for c in range(32)]
-        rational = all(direction * (sums[c + 1] - sums[c]) > 0 for c in range(31))
-    if not rational:
-        table = {0: zero}
-        spline = PchipInterpolator(np.concatenate([[0.0], m]), np.concatenate([[0.0], y]))
-        last_slope = (y[-1] - y[-2]) / (m[-1] - m[-2])
-        for code in range(1, 32):
-            value = float(spline(code)) if code <= m[-1] else y[-1] + last_slope * (code - m[-1])
-            if code >= first_fixed or abs(zero + value) > reach:
-                table[code] = direction * FIXED_MV
-            else:
-                table[code] = zero + value
-    values = [table[c] for c in range(32) if abs(table[c]) < FIXED_MV]
-    monotonic(values, direction > 0, "a trim sign's thresholds")
-    if any(abs(table[c]) >= FIXED_MV and abs(table[c + 1]) < FIXED_MV for c in range(31)):
+    top = codes.COARSE_UNITS
+    coarse_points = [(c, v) for (c, f), v in points.items() if f == 0]
+    if any(v is None for _, v in coarse_points) or len(coarse_points) < 3:
+        raise ParamError("a trim sign has no threshold at one of its coarse readings")
+    xs = np.array([0.0] + [float(c) for c, _ in sorted(coarse_points)])
+    ys = np.array([0.0] + [direction * (v - zero) for _, v in sorted(coarse_points)])
+    if np.any(np.diff(ys) <= 0):
+        raise ParamError("a trim sign's coarse thresholds are not monotonic")
+    coarse_curve = PchipInterpolator(xs, ys)
+    fine_all = points[(0, codes.FINE_UNITS)]
+    if fine_all is None:
+        raise ParamError("a trim sign has no threshold with every fine unit")
+    span = inverse(coarse_curve, top, direction * (fine_all - zero))
+    if span is None or span <= 0:
+        raise ParamError("a trim sign's fine bank reads outside its coarse curve")
+    share = span / codes.FINE_UNITS
+    knots = {float(c): y for c, y in zip(xs, ys)}
+    fixed_from = None
+    for (coarse, fine), value in points.items():
+        if fine == 0:
+            continue
+        x = coarse + share * fine
+        if value is None:
+            fixed_from = x if fixed_from is None else min(fixed_from, x)
+        else:
+            knots[x] = direction * (value - zero)
+    x = np.array(sorted(knots))
+    y = np.array([knots[k] for k in x])
+    if fixed_from is not None:
+        keep = x < fixed_from
+        x, y = x[keep], y[keep]
+    if np.any(np.diff(y) <= 0):
+        raise ParamError("a trim sign's thresholds are not monotonic in its units")
+    curve = PchipInterpolator(x, y)
+    table = {}
+    for coarse in range(top + 1):
+        for fine in range(codes.FINE_UNITS + 1):
+            units = coarse + share * fine
+            value = zero + direction * float(curve(min(units, x[-1])))
+            if (fixed_from is not None and units >= fixed_from) or abs(value) > reach:
+                value = direction * FIXED_MV
+            table[(coarse, fine)] = value
+    if any(abs(table[(c, f)]) >= FIXED_MV and abs(table[(c2, f2)]) < FIXED_MV
+           for (c, f) in table for (c2, f2) in table if c2 + share * f2 > c + share * f):
         raise ParamError("a trim sign's fixed decisions do not form its end")
     return table
 
 
 def trim_table(results, kind, vdd):
-    """64 thresholds (mV) of one slicer type from {code: threshold or None}: 0 to 31, then 32 to 63.
-
-    Code 32 (negative sign, no unit) is taken as code 0: no unit conducts in either.
-    """
+    """Thresholds (mV) of one slicer type for every row of the model's trim table, from
+    {register code: threshold or None}. The negative sign's row with no unit takes the zero code."""
     zero = results[0]
     if zero is None:
         raise ParamError(f"the {kind} slicer's zero trim code has no threshold")
-    table = {}
-    for base, direction in ((0, 1), (32, -1)):
-        points = {m: results[base + m] for m in TRIM_COUNTS}
-        side = side_table(zero, points, direction, input_reach(kind, vdd, direction))
-        for count, value in side.items():
-            table[base + count] = value
-    return table
+    sides = {}
+    for negative, direction in ((False, 1), (True, -1)):
+        points = {(c, f): results[codes.trim_code(negative, c, f)] for c, f in TRIM_POINTS}
+        sides[negative] = side_table(zero, points, direction, input_reach(kind, vdd, direction))
+    return [zero if not (coarse or fine) else sides[negative][(coarse, fine)]
+            for negative, coarse, fine in trim_rows()]
 
 
 # BENCH
@@ -1855,7 +1876,7 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     write_table(folder / "ladder.txt", [(c, *ladder[c]) for c in LADDER_CODES], 6)
     write_table(folder / "strobe.txt", [(c, strobe["t_ck"][c] * 1e12, strobe["t_ckb"][c] * 1e12) for c in range(128)], 4)
     for kind in ("upper", "lower"):
-        write_table(folder / f"trim_{kind}.txt", [(c, trim[kind][c]) for c in range(64)], 4)
+        write_table(folder / f"trim_{kind}.txt", list(enumerate(trim[kind])), 4)
     write_wave(folder / "pulse.txt", pulse)
     for kind in ("fext1", "fext2"):
         write_wave(folder / f"{kind}.txt", responses[kind])
@@ -1931,8 +1952,8 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
         "vrefl_code127_v": ladder[127][1],
         "upper_trim0_mv": trim["upper"][0],
         "lower_trim0_mv": trim["lower"][0],
-        "upper_trim31_mv": trim["upper"][31],
-        "lower_trim63_mv": trim["lower"][63],
+        "upper_trim_positive_end_mv": trim["upper"][len(trim_rows()) // 2 - 1],
+        "lower_trim_negative_end_mv": trim["lower"][-1],
     })
     for name, seconds in sorted(runner.cpu.items()):
         figures[f"cpu_{name}_s"] = seconds

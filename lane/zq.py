@@ -487,13 +487,15 @@ def calibrated_codes(header, netlist, run_dir, vdd, runner=None):
 
 
 # MISMATCH
-# Every transistor of the replica, its comparator and its three legs, gets its own threshold shift.
-# The comparator's crossings and the three legs of each seed are measured on transistors, and the
-# logic's search then runs on the replica model that they make. The output stage itself has no
-# mismatch here, so the result is read from the driver slice's own legs at the codes found.
+# Every transistor of the replica, its comparator and its three legs, gets its own threshold shift,
+# and so does a driver output leg of as many slices as a replica leg. The comparator's crossings and
+# the legs of each seed are measured on transistors, and the logic's search then runs on the
+# replica model that they make. The result is read from the mismatched output leg at the codes
+# found, so it carries the legs' draws as well as the comparator's.
 SEEDS = tuple(range(1, 17))
 SIGMA_V = 15e-3
 COPIES = ("pu_rzq", "pu_copy", "pd")
+OUTPUT = "out"
 
 
 def strip_comment(line):
@@ -518,8 +520,9 @@ def mismatched_cells(netlist_text, seed, cell="zq_replica"):
     delvtrand, and the copy's cell names: (text, replica name, {instance: slice name}).
 
     Draw order: the replica's transistors in netlist order, then each slice copy in the replica's
-    order of instances, its transistors in netlist order and the four of each line in turn. Each
-    slice copy must be instantiated with slices=4.
+    order of instances, its transistors in netlist order and the four of each line in turn, and last
+    the output leg's slice copy in the same way (in the map under OUTPUT). Each slice copy must be
+    instantiated with slices=4.
     """
     rng = np.random.default_rng(seed)
     replica = subckt_text(netlist_text, cell)
@@ -541,6 +544,7 @@ def mismatched_cells(netlist_text, seed, cell="zq_replica"):
     out.append(f".ends {name}")
     if len(slices) != len(COPIES):
         raise ZqError(f"{cell} holds {len(slices)} driver slices, not {len(COPIES)}")
+    slices[OUTPUT] = f"driver_slice_s{seed}_{OUTPUT}"
     for instance, copy in slices.items():
         out.append(re.sub(r"^\.subckt\s+driver_slice", f".subckt {copy}", driver[0], flags=re.I))
         for line in driver[1:-1]:
@@ -576,8 +580,8 @@ def mismatch_loop(header, netlist, run_dir, vdd, seeds=SEEDS):
         copies += [cell_text, comparator_cell(cell_text, name, comparator)]
         replicas[seed] = comparator
         comparators.append(comparator)
-        for (instance, copy), label in zip(slices.items(), COPIES):
-            fingers[f"s{seed}_{label}"] = (copy, ("pd",) if label == "pd" else ("pu",))
+        for (instance, copy), label in zip(slices.items(), COPIES + (OUTPUT,)):
+            fingers[f"s{seed}_{label}"] = (copy, LEGS if label == OUTPUT else ("pd",) if label == "pd" else ("pu",))
     cells_file.write_text("".join(copies))
     try:
         nominal = slice_legs(runner, header, netlist, vdd)
@@ -601,9 +605,11 @@ def mismatch_loop(header, netlist, run_dir, vdd, seeds=SEEDS):
         folder = run_dir / "zq_mismatch" / f"seed{seed}"
         write_params(folder, vdd, nominal, offset_mv, own, reference_mv)
         result = run_calibration(image, folder, folder)
+        output = finger_legs(currents, vdd, f"s{seed}_{OUTPUT}", LEGS, REPLICA_SLICES)
         pu, pd = result["zq_pu"], result["zq_pd"]
         results[seed] = {"pu": pu, "pd": pd, "offset_mv": offset_mv, "reference_mv": reference_mv,
-                         "mismatch_pct": mismatch_pct(nominal["pu"][pu], nominal["pd"][pd])}
+                         "mismatch_pct": mismatch_pct(output["pu"][pu], output["pd"][pd]),
+                         "nominal_mismatch_pct": mismatch_pct(nominal["pu"][pu], nominal["pd"][pd])}
 
     seed = worst({s: r["mismatch_pct"] for s, r in results.items()})
     offsets = [r["offset_mv"] for r in results.values()]
@@ -614,6 +620,7 @@ def mismatch_loop(header, netlist, run_dir, vdd, seeds=SEEDS):
         "zq_mismatch_pu_code": results[seed]["pu"],
         "zq_mismatch_pd_code": results[seed]["pd"],
         "zq_mismatch_seeds": len(results),
+        "zq_nominal_legs_mismatch_pct": max(abs(r["nominal_mismatch_pct"]) for r in results.values()),
         "zq_offset_sigma_mv": float(np.std(offsets)),
         "zq_offset_max_mv": abs(offsets[worst(dict(enumerate(offsets)))]),
         "zq_reference_error_max_mv": abs(references[worst(references)]),

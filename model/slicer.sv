@@ -2,14 +2,17 @@
 `timescale 1ps/1fs
 module slicer #(
   parameter bit    UPPER = 1,
-  parameter string NAME = "uck"
+  parameter string NAME = "uck",
+  localparam int   COARSE_UNITS = 13,
+  localparam int   FINE_UNITS = 8,
+  localparam int   ROWS = 2 * (COARSE_UNITS + 1) * (FINE_UNITS + 1)
 ) (
-  input logic [5:0] trim,
-  input logic       cal
+  input logic [COARSE_UNITS+FINE_UNITS:0] trim,   // unit lines: fine, coarse, sign
+  input logic                             cal
 );
   import model_files::*;
 
-  real offset_mv [64];        // input-referred, per trim code
+  real offset_mv [ROWS];      // input-referred, per sign, coarse count and fine count
   real added_mv;              // fault knob
   real sample_ps;             // clock rising edge to the sampling instant
   real resolve_ps;            // clock rising edge to the latch output
@@ -18,7 +21,7 @@ module slicer #(
     string kind;
     real offsets [];
     kind = UPPER ? "upper" : "lower";
-    read_codes({"trim_", kind, ".txt"}, 64, 2, offsets);
+    read_codes({"trim_", kind, ".txt"}, ROWS, 2, offsets);
     foreach (offset_mv[code]) offset_mv[code] = offsets[code];
     sample_ps = key({kind, "_sample_ps"});
     resolve_ps = key({kind, "_resolve_ps"});
@@ -27,11 +30,18 @@ module slicer #(
       $fatal(1, "model: %s_resolve_ps %g is outside a strobe period", kind, resolve_ps);
   end
 
+  // The slicer counts the lines that are on, as its units do, whatever their order.
+  function automatic int row();
+    int coarse = 0, fine = 0;
+    for (int i = 0; i < COARSE_UNITS; i++) coarse += int'(trim[1 + i] === 1'b1);
+    for (int i = 0; i < FINE_UNITS; i++) fine += int'(trim[1 + COARSE_UNITS + i] === 1'b1);
+    return ((trim[0] === 1'b1 ? COARSE_UNITS + 1 : 0) + coarse) * (FINE_UNITS + 1) + fine;
+  endfunction
+
   // outp is high iff v(inp) - v(inm) > offset; cal shorts inp to inm
   function automatic bit decide(real v_in, real vref);
-    bit [5:0] code = trim;
     bit shorted = cal;
-    real offset = (offset_mv[code] + added_mv) * 1e-3;
+    real offset = (offset_mv[row()] + added_mv) * 1e-3;
     return shorted ? 0 > offset : v_in - vref > offset;
   endfunction
 

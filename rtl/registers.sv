@@ -38,10 +38,10 @@ module registers (
     input  logic [ 6:0] code_l,
     input  logic [ 3:0] user_slip,
     input  logic [ 3:0] lock_delay,
-    input  logic [ 5:0] trim_uck,
-    input  logic [ 5:0] trim_lck,
-    input  logic [ 5:0] trim_ucb,
-    input  logic [ 5:0] trim_lcb,
+    input  logic [ 7:0] trim_uck,          // sign, coarse count, fine count
+    input  logic [ 7:0] trim_lck,
+    input  logic [ 7:0] trim_ucb,
+    input  logic [ 7:0] trim_lcb,
     input  logic [31:0] bring_up_words,
     input  logic [15:0] code_errors,
 
@@ -147,7 +147,7 @@ module registers (
       SELECTION:      value = {23'd0, cleared, 2'd0, tap, swing_code};
       ZQ:             value = {17'd0, zq_pd, 1'b0, zq_pu};
       RECEIVE:        value = {lock_delay, user_slip, 1'b0, code_l, 1'b0, code_h, 1'b0, dly};
-      TRIMS:          value = {2'd0, trim_lcb, 2'd0, trim_ucb, 2'd0, trim_lck, 2'd0, trim_uck};
+      TRIMS:          value = {trim_lcb, trim_ucb, trim_lck, trim_uck};
       BRING_UP_WORDS: value = bring_up_words;
       CODE_ERRORS:    value = {16'd0, code_errors};
       MAP_STEP:       value = {17'd0, map_threshold_step, 1'b0, map_delay_step};

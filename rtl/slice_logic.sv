@@ -38,10 +38,10 @@ module slice_logic #(
     output logic [ 6:0] dly,              // delay line code, coarse bits in Gray code
     output logic [ 6:0] code_h,
     output logic [ 6:0] code_l,
-    output logic [ 5:0] trim_uck,
-    output logic [ 5:0] trim_lck,
-    output logic [ 5:0] trim_ucb,
-    output logic [ 5:0] trim_lcb,
+    output logic [21:0] trim_uck,         // trim unit lines: fine, coarse, sign
+    output logic [21:0] trim_lck,
+    output logic [21:0] trim_ucb,
+    output logic [21:0] trim_lcb,
     output logic        cal,
     output logic        div_reset,
     input  logic        q_uck0,
@@ -84,6 +84,7 @@ module slice_logic #(
   logic        zq_start, zq_abort, zq_busy, zq_finished, zq_failed_pull_up, zq_failed_pull_down;
   logic        offset_start, offset_abort, offset_busy, offset_finished;
   logic [ 3:0] offset_failed;
+  logic [ 7:0] trim_code_uck, trim_code_lck, trim_code_ucb, trim_code_lcb;
   logic        order15, measure, full_search, dwell;
   logic [ 1:0] align_eyes;
   logic        checker_busy, checker_finished, locked, no_data;
@@ -277,21 +278,25 @@ module slice_logic #(
   );
 
   offset_calibration offsets (
-      .clk     (clk_word),
-      .rst_n   (rst_word_n),
-      .start   (offset_start),
-      .abort   (offset_abort),
-      .rx_valid(fifo_valid),
-      .rx_upper(rx_upper),
-      .rx_lower(rx_lower),
-      .cal     (cal),
-      .busy    (offset_busy),
-      .finished(offset_finished),
-      .trim_uck(trim_uck),
-      .trim_lck(trim_lck),
-      .trim_ucb(trim_ucb),
-      .trim_lcb(trim_lcb),
-      .failed  (offset_failed)
+      .clk      (clk_word),
+      .rst_n    (rst_word_n),
+      .start    (offset_start),
+      .abort    (offset_abort),
+      .rx_valid (fifo_valid),
+      .rx_upper (rx_upper),
+      .rx_lower (rx_lower),
+      .cal      (cal),
+      .busy     (offset_busy),
+      .finished (offset_finished),
+      .trim_uck (trim_code_uck),
+      .trim_lck (trim_code_lck),
+      .trim_ucb (trim_code_ucb),
+      .trim_lcb (trim_code_lcb),
+      .lines_uck(trim_uck),
+      .lines_lck(trim_lck),
+      .lines_ucb(trim_ucb),
+      .lines_lcb(trim_lcb),
+      .failed   (offset_failed)
   );
 
   // SEQUENCER
@@ -393,10 +398,10 @@ module slice_logic #(
       .code_l            (code_l),
       .user_slip         (user_slip),
       .lock_delay        (lock_delay),
-      .trim_uck          (trim_uck),
-      .trim_lck          (trim_lck),
-      .trim_ucb          (trim_ucb),
-      .trim_lcb          (trim_lcb),
+      .trim_uck          (trim_code_uck),
+      .trim_lck          (trim_code_lck),
+      .trim_ucb          (trim_code_ucb),
+      .trim_lcb          (trim_code_lcb),
       .bring_up_words    (bring_up_words),
       .code_errors       (code_errors),
       .map_valid         (map_valid),

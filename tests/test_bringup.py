@@ -33,7 +33,7 @@ def test_known_report_is_parsed():
     assert figures["bring_up_failures"] == 0
     assert (figures["swing_code"], figures["ffe_tap"], figures["delay_code"]) == (2, 0, 74)
     assert (figures["zq_pu"], figures["zq_pd"]) == (64, 65)
-    assert (figures["trim_uck"], figures["trim_lck"]) == (-1, 1)
+    assert (figures["trim_uck"], figures["trim_lck"]) == (129, 1)
     assert figures["user_word_errors"] == 0 and figures["user_words_sent"] == 300
     assert figures["assertion_failures"] == 0
 
@@ -46,7 +46,7 @@ def test_model_knob_lines_are_not_figures():
 def test_known_report_gives_the_lane_codes():
     loaded = bringup.codes(bringup.parse(REPORT))
     assert loaded == codes.Codes(swing_code=2, tap=0, zq_pu=64, zq_pd=65, delay_code=74, code_h=20, code_l=106,
-                                 trim_uck=-1, trim_lck=1, trim_ucb=-1, trim_lcb=1)
+                                 trim_uck=129, trim_lck=1, trim_ucb=129, trim_lcb=1)
     assert loaded == codes.from_report(REPORT)
 
 

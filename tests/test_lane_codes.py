@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "lane_codes"
 
 # Every code with a pattern of its own, so a swapped or inverted port shows.
 CODES = codes.Codes(swing_code=6, tap=0, zq_pu=83, zq_pd=44, delay_code=97, code_h=61, code_l=70,
-                    trim_uck=-3, trim_lck=7, trim_ucb=0, trim_lcb=-17)
+                    trim_uck=131, trim_lck=7, trim_ucb=0, trim_lcb=147)
 
 
 def ports_of(path, name):
@@ -37,9 +37,12 @@ def value(nodes, prefix, width, inverted=False):
     return sum(b << n for n, b in enumerate(bits))
 
 
-def signed_trim(nodes, slicer):
-    magnitude = value(nodes, f"trim_{slicer}", 5)
-    return -magnitude if tied(nodes, f"trim_{slicer}5") else magnitude
+def trim_units(nodes, slicer):
+    """Sign, coarse count and fine count from a slicer's tied unit lines, which must be thermometer."""
+    lines = [tied(nodes, f"trim_{slicer}{k}") for k in range(codes.TRIM_LINES)]
+    coarse, fine = lines[1:1 + codes.COARSE_UNITS], lines[1 + codes.COARSE_UNITS:]
+    assert coarse == sorted(coarse, reverse=True) and fine == sorted(fine, reverse=True)
+    return lines[0], sum(coarse), sum(fine)
 
 
 # BRING-UP REPORT
@@ -54,9 +57,10 @@ def test_report_round_trip():
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("zq_pd = 44\n", ""),
     lambda text: text.replace("code_l = 70", "code_l = 7O"),
-    lambda text: text.replace("trim_lcb = -17", "trim_lcb = -17.5"),
+    lambda text: text.replace("trim_lcb = 147", "trim_lcb = 147.5"),
     lambda text: text + "swing_code = 7\n",
-    lambda text: text.replace("trim_uck = -3", "trim_uck = -32"),
+    lambda text: text.replace("trim_uck = 131", "trim_uck = 128"),
+    lambda text: text.replace("trim_uck = 131", "trim_uck = 126"),
     lambda text: "",
 ])
 def test_bad_report_fails(change):
@@ -67,7 +71,8 @@ def test_bad_report_fails(change):
 
 def test_codes_out_of_range_fail():
     for name, bad in (("swing_code", 0), ("swing_code", 9), ("tap", 4), ("zq_pu", 128), ("delay_code", -1),
-                      ("code_h", 128), ("trim_ucb", 32), ("zq_pd", True), ("code_l", 61.0)):
+                      ("code_h", 128), ("trim_ucb", 256), ("trim_ucb", 9 * 14), ("trim_ucb", 128),
+                      ("trim_lck", -3), ("zq_pd", True), ("code_l", 61.0)):
         with pytest.raises(codes.CodeError):
             replace(CODES, **{name: bad})
 
@@ -124,6 +129,25 @@ def test_tap_weight_is_t_over_2k():
     assert codes.tap_weight(7, 0) == 0.0
 
 
+# SLICER TRIM
+def test_trim_code_packs_sign_coarse_and_fine():
+    assert codes.trim_code(False, 3, 5) == 32
+    assert codes.trim_code(True, 13, 8) == 128 + 125
+    assert codes.trim_parts(128 + 125) == (True, 13, 8)
+    assert codes.trim_parts(32) == (False, 3, 5)
+    for bad in ((True, 0, 0), (False, 14, 0), (False, 0, 9), (False, -1, 0)):
+        with pytest.raises(codes.CodeError):
+            codes.trim_code(*bad)
+
+
+def test_trim_lines_are_sign_then_thermometer_banks():
+    lines = codes.trim_lines(codes.trim_code(True, 2, 5))
+    assert len(lines) == 1 + codes.COARSE_UNITS + codes.FINE_UNITS
+    assert lines == [1, 1, 1] + [0] * 11 + [1] * 5 + [0] * 3
+    assert codes.trim_lines(0) == [0] * codes.TRIM_LINES
+    assert codes.trim_lines(codes.trim_code(False, 13, 8)) == [0] + [1] * 21
+
+
 # DECKS
 @pytest.mark.parametrize("delay_code, pins", [(0, 0), (7, 7), (8, 8), (16, 24), (63, 39), (64, 96), (120, 64), (127, 71)])
 def test_line_code_is_gray_in_the_coarse_bits(delay_code, pins):
@@ -151,7 +175,7 @@ def test_lane_deck_ties_every_code_to_its_port():
     assert value(nodes, "dly", 7) == 81      # delay code 97: coarse 12 in Gray code (10), fine 1
     assert value(nodes, "code_h", 7) == 61
     assert value(nodes, "code_l", 7) == 70
-    assert [signed_trim(nodes, s) for s in codes.SLICERS] == [-3, 7, 0, -17]
+    assert [trim_units(nodes, s) for s in codes.SLICERS] == [(1, 0, 3), (0, 0, 7), (0, 0, 0), (1, 2, 1)]
     # code 6 without a tap: 12 main slices (TX_100 and TX_50), 3 of termination
     assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [0, 0, 1, 1]
     assert [tied(nodes, f"tap_en{k}") for k in range(2)] == [0, 0]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches.logic import cases, logic
-from lane import bringup
+from lane import bringup, codes
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPORT = (CASES / "logic_bringup" / "report.txt").read_text()
@@ -42,11 +42,36 @@ def test_offset_case_tells_the_means_apart():
 # TRIM SEARCH
 def test_trim_search_keeps_the_trim_past_the_change():
     upper, lower = cases.Slice.trims()
-    assert cases.trim_search(upper) == (-1, False)
-    assert cases.trim_search(lower) == (1, False)
-    assert cases.trim_offset(upper, -1) == pytest.approx(-0.1)
-    assert cases.trim_search(np.full(64, 5.0)) == (-31, True)
-    assert cases.trim_search(np.full(64, -5.0)) == (31, True)
+    # +3.9 mV: one coarse unit (16 mV) passes the change, and from no coarse unit one fine unit does
+    assert cases.trim_search(upper) == (codes.trim_code(True, 0, 1), False)
+    assert cases.trim_search(lower) == (codes.trim_code(False, 0, 1), False)
+    assert cases.trim_offset(upper, codes.trim_code(True, 0, 1)) == pytest.approx(-0.1)
+    # 37.1 mV: the third coarse unit passes the change, and from two of them the second fine unit,
+    # at -2.9 mV
+    assert cases.trim_search(lower, 41.0) == (codes.trim_code(True, 2, 2), False)
+    assert cases.trim_search(np.full(cases.TRIM_ROWS, 5.0)) == (codes.trim_code(True, 13, 8), True)
+    assert cases.trim_search(np.full(cases.TRIM_ROWS, -5.0)) == (codes.trim_code(False, 13, 8), True)
+
+
+def test_trim_search_keeps_the_coarse_code_when_the_fine_bank_falls_short():
+    # coarse units of 40 mV and fine units of 3 mV: 24 mV of fine range cannot reach 27 mV past a
+    # coarse unit, so the search ends one coarse unit up
+    table = np.array([(-1 if negative else 1) * (40.0 * coarse + 3.0 * fine) for negative, coarse, fine in
+                      cases.trim_rows()])
+    assert cases.trim_search(table, -67.0) == (codes.trim_code(False, 2, 0), False)
+    assert cases.trim_search(table, -44.0) == (codes.trim_code(False, 1, 2), False)
+
+
+def test_residual_check_reads_the_reported_codes(trim_run):
+    # four slicers, four codes, and each residual within the 2.6 mV fine unit at zero code
+    assert len(set(trim_run.calibration.trims.values())) == 4
+    assert all(abs(r) < 2.6 for r in trim_run.calibration.residuals.values())
+    assert logic.check_trim_mismatch(trim_run, {}) == []
+    trim_run.figures["trim_lck"] = codes.trim_code(False, 2, 3)
+    problems = logic.check_trim_mismatch(trim_run, {})
+    assert any(p.startswith("lck:") for p in problems)
+    trim_run.figures["trim_lck"] = 128
+    assert any("trim code 128" in p for p in logic.check_trim_mismatch(trim_run, {}))
 
 
 # EYES
@@ -197,6 +222,16 @@ def user_run(tmp_path):
     run = next(run for run in logic.runs() if run.name == "user")
     logic.prepare(run, tmp_path)
     run.figures = bringup.parse(REPORT)
+    return run
+
+
+@pytest.fixture
+def trim_run(tmp_path):
+    """The mismatch case with the figures of the known report and the trims that its search reaches."""
+    run = next(run for run in logic.runs() if run.name == "trim_mismatch")
+    logic.prepare(run, tmp_path)
+    run.figures = bringup.parse(REPORT)
+    run.figures.update({f"trim_{name}": code for name, code in run.calibration.trims.items()})
     return run
 
 

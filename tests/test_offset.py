@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane import offset
+from lane import codes, offset
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -45,13 +45,26 @@ def test_threshold_at_the_end_of_the_range_fails(code):
         offset.threshold_volts(code, 0.5)
 
 
-def test_sign_magnitude_trim():
-    assert offset.signed_trim(5) == 5
-    assert offset.signed_trim(37) == -5
-    assert offset.signed_trim(63) == -31
-    assert offset.signed_trim(32) == 0
+def test_trim_register_code_names():
+    assert offset.trim_name(9 * 3 + 5) == "+3.5"
+    assert offset.trim_name(128 + 9 * 12 + 7) == "-12.7"
+    assert offset.trim_name(1) == "+0.1"
+    assert offset.trim_name(0) == "+0.0"
+    for bad in (128, 9 * 14, 256, -1):
+        with pytest.raises(offset.OffsetError):
+            offset.trim_name(bad)
+
+
+def test_search_result_reads_codes_and_failures(tmp_path):
+    (tmp_path / "search_3.txt").write_text("end_ps = 1\ntrim_uck = 11\ntrim_lck = 131\ntrim_ucb = 125\n"
+                                           "trim_lcb = 0\nfailed = 4\n")
+    trims, failed = offset.search_result(tmp_path, 3)
+    assert trims == {"uck": 11, "lck": 131, "ucb": 125, "lcb": 0}
+    assert failed == {"ucb"}
+    (tmp_path / "search_3.txt").write_text("end_ps = 1\ntrim_uck = 11\ntrim_lck = 128\ntrim_ucb = 125\n"
+                                           "trim_lcb = 0\nfailed = 0\n")
     with pytest.raises(offset.OffsetError):
-        offset.signed_trim(64)
+        offset.search_result(tmp_path, 3)
 
 
 def test_ideal_references():
@@ -77,6 +90,15 @@ def test_summary_known_answer_in_both_orders():
         assert figures["slicers_trimmed"] == 3
     assert figures["untrimmed_sigma_mv"] == pytest.approx(float(np.std([-10, 10, 20], ddof=1)))
     assert figures["untrimmed_worst_mv"] == 20.0
+
+
+def test_trim_at_the_end_of_its_range_is_not_counted():
+    untrimmed = {(1, "uck"): -10.0, (1, "lck"): 10.0, (2, "uck"): 20.0}
+    trimmed = {(1, "uck"): 1.0, (1, "lck"): -6.0, (2, "uck"): 2.0}
+    figures = offset.summary(untrimmed, trimmed, {(2, "uck")})
+    assert figures["slicers_trimmed"] == 2
+    assert figures["residual_mv"] == 6.0
+    assert offset.summary(untrimmed, trimmed, {(2, "uck"), (1, "lck")})["slicers_trimmed"] == 1
 
 
 def test_summary_needs_the_same_slicers():
@@ -260,12 +282,18 @@ def test_decks_name_their_copies_and_images():
     assert "atick [ck] [d_tick] tick_edge" in search and "atock [ck] [d_tock] tock_edge" in search
     assert "asearch [d_tock d_tick d_s_lcb d_s_ucb d_s_lck d_s_uck d_read_ckb d_read_ck]" in search
     assert "reference_ladder_bench" in search
-    trims = {"uck": 3, "lck": -2, "ucb": 0, "lcb": 31}
+    trims = {"uck": 3, "lck": codes.trim_code(True, 2, 3), "ucb": 0, "lcb": codes.trim_code(False, 13, 8)}
     measure = offset.measure_deck("h.sp", "n.sp", cells, 5, 0.7, trims, "trimmed_5", 1e-9, 4e-12)
     assert offset.MEASURE_IMAGE in measure and "+out_trimmed_5.txt" in measure
     line = next(l for l in measure.splitlines() if l.startswith("xs_lck "))
-    # lck at -2: bit 1 and the sign set
-    assert line.split()[4:10] == ["0", "vddq", "0", "0", "0", "vddq"]
+    # lck at -2.3: the sign, two coarse lines and three fine lines
+    on = line.split()[4:26]
+    assert on == ["vddq"] + ["vddq"] * 2 + ["0"] * 11 + ["vddq"] * 3 + ["0"] * 5
+    line = next(l for l in measure.splitlines() if l.startswith("xs_uck "))
+    assert line.split()[4:26] == ["0"] * 14 + ["vddq"] * 3 + ["0"] * 5
+    # the search drives each slicer's lines from the top line down, after done and cal
+    assert offset.DRIVEN[:3] == ["done", "cal", f"t_uck{codes.TRIM_LINES - 1}"]
+    assert offset.DRIVEN[-1] == "t_lcb0" and len(offset.DRIVEN) == 2 + 4 * codes.TRIM_LINES
 
 
 # SEARCH WRAPPER
@@ -282,6 +310,38 @@ def test_search_wrapper_finds_the_trims(tmp_path):
                          timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     found = offset.read_values(tmp_path / "search.txt", ["trim_uck", "trim_lck", "trim_ucb", "trim_lcb", "failed"])
-    # first trim past each offset of -13.3, 7.2, 21.6 and -3.1 mV at 4 mV a code
-    assert [offset.signed_trim(found[f"trim_{s}"]) for s in ("uck", "lck", "ucb", "lcb")] == [4, -2, -6, 1]
+    # first code past each offset of -13.3, 7.2, 21.6 and -3.1 mV at 12 mV a coarse and 3 mV a fine
+    # unit: +1.1, -0.3, -1.4 and +0.2
+    assert [offset.trim_name(found[f"trim_{s}"]) for s in ("uck", "lck", "ucb", "lcb")] == \
+        ["+1.1", "-0.3", "-1.4", "+0.2"]
     assert found["failed"] == 0
+
+
+# THEVENIN LADDER CHECK
+def check_log(transistor, thevenin):
+    lines = []
+    for k in range(len(offset.CHECK_CURRENTS)):
+        for output, volts in (("h", 0.513), ("l", 0.187)):
+            lines.append(f"v({output}_transistor{k}) = {volts + transistor[k]:.9e}")
+            lines.append(f"v({output}_thevenin{k}) = {volts + thevenin[k]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_ladder_check_reads_the_worst_difference():
+    assert offset.ladder_check_mv(check_log([0.0, 2e-5, -3e-5], [0.0, 0.0, 4e-5])) == pytest.approx(0.07)
+    assert offset.ladder_check_mv(check_log([0.0, 0.0, 4e-5], [0.0, 2e-5, -3e-5])) == pytest.approx(0.07)
+    assert offset.ladder_check_mv(check_log([2e-4, 0.0, 0.0], [0.0, 0.0, 0.0])) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("change", [("v(l_thevenin2)", "v(l_other2)"), ("v(h_transistor1) = ", "v(h_transistor1) = x")])
+def test_ladder_check_missing_or_garbled_fails(change):
+    with pytest.raises(offset.OffsetError):
+        offset.ladder_check_mv(check_log([0.0] * 3, [0.0] * 3).replace(*change))
+
+
+def test_ladder_check_deck_loads_both_ladders_alike():
+    text = offset.ladder_check_deck("h.sp", "n.sp", ".subckt reference_ladder_bench\n.ends\n")
+    assert text.count("vddq 0 reference_ladder_bench\n") == len(offset.CHECK_CURRENTS)
+    assert text.count("vddq 0 reference_ladder\n") == len(offset.CHECK_CURRENTS)
+    assert "ih_transistor1 h_transistor1 0 1.0000e-05" in text
+    assert "il_thevenin2 l_thevenin2 0 -1.0000e-05" in text

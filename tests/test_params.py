@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane import deck, pam3, params, spice, waves
+from lane import codes, deck, pam3, params, spice, waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -745,73 +745,80 @@ def rational(count, a, b):
     return a * count / (1 + b * count)
 
 
-def test_trim_sign_that_flattens_is_interpolated_in_the_unit_count():
-    zero = -0.5
-    points = {m: zero + rational(m, 8.0, 0.03) for m in params.TRIM_COUNTS}
-    table = params.side_table(zero, points, 1, 400.0)
-    for count in (3, 12, 24):
-        assert table[count] == pytest.approx(zero + rational(count, 8.0, 0.03), abs=0.05)
+# A sign read on a curve whose fine unit is 0.22 coarse units: coarse units at x, fine ones at 0.22 x.
+SHARE = 0.22
 
 
-def test_trim_bits_of_unequal_weight_add_in_effective_units():
-    # bit 1 acts as 2.4 units; a code sits at F(sum of its bits' units)
-    units = [1.0, 2.4, 4.0, 8.0, 16.0]
-    points = {1 << bit: rational(units[bit], 8.0, 0.03) for bit in range(5)}
-    points[31] = rational(sum(units), 8.0, 0.03)
+def readings(curve, direction=1, zero=0.0):
+    return {(c, f): zero + direction * curve(c + SHARE * f) for c, f in params.TRIM_POINTS}
+
+
+def test_trim_sign_puts_each_code_on_the_coarse_curve():
+    def curve(x):
+        return rational(x, 10.0, 0.04)
+    table = params.side_table(0.5, readings(curve, zero=0.5), 1, 400.0)
+    assert table[(0, 0)] == 0.5
+    for coarse, fine in ((0, 3), (2, 5), (7, 1), (12, 7), (13, 8)):
+        assert table[(coarse, fine)] == pytest.approx(0.5 + curve(coarse + SHARE * fine), abs=0.5)
+    # a fine unit is a fifth of a coarse one at zero code, far smaller than a coarse unit
+    assert table[(0, 1)] - 0.5 == pytest.approx(curve(SHARE), abs=0.05)
+    assert table[(13, 8)] > table[(13, 7)] > table[(12, 8)] > table[(12, 0)]
+
+
+def test_trim_sign_on_the_negative_side_falls():
+    def curve(x):
+        return rational(x, 9.0, 0.03)
+    table = params.side_table(-0.3, readings(curve, -1, -0.3), -1, 400.0)
+    assert table[(3, 4)] == pytest.approx(-0.3 - curve(3 + SHARE * 4), abs=0.5)
+    assert table[(13, 8)] < table[(13, 7)] < table[(0, 1)] < -0.3
+
+
+def test_trim_sign_past_its_reach_or_its_first_fixed_reading_is_fixed():
+    def curve(x):
+        return 12.0 * x
+    points = readings(curve)
+    points[(13, 8)] = None
     table = params.side_table(0.0, points, 1, 400.0)
-    assert table[3] == pytest.approx(rational(3.4, 8.0, 0.03), abs=0.5)
-    assert table[7] == pytest.approx(rational(7.4, 8.0, 0.03), abs=0.5)
-    # m-only interpolation would put code 3 at F(3), 1.6 mV lower
-    assert table[3] - rational(3.0, 8.0, 0.03) > 1.5
+    assert table[(13, 8)] == params.FIXED_MV and table[(13, 7)] < params.FIXED_MV
+    table = params.side_table(0.0, readings(curve), 1, 100.0)
+    assert table[(9, 0)] == params.FIXED_MV and table[(8, 0)] == pytest.approx(96.0, abs=0.5)
 
 
-def test_trim_bits_whose_sum_passes_the_next_bit_fall_back_to_the_count_curve():
-    # each lower bit read alone steps 1.5 units' worth more than its weight, so bits 0 to 3 add up
-    # past bit 4; the table must stay monotonic and keep the thresholds read
-    units = [2.5, 3.5, 5.5, 9.5, 16.0]
-    points = {1 << bit: rational(units[bit], 8.0, 0.0) for bit in range(5)}
-    points[31] = rational(32.0, 8.0, 0.0)
-    table = params.side_table(0.0, points, 1, 400.0)
-    assert all(table[c + 1] > table[c] for c in range(31))
-    for count in (1, 2, 4, 8, 16, 31):
-        assert table[count] == pytest.approx(points[count], abs=1e-6)
-    assert table[15] < table[16]
-
-
-def test_trim_bits_whose_sum_passes_the_next_bit_on_the_negative_sign():
-    units = [2.5, 3.5, 5.5, 9.5, 16.0]
-    points = {1 << bit: -rational(units[bit], 8.0, 0.0) for bit in range(5)}
-    points[31] = -rational(32.0, 8.0, 0.0)
-    table = params.side_table(0.0, points, -1, 400.0)
-    assert all(table[c + 1] < table[c] for c in range(31))
-    assert table[16] == pytest.approx(points[16], abs=1e-6)
-
-
-def test_trim_sign_that_runs_away_ends_in_fixed_decisions():
-    zero = 0.3
-    points = {1: zero - 8, 2: zero - 20, 4: zero - 45, 8: None, 16: None, 31: None}
-    table = params.side_table(zero, points, -1, 450.0)
-    assert table[3] < table[2] < table[1] < zero
-    assert all(table[c] == -params.FIXED_MV for c in range(8, 32))
-    assert all(abs(table[c]) < params.FIXED_MV for c in range(8))
-
-
-def test_trim_threshold_past_a_fixed_count_or_on_the_wrong_side_fails():
+def test_trim_sign_that_is_not_monotonic_or_lacks_a_coarse_reading_fails():
+    def curve(x):
+        return 10.0 * x
+    points = readings(curve)
+    points[(6, 0)], points[(13, 0)] = points[(13, 0)], points[(6, 0)]
     with pytest.raises(params.ParamError):
-        params.side_table(0.0, {1: 8, 2: 16, 4: None, 8: 70, 16: None, 31: None}, 1, 400.0)
+        params.side_table(0.0, points, 1, 400.0)
+    points = readings(curve)
+    points[(1, 0)] = None
     with pytest.raises(params.ParamError):
-        params.side_table(0.0, {1: -8, 2: 16, 4: 35, 8: 70, 16: 120, 31: 160}, 1, 400.0)
+        params.side_table(0.0, points, 1, 400.0)
+    points = readings(curve)
+    points[(0, 8)] = -5.0
+    with pytest.raises(params.ParamError):
+        params.side_table(0.0, points, 1, 400.0)
 
 
-def test_trim_table_orders_both_signs():
+def test_trim_table_orders_both_signs_in_the_models_rows():
+    def up(x):
+        return rational(x, 10.0, 0.04)
+
+    def down(x):
+        return rational(x, 8.0, 0.02)
     results = {0: 0.5}
-    for m in params.TRIM_COUNTS:
-        results[m] = 0.5 + rational(m, 8.0, 0.03)
-        results[32 + m] = 0.5 - rational(m, 6.0, 0.02)
+    for negative, curve, direction in ((False, up, 1), (True, down, -1)):
+        for (c, f), value in readings(curve, direction, 0.5).items():
+            results[codes.trim_code(negative, c, f)] = value
     table = params.trim_table(results, "lower", VDD)
-    assert len(table) == 64
-    assert table[0] == table[32] == 0.5
-    assert table[31] > table[1] > table[0] > table[33] > table[63]
+    rows = params.trim_rows()
+    assert len(table) == len(rows) == 2 * 14 * 9
+    assert table[0] == table[rows.index((True, 0, 0))] == 0.5
+    top = rows.index((False, 13, 8))
+    bottom = rows.index((True, 13, 8))
+    assert table[top] > table[rows.index((False, 0, 1))] > 0.5 > table[rows.index((True, 0, 1))] > table[bottom]
+    assert table[rows.index((False, 4, 2))] == pytest.approx(0.5 + up(4 + SHARE * 2), abs=0.5)
 
 
 def test_outer_pair_walks_out_and_stops_at_the_input_range():

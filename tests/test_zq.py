@@ -214,7 +214,8 @@ xpd a
 def test_mismatched_copies_draw_in_a_fixed_order():
     text, name, slices = zq.mismatched_cells(NETLIST, 3)
     rng = np.random.default_rng(3)
-    draws = rng.normal(0.0, zq.SIGMA_V, 1 + 3 * (4 + 1))
+    # the replica's transistor, its three slice copies and the output leg's copy last
+    draws = rng.normal(0.0, zq.SIGMA_V, 1 + 4 * (4 + 1))
     shifts = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
     assert shifts == pytest.approx(draws, abs=1e-8)
     # the m={slices} device of each slice copy becomes four devices of its own
@@ -223,7 +224,8 @@ def test_mismatched_copies_draw_in_a_fixed_order():
     with pytest.raises(zq.ZqError):
         zq.mismatched_cells(NETLIST.replace("slices=4\n.ends zq_replica", "slices=2\n.ends zq_replica"), 3)
     assert name == "zq_replica_s3"
-    assert list(slices) == ["xpu_rzq", "xpu_copy", "xpd"]
+    assert list(slices) == ["xpu_rzq", "xpu_copy", "xpd", zq.OUTPUT]
+    assert ".subckt driver_slice_s3_out " in text
     assert "xpd a b vdd vss driver_slice_s3_xpd slices=4" in text
     assert "$" not in text.split(".subckt driver_slice_s3_xpu_rzq")[1]
     assert zq.mismatched_cells(NETLIST, 3)[0] == text

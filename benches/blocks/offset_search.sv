@@ -3,10 +3,17 @@
 module offset_search #(
     parameter int SETTLE_WORDS = 1,
     parameter int COUNT_WORDS  = 1,
-    parameter int REST_PERIODS = 2     // clock periods before the calibration starts
+    parameter int REST_PERIODS = 2,    // clock periods before the calibration starts
+    localparam int LINES = 22
 ) (
-    input  logic [7:0]  sense,         // tock, tick, decisions of lcb, ucb, lck, uck, then the ckb and ck read strobes
-    output logic [25:0] drive          // done, trim_lcb, trim_ucb, trim_lck, trim_uck, cal
+    input  logic [      7:0] sense,    // tock, tick, decisions of lcb, ucb, lck, uck, then the ckb and ck read strobes
+    // The cosimulation passes at most 32 bits of a port, so each slicer's unit lines have a port
+    // of their own.
+    output logic [      1:0] control,  // done, cal
+    output logic [LINES-1:0] lines_uck,
+    output logic [LINES-1:0] lines_lck,
+    output logic [LINES-1:0] lines_ucb,
+    output logic [LINES-1:0] lines_lcb
 );
 
   // STROBES AND DECISIONS
@@ -28,7 +35,7 @@ module offset_search #(
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        cal, busy, finished;
-  logic [5:0]  trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic [7:0]  trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic [3:0]  failed;
   logic        done = 1'b0;
   int          period = 0;
@@ -64,24 +71,28 @@ module offset_search #(
       .SETTLE_WORDS(SETTLE_WORDS),
       .COUNT_WORDS (COUNT_WORDS)
   ) calibration (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .start   (start),
-      .abort   (1'b0),
-      .rx_valid(1'b1),
-      .rx_upper(rx_upper),
-      .rx_lower(rx_lower),
-      .cal     (cal),
-      .busy    (busy),
-      .finished(finished),
-      .trim_uck(trim_uck),
-      .trim_lck(trim_lck),
-      .trim_ucb(trim_ucb),
-      .trim_lcb(trim_lcb),
-      .failed  (failed)
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .start    (start),
+      .abort    (1'b0),
+      .rx_valid (1'b1),
+      .rx_upper (rx_upper),
+      .rx_lower (rx_lower),
+      .cal      (cal),
+      .busy     (busy),
+      .finished (finished),
+      .trim_uck (trim_uck),
+      .trim_lck (trim_lck),
+      .trim_ucb (trim_ucb),
+      .trim_lcb (trim_lcb),
+      .lines_uck(lines_uck),
+      .lines_lck(lines_lck),
+      .lines_ucb(lines_ucb),
+      .lines_lcb(lines_lcb),
+      .failed   (failed)
   );
 
-  assign drive = {done, trim_lcb, trim_ucb, trim_lck, trim_uck, cal};
+  assign control = {done, cal};
 
   // RESULT
   // The codes go to a file in the run folder, because the simulator keeps no output of its own.

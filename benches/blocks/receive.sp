@@ -40,10 +40,10 @@ rrx rx_src rx 50
 cw_rx rx 0 {cwire*cspread}
 
 * SLICERS, TRIM AT ZERO
-xs_eu rx vrefh ck 0 0 0 0 0 0 0 s_eu r_eu vdd 0 slicer_upper
-xs_el rx vrefl ck 0 0 0 0 0 0 0 s_el r_el vdd 0 slicer_lower
-xs_ou rx vrefh ckb 0 0 0 0 0 0 0 s_ou r_ou vdd 0 slicer_upper
-xs_ol rx vrefl ckb 0 0 0 0 0 0 0 s_ol r_ol vdd 0 slicer_lower
+xs_eu rx vrefh ck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s_eu r_eu vdd 0 slicer_upper
+xs_el rx vrefl ck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s_el r_el vdd 0 slicer_lower
+xs_ou rx vrefh ckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s_ou r_ou vdd 0 slicer_upper
+xs_ol rx vrefl ckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s_ol r_ol vdd 0 slicer_lower
 cw_s_eu s_eu 0 {cwire*cspread}
 cw_r_eu r_eu 0 {cwire*cspread}
 cw_s_el s_el 0 {cwire*cspread}

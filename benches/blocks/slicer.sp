@@ -1,4 +1,4 @@
-slicer bench: zero-trim offset, trim range, clock to output, kickback and calibration short
+slicer bench: zero-trim offset, trim units and range, clock to output, kickback and calibration short
 
 * SOURCES
 vsup vdd 0 {vdd}
@@ -27,12 +27,29 @@ rpl sl rxl 50
 cpl rxl 0 {200f*cspread}
 
 * TRIM AND CALIBRATION
+* Lines 0 to 21 of each slicer: the sign, the coarse units and the fine units.
 vtu0 tu0 0 0
 vtu1 tu1 0 0
 vtu2 tu2 0 0
 vtu3 tu3 0 0
 vtu4 tu4 0 0
 vtu5 tu5 0 0
+vtu6 tu6 0 0
+vtu7 tu7 0 0
+vtu8 tu8 0 0
+vtu9 tu9 0 0
+vtu10 tu10 0 0
+vtu11 tu11 0 0
+vtu12 tu12 0 0
+vtu13 tu13 0 0
+vtu14 tu14 0 0
+vtu15 tu15 0 0
+vtu16 tu16 0 0
+vtu17 tu17 0 0
+vtu18 tu18 0 0
+vtu19 tu19 0 0
+vtu20 tu20 0 0
+vtu21 tu21 0 0
 vcalu calu 0 0
 vtl0 tl0 0 0
 vtl1 tl1 0 0
@@ -40,11 +57,29 @@ vtl2 tl2 0 0
 vtl3 tl3 0 0
 vtl4 tl4 0 0
 vtl5 tl5 0 0
+vtl6 tl6 0 0
+vtl7 tl7 0 0
+vtl8 tl8 0 0
+vtl9 tl9 0 0
+vtl10 tl10 0 0
+vtl11 tl11 0 0
+vtl12 tl12 0 0
+vtl13 tl13 0 0
+vtl14 tl14 0 0
+vtl15 tl15 0 0
+vtl16 tl16 0 0
+vtl17 tl17 0 0
+vtl18 tl18 0 0
+vtl19 tl19 0 0
+vtl20 tl20 0 0
+vtl21 tl21 0 0
 vcall call 0 0
 
 * SLICERS, EACH OUTPUT LOADED BY AN SR LATCH INPUT
-xu rxu vrefh ck tu0 tu1 tu2 tu3 tu4 tu5 calu outpu outnu vdd 0 slicer_upper
-xl rxl vrefl ck tl0 tl1 tl2 tl3 tl4 tl5 call outpl outnl vdd 0 slicer_lower
+xu rxu vrefh ck tu0 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tu16 tu17 tu18 tu19 tu20 tu21
++ calu outpu outnu vdd 0 slicer_upper
+xl rxl vrefl ck tl0 tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tl16 tl17 tl18 tl19 tl20 tl21
++ call outpl outnl vdd 0 slicer_lower
 cou outpu 0 {1f*cspread}
 cnu outnu 0 {1f*cspread}
 col outpl 0 {1f*cspread}
@@ -70,22 +105,63 @@ let vd = $vds
 let half = vd/2
 
 * OFFSET SEARCH, BOTH SLICERS AT ONCE, ONE DECISION PER RUN
-let codes = vector(5)
-let offu = vector(5)
-let offl = vector(5)
-let codes[0] = 0
-let codes[1] = 31
-let codes[2] = 63
-let codes[3] = 1
-let codes[4] = 33
+* Codes as sign, coarse count and fine count: zero, then on each sign one fine unit, every fine unit,
+* one coarse unit, nine coarse units with all fine units but one and with all of them, and every unit.
+* Nine coarse units and eight fine ones pass 90 mV on the steeper sign of either slicer at every corner.
+let nc = 13
+let nf = 8
+let nmid = 9
+let ncodes = 13
+let csign = 0*vector(ncodes)
+let ccoarse = 0*vector(ncodes)
+let cfine = 0*vector(ncodes)
+let ic = 2
+while ic < ncodes
+  let csign[ic] = 1
+  let ic = ic + 2
+end
+let cfine[1] = 1
+let cfine[2] = 1
+let cfine[3] = nf
+let cfine[4] = nf
+let ccoarse[5] = 1
+let ccoarse[6] = 1
+let ccoarse[7] = nmid
+let ccoarse[8] = nmid
+let cfine[7] = nf - 1
+let cfine[8] = nf - 1
+let ccoarse[9] = nmid
+let ccoarse[10] = nmid
+let cfine[9] = nf
+let cfine[10] = nf
+let ccoarse[11] = nc
+let ccoarse[12] = nc
+let cfine[11] = nf
+let cfine[12] = nf
+let offu = vector(ncodes)
+let offl = vector(ncodes)
 let ic = 0
-while ic < 5
+while ic < ncodes
   setplot const
-  let cd = codes[ic]
+  let sg = csign[ic]
+  let cc = ccoarse[ic]
+  let ff = cfine[ic]
   let b = 0
-  while b < 6
-    let bit = floor(cd/(2^b)) - 2*floor(cd/(2^(b+1)))
-    let lev = bit*vd
+  while b < 1 + nc + nf
+    let lev = 0
+    if b = 0
+      let lev = sg*vd
+    end
+    if b > 0
+      if b <= cc
+        let lev = vd
+      end
+    end
+    if b > nc
+      if b - nc <= ff
+        let lev = vd
+      end
+    end
     set levs = "$&lev"
     set bs = "$&b"
     alter vtu$bs dc = $levs
@@ -131,30 +207,73 @@ while ic < 5
   let offl[ic] = 1000*((lol + hil)/2 - rl)
   let ic = ic + 1
 end
+
+* Every code that a search can end on is one fine unit past its neighbour. The fine units are
+* largest either at zero code or, on a sign that steepens, at the far end of the range that a
+* search uses, here taken at nine coarse units, past 90 mV. Past that the steeper sign's units grow
+* further, to about 4 mV at the ends of the lower slicer's range at ss, where its threshold lies
+* outside the supply.
 let upper_offset_mv = offu[0]
 let lower_offset_mv = offl[0]
-let upper_trim_range_pos_mv = offu[1] - offu[0]
-let upper_trim_range_neg_mv = offu[2] - offu[0]
-let lower_trim_range_pos_mv = offl[1] - offl[0]
-let lower_trim_range_neg_mv = offl[2] - offl[0]
-let upper_trim_lsb_mv = (offu[1] - offu[2])/62
-let lower_trim_lsb_mv = (offl[1] - offl[2])/62
-let upper_trim_step1_pos_mv = offu[3] - offu[0]
-let upper_trim_step1_neg_mv = offu[4] - offu[0]
-let lower_trim_step1_pos_mv = offl[3] - offl[0]
-let lower_trim_step1_neg_mv = offl[4] - offl[0]
+let upper_fine_step_pos_mv = offu[1] - offu[0]
+let upper_fine_step_neg_mv = offu[2] - offu[0]
+let upper_fine_mid_step_pos_mv = offu[9] - offu[7]
+let upper_fine_mid_step_neg_mv = offu[10] - offu[8]
+let lower_fine_step_pos_mv = offl[1] - offl[0]
+let lower_fine_step_neg_mv = offl[2] - offl[0]
+let lower_fine_mid_step_pos_mv = offl[9] - offl[7]
+let lower_fine_mid_step_neg_mv = offl[10] - offl[8]
+let upper_fine_step_max_mv = max(max(abs(upper_fine_step_pos_mv), abs(upper_fine_step_neg_mv)), max(abs(upper_fine_mid_step_pos_mv), abs(upper_fine_mid_step_neg_mv)))
+let lower_fine_step_max_mv = max(max(abs(lower_fine_step_pos_mv), abs(lower_fine_step_neg_mv)), max(abs(lower_fine_mid_step_pos_mv), abs(lower_fine_mid_step_neg_mv)))
+let upper_coarse_step_pos_mv = offu[5] - offu[0]
+let upper_coarse_step_neg_mv = offu[6] - offu[0]
+let lower_coarse_step_pos_mv = offl[5] - offl[0]
+let lower_coarse_step_neg_mv = offl[6] - offl[0]
+let upper_fine_range_pos_mv = offu[3] - offu[0]
+let upper_fine_range_neg_mv = offu[4] - offu[0]
+let lower_fine_range_pos_mv = offl[3] - offl[0]
+let lower_fine_range_neg_mv = offl[4] - offl[0]
+* the fine bank's range over the first coarse step, the largest, on the sign where it is least
+let upper_fine_cover = min(upper_fine_range_pos_mv/upper_coarse_step_pos_mv, upper_fine_range_neg_mv/upper_coarse_step_neg_mv)
+let lower_fine_cover = min(lower_fine_range_pos_mv/lower_coarse_step_pos_mv, lower_fine_range_neg_mv/lower_coarse_step_neg_mv)
+let upper_mid_pos_mv = offu[9] - offu[0]
+let upper_mid_neg_mv = offu[10] - offu[0]
+let lower_mid_pos_mv = offl[9] - offl[0]
+let lower_mid_neg_mv = offl[10] - offl[0]
+let upper_trim_range_pos_mv = offu[11] - offu[0]
+let upper_trim_range_neg_mv = offu[12] - offu[0]
+let lower_trim_range_pos_mv = offl[11] - offl[0]
+let lower_trim_range_neg_mv = offl[12] - offl[0]
 echo "upper_offset_mv = $&upper_offset_mv"
-echo "upper_trim_step1_pos_mv = $&upper_trim_step1_pos_mv"
-echo "upper_trim_step1_neg_mv = $&upper_trim_step1_neg_mv"
-echo "lower_trim_step1_pos_mv = $&lower_trim_step1_pos_mv"
-echo "lower_trim_step1_neg_mv = $&lower_trim_step1_neg_mv"
 echo "lower_offset_mv = $&lower_offset_mv"
+echo "upper_fine_step_pos_mv = $&upper_fine_step_pos_mv"
+echo "upper_fine_step_neg_mv = $&upper_fine_step_neg_mv"
+echo "upper_fine_mid_step_pos_mv = $&upper_fine_mid_step_pos_mv"
+echo "upper_fine_mid_step_neg_mv = $&upper_fine_mid_step_neg_mv"
+echo "upper_fine_step_max_mv = $&upper_fine_step_max_mv"
+echo "lower_fine_step_pos_mv = $&lower_fine_step_pos_mv"
+echo "lower_fine_step_neg_mv = $&lower_fine_step_neg_mv"
+echo "lower_fine_mid_step_pos_mv = $&lower_fine_mid_step_pos_mv"
+echo "lower_fine_mid_step_neg_mv = $&lower_fine_mid_step_neg_mv"
+echo "lower_fine_step_max_mv = $&lower_fine_step_max_mv"
+echo "upper_coarse_step_pos_mv = $&upper_coarse_step_pos_mv"
+echo "upper_coarse_step_neg_mv = $&upper_coarse_step_neg_mv"
+echo "lower_coarse_step_pos_mv = $&lower_coarse_step_pos_mv"
+echo "lower_coarse_step_neg_mv = $&lower_coarse_step_neg_mv"
+echo "upper_fine_range_pos_mv = $&upper_fine_range_pos_mv"
+echo "upper_fine_range_neg_mv = $&upper_fine_range_neg_mv"
+echo "lower_fine_range_pos_mv = $&lower_fine_range_pos_mv"
+echo "lower_fine_range_neg_mv = $&lower_fine_range_neg_mv"
+echo "upper_fine_cover = $&upper_fine_cover"
+echo "lower_fine_cover = $&lower_fine_cover"
+echo "upper_mid_pos_mv = $&upper_mid_pos_mv"
+echo "upper_mid_neg_mv = $&upper_mid_neg_mv"
+echo "lower_mid_pos_mv = $&lower_mid_pos_mv"
+echo "lower_mid_neg_mv = $&lower_mid_neg_mv"
 echo "upper_trim_range_pos_mv = $&upper_trim_range_pos_mv"
 echo "upper_trim_range_neg_mv = $&upper_trim_range_neg_mv"
 echo "lower_trim_range_pos_mv = $&lower_trim_range_pos_mv"
 echo "lower_trim_range_neg_mv = $&lower_trim_range_neg_mv"
-echo "upper_trim_lsb_mv = $&upper_trim_lsb_mv"
-echo "lower_trim_lsb_mv = $&lower_trim_lsb_mv"
 
 * CALIBRATION SHORT, PAD 150 MV ABOVE THE REFERENCE
 * With cal set the decision follows the trim alone: full positive trim gives outn,
@@ -169,14 +288,16 @@ alter vlu dc = $pus
 alter vll dc = $pls
 let calu_ok = 1
 let call_ok = 1
-let ic = 1
-while ic < 3
+let ic = 11
+while ic < 13
   setplot const
-  let cd = codes[ic]
+  let sg = csign[ic]
   let b = 0
-  while b < 6
-    let bit = floor(cd/(2^b)) - 2*floor(cd/(2^(b+1)))
-    let lev = bit*vd
+  while b < 1 + nc + nf
+    let lev = vd
+    if b = 0
+      let lev = sg*vd
+    end
     set levs = "$&lev"
     set bs = "$&b"
     alter vtu$bs dc = $levs
@@ -193,7 +314,7 @@ while ic < 3
   setplot const
   let du = $dus
   let dl = $dls
-  let want = 2*ic - 3
+  let want = 2*ic - 23
   if du*want < 0.3
     let calu_ok = 0
   end
@@ -211,7 +332,7 @@ alter vcall dc = 0
 
 * CLOCKED RUN AT ZERO TRIM, INPUT STEPS AROUND EACH SLICER'S OWN THRESHOLD
 let b = 0
-while b < 6
+while b < 1 + nc + nf
   set bs = "$&b"
   alter vtu$bs dc = 0
   alter vtl$bs dc = 0

@@ -47,7 +47,7 @@ module bringup_tb;
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
   logic        zq_step, zq_swap, zq_clk, zq_cmp, cal, div_reset;
-  logic [ 5:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
 
   slice_logic dut (
@@ -159,7 +159,7 @@ module bringup_tb;
         fail($sformatf("enables %0d/%0d/%0d at swing code %0d tap %0d", seg_en, tap_en, pt_en,
                        dut.swing_code, dut.tap));
       if (zq_pu < 29 || zq_pd < 29) fail($sformatf("ZQ codes %0d/%0d below 29", zq_pu, zq_pd));
-      if (trim_uck == 6'd32 || trim_lck == 6'd32 || trim_ucb == 6'd32 || trim_lcb == 6'd32)
+      if (trim_uck == 22'd1 || trim_lck == 22'd1 || trim_ucb == 22'd1 || trim_lcb == 22'd1)
         fail("trim of negative zero");
     end
   end
@@ -218,10 +218,6 @@ module bringup_tb;
   endfunction
 
   // REPORT
-  function automatic int signed_trim(logic [5:0] code);
-    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
-  endfunction
-
   string failure_names [15] = '{"zq_pull_up", "zq_pull_down", "trim_uck", "trim_lck", "trim_ucb",
                                 "trim_lcb", "zq_timeout", "offset_timeout", "delay_timeout",
                                 "threshold_timeout", "receive_timeout", "lock_failure",
@@ -252,10 +248,10 @@ module bringup_tb;
     $display("delay_code = %0d", receive[6:0]);
     $display("code_h = %0d", receive[14:8]);
     $display("code_l = %0d", receive[22:16]);
-    $display("trim_uck = %0d", signed_trim(trims[5:0]));
-    $display("trim_lck = %0d", signed_trim(trims[13:8]));
-    $display("trim_ucb = %0d", signed_trim(trims[21:16]));
-    $display("trim_lcb = %0d", signed_trim(trims[29:24]));
+    $display("trim_uck = %0d", trims[7:0]);
+    $display("trim_lck = %0d", trims[15:8]);
+    $display("trim_ucb = %0d", trims[23:16]);
+    $display("trim_lcb = %0d", trims[31:24]);
 
     // one record per scanned code; heights only where the thresholds were swept
     for (int k = 1; k <= 8; k++) begin

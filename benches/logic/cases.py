@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import pam3
+from lane import codes as lane_codes, pam3
 
 UI_PS = 125.0
 PERIOD = 254                    # PRBS7 symbols through 3b/2s
@@ -23,7 +23,8 @@ HEIGHT_MIN_STEPS = 35
 WIDTH_NUMERATOR = 12
 WIDTH_DENOMINATOR = 25
 ZQ_START, ZQ_LOW, ZQ_HIGH = 64, 29, 127
-TRIM_LIMIT = 31
+COARSE_UNITS, FINE_UNITS = lane_codes.COARSE_UNITS, lane_codes.FINE_UNITS
+TRIM_ROWS = 2 * (COARSE_UNITS + 1) * (FINE_UNITS + 1)
 
 
 class CaseError(Exception):
@@ -102,6 +103,7 @@ class Slice:
     upper_resolve_ps: float = 40.0
     lower_resolve_ps: float = 50.0
     switch_overlap_ps: float = 60.0
+    trim_reach_mv: float = None             # compressed trim tables that end near this offset
 
     # Each table is rounded as it is written, so the expectation sees the numbers the model reads.
     def legs(self):
@@ -122,9 +124,25 @@ class Slice:
 
     @staticmethod
     def trims():
-        """Offsets per 6-bit trim code: 4 mV a step, so calibration leaves 0.1 mV on each type."""
-        signed = np.array([code if code < 32 else -(code - 32) for code in range(64)])
+        """Offsets per row of the trim table: 16 mV a coarse unit and 4 mV a fine one, so calibration
+        leaves 0.1 mV on each type."""
+        units = np.array([4 * coarse + fine for _, coarse, fine in trim_rows()], dtype=float)
+        signed = np.where([negative for negative, _, _ in trim_rows()], -units, units)
         return np.round(4.0 * signed + 3.9, 3), np.round(4.0 * signed - 3.9, 3)
+
+    def trim_tables(self):
+        """The uniform tables, or with trim_reach_mv tables whose steps shrink towards the ends of
+        the range like the transistors', steeper on the upper type's positive sign and the lower
+        type's negative one, and each with a zero-code offset of its own."""
+        if self.trim_reach_mv is None:
+            return self.trims()
+        units = np.array([4 * coarse + fine for _, coarse, fine in trim_rows()], dtype=float)
+        negative = np.array([negative for negative, _, _ in trim_rows()])
+        reach = np.where(negative, self.trim_reach_mv, 1.3 * self.trim_reach_mv)
+        upper = np.where(negative, -1.0, 1.0) * reach * np.tanh(2.6 * units / reach) + 1.7
+        reach = np.where(negative, 1.3 * self.trim_reach_mv, self.trim_reach_mv)
+        lower = np.where(negative, -1.0, 1.0) * reach * np.tanh(2.6 * units / reach) - 2.3
+        return np.round(upper, 3), np.round(lower, 3)
 
     def samples(self):
         return np.round(np.asarray(self.pulse, dtype=float) * VDD_V, 9)
@@ -145,7 +163,7 @@ class Slice:
         table(folder / "legs.txt", *self.legs(), places=4)
         table(folder / "ladder.txt", *self.ladder(), places=9)
         table(folder / "strobe.txt", *self.strobe(), places=6)
-        upper, lower = self.trims()
+        upper, lower = self.trim_tables()
         table(folder / "trim_upper.txt", upper, places=3)
         table(folder / "trim_lower.txt", lower, places=3)
         wave(folder / "pulse.txt", self.samples())
@@ -239,24 +257,46 @@ def zq_calibration(legs, rzq_ohm, offset_mv, mean=geometric_code):
 
 
 # OFFSET CALIBRATION
+# The model's trim table has a row for each sign, coarse count and fine count, in that order.
+def trim_rows():
+    return [(negative, coarse, fine) for negative in (False, True) for coarse in range(COARSE_UNITS + 1)
+            for fine in range(FINE_UNITS + 1)]
+
+
+def trim_row(code):
+    negative, coarse, fine = lane_codes.trim_parts(code)
+    return ((COARSE_UNITS + 1 if negative else 0) + coarse) * (FINE_UNITS + 1) + fine
+
+
 # The model decides alike on every cal cycle, so each count is all or nothing and the two trims
-# around a change are always equally far from half; the logic then keeps the changed one.
-def trim_search(offsets_mv):
-    def negative(trim):
-        return offsets_mv[trim if trim >= 0 else 32 - trim] < 0
+# around a change are always equally far from half; the logic then keeps the changed one. The
+# coarse units step until the decision changes, and the fine units from one coarse unit below.
+def trim_search(offsets_mv, added_mv=0.0):
+    """The trim register code that the logic reaches and whether it ran out of range."""
+    def high(negative, coarse, fine):
+        if not negative or coarse or fine:
+            code = lane_codes.trim_code(negative, coarse, fine)
+        else:
+            code = 0
+        return offsets_mv[trim_row(code)] + added_mv < 0
 
-    rising = negative(0)
-    trim = 1 if rising else -1
-    while True:
-        if negative(trim) != rising:
-            return trim, False
-        if abs(trim) == TRIM_LIMIT:
-            return trim, True
-        trim += 1 if rising else -1
+    rising = high(False, 0, 0)
+    negative = not rising
+    coarse = 1
+    while high(negative, coarse, 0) == rising and coarse < COARSE_UNITS:
+        coarse += 1
+    if high(negative, coarse, 0) != rising:
+        coarse -= 1
+    for fine in range(1, FINE_UNITS + 1):
+        if high(negative, coarse, fine) != rising:
+            return lane_codes.trim_code(negative, coarse, fine), False
+    if coarse == COARSE_UNITS:
+        return lane_codes.trim_code(negative, coarse, FINE_UNITS), True
+    return lane_codes.trim_code(negative, coarse + 1, 0), False
 
 
-def trim_offset(offsets_mv, trim):
-    return offsets_mv[trim if trim >= 0 else 32 - trim]
+def trim_offset(offsets_mv, code):
+    return offsets_mv[trim_row(code)]
 
 
 # DRIVER
@@ -552,23 +592,27 @@ class Calibration:
     impedance: Impedance
     trims: dict
     eyes: Eyes
+    residuals: dict = None                  # mV, each slicer's offset at its trim
 
 
-def calibrate(slice_, rzq_ohm=None, zq_offset_mv=None):
-    """The ZQ codes and trims that calibration must reach, and the eyes that follow from them."""
+def calibrate(slice_, rzq_ohm=None, zq_offset_mv=None, slicer_offsets_mv=None):
+    """The ZQ codes and trims that calibration must reach, and the eyes that follow from them.
+
+    slicer_offsets_mv: each slicer's own offset on top of its type's table, {name: mV}."""
     legs = slice_.legs()
     impedance = zq_calibration(legs, slice_.rzq_ohm if rzq_ohm is None else rzq_ohm,
                                slice_.zq_offset_mv if zq_offset_mv is None else zq_offset_mv)
-    upper_table, lower_table = slice_.trims()
-    trims = {}
+    upper_table, lower_table = slice_.trim_tables()
+    added = slicer_offsets_mv or {}
+    trims, residuals = {}, {}
     for name, offsets in (("uck", upper_table), ("lck", lower_table), ("ucb", upper_table), ("lcb", lower_table)):
-        trim, failed = trim_search(offsets)
+        trim, failed = trim_search(offsets, added.get(name, 0.0))
         if failed:
             raise CaseError(f"the trim table leaves slicer {name} at its end")
         trims[name] = trim
-    eyes = Eyes(slice_, impedance.pull_up, impedance.pull_down, trim_offset(upper_table, trims["uck"]),
-                trim_offset(lower_table, trims["lck"]))
-    return Calibration(impedance, trims, eyes)
+        residuals[name] = trim_offset(offsets, trim) + added.get(name, 0.0)
+    eyes = Eyes(slice_, impedance.pull_up, impedance.pull_down, residuals["uck"], residuals["lck"])
+    return Calibration(impedance, trims, eyes, residuals)
 
 
 @dataclass

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,6 +20,9 @@ FIFO_DEPTH = 8
 CENTRE_TOLERANCE = 0.25         # loaded code from the middle of its open run, over the run's length
 RECORD_SLACK_CODES = 4          # delay codes
 MISMATCH_LIMIT = 0.02
+# Four slicers with offsets of their own on compressed trim tables; each must end within one fine
+# unit of its table at the start of the range, where the units are largest.
+SLICER_OFFSETS_MV = {"uck": 41.3, "lck": -57.8, "ucb": -23.6, "lcb": 12.9}
 USER_WORDS = 300
 SIMULATIONS = 2                 # at a time
 TAP_ZERO = ("+ffe_tap=0", "+ffe_tap_retry=0")
@@ -40,6 +43,7 @@ class Run:
     plusargs: tuple = ()
     rzq_ohm: float = None           # knobs, for the expectation
     zq_offset_mv: float = None
+    slicer_offsets_mv: dict = None
     ffe_tap: int = 3
     ffe_tap_retry: int = 2
 
@@ -75,6 +79,9 @@ def runs():
         tap_zero("start_narrow", cases.Slice(cases.staircase(0.985, edge_ps=105.0))),
         Run("second_pass", cases.Slice(cases.tailed(-0.09, 0.05, slow_ps=400.0))),
         tap_zero("inner", cases.Slice(cases.flat_tail(0.665, 13))),
+        tap_zero("trim_mismatch", replace(clean(), trim_reach_mv=110.0),
+                 *(f"+slicer_offset_mv_{name}={mv}" for name, mv in SLICER_OFFSETS_MV.items()),
+                 slicer_offsets_mv=SLICER_OFFSETS_MV),
     ]
 
 
@@ -84,12 +91,12 @@ PLACED = {"half_period": 63, "start_wide": 0, "start_narrow": 0}
 
 
 def prepare(run, folder):
-    run.calibration = cases.calibrate(run.slice, run.rzq_ohm, run.zq_offset_mv)
+    run.calibration = cases.calibrate(run.slice, run.rzq_ohm, run.zq_offset_mv, run.slicer_offsets_mv)
     run.selection = cases.select(run.calibration.eyes, run.ffe_tap, run.ffe_tap_retry)
     if run.name in PLACED:
         run.slice = cases.placed(run.slice, run.selection.code, run.selection.tap, PLACED[run.name],
                                  run.calibration)
-        run.calibration = cases.calibrate(run.slice, run.rzq_ohm, run.zq_offset_mv)
+        run.calibration = cases.calibrate(run.slice, run.rzq_ohm, run.zq_offset_mv, run.slicer_offsets_mv)
         run.selection = cases.select(run.calibration.eyes, run.ffe_tap, run.ffe_tap_retry)
     run.slice.write(folder)
 
@@ -266,6 +273,29 @@ def check_start_inside(run, runs_by_name):
     return problems
 
 
+def check_trim_mismatch(run, runs_by_name):
+    """Each slicer's residual after trim, from the trims that the logic reports, against the fine
+    unit of its table at zero code."""
+    problems = finished(run)
+    if run.timed_out:
+        return problems
+    f = run.figures
+    bits = [f"trim_{name}" for name in SLICER_OFFSETS_MV if f[f"status_trim_{name}"]]
+    if bits:
+        problems.append(f"failure bits {', '.join(bits)}")
+    upper, lower = run.slice.trim_tables()
+    for name, table in (("uck", upper), ("lck", lower), ("ucb", upper), ("lcb", lower)):
+        fine_unit = abs(cases.trim_offset(table, 1) - cases.trim_offset(table, 0))
+        try:
+            residual = cases.trim_offset(table, f[f"trim_{name}"]) + run.slicer_offsets_mv[name]
+        except (cases.lane_codes.CodeError, IndexError):
+            problems.append(f"{name}: the logic reports trim code {f[f'trim_{name}']}")
+            continue
+        if abs(residual) > fine_unit:
+            problems.append(f"{name}: {residual:.2f} mV after trim, more than the {fine_unit:.2f} mV fine unit")
+    return problems
+
+
 def check_records(run, runs_by_name):
     return [problem for case in runs_by_name.values() for problem in plausible_records(case)]
 
@@ -306,6 +336,7 @@ CASES = {
     "start_inside_eye": ("start_wide", check_start_inside),
     "second_pass": ("second_pass", check_second_pass),
     "inner_thresholds": ("inner", check_inner),
+    "trim_mismatch": ("trim_mismatch", check_trim_mismatch),
     "eye_records": ("normal", check_records),
 }
 

@@ -43,7 +43,7 @@ module reset_tb;
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
   logic        zq_step, zq_swap, zq_clk, cal, div_reset;
-  logic [ 5:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        zq_cmp = 0, ck2_i = 0, ck2_q = 0;
   logic [ 7:0] demux = 8'b1011_0010;
 

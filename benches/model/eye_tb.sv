@@ -17,7 +17,7 @@ module eye_tb;
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd,
     .zq_step(1'b0), .zq_swap(1'b0), .zq_clk(1'b0), .zq_cmp, .dly(7'd64), .code_h, .code_l,
-    .trim_uck(6'd0), .trim_lck(6'd0), .trim_ucb(6'd0), .trim_lcb(6'd0), .cal(1'b0), .div_reset,
+    .trim_uck(22'd0), .trim_lck(22'd0), .trim_ucb(22'd0), .trim_lcb(22'd0), .cal(1'b0), .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
   // STIMULUS FILE

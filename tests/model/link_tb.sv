@@ -9,7 +9,7 @@ module link_tb;
   logic [3:0] seg_en, pt_en;
   logic [1:0] tap_en;
   logic [6:0] zq_pu = 64, zq_pd = 64, dly = 64, code_h = 59, code_l = 68;
-  logic [5:0] trim = 0;
+  logic [21:0] trim = 0;
   logic div_reset = 1;
   logic zq_cmp, ck2_i, ck2_q;
   logic q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1;

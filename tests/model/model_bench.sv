@@ -9,7 +9,7 @@ module model_bench;
   logic [3:0] seg_en = 0, pt_en = 0;
   logic [1:0] tap_en = 0;
   logic [6:0] zq_pu = 64, zq_pd = 64, dly = 64, code_h = 64, code_l = 64;
-  logic [5:0] trim_uck = 0, trim_lck = 0, trim_ucb = 0, trim_lcb = 0;
+  logic [21:0] trim_uck = 0, trim_lck = 0, trim_ucb = 0, trim_lcb = 0;
   logic zq_step = 0, zq_swap = 0, zq_clk = 0, cal = 0, div_reset = 1;
   logic zq_cmp, ck2_i, ck2_q;
   logic q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1;

@@ -4,7 +4,8 @@ module slicer_tb;
 
   model_bench bench ();
 
-  // Upper slicers have 3 mV + 4 mV per signed trim step, lower ones -5 mV + 6 mV per step.
+  // Upper slicers have 3 mV + 4 mV per signed fine unit, lower ones -5 mV + 6 mV per unit, and a
+  // coarse unit is four fine ones.
   // With every symbol at 0 and equal legs the slicer input sits at 0.35 V.
   int failures = 0;
   bit knob;
@@ -16,8 +17,12 @@ module slicer_tb;
     end
   endtask
 
-  function automatic logic [5:0] trim(int signed_code);
-    return signed_code < 0 ? 6'(32 - signed_code) : 6'(signed_code);
+  // The sign line and as many fine unit lines as the signed count, each set line in turn.
+  function automatic logic [21:0] trim(int signed_count);
+    logic [21:0] lines = '0;
+    lines[0] = signed_count < 0;
+    for (int i = 0; i < (signed_count < 0 ? -signed_count : signed_count); i++) lines[14 + i] = 1'b1;
+    return lines;
   endfunction
 
   task automatic decisions(string what, int uck, int lck, int ucb, int lcb, logic [3:0] want);

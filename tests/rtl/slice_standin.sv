@@ -18,10 +18,10 @@ module slice_standin (
     input  logic [6:0] dly,       // coarse bits in Gray code
     input  logic [6:0] code_h,
     input  logic [6:0] code_l,
-    input  logic [5:0] trim_uck,
-    input  logic [5:0] trim_lck,
-    input  logic [5:0] trim_ucb,
-    input  logic [5:0] trim_lcb,
+    input  logic [21:0] trim_uck,  // unit lines: fine, coarse, sign
+    input  logic [21:0] trim_lck,
+    input  logic [21:0] trim_ucb,
+    input  logic [21:0] trim_lcb,
     input  logic       cal,
     input  logic       div_reset,
     output logic       q_uck0,
@@ -122,10 +122,14 @@ module slice_standin (
     real position, phase, width;
     int  n, k, t, value, low, high, code;
     real offset, trim_mv;
-    logic [5:0] trim;
+    logic [21:0] trim;
     if (cal) begin
+      // 16 mV a coarse unit and 4 mV a fine one
       trim = (slicer == 0) ? trim_uck : (slicer == 1) ? trim_lck : (slicer == 2) ? trim_ucb : trim_lcb;
-      trim_mv = 4.0 * (trim[5] ? -1.0 : 1.0) * real'(trim[4:0]);
+      trim_mv = 0.0;
+      for (int i = 1; i <= 13; i++) trim_mv += 16.0 * real'(trim[i]);
+      for (int i = 14; i <= 21; i++) trim_mv += 4.0 * real'(trim[i]);
+      if (trim[0]) trim_mv = -trim_mv;
       seed = next_draw(seed);
       offset = offset_mv[slicer] + trim_mv + noise_mv * real'(seed % 10000) / 10000.0;
       return offset < 0.0;

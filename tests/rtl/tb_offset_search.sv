@@ -3,30 +3,40 @@
 module tb_offset_search;
 
   logic [7:0]  sense = 8'd0;
-  logic [25:0] drive;
+  logic [1:0]  control;
+  logic [21:0] lines[4];
 
   offset_search search (
-      .sense(sense),
-      .drive(drive)
+      .sense    (sense),
+      .control  (control),
+      .lines_uck(lines[0]),
+      .lines_lck(lines[1]),
+      .lines_ucb(lines[2]),
+      .lines_lcb(lines[3])
   );
 
   // SLICERS
-  // Decision 1 when the reference, as input in cal, lies above offset + 4 mV * trim.
+  // Decision 1 when the reference, as input in cal, lies above offset + trim, with 12 mV a coarse
+  // unit and 3 mV a fine unit, counted from the unit lines.
   real offset_mv[4] = '{-13.3, 7.2, 21.6, -3.1};
 
-  function automatic int signed_trim(input logic [5:0] code);
-    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  function automatic real trim_mv(input logic [21:0] unit_lines);
+    real total;
+    total = 0.0;
+    for (int i = 1; i <= 13; i++) total += 12.0 * real'(unit_lines[i]);
+    for (int i = 14; i <= 21; i++) total += 3.0 * real'(unit_lines[i]);
+    return unit_lines[0] ? -total : total;
   endfunction
 
   function automatic logic slicer(input int n);
-    return 0.0 > offset_mv[n] + 4.0 * signed_trim(drive[6*n+1 +: 6]);
+    return 0.0 > offset_mv[n] + trim_mv(lines[n]);
   endfunction
 
   // CLOCK PERIODS
   // tick and tock after the ckb read strobe, then the ck slicers decide before the ck read
   // strobe, the ckb slicers before the ckb one.
   initial begin
-    for (int p = 0; p < 400 && !drive[25]; p++) begin
+    for (int p = 0; p < 400 && !control[1]; p++) begin
       #20 sense[6] = 1'b1;
       #20 sense[7] = 1'b1;
       sense[2] = slicer(0);
@@ -41,7 +51,7 @@ module tb_offset_search;
       #50 sense[1] = 1'b0;
       #50;
     end
-    if (!drive[25]) $display("FAIL the search did not finish");
+    if (!control[1]) $display("FAIL the search did not finish");
     $finish;
   end
 

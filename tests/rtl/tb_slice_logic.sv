@@ -37,7 +37,7 @@ module tb_slice_logic #(
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
   logic        zq_step, zq_swap, zq_clk, zq_cmp, cal, div_reset;
-  logic [ 5:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
+  logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
 
   slice_logic #(
@@ -356,10 +356,6 @@ module tb_slice_logic #(
   // RESULTS
   int status, selection, receive, trims, zq, words, state;
 
-  function automatic int signed_trim(input logic [5:0] code);
-    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
-  endfunction
-
   function automatic int ones(input int value);
     int total = 0;
     for (int i = 0; i < 32; i++) total += (value >> i) & 1;
@@ -390,10 +386,10 @@ module tb_slice_logic #(
     $display("delay_code = %0d", receive & 127);
     $display("code_h = %0d", (receive >> 8) & 127);
     $display("code_l = %0d", (receive >> 16) & 127);
-    $display("trim_uck = %0d", signed_trim(6'(trims)));
-    $display("trim_lck = %0d", signed_trim(6'(trims >> 8)));
-    $display("trim_ucb = %0d", signed_trim(6'(trims >> 16)));
-    $display("trim_lcb = %0d", signed_trim(6'(trims >> 24)));
+    $display("trim_uck = %0d", trims & 255);
+    $display("trim_lck = %0d", (trims >> 8) & 255);
+    $display("trim_ucb = %0d", (trims >> 16) & 255);
+    $display("trim_lcb = %0d", (trims >> 24) & 255);
     for (int k = 1; k <= 8; k++) begin
       int eye, width;
       read_register(8'(8'h40 + 8 * (k - 1)));

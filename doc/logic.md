@@ -13,7 +13,7 @@ The logic of julswingslice runs on the 500 MHz word clock (`clk_word`) and holds
 | `pam3_map`, `pam3_demap` | none | 3 bits to a symbol pair and back, the unused pair and the no-symbol pattern flagged |
 | `prbs` | `clk_word` | PRBS7 and PRBS15 word generator and the checker with its alignment search |
 | `zq_calibration` | `clk_word` | pull-up and pull-down searches, each with the comparator both ways round |
-| `offset_calibration` | `clk_word` | signed trim search of the four slicers with `cal` set |
+| `offset_calibration` | `clk_word` | coarse then fine trim search of the four slicers with `cal` set, and their registered unit lines |
 | `sequencer` | `clk_word` | bring-up, scan, selection, user alignment, error map, time-outs and status |
 | `edge_tracker` | `clk_word` | open runs and the period between like edges along one sweep, three instances in the sequencer |
 | `swing_decoder` | none | `seg_en`, `tap_en` and `pt_en` from the swing code and the tap |
@@ -123,7 +123,19 @@ We align on the sent stream rather than seeding from the received data for three
 
 ## Offset calibration
 
-With `cal` set each slicer compares its reference with itself. All four slicers are trimmed at once from trim 0: each counts its own 128 decisions over 16 words after 8 settle words, and a majority of ones means a negative offset, so the trim rises, otherwise it falls. At the first change of the majority the trim of the two around the change whose count of ones lies nearer half is kept (the changed one on a tie). A slicer that reaches -31 or 31 without a change sets its status bit and keeps that end. Even symbols of a word come from the ck slicers and odd ones from the ckb slicers.
+With `cal` set each slicer compares its reference with itself. Each slicer's trim is a sign and two thermometer banks of equal units, 13 coarse and 8 fine, and a code is the sign, the number of coarse units and the number of fine units. All four slicers are trimmed at once from code 0: each counts its own 128 decisions over 16 words after 8 settle words, and a majority of ones means a negative offset, so the trim rises, otherwise it falls.
+
+- The coarse count steps by one unit until the majority changes. The search then goes back one coarse unit and steps the fine count from there.
+- At the first change of the majority in the fine bank, the code of the two around the change whose count of ones lies nearer half is kept (the changed one on a tie).
+- A slicer whose fine bank reaches 8 units without a change keeps the coarse code past the change, one coarse unit up with no fine unit.
+- A slicer that reaches 13 coarse and 8 fine units without a change sets its status bit and keeps that end.
+- A code of no unit is always positive.
+
+Even symbols of a word come from the ck slicers and odd ones from the ckb slicers. The block registers the unit lines of each code in the same step as the code, so the slicers take their units with no decoder of their own.
+
+| Port | Width | Lines |
+|---|---|---|
+| `trim_uck`, `trim_lck`, `trim_ucb`, `trim_lcb` | 22 | bit 0 the sign (set for a negative trim), bits 1 to 13 the coarse units, bits 14 to 21 the fine units, each bank filled from its lowest line |
 
 ## Time-outs and status
 
@@ -133,7 +145,7 @@ Every step has a time-out in words, and every failure has its own status bit. Th
 |---|---|---|
 | 0 | `zq_pull_up` | the pull-up search reached 29 or 127 without a change |
 | 1 | `zq_pull_down` | the pull-down search reached 29 or 127 without a change |
-| 2 to 5 | `trim_uck`, `trim_lck`, `trim_ucb`, `trim_lcb` | the slicer reached -31 or 31 without a change |
+| 2 to 5 | `trim_uck`, `trim_lck`, `trim_ucb`, `trim_lcb` | the slicer reached its last coarse and fine unit without a change |
 | 6 | `zq_timeout` | ZQ calibration not finished in 16384 words |
 | 7 | `offset_timeout` | offset calibration not finished in 8192 words |
 | 8 | `delay_timeout` | a delay sweep ran over 32768 words |
@@ -162,7 +174,7 @@ All registers are 32 bits on `clk_word`. Read data is valid the cycle after `reg
 | 0x14 | `selection` | RO | 0x00000001 | [3:0] swing code, [5:4] tap, [8] a code cleared (with `done`) |
 | 0x18 | `zq` | RO | 0x00004040 | [6:0] zq_pu, [14:8] zq_pd |
 | 0x1C | `receive` | RO | 0x00404040 | [6:0] delay code, [14:8] code_h, [22:16] code_l, [27:24] symbol slip of `rx_gearbox`, [31:28] word delay of the last alignment |
-| 0x20 | `trims` | RO | 0x00000000 | [5:0] trim_uck, [13:8] trim_lck, [21:16] trim_ucb, [29:24] trim_lcb, sign-magnitude (bit 5 set for negative) |
+| 0x20 | `trims` | RO | 0x00000000 | [7:0] trim_uck, [15:8] trim_lck, [23:16] trim_ucb, [31:24] trim_lcb, each with the sign in bit 7 (set for negative) and in bits 6:0 the coarse count times 9 plus the fine count |
 | 0x24 | `bring_up_words` | RO | 0x00000000 | [31:0] words from reset release to `done` |
 | 0x28 | `code_errors` | RO, write clears | 0x00000000 | [15:0] invalid pairs in user words, saturating |
 | 0x2C | `map_step` | RW | 0x00000404 | [6:0] delay step, [14:8] threshold step |
@@ -176,7 +188,7 @@ The bring-up time in microseconds is `bring_up_words` x 0.002. A code scanned in
 
 ## Assertions
 
-Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yosys skips them. A failed check prints a line with `ASSERTION`. They cover the delay moving more than one coarse tap or moving with the divider running, swing codes outside 1..8, ZQ codes below 29, trims beyond 31, unknown slice settings, FIFO occupancy over its depth and writes into a full FIFO, and the handshakes (a calibration or a measurement started while busy, finished outside its step, a map point popped out of turn).
+Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yosys skips them. A failed check prints a line with `ASSERTION`. They cover the delay moving more than one coarse tap or moving with the divider running, swing codes outside 1..8, ZQ codes below 29, trims beyond 13 coarse or 8 fine units, unit lines that differ from their code, unknown slice settings, FIFO occupancy over its depth and writes into a full FIFO, and the handshakes (a calibration or a measurement started while busy, finished outside its step, a map point popped out of turn).
 
 ## Results
 

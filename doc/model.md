@@ -11,7 +11,7 @@ Each block of the plan has its own file, and the top wires them:
 | `strobe_line.sv` | strobe receiver and delay line | ck and ckb edges from wck and the delay table, coarse-move rule |
 | `clock_divider.sv` | clock divider | master and slave latches, reset |
 | `reference_ladder.sv` | reference ladder | vrefh and vrefl per code |
-| `slicer.sv` | slicer_upper, slicer_lower | offset per trim code, sampling instant, time to the latch output |
+| `slicer.sv` | slicer_upper, slicer_lower | offset per trim sign, coarse count and fine count, sampling instant, time to the latch output |
 | `sr_latch.sv`, `demux.sv` | SR latch, demux | decision hold and the demux edges |
 | `zq_replica.sv` | ZQ replica | replica node and clocked comparator |
 | `model_files.sv` | | reading of the parameter folder |
@@ -84,7 +84,7 @@ An edge must come 0 to 500 ps after its slot. Edges are held in the order the dr
 
 A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part is taken at the ckb rising edge after `dly` changes, and the coarse part, which the pins carry in Gray code, at the ckb rising edge after that, because the line's Gray register holds it for a period. A fine move is always taken. A coarse move is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), otherwise the line stays on its tap and takes only the fine part. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
 
-Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
+Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The slicer counts the coarse and the fine unit lines that are set, as its units do, and takes the row of its sign and those counts. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
 
 The divider follows the circuit. The master is open while ck is high and takes ck2_i = !ck2_q && !reset, the slave is open while ck is low and takes ck2_q = ck2_i. A reset edge while ck is high therefore reaches ck2_i at once, and a release while ck is low shows at the next ck rising edge. The ck-slicer demuxes run on ck2_q and the ckb-slicer demuxes on ck2_i, and each demux takes q0 on its clock's rising edge and q1 on the falling edge.
 
@@ -121,7 +121,7 @@ The folder is given as `+params=DIR`. Files are plain text with decimal numbers,
 | `tx_timing.txt` (optional) | 32 lines `code half_a_ps half_b_ps tap_a_ps tap_b_ps`, the edge time after the slot |
 | `strobe.txt` | 128 lines `code t_ck_ps t_ckb_ps` from a wck edge, with t_ck < t_ckb < t_ck + 250 ps |
 | `ladder.txt` | 128 lines `code vrefh_v vrefl_v` |
-| `trim_upper.txt`, `trim_lower.txt` | 64 lines `trim offset_mv` |
+| `trim_upper.txt`, `trim_lower.txt` | 252 lines `row offset_mv`, row (14 sign + coarse) 9 + fine with sign 0 or 1, coarse 0 to 13 and fine 0 to 8 |
 
 A response may hold up to 16384 samples with its aperture pads. A victim step that runs past about 54 UI or a FEXT response longer than 62 UI stops the run, because the cache holds 64 symbols and a victim edge may come 4 UI after its slot.
 
