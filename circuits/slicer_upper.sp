@@ -60,101 +60,98 @@ Nmn_pb gb sign gs vss nmos_rvt l=20n nfin=8
 Nmp_pb gb sn gs vdd pmos_rvt l=20n nfin=8
 Nmn_ob gb sn vss vss nmos_rvt l=20n nfin=1
 
-* TRIM TAIL
-* The units take a clocked tail of their own, so that their current does not come out of the
-* pair's tail. On the pair's tail the trim compressed to about 60 mV of range.
-Nmn_trim_tail trim_tail clk vss vss nmos_rvt l=20n nfin=13 ; sets the range, against the fine unit at ff
-
 * COARSE UNITS
 * Each line switches one unit on each side at its drain, so every unit has its own switch and
 * drain node. Only the side whose gate follows its input draws current, and both sides carry
-* the same switch parasitics at every code.
-Nmn_ua_coarse0 da_coarse0 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse0 xn coarse0 da_coarse0 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse0 db_coarse0 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse0 xp coarse0 db_coarse0 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse1 da_coarse1 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse1 xn coarse1 da_coarse1 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse1 db_coarse1 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse1 xp coarse1 db_coarse1 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse2 da_coarse2 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse2 xn coarse2 da_coarse2 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse2 db_coarse2 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse2 xp coarse2 db_coarse2 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse3 da_coarse3 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse3 xn coarse3 da_coarse3 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse3 db_coarse3 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse3 xp coarse3 db_coarse3 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse4 da_coarse4 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse4 xn coarse4 da_coarse4 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse4 db_coarse4 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse4 xp coarse4 db_coarse4 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse5 da_coarse5 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse5 xn coarse5 da_coarse5 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse5 db_coarse5 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse5 xp coarse5 db_coarse5 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse6 da_coarse6 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse6 xn coarse6 da_coarse6 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse6 db_coarse6 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse6 xp coarse6 db_coarse6 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse7 da_coarse7 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse7 xn coarse7 da_coarse7 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse7 db_coarse7 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse7 xp coarse7 db_coarse7 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse8 da_coarse8 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse8 xn coarse8 da_coarse8 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse8 db_coarse8 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse8 xp coarse8 db_coarse8 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse9 da_coarse9 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse9 xn coarse9 da_coarse9 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse9 db_coarse9 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse9 xp coarse9 db_coarse9 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse10 da_coarse10 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse10 xn coarse10 da_coarse10 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse10 db_coarse10 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse10 xp coarse10 db_coarse10 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse11 da_coarse11 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse11 xn coarse11 da_coarse11 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse11 db_coarse11 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse11 xp coarse11 db_coarse11 vss nmos_rvt l=20n nfin=2
-Nmn_ua_coarse12 da_coarse12 ga trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wa_coarse12 xn coarse12 da_coarse12 vss nmos_rvt l=20n nfin=2
-Nmn_ub_coarse12 db_coarse12 gb trim_tail vss nmos_rvt l=20n nfin=4
-Nmn_wb_coarse12 xp coarse12 db_coarse12 vss nmos_rvt l=20n nfin=2
+* the same switch parasitics at every code. The units share the pair's tail, because units
+* on a tail of their own start each decision at full gate drive, and one 1-fin unit then
+* moved the clocked threshold by 18 mV.
+Nmn_ua_coarse0 da_coarse0 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse0 xn coarse0 da_coarse0 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse0 db_coarse0 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse0 xp coarse0 db_coarse0 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse1 da_coarse1 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse1 xn coarse1 da_coarse1 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse1 db_coarse1 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse1 xp coarse1 db_coarse1 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse2 da_coarse2 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse2 xn coarse2 da_coarse2 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse2 db_coarse2 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse2 xp coarse2 db_coarse2 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse3 da_coarse3 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse3 xn coarse3 da_coarse3 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse3 db_coarse3 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse3 xp coarse3 db_coarse3 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse4 da_coarse4 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse4 xn coarse4 da_coarse4 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse4 db_coarse4 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse4 xp coarse4 db_coarse4 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse5 da_coarse5 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse5 xn coarse5 da_coarse5 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse5 db_coarse5 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse5 xp coarse5 db_coarse5 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse6 da_coarse6 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse6 xn coarse6 da_coarse6 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse6 db_coarse6 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse6 xp coarse6 db_coarse6 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse7 da_coarse7 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse7 xn coarse7 da_coarse7 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse7 db_coarse7 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse7 xp coarse7 db_coarse7 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse8 da_coarse8 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse8 xn coarse8 da_coarse8 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse8 db_coarse8 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse8 xp coarse8 db_coarse8 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse9 da_coarse9 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse9 xn coarse9 da_coarse9 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse9 db_coarse9 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse9 xp coarse9 db_coarse9 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse10 da_coarse10 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse10 xn coarse10 da_coarse10 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse10 db_coarse10 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse10 xp coarse10 db_coarse10 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse11 da_coarse11 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse11 xn coarse11 da_coarse11 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse11 db_coarse11 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse11 xp coarse11 db_coarse11 vss nmos_rvt l=20n nfin=3
+Nmn_ua_coarse12 da_coarse12 ga tail vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse12 xn coarse12 da_coarse12 vss nmos_rvt l=20n nfin=3
+Nmn_ub_coarse12 db_coarse12 gb tail vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse12 xp coarse12 db_coarse12 vss nmos_rvt l=20n nfin=3
 
 * FINE UNITS
-* Eight fine units span more than a coarse step at every corner.
-Nmn_ua_fine0 da_fine0 ga trim_tail vss nmos_rvt l=20n nfin=1
+* Eight fine units span more than a coarse step.
+Nmn_ua_fine0 da_fine0 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine0 xn fine0 da_fine0 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine0 db_fine0 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine0 db_fine0 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine0 xp fine0 db_fine0 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine1 da_fine1 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine1 da_fine1 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine1 xn fine1 da_fine1 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine1 db_fine1 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine1 db_fine1 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine1 xp fine1 db_fine1 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine2 da_fine2 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine2 da_fine2 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine2 xn fine2 da_fine2 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine2 db_fine2 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine2 db_fine2 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine2 xp fine2 db_fine2 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine3 da_fine3 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine3 da_fine3 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine3 xn fine3 da_fine3 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine3 db_fine3 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine3 db_fine3 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine3 xp fine3 db_fine3 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine4 da_fine4 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine4 da_fine4 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine4 xn fine4 da_fine4 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine4 db_fine4 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine4 db_fine4 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine4 xp fine4 db_fine4 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine5 da_fine5 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine5 da_fine5 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine5 xn fine5 da_fine5 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine5 db_fine5 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine5 db_fine5 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine5 xp fine5 db_fine5 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine6 da_fine6 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine6 da_fine6 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine6 xn fine6 da_fine6 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine6 db_fine6 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine6 db_fine6 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine6 xp fine6 db_fine6 vss nmos_rvt l=20n nfin=1
-Nmn_ua_fine7 da_fine7 ga trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ua_fine7 da_fine7 ga tail vss nmos_rvt l=20n nfin=1
 Nmn_wa_fine7 xn fine7 da_fine7 vss nmos_rvt l=20n nfin=1
-Nmn_ub_fine7 db_fine7 gb trim_tail vss nmos_rvt l=20n nfin=1
+Nmn_ub_fine7 db_fine7 gb tail vss nmos_rvt l=20n nfin=1
 Nmn_wb_fine7 xp fine7 db_fine7 vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
@@ -173,7 +170,6 @@ cd_gb gb vss {10f*cspread}
 cw_sn sn vss {cwire*cspread}
 cw_gs gs vss {cwire*cspread}
 
-cw_trim_tail trim_tail vss {cwire*cspread}
 cw_da_coarse0 da_coarse0 vss {cwire*cspread}
 cw_db_coarse0 db_coarse0 vss {cwire*cspread}
 cw_da_coarse1 da_coarse1 vss {cwire*cspread}

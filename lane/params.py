@@ -1445,9 +1445,10 @@ def write_model(path, values):
 
 
 # SLICER TRIM
-# Each threshold is the one of a slicer at rest: the first decision after the operating point, as
-# in the slicer block bench. Clocked on, the trim's unit gates drift with the kickback of every
-# decision for several periods, and the threshold with them.
+# Each threshold is the one of a slicer at rest: the first decision after the operating point. The
+# slicer block bench reads the second decision, because the unit drains and gates carry charge from
+# one decision to the next, and there a unit weighs about twice as much as here. Reading the
+# second decision here would cost about 2.5 times as much.
 #
 # The trim has a coarse and a fine bank of equal units on each sign. Each sign is read with no
 # unit, one and all fine units, one, half and all coarse units, and all units of both banks, which
@@ -1482,14 +1483,15 @@ def trim_codes():
     return [0] + [codes.trim_code(negative, c, f) for negative in (False, True) for c, f in TRIM_POINTS]
 
 
-# Thresholds from the zero code's, read at ss, by (coarse, fine) on the positive sign and (1, coarse,
-# fine) on the negative one; they only place the first pair. None: the decision was fixed there, and
-# the pair goes to the end of the input range.
+# Thresholds from the zero code's at ss, estimated from clocked readings at tt at about half their
+# size, by (coarse, fine) on the positive sign and (1, coarse, fine) on the negative one; they only
+# place the first pair, which moves out where it misses. None: the decision was fixed there, and the
+# pair goes to the end of the input range.
 EXPECTED_MV = {
-    "upper": {(0, 1): 3, (0, 8): 18, (1, 0): 13, (6, 0): 65, (13, 0): 130, (13, 8): 145,
-              (1, 0, 1): -3, (1, 0, 8): -18, (1, 1, 0): -13, (1, 6, 0): -55, (1, 13, 0): -90, (1, 13, 8): -95},
-    "lower": {(0, 1): 3, (0, 8): 20, (1, 0): 13, (6, 0): 65, (13, 0): 115, (13, 8): 125,
-              (1, 0, 1): -3, (1, 0, 8): -20, (1, 1, 0): -13, (1, 6, 0): -90, (1, 13, 0): -175, (1, 13, 8): -200},
+    "upper": {(0, 1): 2, (0, 8): 12, (1, 0): 6, (6, 0): 30, (13, 0): 55, (13, 8): 60,
+              (1, 0, 1): -2, (1, 0, 8): -12, (1, 1, 0): -6, (1, 6, 0): -28, (1, 13, 0): -48, (1, 13, 8): -52},
+    "lower": {(0, 1): 3, (0, 8): 18, (1, 0): 10, (6, 0): 45, (13, 0): 75, (13, 8): 80,
+              (1, 0, 1): -3, (1, 0, 8): -18, (1, 1, 0): -10, (1, 6, 0): -50, (1, 13, 0): -90, (1, 13, 8): -95},
 }
 
 

@@ -104,10 +104,13 @@ let rl = $rls
 let vd = $vds
 let half = vd/2
 
-* OFFSET SEARCH, BOTH SLICERS AT ONCE, ONE DECISION PER RUN
+* OFFSET SEARCH, BOTH SLICERS AT ONCE, SECOND DECISION OF EACH RUN
 * Codes as sign, coarse count and fine count: zero, then on each sign one fine unit, every fine unit,
 * one coarse unit, nine coarse units with all fine units but one and with all of them, and every unit.
-* Nine coarse units and eight fine ones pass 90 mV on the steeper sign of either slicer at every corner.
+* Each run reads the second decision with the input held, because the unit drains and the unit
+* gates carry charge from one decision to the next. A first decision from rest read a fine unit at a
+* seventh of its clocked weight on units with a tail of their own, and the sixth decision reads as the
+* second on the present units.
 let nc = 13
 let nf = 8
 let nmid = 9
@@ -168,12 +171,12 @@ while ic < ncodes
     alter vtl$bs dc = $levs
     let b = b + 1
   end
-  let lou = rh - 0.25
-  let hiu = rh + 0.25
-  let lol = rl - 0.25
-  let hil = rl + 0.25
+  let lou = rh - 0.2
+  let hiu = rh + 0.2
+  let lol = rl - 0.2
+  let hil = rl + 0.2
   let it = 0
-  while it < 12
+  while it < 11
     setplot const
     let mu = (lou + hiu)/2
     let ml = (lol + hil)/2
@@ -181,7 +184,7 @@ while ic < ncodes
     set mls = "$&ml"
     alter vlu dc = $mus
     alter vll dc = $mls
-    tran 1p 170p
+    tran 1p 420p
     let nlast = length(time) - 1
     let du = v(outpu)[nlast] - v(outnu)[nlast]
     let dl = v(outpl)[nlast] - v(outnl)[nlast]
@@ -209,10 +212,7 @@ while ic < ncodes
 end
 
 * Every code that a search can end on is one fine unit past its neighbour. The fine units are
-* largest either at zero code or, on a sign that steepens, at the far end of the range that a
-* search uses, here taken at nine coarse units, past 90 mV. Past that the steeper sign's units grow
-* further, to about 4 mV at the ends of the lower slicer's range at ss, where its threshold lies
-* outside the supply.
+* largest either at zero code or, on a sign that steepens, towards the far end of the range.
 let upper_offset_mv = offu[0]
 let lower_offset_mv = offl[0]
 let upper_fine_step_pos_mv = offu[1] - offu[0]

@@ -192,7 +192,7 @@ Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yo
 
 ## Results
 
-The figures in the table come from the RTL in its own testbench around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The logic bench runs the bring-up on the model over synthetic slices.
+The figures in the table come from the RTL before the coarse and fine trim search, which has not been rerun at 128 words a point, in its own testbench around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The logic bench runs the bring-up on the model over synthetic slices.
 
 | Run | Selected | Bring-up |
 |---|---|---|
@@ -226,7 +226,7 @@ The checks that were run on the RTL:
 - `iverilog -g2012` compiles `rtl/*.sv` with no message.
 - `verilator --lint-only -Wall --timing --top-module slice_logic rtl/*.sv` passes. The waivers are marked in the source: `ck2_q` is a pin that the logic does not use, `fifo_occupancy` is read by testbenches through the hierarchy, the sequencer reads only the tracker outputs that each sweep needs, and not every bit of a register write is a field.
 - `yosys -p "read_slang rtl/*.sv; hierarchy -top slice_logic; proc; check -assert"` passes with no latch.
-- `synth -top slice_logic` gives about 14 700 cells, 2 406 of them flops, and one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
+- `synth -top slice_logic` gave about 14 700 cells, 2 406 of them flops, before the trim's unit lines, which add 88 flops and their decoding. Synthesis has not been run since. It gave one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
 - `tests/test_rtl.py` runs the unit testbenches and eleven bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
 
 The place-and-route flow on ASAP7 has not been run.

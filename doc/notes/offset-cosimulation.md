@@ -38,3 +38,23 @@ The bench stays above the 8 CPU minutes it may take. These were tried and not ke
 | Operating point without the direct Newton attempt (`noopiter`) | 0.58 CPU s against 0.85 s on one deck, about 2% of the bench | the same operating point on that deck; not yet taken |
 
 A read strobe or a latch load that moves by a picosecond or a femtofarad changes the decision of a slicer whose input lies a fraction of a millivolt from its threshold, and the search ends a code away when that happens at the code where it turns. The trim steps of up to 10 mV at the carries (the note Slicers: the trim found with cal set missed the data offset) turn one such code into a residual that moves by several millivolts, so we kept only changes that leave every trim in place.
+
+## Unit lines and the Thevenin check
+
+The search now drives 22 unit lines a slicer. The cosimulation passes only the first 32 bits of a
+port (the VPI value it takes is one 32-bit word), so the search's module has one output port for
+`done` and `cal` and one for each slicer's lines, each at most 32 bits.
+
+The Thevenin ladder is checked in every run against the transistor ladder at the bench's codes, both
+open and with 10 uA drawn from or fed into each output. The bench prints the largest difference as
+`ladder_check_mv` and stops when it is over 0.1 mV or the check deck prints no output. It read
+0.0004 mV (`signoff sim ... offset --corner tt`, 2026-12-21, schematic).
+
+## Cost with the thermometer trim
+
+The slicers hold 121 (upper) and 127 (lower) transistors against 58 and 64 with the binary trim,
+so every deck of the bench costs about twice as much. The bench took 1183 CPU s for its slicers and
+1301 CPU s in all (`signoff sim ... offset --corner tt`, 2026-12-21, schematic, with other runs on
+the machine). A search took 17.3 clock periods a seed on average and 25 at most, and each bisection
+deck 11.1 periods, so the two bisections are now the larger part of the bench. The bench stays above
+the 10 CPU minutes it may take.

@@ -63,3 +63,54 @@ The bench's slicer loop with 3-fin drain switches in both slicers (scratch run o
 ## Open
 
 The row stays unmet at 8.59 mV, the figure of attempt 1. The bench's cheaper decks (the offset bench's note, section Cost) kept every trim and read 8.59 mV, and after the lower slicer's clock inverter and output buffers grew the bench read 8.59 mV again, still at seed 8 lck (-8.59 mV at code -8), with 17.5 mV of untrimmed spread (`signoff sim ... offset --corner tt`, 2026-12-20, schematic, both). A residual well inside 8 mV needs steps of about 4 mV at every code, including the first code and the carries. The binary weights of the upper slicer's groups must first be evened out at nominal in the offset bench's conditions, and the lower slicer's carries then checked against the draws of its units.
+
+## Coarse and fine thermometer banks
+
+The trim is now a sign and two banks of equal units, 13 coarse and 8 fine, each unit with its own
+drain switch and drain node on both sides, as before. The logic decodes the code into unit lines,
+and the search steps the coarse units until the majority changes, goes back one coarse unit and
+steps the fine units. The search therefore ends on a fine unit, and no step has a carry. The sizes
+and the slicer bench's figures are in the note Slicers: trim range below 90 mV, section Third round.
+
+### Attempt 1 on the new trim: units on a tail of their own
+
+The first banks took their current from a clocked tail of their own (13 fins upper, 22 lower, coarse
+units of 4 and 5 fins), sized by the slicer bench's first decision from rest, which read fine units
+of 1.6 to 2.9 mV. The offset bench read 19.68 mV at worst, with every slicer of 64 trimmed and 18.6 mV
+of untrimmed spread (`signoff sim ... offset --corner tt`, 2026-12-21, schematic, run folder
+build/offset_runs/a1). Most slicers ended on one fine unit and moved 12 to 20 mV with it.
+
+A measurement deck of the bench on seed 3 with every draw set to zero read 0 mV at code 0 and 18 mV
+with one fine unit. In clocked operation the tail node of the units starts each decision near ground,
+because one unit recharges it little between decisions, so a single unit works at full gate drive
+against a pair whose common source rises. From rest the node starts charged and the same unit reads
+2.4 mV. The slicer bench now reads every trim code on the second decision with the input held, which
+agrees with the sixth decision within 0.4 mV on the units below (scratch decks at tt, 2026-12-21).
+
+### Attempt 2: units on the pair's tail
+
+The units went back onto the pair's tail, where they work at the pair's own gate drive, with coarse
+units of 3 fins (upper) and 4 fins (lower) and 1-fin fine units, all sized on clocked thresholds.
+
+| Figure | Attempt 1 | Attempt 2 |
+|---|---|---|
+| residual_mv | 19.68 | 4.78 |
+| slicers_trimmed | 64 | 64 |
+| untrimmed_sigma_mv | 18.56 | 16.82 |
+| untrimmed_worst_mv | 45.5 | 51.5 |
+| largest_coarse | 2 | 6 |
+| zq_mismatch_pct | 0.53 | 0.53 |
+| cpu_s | 1271 | 1301 |
+
+The worst slicers after trim were seed 12 lck (-4.78 mV at -1.1), seed 6 uck (-4.51 mV at -0.1) and
+seed 15 uck (-4.51 mV at -1.1). Every row of the bench is met (`signoff sim ... offset --corner tt`,
+2026-12-21, schematic, run folder build/offset_runs/a2).
+
+### The trim weight fault
+
+The planted fault (tests/faults/slicer_trim_weight.patch) draws the upper slicer's first fine unit as
+a coarse unit, 3 fins with a 3-fin switch on both sides. With it 30 of the 32 upper slicers ended
+on their first fine unit, and the offset bench read 16.49 mV at worst (seed 6 uck, -16.49 mV at -0.1), so the row
+`slicer_offset` fails (`signoff sim ... offset --corner tt` on a scratch copy of the tree with the
+patch applied, 2026-12-21, schematic). The other figures were as without the fault, and the bench
+took 1306 CPU s.

@@ -13,3 +13,14 @@ and 79), mostly from the two pull-up copies of the replica disagreeing, against 
 line of m=4 is four transistors, so the loop now expands it into four devices, each with its own
 shift. On the same seeds the worst mismatch at ss fell to 0.80% (seed 1). The runs were of the loop
 outside signoff with each corner's header, on the schematic, on 2026-12-20.
+
+## Output leg
+
+Until now the loop read its result from the driver slice's legs without mismatch, so
+`offset.zq_mismatch_pct` measured only how near balance the search stops on nominal legs (0.0014%
+at tt) and did not move with the draws. Each seed now also draws an output leg of four slices, after
+the replica's draws so that the replica and its comparator keep theirs, and the result is read from
+that leg's pull-up and pull-down at the codes found. The worst mismatch is 0.53% at tt (seed 15,
+codes 64 and 64), and 0.0014% on the nominal legs at the same codes (`signoff sim ... offset --corner
+tt`, 2026-12-21, schematic). A leg of four slices is a choice. The driver's own legs hold more slices
+in parallel at every swing code, so their draws average further.
