@@ -48,9 +48,10 @@ plots: venv sim
 	-CHANNEL_PLOT=$(CURDIR)/doc/plots/channel_loss.png signoff sim $(CONFIG) channel --corner tt
 
 # one seed of the offset bench with the product's 8 settle and 16 count words on the transistor
-# slicers, about half an hour of CPU (not run by signoff run)
+# slicers, without the ZQ part, about 6 CPU minutes (not run by signoff run). The bench's rows over
+# 16 seeds read as missed or not measured on one seed, so their verdict is ignored here.
 offset-product-words: venv
-	OFFSET_PRODUCT_WORDS=1 signoff sim $(CONFIG) offset --corner tt --out build/offset_product_words
+	-OFFSET_PRODUCT_WORDS=1 signoff sim $(CONFIG) offset --corner tt --out build/offset_product_words
 
 clean:
 	rm -rf build

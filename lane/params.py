@@ -223,7 +223,8 @@ def load_deck(header, netlist, vdd, scale=1.0):
     for name, kind, clock in (("uck", "upper", "ck"), ("lck", "lower", "ck"), ("ucb", "upper", "ckb"),
                               ("lcb", "lower", "ckb")):
         ref = "vrefh" if kind == "upper" else "vrefl"
-        lines.append(f"xs_{name} rx_in {ref} {clock} 0 0 0 0 0 0 0 s_{name} r_{name} {deck.SUPPLY} 0 {SLICER_CELL[kind]}")
+        ties = " ".join(["0"] * (codes.TRIM_LINES + 1))
+        lines.append(f"xs_{name} rx_in {ref} {clock} {ties} s_{name} r_{name} {deck.SUPPLY} 0 {SLICER_CELL[kind]}")
         lines.append(f"xl_{name} s_{name} r_{name} l_{name} {deck.SUPPLY} 0 sr_latch")
         lines.append(f".ic v(l_{name})=0")
         for net in (f"s_{name}", f"r_{name}", f"l_{name}"):

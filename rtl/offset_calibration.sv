@@ -127,7 +127,7 @@ module offset_calibration #(
       next_failed[n]      = 1'b0;
       keep_last_ones[n]   = 1'b0;
       if (settled[n]) begin
-        next_fine_search[n] = fine_search[n];
+        // a settled slicer keeps its code
       end else if (first_step) begin
         // mostly 1 means a negative offset, which a positive trim raises
         next_sign[n]   = !mostly_one[n];

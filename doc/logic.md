@@ -131,6 +131,8 @@ With `cal` set each slicer compares its reference with itself. Each slicer's tri
 - A slicer that reaches 13 coarse and 8 fine units without a change sets its status bit and keeps that end.
 - A code of no unit is always positive.
 
+The logic bench's case `trim_mismatch` runs this search with the product's words on four model slicers that carry offsets of their own (+41.3, -57.8, -23.6 and +12.9 mV) on trim tables whose units shrink towards the ends of the range like the transistors'. The four ended at -4.2, +6.2, +2.1 and -1.1 (sign, coarse and fine count) with -1.17, +0.11, +1.29 and -2.36 mV left, each within the 2.6 mV fine unit at zero code (`signoff sim signoff/julswingslice.toml logic`, 2026-12-21).
+
 Even symbols of a word come from the ck slicers and odd ones from the ckb slicers. The block registers the unit lines of each code in the same step as the code, so the slicers take their units with no decoder of their own.
 
 | Port | Width | Lines |

@@ -58,3 +58,24 @@ so every deck of the bench costs about twice as much. The bench took 1183 CPU s 
 the machine). A search took 17.3 clock periods a seed on average and 25 at most, and each bisection
 deck 11.1 periods, so the two bisections are now the larger part of the bench. The bench stays above
 the 10 CPU minutes it may take.
+
+## The product's words on one seed
+
+The offset bench runs its searches with words of one clock period, one settle and one count word a
+step. `make offset-product-words` runs seed 8 with the product's 8 settle and 16 count words on
+the transistor slicers, with the same bisections before and after and no ZQ part. The run of
+2026-12-21 (tt, schematic, `build/offset_product_words`) took 362 CPU s and ended its search after
+147 clock periods:
+
+| Slicer | Untrimmed | Product's words | One-period words |
+|---|---|---|---|
+| uck | +5.54 mV | -0.3, -0.49 mV | -1.1, -2.49 mV |
+| lck | -13.53 mV | +1.3, +3.47 mV | +1.3, +3.47 mV |
+| ucb | +22.54 mV | -1.3, -0.49 mV | -1.3, -0.49 mV |
+| lcb | -17.53 mV | +1.3, +0.47 mV | +1.3, +0.47 mV |
+
+Trims are sign, coarse count and fine count, each followed by the offset on data after trim. The
+one-period column is seed 8 of the bench's own run of the same day. Three slicers ended on the same
+code. On uck the product's words saw the change at one coarse unit and the one-period words only at
+two, so the two searches stepped their fine units from different coarse codes. Each ended within a
+fine unit of its crossing (-0.49 and -2.49 mV).
