@@ -1448,7 +1448,7 @@ def write_model(path, values):
 # SLICER TRIM
 # Each threshold is the one of a slicer at rest: the first decision after the operating point. The
 # slicer block bench reads the second decision, because the unit drains and gates carry charge from
-# one decision to the next, and there a unit weighs about twice as much as here. Reading the
+# one decision to the next, and there the units read 10 to 60% larger than here at tt. Reading the
 # second decision here would cost about 2.5 times as much.
 #
 # The trim has a coarse and a fine bank of equal units on each sign. Each sign is read with no

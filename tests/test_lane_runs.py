@@ -52,7 +52,7 @@ def test_collapse_that_persists_or_another_failure_is_an_error(run_dir):
 
 
 CODES = Codes(swing_code=5, tap=3, zq_pu=65, zq_pd=65, delay_code=41, code_h=33, code_l=92,
-              trim_uck=-1, trim_lck=1, trim_ucb=-1, trim_lcb=1)
+              trim_uck=129, trim_lck=1, trim_ucb=129, trim_lcb=1)
 
 
 @pytest.mark.parametrize("build", [deck.build, deck.mirror])

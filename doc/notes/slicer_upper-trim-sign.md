@@ -28,3 +28,7 @@ The pairs have 12 fins (upper) and 16 fins (lower), so one unit fin is a smaller
 The range is now short of the 90 mV design target at every corner (slicer_lower-trim-range). Slicer bench (`signoff sim ... slicer`) at each corner, 2026-12-20, schematic, with the lower slicer's larger clock inverter and output buffers (the note Lower slicer resolve time). The four-seed figures come from the offset bench's own code run on seeds 1 to 4 only, at tt, schematic.
 
 The model's trim reading (`lane/params.py`, single-bit codes and full code on each sign, first decision) at ss with the present slicers reads +2.3, +6.1, +14.3, +28.5, +49.6 and +72.5 mV for 1, 2, 4, 8, 16 and 31 units on the upper slicer and -0.8 to -62.9 mV on its other sign, and +2.9 to +67.9 mV and -4.1 to -80.8 mV on the lower slicer. Its table of expected thresholds, which only places the first pair of each search, now holds these values (scratch run of that code at ss with a 20 ps clock edge, 2026-12-20, schematic).
+
+The sizes and figures above belong to the binary trim. The coarse and fine banks that replaced it
+keep the sign scheme, and their figures are in the note Slicers: trim range below 90 mV, section
+Third round.
