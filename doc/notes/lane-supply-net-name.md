@@ -15,3 +15,5 @@ port line whose supply port is named `vdd`, instantiated inside another subcircu
 net named `vdd`, lost that connection (110 ports inside 150 failed, 62 inside 179 did not), and
 renaming the net in the outer subcircuit alone cured it. `slice` therefore names its supply net
 `vddq`, and the receiver ran again in the same deck.
+The lane bench then carried PRBS7 with no symbol error over its 84 symbols, with every row of the
+bench met (`signoff sim ... lane --corner tt`, 2026-12-21, schematic).
