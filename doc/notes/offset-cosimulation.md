@@ -38,3 +38,44 @@ The bench stays above the 8 CPU minutes it may take. These were tried and not ke
 | Operating point without the direct Newton attempt (`noopiter`) | 0.58 CPU s against 0.85 s on one deck, about 2% of the bench | the same operating point on that deck; not yet taken |
 
 A read strobe or a latch load that moves by a picosecond or a femtofarad changes the decision of a slicer whose input lies a fraction of a millivolt from its threshold, and the search ends a code away when that happens at the code where it turns. The trim steps of up to 10 mV at the carries (the note Slicers: the trim found with cal set missed the data offset) turn one such code into a residual that moves by several millivolts, so we kept only changes that leave every trim in place.
+
+## Unit lines and the Thevenin check
+
+The search now drives 22 unit lines a slicer. The cosimulation passes only the first 32 bits of a
+port (the VPI value it takes is one 32-bit word), so the search's module has one output port for
+`done` and `cal` and one for each slicer's lines, each at most 32 bits.
+
+The Thevenin ladder is checked in every run against the transistor ladder at the bench's codes, both
+open and with 10 uA drawn from or fed into each output. The bench prints the largest difference as
+`ladder_check_mv` and stops when it is over 0.1 mV or the check deck prints no output. It read
+0.0004 mV (`signoff sim ... offset --corner tt`, 2026-12-21, schematic).
+
+## Cost with the thermometer trim
+
+The slicers hold 121 (upper) and 127 (lower) transistors against 58 and 64 with the binary trim,
+so every deck of the bench costs about twice as much. The bench took 1183 CPU s for its slicers and
+1301 CPU s in all (`signoff sim ... offset --corner tt`, 2026-12-21, schematic, with other runs on
+the machine). A search took 17.3 clock periods a seed on average and 25 at most, and each bisection
+deck 11.1 periods, so the two bisections are now the larger part of the bench. The bench stays above
+the 10 CPU minutes it may take.
+
+## The product's words on one seed
+
+The offset bench runs its searches with words of one clock period, one settle and one count word a
+step. `make offset-product-words` runs seed 8 with the product's 8 settle and 16 count words on
+the transistor slicers, with the same bisections before and after and no ZQ part. The run of
+2026-12-21 (tt, schematic, `build/offset_product_words`) took 362 CPU s and ended its search after
+147 clock periods:
+
+| Slicer | Untrimmed | Product's words | One-period words |
+|---|---|---|---|
+| uck | +5.54 mV | -0.3, -0.49 mV | -1.1, -2.49 mV |
+| lck | -13.53 mV | +1.3, +3.47 mV | +1.3, +3.47 mV |
+| ucb | +22.54 mV | -1.3, -0.49 mV | -1.3, -0.49 mV |
+| lcb | -17.53 mV | +1.3, +0.47 mV | +1.3, +0.47 mV |
+
+Trims are sign, coarse count and fine count, each followed by the offset on data after trim. The
+one-period column is seed 8 of the bench's own run of the same day. Three slicers ended on the same
+code. On uck the product's words saw the change at one coarse unit and the one-period words only at
+two, so the two searches stepped their fine units from different coarse codes. Each ended within a
+fine unit of its crossing (-0.49 and -2.49 mV).
