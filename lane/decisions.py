@@ -53,20 +53,23 @@ def compare(received, sent, window):
     """Aligns the received stream to the sent one and counts symbol errors inside window.
 
     received is a list of symbols (None for no symbol) in time order; symbol n of sent is compared with
-    received[n - offset] for the offset that gives the fewest errors, as a checker relocks. Returns
-    (errors, compared, offset).
+    received[n - offset] for the offset that gives the fewest errors, as a checker relocks. A stream
+    shorter than the window is read as one that stopped early. Returns (errors, compared, offset), where
+    compared counts the window's symbols that a decision was received for; a missing one counts as an
+    error and is not compared.
     """
     first, stop = window
     if first < 0 or stop > len(sent) or stop <= first:
         raise DecisionError("compare window outside the sent symbols")
+    if not received:
+        raise DecisionError("no symbol was received")
+    padded = list(received) + [None] * max(0, (stop - first) - len(received))
     best = None
-    for offset in range(first - len(received) + (stop - first), first + 1):
-        rx = [received[n - offset] for n in range(first, stop)]
+    for offset in range(first - len(padded) + (stop - first), first + 1):
+        rx = [padded[n - offset] for n in range(first, stop)]
         errors = sum(1 for n, r in zip(range(first, stop), rx) if r is None or r != sent[n])
         if best is None or errors < best[0]:
-            best = (errors, stop - first, offset)
-    if best is None:
-        raise DecisionError(f"{len(received)} received symbols cannot cover a window of {stop - first}")
+            best = (errors, sum(1 for r in rx if r is not None), offset)
     return best
 
 

@@ -132,10 +132,15 @@ def impedance(minus_volts, plus_volts, step=None):
 
 
 def read_points(log_text, names, vdd):
-    """Impedance and pad level of each point from the deck's log."""
-    values = zq.printed(log_text, [f"{kind}_{name}" for name in names for kind in ("level", "minus", "plus")])
+    """Impedance and pad level of each point that the deck's log gives. A point with a value missing or
+    not finite (a sweep that did not converge there) is left out, so it lowers impedance.points; a
+    garbled or doubled value fails."""
+    kinds = ("level", "minus", "plus")
+    values = zq.printed(log_text, [f"{kind}_{name}" for name in names for kind in kinds], required=False)
     result = {}
     for name in names:
+        if any(f"{kind}_{name}" not in values for kind in kinds):
+            continue
         level = values[f"level_{name}"]
         if not 0 <= level <= vdd:
             raise ImpedanceError(f"the pad of {name} sits at {level:g} V")
@@ -146,7 +151,10 @@ def read_points(log_text, names, vdd):
 def check_levels(result, selected, vdd):
     """Each code's three pad levels must fall from high to low, with the middle near VDD/2."""
     for swing, tap in sorted({(s, t) for s, t, _ in selected}):
-        high, mid, low = (result[point_name(swing, tap, level)][1] for level in LEVELS)
+        names = [point_name(swing, tap, level) for level in LEVELS]
+        if any(name not in result for name in names):
+            continue                # an unmeasured point already lowers impedance.points
+        high, mid, low = (result[name][1] for name in names)
         if not high > mid > low:
             raise ImpedanceError(f"code {swing} tap {tap}: pad levels {high:.3f}, {mid:.3f}, {low:.3f} V out of order")
         if abs(mid - vdd / 2) > 0.05 * vdd:
@@ -163,9 +171,10 @@ def extremes(values):
 
 
 def at_tap(result, tap):
-    """Impedance of every code and level at a tap setting, clipped by the decoder as the logic would be."""
-    return {(swing, level): result[point_name(swing, codes.decode(swing, tap)[1], level)][0]
-            for swing in range(1, 9) for level in LEVELS}
+    """Impedance of every measured code and level at a tap setting, clipped by the decoder as the logic
+    would be."""
+    return {(swing, level): result[name][0] for swing in range(1, 9) for level in LEVELS
+            if (name := point_name(swing, codes.decode(swing, tap)[1], level)) in result}
 
 
 def figures_of(result):

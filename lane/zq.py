@@ -79,8 +79,9 @@ def nearest(resistances, target=LEG_OHM):
 
 
 # LOG VALUES
-def printed(log_text, names):
-    """Values that ngspice printed as `name = value`; each name once, finite."""
+def printed(log_text, names, required=True):
+    """Values that ngspice printed as `name = value`; each name once, finite. With required False, a
+    name that is missing or not finite is left out; a garbled or doubled one still fails."""
     found = {}
     for match in re.finditer(r"^\s*(\S+)\s*=\s*(\S+)\s*$", log_text, re.M):
         name = match.group(1).lower()
@@ -93,10 +94,10 @@ def printed(log_text, names):
     values = {}
     for name in names:
         value = found.get(name.lower())
-        if value is None:
-            raise ZqError(f"the log lacks {name}")
-        if not math.isfinite(value):
-            raise ZqError(f"{name} is not finite")
+        if value is None or not math.isfinite(value):
+            if not required:
+                continue
+            raise ZqError(f"the log lacks {name}" if value is None else f"{name} is not finite")
         values[name] = value
     return values
 

@@ -136,6 +136,18 @@ def test_clean_stream_has_no_errors():
     assert (errors, compared) == (0, 84)
 
 
+def test_a_short_stream_or_a_missing_decision_lowers_the_count():
+    rx = received(demux_waves(SYMBOLS))
+    errors, compared, _ = decisions.compare(rx[:-30], SYMBOLS, (20, 104))
+    assert compared < 84 and errors >= 84 - compared
+    gap = list(rx)
+    gap[50] = None
+    errors, compared, _ = decisions.compare(gap, SYMBOLS, (20, 104))
+    assert (errors, compared) == (1, 83)
+    with pytest.raises(decisions.DecisionError):
+        decisions.compare([], SYMBOLS, (20, 104))
+
+
 def test_swapped_demux_edge_on_one_phase_gives_errors():
     # even symbols read one strobe period late against odd ones: the stream no longer aligns
     rx = received(demux_waves(SYMBOLS, swap_edge=True))
@@ -156,9 +168,9 @@ def test_forbidden_slicer_pair_and_midrail_are_errors():
     assert decisions.logic_level(0.35, 0.7) is None
 
 
-def test_short_stream_fails():
-    with pytest.raises(decisions.DecisionError):
-        decisions.compare([1, 0, -1], SYMBOLS, (20, 104))
+def test_a_stream_of_three_symbols_compares_three():
+    errors, compared, _ = decisions.compare([1, 0, -1], SYMBOLS, (20, 104))
+    assert compared == 3 and errors >= 81
 
 
 def test_level_edges_counts_transitions():

@@ -64,8 +64,8 @@ def test_points_read_from_a_log_and_a_garbled_or_missing_one_fails():
     assert result["k7t3mid"][0] == pytest.approx(51.0)
     with pytest.raises(zq.ZqError):
         impedance.read_points(log.replace("plus_k7t3mid = 0.3551", "plus_k7t3mid = 0.35e"), names, VDD)
-    with pytest.raises(zq.ZqError):
-        impedance.read_points(log.replace("level_k7t3mid = 0.35\n", ""), names, VDD)
+    assert list(impedance.read_points(log.replace("level_k7t3mid = 0.35\n", ""), names, VDD)) == ["k7t3high"]
+    assert list(impedance.read_points(log.replace("0.3551", "nan"), names, VDD)) == ["k7t3high"]
     with pytest.raises(zq.ZqError):
         impedance.read_points(log + "minus_k7t3high = 0.595\n", names, VDD)
     with pytest.raises(impedance.ImpedanceError):
@@ -87,6 +87,17 @@ def test_tap_figures_take_the_decoders_clip():
     assert figures["zout_min_ohm"] == pytest.approx(51.0)     # code 1 clips tap 3 to 0
     assert figures["zout_max_tap0_ohm"] == pytest.approx(58.0)
     assert figures["zout_code2_mid_ohm"] == pytest.approx(52.1)
+
+
+def test_an_unmeasured_point_lowers_the_count():
+    result = {impedance.point_name(s, t, lv): (50.0 + s + t / 10, 0.35) for s, t, lv in impedance.points()}
+    del result[impedance.point_name(8, 3, "mid")]
+    assert impedance.figures_of(result)["points"] == 23
+    for level in ("high", "low"):
+        del result[impedance.point_name(8, 3, level)]
+    figures = impedance.figures_of(result)
+    assert figures["points"] == 21
+    assert figures["zout_max_ohm"] == pytest.approx(57.3)     # code 7 at tap 3 is now the highest
 
 
 def test_levels_out_of_order_fail():
