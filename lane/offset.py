@@ -114,15 +114,14 @@ TICK_DELAY = 20e-12             # ck 50% to the logic's clock edge
 TOCK_DELAY = 50e-12             # and back
 SHUNT = 1e9                     # as in the slicer benches, for the unit drains behind off switches
 SEARCH_IMAGE = "offset_search.vvp"
-MEASURE_IMAGE = "offset_measure.vvp"
-LEVEL_STEP = 1e-3               # input step of the bisection, 8 bits around the ideal reference
+LEVEL_STEP = 1e-3               # input code step of the bisection, 8 bits around the ideal reference
 
 
-def clock_lines():
+def clock_lines(vdd):
     """ck and ckb at 4 GHz behind the clock tree's resistance, and a read strobe after each."""
     half = PERIOD / 2
     rise = 50e-12
-    middle = rise + EDGE / 2
+    threshold = f"in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}"
     lines = [
         "* CLOCKS",
         f"vck ck_src 0 pulse(0 {{vdd}} {rise:.4e} {EDGE:.4e} {EDGE:.4e} {half - EDGE:.4e} {PERIOD:.4e})",
@@ -131,8 +130,13 @@ def clock_lines():
         f"rckb ckb_src ckb {{{CLOCK_OHM}*rspread}}",
         "cw_ck ck 0 {cwire*cspread}",
         "cw_ckb ckb 0 {cwire*cspread}",
-        f"vread_ck read_ck 0 pulse(0 {{vdd}} {middle + READ_DELAY - 5e-12:.4e} 10p 10p 40p {PERIOD:.4e})",
-        f"vread_ckb read_ckb 0 pulse(0 {{vdd}} {middle + half + READ_DELAY - 5e-12:.4e} 10p 10p 40p {PERIOD:.4e})",
+        "",
+        "* READ STROBES",
+        # Delayed copies of the clock sources, which cost no time steps of their own as pulse sources
+        # would. The ckb strobe starts high, so the logic ignores it until the first ck strobe.
+        f".model read_edge adc_bridge({threshold} rise_delay={READ_DELAY:.3e} fall_delay={READ_DELAY:.3e})",
+        "aread_ck [ck_src] [d_read_ck] read_edge",
+        "aread_ckb [ckb_src] [d_read_ckb] read_edge",
     ]
     return lines
 
@@ -275,7 +279,8 @@ def slicer_line(slicer, seed, data, trim, cal):
 
 # The cosimulation takes the first node of a list as the top bit of its vector, and the ports of
 # the search's module in their order: done and cal, then each slicer's trim unit lines.
-SENSED = ["s_lcb", "s_ucb", "s_lck", "s_uck", "read_ckb", "read_ck"]
+DECISIONS = ["s_lcb", "s_ucb", "s_lck", "s_uck"]
+SENSED = DECISIONS + ["read_ckb", "read_ck"]
 SEARCH_SENSED = ["tock", "tick"] + SENSED
 DRIVEN = ["done", "cal"] + [f"t_{s}{b}" for s in codes.SLICERS for b in range(codes.TRIM_LINES - 1, -1, -1)]
 LEVELS = [f"l_{s}{b}" for s in reversed(codes.SLICERS) for b in range(7, -1, -1)]
@@ -290,7 +295,7 @@ def bridge_lines(vdd, module, image, result):
         f".model write dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={EDGE:.3e} "
         f"t_fall={EDGE:.3e})",
         f'.model {module} d_cosim simulation="ivlng" delay=1e-12 sim_args=["{image}" "+out_{result}"]',
-        "aread [" + " ".join(SENSED) + "] [" + " ".join(f"d_{n}" for n in SENSED) + "] read",
+        "aread [" + " ".join(DECISIONS) + "] [" + " ".join(f"d_{n}" for n in DECISIONS) + "] read",
     ]
 
 
@@ -309,7 +314,8 @@ def clock_edge_lines(vdd):
 def run_lines(vdd, stop, max_step, data, probes, until_done):
     return [
         "",
-        f".options klu rshunt={SHUNT:.0e} method=gear reltol=2e-3",
+        # Straight to gmin stepping, which the operating point needs in every deck anyway.
+        f".options klu rshunt={SHUNT:.0e} method=gear reltol=2e-3 noopiter",
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
     ] + params.control_lines(probes, data, [f"stop when v(done) > {vdd / 2:.4f}"] if until_done else [])
 
@@ -322,7 +328,7 @@ def search_deck(header, netlist, cells, seed, vdd, stop, max_step):
         f".include {netlist}",
         cells,
         f"vsup {deck.SUPPLY} 0 {{vdd}}",
-    ] + clock_lines() + ["", "* THRESHOLDS"] + ladder_lines() + [
+    ] + clock_lines(vdd) + ["", "* THRESHOLDS"] + ladder_lines() + [
         "",
         "* DATA INPUT, HELD AWAY FROM THE SLICERS BY CAL",
         "vin in_src 0 {0.5*vdd}",
@@ -344,7 +350,7 @@ def search_deck(header, netlist, cells, seed, vdd, stop, max_step):
     return "\n".join(lines + run_lines(vdd, stop, max_step, f"search_{seed}.data", ["v(done)"], True)) + "\n"
 
 
-def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step):
+def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step, image):
     """The four slicers of one seed at fixed trims with cal clear, each on its own input, whose code
     the bisection moves. trims: {slicer: trim register code}."""
     centre = {kind: reference_volts(kind, vdd) for kind in CELL}
@@ -354,8 +360,8 @@ def measure_deck(header, netlist, cells, seed, vdd, trims, name, stop, max_step)
         f".include {netlist}",
         cells,
         f"vsup {deck.SUPPLY} 0 {{vdd}}",
-    ] + clock_lines() + ["", "* THRESHOLDS"] + ladder_lines() + ["", "* BISECTION"]
-    lines += bridge_lines(vdd, "measure", MEASURE_IMAGE, f"{name}.txt")
+    ] + clock_lines(vdd) + ["", "* THRESHOLDS"] + ladder_lines() + ["", "* BISECTION"]
+    lines += bridge_lines(vdd, "measure", image, f"{name}.txt")
     lines.append("ameasure [" + " ".join(f"d_{n}" for n in SENSED) + "] [" + " ".join(f"d_{n}" for n in LEVELS)
                  + "] measure")
     lines.append("alevel [" + " ".join(f"d_{n}" for n in LEVELS) + "] [" + " ".join(LEVELS) + "] write")
@@ -386,10 +392,12 @@ def reference_volts(kind, vdd):
 
 
 # RUNS
-REST_PERIODS = 2                # as offset_search.sv and offset_measure
-# The bisection writes its codes at the ckb read strobe after its last decision, 30 ps into the
-# period after that.
-MEASURE_STOP = (REST_PERIODS + 9) * PERIOD + 40e-12
+REST_PERIODS = 1                # clock periods before the search or the bisection starts
+# Decisions of each bisection and the input codes of its last step. The untrimmed offsets reach
+# about 50 mV, and 4 mV steps over +-128 mV add only 1.2 mV rms to a spread of 15 mV or more. The
+# trimmed ones are read in 1 mV steps over +-32 mV, which still shows a trim that misses by four
+# times the row.
+BISECTIONS = {"untrimmed": (6, 4), "trimmed": (6, 1)}
 SEARCH_STOP = 60 * PERIOD       # 21 trim steps of two words, with room to spare
 MAX_STEP = 4e-12                # as the slicer parameter decks; 10 ps collapses the step
 SLOTS = 4
@@ -400,15 +408,29 @@ PRODUCT_WORDS = (8, 16)
 PRODUCT_SEEDS = (8,)
 
 
+def measure_image(kind):
+    return f"offset_measure_{kind}.vvp"
+
+
+def measure_stop(kind):
+    """The bisection writes its codes at the ckb read strobe of its last decision, 30 ps into the
+    period after its last ck decision."""
+    bits, _ = BISECTIONS[kind]
+    return (REST_PERIODS + bits) * PERIOD + 40e-12
+
+
 def compile_images(run_dir, words=(1, 1)):
-    """The search, with its settle and count words, and the bisection as Icarus images in the run
+    """The search, with its settle and count words, and each bisection as Icarus images in the run
     folder."""
     iverilog = shutil.which("iverilog")
     if not iverilog:
         raise OffsetError("iverilog is not on the path")
     settle, count = words
-    for top, image in (("offset_search", SEARCH_IMAGE), ("offset_measure", MEASURE_IMAGE)):
-        parameters = [f"-P{top}.SETTLE_WORDS={settle}", f"-P{top}.COUNT_WORDS={count}"] if top == "offset_search" else []
+    images = [("offset_search", SEARCH_IMAGE, [f"SETTLE_WORDS={settle}", f"COUNT_WORDS={count}"])]
+    images += [("offset_measure", measure_image(kind), [f"BITS={bits}", f"STEP={step}"])
+               for kind, (bits, step) in BISECTIONS.items()]
+    for top, image, values in images:
+        parameters = [f"-P{top}.{value}" for value in values + [f"REST_PERIODS={REST_PERIODS}"]]
         result = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(Path(run_dir) / image), *parameters,
                                  *map(str, SEARCH_SOURCES)], capture_output=True, text=True)
         if result.returncode != 0:
@@ -444,11 +466,16 @@ def trim_name(code):
     return f"{'-' if negative else '+'}{coarse}.{fine}"
 
 
-def threshold_volts(code, centre):
-    """Input threshold from the bisection's final code: between that code's level and the next."""
-    if not 0 < code < 255:
-        raise OffsetError(f"bisection ended at code {code}, the end of its +-128 mV range")
-    return centre + LEVEL_STEP * (code + 0.5 - 128)
+def threshold_volts(code, centre, bits=8, step=1):
+    """Input threshold from the bisection's final code: between that code's level and the level one
+    last step above."""
+    base = 128 - step * (1 << (bits - 1))
+    top = base + step * ((1 << bits) - 1)
+    if (code - base) % step:
+        raise OffsetError(f"bisection ended at code {code}, off its steps of {step} from {base}")
+    if not base < code < top:
+        raise OffsetError(f"bisection ended at code {code}, the end of its range from {base} to {top}")
+    return centre + LEVEL_STEP * (code + step / 2 - 128)
 
 
 def offset_mv(threshold, reference):
@@ -469,11 +496,12 @@ def mean_reference(path, stop):
             for kind, probe in (("upper", "v(vrefh)"), ("lower", "v(vrefl)"))}
 
 
-def measured_offsets(run_dir, name, vdd):
-    """Offsets (mV) of the four slicers from one measurement run."""
+def measured_offsets(run_dir, name, vdd, kind):
+    """Offsets (mV) of the four slicers from one measurement run of a bisection kind."""
+    bits, step = BISECTIONS[kind]
     codes_found = read_values(Path(run_dir) / f"{name}.txt", [f"code_{s}" for s in codes.SLICERS])
-    reference = mean_reference(Path(run_dir) / f"{name}.data", MEASURE_STOP)
-    return {s: offset_mv(threshold_volts(codes_found[f"code_{s}"], reference_volts(KIND[s], vdd)),
+    reference = mean_reference(Path(run_dir) / f"{name}.data", measure_stop(kind))
+    return {s: offset_mv(threshold_volts(codes_found[f"code_{s}"], reference_volts(KIND[s], vdd), bits, step),
                          reference[KIND[s]]) for s in codes.SLICERS}
 
 
@@ -539,20 +567,20 @@ def slicer_loop(env, run_dir, seeds=SEEDS, words=(1, 1)):
                           search_deck(header, netlist, c, s, vdd, search_stop, MAX_STEP * scale))
             runner.submit(f"untrimmed_{seed}", lambda scale, c=cells[seed], s=seed:
                           measure_deck(header, netlist, c, s, vdd, {n: 0 for n in codes.SLICERS}, f"untrimmed_{s}",
-                                       MEASURE_STOP, MAX_STEP * scale))
+                                       measure_stop("untrimmed"), MAX_STEP * scale, measure_image("untrimmed")))
         trims, failed = {}, set()
         for seed in seeds:
             runner.wait(f"search_{seed}")
             trims[seed], out_of_range = search_result(run_dir, seed)
             failed |= {(seed, slicer) for slicer in out_of_range}
             runner.submit(f"trimmed_{seed}", lambda scale, c=cells[seed], s=seed:
-                          measure_deck(header, netlist, c, s, vdd, trims[s], f"trimmed_{s}", MEASURE_STOP,
-                                       MAX_STEP * scale))
+                          measure_deck(header, netlist, c, s, vdd, trims[s], f"trimmed_{s}", measure_stop("trimmed"),
+                                       MAX_STEP * scale, measure_image("trimmed")))
         untrimmed, trimmed = {}, {}
         for seed in seeds:
             for name, into in (("untrimmed", untrimmed), ("trimmed", trimmed)):
                 runner.wait(f"{name}_{seed}")
-                for slicer, value in measured_offsets(run_dir, f"{name}_{seed}", vdd).items():
+                for slicer, value in measured_offsets(run_dir, f"{name}_{seed}", vdd, name).items():
                     into[(seed, slicer)] = value
     finally:
         runner.stop()
@@ -562,6 +590,8 @@ def slicer_loop(env, run_dir, seeds=SEEDS, words=(1, 1)):
     figures["search_failures"] = len(failed)
     figures["largest_coarse"] = max(codes.trim_parts(t)[1] for seed in seeds for t in trims[seed].values())
     figures["slicer_cpu_s"] = sum(runner.cpu.values())
+    for group in ("ladder", "search", "untrimmed", "trimmed"):
+        figures[f"{group}_cpu_s"] = sum(s for name, s in runner.cpu.items() if name.startswith(group))
     return figures, untrimmed, trimmed, trims
 
 
@@ -604,8 +634,10 @@ def bench():
             figures, untrimmed, trimmed, trims = slicer_loop(env, run_dir)
         write_table(run_dir / "slicers.txt", untrimmed, trimmed, trims)
         if not os.environ.get("OFFSET_PRODUCT_WORDS"):
+            zq_start = children_cpu_s()
             figures.update(zq.mismatch_loop(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_dir,
                                             float(env["SIGNOFF_VDD"]))[0])
+            figures["zq_cpu_s"] = children_cpu_s() - zq_start
         # every simulator and Icarus run of the bench, the ZQ loop's included
         figures["cpu_s"] = children_cpu_s() - start
     except (OffsetError, spice.SpiceError, OSError, ValueError, codes.CodeError) as err:

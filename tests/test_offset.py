@@ -39,10 +39,26 @@ def test_threshold_lies_half_a_step_above_the_final_code():
     assert offset.threshold_volts(200, centre) == pytest.approx(centre + 72.5e-3)
 
 
+def test_threshold_of_a_narrow_or_coarse_bisection():
+    centre = 0.514
+    assert offset.threshold_volts(128, centre, 6, 1) == pytest.approx(centre + 0.5e-3)
+    assert offset.threshold_volts(97, centre, 6, 1) == pytest.approx(centre - 30.5e-3)
+    assert offset.threshold_volts(128, centre, 7, 2) == pytest.approx(centre + 1e-3)
+    assert offset.threshold_volts(90, centre, 7, 2) == pytest.approx(centre - 37e-3)
+    assert offset.threshold_volts(88, centre, 6, 4) == pytest.approx(centre - 38e-3)
+
+
 @pytest.mark.parametrize("code", [0, 255, 256, -1])
 def test_threshold_at_the_end_of_the_range_fails(code):
     with pytest.raises(offset.OffsetError):
         offset.threshold_volts(code, 0.5)
+
+
+@pytest.mark.parametrize("code, bits, step", [(96, 6, 1), (159, 6, 1), (0, 7, 2), (254, 7, 2), (91, 7, 2),
+                                              (0, 6, 4), (252, 6, 4), (130, 6, 4)])
+def test_threshold_at_the_end_or_off_the_steps_of_a_bisection_fails(code, bits, step):
+    with pytest.raises(offset.OffsetError):
+        offset.threshold_volts(code, 0.5, bits, step)
 
 
 def test_trim_register_code_names():
@@ -172,28 +188,28 @@ def write_wave(path, stop, high=0.5, low=0.2, garble=False):
 
 def test_mean_reference(tmp_path):
     path = tmp_path / "m.data"
-    write_wave(path, offset.MEASURE_STOP)
-    assert offset.mean_reference(path, offset.MEASURE_STOP) == {"upper": pytest.approx(0.5),
+    write_wave(path, offset.measure_stop("trimmed"))
+    assert offset.mean_reference(path, offset.measure_stop("trimmed")) == {"upper": pytest.approx(0.5),
                                                                 "lower": pytest.approx(0.2)}
 
 
 def test_short_or_garbled_waveform_fails(tmp_path):
     path = tmp_path / "m.data"
-    write_wave(path, offset.MEASURE_STOP / 2)
+    write_wave(path, offset.measure_stop("trimmed") / 2)
     with pytest.raises(offset.OffsetError):
-        offset.mean_reference(path, offset.MEASURE_STOP)
-    write_wave(path, offset.MEASURE_STOP, garble=True)
+        offset.mean_reference(path, offset.measure_stop("trimmed"))
+    write_wave(path, offset.measure_stop("trimmed"), garble=True)
     with pytest.raises(offset.OffsetError):
-        offset.mean_reference(path, offset.MEASURE_STOP)
+        offset.mean_reference(path, offset.measure_stop("trimmed"))
     with pytest.raises(offset.OffsetError):
-        offset.mean_reference(tmp_path / "none.data", offset.MEASURE_STOP)
+        offset.mean_reference(tmp_path / "none.data", offset.measure_stop("trimmed"))
 
 
 def test_measured_offsets_against_the_mean_reference(tmp_path):
     vdd = 0.7
-    write_wave(tmp_path / "u.data", offset.MEASURE_STOP, high=0.515, low=0.185)
+    write_wave(tmp_path / "u.data", offset.measure_stop("trimmed"), high=0.515, low=0.185)
     (tmp_path / "u.txt").write_text("end_ps = 1\ncode_uck = 130\ncode_lck = 120\ncode_ucb = 128\ncode_lcb = 127\n")
-    found = offset.measured_offsets(tmp_path, "u", vdd)
+    found = offset.measured_offsets(tmp_path, "u", vdd, "trimmed")
     high, low = offset.reference_volts("upper", vdd), offset.reference_volts("lower", vdd)
     assert found["uck"] == pytest.approx(1e3 * (high + 2.5e-3 - 0.515))
     assert found["lck"] == pytest.approx(1e3 * (low - 7.5e-3 - 0.185))
@@ -283,8 +299,9 @@ def test_decks_name_their_copies_and_images():
     assert "asearch [d_tock d_tick d_s_lcb d_s_ucb d_s_lck d_s_uck d_read_ckb d_read_ck]" in search
     assert "reference_ladder_bench" in search
     trims = {"uck": 3, "lck": codes.trim_code(True, 2, 3), "ucb": 0, "lcb": codes.trim_code(False, 13, 8)}
-    measure = offset.measure_deck("h.sp", "n.sp", cells, 5, 0.7, trims, "trimmed_5", 1e-9, 4e-12)
-    assert offset.MEASURE_IMAGE in measure and "+out_trimmed_5.txt" in measure
+    measure = offset.measure_deck("h.sp", "n.sp", cells, 5, 0.7, trims, "trimmed_5", 1e-9, 4e-12,
+                                  offset.measure_image("trimmed"))
+    assert "offset_measure_trimmed.vvp" in measure and "+out_trimmed_5.txt" in measure
     line = next(l for l in measure.splitlines() if l.startswith("xs_lck "))
     # lck at -2.3: the sign, two coarse lines and three fine lines
     on = line.split()[4:26]
@@ -315,6 +332,28 @@ def test_search_wrapper_finds_the_trims(tmp_path):
     assert [offset.trim_name(found[f"trim_{s}"]) for s in ("uck", "lck", "ucb", "lcb")] == \
         ["+1.1", "-0.3", "-1.4", "+0.2"]
     assert found["failed"] == 0
+
+
+# BISECTION
+@pytest.mark.parametrize("bits, step, expected", [(8, 1, [133, 90, 168, 127]), (7, 2, [132, 90, 168, 126]),
+                                                  (6, 1, [133, 96, 159, 127]), (6, 4, [132, 88, 168, 124])])
+def test_bisection_ends_below_each_threshold(tmp_path, bits, step, expected):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        pytest.fail("Icarus is not installed")
+    image = tmp_path / "tb.vvp"
+    sources = [ROOT / "tests/rtl/tb_offset_measure.sv", *offset.SEARCH_SOURCES]
+    built = subprocess.run([iverilog, "-g2012", "-s", "tb_offset_measure", f"-Ptb_offset_measure.BITS={bits}",
+                            f"-Ptb_offset_measure.STEP={step}", "-o", str(image), *map(str, sources)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run([vvp, "-n", str(image), "+out_measure.txt"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = offset.read_values(tmp_path / "measure.txt", [f"code_{s}" for s in codes.SLICERS])
+    # thresholds at codes 133.3, 90.3, 168.0 and 127.6; the last two of the narrow bisection end at
+    # the ends of its range
+    assert [found[f"code_{s}"] for s in codes.SLICERS] == expected
 
 
 # THEVENIN LADDER CHECK

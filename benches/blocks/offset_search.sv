@@ -49,21 +49,26 @@ module offset_search #(
 
   always @(posedge tock) clk <= 1'b0;
 
+  logic strobing = 1'b0;               // the ckb strobe starts high, which reads as a rising edge
+
   always @(posedge read_ck) begin
-    held <= decision[1:0];
+    strobing <= 1'b1;
+    held     <= decision[1:0];
     if (calibration.phase == 2'd3) clk <= 1'b1;  // STEP
   end
 
   always @(posedge read_ckb) begin
-    period   <= period + 1;
-    clk      <= 1'b0;
-    rx_upper <= {8{decision[2], held[0]}};
-    rx_lower <= {8{decision[3], held[1]}};
-    if (period == REST_PERIODS - 1) begin
-      rst_n <= 1'b1;
-      start <= 1'b1;
+    if (strobing) begin
+      period   <= period + 1;
+      clk      <= 1'b0;
+      rx_upper <= {8{decision[2], held[0]}};
+      rx_lower <= {8{decision[3], held[1]}};
+      if (period == REST_PERIODS - 1) begin
+        rst_n <= 1'b1;
+        start <= 1'b1;
+      end
+      if (busy) start <= 1'b0;
     end
-    if (busy) start <= 1'b0;
   end
 
   // SEARCH
@@ -119,11 +124,15 @@ endmodule
 
 // A bisection of each of four slicers' thresholds through an input code per slicer.
 module offset_measure #(
-    parameter int REST_PERIODS = 2
+    parameter int REST_PERIODS = 2,
+    parameter int BITS = 8,            // decisions of each slicer
+    parameter int STEP = 1             // input codes a bisection step at its last decision
 ) (
     input  logic [5:0]  sense,         // as offset_search, without tick
-    output logic [31:0] level = 32'd0  // input codes of lcb, ucb, lck, uck, mid code from the first read
+    output logic [31:0] level          // input codes of lcb, ucb, lck, uck
 );
+
+  localparam int BASE = 128 - STEP * (1 << (BITS - 1));
 
   logic read_ck, read_ckb;
   logic [3:0] decision;
@@ -132,62 +141,67 @@ module offset_measure #(
   assign read_ckb = sense[1];
   assign decision = sense[5:2];
 
+  function automatic logic [7:0] code(input logic [7:0] steps);
+    return 8'(BASE + STEP * steps);
+  endfunction
+
   // BISECTION
-  // From mid code, which the first read sets, one decision a bit. Deciding each bit on the second
-  // period at its level moved no threshold of 16 trimmed slicers by more than 1 mV.
-  logic [7:0] code_uck = 8'd128, code_lck = 8'd128, code_ucb = 8'd128, code_lcb = 8'd128;
-  logic [3:0] measured = 4'd0;
-  int         bit_ck = 7, bit_ckb = 7;
+  // From mid code, one decision a bit. Deciding each bit on the second period at its level moved no
+  // threshold of 16 trimmed slicers by more than 1 mV.
+  logic [7:0] step_uck = 8'd1 << (BITS - 1), step_lck = 8'd1 << (BITS - 1);
+  logic [7:0] step_ucb = 8'd1 << (BITS - 1), step_lcb = 8'd1 << (BITS - 1);
+  logic       strobing = 1'b0;         // the ckb strobe starts high, which reads as a rising edge
+  int         bit_ck = BITS - 1, bit_ckb = BITS - 1;
   int         period = 0;
 
+  initial level = {4{8'd128}};
+
   always @(posedge read_ck) begin
-    if (period >= REST_PERIODS && !measured[0]) begin
-      if (decision[0]) code_uck[bit_ck] = 1'b0;
-      if (decision[1]) code_lck[bit_ck] = 1'b0;
-      if (bit_ck == 0) begin
-        measured[1:0] <= 2'b11;
-      end else begin
-        code_uck[bit_ck - 1] = 1'b1;
-        code_lck[bit_ck - 1] = 1'b1;
-        bit_ck <= bit_ck - 1;
+    strobing <= 1'b1;
+    if (period >= REST_PERIODS && bit_ck >= 0) begin
+      if (decision[0]) step_uck[bit_ck] = 1'b0;
+      if (decision[1]) step_lck[bit_ck] = 1'b0;
+      if (bit_ck > 0) begin
+        step_uck[bit_ck - 1] = 1'b1;
+        step_lck[bit_ck - 1] = 1'b1;
       end
+      bit_ck <= bit_ck - 1;
     end
-    level <= {code_lcb, code_ucb, code_lck, code_uck};
+    level <= {code(step_lcb), code(step_ucb), code(step_lck), code(step_uck)};
   end
 
+  // The ckb slicers take their last decision half a period after the ck slicers, and the codes are
+  // written at once.
   always @(posedge read_ckb) begin
-    period <= period + 1;
-    if (period >= REST_PERIODS && !measured[2]) begin
-      if (decision[2]) code_ucb[bit_ckb] = 1'b0;
-      if (decision[3]) code_lcb[bit_ckb] = 1'b0;
-      if (bit_ckb == 0) begin
-        measured[3:2] <= 2'b11;
-      end else begin
-        code_ucb[bit_ckb - 1] = 1'b1;
-        code_lcb[bit_ckb - 1] = 1'b1;
+    if (strobing) begin
+      period <= period + 1;
+      if (period >= REST_PERIODS && bit_ckb >= 0) begin
+        if (decision[2]) step_ucb[bit_ckb] = 1'b0;
+        if (decision[3]) step_lcb[bit_ckb] = 1'b0;
+        if (bit_ckb > 0) begin
+          step_ucb[bit_ckb - 1] = 1'b1;
+          step_lcb[bit_ckb - 1] = 1'b1;
+        end else begin
+          write_result();
+        end
         bit_ckb <= bit_ckb - 1;
       end
+      level <= {code(step_lcb), code(step_ucb), code(step_lck), code(step_uck)};
     end
-    level <= {code_lcb, code_ucb, code_lck, code_uck};
   end
 
   // RESULT
-  integer result;
-  string  name;
-  logic   written = 1'b0;
-
-  always @(posedge read_ckb) begin
-    if (&measured && !written) begin
-      written <= 1'b1;
-      if (!$value$plusargs("out_%s", name)) name = "measure.txt";
-      result = $fopen(name, "w");
-      $fdisplay(result, "end_ps = %0t", $time);
-      $fdisplay(result, "code_uck = %0d", code_uck);
-      $fdisplay(result, "code_lck = %0d", code_lck);
-      $fdisplay(result, "code_ucb = %0d", code_ucb);
-      $fdisplay(result, "code_lcb = %0d", code_lcb);
-      $fclose(result);
-    end
-  end
+  task automatic write_result();
+    integer result;
+    string  name;
+    if (!$value$plusargs("out_%s", name)) name = "measure.txt";
+    result = $fopen(name, "w");
+    $fdisplay(result, "end_ps = %0t", $time);
+    $fdisplay(result, "code_uck = %0d", code(step_uck));
+    $fdisplay(result, "code_lck = %0d", code(step_lck));
+    $fdisplay(result, "code_ucb = %0d", code(step_ucb));
+    $fdisplay(result, "code_lcb = %0d", code(step_lcb));
+    $fclose(result);
+  endtask
 
 endmodule

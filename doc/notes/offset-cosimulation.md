@@ -79,3 +79,57 @@ one-period column is seed 8 of the bench's own run of the same day. Three slicer
 code. On uck the product's words saw the change at one coarse unit and the one-period words only at
 two, so the two searches stepped their fine units from different coarse codes. Each ended within a
 fine unit of its crossing (-0.49 and -2.49 mV).
+
+## Cost, third round
+
+We first split the bench's CPU time by group (the bench now prints `ladder_cpu_s`, `search_cpu_s`,
+`untrimmed_cpu_s`, `trimmed_cpu_s` and `zq_cpu_s`). At 4 ps a clock period of four slicers takes
+about 245 Newton iterations, and 64% of its time steps sit at the 4 ps limit. Each deck's operating
+point took another 640 iterations, 15 to 20% of a bisection deck. These changes were kept:
+
+| Change | What it moved |
+|---|---|
+| Bisections of 6 decisions in 4 mV steps before trim and in 1 mV steps after, instead of 8 in 1 mV | 3 and 2 clock periods less a deck |
+| One rest period before the search and the bisections instead of two | 1 period less a deck |
+| The codes written at the ckb strobe of the last decision instead of a period later | 1 period less a bisection deck |
+| Read strobes as delayed copies of the clock sources instead of pulse sources | 24% fewer time steps, 21% fewer iterations (seed 8, 9.2 periods: 983 to 751 steps) |
+| Operating point straight into gmin stepping (`noopiter`) | 640 to 540 iterations |
+
+The 4 mV steps before trim add about 1.2 mV rms to a spread of 16.8 mV. A bisection that ends at
+the end of its range still fails the bench. The ckb read strobe starts high, and Icarus takes its
+first value as a rising edge, so the search and the bisection ignore the ckb strobe until the first
+ck strobe. In an earlier cut of the stepped bisection each slicer's code was a
+continuous assignment, which the strobe's own block read before it changed, so a ck slicer's new
+level reached its input only at the ckb strobe, 30 ps before its next decision. The codes are now
+worked out in the strobe's block.
+
+Seeds 5, 6, 8 and 12, bisected before trim with the delayed strobes, read within 1.5 mV of the
+offsets in 1 mV steps of the bench's run of the same day on the slicers before their present sizes,
+which the 4 mV steps allow.
+
+Not kept, in scratch decks of the bench's code at tt (2026-12-21, schematic):
+
+| Variant | Result |
+|---|---|
+| 5 ps time step | 4% fewer iterations, five of 16 thresholds 1 mV away in 1 mV steps |
+| 6 ps time step | 17% fewer iterations with delayed strobes, but the step collapsed on seed 5 in a 1 mV bisection, and with pulse strobes on seed 8 |
+| Operating point in ten spice3 gmin steps (`gminsteps=10`) | 350 iterations, but it failed on seed 2 before trim in the whole bench |
+
+With these the bench took 1032 CPU s against 1301 s before, and read 4.93 mV, 64 slicers trimmed,
+16.76 mV of spread and 0.53% (`signoff sim ... offset --corner tt`, 2026-12-21, schematic, with
+another bench's three runs on the machine, run folder build/offset_runs/r3a):
+
+| Group | CPU s |
+|---|---|
+| ladder DACs and check | 5.8 |
+| searches | 470.5 |
+| bisections before trim | 195.3 |
+| bisections after trim | 226.8 |
+| ZQ loop | 133.9 |
+| all | 1032.4 |
+
+It stays above the 10 CPU minutes it may take. A search took 16.0 clock periods a seed on average,
+and each seed needs about 31 periods, so the slicers alone cost about 55 s a seed at the present
+cost of a period. The next cuts would be one bisection deck a seed for both
+bisections (about 65 CPU s of operating points and rest periods), fewer ZQ rounds (the loop reads
+each crossing to 0.06 mV in 12 rounds), or a cheaper search, none of which has been tried.
