@@ -2,10 +2,9 @@
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 cal outp outn vdd vss
 
 * TAIL CLOCK
-* Sized for the resolve time at ss. An 8-fin NMOS resolved faster still but made the first trim
-* step larger than 4 mV at ss.
-Nmn_ck clkb clk vss vss nmos_rvt l=20n nfin=6
-Nmp_ck clkb clk vdd vdd pmos_rvt l=20n nfin=6 ; falls with clk rising into the tail and discharge gates
+* Sized for the resolve time at ss with the 36-fin tail.
+Nmn_ck clkb clk vss vss nmos_rvt l=20n nfin=8
+Nmp_ck clkb clk vdd vdd pmos_rvt l=20n nfin=8 ; falls with clk rising into the tail and discharge gates
 
 * CALIBRATION INPUT SELECT
 Nmn_calb calb cal vss vss nmos_rvt l=20n nfin=1
@@ -23,9 +22,9 @@ Nmn_dum gm vss inp vss nmos_rvt l=20n nfin=8
 Nmp_dum gm vdd inp vdd pmos_rvt l=20n nfin=8
 
 * INPUT PAIR AND TAIL
-Nmp_tail tail clkb vdd vdd pmos_rvt l=20n nfin=16 ; PMOS pair needs the larger tail to resolve in time
-Nmp_inp xp gp tail vdd pmos_rvt l=20n nfin=16 ; one unit fin moves the threshold less than 4 mV
-Nmp_inm xn gm tail vdd pmos_rvt l=20n nfin=16
+Nmp_tail tail clkb vdd vdd pmos_rvt l=20n nfin=36 ; holds the shared source up, so the trim compresses less
+Nmp_inp xp gp tail vdd pmos_rvt l=20n nfin=20 ; a fine unit of about 3.3 mV at ss
+Nmp_inm xn gm tail vdd pmos_rvt l=20n nfin=20
 
 * LATCH
 Nmp_lp ap an xp vdd pmos_rvt l=20n nfin=3
@@ -54,20 +53,20 @@ Nmp_on outn apb vdd vdd pmos_rvt l=20n nfin=4
 * A positive code adds units beside the data device and a negative code adds units beside the
 * reference device, each gated by that device's own input, so both signs compress alike. The unit
 * gates take the pad side of the switches through a copy of the calibration select, because units
-* on the gate nodes themselves would load one side and leave an offset. The transmission
-* gates have 8 fins, where the 1-fin switch of the first cut left the unit gates settling for many
-* periods after each decision's kick.
+* on the gate nodes themselves would load one side and leave an offset. The positive sign
+* compresses more, and its range at ff sets the unit sizes. The transmission gates have 16 fins,
+* which hold the unit gates through the kick of each decision.
 Nmp_sn sn sign vdd vdd pmos_rvt l=20n nfin=1
 Nmn_sn sn sign vss vss nmos_rvt l=20n nfin=1
-Nmn_ds gs calb inp vss nmos_rvt l=20n nfin=8
-Nmp_ds gs cal inp vdd pmos_rvt l=20n nfin=8
-Nmn_cs gs cal inm vss nmos_rvt l=20n nfin=8
-Nmp_cs gs calb inm vdd pmos_rvt l=20n nfin=8
-Nmn_pa ga sn gs vss nmos_rvt l=20n nfin=8
-Nmp_pa ga sign gs vdd pmos_rvt l=20n nfin=8
+Nmn_ds gs calb inp vss nmos_rvt l=20n nfin=16
+Nmp_ds gs cal inp vdd pmos_rvt l=20n nfin=16
+Nmn_cs gs cal inm vss nmos_rvt l=20n nfin=16
+Nmp_cs gs calb inm vdd pmos_rvt l=20n nfin=16
+Nmn_pa ga sn gs vss nmos_rvt l=20n nfin=16
+Nmp_pa ga sign gs vdd pmos_rvt l=20n nfin=16
 Nmp_oa ga sn vdd vdd pmos_rvt l=20n nfin=1 ; holds the unused side off
-Nmn_pb gb sign inm vss nmos_rvt l=20n nfin=8
-Nmp_pb gb sn inm vdd pmos_rvt l=20n nfin=8
+Nmn_pb gb sign inm vss nmos_rvt l=20n nfin=16
+Nmp_pb gb sn inm vdd pmos_rvt l=20n nfin=16
 Nmp_ob gb sign vdd vdd pmos_rvt l=20n nfin=1
 
 * COARSE UNITS
@@ -76,93 +75,94 @@ Nmp_ob gb sign vdd vdd pmos_rvt l=20n nfin=1
 * the same switch parasitics at every code. The units share the pair's tail, because units
 * on a tail of their own start each decision at full gate drive, and one 1-fin unit then
 * moved the clocked threshold by 18 mV.
-Nmp_ua_coarse0 da_coarse0 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse0 xp coarse0 da_coarse0 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse0 db_coarse0 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse0 xn coarse0 db_coarse0 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse1 da_coarse1 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse1 xp coarse1 da_coarse1 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse1 db_coarse1 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse1 xn coarse1 db_coarse1 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse2 da_coarse2 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse2 xp coarse2 da_coarse2 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse2 db_coarse2 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse2 xn coarse2 db_coarse2 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse3 da_coarse3 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse3 xp coarse3 da_coarse3 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse3 db_coarse3 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse3 xn coarse3 db_coarse3 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse4 da_coarse4 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse4 xp coarse4 da_coarse4 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse4 db_coarse4 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse4 xn coarse4 db_coarse4 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse5 da_coarse5 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse5 xp coarse5 da_coarse5 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse5 db_coarse5 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse5 xn coarse5 db_coarse5 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse6 da_coarse6 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse6 xp coarse6 da_coarse6 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse6 db_coarse6 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse6 xn coarse6 db_coarse6 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse7 da_coarse7 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse7 xp coarse7 da_coarse7 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse7 db_coarse7 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse7 xn coarse7 db_coarse7 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse8 da_coarse8 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse8 xp coarse8 da_coarse8 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse8 db_coarse8 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse8 xn coarse8 db_coarse8 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse9 da_coarse9 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse9 xp coarse9 da_coarse9 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse9 db_coarse9 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse9 xn coarse9 db_coarse9 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse10 da_coarse10 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse10 xp coarse10 da_coarse10 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse10 db_coarse10 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse10 xn coarse10 db_coarse10 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse11 da_coarse11 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse11 xp coarse11 da_coarse11 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse11 db_coarse11 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse11 xn coarse11 db_coarse11 vss nmos_rvt l=20n nfin=4
-Nmp_ua_coarse12 da_coarse12 ga tail vdd pmos_rvt l=20n nfin=4
-Nmn_wa_coarse12 xp coarse12 da_coarse12 vss nmos_rvt l=20n nfin=4
-Nmp_ub_coarse12 db_coarse12 gb tail vdd pmos_rvt l=20n nfin=4
-Nmn_wb_coarse12 xn coarse12 db_coarse12 vss nmos_rvt l=20n nfin=4
+Nmp_ua_coarse0 da_coarse0 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse0 xp coarse0 da_coarse0 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse0 db_coarse0 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse0 xn coarse0 db_coarse0 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse1 da_coarse1 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse1 xp coarse1 da_coarse1 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse1 db_coarse1 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse1 xn coarse1 db_coarse1 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse2 da_coarse2 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse2 xp coarse2 da_coarse2 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse2 db_coarse2 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse2 xn coarse2 db_coarse2 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse3 da_coarse3 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse3 xp coarse3 da_coarse3 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse3 db_coarse3 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse3 xn coarse3 db_coarse3 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse4 da_coarse4 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse4 xp coarse4 da_coarse4 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse4 db_coarse4 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse4 xn coarse4 db_coarse4 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse5 da_coarse5 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse5 xp coarse5 da_coarse5 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse5 db_coarse5 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse5 xn coarse5 db_coarse5 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse6 da_coarse6 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse6 xp coarse6 da_coarse6 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse6 db_coarse6 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse6 xn coarse6 db_coarse6 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse7 da_coarse7 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse7 xp coarse7 da_coarse7 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse7 db_coarse7 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse7 xn coarse7 db_coarse7 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse8 da_coarse8 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse8 xp coarse8 da_coarse8 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse8 db_coarse8 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse8 xn coarse8 db_coarse8 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse9 da_coarse9 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse9 xp coarse9 da_coarse9 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse9 db_coarse9 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse9 xn coarse9 db_coarse9 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse10 da_coarse10 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse10 xp coarse10 da_coarse10 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse10 db_coarse10 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse10 xn coarse10 db_coarse10 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse11 da_coarse11 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse11 xp coarse11 da_coarse11 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse11 db_coarse11 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse11 xn coarse11 db_coarse11 vss nmos_rvt l=20n nfin=6
+Nmp_ua_coarse12 da_coarse12 ga tail vdd pmos_rvt l=20n nfin=6
+Nmn_wa_coarse12 xp coarse12 da_coarse12 vss nmos_rvt l=20n nfin=6
+Nmp_ub_coarse12 db_coarse12 gb tail vdd pmos_rvt l=20n nfin=6
+Nmn_wb_coarse12 xn coarse12 db_coarse12 vss nmos_rvt l=20n nfin=6
 
 * FINE UNITS
-* Eight fine units span more than a coarse step.
+* Eight fine units span more than a coarse step. Their switches have 2 fins, which gives the fine
+* bank a third more than a coarse step at ss.
 Nmp_ua_fine0 da_fine0 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine0 xp fine0 da_fine0 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine0 xp fine0 da_fine0 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine0 db_fine0 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine0 xn fine0 db_fine0 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine0 xn fine0 db_fine0 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine1 da_fine1 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine1 xp fine1 da_fine1 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine1 xp fine1 da_fine1 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine1 db_fine1 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine1 xn fine1 db_fine1 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine1 xn fine1 db_fine1 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine2 da_fine2 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine2 xp fine2 da_fine2 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine2 xp fine2 da_fine2 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine2 db_fine2 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine2 xn fine2 db_fine2 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine2 xn fine2 db_fine2 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine3 da_fine3 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine3 xp fine3 da_fine3 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine3 xp fine3 da_fine3 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine3 db_fine3 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine3 xn fine3 db_fine3 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine3 xn fine3 db_fine3 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine4 da_fine4 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine4 xp fine4 da_fine4 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine4 xp fine4 da_fine4 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine4 db_fine4 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine4 xn fine4 db_fine4 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine4 xn fine4 db_fine4 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine5 da_fine5 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine5 xp fine5 da_fine5 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine5 xp fine5 da_fine5 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine5 db_fine5 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine5 xn fine5 db_fine5 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine5 xn fine5 db_fine5 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine6 da_fine6 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine6 xp fine6 da_fine6 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine6 xp fine6 da_fine6 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine6 db_fine6 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine6 xn fine6 db_fine6 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine6 xn fine6 db_fine6 vss nmos_rvt l=20n nfin=2
 Nmp_ua_fine7 da_fine7 ga tail vdd pmos_rvt l=20n nfin=1
-Nmn_wa_fine7 xp fine7 da_fine7 vss nmos_rvt l=20n nfin=1
+Nmn_wa_fine7 xp fine7 da_fine7 vss nmos_rvt l=20n nfin=2
 Nmp_ub_fine7 db_fine7 gb tail vdd pmos_rvt l=20n nfin=1
-Nmn_wb_fine7 xn fine7 db_fine7 vss nmos_rvt l=20n nfin=1
+Nmn_wb_fine7 xn fine7 db_fine7 vss nmos_rvt l=20n nfin=2
 
 * WIRE LOAD
 cw_clkb clkb vss {cwire*cspread}

@@ -18,9 +18,9 @@ Nmn_dum gm vss inp vss nmos_rvt l=20n nfin=8
 Nmp_dum gm vdd inp vdd pmos_rvt l=20n nfin=8
 
 * INPUT PAIR AND TAIL
-Nmn_tail tail clk vss vss nmos_rvt l=20n nfin=10 ; keeps the pair source near vss
-Nmn_inp xp gp tail vss nmos_rvt l=20n nfin=12 ; one unit fin moves the threshold less than 2 mV
-Nmn_inm xn gm tail vss nmos_rvt l=20n nfin=12
+Nmn_tail tail clk vss vss nmos_rvt l=20n nfin=40 ; pulls the shared source down fast, so the trim compresses less
+Nmn_inp xp gp tail vss nmos_rvt l=20n nfin=14 ; a fine unit of at most 3.3 mV at ss
+Nmn_inm xn gm tail vss nmos_rvt l=20n nfin=14
 
 * LATCH
 Nmn_lp ap an xp vss nmos_rvt l=20n nfin=3
@@ -42,22 +42,23 @@ Nmp_on outn an vdd vdd pmos_rvt l=20n nfin=2
 
 * TRIM SIGN
 * A positive code adds units beside the reference device and a negative code adds units beside
-* the data device, each gated by that device's own input, so both signs compress alike. The unit
-* gates take the pad side of the switches through a copy of the calibration select, because units
-* on the gate nodes themselves would load one side and leave an offset of about 37 mV. The
-* transmission gates have 8 fins, where the 1-fin switch of the first cut left the unit gates
-* settling for many periods after each decision's kick.
+* the data device, each gated by that device's own input. The unit gates take the pad side of the
+* switches through a copy of the calibration select, because units on the gate nodes themselves
+* would load one side and leave an offset of about 37 mV. The negative sign compresses more,
+* because its units' gates follow the data input down, and its range at ff sets the unit sizes.
+* The transmission gates have 16 fins and the unit gates 16 fF, which hold the gates through the
+* kick of each decision.
 Nmp_sn sn sign vdd vdd pmos_rvt l=20n nfin=1
 Nmn_sn sn sign vss vss nmos_rvt l=20n nfin=1
-Nmn_pa ga sn inm vss nmos_rvt l=20n nfin=8
-Nmp_pa ga sign inm vdd pmos_rvt l=20n nfin=8
+Nmn_pa ga sn inm vss nmos_rvt l=20n nfin=16
+Nmp_pa ga sign inm vdd pmos_rvt l=20n nfin=16
 Nmn_oa ga sign vss vss nmos_rvt l=20n nfin=1 ; holds the unused side off
-Nmn_ds gs calb inp vss nmos_rvt l=20n nfin=8
-Nmp_ds gs cal inp vdd pmos_rvt l=20n nfin=8
-Nmn_cs gs cal inm vss nmos_rvt l=20n nfin=8
-Nmp_cs gs calb inm vdd pmos_rvt l=20n nfin=8
-Nmn_pb gb sign gs vss nmos_rvt l=20n nfin=8
-Nmp_pb gb sn gs vdd pmos_rvt l=20n nfin=8
+Nmn_ds gs calb inp vss nmos_rvt l=20n nfin=16
+Nmp_ds gs cal inp vdd pmos_rvt l=20n nfin=16
+Nmn_cs gs cal inm vss nmos_rvt l=20n nfin=16
+Nmp_cs gs calb inm vdd pmos_rvt l=20n nfin=16
+Nmn_pb gb sign gs vss nmos_rvt l=20n nfin=16
+Nmp_pb gb sn gs vdd pmos_rvt l=20n nfin=16
 Nmn_ob gb sn vss vss nmos_rvt l=20n nfin=1
 
 * COARSE UNITS
@@ -65,59 +66,60 @@ Nmn_ob gb sn vss vss nmos_rvt l=20n nfin=1
 * drain node. Only the side whose gate follows its input draws current, and both sides carry
 * the same switch parasitics at every code. The units share the pair's tail, because units
 * on a tail of their own start each decision at full gate drive, and one 1-fin unit then
-* moved the clocked threshold by 18 mV.
+* moved the clocked threshold by 18 mV. A coarse switch has a fin more than its unit, which gives
+* the negative sign its range with the fine bank still a third larger than a coarse step.
 Nmn_ua_coarse0 da_coarse0 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse0 xn coarse0 da_coarse0 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse0 xn coarse0 da_coarse0 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse0 db_coarse0 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse0 xp coarse0 db_coarse0 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse0 xp coarse0 db_coarse0 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse1 da_coarse1 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse1 xn coarse1 da_coarse1 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse1 xn coarse1 da_coarse1 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse1 db_coarse1 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse1 xp coarse1 db_coarse1 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse1 xp coarse1 db_coarse1 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse2 da_coarse2 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse2 xn coarse2 da_coarse2 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse2 xn coarse2 da_coarse2 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse2 db_coarse2 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse2 xp coarse2 db_coarse2 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse2 xp coarse2 db_coarse2 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse3 da_coarse3 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse3 xn coarse3 da_coarse3 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse3 xn coarse3 da_coarse3 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse3 db_coarse3 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse3 xp coarse3 db_coarse3 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse3 xp coarse3 db_coarse3 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse4 da_coarse4 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse4 xn coarse4 da_coarse4 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse4 xn coarse4 da_coarse4 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse4 db_coarse4 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse4 xp coarse4 db_coarse4 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse4 xp coarse4 db_coarse4 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse5 da_coarse5 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse5 xn coarse5 da_coarse5 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse5 xn coarse5 da_coarse5 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse5 db_coarse5 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse5 xp coarse5 db_coarse5 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse5 xp coarse5 db_coarse5 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse6 da_coarse6 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse6 xn coarse6 da_coarse6 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse6 xn coarse6 da_coarse6 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse6 db_coarse6 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse6 xp coarse6 db_coarse6 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse6 xp coarse6 db_coarse6 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse7 da_coarse7 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse7 xn coarse7 da_coarse7 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse7 xn coarse7 da_coarse7 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse7 db_coarse7 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse7 xp coarse7 db_coarse7 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse7 xp coarse7 db_coarse7 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse8 da_coarse8 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse8 xn coarse8 da_coarse8 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse8 xn coarse8 da_coarse8 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse8 db_coarse8 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse8 xp coarse8 db_coarse8 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse8 xp coarse8 db_coarse8 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse9 da_coarse9 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse9 xn coarse9 da_coarse9 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse9 xn coarse9 da_coarse9 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse9 db_coarse9 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse9 xp coarse9 db_coarse9 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse9 xp coarse9 db_coarse9 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse10 da_coarse10 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse10 xn coarse10 da_coarse10 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse10 xn coarse10 da_coarse10 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse10 db_coarse10 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse10 xp coarse10 db_coarse10 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse10 xp coarse10 db_coarse10 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse11 da_coarse11 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse11 xn coarse11 da_coarse11 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse11 xn coarse11 da_coarse11 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse11 db_coarse11 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse11 xp coarse11 db_coarse11 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse11 xp coarse11 db_coarse11 vss nmos_rvt l=20n nfin=4
 Nmn_ua_coarse12 da_coarse12 ga tail vss nmos_rvt l=20n nfin=3
-Nmn_wa_coarse12 xn coarse12 da_coarse12 vss nmos_rvt l=20n nfin=3
+Nmn_wa_coarse12 xn coarse12 da_coarse12 vss nmos_rvt l=20n nfin=4
 Nmn_ub_coarse12 db_coarse12 gb tail vss nmos_rvt l=20n nfin=3
-Nmn_wb_coarse12 xp coarse12 db_coarse12 vss nmos_rvt l=20n nfin=3
+Nmn_wb_coarse12 xp coarse12 db_coarse12 vss nmos_rvt l=20n nfin=4
 
 * FINE UNITS
 * Eight fine units span more than a coarse step.
@@ -165,8 +167,8 @@ cw_ap ap vss {cwire*cspread}
 cw_an an vss {cwire*cspread}
 cw_ga ga vss {cwire*cspread}
 cw_gb gb vss {cwire*cspread}
-cd_ga ga vss {10f*cspread} ; holds the unit gates while the tail falls under them
-cd_gb gb vss {10f*cspread}
+cd_ga ga vss {16f*cspread} ; holds the unit gates while the tail falls under them
+cd_gb gb vss {16f*cspread}
 cw_sn sn vss {cwire*cspread}
 cw_gs gs vss {cwire*cspread}
 

@@ -128,6 +128,11 @@ another bench's three runs on the machine, run folder build/offset_runs/r3a):
 | ZQ loop | 133.9 |
 | all | 1032.4 |
 
+With the slicers of the fourth round (the note Slicers: trim range below 90 mV) the searches are
+shorter, and the bench took 868.8 CPU s: 4.7 for the ladder, 378.5 for the searches, 194.4 and 158.7
+for the bisections before and after trim and 132.5 for the ZQ loop (same command and day, run folder
+build/offset_runs/r3b).
+
 It stays above the 10 CPU minutes it may take. A search took 16.0 clock periods a seed on average,
 and each seed needs about 31 periods, so the slicers alone cost about 55 s a seed at the present
 cost of a period. The next cuts would be one bisection deck a seed for both

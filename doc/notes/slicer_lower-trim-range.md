@@ -87,3 +87,58 @@ corner and on the lower slicer's positive sign at tt and ff (69.1 to 88.1 mV), a
 fine unit is 3.71 mV at ss against 3.3 mV. On the pair's tail the range and the fine unit still move
 together with the unit size, as in the rounds above. The offsets of the 64 slicers of the offset
 bench reach 51.5 mV, and the largest coarse count that its searches used was 6 of 13.
+
+## Fourth round: a stronger tail under both pairs
+
+On the pair's tail the range and the fine unit had moved together with every unit size. Scratch
+threshold searches of the slicer bench's clocked reading (2026-12-21, schematic, one slicer a
+deck, fine units at ss and ranges at ff) showed which sizes move them apart:
+
+- A stronger tail holds the pair's common source where it is when units join it, so the compressive
+  sign gains range. The upper slicer's negative range at ff grew from -69.1 mV (10-fin tail) to
+  -89.4 mV (30 fins), with its fine unit at ss from 2.9 to 3.4 mV.
+- A wider pair shrinks the fine unit and the range alike (upper, 40-fin tail: 13 fins gave 3.30 mV
+  and -95.0 mV, 14 fins 2.93 mV and -91.2 mV).
+- Sign and select transmission gates of 16 fins instead of 8 hold the unit gates through each
+  decision's kick (upper, 30-fin tail: -89.4 to -90.2 mV, fine unit 3.42 to 3.17 mV). Larger unit
+  gate capacitors move both up (10 to 20 fF: -90.2 to -95.9 mV, 3.17 to 3.54 mV).
+- A coarse switch a fin larger than its unit (upper, 4 fins on 3) adds range (-91.2 to -92.8 mV)
+  with the fine bank still 1.59 coarse steps at ss. Coarse units of 4 fins instead cut the fine
+  bank to 1.29 steps.
+- On the lower slicer, fine switches of 2 fins keep the fine bank 1.42 coarse steps wide with
+  6-fin coarse units, where 1-fin switches left 1.33.
+
+The slicers now have these sizes:
+
+| Device | Upper | Lower |
+|---|---|---|
+| Tail | 40 fins (10 before) | 36 fins (16) |
+| Input pair | 14 fins (12) | 20 fins (16) |
+| Coarse unit, its switch | 3, 4 fins (3, 3) | 6, 6 fins (4, 4) |
+| Fine unit, its switch | 1, 1 fin | 1, 2 fins (1, 1) |
+| Sign and select gates | 16 fins (8) | 16 fins (8) |
+| Unit gate capacitors | 16 fF (10) | 10 fF |
+| Tail clock inverter | | 8 fins (6) |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| upper_fine_step_max_mv | 3.13 | 2.93 | 3.32 |
+| upper_fine_cover | 1.67 | 1.58 | 1.81 |
+| upper_coarse_step_pos_mv | 13.48 | 13.87 | 13.48 |
+| upper_trim_range_pos_mv | 125.2 | 121.3 | 127.0 |
+| upper_trim_range_neg_mv | -91.4 | -98.6 | -92.8 |
+| lower_fine_step_max_mv | 2.73 | 3.32 | 2.54 |
+| lower_fine_cover | 1.44 | 1.42 | 1.43 |
+| lower_coarse_step_pos_mv | 13.28 | 16.80 | 12.70 |
+| lower_trim_range_pos_mv | 94.9 | 117.2 | 92.8 |
+| lower_trim_range_neg_mv | -122.7 | -133.8 | -126.6 |
+| upper_resolve_ps | 26.8 | 39.6 | 18.9 |
+| lower_resolve_ps | 44.2 | 61.5 | 32.8 |
+
+Slicer bench (`signoff sim ... slicer --corner C`, 2026-12-21, schematic). This is the third
+attempt on the coarse and fine banks. The range is at least +-90 mV on both signs of both slicers
+at every corner, and the fine bank spans every coarse step with more than a third to spare. The
+largest fine unit misses 3.3 mV by 0.02 mV twice: the upper slicer's at ff and the lower slicer's at
+ss read 3.32 mV, which is one step of the bench's bisection (0.2 mV) above the target. The range at
+ff and the fine unit at ss or ff leave about 3% between them on each slicer, and every size that
+shrank the fine unit by that much in the scratch searches took the range below 90 mV at ff.

@@ -114,3 +114,24 @@ on their first fine unit, and the offset bench read 16.49 mV at worst (seed 6 uc
 `slicer_offset` fails (`signoff sim ... offset --corner tt` on a scratch copy of the tree with the
 patch applied, 2026-12-21, schematic). The other figures were as without the fault, and the bench
 took 1306 CPU s.
+
+### Attempt 3: the slicers of the fourth round
+
+With the stronger tails and larger coarse units of the note Slicers: trim range below 90 mV,
+section Fourth round, and the offset bench's cheaper decks (the offset bench's note, section Cost,
+third round):
+
+| Figure | Attempt 2 (same bench) | Attempt 3 |
+|---|---|---|
+| residual_mv | 4.93 | 5.59 |
+| slicers_trimmed | 64 | 64 |
+| untrimmed_sigma_mv | 16.76 | 16.76 |
+| largest_coarse | 6 | 4 |
+| zq_mismatch_pct | 0.53 | 0.53 |
+| cpu_s | 1032 | 869 |
+
+The worst slicer after trim was seed 1 uck (+5.59 mV at +1.4), then seed 9 ucb (-5.32 mV at -0.2),
+and every row of the bench is met (`signoff sim ... offset --corner tt`, 2026-12-21, schematic, run
+folders build/offset_runs/r3a and r3b). With the trim weight fault on a scratch copy of the tree the
+bench read 16.43 mV (seed 11 ucb at +0.1), with 28 of the 32 upper slicers on their first fine unit,
+so `slicer_offset` fails as it must.
