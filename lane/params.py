@@ -1446,10 +1446,9 @@ def write_model(path, values):
 
 
 # SLICER TRIM
-# Each threshold is the one of a slicer at rest: the first decision after the operating point. The
-# slicer block bench reads the second decision, because the unit drains and gates carry charge from
-# one decision to the next, and there the units read 10 to 60% larger than here at tt. Reading the
-# second decision here would cost about 2.5 times as much.
+# Each threshold is read on the second decision with the input held, as in the slicer block bench,
+# because the unit drains and gates carry charge from one decision to the next. The first decision
+# after the operating point reads the units 10 to 60% smaller.
 #
 # The trim has a coarse and a fine bank of equal units on each sign. Each sign is read with no
 # unit, one and all fine units, one, half and all coarse units, and all units of both banks, which
@@ -1459,12 +1458,15 @@ def write_model(path, values):
 # coarse count plus that share of its fine count.
 #
 # A threshold is read from pairs of slicers at two levels: the first pair sits around the expected
-# threshold and moves outwards while both decide alike, and once a pair's decisions differ the
-# bracket shrinks by three a round to 2 mV; the latch's difference of the last pair, read while
-# both are still in its linear range, places the threshold inside it.
+# threshold and moves outwards while both decide alike. Once a pair's decisions differ, the latch's
+# difference of both, read while both are still in its linear range, places the threshold between
+# them. A pair wider than FINE_MV is followed by a pair FINE_MV wide around that estimate, because
+# the estimate of a pair 7 to 34 mV wide was up to 8 mV off.
 FIXED_MV = 1000.0               # written for a code whose decision no longer depends on the input
-FINE_MV = 2.0                   # width of the last pair
+FINE_MV = 4.0
+BRACKET_MV = 0.5                # a bracket this narrow gives its middle
 TRIM_ROUNDS = 8
+TRIM_DECISION = 2
 TRIM_READ = 100e-12             # decision read this long after the clock's 50% point
 TRIM_POINTS = ((0, 1), (0, codes.FINE_UNITS), (1, 0), (codes.COARSE_UNITS // 2, 0), (codes.COARSE_UNITS, 0),
                (codes.COARSE_UNITS, codes.FINE_UNITS))     # (coarse, fine) on each sign
@@ -1484,15 +1486,35 @@ def trim_codes():
     return [0] + [codes.trim_code(negative, c, f) for negative in (False, True) for c, f in TRIM_POINTS]
 
 
-# Thresholds from the zero code's at ss, estimated from clocked readings at tt at about half their
-# size, by (coarse, fine) on the positive sign and (1, coarse, fine) on the negative one; they only
-# place the first pair, which moves out where it misses. None: the decision was fixed there, and the
-# pair goes to the end of the input range.
+# Thresholds (mV from the reference) as read here at each corner's supply, by (coarse, fine) on the
+# positive sign and (1, coarse, fine) on the negative one. They only place the first pair, and a
+# pair that misses moves out. None: the decision was fixed there, and the pair goes to the end of
+# the input range.
 EXPECTED_MV = {
-    "upper": {(0, 1): 2, (0, 8): 12, (1, 0): 6, (6, 0): 30, (13, 0): 55, (13, 8): 60,
-              (1, 0, 1): -2, (1, 0, 8): -12, (1, 1, 0): -6, (1, 6, 0): -28, (1, 13, 0): -48, (1, 13, 8): -52},
-    "lower": {(0, 1): 3, (0, 8): 18, (1, 0): 10, (6, 0): 45, (13, 0): 75, (13, 8): 80,
-              (1, 0, 1): -3, (1, 0, 8): -18, (1, 1, 0): -10, (1, 6, 0): -50, (1, 13, 0): -90, (1, 13, 8): -95},
+    0.665: {  # ss
+        "upper": {(0, 1): 3.9, (0, 8): 25.9, (1, 0): 15.2, (6, 0): 65.7, (13, 0): 114.4, (13, 8): 126.6,
+                  (1, 0, 1): -2.9, (1, 0, 8): -22.5, (1, 1, 0): -14.0,
+                  (1, 6, 0): -57.9, (1, 13, 0): -84.6, (1, 13, 8): -92.0},
+        "lower": {(0, 1): 2.5, (0, 8): 22.2, (1, 0): 15.6, (6, 0): 66.5, (13, 0): 105.1, (13, 8): 114.0,
+                  (1, 0, 1): -3.3, (1, 0, 8): -24.1, (1, 1, 0): -16.8,
+                  (1, 6, 0): -75.2, (1, 13, 0): -122.2, (1, 13, 8): -127.4},
+    },
+    0.7: {  # tt
+        "upper": {(0, 1): 4.1, (0, 8): 25.1, (1, 0): 14.2, (6, 0): 59.8, (13, 0): 104.8, (13, 8): 116.8,
+                  (1, 0, 1): -2.5, (1, 0, 8): -23.9, (1, 1, 0): -12.5,
+                  (1, 6, 0): -53.9, (1, 13, 0): -79.7, (1, 13, 8): -85.1},
+        "lower": {(0, 1): 1.1, (0, 8): 16.6, (1, 0): 11.3, (6, 0): 52.4, (13, 0): 81.3, (13, 8): 88.4,
+                  (1, 0, 1): -2.6, (1, 0, 8): -19.8, (1, 1, 0): -13.4,
+                  (1, 6, 0): -62.9, (1, 13, 0): -108.1, (1, 13, 8): -116.5},
+    },
+    0.735: {  # ff
+        "upper": {(0, 1): 4.3, (0, 8): 26.8, (1, 0): 14.1, (6, 0): 61.9, (13, 0): 110.0, (13, 8): 121.9,
+                  (1, 0, 1): -2.0, (1, 0, 8): -23.7, (1, 1, 0): -11.5,
+                  (1, 6, 0): -50.6, (1, 13, 0): -78.5, (1, 13, 8): -84.2},
+        "lower": {(0, 1): 0.0, (0, 8): 14.9, (1, 0): 9.8, (6, 0): 50.5, (13, 0): 80.2, (13, 8): 83.5,
+                  (1, 0, 1): -2.6, (1, 0, 8): -19.5, (1, 1, 0): -13.1,
+                  (1, 6, 0): -62.6, (1, 13, 0): -109.0, (1, 13, 8): -115.6},
+    },
 }
 
 
@@ -1504,15 +1526,15 @@ def input_reach(kind, vdd, side):
 
 def first_pair(kind, code, vdd):
     if code == 0:
-        return (-FINE_MV, FINE_MV)
+        return (-FINE_MV / 2, FINE_MV / 2)
     negative, coarse, fine = codes.trim_parts(code)
-    expected = EXPECTED_MV[kind][(1, coarse, fine) if negative else (coarse, fine)]
+    supply = min(EXPECTED_MV, key=lambda v: abs(v - vdd))
+    expected = EXPECTED_MV[supply][kind][(1, coarse, fine) if negative else (coarse, fine)]
     if expected is None:
         side = -1 if negative else 1
         reach = input_reach(kind, vdd, side)
         return tuple(sorted((side * reach / 2, side * reach)))
-    width = 0.15 * abs(expected) + 2.0
-    return (expected - width, expected + width)
+    return (expected - FINE_MV / 2, expected + FINE_MV / 2)
 
 
 def outer_pair(kind, pair, side, vdd):
@@ -1527,23 +1549,26 @@ def outer_pair(kind, pair, side, vdd):
     return None if low <= reach + 0.5 else (max(low - span, reach), low)
 
 
-def trim_round(targets, vdd, edge, extra=()):
-    """Two slicers at rest per target, one decision each, and any extra slicers after them."""
+# the clock's 50% point of the decision that is read
+TRIM_CLOCK = SLICER_FIRST + (TRIM_DECISION - 1) * SLICER_PERIOD
+
+
+def trim_round(targets, vdd, edge):
+    """Two slicers per target, each with its input held at one level of the target's pair."""
     instances = []
     for kind, code, pair in targets:
         ref = reference_level(kind, vdd)
         for level in pair:
             instances.append({"kind": kind, "trim": code, "source": pwl_text([(0, ref + level * 1e-3)])})
-    instances += list(extra)
-    clock = clock_pwl(vdd, edge, 1)
-    stop = SLICER_FIRST + max(TRIM_READ + 5e-12, TIMING_STOP if extra else 0.0)
-    return instances, clock, stop
+    clock = clock_pwl(vdd, edge, TRIM_DECISION)
+    return instances, clock, TRIM_CLOCK + TRIM_READ + 5e-12
 
 
-def pair_threshold(w, low, high, pair, limit=LINEAR_V):
+def pair_threshold(w, low, high, pair, limit=LINEAR_V, clock=TRIM_CLOCK):
     """Threshold between the levels of a pair of slicers (mV from the reference), or the side on
-    which it lies outside them (-1 below, +1 above)."""
-    t = SLICER_FIRST + TRIM_READ
+    which it lies outside them (-1 below, +1 above), from the decision whose clock rises at
+    `clock`."""
+    t = clock + TRIM_READ
     decisions = [1 if float(w.at(f"v(op{k})", [t])[0] - w.at(f"v(on{k})", [t])[0]) > 0 else 0 for k in (low, high)]
     if decisions == [1, 1]:
         return None, -1
@@ -1556,65 +1581,79 @@ def pair_threshold(w, low, high, pair, limit=LINEAR_V):
     final = np.sign(b[w.time <= t][-1])
     # read where both are linear and already on the sides that they end on
     inside = np.nonzero((np.abs(a) < limit) & (np.abs(b) < limit) & (np.abs(a - b) > 0.02 * limit)
-                        & (np.sign(b) == final) & (np.sign(a) == -final) & (w.time > SLICER_FIRST))[0]
+                        & (np.sign(b) == final) & (np.sign(a) == -final) & (w.time > clock) & (w.time <= t))[0]
     if len(inside) == 0:
         return float((pair[0] + pair[1]) / 2), 0
     i = inside[-1]
     return float(pair[0] + (pair[1] - pair[0]) * a[i] / (a[i] - b[i])), 0
 
 
-def read_trims(runner, header, netlist, vdd, edge, extra=()):
-    """Thresholds (mV from the reference) of the trim codes read, {kind: {code: value or None}},
-    and the first round's instances and waveforms (the extra slicers ride along in it).
+def next_pair(kind, pair, value, side, bracket, vdd):
+    """What follows a pair's reading: ("found", threshold or None), or ("pair", next pair, bracket).
 
-    Until a pair's decisions differ, a missed pair moves outwards; after that the bracket shrinks
-    to the third that holds the threshold, once a round, until it is FINE_MV wide.
+    Before any pair of a code has straddled its threshold, a missed pair moves outwards. A straddling
+    pair at most FINE_MV wide gives the threshold. Otherwise the bracket, the narrowest span known to
+    hold the threshold, shrinks with every reading, and the next pair sits FINE_MV wide inside it
+    around the estimate, or around its middle after a miss; a bracket no wider than that is read as
+    the next pair itself.
     """
-    pending = {(kind, code): first_pair(kind, code, vdd) for kind in ("upper", "lower") for code in trim_codes()}
-    bracket = {}
+    if value is not None:
+        if pair[1] - pair[0] <= FINE_MV + 1e-9:
+            return "found", value
+        bracket, estimate = pair, value
+    elif bracket is None:
+        outer = outer_pair(kind, pair, side, vdd)
+        return ("found", None) if outer is None else ("pair", outer, None)
+    else:
+        bracket = (pair[1], bracket[1]) if side > 0 else (bracket[0], pair[0])
+        estimate = (bracket[0] + bracket[1]) / 2
+    low, high = bracket
+    if high - low < BRACKET_MV:
+        return "found", estimate
+    if high - low <= FINE_MV + 1e-9:
+        return "pair", bracket, bracket
+    estimate = min(max(estimate, low + FINE_MV / 2), high - FINE_MV / 2)
+    return "pair", (estimate - FINE_MV / 2, estimate + FINE_MV / 2), bracket
+
+
+def read_trims(runner, header, netlist, vdd, edge):
+    """Thresholds (mV from the reference) of the trim codes read, {kind: {code: value or None}}, in
+    rounds of pairs (next_pair)."""
+    pending = {(kind, code): (first_pair(kind, code, vdd), None) for kind in ("upper", "lower")
+               for code in trim_codes()}
     found = {}
     for round_ in range(TRIM_ROUNDS):
         if not pending:
             break
-        targets = [(kind, code, pair) for (kind, code), pair in pending.items()]
-        instances, clock, stop = trim_round(targets, vdd, edge, extra if round_ == 0 else ())
+        targets = [(kind, code, pair, bracket) for (kind, code), (pair, bracket) in pending.items()]
+        instances, clock, stop = trim_round([t[:3] for t in targets], vdd, edge)
         name = f"trim{round_}"
         runner.submit(name, lambda scale, i=instances, c=clock, t=stop, n=name:
                       slicer_deck(header, netlist, i, c, t, f"{n}.data", SLICER_STEP * scale))
         runner.wait(name)
         w = read_run(runner.run_dir / f"{name}.data", [], stop)
-        if round_ == 0:
-            first = (instances, w)
         pending = {}
-        for n, (kind, code, pair) in enumerate(targets):
-            key = (kind, code)
+        for n, (kind, code, pair, bracket) in enumerate(targets):
             value, side = pair_threshold(w, 2 * n, 2 * n + 1, pair)
-            if key in bracket:
-                low, high = bracket[key]
-                if value is not None:
-                    low, high = pair
-                elif side < 0:
-                    high = pair[0]
-                else:
-                    low = pair[1]
-                bracket[key] = (low, high)
-            elif value is not None:
-                bracket[key] = pair
+            result = next_pair(kind, pair, value, side, bracket, vdd)
+            if result[0] == "found":
+                found[(kind, code)] = result[1]
             else:
-                pair = outer_pair(kind, pair, side, vdd)
-                if pair is None:
-                    found[key] = None
-                else:
-                    pending[key] = pair
-                continue
-            low, high = bracket[key]
-            if high - low <= FINE_MV + 1e-9:
-                found[key] = value if value is not None and low <= value <= high else (low + high) / 2
-            else:
-                pending[key] = (low + (high - low) / 3, low + 2 * (high - low) / 3)
+                pending[(kind, code)] = result[1:]
     if pending:
         raise ParamError(f"no threshold for trim codes {sorted(pending)} after {TRIM_ROUNDS} rounds")
-    return {kind: {code: found[(kind, code)] for code in trim_codes()} for kind in ("upper", "lower")}, first
+    return {kind: {code: found[(kind, code)] for code in trim_codes()} for kind in ("upper", "lower")}
+
+
+def submit_timing(runner, header, netlist, vdd, edge):
+    """The slicers that give the sampling instant, aperture and resolve time, one decision from the
+    operating point at trim 0; returns their instances and the deck's stop time."""
+    instances = timing_instances("upper", vdd) + timing_instances("lower", vdd)
+    clock = clock_pwl(vdd, edge, 1)
+    stop = SLICER_FIRST + TIMING_STOP
+    runner.submit("slicer_timing", lambda scale: slicer_deck(header, netlist, instances, clock, stop,
+                                                             "slicer_timing.data", SLICER_STEP * scale))
+    return instances, stop
 
 
 def inverse(curve, x_end, value):
@@ -1849,8 +1888,10 @@ def run_decks(runner, header, netlist, root, vdd, corner, folder):
     strobe = strobe_table(w, vdd)
     overlap = switch_overlap(w, vdd, strobe["table"])
     clock_edge = strobe["ck_rise"] / 0.6
-    timing = timing_instances("upper", vdd) + timing_instances("lower", vdd)
-    trims, (first, w_first) = read_trims(runner, header, netlist, vdd, clock_edge, timing)
+    first, timing_stop = submit_timing(runner, header, netlist, vdd, clock_edge)
+    trims = read_trims(runner, header, netlist, vdd, clock_edge)
+    runner.wait("slicer_timing")
+    w_first = read_run(run_dir / "slicer_timing.data", [], timing_stop)
     slicers = {kind: slicer_timing(w_first, first, kind, vdd) for kind in ("upper", "lower")}
     trim = {kind: trim_table(trims[kind], kind, vdd) for kind in ("upper", "lower")}
 

@@ -821,12 +821,79 @@ def test_trim_table_orders_both_signs_in_the_models_rows():
     assert table[rows.index((False, 4, 2))] == pytest.approx(0.5 + up(4 + SHARE * 2), abs=0.5)
 
 
+def pair_waves(levels, first_mv, second_mv):
+    """Latch and output waveforms of a pair of slicers whose first decision has its threshold at
+    first_mv and whose second has it at second_mv: each latch difference grows from the clock's 50%
+    point in proportion to the input's distance from the threshold, and each output follows it."""
+    time = np.arange(0.0, params.TRIM_CLOCK + params.TRIM_READ + 10 * PS, 0.5 * PS)
+    columns = {}
+    for k, level in enumerate(levels):
+        difference = np.zeros_like(time)
+        for clock, threshold in ((params.SLICER_FIRST, first_mv), (params.TRIM_CLOCK, second_mv)):
+            on = (time >= clock) & (time < clock + params.SLICER_PERIOD / 2)
+            difference[on] = np.clip(1e-3 * (level - threshold) * np.exp((time[on] - clock) / (8 * PS)), -0.7, 0.7)
+        columns[f"v(xs{k}.ap)"] = 0.35 + difference / 2
+        columns[f"v(xs{k}.an)"] = 0.35 - difference / 2
+        columns[f"v(op{k})"] = np.where(difference > 0.3, 0.7, 0.0)
+        columns[f"v(on{k})"] = np.where(difference < -0.3, 0.7, 0.0)
+    return waves.Waves(time, columns)
+
+
+def test_trim_threshold_is_read_on_the_second_decision():
+    w = pair_waves((5.0, 25.0), 30.0, 12.0)
+    value, side = params.pair_threshold(w, 0, 1, (5.0, 25.0))
+    assert side == 0 and value == pytest.approx(12.0, abs=0.2)
+    # the first decision, whose units read smaller, places the same pair's threshold above both levels
+    assert params.pair_threshold(w, 0, 1, (5.0, 25.0), clock=params.SLICER_FIRST) == (None, 1)
+
+
+def test_trim_pair_on_one_side_or_in_the_wrong_order_gives_the_side_or_fails():
+    assert params.pair_threshold(pair_waves((15.0, 25.0), 0.0, 12.0), 0, 1, (15.0, 25.0)) == (None, -1)
+    assert params.pair_threshold(pair_waves((-5.0, 5.0), 0.0, 12.0), 0, 1, (-5.0, 5.0)) == (None, 1)
+    with pytest.raises(params.ParamError):
+        params.pair_threshold(pair_waves((25.0, 5.0), 0.0, 12.0), 0, 1, (5.0, 25.0))
+
+
 def test_outer_pair_walks_out_and_stops_at_the_input_range():
     pair = params.outer_pair("upper", (100.0, 110.0), 1, VDD)
     assert pair == (110.0, 130.0)
     assert params.outer_pair("upper", (-50.0, -40.0), -1, VDD) == (-70.0, -50.0)
     reach = params.input_reach("upper", VDD, 1)
     assert params.outer_pair("upper", (reach - 20, reach), 1, VDD) is None
+
+
+
+def test_next_pair_takes_a_narrow_pair_and_refines_a_wide_one_around_its_estimate():
+    assert params.next_pair("upper", (10.0, 13.0), 11.2, 0, None, VDD) == ("found", 11.2)
+    step, pair, bracket = params.next_pair("upper", (40.0, 60.0), 47.0, 0, None, VDD)
+    assert step == "pair" and bracket == (40.0, 60.0)
+    assert pair == pytest.approx((47.0 - params.FINE_MV / 2, 47.0 + params.FINE_MV / 2))
+    # an estimate at the edge of the bracket keeps the next pair inside it
+    _, pair, _ = params.next_pair("upper", (40.0, 60.0), 40.5, 0, None, VDD)
+    assert pair == pytest.approx((40.0, 40.0 + params.FINE_MV))
+
+
+def test_next_pair_walks_out_before_and_shrinks_the_bracket_after_a_straddle():
+    assert params.next_pair("upper", (100.0, 110.0), None, 1, None, VDD) == ("pair", (110.0, 130.0), None)
+    reach = params.input_reach("upper", VDD, 1)
+    assert params.next_pair("upper", (reach - 20, reach), None, 1, None, VDD) == ("found", None)
+    # a miss above the pair inside the bracket (40, 60): the threshold lies in (49, 60)
+    step, pair, bracket = params.next_pair("upper", (45.0, 49.0), None, 1, (40.0, 60.0), VDD)
+    assert step == "pair" and bracket == (49.0, 60.0) and pair == pytest.approx((52.5, 56.5))
+    # and below it: (40, 45)
+    step, pair, bracket = params.next_pair("upper", (45.0, 49.0), None, -1, (40.0, 60.0), VDD)
+    assert bracket == (40.0, 45.0) and pair == pytest.approx((40.5, 44.5))
+    # a bracket no wider than a fine pair is read as the next pair, and one far narrower gives its middle
+    assert params.next_pair("upper", (45.0, 49.0), None, 1, (40.0, 52.0), VDD) == ("pair", (49.0, 52.0), (49.0, 52.0))
+    assert params.next_pair("upper", (45.0, 49.0), None, 1, (40.0, 49.2), VDD) == ("found", pytest.approx(49.1))
+
+
+def test_first_pair_sits_around_the_reading_of_the_nearest_supply():
+    for vdd in (0.665, 0.7, 0.735):
+        low, high = params.first_pair("lower", codes.trim_code(False, 13, 8), vdd + 0.004)
+        assert high - low == pytest.approx(params.FINE_MV)
+        assert (low + high) / 2 == pytest.approx(params.EXPECTED_MV[vdd]["lower"][(13, 8)])
+    assert params.first_pair("upper", 0, 0.7) == (-params.FINE_MV / 2, params.FINE_MV / 2)
 
 
 # LOADS

@@ -162,7 +162,7 @@ OUT starts with `time v` and then holds `time_s volts` from A to B ps. The bench
 - The legs are linear at their VDD/2 resistance, so the levels carry no leg nonlinearity.
 - Edge times depend on the phase, direction and the rail's bits two and three symbols back, not on older bits or on the other rail. Tap halves take their main half's timing and step shapes, and the current edges have the shape of the lane's swing code whatever the code.
 - Slicers resolve in a fixed time whatever the overdrive, with no metastability, kickback, noise or jitter.
-- The trim tables hold each slicer's first decision from rest at 13 codes and interpolate the rest. Clocked, the slicer bench reads its units 10 to 60% larger at tt, because the unit drains and gates carry charge from one decision to the next, and the model has no mismatch between its four slicers unless a knob adds it.
+- The trim tables hold each slicer's second decision with its input held at 13 codes, as the slicer bench reads it, and interpolate the rest. The model has no mismatch between its four slicers unless a knob adds it.
 - The divider, demux and latch outputs move with no delay of their own, and the replica node, comparator and ladder settle at once.
 - The delay line switches cleanly when the coarse rule allows it; glitches within a move are not modelled.
 
