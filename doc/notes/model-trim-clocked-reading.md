@@ -35,9 +35,21 @@ one simulator at a time with other runs on the machine:
 | Second decision, bracket, first pairs at the stored readings | fourth round | 45.0 CPU s (1 round) | 42.4 CPU s (1 round) |
 
 Each figure includes the deck of the timing slicers (10 to 17 CPU s), which now has a deck of its
-own because the trim decks run to the second decision. At ff every deck of a scratch run lost its
-time step at 4 ps and at 3.2 ps and ran at 2.4 ps, and the reading took 693 CPU s with wide first
-pairs. That run used a header of our own for ff; the lane bench's own run at ff has not been made.
+own because the trim decks run to the second decision.
+
+At ff the trim decks of these scratch runs lost their time step at 4 ps in most rounds, with either
+reading and either slicers, and the runner ran them again at 3.2 ps and 2.4 ps. These runs used a
+header of our own for ff and the clock edge of tt:
+
+| Reading at ff | Slicers | CPU s | Shortest step that ran |
+|---|---|---|---|
+| First decision, thirds of the bracket | before the fourth round | 557.8 (6 rounds) | 3.2 ps |
+| First decision, thirds of the bracket | fourth round | 893.6 (7 rounds) | 2.4 ps |
+| Second decision, bracket, wide first pairs | fourth round | 693.2 (4 rounds) | 2.4 ps |
+| Second decision, bracket, first pairs at the stored readings | fourth round | 409.8 (3 rounds) | 2.4 ps |
+
+The slicers of the fourth round lose the step more often there than those before. The lane and
+model benches' own runs at ff have not been made with them.
 
 The model bench's own run at tt (`signoff sim ... model --corner tt`, 2026-12-21, schematic, run
 folder build/model_run) took 83.3 CPU s for the reading: 16.7 for the timing slicers, 50.8 for the
