@@ -142,3 +142,9 @@ largest fine unit misses 3.3 mV by 0.02 mV twice: the upper slicer's at ff and t
 ss read 3.32 mV, which is one step of the bench's bisection (0.2 mV) above the target. The range at
 ff and the fine unit at ss or ff leave about 3% between them on each slicer, and every size that
 shrank the fine unit by that much in the scratch searches took the range below 90 mV at ff.
+
+With these slicers the receive bench at tt (no demux error, divider reset checked), the logic
+bench, the model bench at tt (bring-up rows met) and the lane bench at tt (no symbol error, eye at
+the slicer input 122.7 mV and 0.608 UI, lane deck 12.8 CPU minutes) pass (`signoff sim ... C
+--corner tt`, 2026-12-21, schematic). The offset bench is in the note Slicers: the trim found with
+cal set missed the data offset, attempt 3.
