@@ -13,7 +13,7 @@ rcdm rx_pad rx_in {50*rspread}
 
 * STROBE PATH
 xrcv wck_t wck_c ck_rcv vdd vss strobe_receiver
-xdly ck_rcv dly0 dly1 dly2 dly3 dly4 dly5 dly6 ck ckb vdd vss strobe_delay_line
+xdly ck_rcv dly0 dly1 dly2 dly3 dly4 dly5 dly6 reset ck ckb vdd vss strobe_delay_line
 xdiv ck ckb reset ck2_i ck2_ib ck2_q ck2_qb vdd vss clock_divider
 
 * THRESHOLDS

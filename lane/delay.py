@@ -1,6 +1,5 @@
 """The delay bench: the strobe receiver and delay line as transistors at one corner."""
 
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -14,60 +13,73 @@ PERIOD = 2 * deck.UI
 PAD_OHM = 50.0                  # source resistance of each strobe half, as the lane's line presents it
 PAD_CAP = 200e-15
 SLICER_CLOCK_CAP = 6e-15        # two StrongARM clock inputs of 3 fF on each phase
-FIRST_HOLD = 6                  # strobe periods at the first code, while the supply and line settle
-# A new fine code can make its first edge late (8.7 ps at ss when all three fine bits change), so
-# each fine code is read on its second and third edges.
-FINE_HOLD = 3                   # periods of each fine code in the tap run
-TAP_TAIL = 7                    # periods of the tap run's last code, so that its third edge reaches tap 15 at ss
-# The tap run changes the fine code 100 ps after a wck edge, while ck_in is high at every corner
-# (it rises 35 to 65 ps after wck), so the next wck edge carries it.
-TAP_AT = 100e-12
-MAX_STEP = 3e-12
-PROBES = ("v(ck_rcv)", "v(ck)", "v(ckb)")
 FINE_CODES = 8
 COARSE_TAPS = 16
 CODES = FINE_CODES * COARSE_TAPS
-TAP_PROBES = PROBES + ("v(xdly.pick)",) + tuple(f"v(xdly.tap{j})" for j in range(COARSE_TAPS))
-MOVE_PROBES = PROBES + ("v(xdly.pick)",)
+MAX_STEP = 3e-12
 
-# A code is steady once two reads of it agree within this, and a move has reached its code once its
-# last ck edge lies this close to the table.
+# RESET
+# The decks hold the line's reset, which is the divider's, until deck.RESET_END. Edges are counted
+# from a period after its release, by which time the line must sit on its written code.
+COUNT_FROM = deck.RESET_END + PERIOD
+
+# PROBES
+PROBES = ("v(ck_rcv)", "v(ck)", "v(ckb)")
+LINE_PROBES = ("v(xdly.pick)", "v(xdly.tick)", "v(xdly.phase)")
+TAPS = tuple(f"v(xdly.tap{j})" for j in range(COARSE_TAPS))
+SELECTS = tuple(f"v(xdly.sel{b})" for b in range(3, 7))
+TAP_PROBES = PROBES + LINE_PROBES + TAPS
+MOVE_PROBES = TAP_PROBES + SELECTS
+
+# TAP RUN
+# Code 0 from rest, then fine codes 1 to 7 at tap 0, three periods each, with every tap probed. The
+# fine code changes 100 ps after a wck edge, while ck_in is high at every corner (it rises 35 to 65
+# ps after wck), so the next wck edge carries it. A new fine code can make its first edge late (8.7
+# ps at ss when all three fine bits change), so each is read on its third edge and must agree with
+# its second. Code 7 is held until its read edge has left tap 15 at ss.
+FIRST_HOLD = 6
+FINE_HOLD = 3
+TAP_TAIL = 7
+TAP_AT = 100e-12
 STEADY_PS = 1.0
+
+# HOLDS OF THE MOVE RUN
+# Every write is placed before a tick that steps (a step tick), by its lead. The Gray register
+# takes it there, and the coarse register moves one tap on each later step tick until it reaches
+# the target. The tree follows at the next fall of pick, a period after the fall that the tick
+# follows. A write of the fine code alone comes a period after the step tick of the write before.
+# A code that is read is held READ_CYCLES step cycles more, and read on the last ck edge before
+# the next write.
+STEP_LEAD = 0.5 * PERIOD
+FINE_AFTER = PERIOD
+READ_CYCLES = 2
 MATCH_PS = 1.5
 
-# Holds of the move run. A coarse code enters the line's Gray register at the first ck fall at least
-# SWITCH_AFTER after the change and reaches the tree a period later, and the new tap's first edge is
-# the first one SKIP_AFTER after that fall. A read
-# edge must lie READ_MARGIN inside its hold.
-SWITCH_AFTER = 70e-12
-SKIP_AFTER = 60e-12
-READ_MARGIN = 25e-12
-LOOKAHEAD = 40e-12              # a step is read up to this long after the next change, well before it acts
-# A new fine code is carried by the next wck edge if it changes between just after ck_in falls and
-# this long after ck_in rises (at ss a change 55 ps after the rise waits a period).
-FINE_AT = (-115e-12, 25e-12)
-COARSE_AT = 10e-12              # a new coarse code changes this long before the old code's ck rises
-# A code that reaches the register just before pick falls can be taken a cycle late, and a jump
-# that changes several coarse pins then by some of them a cycle after the others (Strobe delay
-# line: slow corner, section Late writes into the code register), so no change but the late writes
-# below comes this long before the old code's ck fall.
-LATE_WRITE = (25e-12, 95e-12)
-# The late writes of the move run are placed so that the code source's midpoint comes before the
-# old code's pick fall by a share of the time from pick's fall to ck's at tap 0, because the
-# register's write time scales with the corner like that gate. The run must show each lead within
-# LATE_TOLERANCE of the plan.
+# FAR JUMPS
+# Far jumps are written at four phases of the line's stepping cycle of two periods: just before a
+# step tick, and half, one and one and a half periods before one. They are the half-period jump of
+# case R1 (120 to 56 and back, half a strobe period at ff) and four taps down from code 120 and back.
+FAR_LEADS = (0.08 * PERIOD, 0.58 * PERIOD, 1.08 * PERIOD, 1.58 * PERIOD)
+FAR_JUMPS = (56, 120, 88, 120)
+FAR_TOLERANCE = 0.1 * PERIOD    # the plan takes the tree's delay at tap 0 for every tap
+
+# LATE WRITES
+# Four writes land just before a step tick, where the Gray register's masters close: across the
+# boundary 63/64 down and up, where one coarse pin moves, and one tap up and down at fine code 7.
+# Their leads are shares of the time from ck's fall to the tick, which scales with the corner like
+# the register's write time, and the run must show each within LATE_TOLERANCE of the plan.
+LATE_TAP = 8
+LATE_MOVES = ((63, 0.1), (71, 0.3), (63, 0.3), (64, 0.1))
 LATE_TOLERANCE = 5e-12
 
-# A high or low pulse shorter than this share of the half period is a runt, and so is a phase that
-# stays further than RAIL_SHARE of VDD from its rail.
+# RUNTS, LOST AND ADDED EDGES
+# A high or low pulse shorter than RUNT_SHARE of the half period is a runt, and so is a phase that
+# stays further than RAIL_SHARE of VDD from its rail. A cycle longer than LOST_SHARE of a period has
+# lost an edge, one shorter than ADDED_SHARE has gained one.
 RUNT_SHARE = 0.4
 RAIL_SHARE = 0.1
-
-# A runt-free switch between two taps stretches the cycle in which it happens by the delay change
-# folded into [-STRETCH_SHORT, 1 - STRETCH_SHORT) periods, because a cycle shortened further would
-# leave a low phase under the runt threshold after the old tap's high phase. So a cycle longer than
-# 2 - STRETCH_SHORT periods has lost an edge.
-STRETCH_SHORT = 0.5 - RUNT_SHARE / 2
+LOST_SHARE = 1.7
+ADDED_SHARE = 0.5
 
 
 class DelayError(Exception):
@@ -84,59 +96,24 @@ class Step:
     at: float = CHANGE_AT
 
 
-# SCHEDULES
+def wck(index):
+    return float(params.wck_edges(index + 1)[-1])
+
+
+def wck_reference():
+    return float(params.wck_edges(1)[0])
+
+
+# TAP RUN SCHEDULE
 def tap_steps():
-    """Fine codes 0 to 7 at coarse tap 0, for the run that probes every tap."""
     steps = [Step(0, FIRST_HOLD)] + [Step(fine, FINE_HOLD, TAP_AT) for fine in range(1, FINE_CODES)]
     steps[-1] = Step(FINE_CODES - 1, TAP_TAIL, TAP_AT)
     return steps
 
 
-# The far jumps are moves the sequencer never makes: end to end both ways and the half-period jump
-# of case R1 (120 to 56 and back, half a strobe period at ff). Their share of the runts, lost edges
-# and misses is also given apart.
-END_TO_END = (0, 127)
-HALF_PERIOD = (56, 120)
-
-
-# The late writes come after the boundary 63/64, where a one-tap move changes all four coarse bits
-# of the binary code and the top pin alone of the line's Gray code:
-# one tap up and down at fine code 7 and across the boundary up and back, with the code and its
-# lead as a share of the pick to ck delay. The two leads lie around those that split a code in
-# earlier runs (17 ps before pick fell at tt, 21 and 32 ps at ss).
-LATE_TAP = 8
-LATE_MOVES = ((71, 0.65), (63, 0.65), (64, 0.85), (63, 0.85))
-
-
-def move_schedule():
-    """End to end and back from code 127, then down the taps across every boundary, with the
-    half-period jump from code 120, and the moves written late (index and lead share).
-
-    Going down, each tap is left one tap down at fine code 7, and the boundary above it is crossed
-    up and back: 8t - 1, 8t, 8t - 1. The move up across a boundary switches the tree one tap up
-    while the edges in flight still carry fine code 7.
-    """
-    codes, late = [CODES - 1] + list(END_TO_END), {}
-    for tap in range(COARSE_TAPS - 1, 0, -1):
-        codes += [FINE_CODES * tap - 1, FINE_CODES * tap]
-        if FINE_CODES * tap == HALF_PERIOD[1]:
-            codes += list(HALF_PERIOD)
-        codes += [FINE_CODES * tap - 1]
-        if tap == LATE_TAP:
-            for code, share in LATE_MOVES:
-                late[len(codes)] = share
-                codes.append(code)
-    return codes, late
-
-
-def move_codes():
-    return move_schedule()[0]
-
-
-def far_moves(codes):
-    """Indices of the moves of a code list that are far jumps."""
-    return [n for n in range(1, len(codes))
-            if abs(codes[n] // FINE_CODES - codes[n - 1] // FINE_CODES) > 1]
+def step_starts(steps):
+    """Index of the first wck edge of each step."""
+    return np.concatenate([[0], np.cumsum([s.periods for s in steps[:-1]])]).astype(int)
 
 
 def change_times(steps):
@@ -145,94 +122,94 @@ def change_times(steps):
     return np.array([0.0] + [wck(int(start)) + step.at for step, start in zip(steps[1:], starts[1:])])
 
 
-def step_starts(steps):
-    """Index of the first wck edge of each step."""
-    return np.concatenate([[0], np.cumsum([s.periods for s in steps[:-1]])]).astype(int)
+def tap_reads(steps):
+    """The wck edge on which each step of the tap run is read: the last one that carries its fine
+    code, or for the last step the third."""
+    starts = step_starts(steps)
+    reads = [int(start) + step.periods for step, start in zip(steps[:-1], starts[:-1])]
+    return reads + [int(starts[-1]) + FINE_HOLD]
 
 
-def stop_time(steps):
-    return float(params.wck_edges(sum(s.periods for s in steps) + 1)[-1]) + PERIOD / 4
+def tap_stop(steps):
+    return wck(sum(s.periods for s in steps)) + PERIOD / 4
 
 
-def wck(index):
-    return float(params.wck_edges(index + 1)[-1])
+# MOVE RUN SCHEDULE
+@dataclass(frozen=True)
+class Write:
+    code: int
+    lead: float = STEP_LEAD     # before its step tick; None for a fine code alone
+    read: bool = False          # held and read once the line shows it
+    kind: str = "move"          # move, far or late
 
 
-def plan(codes, estimate, receiver, late=None, pick_falls=None):
-    """Steps that hold each code just until the line shows it, from estimated delays.
+def move_schedule():
+    """From code 0 at rest up the taps, the late writes at 63/64 on the way, then the far jumps
+    from code 120, and code 127, which is read.
 
-    A code change with a new fine code is placed so that the next wck edge carries it, and is read
-    on the edge after that. One that only moves the coarse tap is placed just before the old code's
-    ck rises, so the Gray register takes it when that pulse ends and the tree switches a period
-    later, and is read on the new tap's second edge after the switch, because the first can be a
-    few picoseconds off at ss.
-
-    A late move (an index into codes, with its lead) changes that long before the old code's pick
-    falls, from the estimated pick falls, and is held a period longer, because the register can take it a cycle late.
+    Each tap t is reached one tap up at fine code 0, and the boundary below it is crossed down and
+    back (8t, 8t - 1, 8t), so every move is one tap and every boundary is crossed both ways.
     """
-    def first_edge(after, delay):
-        return math.ceil((after - delay - wck(0)) / PERIOD)
+    writes = []
+    for tap in range(1, COARSE_TAPS):
+        writes += [Write(FINE_CODES * tap), Write(FINE_CODES * tap - 1), Write(FINE_CODES * tap)]
+        if tap == LATE_TAP:
+            writes += [Write(code, share, kind="late") for code, share in LATE_MOVES]
+    writes += [Write(code, lead, True, "far") for code, lead in zip(FAR_JUMPS, FAR_LEADS)]
+    return writes + [Write(CODES - 1, None, True)]
 
-    def fine_change(old, new, read):
-        """The first change clear of a late write whose fine code reaches ck soonest, and its read."""
-        fall = estimate[old] + PERIOD / 2
-        best = None
-        for at in np.arange(receiver + FINE_AT[1], receiver + FINE_AT[0] - 1e-12, -5e-12):
-            if LATE_WRITE[0] <= (fall - at) % PERIOD <= LATE_WRITE[1]:
-                continue
-            # a change before ck_in rises in its period is still carried by the next wck edge
-            edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at % PERIOD)
-            carried = edge + (1 if at % PERIOD <= receiver + FINE_AT[1] else 2)
-            candidate = (wck(carried + 1) + estimate[new], edge, at % PERIOD)
-            if best is None or candidate[0] < best[0]:
-                best = candidate
-        if best is None:
-            raise DelayError(f"no time for the change from code {old} clear of a late write")
-        return best
 
-    def late_change(old, new, read, lead):
-        at = (pick_falls[old] - lead - deck.DATA_EDGE / 2) % PERIOD
-        edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at)
-        read = wck(edge) + at
-        if old % FINE_CODES != new % FINE_CODES:
-            carried = edge + (1 if at <= receiver + FINE_AT[1] else 2)
-            read = wck(carried + 1) + estimate[new]
-        return read, edge, at
+@dataclass(frozen=True)
+class Line:
+    """What the plan needs of the line: ck's fall and the tick after it, per code, and which wck
+    edges give step ticks."""
+    fall: np.ndarray            # ck fall after its wck edge, per code
+    tick_lag: float             # from ck's fall to tick's rise
+    step_parity: int            # wck edges n with n % 2 == step_parity give step ticks
 
-    late = late or {}
-    if late and pick_falls is None:
-        raise DelayError("late moves need the pick falls")
-    steps, edges, read = [], [0], wck(FIRST_HOLD - 1)
-    for n, (old, new) in enumerate(zip(codes, codes[1:]), start=1):
-        if n in late:
-            read, edge, at = late_change(old, new, read, late[n])
-            change = wck(edge) + at
-        elif old % FINE_CODES != new % FINE_CODES:
-            read, edge, at = fine_change(old, new, read)
-            change = wck(edge) + at
+
+def tick_time(line, n, code):
+    return wck(n) + line.fall[code] + line.tick_lag
+
+
+def plan(writes, line, start_code=0, first=FIRST_HOLD):
+    """Write times of the move run, from the line's registers followed step tick by step tick.
+
+    Returns each write's time at its source, the wck edge of its step tick, whether each code
+    (the start code first) is read, and the stop time.
+    """
+    tree = start_code           # code in effect at the tree
+    n = first + (first - line.step_parity) % 2
+    times, ticks, reads = [], [], [True]
+    for write in writes:
+        if write.lead is None:
+            # a fine code alone, after the tree has taken the last step
+            at = tick_time(line, n, tree) + FINE_AFTER
+            tree = tree - tree % FINE_CODES + write.code % FINE_CODES
+            taps = 0
         else:
-            at = (estimate[old] - COARSE_AT) % PERIOD
-            edge = first_edge(read + READ_MARGIN - LOOKAHEAD, at)
-            change = read = wck(edge) + at
-        if old // FINE_CODES != new // FINE_CODES:
-            fall = wck(first_edge(change + SWITCH_AFTER, estimate[old] + PERIOD / 2)) + estimate[old] + PERIOD * 1.5
-            first = wck(first_edge(fall + SKIP_AFTER, estimate[new])) + estimate[new]
-            read = max(read, first + PERIOD)
-        if n in late:
-            read += PERIOD
-        edges.append(edge)
-        steps.append(at)
-    edges.append(first_edge(read + READ_MARGIN, PERIOD / 4))
-    periods = np.diff(edges)
-    return [Step(codes[0], int(periods[0]))] + [Step(code, int(p), at) for code, p, at in zip(codes[1:], periods[1:], steps)]
+            lead = write.lead * line.tick_lag if write.kind == "late" else write.lead
+            at = tick_time(line, n, tree) - lead
+            while (times and at < times[-1] + deck.DATA_EDGE) or at < tick_time(line, n - 2, tree):
+                n += 2
+                at = tick_time(line, n, tree) - lead
+            taps = max(abs(write.code // FINE_CODES - tree // FINE_CODES), 1)
+            tree = write.code
+        times.append(at - deck.DATA_EDGE / 2)
+        ticks.append(n)
+        n += 2 * taps + (2 if write.kind == "late" else 0) + (2 * READ_CYCLES if write.read else 0)
+        reads.append(write.read)
+    return np.array(times), ticks, reads, wck(n + 2) + PERIOD / 4
 
 
 # DECK
-def code_lines(steps):
-    return params.delay_code_sources([step.code for step in steps], change_times(steps)[1:])
+def code_sources(codes, times):
+    return params.delay_code_sources(list(codes), list(times))
 
 
-def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):
+def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROBES):
+    """The receiver, line and divider from rest, with codes[0] from the start and codes[k] from
+    times[k - 1]."""
     width = deck.UI - deck.STROBE_EDGE
     lines = [
         f"julswingslice strobe receiver and delay line, {name}",
@@ -254,15 +231,15 @@ def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):
         "",
         "* DELAY CODE FROM THE LOGIC'S FLOPS",
     ]
-    lines += code_lines(steps)
+    lines += code_sources(codes, times)
     lines += [
         "",
-        "* RECEIVER, DELAY LINE AND DIVIDER",
-        f"xrcv wck_t wck_c ck_rcv {deck.SUPPLY} 0 strobe_receiver",
-        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} ck ckb {deck.SUPPLY} 0 strobe_delay_line",
-        f"xdiv ck ckb reset ck2_i ck2_ib ck2_q ck2_qb {deck.SUPPLY} 0 clock_divider",
+        "* RECEIVER, DELAY LINE AND DIVIDER, WITH THE DIVIDER RESET FROM THE SEQUENCER",
         f"vreset reset_src 0 pwl(0 {{vdd}} {deck.RESET_END:.4e} {{vdd}} {deck.RESET_END + deck.DATA_EDGE:.4e} 0)",
         f"rreset reset_src reset {deck.DATA_SOURCE_OHM}",
+        f"xrcv wck_t wck_c ck_rcv {deck.SUPPLY} 0 strobe_receiver",
+        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} reset ck ckb {deck.SUPPLY} 0 strobe_delay_line",
+        f"xdiv ck ckb reset ck2_i ck2_ib ck2_q ck2_qb {deck.SUPPLY} 0 clock_divider",
         f"cl_ck ck 0 {SLICER_CLOCK_CAP:.3e}",
         f"cl_ckb ckb 0 {SLICER_CLOCK_CAP:.3e}",
     ]
@@ -272,7 +249,7 @@ def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):
         "",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {MAX_STEP * scale:.3e} {stop_time(steps):.4e} uic",
+        f".tran {MAX_STEP * scale:.3e} {stop:.4e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -286,36 +263,19 @@ def delay_deck(header, netlist, steps, name, scale=1.0, probes=PROBES):
     return "\n".join(lines) + "\n"
 
 
-# EDGES AND DELAYS
-def run_waves(path, steps, probes=PROBES):
+def tap_deck(header, netlist, steps, scale=1.0):
+    return delay_deck(header, netlist, [s.code for s in steps], change_times(steps)[1:], tap_stop(steps),
+                      "taps", scale, TAP_PROBES)
+
+
+def run_waves(path, stop, probes):
     try:
-        return params.read_run(path, probes, stop_time(steps))
+        return params.read_run(path, probes, stop)
     except params.ParamError as err:
         raise DelayError(str(err)) from None
 
 
-def wck_reference():
-    return float(params.wck_edges(1)[0])
-
-
-def delay_of(t, guess):
-    """Delay of a ck edge from the wck edge that the guessed delay points to."""
-    n = round((t - guess - wck_reference()) / PERIOD)
-    return t - wck_reference() - n * PERIOD
-
-
-def phase_error(t, delay):
-    """How far an edge lies from the nearest edge of a line that holds this delay, within a period."""
-    error = (t - wck_reference() - delay) % PERIOD
-    return min(error, PERIOD - error)
-
-
-def windows(steps, stop):
-    """The span in which each step's code is read: from its change to LOOKAHEAD after the next."""
-    times = change_times(steps)
-    return list(zip(times, list(times[1:] + LOOKAHEAD) + [stop]))
-
-
+# EDGES OF THE CHAIN
 def chain_edges(w, vdd, count, kind):
     """Rising (or falling) edge times of ck_rcv and of every tap for wck edges 0 to count - 1.
 
@@ -325,11 +285,10 @@ def chain_edges(w, vdd, count, kind):
     """
     rising = kind == "rise"
     end = w.time[-1]
-    names = ["v(ck_rcv)"] + [f"v(xdly.tap{j})" for j in range(COARSE_TAPS)]
+    names = ["v(ck_rcv)"] + list(TAPS)
     crossings = [w.crossings(name, vdd / 2, rising) for name in names]
     table = np.full((count, len(names)), np.nan)
     for n in range(count):
-        # the receiver's edge follows its wck edge within a period; a falling edge half a period later
         t = wck(n) + (0.0 if rising else PERIOD / 2)
         for j, found in enumerate(crossings):
             within = PERIOD if j < 2 else PERIOD / 2
@@ -343,81 +302,160 @@ def chain_edges(w, vdd, count, kind):
     return table
 
 
-def tap_reads(steps):
-    """The wck edge on which each step of the tap run is read: the last one that carries its fine
-    code, or for the last step the one FINE_HOLD periods in."""
-    starts = step_starts(steps)
-    reads = [start + step.periods for step, start in zip(steps[:-1], starts[:-1])]
-    return reads + [int(starts[-1]) + FINE_HOLD]
+def steady_read(edges, read, what):
+    """Delays of every tap on wck edge read, which must agree with the edge before within STEADY_PS."""
+    now, before = edges[read, 1:], edges[read - 1, 1:]
+    if not np.all(np.isfinite(now)):
+        raise DelayError(f"{what} does not reach tap 15 before the tap run ends")
+    spread = np.max(np.abs(now - before))
+    if spread > STEADY_PS * 1e-12:
+        raise DelayError(f"{what} is not steady: its last two edges differ by {spread * 1e12:.2f} ps at a tap")
+    return now
 
 
 def tap_table(w, vdd, steps):
-    """Delays from wck to every tap, rising and falling, at each fine code, from the tap run, and
-    the receiver's delay.
-
-    A fine code is read on the last edge of its step and must agree with the edge before it at
-    every tap.
-    """
+    """Delays from wck to every tap, rising and falling, at each fine code: taps[(fine, kind, 0)]
+    holds 16 delays at even parity."""
     count = sum(s.periods for s in steps)
-    taps, receiver = {}, []
+    taps = {}
     for kind in ("rise", "fall"):
         edges = chain_edges(w, vdd, count, kind) - np.array([wck(n) for n in range(count)])[:, None]
-        for step, last in zip(steps, tap_reads(steps)):
-            read, before = edges[last, 1:], edges[last - 1, 1:]
-            if not np.all(np.isfinite(read)):
-                raise DelayError(f"fine code {step.code} does not reach tap 15 before the tap run ends")
-            spread = np.max(np.abs(read - before))
-            if spread > STEADY_PS * 1e-12:
-                raise DelayError(f"fine code {step.code} is not steady: its last two edges differ by "
-                                 f"{spread * 1e12:.2f} ps at a tap")
-            taps[(step.code % FINE_CODES, kind)] = read
-            if kind == "rise":
-                receiver.append(edges[last, 0])
-    return taps, float(np.mean(receiver))
+        for step, read in zip(steps, tap_reads(steps)):
+            taps[(step.code % FINE_CODES, kind, 0)] = steady_read(edges, read, f"fine code {step.code}")
+    return taps
 
 
-def ck_after(rises, t, within=PERIOD):
-    later = rises[(rises > t) & (rises < t + within)]
+def odd_taps(w, vdd, end):
+    """Every tap at odd parity and fine code 7, taps[(7, kind, 1)], from the move run's last hold,
+    code 127, read on the last wck edge that leaves tap 15 a quarter period before the end."""
+    count = int((end - wck(0)) / PERIOD)
+    taps = {}
+    for kind in ("rise", "fall"):
+        edges = chain_edges(w, vdd, count, kind)
+        inside = [n for n in range(1, count) if np.isfinite(edges[n, -1]) and edges[n, -1] < end - PERIOD / 4]
+        if not inside:
+            raise DelayError("no edge of code 127 reaches tap 15 inside its hold")
+        relative = edges - np.array([wck(n) for n in range(count)])[:, None]
+        taps[(FINE_CODES - 1, kind, 1)] = steady_read(relative, inside[-1], "code 127 in the move run")
+    return taps
+
+
+def first_after(times, t, within=PERIOD):
+    later = times[(times > t) & (times < t + within)]
     if len(later) == 0:
-        raise DelayError(f"no ck edge within {within * 1e12:.0f} ps after {t * 1e12:.1f} ps")
+        raise DelayError(f"no edge within {within * 1e12:.0f} ps after {t * 1e12:.1f} ps")
     return float(later[0])
 
 
-def estimate(w, vdd, steps, taps):
-    """Every code's delay from the taps and the tree's delay at tap 0, good to a few picoseconds,
-    for the holds of the move run."""
-    rises = w.crossings("v(ck)", vdd / 2, True)
-    last = tap_reads(steps)[-1]
-    tap0 = float(chain_edges(w, vdd, last + 1, "rise")[last, 1])
-    tree = ck_after(rises, tap0) - tap0
-    return np.array([taps[(code % FINE_CODES, "rise")][code // FINE_CODES] + tree for code in range(CODES)])
+def tap0_tree(w, vdd, steps, taps):
+    """The tree's delay from tap 0 to ck rising and to ckb rising at each fine code, read on the
+    tap run's read edges, where tap 0 is selected."""
+    ck_rises = w.crossings("v(ck)", vdd / 2, True)
+    ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
+    tree = {}
+    for step, read in zip(steps, tap_reads(steps)):
+        fine = step.code % FINE_CODES
+        rise = wck(read) + taps[(fine, "rise", 0)][0]
+        fall = wck(read) + taps[(fine, "fall", 0)][0]
+        tree[(fine, "rise")] = first_after(ck_rises, rise) - rise
+        tree[(fine, "fall")] = first_after(ckb_rises, fall) - fall
+    return tree
 
 
-def pick_falls(w, vdd, steps, taps):
-    """Every code's pick fall after wck, from the taps' falls and the tree's fall delay at tap 0, and
-    the delay from pick's fall to ck's."""
-    last = tap_reads(steps)[-1]
-    tap0 = float(chain_edges(w, vdd, last + 1, "fall")[last, 1])
-    pick = ck_after(w.crossings("v(xdly.pick)", vdd / 2, False), tap0)
-    ck = ck_after(w.crossings("v(ck)", vdd / 2, False), pick)
-    if ck - pick > PERIOD / 4:
-        raise DelayError(f"pick falls {(ck - pick) * 1e12:.1f} ps before ck, not just ahead of it")
-    falls = [taps[(code % FINE_CODES, "fall")][code // FINE_CODES] + pick - tap0 for code in range(CODES)]
-    return np.array(falls), ck - pick
+def step_ticks(w, vdd):
+    """Rising edges of tick, and whether phase was high just before each, so that it stepped."""
+    rises = w.crossings("v(xdly.tick)", vdd / 2, True)
+    before = np.interp(rises - 5e-12, w.time, w["v(xdly.phase)"]) > vdd / 2
+    return rises, before
 
 
-def late_leads(w, vdd, steps, late):
-    """Time from the midpoint of each late move's code change to the next fall of pick."""
-    falls = w.crossings("v(xdly.pick)", vdd / 2, False)
-    times = change_times(steps) + deck.DATA_EDGE / 2
-    return [ck_after(falls, times[n]) - times[n] for n in late]
+def line_timing(w, vdd, steps, taps, tree):
+    """ck's fall per code for the plan, the lag from ck's fall to tick, and the parity of the wck
+    edges whose ticks step, from the tap run's last hold. The move run starts as the tap run does,
+    and every wck edge gives one tick, so the parity holds there too."""
+    fall = np.array([taps[(c % FINE_CODES, "fall", 0)][c // FINE_CODES] + tree[(c % FINE_CODES, "fall")]
+                     for c in range(CODES)])
+    code = steps[-1].code
+    ck_falls = w.crossings("v(ck)", vdd / 2, False)
+    rises, stepped = step_ticks(w, vdd)
+    start = change_times(steps)[-1] + 2 * PERIOD
+    lags, parities = [], set()
+    for t, step in zip(rises, stepped):
+        if t < start:
+            continue
+        before = ck_falls[(ck_falls < t) & (ck_falls > t - PERIOD / 2)]
+        if len(before) != 1:
+            raise DelayError(f"no single ck fall in the half period before the tick at {t * 1e12:.1f} ps")
+        lags.append(t - before[0])
+        parities.add((round((before[0] - wck(0) - fall[code]) / PERIOD) + (0 if step else 1)) % 2)
+    if len(lags) < 3 or len(parities) != 1:
+        raise DelayError("the last hold of the tap run shows no steady stepping phase")
+    return Line(fall=fall, tick_lag=float(np.mean(lags)), step_parity=parities.pop())
 
 
-def check_leads(leads, planned):
-    if not leads or len(leads) != len(planned) or np.any(np.abs(np.subtract(leads, planned)) > LATE_TOLERANCE):
-        raise DelayError("late writes came " + ", ".join(f"{lead * 1e12:.1f}" for lead in leads)
-                         + " ps before pick fell, against a plan of "
-                         + ", ".join(f"{lead * 1e12:.1f}" for lead in planned) + " ps")
+# TREE DELAYS OF THE MOVE RUN
+def selected(w, vdd, t):
+    """The coarse tap that the code register selects at time t."""
+    return int(sum((np.interp(t, w.time, w[name]) > vdd / 2) << k for k, name in enumerate(SELECTS)))
+
+
+def tree_reads(w, vdd):
+    """Delay from the selected tap's edge to ck rising (rise) and to ckb rising (fall), per tap, from
+    every ck pulse whose tap was selected at the ck rise before. The tree switches only after the
+    selected tap falls, so the tap selected at a ck rise gave that whole pulse."""
+    reads = {(tap, kind): [] for tap in range(COARSE_TAPS) for kind in ("rise", "fall")}
+    ck_rises = w.crossings("v(ck)", vdd / 2, True)
+    ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
+    tap_rises = [w.crossings(name, vdd / 2, True) for name in TAPS]
+    tap_falls = [w.crossings(name, vdd / 2, False) for name in TAPS]
+    ck_rises = ck_rises[ck_rises > COUNT_FROM]
+    for before, rise in zip(ck_rises[:-1], ck_rises[1:]):
+        tap = selected(w, vdd, rise)
+        if selected(w, vdd, before) != tap:
+            continue
+        source = tap_rises[tap][(tap_rises[tap] < rise) & (tap_rises[tap] > rise - PERIOD)]
+        fall = ckb_rises[(ckb_rises > rise) & (ckb_rises < rise + PERIOD)]
+        if len(source) != 1 or len(fall) == 0:
+            continue
+        drop = tap_falls[tap][(tap_falls[tap] < fall[0]) & (tap_falls[tap] > fall[0] - PERIOD)]
+        if len(drop) != 1:
+            continue
+        reads[(tap, "rise")].append(rise - source[0])
+        reads[(tap, "fall")].append(fall[0] - drop[0])
+    return reads
+
+
+def tree_table(reads, tree0):
+    """The tree's delay per tap and edge: tap 0 from the tap run at each fine code, the others the
+    mean of their reads in the move run. Also the largest spread of the reads of one tap."""
+    spread, table = 0.0, {}
+    for tap in range(1, COARSE_TAPS):
+        for kind in ("rise", "fall"):
+            values = reads[(tap, kind)]
+            if len(values) < 2:
+                raise DelayError(f"tap {tap} has {len(values)} steady edges in the move run")
+            spread = max(spread, max(values) - min(values))
+            table[(tap, kind)] = float(np.mean(values))
+    return table, spread
+
+
+# TABLE
+def compose(taps, tree0, tree):
+    """Delay tables of ck and ckb over the 128 codes.
+
+    A code's delay is its tap's delay at its fine code from the tap run, shifted to odd parity for
+    an odd tap by the shift read at fine code 7, plus the tree's delay at its tap.
+    """
+    t_ck, t_ckb = np.zeros(CODES), np.zeros(CODES)
+    top = FINE_CODES - 1
+    for code in range(CODES):
+        coarse, fine = divmod(code, FINE_CODES)
+        for kind, table in (("rise", t_ck), ("fall", t_ckb)):
+            tap = taps[(fine, kind, 0)][coarse]
+            if coarse % 2:
+                tap += taps[(top, kind, 1)][coarse] - taps[(top, kind, 0)][coarse]
+            table[code] = tap + (tree0[(fine, kind)] if coarse == 0 else tree[(coarse, kind)])
+    return t_ck, t_ckb
 
 
 def table_figures(t_ck):
@@ -433,19 +471,30 @@ def table_figures(t_ck):
         "max_step_ps": float(np.max(np.abs(steps))),
         "nonmonotonic_steps": int(np.count_nonzero(steps <= 0)),
         "fine_step_max_ps": float(np.max(np.abs(fine))),
-        "boundary_step_max_ps": float(np.max(np.abs(boundary))),
+        "boundary_step_max_ps": float(np.max(boundary)),
         "boundary_step_min_ps": float(np.min(boundary)),
+        "fine_range_min_ps": float(np.min(t_ck[FINE_CODES - 1::FINE_CODES] - t_ck[::FINE_CODES])) * 1e12,
     }
 
 
-def falling_near(falls, t, within=PERIOD / 4):
-    near = falls[np.abs(falls - t) < within]
-    if len(near) != 1:
-        raise DelayError(f"{len(near)} falling edges near {t * 1e12:.1f} ps where one was expected")
-    return float(near[0])
+def both_figures(t_ck, t_ckb):
+    """Figures of ck and of ckb, and the worse of the two for the step and the reversals."""
+    ck, ckb = table_figures(t_ck), table_figures(t_ckb)
+    figures = {"range_ps": min(ck["range_ps"], ckb["range_ps"]),
+               "max_step_ps": max(ck["max_step_ps"], ckb["max_step_ps"]),
+               "nonmonotonic_steps": max(ck["nonmonotonic_steps"], ckb["nonmonotonic_steps"])}
+    for name, values in (("ck", ck), ("ckb", ckb)):
+        figures.update({f"{name}_{key}": value for key, value in values.items()})
+    return figures
 
 
-# RUNTS
+def table_text(t_ck, t_ckb):
+    rows = ["code t_ck_ps t_ckb_ps"]
+    rows += [f"{c} {t_ck[c] * 1e12:.3f} {t_ckb[c] * 1e12:.3f}" for c in range(CODES)]
+    return "\n".join(rows) + "\n"
+
+
+# RUNTS, LOST AND ADDED EDGES
 def runts(time, volts, vdd, start, stop, threshold=RUNT_SHARE * PERIOD / 2):
     """High and low pulses between start and stop that are shorter than the threshold, that stay
     short of their rail, or that hold a glitch; pulses cut by start or stop are left out."""
@@ -474,142 +523,145 @@ def runts(time, volts, vdd, start, stop, threshold=RUNT_SHARE * PERIOD / 2):
     return count
 
 
-# MOVES
-def lost_edges(rises, start, stop):
-    """Edges missing from ck between start and stop, one for each period by which a cycle exceeds
-    the longest stretch of a runt-free switch."""
+def cycle_counts(rises, start, stop):
+    """Lost and added edges between start and stop: a cycle longer than LOST_SHARE periods loses
+    one edge for that and for every further period, and one shorter than ADDED_SHARE adds one."""
     inside = np.asarray(rises, dtype=float)
     inside = inside[(inside >= start) & (inside <= stop)]
-    excess = (np.diff(inside) - (1 - STRETCH_SHORT) * PERIOD) / PERIOD
-    return int(np.sum(np.floor(excess).clip(min=0)))
+    if len(inside) < 2:
+        raise DelayError("too few edges to count cycles")
+    cycles = np.diff(inside) / PERIOD
+    lost = np.floor(cycles - LOST_SHARE + 1).clip(min=0)
+    return int(np.sum(lost)), int(np.count_nonzero(cycles < ADDED_SHARE))
 
 
-def reaches(rises, start, end, delay):
-    """Whether the last ck edge before the end of a hold sits at the code's steady delay."""
-    after = rises[(rises > start) & (rises < end)]
-    return len(after) > 0 and phase_error(after[-1], delay) <= MATCH_PS * 1e-12
-
-
-def move_counts(w, vdd, steps, t_ck, moves):
-    """Runts, lost edges and misses over the given moves (indices into steps)."""
-    stop = stop_time(steps)
-    spans = windows(steps, stop)
-    rises = w.crossings("v(ck)", vdd / 2, True)
-    counts = {"moves": len(moves), "runts": 0, "lost_edges": 0, "unsettled_moves": 0}
-    for n in moves:
-        start, end = spans[n]
-        counts["unsettled_moves"] += not reaches(rises, start, end, t_ck[steps[n].code])
-        counts["lost_edges"] += lost_edges(rises, start - PERIOD, end)
-        for probe in ("v(ck)", "v(ckb)"):
-            counts["runts"] += runts(w.time, w[probe], vdd, start, end)
+def edge_counts(w, vdd, start, stop):
+    """Runts, lost and added edges of ck and of ckb between start and stop."""
+    counts = {}
+    for name in ("ck", "ckb"):
+        probe = f"v({name})"
+        lost, added = cycle_counts(w.crossings(probe, vdd / 2, True), start, stop)
+        counts[f"runts_{name}"] = runts(w.time, w[probe], vdd, start, stop)
+        counts[f"lost_edges_{name}"] = lost
+        counts[f"added_edges_{name}"] = added
+    counts["runts"] = counts["runts_ck"] + counts["runts_ckb"]
+    counts["added_edges"] = counts["added_edges_ck"] + counts["added_edges_ckb"]
+    counts["lost_edges"] = counts["lost_edges_ck"] + counts["lost_edges_ckb"] + counts["added_edges"]
     return counts
 
 
-def settled_counts(w, vdd, steps, t_ck):
-    """Runts, lost edges and misses over a whole run after its first code has settled."""
-    stop = stop_time(steps)
-    spans = windows(steps, stop)
+# READS
+def delay_of(t, guess):
+    """Delay of a ck edge from the wck edge that the guessed delay points to."""
+    n = round((t - guess - wck_reference()) / PERIOD)
+    return t - wck_reference() - n * PERIOD
+
+
+def phase_error(t, delay):
+    """How far an edge lies from the nearest edge of a line that holds this delay, within a period."""
+    error = (t - wck_reference() - delay) % PERIOD
+    return min(error, PERIOD - error)
+
+
+def direct_reads(w, vdd, codes, times, reads, stop, t_ck):
+    """ck's delay on the last edge before the end of each read hold, with the misses: holds whose
+    last two edges are not a period apart within MATCH_PS or lie further than that from the table.
+    codes[k] holds until times[k], the last until stop."""
     rises = w.crossings("v(ck)", vdd / 2, True)
-    settled = spans[0][0] + (steps[0].periods - 1) * PERIOD
-    unsettled = sum(not reaches(rises, *spans[n], t_ck[steps[n].code]) for n in range(1, len(steps)))
-    return {"moves": len(steps) - 1, "unsettled_moves": unsettled, "lost_edges": lost_edges(rises, settled, stop),
-            "runts": sum(runts(w.time, w[p], vdd, settled, stop) for p in ("v(ck)", "v(ckb)"))}
+    ends = list(times) + [stop]
+    found, misses = {}, 0
+    for code, read, end in zip(codes, reads, ends):
+        if not read:
+            continue
+        last = rises[rises < end - PERIOD / 4]
+        if len(last) < 2:
+            raise DelayError(f"no ck edges in the hold of code {code}")
+        value = delay_of(last[-1], t_ck[code])
+        steady = abs(last[-1] - last[-2] - PERIOD) <= MATCH_PS * 1e-12
+        misses += not steady or phase_error(last[-1], t_ck[code]) > MATCH_PS * 1e-12
+        found.setdefault(code, []).append(value)
+    return found, misses
 
 
-# TABLE
-def direct_reads(w, vdd, steps):
-    """ck and ckb delay of every step's code on the last ck edge of its hold, with the ckb skew."""
-    stop = stop_time(steps)
-    rises = w.crossings("v(ck)", vdd / 2, True)
-    falls = w.crossings("v(ck)", vdd / 2, False)
-    ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
-    ckb_falls = w.crossings("v(ckb)", vdd / 2, False)
-    reads = []
-    for step, (start, end) in zip(steps, windows(steps, stop)):
-        inside = rises[(rises > start) & (rises < end)]
-        whole = [t for t in inside if np.any(falls > t)]
-        if not whole:
-            raise DelayError(f"no whole ck pulse while code {step.code} is held")
-        rise = whole[-1]
-        fall = falls[falls > rise][0]
-        ckb_rise = ckb_rises[np.abs(ckb_rises - fall) < PERIOD / 4]
-        if len(ckb_rise) != 1:
-            raise DelayError(f"no single ckb rise at the ck fall of code {step.code}")
-        skew = max(abs(falling_near(ckb_falls, rise) - rise), abs(ckb_rise[0] - fall))
-        reads.append((step.code, rise, ckb_rise[0] - rise, skew))
-    return reads
+def lead_check(leads, planned, tolerance=LATE_TOLERANCE):
+    if not leads or len(leads) != len(planned) or np.any(np.abs(np.subtract(leads, planned)) > tolerance):
+        raise DelayError("writes came " + ", ".join(f"{lead * 1e12:.1f}" for lead in leads)
+                         + " ps before their step ticks, against a plan of "
+                         + ", ".join(f"{lead * 1e12:.1f}" for lead in planned) + " ps")
 
 
-def compose(direct, taps):
-    """Delay tables of ck and ckb over the 128 codes.
-
-    Each coarse tap is read directly at fine code 7, and the other fine codes add the taps' own
-    shift from fine code 7, read at coarse tap 0 where every tap is probed.
-    """
-    top = FINE_CODES - 1
-    t_ck, t_ckb = np.zeros(CODES), np.zeros(CODES)
-    for code in range(CODES):
-        coarse, fine = divmod(code, FINE_CODES)
-        base = FINE_CODES * coarse + top
-        if base not in direct:
-            raise DelayError(f"code {base} is not read directly")
-        rise, ckb = direct[base]
-        t_ck[code] = rise + taps[(fine, "rise")][coarse] - taps[(top, "rise")][coarse]
-        t_ckb[code] = rise + ckb + taps[(fine, "fall")][coarse] - taps[(top, "fall")][coarse]
-    return t_ck, t_ckb
+def leads_to_steps(w, vdd, times):
+    """Time from each write's midpoint at its source to the next tick that steps."""
+    rises, stepped = step_ticks(w, vdd)
+    steps = rises[stepped]
+    return [first_after(steps, t + deck.DATA_EDGE / 2, 2.5 * PERIOD) - (t + deck.DATA_EDGE / 2) for t in times]
 
 
-def table_text(t_ck, t_ckb):
-    rows = ["code t_ck_ps t_ckb_ps"]
-    rows += [f"{c} {t_ck[c] * 1e12:.3f} {t_ckb[c] * 1e12:.3f}" for c in range(CODES)]
-    return "\n".join(rows) + "\n"
+# BENCH
+def skew(w, vdd, start):
+    """Largest time between a ck edge and the opposite ckb edge."""
+    worst = 0.0
+    for rising in (True, False):
+        ck = w.crossings("v(ck)", vdd / 2, rising)
+        ckb = w.crossings("v(ckb)", vdd / 2, not rising)
+        for t in ck[ck > start]:
+            near = ckb[np.abs(ckb - t) < PERIOD / 4]
+            if len(near) == 1:
+                worst = max(worst, abs(near[0] - t))
+    return worst
 
 
-def measure(run_dir, vdd, tap_run, move_run, late=None):
+def measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, stop):
     """Figures of the bench from the tap run and the move run."""
-    w_taps = run_waves(run_dir / "taps.data", tap_run, TAP_PROBES)
-    taps, _ = tap_table(w_taps, vdd, tap_run)
-    w = run_waves(run_dir / "moves.data", move_run, MOVE_PROBES)
-    reads = direct_reads(w, vdd, move_run)
-    guess = estimate(w_taps, vdd, tap_run, taps)
-    direct, seen, skew = {}, {}, 0.0
-    for code, rise, ckb, edge_skew in reads:
-        value = delay_of(rise, guess[code])
-        seen.setdefault(code, []).append(value)
-        direct[code] = (value, ckb)
-        skew = max(skew, edge_skew)
-    t_ck, t_ckb = compose(direct, taps)
+    tree, tree_spread = tree_table(tree_reads(w, vdd), tree0)
+    taps = {**taps, **odd_taps(w, vdd, stop)}
+    t_ck, t_ckb = compose(taps, tree0, tree)
+    figures = both_figures(t_ck, t_ckb)
 
-    # composed codes read directly, at fine code 0 in the move run and at tap 0 in the tap run
-    checks = [abs(t_ck[code] - values[-1]) for code, values in seen.items() if code % FINE_CODES != FINE_CODES - 1]
-    rises = w_taps.crossings("v(ck)", vdd / 2, True)
-    for step, read in zip(tap_run, tap_reads(tap_run)):
-        edge = ck_after(rises, wck(read) + guess[step.code] - PERIOD / 2)
-        checks.append(abs(t_ck[step.code] - delay_of(edge, guess[step.code])))
-    repeat = max(max(values) - min(values) for values in seen.values())
+    # composed codes against the codes held and read in the move run
+    codes = [0] + [write.code for write in writes]
+    found, misses = direct_reads(w, vdd, codes, times, reads, stop, t_ck)
+    errors = [abs(t_ck[code] - value) for code, values in found.items() for value in values]
+    figures.update({"composed_error_ps": max(errors) * 1e12, "tree_spread_ps": tree_spread * 1e12,
+                    "unsettled_reads": misses, "ckb_skew_ps": skew(w, vdd, COUNT_FROM) * 1e12,
+                    "code0_ps": t_ck[0] * 1e12, "code127_ps": t_ck[-1] * 1e12})
 
-    figures = table_figures(t_ck)
-    ckb_figures = table_figures(t_ckb)
-    figures.update({"ckb_max_step_ps": ckb_figures["max_step_ps"],
-                    "ckb_nonmonotonic_steps": ckb_figures["nonmonotonic_steps"],
-                    "ckb_skew_ps": skew * 1e12, "code0_ps": t_ck[0] * 1e12, "code127_ps": t_ck[-1] * 1e12,
-                    "composed_error_ps": max(checks) * 1e12, "repeat_spread_ps": repeat * 1e12})
-    counts = settled_counts(w, vdd, move_run, t_ck)
-    taps_counts = settled_counts(w_taps, vdd, tap_run, t_ck)
-    for name in counts:
-        figures[name] = counts[name] + taps_counts[name]
-    far = move_counts(w, vdd, move_run, t_ck, far_moves([s.code for s in move_run]))
-    figures.update({f"{name}_far": value for name, value in far.items()})
+    counts = edge_counts(w, vdd, COUNT_FROM, stop)
+    tap_counts = edge_counts(w_taps, vdd, COUNT_FROM, tap_stop(tap_run))
+    figures.update({name: counts[name] + tap_counts[name] for name in counts})
+    figures["moves"] = len(writes) + len(tap_run) - 1
 
-    # a late move that missed its window would step round the hazard it is there for
-    if late:
-        _, lag = pick_falls(w_taps, vdd, tap_run, taps)
-        leads = late_leads(w, vdd, move_run, list(late))
-        check_leads(leads, [share * lag for share in late.values()])
-        counts = move_counts(w, vdd, move_run, t_ck, list(late))
-        figures.update({f"{name}_late": value for name, value in counts.items()})
-        figures.update({"late_lead_min_ps": min(leads) * 1e12, "late_lead_max_ps": max(leads) * 1e12})
+    # a write that missed its place would step round the hazard it is there for
+    leads = leads_to_steps(w, vdd, times)
+    for kind in ("far", "late"):
+        found = [lead for lead, write in zip(leads, writes) if write.kind == kind]
+        planned = [write.lead * line.tick_lag if kind == "late" else write.lead
+                   for write in writes if write.kind == kind]
+        lead_check(found, planned, FAR_TOLERANCE if kind == "far" else LATE_TOLERANCE)
+        figures[f"{kind}_lead_min_ps"] = min(found) * 1e12
+        figures[f"{kind}_lead_max_ps"] = max(found) * 1e12
     return figures, t_ck, t_ckb
+
+
+def run_bench(runner, run_dir, header, netlist, vdd):
+    tap_run = tap_steps()
+    runner.submit("taps", lambda scale: tap_deck(header, netlist, tap_run, scale))
+    runner.wait("taps")
+    w_taps = run_waves(run_dir / "taps.data", tap_stop(tap_run), TAP_PROBES)
+    taps = tap_table(w_taps, vdd, tap_run)
+    tree0 = tap0_tree(w_taps, vdd, tap_run, taps)
+    line = line_timing(w_taps, vdd, tap_run, taps, tree0)
+
+    writes = move_schedule()
+    times, _, reads, stop = plan(writes, line)
+    codes = [0] + [write.code for write in writes]
+    runner.submit("moves", lambda scale: delay_deck(header, netlist, codes, times, stop, "moves", scale,
+                                                    MOVE_PROBES))
+    runner.wait("moves")
+    w = run_waves(run_dir / "moves.data", stop, MOVE_PROBES)
+    figures, t_ck, t_ckb = measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, stop)
+    (run_dir / "delay.txt").write_text(table_text(t_ck, t_ckb))
+    return figures
 
 
 def bench():
@@ -621,24 +673,9 @@ def bench():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     run_dir = Path(os.environ["SIGNOFF_DIR"]) / "delay_decks"
     runner = spice.Runner(run_dir, slots=1)
-
-    def run(name, steps, probes):
-        runner.submit(name, lambda scale: delay_deck(header, netlist, steps, name, scale, probes))
-        runner.wait(name)
-
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        tap_run = tap_steps()
-        run("taps", tap_run, TAP_PROBES)
-        w_taps = run_waves(run_dir / "taps.data", tap_run, TAP_PROBES)
-        taps, receiver = tap_table(w_taps, vdd, tap_run)
-        codes, late = move_schedule()
-        falls, lag = pick_falls(w_taps, vdd, tap_run, taps)
-        leads = {n: share * lag for n, share in late.items()}
-        move_run = plan(codes, estimate(w_taps, vdd, tap_run, taps), receiver, leads, falls)
-        run("moves", move_run, MOVE_PROBES)
-        figures, t_ck, t_ckb = measure(run_dir, vdd, tap_run, move_run, late)
-        (run_dir / "delay.txt").write_text(table_text(t_ck, t_ckb))
+        figures = run_bench(runner, run_dir, header, netlist, vdd)
     except (DelayError, spice.SpiceError, waves.WaveError, ValueError, OSError) as err:
         print(f"delay: {err}", file=sys.stderr)
         return 1

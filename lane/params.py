@@ -991,17 +991,19 @@ def cursor_sum(samples, dt=PULSE_DT):
 # the odd ones while it is 1, which moves the later taps by up to 3 ps at ss; the rest of the
 # selection loads the tree, not the chain. So the run ends on code 8 (coarse 1), and odd coarse
 # codes take their taps and the tree's delay from it and the fine shifts from coarse 0. A change of
-# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15, and code 8
-# holds a period more than the fine codes, because the line's Gray register passes a coarse code on
-# a period after it takes it.
-SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8,) * 4
-READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 1}
+# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15. The line's
+# Gray register takes code 8 on a tick that steps, within two periods, and its coarse register
+# passes it on two periods later, so code 8 is read on an edge that leaves ck_rcv five periods
+# after the change, and that edge must agree with the one before at every tap and through the tree.
+SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8,) * 11
+READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 5}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
 STROBE_TAIL = 2.0e-9            # run time after the last wck edge, in which its tap 15 falls at ss with doubled wire loads
 STEADY_EDGES = 6                # last edges that give the receiver's steady delay
 STROBE_STEP = 3e-12
 STROBE_TOLERANCE = 0.8e-12      # the run's accuracy at code 127 against 1 ps gear steps
+STROBE_STEADY = 0.5e-12         # largest change from one edge to the next of a code that is read
 
 
 def wck_edges(count):
@@ -1069,9 +1071,11 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
     lines += delay_code_sources(schedule, wck_edges(len(schedule))[:-1] + CODE_CHANGE)
     lines += [
         "",
-        "* RECEIVER AND DELAY LINE",
+        "* RECEIVER AND DELAY LINE, WITH THE DIVIDER RESET FROM THE SEQUENCER",
+        f"vreset reset_src 0 pwl(0 {{vdd}} {deck.RESET_END:.4e} {{vdd}} {deck.RESET_END + deck.DATA_EDGE:.4e} 0)",
+        f"rreset reset_src reset {deck.DATA_SOURCE_OHM}",
         f"xrcv wck_t wck_c ck_rcv {deck.SUPPLY} 0 strobe_receiver",
-        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} ck ckb {deck.SUPPLY} 0 strobe_delay_line",
+        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} reset ck ckb {deck.SUPPLY} 0 strobe_delay_line",
         "cw_ck_rcv ck_rcv 0 {cwire*cspread}",
         "cw_ck ck 0 {cwire*cspread}",
         "cw_ckb ckb 0 {cwire*cspread}",
@@ -1148,6 +1152,22 @@ def strobe_edges(w, vdd, edges):
     return wck, table
 
 
+def steady(table, n, through, w, vdd):
+    """Edge n of the run must agree with edge n - 1 within STROBE_STEADY at every tap and through the
+    tree to ck, or the coarse code was read before the line had passed it on."""
+    before = table[n - 1]
+    for j in range(16):
+        for kind in ("rise", "fall"):
+            key = f"tap{j}_{kind}"
+            if key not in before or abs(table[n][key] - before[key] - STROBE_PERIOD) > STROBE_STEADY:
+                raise ParamError(f"code 8 is not steady at tap {j} on strobe edge {n}")
+    tap = before["tap1_rise"]
+    found = w.crossings("v(ck)", vdd / 2, True)
+    later = found[(found > tap) & (found < tap + STROBE_PERIOD)]
+    if len(later) == 0 or abs(later[0] - tap - through[(8, "rise")]) > STROBE_STEADY:
+        raise ParamError(f"code 8 is not steady through the tree on strobe edge {n}")
+
+
 def strobe_table(w, vdd):
     """Delay of ck and ckb from the wck source for all 128 codes, composed from one run.
 
@@ -1175,6 +1195,8 @@ def strobe_table(w, vdd):
             if len(later) == 0:
                 raise ParamError(f"no {out} rising edge after the selected tap for code {code}")
             through[(code, kind)] = float(later[0]) - tap
+        if code == 8:
+            steady(table, n, through, w, vdd)
         lower = w.crossings("v(ck)", 0.2 * vdd, True)
         upper = w.crossings("v(ck)", 0.8 * vdd, True)
         start = row[f"{selected}_rise"]

@@ -52,7 +52,7 @@ module slice_model (
   driver driver (.seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd);
   channel channel ();
   zq_replica zq (.zq_pu, .zq_pd, .step(zq_step), .swap(zq_swap), .clk(zq_clk), .cmp(zq_cmp));
-  strobe_line strobe (.wck, .dly, .ck, .ckb);
+  strobe_line strobe (.wck, .dly, .reset(div_reset), .ck, .ckb);
   reference_ladder ladder (.code_h, .code_l, .vrefh, .vrefl);
   slicer #(.UPPER(1), .NAME("uck")) uck (.trim(trim_uck), .cal);
   slicer #(.UPPER(0), .NAME("lck")) lck (.trim(trim_lck), .cal);

@@ -3,6 +3,7 @@
 module strobe_line (
   input  logic       wck,
   input  logic [6:0] dly,     // coarse bits in Gray code
+  input  logic       reset,   // the divider reset
   output logic       ck = 0,
   output logic       ckb = 0
 );
@@ -15,7 +16,9 @@ module strobe_line (
   real fall_ps [128];         // wck edge to ckb rising
   real overlap_ps;            // least shared low phase for a coarse move
   bit [6:0] code;             // code in effect
-  bit [3:0] taken;            // coarse code in the Gray register, in binary
+  bit [3:0] target;           // coarse code in the Gray register, in binary
+  bit [3:0] coarse;           // coarse register, one tap toward the target every second tick
+  bit phase;                  // set on the ticks that step
 
   real source_ps [HISTORY];   // recent wck rising edges
   int sources = 0;
@@ -40,8 +43,9 @@ module strobe_line (
   end
 
   // COARSE MOVE RULE
-  // The taps switch only while the old and the new tap are both low, so a coarse move is
-  // taken only when their low phases share overlap_ps. Otherwise the line stays on the old tap.
+  // The taps switch only while the old and the new tap are both low, so a coarse step is taken
+  // only when their low phases share overlap_ps. Otherwise the line stays on the old tap for that
+  // period. During reset the tree takes the coarse register whatever it holds.
   // ck of a code is low from fall_ps to rise_ps + PERIOD_PS, modulo the period
   function automatic real low_overlap(bit [6:0] from, bit [6:0] to);
     real best = 0;
@@ -61,21 +65,40 @@ module strobe_line (
   endfunction
 
   function automatic bit [6:0] binary(logic [6:0] pins);
-    bit [3:0] coarse;
-    coarse[3] = pins[6];
-    for (int b = 2; b >= 0; b--) coarse[b] = coarse[b + 1] ^ pins[b + 3];
-    return {coarse, pins[2:0]};
+    bit [3:0] tap;
+    tap[3] = pins[6];
+    for (int b = 2; b >= 0; b--) tap[b] = tap[b + 1] ^ pins[b + 3];
+    return {tap, pins[2:0]};
   endfunction
+
+  // COARSE STEPPING
+  // Each tick follows a ck fall. On a tick with phase set, and on every tick during reset, the Gray
+  // register takes the pins. The coarse register moves one tap toward the target it held before the
+  // tick, or takes that target whole during reset, and the tree takes the coarse register at the
+  // next ck fall.
+  task automatic tick();
+    bit [3:0] held;
+    bit [6:0] pins;
+    held = target;
+    pins = binary(dly);
+    if (phase || reset) target = pins[6:3];
+    if (reset) coarse = held;
+    else if (phase && coarse < held) coarse++;
+    else if (phase && coarse > held) coarse--;
+    phase = !reset && !phase;
+  endtask
 
   // EDGES
   // verilator lint_off ZERODLY
   initial begin
     real at;
     bit [6:0] moved;
-    bit [6:0] wanted;
+    bit [6:0] pins;
     wait (sources > 0);
     code = binary(dly);
-    taken = code[6:3];
+    target = code[6:3];
+    coarse = code[6:3];
+    phase = 0;
     forever begin
       if (sources <= next) wait (sources > next);
       if (next < sources - HISTORY) $fatal(1, "model: strobe delay longer than %0d periods", HISTORY);
@@ -91,11 +114,11 @@ module strobe_line (
         ck = 0;
         ckb = 1;
 
-        // the new code reaches the tap tree while the selected tap is low, the coarse part from the
-        // Gray register, which took it at the fall before
-        wanted = binary(dly);
-        moved = move(code, {taken, wanted[2:0]});
-        taken = wanted[6:3];
+        // the new code reaches the tap tree while the selected tap is low, the fine part from the
+        // pins and the coarse part from the coarse register
+        pins = binary(dly);
+        moved = reset ? {coarse, pins[2:0]} : move(code, {coarse, pins[2:0]});
+        tick();
         if (moved != code) begin
           code = moved;
           next = sources > HISTORY ? sources - HISTORY : 0;

@@ -11,7 +11,7 @@ P = delay.PERIOD
 VDD = 0.7
 
 
-# STAIRCASE FIGURES
+# TABLE FIGURES
 def known_table():
     """5 ps fine steps, 9 ps at the boundary 63 to 64 and 2 ps back from code 10 to 11."""
     steps = np.full(127, 5.0)
@@ -28,6 +28,7 @@ def test_table_figures_of_a_known_table():
     assert figures["boundary_step_max_ps"] == pytest.approx(9.0)
     assert figures["boundary_step_min_ps"] == pytest.approx(5.0)
     assert figures["fine_step_max_ps"] == pytest.approx(5.0)
+    assert figures["fine_range_min_ps"] == pytest.approx(5 * 7 - 7)
 
 
 def test_a_falling_table_counts_every_step():
@@ -50,107 +51,164 @@ def test_a_short_or_broken_table_fails(table):
         delay.table_figures(table)
 
 
+def ckb_table():
+    """6 ps steps with 8.5 ps at the boundary 7 to 8, and two steps back."""
+    steps = np.full(127, 6.0)
+    steps[7] = 8.5
+    steps[20] = -1.0
+    steps[90] = -0.5
+    return 300 * PS + np.concatenate([[0.0], np.cumsum(steps)]) * PS
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_row_figures_are_the_worse_of_ck_and_ckb_in_either_order(swap):
+    first, second = (ckb_table(), known_table()) if swap else (known_table(), ckb_table())
+    figures = delay.both_figures(first, second)
+    assert figures["max_step_ps"] == pytest.approx(9.0)
+    assert figures["nonmonotonic_steps"] == 2
+    assert figures["range_ps"] == pytest.approx(5 * 125 + 9 - 2)
+    ck, ckb = ("ckb", "ck") if swap else ("ck", "ckb")
+    assert figures[f"{ck}_max_step_ps"] == pytest.approx(9.0)
+    assert figures[f"{ckb}_max_step_ps"] == pytest.approx(8.5)
+    assert figures[f"{ckb}_nonmonotonic_steps"] == 2
+
+
+def test_a_ckb_step_alone_sets_the_row():
+    ck = 100 * PS + np.arange(128) * 5 * PS
+    ckb = ck.copy()
+    ckb[64:] += 4 * PS
+    assert delay.both_figures(ck, ckb)["max_step_ps"] == pytest.approx(9.0)
+    assert delay.both_figures(ckb, ck)["max_step_ps"] == pytest.approx(9.0)
+
+
 # A LINE OF KNOWN DELAYS
 RECEIVER = 60 * PS
 FINE = np.array([0, 6, 11, 15, 18.5, 21.5, 24, 26]) * PS      # shift of every tap from fine code 0
 STAGE = 30 * PS
+ODD = 0.2 * PS                  # each tap j moves j * ODD later while an odd tap is selected
 TREE = 110 * PS
-PICK = 80 * PS                                                  # pick follows tap 0 this much later
-FALL_EXTRA = 2 * PS                                             # taps fall this much later than they rise
+TREE_STEP = 0.5 * PS            # the tree's delay grows by this much a tap
+FALL_EXTRA = 2 * PS             # taps fall this much later than they rise
+CKB_EXTRA = 1 * PS              # ckb rises this much later after a tap's fall than ck after its rise
+PICK = 80 * PS                  # pick follows the selected tap this much later
+LAG = 60 * PS                   # tick rises this long after ck falls
 
 
-def tap_delay(tap, fine, kind="rise"):
-    """Delay from wck to a tap of the known line."""
-    return RECEIVER + 100 * PS + FINE[fine] + tap * STAGE + (FALL_EXTRA if kind == "fall" else 0.0)
+def tap_delay(tap, fine, kind="rise", coarse=0):
+    """Delay from wck to a tap of the known line, while the given coarse tap is selected."""
+    extra = FALL_EXTRA + P / 2 if kind == "fall" else 0.0
+    return RECEIVER + 100 * PS + FINE[fine] + tap * STAGE + extra + (tap * ODD if coarse % 2 else 0.0)
 
 
-def known_line(steps, lag=1, stop=None, pick=PICK):
-    """Waves of ck_rcv and every tap of the known line, with ck following tap 0, for a tap run.
+def tree_delay(tap, kind="rise"):
+    return TREE + tap * TREE_STEP + (CKB_EXTRA if kind == "fall" else 0.0)
 
-    The fine code of each step is carried from the wck edge lag after the step's first edge.
-    """
-    stop = stop or delay.stop_time(steps)
-    starts = delay.step_starts(steps)
-    count = int(round(stop / P)) + 2
-    fine_of = np.zeros(count, dtype=int)
-    for step, start in zip(steps, starts):
-        fine_of[start + (lag if start else 0):] = step.code % 8
+
+def known_line(codes, stop, parity=0, pick=PICK):
+    """Waves of the known line in which wck edge n carries codes[n]: ck_rcv, every tap, ck, ckb,
+    pick, the selects, tick and phase. Ticks of edges n with n % 2 == parity step."""
     time = np.arange(0, stop, 0.5 * PS)
-    columns = {}
+    count = len(codes)
 
-    def square(delays):
+    def ramp(t):
+        return np.clip((time - t) / (10 * PS) + 0.5, 0, 1)
+
+    def square(pairs):
         volts = np.zeros_like(time)
-        for n, (rise, fall) in enumerate(delays):
-            up = delay.wck(n) + rise
-            down = delay.wck(n) + P / 2 + fall
-            volts += VDD * (np.clip((time - up) / (10 * PS) + 0.5, 0, 1) - np.clip((time - down) / (10 * PS) + 0.5, 0, 1))
+        for n, (up, down) in enumerate(pairs):
+            volts += VDD * (ramp(delay.wck(n) + up) - ramp(delay.wck(n) + down))
         return volts
 
-    columns["v(ck_rcv)"] = square([(RECEIVER, RECEIVER)] * count)
+    columns = {"v(ck_rcv)": square([(RECEIVER, RECEIVER + P / 2)] * count)}
     for j in range(16):
-        columns[f"v(xdly.tap{j})"] = square([(tap_delay(j, fine_of[n]), tap_delay(j, fine_of[n], "fall"))
-                                             for n in range(count)])
-    columns["v(ck)"] = square([(tap_delay(0, fine_of[n]) + TREE, tap_delay(0, fine_of[n], "fall") + TREE)
-                               for n in range(count)])
-    columns["v(ckb)"] = VDD - columns["v(ck)"]
-    columns["v(xdly.pick)"] = square([(tap_delay(0, fine_of[n]) + pick, tap_delay(0, fine_of[n], "fall") + pick)
-                                      for n in range(count)])
+        columns[f"v(xdly.tap{j})"] = square([(tap_delay(j, c % 8, "rise", c // 8), tap_delay(j, c % 8, "fall", c // 8))
+                                             for c in codes])
+    ck = [(tap_delay(c // 8, c % 8, "rise", c // 8) + tree_delay(c // 8),
+           tap_delay(c // 8, c % 8, "fall", c // 8) + tree_delay(c // 8, "fall") - CKB_EXTRA) for c in codes]
+    columns["v(ck)"] = square(ck)
+    columns["v(ckb)"] = VDD - square([(up + CKB_EXTRA, down + CKB_EXTRA) for up, down in ck])
+    columns["v(xdly.pick)"] = square([(up - tree_delay(0) + pick, down - tree_delay(0, "fall") + pick) for up, down in ck])
+    # the selects move just after ck falls, the tick a lag later, and phase toggles at each tick
+    chosen = np.full(time.shape, codes[0] // 8)
+    tick = np.zeros_like(time)
+    phase = np.zeros_like(time)
+    for n, (code, (_, down)) in enumerate(zip(codes, ck)):
+        fall = delay.wck(n) + down
+        if n + 1 < count:
+            chosen[time >= fall + 10 * PS] = codes[n + 1] // 8
+        tick += VDD * (ramp(fall + LAG) - ramp(fall + LAG + P / 2))
+        phase = np.where(time >= fall + LAG + 20 * PS, VDD * (1 - (n + 1 - parity) % 2), phase)
+    for b in range(4):
+        columns[f"v(xdly.sel{b + 3})"] = VDD * ((chosen >> b) & 1)
+    columns["v(xdly.tick)"] = tick
+    columns["v(xdly.phase)"] = phase
     return waves.Waves(time, columns)
+
+
+def tap_codes(steps, lag=1):
+    """The code each wck edge of a tap run carries: a step's code from lag edges after its first."""
+    count = sum(s.periods for s in steps) + 4
+    codes = [steps[0].code] * count
+    for step, start in zip(steps[1:], delay.step_starts(steps)[1:]):
+        for n in range(start + lag, count):
+            codes[n] = step.code
+    return codes
 
 
 @pytest.fixture(scope="module")
 def tap_run():
     steps = delay.tap_steps()
-    return steps, known_line(steps)
+    return steps, known_line(tap_codes(steps), delay.tap_stop(steps))
 
 
 def test_the_tap_run_reads_every_tap_at_every_fine_code(tap_run):
     steps, w = tap_run
-    taps, receiver = delay.tap_table(w, VDD, steps)
-    assert receiver == pytest.approx(RECEIVER, abs=0.05 * PS)
+    taps = delay.tap_table(w, VDD, steps)
     for fine in range(8):
         for j in (0, 7, 15):
-            assert taps[(fine, "rise")][j] == pytest.approx(tap_delay(j, fine), abs=0.05 * PS)
-            assert taps[(fine, "fall")][j] == pytest.approx(tap_delay(j, fine, "fall") + P / 2, abs=0.05 * PS)
+            assert taps[(fine, "rise", 0)][j] == pytest.approx(tap_delay(j, fine), abs=0.05 * PS)
+            assert taps[(fine, "fall", 0)][j] == pytest.approx(tap_delay(j, fine, "fall"), abs=0.05 * PS)
 
 
 def test_a_fine_code_that_waits_two_periods_fails():
     steps = delay.tap_steps()
-    delay.tap_table(known_line(steps, lag=2), VDD, steps)
+    stop = delay.tap_stop(steps)
+    delay.tap_table(known_line(tap_codes(steps, lag=2), stop), VDD, steps)
     with pytest.raises(delay.DelayError):
-        delay.tap_table(known_line(steps, lag=3), VDD, steps)
+        delay.tap_table(known_line(tap_codes(steps, lag=3), stop), VDD, steps)
 
 
-def test_the_estimate_adds_the_tree_of_tap_0(tap_run):
+def test_the_tree_of_tap_0_at_every_fine_code(tap_run):
     steps, w = tap_run
-    taps, _ = delay.tap_table(w, VDD, steps)
-    guess = delay.estimate(w, VDD, steps, taps)
-    assert guess[0] == pytest.approx(tap_delay(0, 0) + TREE, abs=0.1 * PS)
-    assert guess[127] == pytest.approx(tap_delay(15, 7) + TREE, abs=0.1 * PS)
-    assert guess[64 + 3] == pytest.approx(tap_delay(8, 3) + TREE, abs=0.1 * PS)
+    taps = delay.tap_table(w, VDD, steps)
+    tree = delay.tap0_tree(w, VDD, steps, taps)
+    for fine in (0, 3, 7):
+        assert tree[(fine, "rise")] == pytest.approx(tree_delay(0), abs=0.05 * PS)
+        assert tree[(fine, "fall")] == pytest.approx(tree_delay(0, "fall"), abs=0.05 * PS)
 
 
-def test_pick_falls_add_the_trees_fall_to_every_taps_fall(tap_run):
+@pytest.mark.parametrize("parity", [0, 1])
+def test_the_line_timing_gives_the_lag_and_the_stepping_parity(tap_run, parity):
+    steps, _ = tap_run
+    w = known_line(tap_codes(steps), delay.tap_stop(steps), parity=parity)
+    taps = delay.tap_table(w, VDD, steps)
+    line = delay.line_timing(w, VDD, steps, taps, delay.tap0_tree(w, VDD, steps, taps))
+    assert line.tick_lag == pytest.approx(LAG, abs=0.1 * PS)
+    assert line.step_parity == parity
+    assert line.fall[8 * 5 + 3] == pytest.approx(tap_delay(5, 3, "fall") + tree_delay(0, "fall"), abs=0.1 * PS)
+
+
+def test_a_line_that_never_steps_fails(tap_run):
     steps, w = tap_run
-    taps, _ = delay.tap_table(w, VDD, steps)
-    falls, lag = delay.pick_falls(w, VDD, steps, taps)
-    for code in (0, 63, 64 + 3, 127):
-        expected = tap_delay(code // 8, code % 8, "fall") + P / 2 + PICK
-        assert falls[code] == pytest.approx(expected, abs=0.1 * PS)
-    assert lag == pytest.approx(TREE - PICK, abs=0.1 * PS)
-
-
-def test_a_pick_that_does_not_fall_just_ahead_of_ck_fails():
-    steps = delay.tap_steps()
-    w = known_line(steps, pick=PICK - P / 2)      # pick falls on the tap's rise
-    taps, _ = delay.tap_table(w, VDD, steps)
+    broken = waves.Waves(w.time, {**w.columns, "v(xdly.phase)": np.zeros_like(w.time)})
+    taps = delay.tap_table(broken, VDD, steps)
     with pytest.raises(delay.DelayError):
-        delay.pick_falls(w, VDD, steps, taps)
+        delay.line_timing(broken, VDD, steps, taps, delay.tap0_tree(broken, VDD, steps, taps))
 
 
 def test_an_unsteady_fine_code_fails():
     steps = delay.tap_steps()
-    w = known_line(steps)
+    w = known_line(tap_codes(steps), delay.tap_stop(steps))
     read = delay.tap_reads(steps)[3]
     t = delay.wck(read) + tap_delay(9, steps[3].code)
     volts = w["v(xdly.tap9)"]
@@ -170,27 +228,81 @@ def test_a_tap_edge_missing_inside_the_run_fails(tap_run):
         delay.chain_edges(broken, VDD, 20, "rise")
 
 
-# TABLE
-def test_the_table_adds_each_taps_fine_shift_to_its_direct_read():
-    taps = {(fine, kind): np.array([tap_delay(j, fine, kind) for j in range(16)])
-            for fine in range(8) for kind in ("rise", "fall")}
-    direct = {8 * tap + 7: (tap_delay(tap, 7) + TREE + tap * 0.5 * PS, 120 * PS) for tap in range(16)}
-    t_ck, t_ckb = delay.compose(direct, taps)
-    assert t_ck[8 * 5 + 2] == pytest.approx(tap_delay(5, 2) + TREE + 2.5 * PS)
-    assert t_ck[0] == pytest.approx(tap_delay(0, 0) + TREE)
-    assert t_ckb[8 * 5 + 2] == pytest.approx(t_ck[8 * 5 + 2] + 120 * PS)
-    del direct[8 * 9 + 7]
+# TREE DELAYS AND THE TABLE
+def walk_codes():
+    """Code 0 for eight edges, then one tap up every third edge to tap 15 at fine code 7, and
+    four edges there."""
+    codes = [0] * 8
+    for tap in range(16):
+        codes += [8 * tap + 7] * 3
+    return codes + [127] * 4
+
+
+def test_tree_delays_come_from_edges_whose_tap_was_selected_the_cycle_before():
+    codes = walk_codes()
+    w = known_line(codes, delay.wck(len(codes)))
+    reads = delay.tree_reads(w, VDD)
+    for tap in (1, 8, 15):
+        assert len(reads[(tap, "rise")]) >= 1
+        assert reads[(tap, "rise")] == pytest.approx([tree_delay(tap)] * len(reads[(tap, "rise")]), abs=0.05 * PS)
+        assert reads[(tap, "fall")] == pytest.approx([tree_delay(tap, "fall")] * len(reads[(tap, "fall")]), abs=0.05 * PS)
+    tree, spread = delay.tree_table(reads, {})
+    assert tree[(9, "rise")] == pytest.approx(tree_delay(9), abs=0.05 * PS)
+    assert spread < 0.1 * PS
+
+
+def test_a_tap_that_is_never_held_fails():
+    reads = {(tap, kind): [TREE, TREE] for tap in range(16) for kind in ("rise", "fall")}
+    reads[(6, "fall")] = [TREE]
     with pytest.raises(delay.DelayError):
-        delay.compose(direct, taps)
+        delay.tree_table(reads, {})
 
 
-# STEADY READS
-def test_a_delay_counts_from_the_wck_edge_it_points_to():
-    assert delay.delay_of(delay.wck(7) + 310 * PS, 300 * PS) == pytest.approx(310 * PS)
-    assert delay.delay_of(delay.wck(7) + 290 * PS, 40 * PS) == pytest.approx(290 * PS - P)
+def known_taps():
+    taps = {(fine, kind, 0): np.array([tap_delay(j, fine, kind) for j in range(16)])
+            for fine in range(8) for kind in ("rise", "fall")}
+    taps.update({(7, kind, 1): np.array([tap_delay(j, 7, kind, coarse=1) for j in range(16)]) for kind in ("rise", "fall")})
+    return taps
 
 
-# RUNTS
+def test_the_table_adds_the_tree_to_each_tap_at_its_own_parity():
+    tree0 = {(fine, kind): tree_delay(0, kind) for fine in range(8) for kind in ("rise", "fall")}
+    tree = {(tap, kind): tree_delay(tap, kind) for tap in range(1, 16) for kind in ("rise", "fall")}
+    t_ck, t_ckb = delay.compose(known_taps(), tree0, tree)
+    for code in (0, 7, 8 * 5 + 2, 8 * 6 + 2, 127):
+        coarse, fine = divmod(code, 8)
+        assert t_ck[code] == pytest.approx(tap_delay(coarse, fine, "rise", coarse) + tree_delay(coarse), abs=1e-3 * PS)
+        assert t_ckb[code] == pytest.approx(tap_delay(coarse, fine, "fall", coarse) + tree_delay(coarse, "fall"),
+                                            abs=1e-3 * PS)
+    assert t_ck[8 * 5 + 2] - t_ck[8 * 4 + 2] == pytest.approx(STAGE + TREE_STEP + 5 * ODD)
+
+
+def test_odd_taps_come_from_the_last_hold():
+    codes = walk_codes()
+    w = known_line(codes, delay.wck(len(codes)))
+    taps = delay.odd_taps(w, VDD, delay.wck(len(codes)))
+    assert taps[(7, "rise", 1)][12] == pytest.approx(tap_delay(12, 7, "rise", 15), abs=0.05 * PS)
+    assert taps[(7, "fall", 1)][3] == pytest.approx(tap_delay(3, 7, "fall", 15), abs=0.05 * PS)
+
+
+# DIRECT READS
+def test_a_hold_is_read_on_its_last_edge_and_a_move_that_has_not_settled_is_a_miss():
+    codes = walk_codes()
+    stop = delay.wck(len(codes))
+    w = known_line(codes, stop)
+    t_ck = np.array([tap_delay(c // 8, c % 8, "rise", c // 8) + tree_delay(c // 8) for c in range(128)])
+    times = [delay.wck(8) + 100 * PS]
+    found, misses = delay.direct_reads(w, VDD, [0, 127], times, [True, True], stop, t_ck)
+    assert found[0] == [pytest.approx(t_ck[0], abs=0.05 * PS)]
+    assert found[127] == [pytest.approx(t_ck[127], abs=0.05 * PS)]
+    assert misses == 0
+    # read in the middle of the walk, the hold ends on a tap that is still moving
+    _, misses = delay.direct_reads(w, VDD, [0, 71], [delay.wck(8) + 100 * PS, delay.wck(30)], [False, True],
+                                   stop, t_ck)
+    assert misses == 1
+
+
+# RUNTS, LOST AND ADDED EDGES
 def square(pulses, stop, dt=1 * PS, edge=10 * PS, low=0.0, high=VDD):
     """A wave that is low except for the given (start, width) high pulses, with linear edges."""
     time = np.arange(0, stop, dt)
@@ -237,224 +349,147 @@ def test_a_pulse_short_of_its_rail_and_a_glitch_are_runts():
     assert delay.runts(time, volts, VDD, 0, 2.2e-9) == 2
 
 
-# MOVES
 def edges(cycles, first=300 * PS):
     return first + np.concatenate([[0.0], np.cumsum(cycles)]) * PS
 
 
-def test_the_longest_runt_free_stretch_is_seven_tenths_of_a_period():
-    assert delay.STRETCH_SHORT == pytest.approx(0.3)
-    assert delay.lost_edges(edges([250, 250, 424, 250]), 0, 1) == 0
-    assert delay.lost_edges(edges([250, 250, 426, 250]), 0, 1) == 1
-
-
-@pytest.mark.parametrize("cycles, lost", [
-    ([250, 250, 209, 250, 250], 0),          # one tap down at ss
-    ([250, 250, 459, 250, 250], 1),          # the same move with its first edge swallowed
-    ([250, 291, 250, 250], 0),               # one tap up
-    ([250, 541, 250], 1),                    # one tap up that waits a period
-    ([250, 405, 250, 250], 0),               # end to end upwards at ss, one stretched cycle
-    ([250, 184, 197, 222, 243, 250], 0),     # end to end downwards, spread over four cycles
-    ([250, 700, 250], 2),
+@pytest.mark.parametrize("cycles, lost, added", [
+    ([250, 250, 209, 250, 250], 0, 0),       # one tap down at ss
+    ([250, 250, 424, 250], 0, 0),            # just inside 1.7 periods
+    ([250, 250, 426, 250], 1, 0),
+    ([250, 541, 250], 1, 0),                 # one tap up that waits a period
+    ([250, 700, 250], 2, 0),
+    ([250, 126, 250], 0, 0),                 # just over half a period
+    ([250, 124, 126, 250], 0, 1),            # an edge added in the middle of a cycle
+    ([250, 60, 190, 60, 190, 250], 0, 2),
 ])
-def test_lost_edges_of_known_moves(cycles, lost):
-    assert delay.lost_edges(edges(cycles), 0, 1) == lost
+def test_lost_and_added_edges_of_known_cycles(cycles, lost, added):
+    assert delay.cycle_counts(edges(cycles), 0, 1) == (lost, added)
 
 
-def test_lost_edges_count_only_inside_the_window():
+def test_cycles_count_only_inside_the_window():
     rises = edges([250, 600, 250, 250])
-    assert delay.lost_edges(rises, rises[1] + 1 * PS, 1) == 0
-    assert delay.lost_edges(rises, 0, rises[-1]) == 1
+    assert delay.cycle_counts(rises, rises[1] + 1 * PS, 1) == (0, 0)
+    assert delay.cycle_counts(rises, 0, rises[-1]) == (1, 0)
+    with pytest.raises(delay.DelayError):
+        delay.cycle_counts(rises, rises[-1] + 1 * PS, 1)
 
 
-def test_a_hold_reaches_its_delay_only_on_its_last_edge():
-    start = delay.wck_reference() + 10 * P
-    rises = delay.wck_reference() + np.arange(14) * P + 300 * PS
-    assert delay.reaches(rises, start, start + 3 * P, 300 * PS)
-    assert delay.reaches(rises, start, start + 3 * P, 300 * PS + P)
-    assert not delay.reaches(rises, start, start + 3 * P, 341 * PS)
-    late = rises.copy()
-    late[-1] += 4 * PS
-    assert not delay.reaches(late, start, late[-1] + 1 * PS, 300 * PS)
-    assert not delay.reaches(rises, rises[-1] + 1 * PS, rises[-1] + P / 2, 300 * PS)
+def test_edges_are_counted_on_ck_and_on_ckb_apart():
+    time, ck = square(clean_pulses(12), 3.5e-9)
+    _, ckb = square([(t + P / 2, P / 2) for t, _ in clean_pulses(12)], 3.5e-9)
+    # ckb stays low for a whole period and shows a 30 ps pulse
+    ckb[(time > 100 * PS + 4.5 * P) & (time < 100 * PS + 5.5 * P + 20 * PS)] = 0.0
+    ckb[(time > 100 * PS + 8.25 * P) & (time < 100 * PS + 8.25 * P + 30 * PS)] = VDD
+    w = waves.Waves(time, {"v(ck)": ck, "v(ckb)": ckb})
+    counts = delay.edge_counts(w, VDD, 0, 3.4e-9)
+    assert counts["lost_edges_ck"] == 0 and counts["added_edges_ck"] == 0 and counts["runts_ck"] == 0
+    assert (counts["lost_edges_ckb"], counts["added_edges_ckb"], counts["runts_ckb"]) == (1, 1, 2)
+    assert (counts["lost_edges"], counts["added_edges"], counts["runts"]) == (2, 1, 2)
 
 
-# SCHEDULES AND DECKS
-def test_moves_cross_every_boundary_both_ways_and_step_down_every_tap():
-    codes = delay.move_codes()
-    moves = {(a, b) for a, b in zip(codes, codes[1:])}
+# SCHEDULE AND PLAN
+def test_moves_cross_every_boundary_both_ways_and_step_every_tap_both_ways():
+    writes = delay.move_schedule()
+    codes = [0] + [write.code for write in writes]
+    moves = set(zip(codes, codes[1:]))
     for tap in range(1, 16):
         assert (8 * tap - 1, 8 * tap) in moves and (8 * tap, 8 * tap - 1) in moves
-        assert (8 * tap + 7, 8 * tap - 1) in moves
-    assert {(127, 0), (0, 127), (120, 56), (56, 120)} <= moves
-    assert sorted({c % 8 for c in codes}) == [0, 7]
-    assert {c for c in codes if c % 8 == 7} == set(range(7, 128, 8))
-    assert len(moves) == len(codes) - 1 - 3 == 2 + 45 + 2 + 1
+        assert (8 * tap - 8, 8 * tap) in moves
+    assert all(abs(a // 8 - b // 8) <= 1 for a, b, write in zip(codes, codes[1:], writes) if write.kind != "far")
 
 
-def test_late_writes_move_one_tap_each_way_and_cross_a_boundary_both_ways():
-    codes, late = delay.move_schedule()
-    assert codes == delay.move_codes()
-    assert [(codes[n - 1], codes[n]) for n in late] == [(63, 71), (71, 63), (63, 64), (64, 63)]
-    assert all(0.5 <= share <= 1 for share in late.values())
-    assert not set(late) & set(delay.far_moves(codes))
+def test_far_jumps_come_at_four_phases_of_the_stepping_cycle():
+    writes = delay.move_schedule()
+    far = [write for write in writes if write.kind == "far"]
+    assert [(w.code, w.read) for w in far] == [(56, True), (120, True), (88, True), (120, True)]
+    phases = sorted(write.lead % (2 * P) for write in far)
+    assert len(phases) == 4 and min(np.diff(phases)) >= 0.4 * P
 
 
-def test_far_moves_are_the_jumps_of_more_than_a_tap():
-    codes = delay.move_codes()
-    far = {(codes[n - 1], codes[n]) for n in delay.far_moves(codes)}
-    assert far == {(127, 0), (0, 127), (120, 56), (56, 120)}
-    assert delay.far_moves([7, 15, 23, 31, 0]) == [4]
+def test_late_writes_cross_the_boundary_63_64_and_move_one_tap():
+    writes = delay.move_schedule()
+    codes = [0] + [write.code for write in writes]
+    late = [(codes[n], codes[n + 1]) for n, write in enumerate(writes) if write.kind == "late"]
+    assert late == [(64, 63), (63, 71), (71, 63), (63, 64)]
 
 
-def flat(base=300 * PS, step=40 * PS):
-    return np.array([base + step * (c // 8) + 5 * PS * (c % 8) for c in range(128)])
+def flat_line(parity=0):
+    return delay.Line(fall=np.array([300 * PS + 2.5 * PS * c for c in range(128)]), tick_lag=LAG,
+                      step_parity=parity)
 
 
-RCV = 60 * PS
+@pytest.mark.parametrize("parity", [0, 1])
+def test_writes_land_their_lead_before_a_step_tick(parity):
+    writes = [delay.Write(8), delay.Write(7), delay.Write(56, 0.58 * P, True, "far"),
+              delay.Write(63, 0.3, kind="late")]
+    line = flat_line(parity)
+    times, ticks, reads, stop = delay.plan(writes, line)
+    assert all(n % 2 == parity for n in ticks)
+    codes = [0, 8, 7, 56]
+    for t, n, write, old in zip(times, ticks, writes, codes):
+        lead = write.lead * LAG if write.kind == "late" else write.lead
+        assert delay.tick_time(line, n, old) - (t + delay.deck.DATA_EDGE / 2) == pytest.approx(lead)
+    # one tap a cycle, then seven taps down and a read
+    assert ticks[1] - ticks[0] == 2
+    assert ticks[3] - ticks[2] >= 2 * 7 + 2 * delay.READ_CYCLES
+    assert reads == [True, False, False, True, False]
+    assert stop > times[-1] + 4 * P
 
 
-def test_a_one_tap_move_is_read_on_the_new_taps_second_edge():
-    steps = delay.plan([7, 15], flat(), RCV)
-    # code 7 rises 335 ps after wck: the change comes 10 ps before that, the Gray register takes it
-    # at the end of that pulse and the tree a period later, tap 1's first edge after that is
-    # wck(6)'s, and wck(7)'s is read
-    assert [s.periods for s in steps] == [5, 4]
-    assert steps[1].at == pytest.approx(75 * PS)
-    assert delay.change_times(steps)[1] == pytest.approx(delay.wck(5) + 75 * PS)
-
-
-def test_a_fine_move_is_read_when_the_next_wck_edge_reaches_ck():
-    steps = delay.plan([127, 120], flat(), RCV)
-    assert steps[1].at == pytest.approx(RCV + delay.FINE_AT[1])
-    # read on wck(7) + 900 ps, the second edge of fine code 0, and the run ends on the first wck
-    # edge with a quarter period after it
-    assert [s.periods for s in steps] == [5, 6]
-    short = delay.plan([0, 7], flat(base=150 * PS), RCV)
-    assert short[1].periods < steps[1].periods
-
-
-def test_a_move_down_the_line_is_read_on_the_new_taps_second_edge():
-    guess = flat()
-    up, down = delay.plan([7, 127], guess, RCV), delay.plan([127, 7], guess, RCV)
-    # 7 to 127: tap 15's first edge after the switch is wck(3)'s at 935 ps, the read wck(4)'s
-    assert up[1].at == pytest.approx(75 * PS)
-    assert delay.change_times(up)[1] == pytest.approx(delay.wck(5) + 75 * PS)
-    # 127 to 7: the change is at wck(5) + 175 ps, the Gray register takes it at wck(2)'s fall
-    # (1060 ps) and the tree at wck(3)'s, and tap 0's first edge after that is wck(7)'s, so the read
-    # is wck(8)'s at 335 ps
-    assert down[1].at == pytest.approx(175 * PS)
-    assert [s.periods for s in down] == [5, 5]
-
-
-def test_a_fine_change_keeps_clear_of_the_old_codes_fall():
-    guess = flat()
-    guess[7] = 300 * PS                 # its ck falls 175 ps after each wck edge
-    steps = delay.plan([7, 0], guess, RCV)
-    assert steps[1].at == pytest.approx(75 * PS)
-    assert not delay.LATE_WRITE[0] <= (guess[7] + P / 2 - steps[1].at) % P <= delay.LATE_WRITE[1]
-
-
-LEAD = 17 * PS
-
-
-def late_plan(codes, falls, lead=LEAD):
-    return delay.plan(codes, flat(), RCV, late={1: lead}, pick_falls=falls)
-
-
-def test_a_late_write_lands_just_before_the_old_codes_pick_falls():
-    falls = flat() + P / 2 - 20 * PS
-    # code 63's pick falls 720 ps after a wck edge, so the code's midpoint comes at 703 ps and its
-    # change 10 ps before that, 193 ps after the first wck edge that leaves the hold, wck(5)
-    for codes in ([63, 71], [71, 63], [63, 64]):
-        steps = late_plan(codes, falls)
-        midpoint = delay.change_times(steps)[1] + delay.deck.DATA_EDGE / 2
-        lead = (falls[codes[0]] - (midpoint - delay.wck_reference())) % P
-        assert lead == pytest.approx(LEAD)
-    steps = late_plan([63, 71], falls)
-    assert steps[1].at == pytest.approx(193 * PS)
-    assert delay.change_times(steps)[1] == pytest.approx(delay.wck(5) + 193 * PS)
-
-
-def test_a_late_write_follows_the_pick_falls_not_the_ck_delays():
-    falls = flat() + P / 2 - 20 * PS
-    moved = falls.copy()
-    moved[63] += 30 * PS
-    assert late_plan([63, 71], moved)[1].at == pytest.approx(223 * PS)
-    assert late_plan([63, 71], falls, lead=27 * PS)[1].at == pytest.approx(183 * PS)
-    assert late_plan([63, 71], falls)[1].at != pytest.approx(delay.plan([63, 71], flat(), RCV)[1].at)
-
-
-def test_a_late_write_is_held_a_period_longer():
-    falls = flat() + P / 2 - 20 * PS
-    late, plain = late_plan([63, 71], falls), delay.plan([63, 71], flat(), RCV)
-    assert delay.stop_time(late) - delay.change_times(late)[1] >= delay.stop_time(plain) - delay.change_times(plain)[1] + P / 2
-
-
-def test_late_writes_without_pick_falls_fail():
-    with pytest.raises(delay.DelayError):
-        delay.plan([63, 71], flat(), RCV, late={1: LEAD})
+def test_a_fine_write_comes_a_period_after_the_step_tick_before():
+    line = flat_line()
+    times, ticks, _, _ = delay.plan([delay.Write(8), delay.Write(15, None)], line)
+    assert times[1] + delay.deck.DATA_EDGE / 2 == pytest.approx(delay.tick_time(line, ticks[0] + 2, 8) + P)
 
 
 @pytest.mark.parametrize("leads, good", [([17 * PS, 27 * PS], True), ([21 * PS, 23 * PS], True),
                                          ([23 * PS, 21 * PS], False), ([11 * PS, 25 * PS], False),
                                          ([17 * PS], False), ([], False)])
-def test_late_leads_must_keep_to_the_plan(leads, good):
+def test_leads_must_keep_to_the_plan(leads, good):
     planned = [17 * PS, 25 * PS]
     if good:
-        delay.check_leads(leads, planned)
+        delay.lead_check(leads, planned)
     else:
         with pytest.raises(delay.DelayError):
-            delay.check_leads(leads, planned)
+            delay.lead_check(leads, planned)
 
 
-def pick_wave(falls, stop):
-    """pick high for 100 ps before each of the given falls."""
-    time = np.arange(0, stop, 0.5 * PS)
-    volts = np.zeros_like(time)
-    for fall in falls:
-        volts[(time >= fall - 100 * PS) & (time < fall)] = VDD
-    return waves.Waves(time, {"v(xdly.pick)": volts})
+def test_leads_run_to_the_next_tick_that_steps():
+    codes = [0] * 20
+    w = known_line(codes, delay.wck(len(codes)), parity=1)
+    rises, stepped = delay.step_ticks(w, VDD)
+    steps = rises[stepped]
+    assert np.all(np.abs(np.diff(steps) - 2 * P) < 1 * PS)
+    t = steps[3] - 30 * PS - delay.deck.DATA_EDGE / 2
+    assert delay.leads_to_steps(w, VDD, [t]) == [pytest.approx(30 * PS, abs=0.5 * PS)]
+    t = steps[3] + 10 * PS - delay.deck.DATA_EDGE / 2
+    assert delay.leads_to_steps(w, VDD, [t]) == [pytest.approx(2 * P - 10 * PS, abs=1 * PS)]
 
 
-def test_late_leads_run_to_the_next_pick_fall():
-    steps = [delay.Step(63, 8), delay.Step(71, 6, 193 * PS)]
-    midpoint = delay.change_times(steps)[1] + delay.deck.DATA_EDGE / 2
-    # pick rises 5 ps after the code's midpoint and falls 105 ps after it; the fall before lies 150 ps back
-    w = pick_wave([midpoint - 145 * PS, midpoint + 105 * PS, midpoint + 355 * PS], delay.stop_time(steps))
-    assert delay.late_leads(w, VDD, steps, [1]) == [pytest.approx(105 * PS, abs=0.5 * PS)]
-    w = pick_wave([midpoint - 3 * PS, midpoint + 247 * PS], delay.stop_time(steps))
-    assert delay.late_leads(w, VDD, steps, [1]) == [pytest.approx(247 * PS, abs=0.5 * PS)]
-
-
-def test_deck_changes_the_code_after_the_strobe_edge():
-    steps = [delay.Step(0, 6), delay.Step(9, 2)]
-    text = delay.delay_deck("h.spice", "n.spice", steps, "test")
-    change = delay.change_times(steps)[1]
-    assert change == pytest.approx(delay.wck_reference() + 5 * P + 440 * PS)
-    line = next(row for row in text.splitlines() if row.startswith("vdly3 "))
-    assert f"{change:.6e} 0 {change + 20 * PS:.6e} {{vdd}}" in line
-    assert next(row for row in text.splitlines() if row.startswith("vdly1 ")).endswith("pwl(0.000000e+00 0)")
-    assert "strobe_delay_line" in text and "clock_divider" in text and "echo deck done" in text
-
-
-def test_a_move_across_the_middle_boundary_drives_one_coarse_pin():
-    steps = [delay.Step(63, 6), delay.Step(64, 2)]
-    text = delay.delay_deck("h.spice", "n.spice", steps, "test")
+# DECKS
+def test_the_deck_resets_the_line_and_changes_the_code_at_the_given_times():
+    text = delay.delay_deck("h.spice", "n.spice", [63, 64], [2.5e-9], 5e-9, "test", probes=delay.MOVE_PROBES)
+    line = next(row for row in text.splitlines() if row.startswith("xdly "))
+    assert line.split()[9:12] == ["reset", "ck", "ckb"]
+    assert any(row.startswith("vreset ") for row in text.splitlines())
     rows = {row.split()[0]: row for row in text.splitlines() if row.startswith("vdly")}
     moving = [bit for bit in range(7) if len(rows[f"vdly{bit}"].split("pwl(")[1].split()) > 2]
     assert moving == [0, 1, 2, 6]
+    assert "2.500000e-09" in rows["vdly6"]
+    save = next(row for row in text.splitlines() if row.startswith(".save"))
+    assert "v(xdly.sel3)" in save and "v(xdly.tap15)" in save and "v(xdly.phase)" in save
+    assert "echo deck done" in text
 
 
 def test_the_tap_run_probes_every_tap():
-    text = delay.delay_deck("h.spice", "n.spice", delay.tap_steps(), "taps", probes=delay.TAP_PROBES)
+    text = delay.tap_deck("h.spice", "n.spice", delay.tap_steps())
     save = next(row for row in text.splitlines() if row.startswith(".save"))
-    assert "v(xdly.tap0)" in save and "v(xdly.tap15)" in save and "v(ck)" in save
-    assert "v(xdly.pick)" in save and "v(xdly.pick)" in delay.MOVE_PROBES
+    assert "v(xdly.tap0)" in save and "v(xdly.tap15)" in save and "v(xdly.tick)" in save
 
 
 # NGSPICE OUTPUT
 @pytest.mark.parametrize("name", ["garbled.data", "short.data", "no_ck.data", "missing.data"])
 def test_missing_or_garbled_output_fails(name):
     with pytest.raises(delay.DelayError):
-        delay.run_waves(CASES / name, [delay.Step(0, 6)])
+        delay.run_waves(CASES / name, delay.wck(6), delay.PROBES)

@@ -680,9 +680,23 @@ def test_ck_step_back_within_the_runs_accuracy_is_counted_not_refused():
 
 
 def test_strobe_run_that_ends_before_the_last_read_leaves_tap_15_fails():
-    stop = params.wck_edges(len(params.SCHEDULE))[-1] + 650 * PS
+    stop = params.wck_edges(len(params.SCHEDULE))[params.READ[8]] + 650 * PS
     with pytest.raises(params.ParamError):
         params.strobe_table(strobe_waves(stop), VDD)
+
+
+@pytest.mark.parametrize("probe, after", [("v(xdly.tap12)", STROBE["tap0"] + 12 * STROBE["stage"] + STROBE["odd"]),
+                                          ("v(ck)", STROBE["tap0"] + STROBE["stage"] + STROBE["odd"] + STROBE["through_odd"])])
+def test_a_coarse_read_that_is_not_steady_fails(probe, after):
+    # the edge that code 8 is read on comes 1 ps later than the one before, at a tap or through the tree
+    w = strobe_waves()
+    t = params.wck_edges(len(params.SCHEDULE))[params.READ[8]] + STROBE["receiver"] + after
+    volts = w.columns[probe].copy()
+    shift = (w.time > t - 20 * PS) & (w.time < t + 20 * PS)
+    volts[shift] = np.interp(w.time[shift] - 1 * PS, w.time, volts)
+    w.columns[probe] = volts
+    with pytest.raises(params.ParamError, match="not steady"):
+        params.strobe_table(w, VDD)
 
 
 def test_strobe_edge_missing_inside_the_run_fails():

@@ -16,33 +16,40 @@ cpad_c wck_c 0 {200f*cspread}
 * CODE
 * Each bit comes from a logic flop (2 kohm, 20 ps edges). A new fine code waits up to a period
 * and a half for its window and then passes the whole chain, so each code is held for that and
-* one more period at the slow corner's delay (4 periods at tap 0 up to 7 at tap 15).
+* one more period at the slow corner's delay (4 periods at tap 0 up to 7 at tap 15). A coarse
+* move reaches the tree within 5 periods and the line then steps one tap every second period, so a
+* move of n taps is held 2n + 4 periods and more.
 * Sequence: 0 1 2 3 4 5 6 7 8 63 64 72 119 120 127, with the coarse bits in Gray code
-vcode0 code0_src 0 pwl(0 {0*vdd} 2100p {0*vdd} 2120p {1*vdd} 3100p {1*vdd} 3120p {0*vdd} 4100p {0*vdd} 4120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 6100p {0*vdd} 6120p {1*vdd} 7100p {1*vdd} 7120p {0*vdd} 8100p {0*vdd} 8120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
+vcode0 code0_src 0 pwl(0 {0*vdd} 2100p {0*vdd} 2120p {1*vdd} 3100p {1*vdd} 3120p {0*vdd} 4100p {0*vdd} 4120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 6100p {0*vdd} 6120p {1*vdd} 7100p {1*vdd} 7120p {0*vdd} 8100p {0*vdd} 8120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 11100p {0*vdd} 11120p {1*vdd} 15600p {1*vdd} 15620p {0*vdd} 19600p {0*vdd} 19620p {1*vdd} 23600p {1*vdd} 23620p {0*vdd} 25600p {0*vdd} 25620p {1*vdd})
 rcode0 code0_src code0 2k
-vcode1 code1_src 0 pwl(0 {0*vdd} 3100p {0*vdd} 3120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 7100p {0*vdd} 7120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
+vcode1 code1_src 0 pwl(0 {0*vdd} 3100p {0*vdd} 3120p {1*vdd} 5100p {1*vdd} 5120p {0*vdd} 7100p {0*vdd} 7120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 11100p {0*vdd} 11120p {1*vdd} 15600p {1*vdd} 15620p {0*vdd} 19600p {0*vdd} 19620p {1*vdd} 23600p {1*vdd} 23620p {0*vdd} 25600p {0*vdd} 25620p {1*vdd})
 rcode1 code1_src code1 2k
-vcode2 code2_src 0 pwl(0 {0*vdd} 5100p {0*vdd} 5120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 11600p {1*vdd} 11620p {0*vdd} 14100p {0*vdd} 14120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd} 17600p {0*vdd} 17620p {1*vdd})
+vcode2 code2_src 0 pwl(0 {0*vdd} 5100p {0*vdd} 5120p {1*vdd} 9100p {1*vdd} 9120p {0*vdd} 11100p {0*vdd} 11120p {1*vdd} 15600p {1*vdd} 15620p {0*vdd} 19600p {0*vdd} 19620p {1*vdd} 23600p {1*vdd} 23620p {0*vdd} 25600p {0*vdd} 25620p {1*vdd})
 rcode2 code2_src code2 2k
-vcode3 code3_src 0 pwl(0 {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 10100p {1*vdd} 10120p {0*vdd} 13100p {0*vdd} 13120p {1*vdd} 15850p {1*vdd} 15870p {0*vdd})
+vcode3 code3_src 0 pwl(0 {0*vdd} 9100p {0*vdd} 9120p {1*vdd} 11100p {1*vdd} 11120p {0*vdd} 17600p {0*vdd} 17620p {1*vdd} 23600p {1*vdd} 23620p {0*vdd})
 rcode3 code3_src code3 2k
 vcode4 code4_src 0 pwl(0 {0*vdd})
 rcode4 code4_src code4 2k
-vcode5 code5_src 0 pwl(0 {0*vdd} 10100p {0*vdd} 10120p {1*vdd} 14100p {1*vdd} 14120p {0*vdd})
+vcode5 code5_src 0 pwl(0 {0*vdd} 11100p {0*vdd} 11120p {1*vdd} 19600p {1*vdd} 19620p {0*vdd})
 rcode5 code5_src code5 2k
-vcode6 code6_src 0 pwl(0 {0*vdd} 11600p {0*vdd} 11620p {1*vdd})
+vcode6 code6_src 0 pwl(0 {0*vdd} 15600p {0*vdd} 15620p {1*vdd})
 rcode6 code6_src code6 2k
+
+* RESET
+* The divider reset, which loads the written coarse code into the line, held for the first 1.5 ns.
+vrst reset_src 0 pwl(0 {vdd} 1500p {vdd} 1520p 0)
+rrst reset_src reset 2k
 
 * STROBE PATH
 xrcv wck_t wck_c ck_rcv vdd 0 strobe_receiver
-xdly ck_rcv code0 code1 code2 code3 code4 code5 code6 ck ckb vdd 0 strobe_delay_line
+xdly ck_rcv code0 code1 code2 code3 code4 code5 code6 reset ck ckb vdd 0 strobe_delay_line
 cw_ck_rcv ck_rcv 0 {cwire*cspread}
 * two StrongARM clock inputs (3 fF each) and one divider input (2 fF) on each phase
 cload_ck ck 0 {8f*cspread}
 cload_ckb ckb 0 {8f*cspread}
 
 .control
-tran 1p 19550p 0 1p uic
+tran 2p 27550p 0 2p uic
 meas tran vfinal find v(vdd) at=1n
 let half = vfinal/2
 
@@ -260,7 +267,7 @@ if skx > skew
 end
 let fstep = (d7 - d0)/7
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=9850p
+meas tran ckr when v(ck)=$&half rise=1 td=10850p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -286,7 +293,7 @@ if skx > skew
 end
 let cstep = d8 - d0
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=11350p
+meas tran ckr when v(ck)=$&half rise=1 td=15350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -311,7 +318,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=12850p
+meas tran ckr when v(ck)=$&half rise=1 td=17350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -336,7 +343,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=13850p
+meas tran ckr when v(ck)=$&half rise=1 td=19350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -361,7 +368,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=15600p
+meas tran ckr when v(ck)=$&half rise=1 td=23350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -386,7 +393,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=17350p
+meas tran ckr when v(ck)=$&half rise=1 td=25350p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12
@@ -411,7 +418,7 @@ if skx > skew
   let skew = skx
 end
 let ckr = 0
-meas tran ckr when v(ck)=$&half rise=1 td=19100p
+meas tran ckr when v(ck)=$&half rise=1 td=27100p
 let ckf = ckr
 meas tran ckf when v(ck)=$&half fall=1 td=$&ckr
 let tb = ckf-20e-12

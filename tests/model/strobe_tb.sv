@@ -1,4 +1,4 @@
-// Strobe delay table, coarse-move rule and slicer sampling instants on an ideal channel.
+// Strobe delay table, coarse stepping, reset and slicer sampling instants on an ideal channel.
 `timescale 1ps/1fs
 module strobe_tb;
 
@@ -8,10 +8,21 @@ module strobe_tb;
   // coarse taps span half a strobe period. Symbols alternate +1 (even) and -1 (odd) and start at
   // 450 ps + n * 125 ps. The upper slicer samples 20 ps after ck, the lower one 30 ps after.
   int failures = 0;
-  real rise_ps = 0, fall_ps = 0;
+  real rise_ps = 0, fall_ps = 0, shortest_ps = 1e9;
+  int moves = 0;
+  bit [6:0] seen = 64;
 
-  always @(posedge bench.dut.ck) rise_ps = $realtime;
+  always @(posedge bench.dut.ck) begin
+    if (rise_ps > 0 && $realtime - rise_ps < shortest_ps) shortest_ps = $realtime - rise_ps;
+    rise_ps = $realtime;
+  end
   always @(posedge bench.dut.ckb) fall_ps = $realtime;
+
+  // moves of the code in effect
+  always @(bench.dut.strobe.code) begin
+    moves++;
+    seen = bench.dut.strobe.code;
+  end
 
   function automatic real delay(int code);
     return 400.0 + (code - 64) * 15.625 / 8;
@@ -38,6 +49,37 @@ module strobe_tb;
     expect_near({what, ", ckb"}, phase - 250.0 * $rtoi(phase / 250.0 + 0.5), 0);
   endtask
 
+  // from one code to another one tap at a time, each tap held two periods
+  task automatic walk(int from, int to);
+    int taps = (to > from ? to - from : from - to) / 8;
+    int last = from;
+    real moved_ps = $realtime;
+    moves = 0;
+    shortest_ps = 1e9;
+    while (bench.dut.strobe.code != to && $realtime - moved_ps < 2000) begin
+      @(bench.dut.strobe.code);
+      if (int'(bench.dut.strobe.code) != last + (to > from ? 8 : -8)) begin
+        $display("FAIL walk from %0d to %0d: code %0d after %0d", from, to, bench.dut.strobe.code, last);
+        failures++;
+      end
+      if (last != from && ($realtime - moved_ps < 450 || $realtime - moved_ps > 550)) begin
+        $display("FAIL walk from %0d to %0d: %0d held %.1f ps", from, to, last, $realtime - moved_ps);
+        failures++;
+      end
+      last = bench.dut.strobe.code;
+      moved_ps = $realtime;
+    end
+    if (moves != taps) begin
+      $display("FAIL walk from %0d to %0d: %0d moves", from, to, moves);
+      failures++;
+    end
+    if (shortest_ps < 250.0 - 15.625 - 1e-3) begin
+      $display("FAIL walk from %0d to %0d: a ck period of %.3f ps", from, to, shortest_ps);
+      failures++;
+    end
+    #600 expect_code({"walk to ", $sformatf("%0d", to)}, to);
+  endtask
+
   task automatic expect_bits(int code, logic uck, logic lck, logic ucb, logic lcb);
     bench.dly = 7'(code);
     #3000;
@@ -52,6 +94,7 @@ module strobe_tb;
 
   initial begin
     real last_rise;
+    int falls;
     for (int n = 0; n < 4096; n++) bench.symbol[n] = n % 2 ? -1 : 1;
     bench.swing(7, 0);
     bench.code_h = 0;          // 0.35 V
@@ -74,36 +117,46 @@ module strobe_tb;
     expect_bits(64, 1, 1, 0, 0);
 
     // ONE COARSE TAP
-    // The line's Gray register takes the new tap at the next ckb rising edge and the tree at the
-    // one after, and the ck edge after that comes 265.6 ps after the last one of the old tap.
+    // The Gray register takes the new tap on the next tick that steps, the coarse register moves on
+    // the tick that steps after that, and the tree takes it at the next ckb rising edge. The ck edge
+    // after that comes 265.6 ps after the last one of the old tap.
     #(20000 - $realtime);
     bench.dly = 72;
-    @(posedge bench.dut.ckb);
-    @(posedge bench.dut.ckb);
+    falls = 0;
+    while (bench.dut.strobe.code == 64 && falls < 8) begin
+      @(posedge bench.dut.ckb);
+      falls++;
+    end
+    if (falls < 3 || falls > 5) begin
+      $display("FAIL one tap up: the tree moved on ckb rising edge %0d after the write", falls);
+      failures++;
+    end
     last_rise = rise_ps;
     @(posedge bench.dut.ck);
     expect_near("ck period across one tap", $realtime - last_rise, 250.0 + 15.625);
     #1000 expect_code("one tap up", 72);
 
-    // HALF A PERIOD
-    // Eight taps apart the two low phases never meet, so the line stays on its tap in both directions.
+    // A WALK DOWN AND UP
+    // Eight taps down the line steps one tap every second period, so no period is shorter than one
+    // tap less than the strobe's, and it holds every tap on the way.
     bench.dly = 8;
-    #2000 expect_code("eight taps down", 72);
-    bench.dly = 64;
-    #2000 expect_code("one tap down", 64);
-    bench.dly = 127;
-    #2000 expect_code("seven taps and seven fine steps up", 71);
+    walk(72, 8);
+    bench.dly = 120;
+    walk(8, 120);
 
-    // FOUR AND FIVE TAPS
-    // 62.5 ps apart the low phases share 62.5 ps, more than the 60 ps needed; 78.1 ps apart only 46.9 ps.
-    bench.dly = 96;
-    #2000 expect_code("four taps up", 96);
-    bench.dly = 56;
-    #2000 expect_code("five taps down", 96);
-
-    // a fine move goes through while its coarse move is refused
-    bench.dly = 53;
-    #2000 expect_code("fine part of a refused move", 101);
+    // RESET
+    // During reset the coarse register takes the target whole, and the tree follows at once.
+    bench.div_reset = 1;
+    bench.dly = 40;
+    moves = 0;
+    #1500 expect_code("loaded during reset", 40);
+    if (moves != 1) begin
+      $display("FAIL loaded during reset: %0d moves from 120 to 40", moves);
+      failures++;
+    end
+    bench.div_reset = 0;
+    #1000 bench.dly = 48;
+    #1500 expect_code("one tap after the release", 48);
 
     if (failures > 0) $fatal(1, "strobe_tb: %0d failures", failures);
     $display("strobe_tb: PASS");

@@ -91,8 +91,8 @@ A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0
 
 ## Strobe delay moves
 
-- Every delay move is one coarse tap at a time, the sweep restarts and the final load included, with two words between steps. The last step sets the fine code of the target tap in one go. The delay line switches a tap only while both taps are low, and at ff taps eight codes apart are never both low, so a longer jump would leave the line on the old tap while the logic believes it has moved.
-- The `dly` pins carry the code with its four coarse bits in Gray code, from a flop of their own that is loaded with the binary code (which the `receive` register shows). A one-tap move then changes one pin, and the line's code register, which is clocked by the line's own output, takes that pin on one pick edge or the next, wherever the write lands. With a binary code a write close to the register's clock edge could be taken by some bits a cycle after the others, and the line showed a third tap for a cycle.
+- Every delay move is one coarse tap at a time, the sweep restarts and the final load included, with two words between steps. The last step sets the fine code of the target tap in one go. The delay line switches a tap only while both taps are low, and at ff taps eight codes apart are never both low. The line therefore steps its own coarse tap one tap every second strobe period toward the written code, so a longer write would still reach the tree one tap at a time, 2 periods a tap. During the divider reset, which the sequencer holds through every move, the line takes the written coarse code at once, so each step of the sequencer reaches the tree within three strobe periods.
+- The `dly` pins carry the code with its four coarse bits in Gray code, from a flop of their own that is loaded with the binary code (which the `receive` register shows). A one-tap move then changes one pin, and the line's Gray register, which is clocked from the line's own output, takes that pin on one tick or the next, wherever the write lands. With a binary code a write close to the register's clock edge could be taken by some bits a cycle after the others, and the line showed a third tap for a cycle.
 - The divider, `rx_gearbox` and both FIFO sides are held in reset from two words before the first step until two words after the last one. The divider is released first, `rx_gearbox` with the FIFO write side one word later and the FIFO read side one word after that, all inside the 8 settle words.
 
 ## Receive path

@@ -82,7 +82,7 @@ An edge must come 0 to 500 ps after its slot. Edges are held in the order the dr
 
 ## Receiver
 
-A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part is taken at the ckb rising edge after `dly` changes, and the coarse part, which the pins carry in Gray code, at the ckb rising edge after that, because the line's Gray register holds it for a period. A fine move is always taken. A coarse move is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), otherwise the line stays on its tap and takes only the fine part. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
+A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part of `dly` is taken at the ckb rising edge after it changes. The coarse part follows the line's own stepping. Each ckb rising edge is followed by a tick of the line. On a tick with the phase set, and on every tick while `reset` is high, the Gray register takes the pins. On the same tick the coarse register moves one tap toward the target that the Gray register held before it, or takes that target whole during reset, and the phase toggles (reset holds it clear, so the first tick after reset holds). The tree takes the coarse register at the next ckb rising edge. So a one-tap write reaches ck three to five ckb rising edges after it changes, and a far write walks one tap every second period. A coarse step is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), which one tap always does, otherwise the line stays on its tap for that period. During reset the tree takes the coarse register whatever it holds. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
 
 Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
 
@@ -173,7 +173,7 @@ OUT starts with `time v` and then holds `time_s volts` from A to B ps. The bench
 |---|---|
 | `driver_tb` | levels of codes 7 and 8 with and without tap, tap clipping, unequal legs and output resistance through a one-UI rectangular channel, the step between two levels at each phase's latency; kind, time and level after each edge of a driver of its own with and without the timing table, the order of halves that switch apart, the ZQ-change edge; the ramps of `model_timed` at the table's times through the slice |
 | `zq_tb` | replica decisions in both steps and both swaps, with the offset from the file, from the knob and with the rzq knob |
-| `strobe_tb` | ck and ckb edge times, slicer instants 5 ps either side of a symbol boundary, one-tap, four-tap, five-tap and half-period moves, a refused coarse move with its fine part |
+| `strobe_tb` | ck and ckb edge times, slicer instants 5 ps either side of a symbol boundary, a one-tap move and its latency, walks of eight and fourteen taps one tap every second period, a far load during reset and a step after its release |
 | `slicer_tb` | ladder volts, trim offsets with cal and on data 2.19 mV from the reference, the slicer offset knob |
 | `latch_tb` | a decision shown after its resolve time and not before, demux edges |
 | `receive_tb` | divider release in both ck phases, reset while ck is high, the symbols held at ck2_i rising and falling, the slip knob |
