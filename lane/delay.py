@@ -197,7 +197,9 @@ def plan(writes, line, start_code=0, first=FIRST_HOLD):
             tree = write.code
         times.append(at - deck.DATA_EDGE / 2)
         ticks.append(n)
-        n += 2 * taps + (2 if write.kind == "late" else 0) + (2 * READ_CYCLES if write.read else 0)
+        # a fine code read at every tap must first pass the whole chain, 4 periods at ss
+        fine_read = 4 if write.lead is None else 0
+        n += 2 * taps + (2 if write.kind == "late" else 0) + (2 * READ_CYCLES + fine_read if write.read else 0)
         reads.append(write.read)
     return np.array(times), ticks, reads, wck(n + 2) + PERIOD / 4
 
@@ -373,8 +375,11 @@ def line_timing(w, vdd, steps, taps, tree):
     """ck's fall per code for the plan, the lag from ck's fall to tick, and the parity of the wck
     edges whose ticks step, from the tap run's last hold. The move run starts as the tap run does,
     and every wck edge gives one tick, so the parity holds there too."""
-    fall = np.array([taps[(c % FINE_CODES, "fall", 0)][c // FINE_CODES] + tree[(c % FINE_CODES, "fall")]
-                     for c in range(CODES)])
+    # tap 0's edge, and the tree's delay after it, change with the fine code; from tap 1 on the chain
+    # has restored the edge, and the tree's delay is about that after tap 0 at fine code 7
+    top = FINE_CODES - 1
+    fall = np.array([taps[(c % FINE_CODES, "fall", 0)][c // FINE_CODES]
+                     + tree[(c % FINE_CODES if c < FINE_CODES else top, "fall")] for c in range(CODES)])
     code = steps[-1].code
     ck_falls = w.crossings("v(ck)", vdd / 2, False)
     rises, stepped = step_ticks(w, vdd)

@@ -79,6 +79,75 @@ with the wire loads doubled, the slowest case.
   new tap rises 78 ps after the old one falls, before late (100 ps); its next tap did not read as
   low in time and ck waited a period. It is left open (section Open).
 
-## Figures
+## Delay bench
 
-To be filled from the runs below.
+The bench makes two runs a corner, each from rest with the supply ramping and the divider reset
+held for 1.5 ns, as in the lane, and counts runts, lost and added edges on ck and on ckb from a
+period after the release.
+
+- The tap run holds code 0, then fine codes 1 to 7 at tap 0, and probes every tap. It gives every
+  tap's delay at every fine code, rising and falling, the tree's delay after tap 0 at every fine
+  code, the lag from ck's fall to tick and which wck edges give step ticks.
+- The move run starts the same way, so its step ticks fall on the same wck edges, and every write
+  is placed before a step tick by a lead. It goes up the taps with three one-tap moves a tap (8t,
+  8t - 1, 8t), so every boundary is crossed both ways and every tap is stepped up and down, with
+  four late writes at 63/64 (leads of 0.1 and 0.3 of the lag from ck's fall to tick, before a step
+  tick). From code 120 it makes four far jumps, the half-period jump (120 to 56 and back) and four
+  taps down and back (120 to 88 and back), written 0.08, 0.58, 1.08 and 1.58 periods before a step
+  tick, and ends on code 127. Every tap and the selects are probed.
+
+The table is composed: each code's delay is its tap's delay at its fine code from the tap run, at
+odd taps shifted by the parity shift read in the move run's hold of code 127, plus the tree's delay
+at its tap from the move run's pulses whose tap was selected at the ck rise before. The bench
+checks it against the codes that the move run holds and reads (0, 56, 120, 88, 120 and 127).
+`max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb, and `lost_edges` counts lost
+and added edges on both.
+
+The end-to-end jumps are left out: the line walks them one tap every second period like the
+half-period jump, and 30 periods of walking a way would cost about 2.5 CPU minutes a corner.
+
+## First runs of the delay bench
+
+`signoff sim signoff/julswingslice.toml delay --corner C --out build/runs/delay_C` on line 7
+(2026-12-21, schematic) ran the tap run and the move run at tt, ss and ff, but the bench printed
+no figure at any corner:
+
+- tt: the late writes came 8.6, 33.5, 8.3 and 28.3 ps before their step ticks against a plan of
+  2.6, 7.7, 7.7 and 2.6 ps. The plan took the tree's delay after tap 0 at the code's own fine code
+  for every tap, and at fine code 0 that is about 20 ps off the tree's delay after a restored tap.
+- ss: one ck cycle of 506 ps (a lost edge on ck and on ckb) at tap 11 on the way up, which moved
+  the stepping phase by a period, so every later write landed a period off its plan.
+- ff: the last hold, code 127 after a change of the fine code alone, ended before fine code 7 had
+  passed the chain, so the read of the odd parity failed its steadiness check. At tt and ss the
+  same read passed on edges that still carried fine code 0 and put every odd tap 21 to 36 ps early.
+
+The plan now takes the tree's delay at fine code 7 for every tap from tap 1 on, and holds a fine
+code that is read four periods longer. Composed from the saved decks of these runs with no parity
+shift and the tree's delays of the move run (a scratch read outside the tool, schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range, worse of ck and ckb | 395.6 ps | 640.4 ps | 255.4 ps |
+| largest step, ck / ckb | 4.63 / 5.16 ps | 15.31 / 7.96 ps | 3.77 / 3.75 ps |
+| steps back, ck / ckb | 0 / 0 | 1 / 0 | 0 / 0 |
+| fine range less than the coarse step, least, ck / ckb | 21.4 / 20.5 ps | 35.8 / 33.5 ps | 13.3 / 12.8 ps |
+| spread of the tree's reads at one tap | 0.9 ps | 31.0 ps | 0.9 ps |
+| runts, lost edges, added edges (both runs) | 0, 0, 0 | 0, 2, 0 | 0, 0, 0 |
+| CPU a corner, taps and moves, three corners and another project's runs at once | about 15 min | about 15 min | about 15 min |
+
+At ss the tree's reads include the cycle that lost its edge, so its 15.3 ps step and its step back
+on ck are not the line's. The boundary steps of ckb at ss are 5.6 to 8.0 ps against 8.39 to 8.69 ps
+before, and its fine range now lies within the coarse step less 6 ps at tt and ff but not at ss
+(the boundary steps reach 8.0 ps). The bench needs about 54 ns of transient a corner, and on the busy
+machine it cost about twice the 8 CPU minutes that it may take alone.
+
+## Open
+
+- At ss the line lost one edge on the way up at tap 11 (move run above), and at ss with 0.3 fF one on
+  a step from tap 8 to 7 at fine code 0 (scratch run of line 7). On a step down the new tap rises
+  before late, and its next tap must read as low when late rises; on the step up the cause has not
+  been examined.
+- The delay bench has not yet given a figure with the plan's two fixes, the model bench and the
+  strobe bench have not run on this line, the lane has not run at tt, and the wire-load rerun at ss
+  has not run.
+- The end-to-end jump, a start from rest on a far code and the CPU time alone are not measured.

@@ -41,3 +41,26 @@ the deck holds code 8 a period longer to match, so a read that lands too close t
 candidate for the cause. It has not been checked, and the ss row of `doc/wire_loads.md` shows the
 failed run.
 
+
+## Cause of the step back at ss
+
+Two things made the strobe table of the model bench step back with doubled loads at ss. Both were
+seen in a scratch run of the bench's strobe deck on the line before its own coarse stepping (ss,
+`cwire` 0.3 fF, schematic, 2026-12-21).
+
+- The deck read code 8 on the fourth edge after writing it. With the Gray register's extra period
+  that edge was among the first after the switch: ck less tap 1 read 148.4, 165.8 and 169.5 ps on
+  the edges from the switch on, so every odd coarse code took a tree delay that had not settled.
+  The deck now holds code 8 eleven periods and reads the edge that leaves ck_rcv five periods after
+  the write, and it stops if that edge differs from the one before by more than 0.5 ps at any tap
+  or through the tree (Strobe delay line: coarse stepping inside the line).
+- late rose 108 ps after pick fell, against a low phase of pick of 124 ps, so block was still being
+  cleared when the selected tap rose, and ck rose 60 to 62 ps after pick instead of about 35 ps.
+  ck then followed the clear of block and not the tap. The late chain had fixed capacitors and no
+  wire load on late_c and late_d; it now carries its wire loads, with a 3-fin driver for late and
+  2 fins for late_b, and late rises 100 ps after pick falls there (block cleared at 112 ps).
+
+On the line that steps its own coarse tap, a scratch run of the delay bench's deck at ss with 0.3 fF
+(from rest at 127, to 0 and back) walked both ways one tap every second period with no runt and
+one lost edge, and the strobe table, the model bench and `make wire-loads` have not been rerun at
+ss with 0.3 fF (Strobe delay line: coarse stepping inside the line, section Open).
