@@ -1004,6 +1004,7 @@ STEADY_EDGES = 6                # last edges that give the receiver's steady del
 STROBE_STEP = 3e-12
 STROBE_TOLERANCE = 0.8e-12      # the run's accuracy at code 127 against 1 ps gear steps
 STROBE_STEADY = 0.5e-12         # largest change from one edge to the next of a code that is read
+STROBE_LEAST_PULSE = 50e-12     # shortest ck pulse after a coarse move, the delay bench's runt limit
 
 
 def wck_edges(count):
@@ -1016,7 +1017,7 @@ def strobe_stop(schedule=SCHEDULE):
 
 
 def strobe_probes():
-    return (["v(ck_rcv)", "v(ck)", "v(ckb)", "v(xdly.pick)", "v(xdly.late)", "v(xdly.recent)"]
+    return (["v(ck_rcv)", "v(ck)", "v(ckb)", "v(xdly.pick)", "v(xdly.late)"]
             + [f"v(xdly.tap{j})" for j in range(16)])
 
 
@@ -1230,26 +1231,25 @@ def strobe_table(w, vdd):
 def switch_overlap(w, vdd, table):
     """Least overlap of the old and new taps' low phases for a clean coarse move.
 
-    The output gate blocks ck from the selected tap's fall until `late` rises; a tap that rose
-    within the `recent` window before that is still let through. So a new tap must not rise
-    earlier than (late rise - recent window) after the old tap falls.
+    The output gate holds ck low from the selected tap's fall until `late` rises and then passes
+    whatever the tree shows. A new tap one step earlier is high by then for a while, and what is
+    left of its pulse must last STROBE_LEAST_PULSE, so the two low phases must overlap by the late
+    window and that pulse less the high time.
     """
     half = vdd / 2
     late_rise = w.crossings("v(xdly.late)", half, True)
-    recent_fall = w.crossings("v(xdly.recent)", half, False)
     pick_rise = w.crossings("v(xdly.pick)", half, True)
     pick_fall = w.crossings("v(xdly.pick)", half, False)
     windows = []
     for code, n in READ.items():
-        fall = next((t for t in pick_fall if t > table[n]["rcv_rise"]), None)
         rise = next((t for t in pick_rise if t > table[n]["rcv_rise"] - 5e-12), None)
-        if fall is None or rise is None:
-            raise ParamError(f"no pick edges for code {code}")
+        fall = next((t for t in pick_fall if rise is not None and t > rise), None)
+        if fall is None or fall - rise > STROBE_PERIOD:
+            raise ParamError(f"no pick pulse for code {code}")
         late = next((t for t in late_rise if t > fall), None)
-        recent = next((t for t in recent_fall if t > rise), None)
-        if late is None or recent is None or late - fall > STROBE_PERIOD or recent - rise > STROBE_PERIOD:
-            raise ParamError(f"no late or recent edge for code {code}")
-        windows.append((late - fall) - (recent - rise))
+        if late is None or late - fall > STROBE_PERIOD:
+            raise ParamError(f"no late edge for code {code}")
+        windows.append((late - fall) + STROBE_LEAST_PULSE - (fall - rise))
     return max(windows)
 
 

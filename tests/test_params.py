@@ -635,12 +635,11 @@ def strobe_waves(stop=None, late_extra=None, **changes):
     columns["v(ckb)"] = square(time, selected_fall + through_b, selected_rise + 250 * PS + through_b)
     pick_rise, pick_fall = selected_rise + 40 * PS, selected_fall + 40 * PS
     columns["v(xdly.pick)"] = square(time, pick_rise, pick_fall)
-    # late and recent follow the inverse of pick, late by 50 ps, recent 30 ps after pick rises
+    # late follows the inverse of pick by 50 ps
     late = np.full(len(pick_fall), 50 * PS)
     for edge, extra in (late_extra or {}).items():
         late[edge] += extra
     columns["v(xdly.late)"] = VDD - square(time, pick_rise + 50 * PS, pick_fall + late)
-    columns["v(xdly.recent)"] = VDD - square(time, pick_rise + 30 * PS, pick_fall + 10 * PS)
     return waves.Waves(time, columns)
 
 
@@ -708,17 +707,18 @@ def test_strobe_edge_missing_inside_the_run_fails():
         params.strobe_table(w, VDD)
 
 
-def test_switch_overlap_is_the_late_window_less_the_recent_one():
+def test_switch_overlap_is_the_late_window_and_a_least_pulse_less_the_high_time():
+    # 50 ps of late window and 50 ps of least pulse against 124 ps high
     w = strobe_waves()
     result = params.strobe_table(w, VDD)
-    assert params.switch_overlap(w, VDD, result["table"]) == pytest.approx(20 * PS, abs=0.3 * PS)
+    assert params.switch_overlap(w, VDD, result["table"]) == pytest.approx(-24 * PS, abs=0.3 * PS)
 
 
 @pytest.mark.parametrize("code", [0, 8])
 def test_switch_overlap_takes_the_worst_read_in_either_order(code):
     w = strobe_waves(late_extra={params.READ[code]: 12 * PS})
     result = params.strobe_table(w, VDD)
-    assert params.switch_overlap(w, VDD, result["table"]) == pytest.approx(32 * PS, abs=0.3 * PS)
+    assert params.switch_overlap(w, VDD, result["table"]) == pytest.approx(-12 * PS, abs=0.3 * PS)
 
 
 # SLICERS
