@@ -47,27 +47,31 @@ STEADY_PS = 1.0
 # Every write is placed before a tick that steps (a step tick), by its lead. The Gray register
 # takes it there, and the coarse register moves one tap on each later step tick until it reaches
 # the target. The tree follows at the next fall of pick, a period after the fall that the tick
-# follows. A write of the fine code alone comes a period after the step tick of the write before.
-# A code that is read is held READ_CYCLES step cycles more, and read on the last ck edge before
-# the next write.
+# follows, so the line shows the whole code from the step tick after its last step on. A code
+# that is read is held READ_CYCLES step cycles more, and read on the last ck edge before the next
+# write.
 STEP_LEAD = 0.5 * PERIOD
-FINE_AFTER = PERIOD
 READ_CYCLES = 2
 MATCH_PS = 1.5
 
 # FAR JUMPS
 # Far jumps are written at four phases of the line's stepping cycle of two periods: just before a
 # step tick, and half, one and one and a half periods before one. They are the half-period jump of
-# case R1 (120 to 56 and back, half a strobe period at ff) and four taps down from code 120 and back.
+# case R1 (120 to 56 and back, half a strobe period at ff), two taps down from code 120, and three
+# taps up to code 127, whose hold gives the odd taps at fine code 7. A far write is placed once the
+# line shows the code before it.
 FAR_LEADS = (0.08 * PERIOD, 0.58 * PERIOD, 1.08 * PERIOD, 1.58 * PERIOD)
-FAR_JUMPS = (56, 120, 88, 120)
+FAR_JUMPS = (56, 120, 104, CODES - 1)
+FAR_READS = (True, True, False, True)
 FAR_TOLERANCE = 0.1 * PERIOD    # the plan takes the tree's delay at tap 0 for every tap
 
 # LATE WRITES
 # Four writes land just before a step tick, where the Gray register's masters close: across the
 # boundary 63/64 down and up, where one coarse pin moves, and one tap up and down at fine code 7.
 # Their leads are shares of the time from ck's fall to the tick, which scales with the corner like
-# the register's write time, and the run must show each within LATE_TOLERANCE of the plan.
+# the register's write time, and the run must show each within LATE_TOLERANCE of the plan, on
+# either side of the nearest step tick. A late write is placed once the line shows the code
+# before it, and the register may take it a step cycle late, so the next one waits for that too.
 LATE_TAP = 8
 LATE_MOVES = ((63, 0.1), (71, 0.3), (63, 0.3), (64, 0.1))
 LATE_TOLERANCE = 5e-12
@@ -145,18 +149,20 @@ class Write:
 
 def move_schedule():
     """From code 0 at rest up the taps, the late writes at 63/64 on the way, then the far jumps
-    from code 120, and code 127, which is read.
+    from code 120, the last of them to code 127.
 
     Each tap t is reached one tap up at fine code 0, and the boundary below it is crossed down and
-    back (8t, 8t - 1, 8t), so every move is one tap and every boundary is crossed both ways.
+    back (8t, 8t - 1, 8t), so every move is one tap and every boundary is crossed both ways. At the
+    boundary 63/64 the late writes cross it instead.
     """
     writes = []
     for tap in range(1, COARSE_TAPS):
-        writes += [Write(FINE_CODES * tap), Write(FINE_CODES * tap - 1), Write(FINE_CODES * tap)]
+        writes.append(Write(FINE_CODES * tap))
         if tap == LATE_TAP:
             writes += [Write(code, share, kind="late") for code, share in LATE_MOVES]
-    writes += [Write(code, lead, True, "far") for code, lead in zip(FAR_JUMPS, FAR_LEADS)]
-    return writes + [Write(CODES - 1, None, True)]
+        else:
+            writes += [Write(FINE_CODES * tap - 1), Write(FINE_CODES * tap)]
+    return writes + [Write(code, lead, read, "far") for code, lead, read in zip(FAR_JUMPS, FAR_LEADS, FAR_READS)]
 
 
 @dataclass(frozen=True)
@@ -178,30 +184,27 @@ def plan(writes, line, start_code=0, first=FIRST_HOLD):
     Returns each write's time at its source, the wck edge of its step tick, whether each code
     (the start code first) is read, and the stop time.
     """
-    tree = start_code           # code in effect at the tree
+    tree = start_code           # code last written
     n = first + (first - line.step_parity) % 2
+    shown = n                   # first step tick at which the line shows the whole of it
     times, ticks, reads = [], [], [True]
     for write in writes:
-        if write.lead is None:
-            # a fine code alone, after the tree has taken the last step
-            at = tick_time(line, n, tree) + FINE_AFTER
-            tree = tree - tree % FINE_CODES + write.code % FINE_CODES
-            taps = 0
-        else:
-            lead = write.lead * line.tick_lag if write.kind == "late" else write.lead
+        lead = write.lead * line.tick_lag if write.kind == "late" else write.lead
+        if write.kind in ("late", "far"):
+            n = max(n, shown)
+        at = tick_time(line, n, tree) - lead
+        while (times and at < times[-1] + deck.DATA_EDGE) or at < tick_time(line, n - 2, tree):
+            n += 2
             at = tick_time(line, n, tree) - lead
-            while (times and at < times[-1] + deck.DATA_EDGE) or at < tick_time(line, n - 2, tree):
-                n += 2
-                at = tick_time(line, n, tree) - lead
-            taps = max(abs(write.code // FINE_CODES - tree // FINE_CODES), 1)
-            tree = write.code
+        taps = max(abs(write.code // FINE_CODES - tree // FINE_CODES), 1)
+        tree = write.code
         times.append(at - deck.DATA_EDGE / 2)
         ticks.append(n)
-        # a fine code read at every tap must first pass the whole chain, 4 periods at ss
-        fine_read = 4 if write.lead is None else 0
-        n += 2 * taps + (2 if write.kind == "late" else 0) + (2 * READ_CYCLES + fine_read if write.read else 0)
+        n += 2 * taps
+        shown = n + (4 if write.kind == "late" else 2)
+        n += 2 * READ_CYCLES if write.read else 0
         reads.append(write.read)
-    return np.array(times), ticks, reads, wck(n + 2) + PERIOD / 4
+    return np.array(times), ticks, reads, wck(max(n, shown) + 2) + PERIOD / 4
 
 
 # DECK
@@ -595,11 +598,20 @@ def lead_check(leads, planned, tolerance=LATE_TOLERANCE):
                          + ", ".join(f"{lead * 1e12:.1f}" for lead in planned) + " ps")
 
 
-def leads_to_steps(w, vdd, times):
-    """Time from each write's midpoint at its source to the next tick that steps."""
+def leads_to_steps(w, vdd, times, nearest=False):
+    """Time from each write's midpoint at its source to the next tick that steps, or to the
+    nearest one, which is negative for a write that lands after it."""
     rises, stepped = step_ticks(w, vdd)
     steps = rises[stepped]
-    return [first_after(steps, t + deck.DATA_EDGE / 2, 2.5 * PERIOD) - (t + deck.DATA_EDGE / 2) for t in times]
+    leads = []
+    for t in times:
+        middle = t + deck.DATA_EDGE / 2
+        lead = first_after(steps, middle, 2.5 * PERIOD) - middle
+        before = steps[(steps <= middle) & (steps > middle - PERIOD)]
+        if nearest and len(before) and middle - before[-1] < lead:
+            lead = before[-1] - middle
+        leads.append(lead)
+    return leads
 
 
 # BENCH
@@ -637,8 +649,8 @@ def measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, st
     figures["moves"] = len(writes) + len(tap_run) - 1
 
     # a write that missed its place would step round the hazard it is there for
-    leads = leads_to_steps(w, vdd, times)
     for kind in ("far", "late"):
+        leads = leads_to_steps(w, vdd, times, nearest=kind == "late")
         found = [lead for lead, write in zip(leads, writes) if write.kind == kind]
         planned = [write.lead * line.tick_lag if kind == "late" else write.lead
                    for write in writes if write.kind == kind]

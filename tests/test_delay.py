@@ -402,7 +402,7 @@ def test_moves_cross_every_boundary_both_ways_and_step_every_tap_both_ways():
 def test_far_jumps_come_at_four_phases_of_the_stepping_cycle():
     writes = delay.move_schedule()
     far = [write for write in writes if write.kind == "far"]
-    assert [(w.code, w.read) for w in far] == [(56, True), (120, True), (88, True), (120, True)]
+    assert [(w.code, w.read) for w in far] == [(56, True), (120, True), (104, False), (127, True)]
     phases = sorted(write.lead % (2 * P) for write in far)
     assert len(phases) == 4 and min(np.diff(phases)) >= 0.4 * P
 
@@ -437,10 +437,13 @@ def test_writes_land_their_lead_before_a_step_tick(parity):
     assert stop > times[-1] + 4 * P
 
 
-def test_a_fine_write_comes_a_period_after_the_step_tick_before():
+def test_a_late_write_waits_until_the_line_shows_the_code_before_it():
+    # a one-tap move shows from the second step tick after its own, a late write from the third
     line = flat_line()
-    times, ticks, _, _ = delay.plan([delay.Write(8), delay.Write(15, None)], line)
-    assert times[1] + delay.deck.DATA_EDGE / 2 == pytest.approx(delay.tick_time(line, ticks[0] + 2, 8) + P)
+    writes = [delay.Write(8), delay.Write(7, 0.1, kind="late"), delay.Write(15, 0.3, kind="late"), delay.Write(16)]
+    times, ticks, _, stop = delay.plan(writes, line)
+    assert np.diff(ticks).tolist() == [4, 6, 2]
+    assert stop > times[-1] + 4 * P
 
 
 @pytest.mark.parametrize("leads, good", [([17 * PS, 27 * PS], True), ([21 * PS, 23 * PS], True),
@@ -453,6 +456,18 @@ def test_leads_must_keep_to_the_plan(leads, good):
     else:
         with pytest.raises(delay.DelayError):
             delay.lead_check(leads, planned)
+
+
+def test_late_leads_run_to_the_nearest_tick_that_steps():
+    codes = [0] * 20
+    w = known_line(codes, delay.wck(len(codes)), parity=0)
+    rises, stepped = delay.step_ticks(w, VDD)
+    steps = rises[stepped]
+    before = steps[3] - 4 * PS - delay.deck.DATA_EDGE / 2
+    after = steps[3] + 3 * PS - delay.deck.DATA_EDGE / 2
+    leads = delay.leads_to_steps(w, VDD, [before, after], nearest=True)
+    assert leads == [pytest.approx(4 * PS, abs=0.5 * PS), pytest.approx(-3 * PS, abs=0.5 * PS)]
+    assert delay.leads_to_steps(w, VDD, [after])[0] == pytest.approx(2 * P - 3 * PS, abs=1 * PS)
 
 
 def test_leads_run_to_the_next_tick_that_steps():
