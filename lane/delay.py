@@ -47,9 +47,10 @@ STEADY_PS = 1.0
 # Every write is placed before a tick that steps (a step tick), by its lead. The Gray register
 # takes it there, and the coarse register moves one tap on each later step tick until it reaches
 # the target. The tree follows at the next fall of pick, a period after the fall that the tick
-# follows, so the line shows the whole code from the step tick after its last step on. A code
-# that is read is held READ_CYCLES step cycles more, and read on the last ck edge before the next
-# write.
+# follows, so the line shows the coarse tap from the step tick after its last step on. A new fine
+# code goes with the wck edges whose ck_in pulse comes a period after the write, and the first of
+# them can be late, so it shows from the second of those edges' ticks on. A code that is read is
+# held READ_CYCLES step cycles more, and read on the last ck edge before the next write.
 STEP_LEAD = 0.5 * PERIOD
 READ_CYCLES = 2
 MATCH_PS = 1.5
@@ -197,11 +198,14 @@ def plan(writes, line, start_code=0, first=FIRST_HOLD):
             n += 2
             at = tick_time(line, n, tree) - lead
         taps = max(abs(write.code // FINE_CODES - tree // FINE_CODES), 1)
+        if write.code % FINE_CODES != tree % FINE_CODES:
+            fine = int(np.ceil((at - wck(0)) / PERIOD)) + 2
+            shown = max(shown, fine + (fine - line.step_parity) % 2)
         tree = write.code
         times.append(at - deck.DATA_EDGE / 2)
         ticks.append(n)
         n += 2 * taps
-        shown = n + (4 if write.kind == "late" else 2)
+        shown = max(shown, n + (4 if write.kind == "late" else 2))
         n += 2 * READ_CYCLES if write.read else 0
         reads.append(write.read)
     return np.array(times), ticks, reads, wck(max(n, shown) + 2) + PERIOD / 4

@@ -458,6 +458,15 @@ def test_leads_must_keep_to_the_plan(leads, good):
             delay.lead_check(leads, planned)
 
 
+@pytest.mark.parametrize("code, wait", [(8, 4), (7, 6)])
+def test_a_far_write_waits_for_a_new_fine_code_to_reach_the_tree(code, wait):
+    # ck falls 3.8 periods after its wck edge, so a fine code written for one step tick goes with
+    # the edges of the next but one
+    line = delay.Line(fall=np.full(128, 950 * PS), tick_lag=LAG, step_parity=0)
+    _, ticks, _, _ = delay.plan([delay.Write(code), delay.Write(56, 0.08 * P, True, "far")], line)
+    assert ticks[1] - ticks[0] == wait
+
+
 def test_late_leads_run_to_the_nearest_tick_that_steps():
     codes = [0] * 20
     w = known_line(codes, delay.wck(len(codes)), parity=0)
