@@ -47,12 +47,15 @@ STEADY_PS = 1.0
 # Every write is placed before a tick that steps (a step tick), by its lead. The Gray register
 # takes it there, and the coarse register moves one tap on each later step tick until it reaches
 # the target. The tree follows at the next fall of pick, a period after the fall that the tick
-# follows, so the line shows the coarse tap from the step tick after its last step on. A new fine
-# code goes with the wck edges whose ck_in pulse comes a period after the write, and the first of
-# them can be late, so it shows from the second of those edges' ticks on. A code that is read is
-# held READ_CYCLES step cycles more, and read on the last ck edge before the next write.
+# follows, so the line shows the coarse tap from the step tick after its last step on. A write
+# that lands within LATE_SPAN of its step tick may be taken a step cycle later. A new fine code
+# goes with the wck edges whose ck_in pulse comes a period after the write, and the first of them
+# can be late, so it shows from the second of those edges' ticks on. A code that is read is held
+# READ_CYCLES step cycles after the line shows it, and read on the last ck edge before the next
+# write or the end of the run.
 STEP_LEAD = 0.5 * PERIOD
-READ_CYCLES = 2
+LATE_SPAN = 0.25 * PERIOD
+READ_CYCLES = 1
 MATCH_PS = 1.5
 
 # FAR JUMPS
@@ -76,6 +79,9 @@ FAR_TOLERANCE = 0.1 * PERIOD    # the plan takes the tree's delay at tap 0 for e
 LATE_TAP = 8
 LATE_MOVES = ((63, 0.1), (71, 0.3), (63, 0.3), (64, 0.1))
 LATE_TOLERANCE = 5e-12
+
+# TREE READS
+GATE_SPREAD = 3e-12
 
 # RUNTS, LOST AND ADDED EDGES
 # A high or low pulse shorter than RUNT_SHARE of the half period is a runt, and so is a phase that
@@ -143,7 +149,7 @@ def tap_stop(steps):
 @dataclass(frozen=True)
 class Write:
     code: int
-    lead: float = STEP_LEAD     # before its step tick; None for a fine code alone
+    lead: float = STEP_LEAD     # before its step tick
     read: bool = False          # held and read once the line shows it
     kind: str = "move"          # move, far or late
 
@@ -188,13 +194,14 @@ def plan(writes, line, start_code=0, first=FIRST_HOLD):
     tree = start_code           # code last written
     n = first + (first - line.step_parity) % 2
     shown = n                   # first step tick at which the line shows the whole of it
+    free = 0.0                  # end of the last read
     times, ticks, reads = [], [], [True]
     for write in writes:
         lead = write.lead * line.tick_lag if write.kind == "late" else write.lead
         if write.kind in ("late", "far"):
             n = max(n, shown)
         at = tick_time(line, n, tree) - lead
-        while (times and at < times[-1] + deck.DATA_EDGE) or at < tick_time(line, n - 2, tree):
+        while (times and at < times[-1] + deck.DATA_EDGE) or at < tick_time(line, n - 2, tree) or at < free:
             n += 2
             at = tick_time(line, n, tree) - lead
         taps = max(abs(write.code // FINE_CODES - tree // FINE_CODES), 1)
@@ -205,10 +212,11 @@ def plan(writes, line, start_code=0, first=FIRST_HOLD):
         times.append(at - deck.DATA_EDGE / 2)
         ticks.append(n)
         n += 2 * taps
-        shown = max(shown, n + (4 if write.kind == "late" else 2))
-        n += 2 * READ_CYCLES if write.read else 0
+        shown = max(shown, n + (4 if lead < LATE_SPAN else 2))
+        if write.read:
+            free = tick_time(line, shown + 2 * READ_CYCLES, tree)
         reads.append(write.read)
-    return np.array(times), ticks, reads, wck(max(n, shown) + 2) + PERIOD / 4
+    return np.array(times), ticks, reads, max(free, tick_time(line, max(n, shown), tree)) + PERIOD / 4
 
 
 # DECK
@@ -414,26 +422,38 @@ def selected(w, vdd, t):
 def tree_reads(w, vdd):
     """Delay from the selected tap's edge to ck rising (rise) and to ckb rising (fall), per tap, from
     every ck pulse whose tap was selected at the ck rise before. The tree switches only after the
-    selected tap falls, so the tap selected at a ck rise gave that whole pulse."""
+    selected tap falls, so the tap selected at a ck rise gave that whole pulse.
+
+    A ck rise that lags pick's rise by more than GATE_SPREAD over the usual lag was held back by
+    the block window, after a low phase that a new fine code had shortened, and gives no rise read.
+    """
     reads = {(tap, kind): [] for tap in range(COARSE_TAPS) for kind in ("rise", "fall")}
     ck_rises = w.crossings("v(ck)", vdd / 2, True)
     ckb_rises = w.crossings("v(ckb)", vdd / 2, True)
+    pick_rises = w.crossings("v(xdly.pick)", vdd / 2, True)
     tap_rises = [w.crossings(name, vdd / 2, True) for name in TAPS]
     tap_falls = [w.crossings(name, vdd / 2, False) for name in TAPS]
     ck_rises = ck_rises[ck_rises > COUNT_FROM]
+    rises = []
     for before, rise in zip(ck_rises[:-1], ck_rises[1:]):
         tap = selected(w, vdd, rise)
         if selected(w, vdd, before) != tap:
             continue
         source = tap_rises[tap][(tap_rises[tap] < rise) & (tap_rises[tap] > rise - PERIOD)]
         fall = ckb_rises[(ckb_rises > rise) & (ckb_rises < rise + PERIOD)]
-        if len(source) != 1 or len(fall) == 0:
+        pick = pick_rises[(pick_rises <= rise) & (pick_rises > rise - PERIOD / 2)]
+        if len(source) != 1 or len(fall) == 0 or len(pick) == 0:
             continue
         drop = tap_falls[tap][(tap_falls[tap] < fall[0]) & (tap_falls[tap] > fall[0] - PERIOD)]
         if len(drop) != 1:
             continue
-        reads[(tap, "rise")].append(rise - source[0])
+        rises.append((tap, rise - source[0], rise - pick[-1]))
         reads[(tap, "fall")].append(fall[0] - drop[0])
+    if rises:
+        usual = np.median([lag for _, _, lag in rises])
+        for tap, value, lag in rises:
+            if lag <= usual + GATE_SPREAD:
+                reads[(tap, "rise")].append(value)
     return reads
 
 

@@ -467,6 +467,15 @@ def test_a_far_write_waits_for_a_new_fine_code_to_reach_the_tree(code, wait):
     assert ticks[1] - ticks[0] == wait
 
 
+@pytest.mark.parametrize("lead, more", [(0.58 * P, 0), (0.08 * P, 2)])
+def test_a_read_is_held_a_step_cycle_after_the_line_shows_the_code(lead, more):
+    # seven taps down take seven step cycles, and a write within a quarter period of its step tick
+    # may be taken a step cycle later
+    line = flat_line()
+    _, ticks, _, stop = delay.plan([delay.Write(56, lead, True, "far")], line)
+    assert stop == pytest.approx(delay.tick_time(line, ticks[0] + 2 * 7 + 2 + more + 2, 56) + P / 4)
+
+
 def test_late_leads_run_to_the_nearest_tick_that_steps():
     codes = [0] * 20
     w = known_line(codes, delay.wck(len(codes)), parity=0)
