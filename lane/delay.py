@@ -266,7 +266,7 @@ def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROB
         "",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {MAX_STEP * scale:.3e} {stop:.4e} uic",
+        f".tran {MAX_STEP * scale:.3e} {stop:.7e} uic",
         ".control",
         "run",
         "set wr_singlescale",

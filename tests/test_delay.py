@@ -515,6 +515,13 @@ def test_the_deck_resets_the_line_and_changes_the_code_at_the_given_times():
     assert "echo deck done" in text
 
 
+@pytest.mark.parametrize("stop", [46203.1e-12, 45860.5e-12])
+def test_the_deck_runs_at_least_to_the_stop_it_is_given(stop):
+    text = delay.delay_deck("h.spice", "n.spice", [0], [], stop, "test")
+    tran = next(row for row in text.splitlines() if row.startswith(".tran"))
+    assert float(tran.split()[2]) >= stop
+
+
 def test_the_tap_run_probes_every_tap():
     text = delay.tap_deck("h.spice", "n.spice", delay.tap_steps())
     save = next(row for row in text.splitlines() if row.startswith(".save"))

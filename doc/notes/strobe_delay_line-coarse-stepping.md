@@ -36,8 +36,14 @@ step of the sequencer, which holds the divider reset through every move, reach t
 three periods. The first tick after the release holds, so that a step never follows a load by a
 single period.
 
-The line has 853 devices against 547 before (a register is 20 devices: two clocked inverters with
-clocked keepers, and two inverters after it).
+The output gate now clears block on late alone and passes whatever the tree shows then. The tree
+of the next taps, stage 16 and the choice that they fed (section Lost edges at ss) are gone, and a
+dummy inverter on tap 15 stands in for stage 16. A new tap one step earlier falls at least a period
+less a coarse step after the old one, so what is left of its pulse after late is long enough
+(86 ps at ss with 0.3 fF, the worst seen).
+
+The line has 777 devices against 547 before its own coarse stepping (a register is 20 devices:
+two clocked inverters with clocked keepers, and two inverters after it).
 
 ## Attempts
 
