@@ -59,7 +59,8 @@ with the wire loads doubled, the slowest case.
 | 4. two inverters after each register | | the first tick after the release steps one period after the last load and takes a step that has not settled (15 to 12) |
 | 5. phase held low during reset | no runt | the step taken before its AND chain had settled, after a period shortened by a move down (15, 14, 15) |
 | 6. phase and reset applied after the step by two muxes | walks both ways at tt, no runt | the coarse register took 15 where its input read 11, and the tree showed 12 while the register held 13 |
-| 7. the step restored by an inverter, the last two muxes of 2 fins, a faster phase register (final) | walks both ways, no runt | walks both ways one tap every second period, no runt, one lost edge (a 454 ps cycle on the step from tap 8 to 7 at fine code 0) |
+| 7. the step restored by an inverter, the last two muxes of 2 fins, a faster phase register | walks both ways, no runt | walks both ways one tap every second period, no runt, one lost edge (a 454 ps cycle on the step from tap 8 to 7 at fine code 0) |
+| 8. block cleared on late alone, without the tree of the next taps (final) | walks both ways, no runt, lost or added edge | walks both ways, no runt, lost or added edge, longest ck cycle 415.1 ps |
 
 - **1.** The master passed the next value through its n-channel device while tick_b was still high
   after tick rose, and the next value is one mux away from the register's own output, so the
@@ -83,7 +84,74 @@ with the wire loads doubled, the slowest case.
   phase switched. The step is now restored before the two muxes, which carry the inverted value.
   The lost edge of line 7 comes on a step down across a four-bit change of the selects, where the
   new tap rises 78 ps after the old one falls, before late (100 ps); its next tap did not read as
-  low in time and ck waited a period. It is left open (section Open).
+  low in time and ck waited a period.
+- **8.** Section Lost edges at ss.
+
+## Lost edges at ss
+
+Both lost edges that line 7 left came from the choice that the output gate made when late rose,
+not from the switch of the tree itself.
+
+- Code 95 to 96 at ss, in the delay bench's move run. The fine code goes from 7 to 0 at once and the
+  coarse tap from 11 to 12 two periods later, and here both reached tap 11 in the same period. Its
+  low phase was 73 ps long instead of about 125 ps. The selects went from 1011 to 1100 with sel3
+  first, so the tree showed tap 10 for a moment, which was high, and pick rose 59 ps after it fell.
+  It was still high when late rose, and the tree of the next taps showed tap 11, high too, so the
+  gate took the pulse for a stale one and ck waited a period (a 506.2 ps cycle, 487.0 ps on ckb).
+- Code 8 to 7 at ss with 0.3 fF, on the walk from 127 to 0. All four selects change there, and the
+  tree of the next taps, of 1-fin pass gates, had not settled when late rose.
+
+The tree of the next taps was there to tell a tap that had been high for long from one that had
+just risen, after a far jump. Outside reset the tree now sees one-tap moves only, and then a new
+tap that is high when late rises leaves a pulse of about a period less a coarse step less the late
+window (86 ps was the shortest seen, at ss with 0.3 fF). So line 8 clears block on late alone and passes whatever the tree
+shows. The tree of the next taps, stage 16 and the latched choice (84 devices) are gone, and the
+deck runs about a fifth faster. A far jump during reset, when the divider is held, can now leave a
+short ck pulse, and the sequencer moves one tap at a time even there.
+
+| Run (scratch, schematic, 2026-12-21) | line 7 | line 8 |
+|---|---|---|
+| the delay bench's writes 96, 95, 96, 104 from rest at code 88 (3.31 to 4.85 ns), ss | lost edge on ck and ckb, 506.2 and 487.0 ps cycles, as in the bench | no runt, lost or added edge, ck cycles 225.9 to 292.2 ps |
+| 127 to 0 and back from rest, tt | no runt | no runt, lost or added edge, ck low at least 68.6 ps |
+| the same, ff | no runt | no runt, lost or added edge, ck low at least 101.0 ps |
+| the same, ss, 0.3 fF | one lost edge (454 ps cycle) | no runt, lost or added edge, ck high at least 86.0 ps |
+
+The scratch deck of the first row reproduced the bench's lost edge to 0.1 ps and cost 78 CPU s on
+line 7 and 61 CPU s on line 8. On the walk at ss with 0.3 fF the longest ck cycle is 415.1 ps, on
+the first step down after 0 is written. The new fine code 0 reached the line while x was high and
+cut a high phase of the taps to 80 ps, the step from tap 15 to 14 came on that pulse, the tree
+showed tap 14 high for about 13 ps inside the block window, and ck waited for its next rise. The
+cycle is inside 1.7 periods, so the bench would not count it, although a pulse is missing (section
+Open).
+
+## Fine range of ckb
+
+ckb follows the falling edges of x, which the pull-down legs make, and the constant leg of the
+interpolator pulled down with 1.5 units (3 fins) against 1.33 units of pull-up (4 fins). So ckb's
+fine range was 2.3 ps shorter than ck's at ss and its boundary steps reached 8.0 ps. Tap runs of the
+delay bench (scratch, tap 0 and every tap at fine codes 0 to 7, schematic, 2026-12-21), with the
+boundary step estimated as tap t + 1 at fine code 0 less tap t at fine code 7, without the tree:
+
+| Constant pull-down leg | ss, ck / ckb fine range | ss, ckb boundary estimate | largest fine step at ss, ck / ckb |
+|---|---|---|---|
+| 3 fins (line 8) | 35.90 / 33.49 ps | 6.40 to 6.93 ps | 6.37 / 5.73 ps |
+| 2 fins (line 9) | 36.39 / 35.22 ps | 4.70 to 5.21 ps | 6.48 / 6.04 ps |
+| 1 and 2 fins in series (line 10, final) | 36.39 / 36.32 ps | 3.60 to 4.12 ps | 6.48 / 6.23 ps |
+
+Line 9 passed the delay bench at every corner, but the composed table of ckb at ss stepped 6.40 ps
+at the boundary 7/8 and 6.11 ps at 71/72, where the tree's delay after the tap is about 1 ps longer
+than after tap 0 and tap 8. Line 10 puts about 0.7 units on the constant leg. On line 10 the fine
+range and the coarse step at every tap from 1 to 15 were:
+
+| Corner | ck fine range / coarse step | ckb fine range / coarse step |
+|---|---|---|
+| tt | 21.89 to 22.12 / 25.02 to 25.32 ps | 22.13 to 22.20 / 24.61 to 25.02 ps |
+| ss | 36.39 to 36.44 / 41.07 to 41.37 ps | 36.32 to 36.37 / 39.92 to 40.46 ps |
+| ff | 13.55 to 13.73 / 15.99 to 16.28 ps | 13.83 to 14.02 / 15.91 to 16.20 ps |
+
+A time step of 4 ps instead of 3 ps cut the tap run's CPU time by about a third at tt and ss and
+moved its fine steps by up to 0.25 ps, but at ff the run collapsed its time step at 4.97 ns, and the
+rerun at 3.2 ps read fine steps up to 0.6 ps away from the 3 ps run. The bench keeps 3 ps.
 
 ## Delay bench
 
@@ -96,18 +164,29 @@ period after the release.
   code, the lag from ck's fall to tick and which wck edges give step ticks.
 - The move run starts the same way, so its step ticks fall on the same wck edges, and every write
   is placed before a step tick by a lead. It goes up the taps with three one-tap moves a tap (8t,
-  8t - 1, 8t), so every boundary is crossed both ways and every tap is stepped up and down, with
-  four late writes at 63/64 (leads of 0.1 and 0.3 of the lag from ck's fall to tick, before a step
-  tick). From code 120 it makes four far jumps, the half-period jump (120 to 56 and back) and four
-  taps down and back (120 to 88 and back), written 0.08, 0.58, 1.08 and 1.58 periods before a step
-  tick, and ends on code 127. Every tap and the selects are probed.
+  8t - 1, 8t), so every boundary is crossed both ways and every tap is stepped up and down. At tap
+  8 four late writes cross the boundary 63/64 instead (64 to 63, 63 to 71, 71 to 63, 63 to 64, with
+  leads of 0.1 and 0.3 of the lag from ck's fall to tick). From code 120 it makes four far jumps,
+  the half-period jump (120 to 56 and back), two taps down (120 to 104) and three up with a new
+  fine code (104 to 127), written 0.08, 0.58, 1.08 and 1.58 periods before a step tick. Every tap
+  and the selects are probed.
+
+The plan follows the line's registers step tick by step tick. The line shows a coarse move from
+the step tick after its last step, and a new fine code from the second wck edge whose ck_in pulse
+comes a period after the write, which at ss is later for the high taps, because each tick follows
+an edge that has passed the whole line. A write within a quarter period of its step tick may be
+taken a step cycle later. A late or far write is placed only once the line shows the code before
+it, so its step tick can be predicted, and a read code is held a step cycle after the line shows
+it. A late write must land within 5 ps of its plan on either side of the nearest step tick, a far
+write within 25 ps of its own.
 
 The table is composed: each code's delay is its tap's delay at its fine code from the tap run, at
 odd taps shifted by the parity shift read in the move run's hold of code 127, plus the tree's delay
-at its tap from the move run's pulses whose tap was selected at the ck rise before. The bench
-checks it against the codes that the move run holds and reads (0, 56, 120, 88, 120 and 127).
-`max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb, and `lost_edges` counts lost
-and added edges on both.
+at its tap from the move run's pulses whose tap was selected at the ck rise before. A ck rise that
+lags pick's rise by more than 3 ps over the usual lag gives no tree read, because block held it
+back (below). The bench checks the table against the codes that the move run holds and reads (0,
+56, 120 and 127). `max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb, and
+`lost_edges` counts lost and added edges on both.
 
 The end-to-end jumps are left out: the line walks them one tap every second period like the
 half-period jump, and 30 periods of walking a way would cost about 2.5 CPU minutes a corner.
@@ -146,6 +225,18 @@ on ck are not the line's. The boundary steps of ckb at ss are 5.6 to 8.0 ps agai
 before, and its fine range now lies within the coarse step less 6 ps at tt and ff but not at ss
 (the boundary steps reach 8.0 ps). The bench needs about 54 ns of transient a corner, and on the busy
 machine it cost about twice the 8 CPU minutes that it may take alone.
+
+## Plan of the move run
+
+The plan of the first runs could not place the late writes. Four more rounds of the same command
+on lines 9 and 10 (schematic, 2026-12-21) found the rest:
+
+| Bench at | tt | ss | ff | Cause and fix |
+|---|---|---|---|---|
+| 930fa2e, line 9 | late writes 13.3, 33.6, 8.3 and 28.3 ps before their step ticks against a plan of 2.6, 7.8, 7.8 and 2.6 ps | code 127 not steady: its last two edges differ by 36.2 ps at a tap | late writes 502.3, 22.4, 6.1 and 19.0 ps before, against 1.8, 5.3, 5.3 and 1.8 ps | the plan took the code last written to be at the tree at the next write's step tick, where the tree still shows the old tap or the old fine code, 24 to 26 ps off at tt. A late write taken a step cycle later moved the next one by a tap, and the hold of 127 after its fine code alone ended before the new fine code had passed tap 15. Late and far writes now wait until the line shows the code before them, a late write's lead is taken to the nearest step tick, and the far jumps end on 127 |
+| 12dc5f9, line 9 | every row met | far write 120 to 56 came 68.1 ps before its step tick against 20 ps | every row met | the write before, 119 to 120, changed the fine code, which at ss reaches tap 15 two step cycles after the coarse step. Late and far writes now also wait for a new fine code |
+| e515b15, line 9 | not run | every row met but the step: 14.98 ps on ck and one step back, composed_error 39.0 ps, tree_spread 32.1 ps, 2 reads unsettled | not run | a new fine code 0 cut a low phase of tap 2 to 61 ps, block held ck until late, and ck rose 31 ps late. Such rises came once at six taps and moved their tree means by about 10 ps. The far write 120 to 56, 22.5 ps before its step tick, was taken a step cycle later, so its read ended a tap short. The tree reads now leave out rises that lag pick by more than 3 ps over the usual lag, a write within a quarter period of its step tick may be taken late, and a read is held a step cycle after the line shows it |
+| 60dd0c9, line 9 | the run stopped: moves.data ends 0.5 ps before the plan's stop | the same, 0.1 ps | the same, 0.3 ps | the deck wrote its stop time to four digits; now eight. Read again from the saved decks with the stop cut to the whole picosecond (scratch, outside the tool), every row was met at every corner |
 
 ## Open
 
