@@ -136,18 +136,47 @@ boundary step estimated as tap t + 1 at fine code 0 less tap t at fine code 7, w
 |---|---|---|---|
 | 3 fins (line 8) | 35.90 / 33.49 ps | 6.40 to 6.93 ps | 6.37 / 5.73 ps |
 | 2 fins (line 9) | 36.39 / 35.22 ps | 4.70 to 5.21 ps | 6.48 / 6.04 ps |
-| 1 and 2 fins in series (line 10, final) | 36.39 / 36.32 ps | 3.60 to 4.12 ps | 6.48 / 6.23 ps |
+| 1 and 2 fins in series (lines 10 and 11) | 36.39 / 36.32 ps | 3.60 to 4.12 ps | 6.48 / 6.23 ps |
 
 Line 9 passed the delay bench at every corner, but the composed table of ckb at ss stepped 6.40 ps
 at the boundary 7/8 and 6.11 ps at 71/72, where the tree's delay after the tap is about 1 ps longer
-than after tap 0 and tap 8. Line 10 puts about 0.7 units on the constant leg. On line 10 the fine
-range and the coarse step at every tap from 1 to 15 were:
+than after tap 0 and tap 8. Line 10 puts about 0.7 units on the constant leg (but see section
+Fine code changes at ss). On line 10 the fine range and the coarse step at every tap from 1 to 15
+were:
 
 | Corner | ck fine range / coarse step | ckb fine range / coarse step |
 |---|---|---|
 | tt | 21.89 to 22.12 / 25.02 to 25.32 ps | 22.13 to 22.20 / 24.61 to 25.02 ps |
 | ss | 36.39 to 36.44 / 41.07 to 41.37 ps | 36.32 to 36.37 / 39.92 to 40.46 ps |
 | ff | 13.55 to 13.73 / 15.99 to 16.28 ps | 13.83 to 14.02 / 15.91 to 16.20 ps |
+
+## Fine code changes at ss
+
+On line 10 the delay bench stopped at ss: after the write 31 to 32 (fine code 7 to 0, tap 3 to 4)
+a low phase of the chain was 45 ps at tap 12 and 23 ps at tap 14, and tap 15 never fell. The slave
+of the fine code opens when tap_l falls, and at ss it turns the weights over 30 to 45 ps later,
+while x is still falling after tap_l. en falls one inverter before en_b rises, so for a moment
+neither leg of a bit pulled x down, x stalled, and its fall came about 20 ps late, just before the
+new code moved its rise about 36 ps early. The chain at ss shortens a low phase under about 60 ps
+further at every stage and lengthens a longer one.
+
+Scratch decks of the bench's receiver, line and divider from rest at code 31, with 32 written at
+3.0227 ns (the bench's write less 20 periods) and stopped at 5 ns, ss, schematic, 2026-12-21. The
+figures are the shortest low phase after the write:
+
+| Line | tap 0 | tap 15 |
+|---|---|---|
+| 9 (constant pull-down of 2 fins) | 64 ps | 72 ps |
+| 10 (1 and 2 fins) | 56 ps | lost at tap 14 |
+| 10, en and en_b of bits 1 and 2 with half their pull-down fins | 60 ps | 62 ps |
+| 9, the same | 70 ps | 81 ps |
+| 11: 10, en and en_b of bit 2 with 1 pull-down fin against 4 (final) | 71 ps | 82 ps |
+
+With en and en_b rising fast and falling slowly, a leg turns on before its twin turns off, and both
+pull down while tap_e and tap_l are low. On line 11, five more write times 42 ps apart gave 70 to 91
+ps at tap 0, and at ss with 0.3 fF two of them gave 83 and 96 ps. Line 11's tap run at ss reads
+fine ranges of 36.36 to 36.42 ps on ck and 36.38 to 36.43 ps on ckb and fine steps up to 6.36 and
+6.25 ps, within 0.6 ps of line 10's.
 
 A time step of 4 ps instead of 3 ps cut the tap run's CPU time by about a third at tt and ss and
 moved its fine steps by up to 0.25 ps, but at ff the run collapsed its time step at 4.97 ns, and the
@@ -228,7 +257,7 @@ machine it cost about twice the 8 CPU minutes that it may take alone.
 
 ## Plan of the move run
 
-The plan of the first runs could not place the late writes. Four more rounds of the same command
+The plan of the first runs could not place the late writes. Five more rounds of the same command
 on lines 9 and 10 (schematic, 2026-12-21) found the rest:
 
 | Bench at | tt | ss | ff | Cause and fix |
@@ -237,6 +266,7 @@ on lines 9 and 10 (schematic, 2026-12-21) found the rest:
 | 12dc5f9, line 9 | every row met | far write 120 to 56 came 68.1 ps before its step tick against 20 ps | every row met | the write before, 119 to 120, changed the fine code, which at ss reaches tap 15 two step cycles after the coarse step. Late and far writes now also wait for a new fine code |
 | e515b15, line 9 | not run | every row met but the step: 14.98 ps on ck and one step back, composed_error 39.0 ps, tree_spread 32.1 ps, 2 reads unsettled | not run | a new fine code 0 cut a low phase of tap 2 to 61 ps, block held ck until late, and ck rose 31 ps late. Such rises came once at six taps and moved their tree means by about 10 ps. The far write 120 to 56, 22.5 ps before its step tick, was taken a step cycle later, so its read ended a tap short. The tree reads now leave out rises that lag pick by more than 3 ps over the usual lag, a write within a quarter period of its step tick may be taken late, and a read is held a step cycle after the line shows it |
 | 60dd0c9, line 9 | the run stopped: moves.data ends 0.5 ps before the plan's stop | the same, 0.1 ps | the same, 0.3 ps | the deck wrote its stop time to four digits; now eight. Read again from the saved decks with the stop cut to the whole picosecond (scratch, outside the tool), every row was met at every corner |
+| 2ecb674, line 10 | every row met | the run stopped: no rise of tap 15 within 125 ps after 8996.1 ps | every row met | a low phase lost in the chain after a change of the fine code (section Fine code changes at ss) |
 
 ## Open
 
