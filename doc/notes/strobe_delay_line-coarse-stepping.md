@@ -136,47 +136,59 @@ boundary step estimated as tap t + 1 at fine code 0 less tap t at fine code 7, w
 |---|---|---|---|
 | 3 fins (line 8) | 35.90 / 33.49 ps | 6.40 to 6.93 ps | 6.37 / 5.73 ps |
 | 2 fins (line 9) | 36.39 / 35.22 ps | 4.70 to 5.21 ps | 6.48 / 6.04 ps |
-| 1 and 2 fins in series (lines 10 and 11) | 36.39 / 36.32 ps | 3.60 to 4.12 ps | 6.48 / 6.23 ps |
+| 1 and 2 fins in series (line 10) | 36.39 / 36.32 ps | 3.60 to 4.12 ps | 6.48 / 6.23 ps |
+| the same, stronger fine slaves (line 12, final) | 35.93 / 36.27 ps | 3.65 to 4.17 ps | 6.34 / 6.63 ps |
 
 Line 9 passed the delay bench at every corner, but the composed table of ckb at ss stepped 6.40 ps
 at the boundary 7/8 and 6.11 ps at 71/72, where the tree's delay after the tap is about 1 ps longer
-than after tap 0 and tap 8. Line 10 puts about 0.7 units on the constant leg (but see section
-Fine code changes at ss). On line 10 the fine range and the coarse step at every tap from 1 to 15
-were:
+than after tap 0 and tap 8. Line 10 puts about 0.7 units on the constant leg, and line 12 keeps
+it (section Fine code changes at ss). On line 12 the fine range and the coarse step at every tap
+from 1 to 15 were:
 
 | Corner | ck fine range / coarse step | ckb fine range / coarse step |
 |---|---|---|
-| tt | 21.89 to 22.12 / 25.02 to 25.32 ps | 22.13 to 22.20 / 24.61 to 25.02 ps |
-| ss | 36.39 to 36.44 / 41.07 to 41.37 ps | 36.32 to 36.37 / 39.92 to 40.46 ps |
-| ff | 13.55 to 13.73 / 15.99 to 16.28 ps | 13.83 to 14.02 / 15.91 to 16.20 ps |
+| tt | 22.04 to 22.26 / 25.02 to 25.32 ps | 22.00 to 22.10 / 24.64 to 25.02 ps |
+| ss | 35.93 to 36.02 / 41.04 to 41.36 ps | 36.27 to 36.32 / 39.93 to 40.46 ps |
+| ff | 14.40 to 14.59 / 15.89 to 16.26 ps | 14.01 to 14.15 / 15.84 to 16.22 ps |
 
 ## Fine code changes at ss
 
 On line 10 the delay bench stopped at ss: after the write 31 to 32 (fine code 7 to 0, tap 3 to 4)
 a low phase of the chain was 45 ps at tap 12 and 23 ps at tap 14, and tap 15 never fell. The slave
-of the fine code opens when tap_l falls, and at ss it turns the weights over 30 to 45 ps later,
-while x is still falling after tap_l. en falls one inverter before en_b rises, so for a moment
-neither leg of a bit pulled x down, x stalled, and its fall came about 20 ps late, just before the
-new code moved its rise about 36 ps early. The chain at ss shortens a low phase under about 60 ps
-further at every stage and lengthens a longer one.
+of the fine code opens when tap_l falls, and at ss its 1-fin stacks turned the weights over 30 to
+45 ps later, while x was still falling after tap_l. en falls one inverter before en_b rises, so for
+a moment neither leg of a bit pulled x down, x stalled, and its fall came about 20 ps late, just
+before the new code moved its rise about 36 ps early. The chain at ss shortens a low phase under
+about 60 ps further at every stage and lengthens a longer one.
 
-Scratch decks of the bench's receiver, line and divider from rest at code 31, with 32 written at
-3.0227 ns (the bench's write less 20 periods) and stopped at 5 ns, ss, schematic, 2026-12-21. The
-figures are the shortest low phase after the write:
+Scratch decks of the bench's receiver, line and divider at ss (schematic, 2026-12-21) ran two
+patterns: A from rest at code 31 with 32 written at 3.0227 ns (the bench's write less 20 periods),
+and B from rest at code 24 with 23, 24 and 32 written at 2.9862, 3.4822 and 3.9862 ns (the writes
+where line 11 failed in the bench, less 12 periods). The figures are the shortest low phase after
+the change at tap 0 and at tap 15:
 
-| Line | tap 0 | tap 15 |
+| Line | A | B |
 |---|---|---|
-| 9 (constant pull-down of 2 fins) | 64 ps | 72 ps |
-| 10 (1 and 2 fins) | 56 ps | lost at tap 14 |
-| 10, en and en_b of bits 1 and 2 with half their pull-down fins | 60 ps | 62 ps |
-| 9, the same | 70 ps | 81 ps |
-| 11: 10, en and en_b of bit 2 with 1 pull-down fin against 4 (final) | 71 ps | 82 ps |
+| 9 (constant pull-down of 2 fins) | 64, 72 ps | 61, 64 ps |
+| 10 (1 and 2 fins) | 56 ps, lost at tap 14 | |
+| 10, en and en_b of bits 1 and 2 with half their pull-down fins | 60, 62 ps | |
+| 9, the same | 70, 81 ps | 59, 59 ps |
+| 11: 10, en and en_b of bit 2 with 1 pull-down fin against 4 | 71, 82 ps (70 to 91 ps at tap 0 over six write times 42 ps apart) | 53 ps, lost at tap 9 |
+| 10, slaves and the inverters that feed them of 2, 2 and 4 fins for bits 0, 1 and 2 | 69, 80 ps | 70, 80 ps |
+| 12: 10, slaves and their inverters of 2 and 3 fins for bits 1 and 2, ctap_l 1.75 fF (final) | 68, 77 ps | 68, 78 ps |
 
-With en and en_b rising fast and falling slowly, a leg turns on before its twin turns off, and both
-pull down while tap_e and tap_l are low. On line 11, five more write times 42 ps apart gave 70 to 91
-ps at tap 0, and at ss with 0.3 fF two of them gave 83 and 96 ps. Line 11's tap run at ss reads
-fine ranges of 36.36 to 36.42 ps on ck and 36.38 to 36.43 ps on ckb and fine steps up to 6.36 and
-6.25 ps, within 0.6 ps of line 10's.
+Line 11 tried to make the handover overlap: en and en_b rose fast and fell slowly. But at ss the
+slave had not even brought fs2 past 0.47 V when its window closed, so en2 fell slowly and en2_b,
+which follows it, rose too late to overlap. The bench then stopped on pattern B's lost phase
+(table below). A stronger slave turns the weights over before x falls, which the new code pulls
+down at once from tap_e. Its clock gates load tap_l, and with 2, 2 and 4 fins the fine range grew
+by 2.0 ps at tt and the boundary steps at ff fell to 0.4 to 0.9 ps. With a lighter ctap_l (1.6 fF)
+the range came back, but the fine steps at tt ran unevenly from 1.8 to 4.2 ps, and the tap run at
+ss read fine code 5 1.5 ps apart on two edges, which we took for the larger slaves' clock
+feedthrough on fs. Line 12 stays with 2 and 3 fins and gives tap_l 0.2 fF less.
+
+At ss with 0.3 fF, pattern B on line 12 still left a 58 ps low phase at tap 0, which the chain lost
+by tap 7 (section Open).
 
 A time step of 4 ps instead of 3 ps cut the tap run's CPU time by about a third at tt and ss and
 moved its fine steps by up to 0.25 ps, but at ff the run collapsed its time step at 4.97 ns, and the
@@ -257,8 +269,8 @@ machine it cost about twice the 8 CPU minutes that it may take alone.
 
 ## Plan of the move run
 
-The plan of the first runs could not place the late writes. Five more rounds of the same command
-on lines 9 and 10 (schematic, 2026-12-21) found the rest:
+The plan of the first runs could not place the late writes. Six more rounds of the same command
+on lines 9 to 11 (schematic, 2026-12-21) found the rest:
 
 | Bench at | tt | ss | ff | Cause and fix |
 |---|---|---|---|---|
@@ -267,14 +279,61 @@ on lines 9 and 10 (schematic, 2026-12-21) found the rest:
 | e515b15, line 9 | not run | every row met but the step: 14.98 ps on ck and one step back, composed_error 39.0 ps, tree_spread 32.1 ps, 2 reads unsettled | not run | a new fine code 0 cut a low phase of tap 2 to 61 ps, block held ck until late, and ck rose 31 ps late. Such rises came once at six taps and moved their tree means by about 10 ps. The far write 120 to 56, 22.5 ps before its step tick, was taken a step cycle later, so its read ended a tap short. The tree reads now leave out rises that lag pick by more than 3 ps over the usual lag, a write within a quarter period of its step tick may be taken late, and a read is held a step cycle after the line shows it |
 | 60dd0c9, line 9 | the run stopped: moves.data ends 0.5 ps before the plan's stop | the same, 0.1 ps | the same, 0.3 ps | the deck wrote its stop time to four digits; now eight. Read again from the saved decks with the stop cut to the whole picosecond (scratch, outside the tool), every row was met at every corner |
 | 2ecb674, line 10 | every row met | the run stopped: no rise of tap 15 within 125 ps after 8996.1 ps | every row met | a low phase lost in the chain after a change of the fine code (section Fine code changes at ss) |
+| 3ed744a, line 11 | every row met | the run stopped: no rise of tap 9 within 125 ps after 7247.6 ps | every row met | the same, on pattern B |
+
+## Figures of the delay bench
+
+`signoff sim signoff/julswingslice.toml delay --corner C --out build/runs/delay_C` on line 12
+(commit e145d8e, schematic, 2026-12-21), the three corners at once:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_ps, worse of ck and ckb | 397.67 | 643.92 | 256.95 |
+| max_step_ps, worse of ck and ckb | 3.93 | 6.63 | 2.90 |
+| largest fine step, ck / ckb | 3.87 / 3.87 ps | 6.34 / 6.63 ps | 2.54 / 2.90 ps |
+| boundary steps, ck | 1.95 to 3.93 ps | 4.28 to 6.26 ps | 0.63 to 2.64 ps |
+| boundary steps, ckb | 1.84 to 3.87 ps | 2.56 to 5.53 ps | 1.34 to 2.63 ps |
+| nonmonotonic_steps, ck and ckb | 0 | 0 | 0 |
+| least fine range, ck / ckb | 21.91 / 22.00 ps | 35.76 / 36.27 ps | 14.40 / 14.01 ps |
+| ckb_skew_ps | 1.59 | 2.38 | 1.01 |
+| composed_error_ps, tree_spread_ps, unsettled_reads | 0.09, 1.29, 0 | 0.09, 1.69, 0 | 0.31, 1.09, 0 |
+| runts, lost edges, added edges, ck and ckb, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| moves (tap run and move run) | 58 | 58 | 58 |
+| late writes' leads | 3.15 to 9.21 ps | 4.70 to 15.15 ps | 2.37 to 6.95 ps |
+| far writes' leads | 22.2 to 396.3 ps | 22.6 to 397.0 ps | 21.6 to 396.2 ps |
+| cpu_s, beside about six runs of other benches | 715 | 684 | 802 |
+
+Every row of the delay bench is met at every corner. ckb's boundary steps at ss now lie within the 6
+ps target. ck's do not quite: the boundaries into odd taps (7/8, 23/24, 39/40, 87/88, 103/104 and
+119/120) step 6.02 to 6.26 ps at ss, because the tree's delay after an odd tap is about 0.6 ps
+longer than after its even neighbours, so the alternate boundaries step 4.3 to 5.1 ps. A longer fine
+range would also take ff's least step of 0.63 ps on ck toward zero, and we left it. The largest fine
+steps at ss, 6.34 ps on ck and 6.63 ps on ckb, are the interpolator's second and third steps, as
+before.
+
+## Run time of the delay bench
+
+The bench simulates 8.11 ns in the tap run and 45.9 to 46.2 ns in the move run, against 8.11 and
+46.6 ns on line 7, at the 3 ps step.
+
+- Without the tree of the next taps the line has 84 devices fewer. The same 6.5 ns scratch deck
+  cost 61 CPU s on line 8 against 78 on line 7 (both beside other runs).
+- The late writes now cross 63/64 themselves (two writes fewer), and the far jumps end on 127
+  instead of a hold of 120 and a fine write, which shortened the move run by 2.5 ns. Waiting for
+  the line to show the code before a late or far write, and holding a read a step cycle after the
+  line shows it, lengthened it again by about 2 ns, because without it the plan was wrong.
+- A 4 ps step is not safe at ff (section Fine range of ckb).
 
 ## Open
 
-- At ss the line lost one edge on the way up at tap 11 (move run above), and at ss with 0.3 fF one on
-  a step from tap 8 to 7 at fine code 0 (scratch run of line 7). On a step down the new tap rises
-  before late, and its next tap must read as low when late rises; on the step up the cause has not
-  been examined.
-- The delay bench has not yet given a figure with the plan's two fixes, the model bench and the
-  strobe bench have not run on this line, the lane has not run at tt, and the wire-load rerun at ss
-  has not run.
-- The end-to-end jump, a start from rest on a far code and the CPU time alone are not measured.
+- ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
+  steps at ss are 6.34 ps on ck and 6.63 ps on ckb, against the plan's 6 ps (the row allows 8 ps).
+- At ss with 0.3 fF a change of the fine code from 7 to 0 can still leave a low phase that the
+  chain loses (58 ps at tap 0 on pattern B, lost by tap 7), and on line 8 the walk from 127 to 0
+  left a 415.1 ps ck cycle there. The sequencer changes the code only while it holds the divider
+  reset, and the delay bench runs at 0.15 fF, so no bench counts it.
+- The delay bench cost 711.9 CPU s at ff on an otherwise idle machine (`signoff sim
+  signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
+  2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
+  the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
+- The end-to-end jumps are not in the bench, and on line 12 they have not been walked.
