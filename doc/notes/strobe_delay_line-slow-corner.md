@@ -351,8 +351,9 @@ present line (58.6 against 54.4 CPU s for 8.6 ns on the busy machine).
 ## Open
 
 The line now steps its own coarse tap, so the tree sees no far jump outside reset; the first two
-items below and the figures of this note are of the line before that (Strobe delay line: coarse
-stepping inside the line).
+items below and the figures of this note are of the line before that. The tree of the next taps
+and the choice it fed have since been removed, and the fine stage's constant leg and slaves have
+changed (Strobe delay line: coarse stepping inside the line).
 
 - The jumps from 127 to 0 and from 0 to 127 leave 3 runts at tt (section Figures of the delay
   bench). On 127 to 0 the choice is latched before the tree has shown tap 0. Latching the choice and passing a high tap two
