@@ -995,8 +995,11 @@ def cursor_sum(samples, dt=PULSE_DT):
 # Gray register takes code 8 on a tick that steps, within two periods, and its coarse register
 # passes it on two periods later, so code 8 is read on an edge that leaves ck_rcv five periods
 # after the change, and that edge must agree with the one before at every tap and through the tree.
-SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8,) * 11
-READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 5}
+# Code 0 is held seven periods and read on the last, because at ss the second edge reaches ck
+# while the divider reset still holds the line, which may drop a pulse while it loads its tap.
+STROBE_FIRST_HOLD = 7
+SCHEDULE = (0,) * STROBE_FIRST_HOLD + tuple(f for f in range(1, 8) for _ in range(3)) + (7,) * 4 + (8,) * 11
+READ = {0: STROBE_FIRST_HOLD - 1, **{f: STROBE_FIRST_HOLD + 3 * f - 2 for f in range(1, 8)}, 8: len(SCHEDULE) - 5}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
 STROBE_TAIL = 2.0e-9            # run time after the last wck edge, in which its tap 15 falls at ss with doubled wire loads
@@ -1092,7 +1095,7 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
         "* 0.05 ps a stage), 4 ps within 1.7 ps; gear at 3 ps is 3.7 ps off there.",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {max_step or STROBE_STEP:.3e} {strobe_stop(schedule):.6e} uic",
+        f".tran {max_step or STROBE_STEP:.3e} {np.ceil(strobe_stop(schedule) * 1e15) * 1e-15:.7e} uic",
         ".control",
         "run",
         "set wr_singlescale",
