@@ -324,6 +324,43 @@ The bench simulates 8.11 ns in the tap run and 45.9 to 46.2 ns in the move run, 
   line shows it, lengthened it again by about 2 ns, because without it the plan was wrong.
 - A 4 ps step is not safe at ff (section Fine range of ckb).
 
+## Strobe testbench
+
+`signoff sim signoff/julswingslice.toml strobe --corner C --out build/runs/strobe_C` on line 12
+(schematic, 2026-12-21), which reads ck's phase on the last edge of each held code:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_ps | 401.79 | 657.16 | 257.63 |
+| fine_step_ps | 3.69 | 6.45 | 2.32 |
+| boundary_step_ps | 3.99 | 6.23 | 2.85 |
+| max_step_ps | 3.99 | 6.45 | 2.85 |
+| nonmonotonic_steps | 0 | 0 | 0 |
+| skew_ps | 1.52 | 1.95 | 0.90 |
+| dcd_ps | 0.05 | 0.89 | 0.52 |
+
+Its boundary step at ss, 6.23 ps, agrees with the delay bench's ck step at 7/8 (6.26 ps).
+
+## Model bench
+
+The model bench's strobe deck read code 0 on the second strobe edge, which at ss reaches ck while
+the divider reset still holds the line. On line 12 the line dropped that pulse while it loaded
+its tap, and the bench stopped at ss with "no v(ck) rising edge after the selected tap for code 0"
+(`signoff sim signoff/julswingslice.toml model --corner ss`, 2026-12-21). The deck now holds code
+0 seven periods and reads it on the last, and writes its stop time rounded up to the
+femtosecond. `signoff sim signoff/julswingslice.toml model --corner C --out build/runs/model_C`
+on line 12 (schematic, 2026-12-21, the three corners at once):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bring-up time | 176.93 us | 157.69 us | 181.18 us |
+| bring-up failures | 0 | 0 | 0 |
+| margin at 1e-12 | 0.431 UI | 0.447 UI | 0.471 UI |
+| t_ck at codes 0, 64 and 127 | 416.7, 618.2, 818.6 ps | 498.9, 829.0, 1155.7 ps | 362.0, 491.3, 620.5 ps |
+| reversals of t_ck and t_ckb | 0, 0 | 0, 0 | 0, 0 |
+| switch_overlap_ps | -30.6 | -4.3 | -43.6 |
+| delay code of the bring-up | 40 | 14 | 81 |
+
 ## Open
 
 - ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
