@@ -989,17 +989,15 @@ def cursor_sum(samples, dt=PULSE_DT):
 #
 # The first level of the tap tree loads the even taps while the coarse code's lowest bit is 0 and
 # the odd ones while it is 1, which moves the later taps by up to 3 ps at ss; the rest of the
-# selection loads the tree, not the chain. So the run ends on code 8 (coarse 1), and odd coarse
-# codes take their taps and the tree's delay from it and the fine shifts from coarse 0. A change of
-# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15. The line's
-# Gray register takes code 8 on a tick that steps, within two periods, and its coarse register
-# passes it on two periods later, so code 8 is read on an edge that leaves ck_rcv five periods
-# after the change, and that edge must agree with the one before at every tap and through the tree.
-# Code 0 is held seven periods and read on the last, because at ss the second edge reaches ck
-# while the divider reset still holds the line, which may drop a pulse while it loads its tap.
-STROBE_FIRST_HOLD = 7
-SCHEDULE = (0,) * STROBE_FIRST_HOLD + tuple(f for f in range(1, 8) for _ in range(3)) + (7,) * 4 + (8,) * 11
-READ = {0: STROBE_FIRST_HOLD - 1, **{f: STROBE_FIRST_HOLD + 3 * f - 2 for f in range(1, 8)}, 8: len(SCHEDULE) - 5}
+# selection loads the tree, not the chain. So the run starts on code 8 (coarse 1), and odd coarse
+# codes take their taps and the tree's delay from it and the fine shifts from coarse 0. Code 8 is
+# loaded by the divider reset from rest and read on its eighth edge, well after the reset, which
+# must agree with the one before at every tap and through the tree. Code 0 follows, and the line
+# steps its coarse tap down within five periods, so code 0 is read on its seventh edge. The fine
+# code then only rises: a change from fine code 7 to 0 outside reset shortens a low phase by the
+# fine range, which at ss with doubled wire loads the chain can lose.
+SCHEDULE = (8,) * 8 + (0,) * 7 + tuple(f for f in range(1, 8) for _ in range(3))
+READ = {8: 7, 0: 14, **{f: 3 * f + 13 for f in range(1, 8)}}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
 STROBE_TAIL = 2.0e-9            # run time after the last wck edge, in which its tap 15 falls at ss with doubled wire loads
