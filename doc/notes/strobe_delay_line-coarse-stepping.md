@@ -188,7 +188,13 @@ ss read fine code 5 1.5 ps apart on two edges, which we took for the larger slav
 feedthrough on fs. Line 12 stays with 2 and 3 fins and gives tap_l 0.2 fF less.
 
 At ss with 0.3 fF, pattern B on line 12 still left a 58 ps low phase at tap 0, which the chain lost
-by tap 7 (section Open).
+by tap 7. A line 13 opened the slaves' window when tap_e falls instead of tap_l, 40 ps earlier. A
+weight change then can only move x's fall, which comes after tap_l has fallen at every fine code,
+and pattern B at ss with 0.3 fF gave 90 ps at tap 0 and 98 ps at tap 15. But the slaves' gates
+moved from tap_l to tap_e, and the fine range at tt fell from 22.0 to 18.9 ps (boundary steps of
+5.6 to 6.5 ps at tt), and the fall of the last edge of each fine code took a share of the next code
+(1.2 to 5.1 ps), so the tap run failed its steadiness check at tt and ss. It needs the fine stage's
+loads balanced again and the tap run's reads moved, and we have not done it (section Open).
 
 A time step of 4 ps instead of 3 ps cut the tap run's CPU time by about a third at tt and ss and
 moved its fine steps by up to 0.25 ps, but at ff the run collapsed its time step at 4.97 ns, and the
@@ -346,10 +352,16 @@ Its boundary step at ss, 6.23 ps, agrees with the delay bench's ck step at 7/8 (
 The model bench's strobe deck read code 0 on the second strobe edge, which at ss reaches ck while
 the divider reset still holds the line. On line 12 the line dropped that pulse while it loaded
 its tap, and the bench stopped at ss with "no v(ck) rising edge after the selected tap for code 0"
-(`signoff sim signoff/julswingslice.toml model --corner ss`, 2026-12-21). The deck now holds code
-0 seven periods and reads it on the last, and writes its stop time rounded up to the
-femtosecond. `signoff sim signoff/julswingslice.toml model --corner C --out build/runs/model_C`
-on line 12 (schematic, 2026-12-21, the three corners at once):
+(`signoff sim signoff/julswingslice.toml model --corner ss`, 2026-12-21). With code 0 held seven
+periods and read on the last, and the stop time rounded up to the femtosecond, the bench ran at
+tt, ss and ff (table below), but at ss with 0.3 fF it stopped on the change from code 7 to 8: "no
+falling edge of v(xdly.tap9) within 100 ps after 9267.3 ps", the low phase of section Fine code
+changes at ss. The deck now starts on code 8, which the divider reset loads from rest, then takes
+code 0 and lets the fine code only rise, so it never changes the fine code from 7 to 0 outside
+reset, which the sequencer never does either.
+
+`signoff sim signoff/julswingslice.toml model --corner C --out build/runs/model_C` on line 12
+with code 0 first (schematic, 2026-12-21, the three corners at once):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -365,10 +377,11 @@ on line 12 (schematic, 2026-12-21, the three corners at once):
 
 - ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
   steps at ss are 6.34 ps on ck and 6.63 ps on ckb, against the plan's 6 ps (the row allows 8 ps).
-- At ss with 0.3 fF a change of the fine code from 7 to 0 can still leave a low phase that the
-  chain loses (58 ps at tap 0 on pattern B, lost by tap 7), and on line 8 the walk from 127 to 0
-  left a 415.1 ps ck cycle there. The sequencer changes the code only while it holds the divider
-  reset, and the delay bench runs at 0.15 fF, so no bench counts it.
+- At ss with 0.3 fF a change of the fine code from 7 to 0 outside reset can still leave a low
+  phase that the chain loses (58 ps at tap 0 on pattern B, lost by tap 7), and on line 8 the walk
+  from 127 to 0 left a 415.1 ps ck cycle there. The sequencer changes the code only while it holds
+  the divider reset, the delay bench runs at 0.15 fF, and the model bench's strobe deck no longer
+  makes that change, so no bench counts it. Line 13's window on tap_e mends it and is not finished.
 - The delay bench cost 711.9 CPU s at ff on an otherwise idle machine (`signoff sim
   signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
