@@ -982,10 +982,10 @@ def cursor_sum(samples, dt=PULSE_DT):
 
 
 # STROBE
-# The fine code steps through 0 to 7 at coarse code 0, three strobe periods each, and each is read
-# on its second: the first follows a load that was connected only a few tens of picoseconds
-# earlier, and the third's falling half can meet the next change. Every tap is probed, so one run
-# gives every tap at every fine code.
+# The fine code steps through 0 to 7 at coarse code 0, four strobe periods each, and each is read
+# on its third: at ss with doubled wire loads the slave of the fine code may take two windows to
+# turn the weights over, and the fourth's falling half can meet the next change. Every tap is
+# probed, so one run gives every tap at every fine code.
 #
 # The first level of the tap tree loads the even taps while the coarse code's lowest bit is 0 and
 # the odd ones while it is 1, which moves the later taps by up to 3 ps at ss; the rest of the
@@ -996,8 +996,8 @@ def cursor_sum(samples, dt=PULSE_DT):
 # steps its coarse tap down within five periods, so code 0 is read on its seventh edge. The fine
 # code then only rises: a change from fine code 7 to 0 outside reset shortens a low phase by the
 # fine range, which at ss with doubled wire loads the chain can lose.
-SCHEDULE = (8,) * 8 + (0,) * 7 + tuple(f for f in range(1, 8) for _ in range(3))
-READ = {8: 7, 0: 14, **{f: 3 * f + 13 for f in range(1, 8)}}
+SCHEDULE = (8,) * 8 + (0,) * 7 + tuple(f for f in range(1, 8) for _ in range(4))
+READ = {8: 7, 0: 14, **{f: 4 * f + 13 for f in range(1, 8)}}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
 STROBE_TAIL = 2.0e-9            # run time after the last wck edge, in which its tap 15 falls at ss with doubled wire loads
