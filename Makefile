@@ -70,11 +70,11 @@ blocks: venv
 	   cat build/signoff/julswingslice.sim.{}/spec/{}/$$corner/*.log > build/blocks/{}.$$corner.log; done'
 	$(PYTHON) tools/blocks_table.py build/blocks
 
-# each block's shortest bench, and the impedance bench, once at each crossing of the specification's
-# ranges that the locked corners leave out (not run by signoff run); each run has its own folder, and a failed run is written into the table.
+# each block's shortest bench, the delay bench and the impedance bench, once at each crossing of the
+# specification's ranges that the locked corners leave out (not run by signoff run); each run has its own folder, and a failed run is written into the table.
 # CROSSED_BENCHES may name a few benches to rerun; the table is written from every run in the folder.
 CROSSED := build/crossed
-CROSSED_BENCHES ?= serialiser driver channel strobe receive slicer ladder impedance
+CROSSED_BENCHES ?= serialiser driver channel strobe delay receive slicer ladder impedance
 CROSSED_JOBS ?= 4
 crossed-corners: venv sim
 	mkdir -p $(CROSSED)

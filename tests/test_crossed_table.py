@@ -56,3 +56,18 @@ def test_console_notes_are_listed(tmp_path):
     assert "- slow_cold, ladder: crossed_corners: rspread not applied" in text
     assert "- fast_hot_low, slicer: slicer ff: the deck exited with 1" in text
     assert "ladder ss: ok" not in text
+
+
+def test_the_delay_bench_has_its_own_section(tmp_path):
+    write_run(tmp_path, "slow_passives_low", "delay", "runts = 0\nlost_edges = 2\nmax_step_ps = 6.1\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-21")
+    assert "## delay" in text
+    assert "| lost_edges |  | 0 | not run | not run | not run | 2 |" in text
+    assert "| max_step_ps | ps | at most 8, 6 at ss | not run | not run | not run | 6.1 |" in text
+    assert "| range_ps | ps | at least 125, 250 at ff | not run | not run | not run | not printed |" in text
+
+
+def test_a_failed_delay_run_is_marked(tmp_path):
+    write_run(tmp_path, "fast_hot_low", "delay", "delay: no rise of tap 15 within 125 ps after 8996.1 ps\n")
+    text = table.table(table.collect(tmp_path), "runs", "2026-12-21")
+    assert "| runts |  | 0 | not run | run failed | not run | not run |" in text

@@ -18,9 +18,9 @@ CROSSINGS = [
 ]
 
 # FIGURES
-# Each block's shortest bench with the design targets of blocks_table.py, and the impedance bench's
-# rows. The delay bench takes 17 CPU minutes a corner, and the strobe bench is the line's shortest.
-FIGURES = {name: figures for name, figures in BLOCK_FIGURES.items() if name != "delay"}
+# Every block bench with the design targets of blocks_table.py, the delay bench's runts and lost
+# edges among them, and the impedance bench's rows.
+FIGURES = dict(BLOCK_FIGURES)
 FIGURES["impedance"] = [("zout_min_ohm", "ohm", "at least 45"), ("zout_max_ohm", "ohm", "at most 55"),
                         ("points", "", "at least 24")]
 
