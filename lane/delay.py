@@ -61,12 +61,12 @@ MATCH_PS = 1.5
 # FAR JUMPS
 # Far jumps are written at four phases of the line's stepping cycle of two periods: just before a
 # step tick, and half, one and one and a half periods before one. They are the half-period jump of
-# case R1 (120 to 56 and back, half a strobe period at ff), two taps down from code 120, and three
-# taps up to code 127, whose hold gives the odd taps at fine code 7. A far write is placed once the
-# line shows the code before it.
+# case R1 (120 to 56, half a strobe period at ff), then two, four and three taps up to code 127,
+# whose hold gives the odd taps at fine code 7. A far write is placed once the line shows the code
+# before it.
 FAR_LEADS = (0.08 * PERIOD, 0.58 * PERIOD, 1.08 * PERIOD, 1.58 * PERIOD)
-FAR_JUMPS = (56, 120, 104, CODES - 1)
-FAR_READS = (True, True, False, True)
+FAR_JUMPS = (56, 72, 104, CODES - 1)
+FAR_READS = (True, False, False, True)
 FAR_TOLERANCE = 0.1 * PERIOD    # the plan takes the tree's delay at tap 0 for every tap
 
 # LATE WRITES

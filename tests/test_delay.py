@@ -402,7 +402,7 @@ def test_moves_cross_every_boundary_both_ways_and_step_every_tap_both_ways():
 def test_far_jumps_come_at_four_phases_of_the_stepping_cycle():
     writes = delay.move_schedule()
     far = [write for write in writes if write.kind == "far"]
-    assert [(w.code, w.read) for w in far] == [(56, True), (120, True), (104, False), (127, True)]
+    assert [(w.code, w.read) for w in far] == [(56, True), (72, False), (104, False), (127, True)]
     phases = sorted(write.lead % (2 * P) for write in far)
     assert len(phases) == 4 and min(np.diff(phases)) >= 0.4 * P
 

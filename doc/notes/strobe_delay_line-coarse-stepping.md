@@ -206,17 +206,19 @@ The bench makes two runs a corner, each from rest with the supply ramping and th
 held for 1.5 ns, as in the lane, and counts runts, lost and added edges on ck and on ckb from a
 period after the release.
 
-- The tap run holds code 0, then fine codes 1 to 7 at tap 0, and probes every tap. It gives every
-  tap's delay at every fine code, rising and falling, the tree's delay after tap 0 at every fine
-  code, the lag from ck's fall to tick and which wck edges give step ticks.
+- The tap run holds code 0 for six periods, then fine codes 1 to 7 at tap 0 for three periods each
+  (code 7 for seven), and probes every tap. Each fine code is read on its third edge, which must
+  agree with its second within 1 ps at every tap. It gives every tap's delay at every fine code,
+  rising and falling, the tree's delay after tap 0 at every fine code, the lag from ck's fall to
+  tick and which wck edges give step ticks.
 - The move run starts the same way, so its step ticks fall on the same wck edges, and every write
   is placed before a step tick by a lead. It goes up the taps with three one-tap moves a tap (8t,
   8t - 1, 8t), so every boundary is crossed both ways and every tap is stepped up and down. At tap
   8 four late writes cross the boundary 63/64 instead (64 to 63, 63 to 71, 71 to 63, 63 to 64, with
   leads of 0.1 and 0.3 of the lag from ck's fall to tick). From code 120 it makes four far jumps,
-  the half-period jump (120 to 56 and back), two taps down (120 to 104) and three up with a new
-  fine code (104 to 127), written 0.08, 0.58, 1.08 and 1.58 periods before a step tick. Every tap
-  and the selects are probed.
+  the half-period jump (120 to 56), then two, four and three taps up (56 to 72, 72 to 104, and 104
+  to 127 with a new fine code), written 0.08, 0.58, 1.08 and 1.58 periods before a step tick.
+  Every tap and the selects are probed.
 
 The plan follows the line's registers step tick by step tick. The line shows a coarse move from
 the step tick after its last step, and a new fine code from the second wck edge whose ck_in pulse
@@ -232,11 +234,18 @@ odd taps shifted by the parity shift read in the move run's hold of code 127, pl
 at its tap from the move run's pulses whose tap was selected at the ck rise before. A ck rise that
 lags pick's rise by more than 3 ps over the usual lag gives no tree read, because block held it
 back (below). The bench checks the table against the codes that the move run holds and reads (0,
-56, 120 and 127). `max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb, and
-`lost_edges` counts lost and added edges on both.
+56 and 127). `max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb.
+
+A runt is a high or low pulse shorter than 50 ps (40% of the half period), one that stays more
+than 10% of VDD short of its rail, or one that dips more than a quarter of VDD from its rail
+between the first and last times it is at the rail. A ck or ckb cycle
+longer than 1.7 periods has lost an edge, and one shorter than half a period has gained one.
+`runts` counts runts on ck and ckb in both runs, and `lost_edges` counts the edges lost and gained
+on both, which are also printed apart (`lost_edges_ck`, `added_edges_ckb` and so on).
 
 The end-to-end jumps are left out: the line walks them one tap every second period like the
-half-period jump, and 30 periods of walking a way would cost about 2.5 CPU minutes a corner.
+half-period jump, and 30 periods of walking a way would cost about 2.5 CPU minutes a corner. The
+half-period jump is made one way only (section Run time of the delay bench).
 
 ## First runs of the delay bench
 
@@ -330,6 +339,36 @@ The bench simulates 8.11 ns in the tap run and 45.9 to 46.2 ns in the move run, 
   line shows it, lengthened it again by about 2 ns, because without it the plan was wrong.
 - A 4 ps step is not safe at ff (section Fine range of ckb).
 
+The move run takes nearly all of the cost and sits at its 3 ps step, so the cost follows the
+simulated time and the number of time points. We tried two cuts, each at tt, ss and ff with
+`signoff sim signoff/julswingslice.toml delay --corner C --out build/conf/NAME_C` (line 12,
+schematic, 2026-12-21, the three corners at once beside other work on the machine, so the CPU
+figures carry that load):
+
+| Run | Change | Move run | Time points, taps and moves | cpu_s, tt / ss / ff |
+|---|---|---|---|---|
+| delay (9f5bb66) | none | 45.2 to 46.2 ns | 20 456 to 20 849 | 748.6 / 701.9 / 803.1 |
+| delayA | half-period jump one way, and the move run at a 4 ps step | 42.2 to 43.2 ns | 16 140 and 16 250 at tt and ss | 499.7 / 478.0 / failed |
+| delayB (final) | half-period jump one way, 3 ps step | 42.2 to 43.2 ns | 19 331 to 19 720 | 524.5 / 525.6 / 596.8 |
+
+- The far jumps were 120 to 56, back to 120, then 104 and 127 (21 taps walked). The half-period
+  jump is now made one way, and the far writes go 120 to 56, 72, 104 and 127 (17 taps), still at
+  the same four phases of the stepping cycle, with code 120 no longer read at the end. This cut
+  3.0 ns of move run and 5.4% of the time points at every corner. Every figure stayed within 0.12
+  ps of the run before (delay table, steps and leads), and every row was met at every corner.
+- The move run at 4 ps cost about a third less at tt and ss, but its tree reads came 0.7 to 1.1 ps
+  later against the tap run's 3 ps reads, which moved the composed table by up to 1.1 ps and its
+  boundary steps by up to 0.87 ps (the largest step at tt went from 3.93 to 4.61 ps, the smallest
+  from 1.95 to 1.50 ps), and composed_error_ps rose from 0.09 to 0.24 and 0.30 ps. At ff the run
+  collapsed its time step at 5.005 ns ("timestep too small", at the code pins), as the tap run did
+  at 4 ps, and the rerun at 3.2 ps would have cost more than the 3 ps run. A scratch run of the
+  first 7 ns of that deck with `.options rshunt=1e12` collapsed at the same time. The bench keeps
+  3 ps for both runs.
+
+The CPU figures above differ between runs by more than the time points do, because the machine's
+load changed. From the time points, the final bench costs about 673 CPU s at ff alone (711.9 CPU
+s for the run before, section Open), against the 8 CPU minutes it should take.
+
 ## Strobe testbench
 
 `signoff sim signoff/julswingslice.toml strobe --corner C --out build/runs/strobe_C` on line 12
@@ -386,4 +425,7 @@ with code 0 first (schematic, 2026-12-21, the three corners at once):
   signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
   the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
+  With the half-period jump made one way it should cost about 673 CPU s there (section Run time
+  of the delay bench). A larger step moves the table by about a picosecond, and the schedule has
+  no hold left that the plan does not need, so the 8 minutes are not met.
 - The end-to-end jumps are not in the bench, and on line 12 they have not been walked.
