@@ -7,12 +7,10 @@ The slicer rows and the receive bench's ss column come from `signoff sim` runs o
 trim of both slicers changed and the lower slicer's clock inverter and output buffers grew, with the
 slicer bench's references behind the ladder's 1 kohm and 1.2 pF. The receive bench's tt and ff columns
 are from before the lower slicer's last change.
-The delay section comes from `signoff sim` runs of the `delay` command bench on 2026-12-21 on the
-line with the tree of the next taps and the Gray register, with four late writes in the move run,
-while other benches ran beside it (so its cpu_s is high).
-The strobe section is from `signoff sim` runs on 2026-12-21 on the line with the tree of the next
-taps and the Gray register, with each code held 4 to 7 strobe periods, so that a new code has passed
-the line when it is read.
+The strobe and delay sections come from `signoff sim` runs of the `strobe` and `delay` benches on
+2026-12-21 on the line that steps its own coarse tap, three corners at once beside other work (so
+the delay bench's cpu_s carries that load). The delay bench's figures with a `ck_` or `ckb_` prefix
+are of that clock's table alone, and the rows read the worse of the two.
 
 ## serialiser
 
@@ -86,50 +84,48 @@ The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, 
 
 | Figure | Unit | Target | tt | ss | ff |
 |---|---|---|---|---|---|
-| dcd_ps | ps | at most 3 | 0.724 | 1.58 | 0.142 |
-| skew_ps | ps | at most 3 | 1.48 | 1.95 | 0.877 |
-| delay_code0_ps | ps |  | 150.9 | 229.35 | 107.32 |
-| delay_code64_ps | ps |  | 352.33 | 558.11 | 236.18 |
-| delay_code127_ps | ps |  | 551.29 | 883.42 | 363.11 |
-| coarse_step_ps | ps |  | 25.89 | 41.95 | 16.73 |
-| fine_step_ps | ps | at most 6 at ss | 3.572 | 6.173 | 2.156 |
-| boundary_step_ps | ps | at most 8 | 4.63 | 6.47 | 3.458 |
-| range_ps | ps | at least 250 at ff | 400.39 | 654.08 | 255.79 |
-| max_step_ps | ps | at most 8 | 4.63 | 6.47 | 3.458 |
+| dcd_ps | ps | at most 3 | 0.046 | 0.893 | 0.522 |
+| skew_ps | ps | at most 3 | 1.52 | 1.95 | 0.895 |
+| delay_code0_ps | ps |  | 148.2 | 223.6 | 105 |
+| delay_code64_ps | ps |  | 349.9 | 554.3 | 234.2 |
+| delay_code127_ps | ps |  | 550 | 880.8 | 362.6 |
+| coarse_step_ps | ps |  | 25.99 | 41.91 | 16.83 |
+| fine_step_ps | ps | at most 6 at ss | 3.694 | 6.45 | 2.322 |
+| boundary_step_ps | ps | at most 8 | 3.99 | 6.23 | 2.85 |
+| range_ps | ps | at least 250 at ff | 401.8 | 657.2 | 257.6 |
+| max_step_ps | ps | at most 8 | 3.99 | 6.45 | 2.85 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 |
 
 ## delay
 
 | Figure | Unit | Target | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_ps | ps | at least 125, 250 at ff | 401.6 | 655.3 | 257.5 |
-| max_step_ps | ps | at most 8, 6 at ss | 4.665 | 6.53 | 3.655 |
+| range_ps | ps | at least 125, 250 at ff | 397.6 | 643.9 | 256.9 |
+| max_step_ps | ps | at most 8, 6 at ss | 3.93 | 6.633 | 2.904 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 |
-| fine_step_max_ps | ps |  | 3.824 | 6.53 | 2.483 |
-| boundary_step_max_ps | ps |  | 4.665 | 6.42 | 3.655 |
-| boundary_step_min_ps | ps | above 0 | 2.276 | 3.875 | 2.072 |
-| code0_ps | ps |  | 199.9 | 286.8 | 145.9 |
-| code127_ps | ps |  | 601.5 | 942.0 | 403.4 |
-| ckb_skew_ps | ps | at most 3 | 1.504 | 2.272 | 0.9545 |
-| ckb_max_step_ps | ps |  | 5.928 | 8.689 | 4.051 |
-| ckb_nonmonotonic_steps |  |  | 0 | 0 | 0 |
-| composed_error_ps | ps |  | 0.1909 | 0.9714 | 0.3089 |
-| repeat_spread_ps | ps |  | 0.1608 | 0.4271 | 0.153 |
-| moves |  |  | 60 | 60 | 60 |
-| runts |  | 0 | 3 | 0 | 0 |
+| ck_fine_step_max_ps | ps |  | 3.871 | 6.34 | 2.539 |
+| ck_boundary_step_max_ps | ps |  | 3.93 | 6.263 | 2.607 |
+| ck_boundary_step_min_ps | ps | above 0 | 1.946 | 4.278 | 0.6309 |
+| ck_fine_range_min_ps | ps |  | 21.91 | 35.76 | 14.4 |
+| ckb_fine_step_max_ps | ps |  | 3.873 | 6.633 | 2.904 |
+| ckb_boundary_step_max_ps | ps |  | 3.785 | 5.53 | 2.632 |
+| ckb_boundary_step_min_ps | ps | above 0 | 1.844 | 2.557 | 1.345 |
+| ckb_fine_range_min_ps | ps |  | 22 | 36.27 | 14.01 |
+| code0_ps | ps |  | 197.7 | 282.6 | 143.4 |
+| code127_ps | ps |  | 600.2 | 940 | 402.6 |
+| ckb_skew_ps | ps | at most 3 | 1.592 | 2.375 | 1.009 |
+| composed_error_ps | ps |  | 0.08653 | 0.04702 | 0.3061 |
+| tree_spread_ps | ps |  | 1.286 | 1.687 | 1.088 |
+| unsettled_reads |  | 0 | 0 | 0 | 0 |
+| moves |  |  | 58 | 58 | 58 |
+| runts |  | 0 | 0 | 0 | 0 |
 | lost_edges |  | 0 | 0 | 0 | 0 |
-| unsettled_moves |  | 0 | 0 | 0 | 0 |
-| moves_far |  |  | 4 | 4 | 4 |
-| runts_far |  | 0 | 3 | 0 | 0 |
-| lost_edges_far |  | 0 | 0 | 0 | 0 |
-| unsettled_moves_far |  | 0 | 0 | 0 | 0 |
-| moves_late |  |  | 4 | 4 | 4 |
-| runts_late |  | 0 | 0 | 0 | 0 |
-| lost_edges_late |  | 0 | 0 | 0 | 0 |
-| unsettled_moves_late |  | 0 | 0 | 0 | 0 |
-| late_lead_min_ps | ps |  | 17.87 | 24.83 | 13.91 |
-| late_lead_max_ps | ps |  | 23.39 | 33 | 18.8 |
-| cpu_s | s |  | 601.2 | 652.8 | 590.6 |
+| added_edges |  | 0 | 0 | 0 | 0 |
+| late_lead_min_ps | ps |  | 3.15 | 4.699 | 2.374 |
+| late_lead_max_ps | ps |  | 9.211 | 15.15 | 6.952 |
+| far_lead_min_ps | ps |  | 22.19 | 22.58 | 21.58 |
+| far_lead_max_ps | ps |  | 396.2 | 396.8 | 396.2 |
+| cpu_s | s |  | 524.5 | 525.6 | 596.8 |
 
 ## receive
 
