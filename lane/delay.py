@@ -32,13 +32,16 @@ TAP_PROBES = PROBES + LINE_PROBES + TAPS
 MOVE_PROBES = TAP_PROBES + SELECTS
 
 # TAP RUN
-# Code 0 from rest, then fine codes 1 to 7 at tap 0, three periods each, with every tap probed. The
+# Code 0 from rest, then fine codes 1 to 7 at tap 0, four periods each, with every tap probed. The
 # fine code changes 100 ps after a wck edge, while ck_in is high at every corner (it rises 35 to 65
 # ps after wck), so the next wck edge carries it. A new fine code can make its first edge late (8.7
 # ps at ss when all three fine bits change), so each is read on its third edge and must agree with
-# its second. Code 7 is held until its read edge has left tap 15 at ss.
+# its second. The fourth keeps the read edge clear of the next change, which moved the fall of a
+# third edge at tap 15 by 1.07 ps at ss and 0 C. Code 7 is held until its read edge has left tap 15
+# at ss.
 FIRST_HOLD = 6
-FINE_HOLD = 3
+FINE_HOLD = 4
+FINE_READ = 3
 TAP_TAIL = 7
 TAP_AT = 100e-12
 STEADY_PS = 1.0
@@ -134,11 +137,10 @@ def change_times(steps):
 
 
 def tap_reads(steps):
-    """The wck edge on which each step of the tap run is read: the last one that carries its fine
-    code, or for the last step the third."""
+    """The wck edge on which each step of the tap run is read: the last one that carries code 0, and
+    the third that carries each fine code after it."""
     starts = step_starts(steps)
-    reads = [int(start) + step.periods for step, start in zip(steps[:-1], starts[:-1])]
-    return reads + [int(starts[-1]) + FINE_HOLD]
+    return [int(starts[0]) + steps[0].periods] + [int(start) + FINE_READ for start in starts[1:]]
 
 
 def tap_stop(steps):

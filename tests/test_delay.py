@@ -170,6 +170,15 @@ def test_the_tap_run_reads_every_tap_at_every_fine_code(tap_run):
             assert taps[(fine, "fall", 0)][j] == pytest.approx(tap_delay(j, fine, "fall"), abs=0.05 * PS)
 
 
+def test_each_fine_code_is_read_on_its_third_edge_a_period_before_the_next_change():
+    steps = delay.tap_steps()
+    starts, reads = delay.step_starts(steps), delay.tap_reads(steps)
+    assert reads[0] == starts[0] + steps[0].periods
+    for step, start, read in zip(steps[1:], starts[1:], reads[1:]):
+        assert read == start + 3 and start + step.periods >= read + 1
+    assert reads[-1] + 3 < starts[-1] + steps[-1].periods
+
+
 def test_a_fine_code_that_waits_two_periods_fails():
     steps = delay.tap_steps()
     stop = delay.tap_stop(steps)
