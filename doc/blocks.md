@@ -101,20 +101,20 @@ The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, 
 | Figure | Unit | Target | tt | ss | ff |
 |---|---|---|---|---|---|
 | range_ps | ps | at least 125, 250 at ff | 397.6 | 643.9 | 256.9 |
-| max_step_ps | ps | at most 8, 6 at ss | 3.93 | 6.633 | 2.904 |
+| max_step_ps | ps | at most 8, 6 at ss | 3.93 | 6.486 | 2.632 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 |
-| ck_fine_step_max_ps | ps |  | 3.871 | 6.34 | 2.539 |
-| ck_boundary_step_max_ps | ps |  | 3.93 | 6.263 | 2.607 |
+| ck_fine_step_max_ps | ps |  | 3.873 | 6.486 | 2.526 |
+| ck_boundary_step_max_ps | ps |  | 3.93 | 6.264 | 2.607 |
 | ck_boundary_step_min_ps | ps | above 0 | 1.946 | 4.278 | 0.6309 |
 | ck_fine_range_min_ps | ps |  | 21.91 | 35.76 | 14.4 |
-| ckb_fine_step_max_ps | ps |  | 3.873 | 6.633 | 2.904 |
-| ckb_boundary_step_max_ps | ps |  | 3.785 | 5.53 | 2.632 |
+| ckb_fine_step_max_ps | ps |  | 3.748 | 6.174 | 2.455 |
+| ckb_boundary_step_max_ps | ps |  | 3.785 | 5.531 | 2.632 |
 | ckb_boundary_step_min_ps | ps | above 0 | 1.844 | 2.557 | 1.345 |
 | ckb_fine_range_min_ps | ps |  | 22 | 36.27 | 14.01 |
 | code0_ps | ps |  | 197.7 | 282.6 | 143.4 |
 | code127_ps | ps |  | 600.2 | 940 | 402.6 |
 | ckb_skew_ps | ps | at most 3 | 1.592 | 2.375 | 1.009 |
-| composed_error_ps | ps |  | 0.08653 | 0.04702 | 0.3061 |
+| composed_error_ps | ps |  | 0.08653 | 0.04681 | 0.3061 |
 | tree_spread_ps | ps |  | 1.286 | 1.687 | 1.088 |
 | unsettled_reads |  | 0 | 0 | 0 | 0 |
 | moves |  |  | 58 | 58 | 58 |
@@ -123,9 +123,9 @@ The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, 
 | added_edges |  | 0 | 0 | 0 | 0 |
 | late_lead_min_ps | ps |  | 3.15 | 4.699 | 2.374 |
 | late_lead_max_ps | ps |  | 9.211 | 15.15 | 6.952 |
-| far_lead_min_ps | ps |  | 22.19 | 22.58 | 21.58 |
+| far_lead_min_ps | ps |  | 22.19 | 22.55 | 21.58 |
 | far_lead_max_ps | ps |  | 396.2 | 396.8 | 396.2 |
-| cpu_s | s |  | 524.5 | 525.6 | 596.8 |
+| cpu_s | s |  | 616.9 | 757.3 | 841 |
 
 ## receive
 

@@ -2,7 +2,7 @@
 
 The locked corners pair slow transistors with 110 C, 0.665 V and R and C +20%, and fast ones with
 0 C, 0.735 V and R and C -20%. The specification's ranges allow other pairings, so `make
-crossed-corners` runs each block's shortest bench, and the impedance bench, once at four crossings
+crossed-corners` runs each block's shortest bench, the delay bench and the impedance bench, once at four crossings
 (slow at 0 C, fast at 110 C and 0.665 V, fast with R and C +20%, slow with R and C -20%). The table
 is `doc/crossed_corners.md`, on the schematic. The strobe, receive, slicer, driver and impedance
 benches were run again on 2026-12-21, after the delay line's Gray register, the lower slicer's
@@ -20,7 +20,15 @@ are unchanged.
   ps (67.4 ps before its clock inverter and buffers grew).
 - The strobe receiver and delay line hold their targets at every crossing: duty-cycle distortion
   0.1 to 1.9 ps, ck to ckb skew 1.1 to 2.3 ps, largest step 3.9 to 6.3 ps, no step back, and a
-  range of 321 to 611 ps. The moves of the `delay` bench were not run at the crossings.
+  range of 321 to 611 ps. On the line that steps its own coarse tap (`make crossed-corners
+  CROSSED_BENCHES="strobe delay" CROSSED_JOBS=3`, 2026-12-21, schematic) the strobe bench gives
+  0.58 to 1.26 ps, 1.12 to 2.27 ps, 3.39 to 5.97 ps and 322.8 to 612.9 ps, and the `delay` bench,
+  which the table now takes, meets its rows at every crossing: largest step of ck and ckb 3.46 to
+  6.07 ps, no step back, no runt, lost or added edge, range 320.9 to 601.9 ps. Slow and cold its
+  tap run first stopped on a read that the next fine code had moved by 1.07 ps, which the bench
+  now avoids (Strobe delay line: coarse stepping inside the line, section Crossed corners). The
+  table of that run was not written into `doc/crossed_corners.md`, because the other benches were
+  not run again.
 - The driver bench stopped at two crossings, slow and cold (ss, 0 C) and fast with R and C +20%,
   with "Transient op failed, timestep too small": its deck found no operating point for the
   predriver and output stage there. With the predriver's bleeds and rail inverters (Predriver: no

@@ -206,9 +206,10 @@ The bench makes two runs a corner, each from rest with the supply ramping and th
 held for 1.5 ns, as in the lane, and counts runts, lost and added edges on ck and on ckb from a
 period after the release.
 
-- The tap run holds code 0 for six periods, then fine codes 1 to 7 at tap 0 for three periods each
+- The tap run holds code 0 for six periods, then fine codes 1 to 7 at tap 0 for four periods each
   (code 7 for seven), and probes every tap. Each fine code is read on its third edge, which must
-  agree with its second within 1 ps at every tap. It gives every tap's delay at every fine code,
+  agree with its second within 1 ps at every tap, and the fourth keeps the read edge a period
+  clear of the next change (section Crossed corners). It gives every tap's delay at every fine code,
   rising and falling, the tree's delay after tap 0 at every fine code, the lag from ck's fall to
   tick and which wck edges give step ticks.
 - The move run starts the same way, so its step ticks fall on the same wck edges, and every write
@@ -412,6 +413,34 @@ with code 0 first (schematic, 2026-12-21, the three corners at once):
 | switch_overlap_ps | -30.6 | -4.3 | -43.6 |
 | delay code of the bring-up | 40 | 14 | 81 |
 
+## Crossed corners
+
+`make crossed-corners CROSSED_BENCHES="strobe delay" CROSSED_JOBS=3` (schematic, 2026-12-21, on
+7fdfbf4) ran the strobe testbench at all four crossings and the delay bench at three. Slow and
+cold (ss, 0 C) the delay bench stopped in its tap run: "fine code 3 is not steady: its last two
+edges differ by 1.07 ps at a tap". Its second and first edges had agreed within 0.04 ps at every
+tap, and the third, the read edge, differed at tap 15 on its fall. The fine code changed 100 ps
+after that edge's wck edge, so its fall reached tap 15 more than three periods after the change,
+with an edge of the new code in the chain behind it. We did not trace how that edge moved it. The
+tap run now holds each fine code four
+periods and reads the third (d65c996), so the read edge is a period clear of the change. That
+costs 1.5 ns of tap run (3 667 time points against 3 103) and moved the composed tables of tt, ss
+and ff by up to 0.43 ps, mostly on ckb, whose fine steps at ss and ff were read on edges that the
+change had moved (ckb's largest fine step at ss went from 6.63 to 6.17 ps).
+
+| Delay bench at the crossing | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
+|---|---|---|---|---|
+| bench at | d65c996 | 7fdfbf4 | 7fdfbf4 | d65c996 |
+| range_ps | 601.87 | 320.95 | 332.22 | 484.62 |
+| max_step_ps | 6.07 | 3.59 | 3.46 | 5.15 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| ckb_skew_ps | 2.58 | 1.41 | 1.02 | 2.21 |
+| runts, lost edges, added edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| cpu_s | 785.4 | 675.4 | 708.2 | 575.3 |
+
+The strobe testbench holds its targets at every crossing: duty-cycle distortion 0.58 to 1.26 ps,
+skew 1.12 to 2.27 ps, largest step 3.39 to 5.97 ps, no step back, range 322.8 to 612.9 ps.
+
 ## Open
 
 - ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
@@ -426,6 +455,6 @@ with code 0 first (schematic, 2026-12-21, the three corners at once):
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
   the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
   With the half-period jump made one way it should cost about 673 CPU s there (section Run time
-  of the delay bench). A larger step moves the table by about a picosecond, and the schedule has
-  no hold left that the plan does not need, so the 8 minutes are not met.
+  of the delay bench). A larger step moves the table by about a picosecond, and we found no
+  further hold that the plan can do without, so the 8 minutes are not met.
 - The end-to-end jumps are not in the bench, and on line 12 they have not been walked.
