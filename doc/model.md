@@ -82,7 +82,7 @@ An edge must come 0 to 500 ps after its slot. Edges are held in the order the dr
 
 ## Receiver
 
-A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part of `dly` is taken at the ckb rising edge after it changes. The coarse part follows the line's own stepping. Each ckb rising edge is followed by a tick of the line. On a tick with the phase set, and on every tick while `reset` is high, the Gray register takes the pins. On the same tick the coarse register moves one tap toward the target that the Gray register held before it, or takes that target whole during reset, and the phase toggles (reset holds it clear, so the first tick after reset holds). The tree takes the coarse register at the next ckb rising edge. So a one-tap write reaches ck three to five ckb rising edges after it changes, and a far write walks one tap every second period. A coarse step is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), which one tap always does, otherwise the line stays on its tap for that period. The line's output gate holds ck low from the old tap's fall until its late signal rises and then passes whatever the tree shows, so switch_overlap_ps is that late window plus a least pulse of 50 ps less the high time, from the strobe deck (-30.6, -4.3 and -43.6 ps at tt, ss and ff, `signoff sim signoff/julswingslice.toml model`, 2026-12-21, schematic). During reset the tree takes the coarse register whatever it holds. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
+A wck rising edge at W gives ck rising at W + t_ck(code) and ckb rising (ck falling) at W + t_ckb(code), from the strobe table. The delay line takes a new code while ck is low. The fine part of `dly` is taken at the ckb rising edge after it changes. The coarse part follows the line's own stepping. Each ckb rising edge is followed by a tick of the line. On a tick with the phase set, and on every tick while `reset` is high, the Gray register takes the pins. On the same tick the coarse register moves one tap toward the target that the Gray register held before it, or takes that target whole during reset, and the phase toggles (reset holds it clear, so the first tick after reset holds). The tree takes the coarse register at the next ckb rising edge. So a one-tap write reaches ck three to five ckb rising edges after it changes, and a far write walks one tap every second period. A coarse step is taken only if the low phases of the old and the new code overlap by switch_overlap_ps (modulo the 250 ps strobe period), which one tap always does, otherwise the line stays on its tap for that period. The line's output gate holds ck low from the old tap's fall until its late signal rises and then passes whatever the tree shows, so switch_overlap_ps is that late window plus a least pulse of 50 ps less the high time, from the strobe deck (-30.6, -4.5 and -43.6 ps at tt, ss and ff, and 16.8 ps at ss with 0.3 fF of wire load, `signoff sim signoff/julswingslice.toml model`, 2026-12-21, schematic). During reset the tree takes the coarse register whatever it holds. After a move the next ck edge is the first one of the new code that comes after the move, so a large move loses an edge and never makes a short pulse.
 
 Each slicer samples at its clock's rising edge plus upper_sample_ps or lower_sample_ps, on the response averaged over its aperture (the exact mean of the interpolated response, built once per file). The upper output is 1 iff v - vrefh > offset(trim), the lower one iff v - vrefl > offset(trim). With cal set the input is the reference, so the output is 1 iff offset(trim) < 0. The SR latch shows the decision from the clock edge plus upper_resolve_ps or lower_resolve_ps.
 

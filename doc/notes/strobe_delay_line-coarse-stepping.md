@@ -350,7 +350,8 @@ figures carry that load):
 |---|---|---|---|---|
 | delay (9f5bb66) | none | 45.2 to 46.2 ns | 20 456 to 20 849 | 748.6 / 701.9 / 803.1 |
 | delayA | half-period jump one way, and the move run at a 4 ps step | 42.2 to 43.2 ns | 16 140 and 16 250 at tt and ss | 499.7 / 478.0 / failed |
-| delayB (final) | half-period jump one way, 3 ps step | 42.2 to 43.2 ns | 19 331 to 19 720 | 524.5 / 525.6 / 596.8 |
+| delayB | half-period jump one way, 3 ps step | 42.2 to 43.2 ns | 19 331 to 19 720 | 524.5 / 525.6 / 596.8 |
+| delayC (final, d65c996) | the same, and the tap run holds each fine code a period longer (section Crossed corners) | 42.2 to 43.2 ns | 19 895 to 20 294 | 616.9 / 757.3 / 841.0 |
 
 - The far jumps were 120 to 56, back to 120, then 104 and 127 (21 taps walked). The half-period
   jump is now made one way, and the far writes go 120 to 56, 72, 104 and 127 (17 taps), still at
@@ -367,8 +368,9 @@ figures carry that load):
   3 ps for both runs.
 
 The CPU figures above differ between runs by more than the time points do, because the machine's
-load changed. From the time points, the final bench costs about 673 CPU s at ff alone (711.9 CPU
-s for the run before, section Open), against the 8 CPU minutes it should take.
+load changed (delayC ran beside a lane and two scratch decks of other work). From the time
+points, the final bench costs about 692 CPU s at ff alone (711.9 CPU s for the bench of 9f5bb66,
+section Open), against the 8 CPU minutes it should take.
 
 ## Strobe testbench
 
@@ -441,6 +443,47 @@ change had moved (ckb's largest fine step at ss went from 6.63 to 6.17 ps).
 The strobe testbench holds its targets at every crossing: duty-cycle distortion 0.58 to 1.26 ps,
 skew 1.12 to 2.27 ps, largest step 3.39 to 5.97 ps, no step back, range 322.8 to 612.9 ps.
 
+## Final runs
+
+`signoff sim signoff/julswingslice.toml BENCH --corner C --out build/conf/NAME_C` on the final
+line (line 12) and bench (d65c996), schematic, 2026-12-21, with other work on the machine. The
+delay bench (runs delayC):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_ps, worse of ck and ckb | 397.62 | 643.90 | 256.92 |
+| max_step_ps, worse of ck and ckb | 3.93 | 6.49 | 2.63 |
+| largest fine step, ck / ckb | 3.87 / 3.75 ps | 6.49 / 6.17 ps | 2.53 / 2.46 ps |
+| boundary steps, ck | 1.95 to 3.93 ps | 4.28 to 6.26 ps | 0.63 to 2.61 ps |
+| boundary steps, ckb | 1.84 to 3.78 ps | 2.56 to 5.53 ps | 1.34 to 2.63 ps |
+| nonmonotonic_steps, ck and ckb | 0 | 0 | 0 |
+| least fine range, ck / ckb | 21.91 / 22.00 ps | 35.76 / 36.27 ps | 14.40 / 14.01 ps |
+| ckb_skew_ps | 1.59 | 2.38 | 1.01 |
+| composed_error_ps, tree_spread_ps, unsettled_reads | 0.09, 1.29, 0 | 0.05, 1.69, 0 | 0.31, 1.09, 0 |
+| runts, lost edges, added edges, ck and ckb, both runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| late writes' leads | 3.15 to 9.21 ps | 4.70 to 15.15 ps | 2.37 to 6.95 ps |
+| far writes' leads | 22.2 to 396.2 ps | 22.6 to 396.8 ps | 21.6 to 396.2 ps |
+| cpu_s | 616.9 | 757.3 | 841.0 |
+
+Every row of the delay bench is met at every corner. The strobe testbench (runs strobe) gives
+the figures of section Strobe testbench again at every corner, on the same line and deck.
+
+The model bench (runs model):
+
+| Figure | tt | ss | ff | ss, 0.3 fF |
+|---|---|---|---|---|
+| bring-up time | 177.29 us | 157.50 us | 181.30 us | 137.04 us |
+| bring-up failures | 0 | 0 | 0 | 0 |
+| margin at 1e-12 | 0.431 UI | 0.447 UI | 0.471 UI | 0.447 UI |
+| t_ck at codes 0, 64 and 127 | 415.9, 617.4, 817.7 ps | 497.9, 828.0, 1154.8 ps | 361.1, 490.5, 619.6 ps | 554.5, 915.9, 1273.5 ps |
+| reversals of t_ck and t_ckb | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| switch_overlap_ps | -30.6 | -4.5 | -43.6 | 16.8 |
+| delay code of the bring-up | 40 | 14 | 81 | 29 |
+
+At ss with 0.3 fF the bench runs through and its strobe table steps back nowhere. Its
+switch_overlap_ps is positive there, because late rises later, but a one-tap move, whose low phases
+overlap by the low time less a coarse step, still passes it.
+
 ## Open
 
 - ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
@@ -454,7 +497,6 @@ skew 1.12 to 2.27 ps, largest step 3.39 to 5.97 ps, no step back, range 322.8 to
   signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
   the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
-  With the half-period jump made one way it should cost about 673 CPU s there (section Run time
-  of the delay bench). A larger step moves the table by about a picosecond, and we found no
+  The final bench should cost about 692 CPU s there (section Run time of the delay bench). A larger step moves the table by about a picosecond, and we found no
   further hold that the plan can do without, so the 8 minutes are not met.
 - The end-to-end jumps are not in the bench, and on line 12 they have not been walked.

@@ -62,5 +62,9 @@ seen in a scratch run of the bench's strobe deck on the line before its own coar
 
 On the line that steps its own coarse tap, a scratch run of the delay bench's deck at ss with 0.3 fF
 (from rest at 127, to 0 and back) walked both ways one tap every second period with no runt and
-one lost edge, and the strobe table, the model bench and `make wire-loads` have not been rerun at
-ss with 0.3 fF (Strobe delay line: coarse stepping inside the line, section Open).
+one lost edge. On the final line the model bench runs through at ss with 0.3 fF (`signoff sim
+signoff/julswingslice.toml model --corner ss --at cwire=0.3e-15`, 2026-12-21, schematic): its
+strobe table has no reversal on ck or ckb, t_ck runs from 554.5 ps at code 0 to 1273.5 ps at code
+127, the bring-up takes 137.04 us with no failure at delay code 29, and the margin at 1e-12 is
+0.447 UI. `make wire-loads` has not been rerun, so `doc/wire_loads.md` still shows the failed ss
+run (Strobe delay line: coarse stepping inside the line, section Final runs).
