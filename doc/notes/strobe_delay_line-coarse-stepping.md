@@ -484,10 +484,16 @@ At ss with 0.3 fF the bench runs through and its strobe table steps back nowhere
 switch_overlap_ps is positive there, because late rises later, but a one-tap move, whose low phases
 overlap by the low time less a coarse step, still passes it.
 
+The lane at tt (`signoff sim signoff/julswingslice.toml lane --corner tt --out build/conf/lane_tt`,
+same date and line) carries PRBS7 with no symbol error over its 84 compared symbols, with every
+row met: bring-up delay code 40, slicer eye 123.2 mV and 0.624 UI, pad eye ratio 0.979, and the
+model within 0.27% of the eye height and 5.1% of its width.
+
 ## Open
 
 - ck's boundary steps at ss reach 6.26 ps at six boundaries into odd taps, and the largest fine
-  steps at ss are 6.34 ps on ck and 6.63 ps on ckb, against the plan's 6 ps (the row allows 8 ps).
+  steps at ss are 6.49 ps on ck and 6.17 ps on ckb, against the plan's 6 ps (the row allows 8 ps).
+  The strobe testbench reads 6.45 ps there.
 - At ss with 0.3 fF a change of the fine code from 7 to 0 outside reset can still leave a low
   phase that the chain loses (58 ps at tap 0 on pattern B, lost by tap 7), and on line 8 the walk
   from 127 to 0 left a 415.1 ps ck cycle there. The sequencer changes the code only while it holds
