@@ -237,12 +237,12 @@ lags pick's rise by more than 3 ps over the usual lag gives no tree read, becaus
 back (below). The bench checks the table against the codes that the move run holds and reads (0,
 56 and 127). `max_step_ps` and `nonmonotonic_steps` are the worse of ck and ckb.
 
-A runt is a high or low pulse shorter than 50 ps (40% of the half period), one that stays more
-than 10% of VDD short of its rail, or one that dips more than a quarter of VDD from its rail
-between the first and last times it is at the rail. A ck or ckb cycle
-longer than 1.7 periods has lost an edge, and one shorter than half a period has gained one.
-`runts` counts runts on ck and ckb in both runs, and `lost_edges` counts the edges lost and gained
-on both, which are also printed apart (`lost_edges_ck`, `added_edges_ckb` and so on).
+A runt is a high or low pulse shorter than 50 ps (40% of the half period), one that stays more than
+10% of VDD short of its rail, or one that dips more than a quarter of VDD from its rail between the
+first and last times it is at the rail. A ck or ckb cycle longer than 1.7 periods has lost an edge,
+and one shorter than half a period has gained one. `runts` counts runts on ck and ckb in both runs,
+and `lost_edges` counts the edges lost and gained on both, which are also printed apart
+(`lost_edges_ck`, `added_edges_ckb` and so on).
 
 The end-to-end jumps are left out: the line walks them one tap every second period like the
 half-period jump, and 30 periods of walking a way would cost about 2.5 CPU minutes a corner. The
@@ -418,17 +418,16 @@ with code 0 first (schematic, 2026-12-21, the three corners at once):
 ## Crossed corners
 
 `make crossed-corners CROSSED_BENCHES="strobe delay" CROSSED_JOBS=3` (schematic, 2026-12-21, on
-7fdfbf4) ran the strobe testbench at all four crossings and the delay bench at three. Slow and
-cold (ss, 0 C) the delay bench stopped in its tap run: "fine code 3 is not steady: its last two
-edges differ by 1.07 ps at a tap". Its second and first edges had agreed within 0.04 ps at every
-tap, and the third, the read edge, differed at tap 15 on its fall. The fine code changed 100 ps
-after that edge's wck edge, so its fall reached tap 15 more than three periods after the change,
-with an edge of the new code in the chain behind it. We did not trace how that edge moved it. The
-tap run now holds each fine code four
-periods and reads the third (d65c996), so the read edge is a period clear of the change. That
-costs 1.5 ns of tap run (3 667 time points against 3 103) and moved the composed tables of tt, ss
-and ff by up to 0.43 ps, mostly on ckb, whose fine steps at ss and ff were read on edges that the
-change had moved (ckb's largest fine step at ss went from 6.63 to 6.17 ps).
+7fdfbf4) ran the strobe testbench at all four crossings and the delay bench at three. Slow and cold
+(ss, 0 C) the delay bench stopped in its tap run: "fine code 3 is not steady: its last two edges
+differ by 1.07 ps at a tap". Its second and first edges had agreed within 0.04 ps at every tap, and
+the third, the read edge, differed at tap 15 on its fall. The fine code changed 100 ps after that
+edge's wck edge, so its fall reached tap 15 more than three periods after the change, with an edge
+of the new code in the chain behind it. We did not trace how that edge moved it. The tap run now
+holds each fine code four periods and reads the third (d65c996), so the read edge is a period clear
+of the change. That costs 1.5 ns of tap run (3 667 time points against 3 103) and moved the composed
+tables of tt, ss and ff by up to 0.43 ps, mostly on ckb, whose fine steps at ss and ff were read on
+edges that the change had moved (ckb's largest fine step at ss went from 6.63 to 6.17 ps).
 
 | Delay bench at the crossing | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|
@@ -481,8 +480,9 @@ The model bench (runs model):
 | delay code of the bring-up | 40 | 14 | 81 | 29 |
 
 At ss with 0.3 fF the bench runs through and its strobe table steps back nowhere. Its
-switch_overlap_ps is positive there, because late rises later, but a one-tap move, whose low phases
-overlap by the low time less a coarse step, still passes it.
+switch_overlap_ps is positive there, because the late window and the 50 ps least pulse together
+last longer than pick's high time, but a one-tap move, whose low phases overlap by the low time
+less a coarse step, still passes it.
 
 The lane at tt (`signoff sim signoff/julswingslice.toml lane --corner tt --out build/conf/lane_tt`,
 same date and line) carries PRBS7 with no symbol error over its 84 compared symbols, with every
@@ -503,6 +503,7 @@ model within 0.27% of the eye height and 5.1% of its width.
   signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
   the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
-  The final bench should cost about 692 CPU s there (section Run time of the delay bench). A larger step moves the table by about a picosecond, and we found no
-  further hold that the plan can do without, so the 8 minutes are not met.
+  The final bench should cost about 692 CPU s there (section Run time of the delay bench). A larger
+  step moves the table by about a picosecond, and we found no further hold that the plan can do
+  without, so the 8 minutes are not met.
 - The end-to-end jumps are not in the bench, and on line 12 they have not been walked.
