@@ -369,8 +369,10 @@ figures carry that load):
 
 The CPU figures above differ between runs by more than the time points do, because the machine's
 load changed (delayC ran beside a lane and two scratch decks of other work). From the time
-points, the final bench costs about 692 CPU s at ff alone (711.9 CPU s for the bench of 9f5bb66,
-section Open), against the 8 CPU minutes it should take.
+points, the final bench should cost about 692 CPU s at ff on an idle machine (711.9 CPU s for the
+bench of 9f5bb66, section Open), against the 8 CPU minutes it should take. Run once more at ff as
+our only run (`--out build/conf/delayC_ff_alone`), with other work keeping the machine's load at 4
+to 5, it cost 810.0 CPU s and gave the same figures.
 
 ## Strobe testbench
 
@@ -503,7 +505,8 @@ model within 0.27% of the eye height and 5.1% of its width.
   signoff/julswingslice.toml delay --corner ff --out build/runs/delay_ff_alone`, line 12,
   2026-12-21), against the 8 CPU minutes it should take. Its runs sit at the 3 ps step nearly all
   the time (17 353 points for 45.2 ns of move run at ff), so the cost follows the simulated time.
-  The final bench should cost about 692 CPU s there (section Run time of the delay bench). A larger
+  The final bench should cost about 692 CPU s there, and cost 810.0 CPU s at ff as our only run
+  on the loaded machine (section Run time of the delay bench). A larger
   step moves the table by about a picosecond, and we found no further hold that the plan can do
   without, so the 8 minutes are not met.
 - The end-to-end jumps are not in the bench, and on line 12 they have not been walked.
