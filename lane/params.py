@@ -983,26 +983,30 @@ def cursor_sum(samples, dt=PULSE_DT):
 
 
 # STROBE
-# The fine code steps through 0 to 7 at coarse code 0, three strobe periods each, and each is read
-# on its second: the first follows a load that was connected only a few tens of picoseconds
-# earlier, and the third's falling half can meet the next change. Every tap is probed, so one run
-# gives every tap at every fine code.
+# The fine code steps through 0 to 7 at coarse code 0, four strobe periods each, and each is read
+# on its third: at ss with doubled wire loads the slave of the fine code may take two windows to
+# turn the weights over, and the fourth's falling half can meet the next change. Every tap is
+# probed, so one run gives every tap at every fine code.
 #
 # The first level of the tap tree loads the even taps while the coarse code's lowest bit is 0 and
 # the odd ones while it is 1, which moves the later taps by up to 3 ps at ss; the rest of the
-# selection loads the tree, not the chain. So the run ends on code 8 (coarse 1), and odd coarse
-# codes take their taps and the tree's delay from it and the fine shifts from coarse 0. A change of
-# that bit moves every tap at once, so code 7 holds until its read edge has left tap 15, and code 8
-# holds a period more than the fine codes, because the line's Gray register passes a coarse code on
-# a period after it takes it.
-SCHEDULE = tuple(f for f in range(8) for _ in range(3)) + (7,) * 4 + (8,) * 4
-READ = {**{f: 3 * f + 1 for f in range(8)}, 8: len(SCHEDULE) - 1}
+# selection loads the tree, not the chain. So the run starts on code 8 (coarse 1), and odd coarse
+# codes take their taps and the tree's delay from it and the fine shifts from coarse 0. Code 8 is
+# loaded by the divider reset from rest and read on its eighth edge, well after the reset, which
+# must agree with the one before at every tap and through the tree. Code 0 follows, and the line
+# steps its coarse tap down within five periods, so code 0 is read on its seventh edge. The fine
+# code then only rises: a change from fine code 7 to 0 outside reset shortens a low phase by the
+# fine range, which at ss with doubled wire loads the chain can lose.
+SCHEDULE = (8,) * 8 + (0,) * 7 + tuple(f for f in range(1, 8) for _ in range(4))
+READ = {8: 7, 0: 14, **{f: 4 * f + 13 for f in range(1, 8)}}
 CODE_CHANGE = 440e-12           # after the wck edge before the one that the new code is for
 STROBE_PERIOD = 2 * UI
 STROBE_TAIL = 2.0e-9            # run time after the last wck edge, in which its tap 15 falls at ss with doubled wire loads
 STEADY_EDGES = 6                # last edges that give the receiver's steady delay
 STROBE_STEP = 3e-12
 STROBE_TOLERANCE = 0.8e-12      # the run's accuracy at code 127 against 1 ps gear steps
+STROBE_STEADY = 0.5e-12         # largest change from one edge to the next of a code that is read
+STROBE_LEAST_PULSE = 50e-12     # shortest ck pulse after a coarse move, the delay bench's runt limit
 
 
 def wck_edges(count):
@@ -1015,7 +1019,7 @@ def strobe_stop(schedule=SCHEDULE):
 
 
 def strobe_probes():
-    return (["v(ck_rcv)", "v(ck)", "v(ckb)", "v(xdly.pick)", "v(xdly.late)", "v(xdly.recent)"]
+    return (["v(ck_rcv)", "v(ck)", "v(ckb)", "v(xdly.pick)", "v(xdly.late)"]
             + [f"v(xdly.tap{j})" for j in range(16)])
 
 
@@ -1070,9 +1074,11 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
     lines += delay_code_sources(schedule, wck_edges(len(schedule))[:-1] + CODE_CHANGE)
     lines += [
         "",
-        "* RECEIVER AND DELAY LINE",
+        "* RECEIVER AND DELAY LINE, WITH THE DIVIDER RESET FROM THE SEQUENCER",
+        f"vreset reset_src 0 pwl(0 {{vdd}} {deck.RESET_END:.4e} {{vdd}} {deck.RESET_END + deck.DATA_EDGE:.4e} 0)",
+        f"rreset reset_src reset {deck.DATA_SOURCE_OHM}",
         f"xrcv wck_t wck_c ck_rcv {deck.SUPPLY} 0 strobe_receiver",
-        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} ck ckb {deck.SUPPLY} 0 strobe_delay_line",
+        f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} reset ck ckb {deck.SUPPLY} 0 strobe_delay_line",
         "cw_ck_rcv ck_rcv 0 {cwire*cspread}",
         "cw_ck ck 0 {cwire*cspread}",
         "cw_ckb ckb 0 {cwire*cspread}",
@@ -1088,7 +1094,7 @@ def strobe_deck(header, netlist, clock_load, schedule=SCHEDULE, max_step=None):
         "* 0.05 ps a stage), 4 ps within 1.7 ps; gear at 3 ps is 3.7 ps off there.",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {max_step or STROBE_STEP:.3e} {strobe_stop(schedule):.6e} uic",
+        f".tran {max_step or STROBE_STEP:.3e} {np.ceil(strobe_stop(schedule) * 1e15) * 1e-15:.7e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -1149,6 +1155,22 @@ def strobe_edges(w, vdd, edges):
     return wck, table
 
 
+def steady(table, n, through, w, vdd):
+    """Edge n of the run must agree with edge n - 1 within STROBE_STEADY at every tap and through the
+    tree to ck, or the coarse code was read before the line had passed it on."""
+    before = table[n - 1]
+    for j in range(16):
+        for kind in ("rise", "fall"):
+            key = f"tap{j}_{kind}"
+            if key not in before or abs(table[n][key] - before[key] - STROBE_PERIOD) > STROBE_STEADY:
+                raise ParamError(f"code 8 is not steady at tap {j} on strobe edge {n}")
+    tap = before["tap1_rise"]
+    found = w.crossings("v(ck)", vdd / 2, True)
+    later = found[(found > tap) & (found < tap + STROBE_PERIOD)]
+    if len(later) == 0 or abs(later[0] - tap - through[(8, "rise")]) > STROBE_STEADY:
+        raise ParamError(f"code 8 is not steady through the tree on strobe edge {n}")
+
+
 def strobe_table(w, vdd):
     """Delay of ck and ckb from the wck source for all 128 codes, composed from one run.
 
@@ -1176,6 +1198,8 @@ def strobe_table(w, vdd):
             if len(later) == 0:
                 raise ParamError(f"no {out} rising edge after the selected tap for code {code}")
             through[(code, kind)] = float(later[0]) - tap
+        if code == 8:
+            steady(table, n, through, w, vdd)
         lower = w.crossings("v(ck)", 0.2 * vdd, True)
         upper = w.crossings("v(ck)", 0.8 * vdd, True)
         start = row[f"{selected}_rise"]
@@ -1209,26 +1233,25 @@ def strobe_table(w, vdd):
 def switch_overlap(w, vdd, table):
     """Least overlap of the old and new taps' low phases for a clean coarse move.
 
-    The output gate blocks ck from the selected tap's fall until `late` rises; a tap that rose
-    within the `recent` window before that is still let through. So a new tap must not rise
-    earlier than (late rise - recent window) after the old tap falls.
+    The output gate holds ck low from the selected tap's fall until `late` rises and then passes
+    whatever the tree shows. A new tap one step earlier is high by then for a while, and what is
+    left of its pulse must last STROBE_LEAST_PULSE, so the two low phases must overlap by the late
+    window and that pulse less the high time.
     """
     half = vdd / 2
     late_rise = w.crossings("v(xdly.late)", half, True)
-    recent_fall = w.crossings("v(xdly.recent)", half, False)
     pick_rise = w.crossings("v(xdly.pick)", half, True)
     pick_fall = w.crossings("v(xdly.pick)", half, False)
     windows = []
     for code, n in READ.items():
-        fall = next((t for t in pick_fall if t > table[n]["rcv_rise"]), None)
         rise = next((t for t in pick_rise if t > table[n]["rcv_rise"] - 5e-12), None)
-        if fall is None or rise is None:
-            raise ParamError(f"no pick edges for code {code}")
+        fall = next((t for t in pick_fall if rise is not None and t > rise), None)
+        if fall is None or fall - rise > STROBE_PERIOD:
+            raise ParamError(f"no pick pulse for code {code}")
         late = next((t for t in late_rise if t > fall), None)
-        recent = next((t for t in recent_fall if t > rise), None)
-        if late is None or recent is None or late - fall > STROBE_PERIOD or recent - rise > STROBE_PERIOD:
-            raise ParamError(f"no late or recent edge for code {code}")
-        windows.append((late - fall) - (recent - rise))
+        if late is None or late - fall > STROBE_PERIOD:
+            raise ParamError(f"no late edge for code {code}")
+        windows.append((late - fall) + STROBE_LEAST_PULSE - (fall - rise))
     return max(windows)
 
 
