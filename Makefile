@@ -62,10 +62,12 @@ clean:
 WIRE_LOADS := build/wire_loads
 SIGNOFF_RUN := build/signoff/julswingslice
 WIRE_LOADS_LOW = $(if $(wildcard $(SIGNOFF_RUN)/spec/lane),$(SIGNOFF_RUN),$(WIRE_LOADS)/cwire_0.15)
+WIRE_LOADS_LOW_RUN = $(if $(wildcard $(SIGNOFF_RUN)/spec/lane),the sign-off run of make check in \`$(SIGNOFF_RUN)\`,signoff sim in \`$(WIRE_LOADS)/cwire_0.15\`)
 wire-loads: venv sim
 	$(if $(wildcard $(SIGNOFF_RUN)/spec/lane),,-signoff sim $(CONFIG) model lane --corner tt,ss,ff --out $(WIRE_LOADS)/cwire_0.15)
 	-signoff sim $(CONFIG) model lane --corner tt,ss,ff --at cwire=0.3e-15 --out $(WIRE_LOADS)/cwire_0.3
-	$(PYTHON) tools/wire_load_table.py $(WIRE_LOADS_LOW) $(WIRE_LOADS)/cwire_0.3 doc/wire_loads.md
+	$(PYTHON) tools/wire_load_table.py $(WIRE_LOADS_LOW) $(WIRE_LOADS)/cwire_0.3 doc/wire_loads.md \
+	  --low-run "$(WIRE_LOADS_LOW_RUN)" --high-run "signoff sim in \`$(WIRE_LOADS)/cwire_0.3\`"
 
 # every block bench at every corner, for the design targets of the block benches (not run by signoff run);
 # the corners of one bench run in turn because each run of a bench empties that bench's folder

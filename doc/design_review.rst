@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. The first table holds the nine findings of that review. A second reading of the plan gave five more cases, in the second table, and the review of the post-cursor tap gave two more, in the third. Each row names the run or test that covers it, or the pending row that stays open until it does. Bench figures are from ``signoff sim signoff/julswingslice.toml BENCH --corner CORNER`` on the schematic, gathered by ``make blocks`` in ``doc/blocks.md``. ``signoff run`` runs only the benches that rows of the specification use, so the block benches' design targets are recorded there and not held in CI. The logic bench cases are named as ``benches/logic/logic.py`` prints them (``case_NAME``); they come from ``signoff sim signoff/julswingslice.toml logic`` on the RTL around the model with synthetic parameters, and every case passed in that run.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. The first table holds the nine findings of that review. A second reading of the plan gave five more cases, in the second table, and the review of the post-cursor tap gave two more, in the third. A review of the slice as built gave findings 12 to 20, and a reading of the plan's changes after it findings 21 to 25, in the last two tables. Each row names the run or test that covers it, or the pending row that stays open until it does. Bench figures are from ``signoff sim signoff/julswingslice.toml BENCH --corner CORNER`` on the schematic, gathered by ``make blocks`` in ``doc/blocks.md``. ``signoff run`` runs only the benches that rows of the specification use, so the block benches' design targets are recorded there and not held in CI. The logic bench cases are named as ``benches/logic/logic.py`` prints them (``case_NAME``); they come from ``signoff sim signoff/julswingslice.toml logic`` on the RTL around the model with synthetic parameters, and every case passed in that run.
 
 Findings of the plan review
 ---------------------------
@@ -34,12 +34,12 @@ Findings of the plan review
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
      - Taps switch only while both are low, ``clock_divider`` has a reset, and the sequencer resets divider, ``rx_gearbox`` and FIFO after each delay change (see cases R1 and R3).
-     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner (one-tap moves both ways at every fine code, every coarse boundary crossed both ways, 0 to 127 and back) and prints ``runts`` and ``lost_edges``. It also writes four codes shortly before pick falls, where a binary code could be taken by some bits a cycle after the others. The logic therefore sends the coarse code in Gray code, and the line takes it into a register of its own and decodes it a period before its code register takes it. No move loses an edge at any corner, and the only runts are those of the jumps that the sequencer never makes, 127 to 0 and 0 to 127 at tt (``delay`` bench, 2026-12-21, schematic; see the note Strobe delay line: slow corner).
+     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner, on ck and ckb: a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 at four phases of the strobe (the half-period jump of case R1 among them), late writes and a jump to code 127. The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it (finding 14). No move gives a runt, loses an edge or adds one at any corner ({CI_RUN}, schematic).
    * - 5
      - 200 ps of delay range sees no eye period when the scan starts inside a wide eye.
      - medium
      - max(1 + W, 2 - W) UI of range, 250 ps at ff, 16 coarse taps of 8 loads.
-     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 260 ps at ff. The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench holds the rows from the steady delay of all 128 codes: ``range_ps`` is 400 ps at tt, 656 ps at ss and 256 ps at ff, the largest step 4.3, 6.6 and 3.3 ps, and no step goes back.
+     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 401.8, 657.2 and 257.6 ps at tt, ss and ff (``signoff sim`` of the strobe bench, 2026-12-21, schematic). The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench holds the rows from the steady delay of all 128 codes on ck and ckb: ``range_ps`` is {RANGE}, the largest step of ck or ckb {STEP}, and no step goes back ({CI_RUN}, schematic).
    * - 6
      - At 0.665 V with 4.8% echo and 2% FEXT, no code clears 72 mV, and the ladder stopped inside the code-8 eyes.
      - high
@@ -77,7 +77,7 @@ Cases of the second reading
      - At ff a jump from tap 15 to tap 7 spans half a strobe period, the two taps are never both low, and the line stays on the old tap while the logic believes it is centred.
      - high
      - Every delay move is one coarse tap at a time, including restarts and the final load (``doc/logic.md``).
-     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The ``delay`` bench jumps from code 120 to 56 and back twice on the transistor line at every corner. At ff, where the two taps are never both low, each jump leaves ck low for 45 to 49 ps, under the 50 ps runt threshold, and loses no edge.
+     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The ``delay`` bench jumps from code 120 to 56, half a strobe period at ff, on the transistor line at every corner; the line walks the jump one coarse tap every second strobe period, and neither ck nor ckb gives a runt or loses an edge ({CI_RUN}, schematic). Before the line stepped its own tap, each such jump at ff left ck low for 45 to 49 ps.
    * - R2
      - After the final delay load the receive path has no symbol alignment for user data, so every demapped word can be wrong while PRBS passes.
      - high
@@ -121,3 +121,103 @@ Review of the post-cursor tap
      - low
      - The energy budget carries 0.08 pJ/bit for the tap.
      - The energy bench at full swing with the default tap (code 8, tap 3) reads 0.333 pJ/bit at tt (the sign-off run of ``.ci/run`` on 2026-12-20), against 0.273 pJ/bit at tap 0 on 2026-12-19.
+
+Review of the built slice at the corners
+----------------------------------------
+
+The slice was reviewed as built, at transistor level, from its netlists, benches, measurements, logic and the logs of a clean sign-off run. The transmit side showed no serious fault. Findings 16 to 18 concern the logic's path through the kit's stock flow, which is not built yet; they stay open with the ``flow`` rows in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The strobe step row read ck alone. At ss the ckb table stepped 8.39 to 8.69 ps at four coarse boundaries while the row read 6.53 ps, and ckb clocks half of the slicers.
+     - high
+     - The ``delay`` bench's ``max_step_ps`` and ``nonmonotonic_steps`` are the worse of ck and ckb, and the line's fine stage was mended so that ckb's fine range matches ck's (see the note Strobe delay line: coarse stepping inside the line).
+     - ``delay.max_step_ps`` over ck and ckb: {STEP_TT}, {STEP_SS} and {STEP_FF} ps at tt, ss and ff, with no step back ({DELAY_RUN}, schematic).
+   * - 13
+     - Residual slicer offset 8.59 mV against 8 mV: the binary trim's carry steps reached 9.9 mV with unit mismatch, the search kept the first code past the crossing, and the calibration path sat about 2.5 mV from the data path.
+     - high
+     - A sign, a coarse bank of 13 and a fine bank of 8 equal units, each with its own switch and drain node, searched coarse then fine; the logic decodes the trim register into 22 registered unit lines a slicer.
+     - ``offset.residual_mv`` {RESID} over 64 slicers of 16 seeds at tt ({CI_RUN}, schematic). The planted fault ``slicer_trim_weight`` draws the first fine unit of the upper slicer at a coarse unit's three fins and fails the row ({FAULT}).
+   * - 14
+     - Far delay jumps gave runts through a phase race between the new tap's rise and the old tap's fall, at any corner, and the half-period jump at ff left a 53.6 ps low pulse.
+     - high
+     - The line steps its own coarse tap one tap every second strobe period toward the written code through a Gray up/down register, and a ``reset`` input from the divider reset loads the written code and sets the phase of its stepping.
+     - ``delay.runts``, ``delay.lost_edges`` and ``delay.added_edges`` are 0 on ck and ckb at tt, ss and ff over one-tap moves both ways, every coarse boundary both ways, far jumps 120 to 56 and 120 to 88 and back at four phases of the strobe, late writes, a jump to code 127 and a start from rest ({DELAY_RUN}, schematic). ``strobe_delay_runts`` has no pending entry.
+   * - 15
+     - With doubled wire loads at ss the delay table stepped back by 2.1 ps at every second coarse boundary, so the wire-load rerun had no figures at ss.
+     - medium
+     - The odd coarse codes' late read was mended at its cause (the block window is cleared on late alone), and the fine range lies between the coarse step less 6 ps and the coarse step.
+     - ``make wire-loads`` at all three corners, ``doc/wire_loads.md`` ({WIRE_RUN}).
+   * - 16
+     - The receive word clock is divided from ``ck2_i`` inside the logic and also feeds logic, so the flow's clock-tree step crashed, and ``zq_clk`` is assigned from the word clock inside the logic, so the word clock got no tree.
+     - high
+     - Every clock enters the logic as a port, the FIFO's write side runs on ``ck2_i`` with an enable, and the ZQ comparator's clock comes from the slice side.
+     - Open: the ``flow`` bench's rows, in ``signoff/pending`` until the flow script is built.
+   * - 17
+     - The PRBS checker's slip search is 16 compare-selects in series in one 2 ns cycle.
+     - high
+     - A tree of pairwise minima, the lower slip winning ties, with a pipeline stage.
+     - Open: the ``flow`` bench's setup row, and the logic bench's cases unchanged.
+   * - 18
+     - The word-clock to 2 GHz handover in ``tx_gearbox`` relies on unbalanced trees, and a ``d_dn`` output misses the serialiser's latch by 3.3 ps.
+     - high
+     - The word is taken on the second ck0 edge, and the SDC holds both interface budgets.
+     - Open: the ``flow`` bench's setup and hold rows.
+   * - 19
+     - The pending list left out the datasheet, the power budget block by block and the circuit fault that must move a row of the model, so the open verdict understated what was open.
+     - medium
+     - Each is listed until built.
+     - ``signoff/pending`` lists ``datasheet``, ``budget-power`` and ``fault-model-row``, printed by CI.
+   * - 20
+     - Three row figures could not fail: ``symbols_compared`` was the window's length, and ``impedance.points`` counted what was configured.
+     - medium
+     - Each counts what was measured.
+     - ``tests/test_lane_measure.py`` (a short stream and a missing decision lower ``symbols_compared``), ``tests/test_zq.py`` (an unmeasured point lowers ``impedance.points``) and ``tests/test_offset.py`` (a trim that ends at its range's end is not counted in ``slicers_trimmed``).
+
+Review of the plan changes after the corners
+--------------------------------------------
+
+The changed plan (slicer trim, the line's own stepping, the logic's clocks, energy, and the mismatch and delay benches) was read against the requirements. Five serious faults were found and are fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The residual was budgeted as half a step, but a noiseless slicer gives counts of 0 or 128 on both sides of the crossing, so the search keeps the first code past it: 1.5 x 4 + 2.5 = 8.5 mV at a 4 mV unit. A 31-unit bank of 4 mV at ss also reaches only about 55 mV at ff.
+     - high
+     - A whole step is budgeted, with units of at most 3.3 mV and a range of 90 mV at every corner.
+     - ``slicer_offset`` ({RESID}), and the slicer bench at every corner (``signoff sim`` of the slicer bench, 2026-12-21, schematic): the range reaches +121.3 to +127.0 and -91.4 to -98.6 mV on the upper slicer and +92.8 to +117.2 and -122.7 to -133.8 mV on the lower one, and the largest fine unit is 3.13, 3.32 and 3.32 mV at tt, ss and ff (upper at ff, lower at ss), 0.02 mV over the 3.3 mV target after three recorded attempts (the note Slicers: trim range below 90 mV).
+   * - 22
+     - The product's 8 settle and 16 count words on transistor slicers with the transistor ladder cost about 30 CPU minutes a seed.
+     - high
+     - One-period words and the ladder's Thevenin equivalent, checked against the transistor ladder in the bench; the product's words around the model in the logic bench; one seed at the product's words as a make target.
+     - The offset bench's CPU ({OFFSET_CPU}) and its check of the Thevenin ladder against the transistor ladder ({LADDER}), the logic bench's case ``trim_mismatch``, and ``make offset-product-words`` (seed 8: 3.47 mV on the slicers before their present sizes, recorded in the note Offset bench: the search between Icarus and the transistor slicers).
+   * - 23
+     - A fine range that overlaps the coarse step reverses every boundary, and no change of the fine range fixed both the +13.7 and -2.1 ps steps at ss with doubled loads.
+     - high
+     - The fine range lies between the coarse step less 6 ps and the coarse step, and the odd-code error was mended at its cause.
+     - The ``delay`` bench at every corner ({DELAY_RUN}) and ``make wire-loads`` at ss ({WIRE_RUN}).
+   * - 24
+     - The line's stepping register had no reset, so a deck from rest could walk 15 taps while the lane already compares, and the phase of its stepping was unset.
+     - high
+     - A ``reset`` input, driven by the divider reset, loads the written coarse code and sets the phase.
+     - The lane's 84 symbols at every corner ({LANE_RUN}) and the ``delay`` bench's start from rest.
+   * - 25
+     - A setup multicycle of 2 alone moves the hold check to the next ck0 edge, 500 ps of hold to repair at ff.
+     - high
+     - Multicycle 2 for setup and 1 for hold.
+     - Open: the ``flow`` bench's hold row.

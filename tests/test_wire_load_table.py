@@ -48,3 +48,12 @@ def test_garbled_figure_fails(tmp_path):
 def test_no_runs_at_all_fails(tmp_path, capsys):
     assert table.main([str(tmp_path), str(tmp_path), str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+def test_runs_are_named_as_given_or_by_folder(tmp_path):
+    write_runs(tmp_path)
+    out = tmp_path / "table.md"
+    assert table.main([str(tmp_path / "0.15"), str(tmp_path / "0.3"), str(out), "--low-run", "the sign-off run"]) == 0
+    text = out.read_text()
+    assert "runs at 0.15 fF:\nthe sign-off run; at 0.3 fF: `" in text
+    assert str(tmp_path / "0.15") not in text
