@@ -234,9 +234,11 @@ def load_deck(header, netlist, vdd, scale=1.0):
         lines.append(f"cw_{net} {net} 0 {{cwire*cspread}}")
     lines += [
         "",
-        "* As in the slicer decks: a shunt for the floating trim nodes, source stepping, and a starting",
-        "* state for each SR latch, whose hold state has no unique operating point.",
-        ".options klu rshunt=1e9 noopiter gminsteps=0",
+        "* As in the slicer decks: a shunt for the floating trim nodes and a starting state for each SR",
+        "* latch, whose hold state has no unique operating point. Gmin stepping comes before source",
+        "* stepping here, because source stepping alone found no operating point at ff with the four",
+        "* slicers' 40-fin tails and the divider in one deck.",
+        ".options klu rshunt=1e9 noopiter",
         ".save i(vck) i(vckb) i(vin)",
         f".tran {1e-12 * scale:.3e} {LOAD_STOP:.4e}",
         ".control",
