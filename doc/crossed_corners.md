@@ -72,24 +72,63 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| dcd_ps | ps | at most 3 | 1.692 | 1.894 | 0.09 | 1.608 |
-| skew_ps | ps | at most 3 | 2.262 | 1.28 | 1.12 | 2.056 |
-| delay_code0_ps | ps |  | 211.3 | 134.7 | 123.7 | 191.8 |
-| delay_code64_ps | ps |  | 519 | 296.1 | 290.9 | 439.6 |
-| delay_code127_ps | ps |  | 822.7 | 455.6 | 456.3 | 684.3 |
-| coarse_step_ps | ps |  | 39.09 | 20.95 | 21.6 | 31.76 |
-| fine_step_ps | ps | at most 6 at ss | 5.783 | 2.688 | 2.965 | 4.346 |
-| boundary_step_ps | ps | at most 8 | 6.314 | 4.209 | 3.884 | 5.702 |
-| range_ps | ps | at least 250 at ff | 611.3 | 320.9 | 332.6 | 492.5 |
-| max_step_ps | ps | at most 8 | 6.314 | 4.209 | 3.884 | 5.702 |
+| dcd_ps | ps | at most 3 | 1.026 | 1.264 | 0.582 | 0.883 |
+| skew_ps | ps | at most 3 | 2.271 | 1.28 | 1.12 | 2.08 |
+| delay_code0_ps | ps |  | 207.5 | 132 | 121.2 | 188.4 |
+| delay_code64_ps | ps |  | 515.9 | 293.7 | 288.9 | 436.5 |
+| delay_code127_ps | ps |  | 820.4 | 454.7 | 455.4 | 682.5 |
+| coarse_step_ps | ps |  | 39.18 | 21.05 | 21.71 | 31.87 |
+| fine_step_ps | ps | at most 6 at ss | 5.888 | 2.831 | 3.158 | 4.488 |
+| boundary_step_ps | ps | at most 8 | 5.97 | 3.53 | 3.39 | 5.15 |
+| range_ps | ps | at least 250 at ff | 612.9 | 322.8 | 334.2 | 494.1 |
+| max_step_ps | ps | at most 8 | 5.97 | 3.53 | 3.39 | 5.15 |
 | nonmonotonic_steps |  | 0 | 0 | 0 | 0 | 0 |
+
+## delay
+
+| Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
+|---|---|---|---|---|---|---|
+| range_ps | ps | at least 125, 250 at ff | 601.9 | 320.9 | 332.2 | 484.6 |
+| max_step_ps | ps | at most 8, 6 at ss | 6.072 | 3.593 | 3.462 | 5.152 |
+| nonmonotonic_steps |  | 0 | 0 | 0 | 0 | 0 |
+| ck_fine_step_max_ps | ps |  | 5.93 | 2.965 | 3.218 | 4.71 |
+| ck_boundary_step_max_ps | ps |  | 6.072 | 3.593 | 3.462 | 5.152 |
+| ck_boundary_step_min_ps | ps | above 0 | 3.988 | 1.312 | 1.458 | 2.608 |
+| ck_fine_range_min_ps | ps |  | 33.23 | 17.38 | 18.25 | 26.72 |
+| ckb_fine_step_max_ps | ps |  | 5.818 | 2.868 | 3.192 | 4.448 |
+| ckb_boundary_step_max_ps | ps |  | 4.718 | 3.332 | 3.079 | 3.769 |
+| ckb_boundary_step_min_ps | ps | above 0 | 2.868 | 1.588 | 1.651 | 2.273 |
+| ckb_fine_range_min_ps | ps |  | 33.96 | 17.65 | 18.44 | 27.3 |
+| code0_ps | ps |  | 281.4 | 174.5 | 162.7 | 244.5 |
+| code127_ps | ps |  | 894.5 | 498.1 | 497.8 | 739 |
+| ckb_skew_ps | ps | at most 3 | 2.581 | 1.414 | 1.022 | 2.212 |
+| composed_error_ps | ps |  | 0.0769 | 0.1552 | 0.08486 | 0.05539 |
+| tree_spread_ps | ps |  | 1.729 | 1.473 | 1.153 | 2.039 |
+| unsettled_reads |  | 0 | 0 | 0 | 0 | 0 |
+| moves |  |  | 58 | 58 | 58 | 58 |
+| runts |  | 0 | 0 | 0 | 0 | 0 |
+| lost_edges |  | 0 | 0 | 0 | 0 | 0 |
+| added_edges |  | 0 | 0 | 0 | 0 | 0 |
+| late_lead_min_ps | ps |  | 4.064 | 3.467 | 3.185 | 2.896 |
+| late_lead_max_ps | ps |  | 12.94 | 8.337 | 8.111 | 9.324 |
+| far_lead_min_ps | ps |  | 21.26 | 22.12 | 21.7 | 19.32 |
+| far_lead_max_ps | ps |  | 395.7 | 396.2 | 395.9 | 394.3 |
+| cpu_s | s |  | 785.4 | 710.5 | 697.8 | 659 |
 
 ## receive
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| latch_to_demux_min_ps | ps | at least 50 | 89.15 | 101 | 105.2 | 91.08 |
+| latch_to_demux_min_ps | ps | at least 50 | 81.03 | 93.68 | 99.81 | 80.94 |
+| slicer_ps | ps |  | 40.54 | 28.59 | 24.27 | 39.1 |
+| slicer_max_ps | ps | about 60 at ss | 50.9 | 37.52 | 31.61 | 50.32 |
+| latch_set_max_ps | ps |  | 17.29 | 11.97 | 10.58 | 16.66 |
+| latch_reset_max_ps | ps |  | 9.018 | 6.215 | 5.609 | 8.655 |
+| latch_edge_earliest_ps | ps |  | -37.47 | -48.83 | -50.83 | -39.67 |
+| latch_edge_latest_ps | ps |  | 97.85 | 91.27 | 90.41 | 96.06 |
+| demux_ck_to_q_max_ps | ps |  | 42.77 | 23.42 | 23.95 | 35.5 |
 | demux_errors |  | 0 | 0 | 0 | 0 | 0 |
+| demux_bits_checked |  |  | 76 | 76 | 76 | 76 |
 | divider_phase_ps | ps | 125 | 123.5 | 123.7 | 124.1 | 123.2 |
 | reset_ok |  | 1 | 1 | 1 | 1 | 1 |
 
@@ -97,15 +136,19 @@ A run that failed says so, and a bench not run at a crossing says "not run".
 
 | Figure | Unit | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
-| upper_offset_mv | mV |  | 0.06104 | 0.1831 | 0.06104 | 0.06104 |
-| lower_offset_mv | mV |  | 0.06104 | -0.06104 | -0.06104 | 0.06104 |
-| upper_trim_step1_pos_mv | mV | at most 4 | 1.343 | 1.831 | 1.709 | 1.831 |
-| lower_trim_step1_pos_mv | mV | at most 4 | 2.441 | 3.54 | 2.93 | 3.662 |
-| upper_trim_range_pos_mv | mV | at least 90 | 62.87 | 72.88 | 70.31 | 74.22 |
-| lower_trim_range_neg_mv | mV | at most -90 | -57.5 | -83.74 | -71.17 | -84.35 |
-| upper_resolve_ps | ps | about 60 at ss | 42.59 | 28.02 | 25.17 | 39.25 |
-| lower_resolve_ps | ps | about 60 at ss | 56.51 | 38.62 | 33.9 | 53.67 |
-| kickback_mv | mV | at most 2 | 0.3409 | 0.7643 | 0.5605 | 0.5728 |
+| upper_offset_mv | mV |  | 0.09766 | 0.293 | 0.09766 | 0.09766 |
+| lower_offset_mv | mV |  | 0.09766 | -0.293 | -0.293 | -0.09766 |
+| upper_fine_step_max_mv | mV | at most 3.3 | 2.734 | 3.32 | 3.125 | 3.516 |
+| lower_fine_step_max_mv | mV | at most 3.3 | 2.344 | 2.93 | 2.734 | 3.125 |
+| upper_fine_cover |  | at least 1.33 | 1.607 | 1.739 | 1.632 | 1.722 |
+| lower_fine_cover |  | at least 1.33 | 1.483 | 1.39 | 1.429 | 1.413 |
+| upper_trim_range_pos_mv | mV | at least 90 | 108.2 | 125.2 | 127.3 | 128.3 |
+| upper_trim_range_neg_mv | mV | at most -90 | -79.3 | -95.9 | -94.14 | -97.85 |
+| lower_trim_range_pos_mv | mV | at least 90 | 83.98 | 108.6 | 96.09 | 111.7 |
+| lower_trim_range_neg_mv | mV | at most -90 | -99.41 | -142.6 | -129.9 | -135.4 |
+| upper_resolve_ps | ps | about 60 at ss | 37.52 | 23.73 | 21.58 | 34.04 |
+| lower_resolve_ps | ps | about 60 at ss | 59 | 40.38 | 35.4 | 56.12 |
+| kickback_mv | mV | at most 2 | 0.4635 | 1.041 | 0.766 | 0.7782 |
 | upper_cal_ok |  | 1 | 1 | 1 | 1 | 1 |
 | lower_cal_ok |  | 1 | 1 | 1 | 1 | 1 |
 
