@@ -29,22 +29,22 @@ Findings of the plan review
      - Quantisation and model error eat the 20% selection guard.
      - high
      - Count one ladder code fewer than seen open, use the ladder step at the lowest supply, and hold the model to 10%.
-     -      - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner: 0.46% and 6.4% at tt, 0.21% and 3.8% at ss, 2.70% and 7.6% at ff, inside the 10% target (the sign-off run of ``.ci/run`` on 2026-12-20, schematic, selected code 5 at tap 3).
+     -      - The logic bench's case ``selection_boundary``: a synthetic eye of exactly 35 ladder steps at the rule's step is selected, one of 34 steps is not and the next code is taken. The planted fault ``sequencer_selection_row`` (the row without the 20%) fails this case, the normal one and ``inner_thresholds``. The lane prints ``model_height_error_pct`` and ``model_width_error_pct`` at every corner: 0.34% and 9.2% at tt, 0.29% and 6.7% at ss, 3.31% and 9.0% at ff, inside the 10% target (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic, selected code 5 at tap 3).
    * - 4
      - A delay code jump gives a runt or swallows an edge, and the receive FIFO slips by 1/8 word.
      - high
      - Taps switch only while both are low, ``clock_divider`` has a reset, and the sequencer resets divider, ``rx_gearbox`` and FIFO after each delay change (see cases R1 and R3).
-     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner, on ck and ckb: a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 at four phases of the strobe (the half-period jump of case R1 among them), late writes and a jump to code 127. The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it (finding 14). No move gives a runt, loses an edge or adds one at any corner ({CI_RUN}, schematic).
+     - Circuit part: the delay line retimes its code on its own output (``strobe`` bench) and the receive bench checks the divider reset (``receive.reset_ok``). Logic part: the logic bench's case ``slip_on_delay``, where the model's divider swallows a ck pulse after every delay change. The slipped edge falls while the sequencer holds the divider in reset, and bring-up loads the same codes as without the slip. The ``delay`` bench runs the moves on the transistor line at every corner, on ck and ckb: a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 at four phases of the strobe (the half-period jump of case R1 among them), late writes and a jump to code 127. The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it (finding 14). No move gives a runt, loses an edge or adds one at any corner (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic).
    * - 5
      - 200 ps of delay range sees no eye period when the scan starts inside a wide eye.
      - medium
      - max(1 + W, 2 - W) UI of range, 250 ps at ff, 16 coarse taps of 8 loads.
-     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 401.8, 657.2 and 257.6 ps at tt, ss and ff (``signoff sim`` of the strobe bench, 2026-12-21, schematic). The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench holds the rows from the steady delay of all 128 codes on ck and ckb: ``range_ps`` is {RANGE}, the largest step of ck or ckb {STEP}, and no step goes back ({CI_RUN}, schematic).
+     - The ``strobe`` bench prints ``range_ps`` at every corner (``doc/blocks.md``): 401.8, 657.2 and 257.6 ps at tt, ss and ff (``signoff sim`` of the strobe bench, 2026-12-21, schematic). The logic bench's case ``start_inside_eye`` starts the delay sweep inside a 0.91 UI and a 0.55 UI eye and finds both centres. The ``delay`` bench holds the rows from the steady delay of all 128 codes on ck and ckb: ``range_ps`` is 397.6, 643.9 and 256.9 ps at tt, ss and ff, the largest step of ck or ckb 3.93, 6.49 and 2.63 ps, and no step goes back (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic).
    * - 6
      - At 0.665 V with 4.8% echo and 2% FEXT, no code clears 72 mV, and the ladder stopped inside the code-8 eyes.
      - high
      - FEXT at most 1% per aggressor with the spacing stated, source within 2.5%, ladders of 0.1 to 0.5 and 0.5 to 0.9 VDD, slicer ranges to match.
-     -      - Channel bench ``fext_a1_pct``, ``fext_a2_pct`` (0.79% at worst, ff) and ``echo_pct``, the ladder bench's end points (``doc/blocks.md``), and the lane's eye heights at every corner. At ss the lane's smaller eye at the slicer is 115.1 mV and 0.632 UI at the selected code 5 with tap 3 (the sign-off run of ``.ci/run`` on 2026-12-20).
+     -      - Channel bench ``fext_a1_pct``, ``fext_a2_pct`` (0.79% at worst, ff) and ``echo_pct``, the ladder bench's end points (``doc/blocks.md``), and the lane's eye heights at every corner. At ss the lane's smaller eye at the slicer is 114.3 mV and 0.600 UI at the selected code 5 with tap 3 (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21).
    * - 7
      - Demuxes clocked from one divider output sample inside their latch's transition.
      - high
@@ -54,12 +54,12 @@ Findings of the plan review
      - Nothing holds the model's sampling point to the transistors'.
      - medium
      - The model takes each slicer's sampling instant from a block bench, and the lane prints the eye centre against the codes it used.
-     -      - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner. In the sign-off run of ``.ci/run`` on 2026-12-20 the strobe sat -0.081 UI (tt), -0.080 UI (ss) and -0.061 UI (ff) from the transistor eye's centre and the thresholds within 8 mV of the eye centres, with no symbol error in 84 at any corner.
+     -      - The model bench measures each slicer's sampling instant and aperture at the corner (``model.upper_sample_ps``, ``model.lower_sample_ps``), and the lane runs on the delay and ladder codes that the logic found on that model and prints ``strobe_offset_ui``, ``upper_centre_error_mv`` and ``lower_centre_error_mv`` at every corner. In the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21 the strobe sat -0.126 UI (tt), -0.134 UI (ss) and -0.086 UI (ff) from the transistor eye's centre, outside the 0.1 UI design target at tt and ss, and the thresholds within 7.8 mV of the eye centres, with no symbol error in 84 at any corner.
    * - 9
      - A 120 CPU-minute CI exceeds 60 minutes on two cores.
      - medium
      - A 50 CPU-minute ceiling counting the faults' reruns.
-     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. In the run of 2026-12-20 the sign-off run took 167.4 CPU minutes, and the whole of CI 37.6 minutes on 8 cores. The lanes take about 20 CPU minutes a corner, the delay bench 17 to 18 and the offset bench 17.6 with as much again for its fault. The ceiling is not met.
+     - ``make check`` prints the CPU minutes of the whole sign-off run, recorded in the README. In the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21 the sign-off run took 179.6 CPU minutes, and the whole of CI 37.5 minutes on 8 cores. The lane and mirror decks take 20 to 23 CPU minutes a corner and the block measurements 7 to 10, the delay bench 12 to 13 and the offset bench 18.5 with as much again for its fault (``doc/notes/ci-run-time.md``). The ceiling is not met.
 
 Cases of the second reading
 ---------------------------
@@ -77,7 +77,7 @@ Cases of the second reading
      - At ff a jump from tap 15 to tap 7 spans half a strobe period, the two taps are never both low, and the line stays on the old tap while the logic believes it is centred.
      - high
      - Every delay move is one coarse tap at a time, including restarts and the final load (``doc/logic.md``).
-     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The ``delay`` bench jumps from code 120 to 56, half a strobe period at ff, on the transistor line at every corner; the line walks the jump one coarse tap every second strobe period, and neither ck nor ckb gives a runt or loses an edge ({CI_RUN}, schematic). Before the line stepped its own tap, each such jump at ff left ck low for 45 to 49 ps.
+     - The logic bench's case ``delay_one_tap``: the synthetic delay table puts the centred code half a strobe period from where the sweep leaves the line, the model refuses a coarse move whose taps are never both low, every move is one coarse tap (bench monitor), and the line ends on the loaded code. The ``delay`` bench jumps from code 120 to 56, half a strobe period at ff, on the transistor line at every corner; the line walks the jump one coarse tap every second strobe period, and neither ck nor ckb gives a runt or loses an edge (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic). Before the line stepped its own tap, each such jump at ff left ck low for 45 to 49 ps.
    * - R2
      - After the final delay load the receive path has no symbol alignment for user data, so every demapped word can be wrong while PRBS passes.
      - high
@@ -115,12 +115,12 @@ Review of the post-cursor tap
      - With t = 2 the linear estimate at ss is 0.65 UI wide. Less the 0.22 UI that the first lane's transistors lost and one delay code counted short, 0.43 UI is left against the 0.48 UI of the selection rule, so no code clears and done is never asserted.
      - high
      - Width is budgeted at ss beside height and the default tap is 3. When no code clears at the default tap, the sequencer scans codes 6 to 8 again at t = 2 before it reports, and it still loads code 8 with its centred settings so the link can be run.
-     -      - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols with the tap (``linear_eye_height_mv``, ``eye_width_loss_ui``). With the static serialiser (``model.tx_serialiser_spread_ps`` 0.20 to 0.30 ps, against 15.7 and 24.6 ps before) and the tap, the bring-up selects tap 3 on its first pass at every corner (code 5 at tt and ss, code 6 at ff), and at ss the lane reads 115.1 mV and 0.640 UI against the estimate's 114.7 mV and 0.672 UI (the sign-off run of ``.ci/run`` on commit 586346f, 2026-12-21). The driver bench prints the transmitter's skews at every corner: main to tap within 0.8 ps, half A to half B within 2.5 ps, segment to segment 1.9 to 2.8 ps against the 3 ps target (``signoff sim`` of the driver bench, 2026-12-20 and 21, ``doc/notes/predriver-segment-delay.md``).
+     -      - The logic bench's case ``second_pass``: a synthetic channel where no code clears at t = 3 and code 6 clears at t = 2, done in 322 us. The lane prints its eye against the linear estimate of the same symbols with the tap (``linear_eye_height_mv``, ``eye_width_loss_ui``). With the static serialiser (``model.tx_serialiser_spread_ps`` 0.20 to 0.30 ps, against 15.7 and 24.6 ps before) and the tap, the bring-up selects code 5 at tap 3 on its first pass at every corner, and at ss the lane reads 114.3 mV and 0.600 UI against the estimate's 114.7 mV and 0.664 UI (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21). The driver bench prints the transmitter's skews at every corner: main to tap within 0.8 ps, half A to half B within 2.5 ps, segment to segment 1.9 to 2.8 ps against the 3 ps target (``signoff sim`` of the driver bench, 2026-12-20 and 21, ``doc/notes/predriver-segment-delay.md``).
    * - 11
      - At code 7 with t = 2 the mean product of legs pulled up and down rises from 94 to 126, which adds 0.65 mW of leg current.
      - low
      - The energy budget carries 0.08 pJ/bit for the tap.
-     - The energy bench at full swing with the default tap (code 8, tap 3) reads 0.333 pJ/bit at tt (the sign-off run of ``.ci/run`` on 2026-12-20), against 0.273 pJ/bit at tap 0 on 2026-12-19.
+     - The energy bench at full swing with the default tap (code 8, tap 3) reads 0.337 pJ/bit at tt (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21), against 0.273 pJ/bit at tap 0 on 2026-12-19.
 
 Review of the built slice at the corners
 ----------------------------------------
@@ -140,22 +140,22 @@ The slice was reviewed as built, at transistor level, from its netlists, benches
      - The strobe step row read ck alone. At ss the ckb table stepped 8.39 to 8.69 ps at four coarse boundaries while the row read 6.53 ps, and ckb clocks half of the slicers.
      - high
      - The ``delay`` bench's ``max_step_ps`` and ``nonmonotonic_steps`` are the worse of ck and ckb, and the line's fine stage was mended so that ckb's fine range matches ck's (see the note Strobe delay line: coarse stepping inside the line).
-     - ``delay.max_step_ps`` over ck and ckb: {STEP_TT}, {STEP_SS} and {STEP_FF} ps at tt, ss and ff, with no step back ({DELAY_RUN}, schematic).
+     - ``delay.max_step_ps`` over ck and ckb: 3.93, 6.49 and 2.63 ps at tt, ss and ff, with no step back (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic).
    * - 13
      - Residual slicer offset 8.59 mV against 8 mV: the binary trim's carry steps reached 9.9 mV with unit mismatch, the search kept the first code past the crossing, and the calibration path sat about 2.5 mV from the data path.
      - high
      - A sign, a coarse bank of 13 and a fine bank of 8 equal units, each with its own switch and drain node, searched coarse then fine; the logic decodes the trim register into 22 registered unit lines a slicer.
-     - ``offset.residual_mv`` {RESID} over 64 slicers of 16 seeds at tt ({CI_RUN}, schematic). The planted fault ``slicer_trim_weight`` draws the first fine unit of the upper slicer at a coarse unit's three fins and fails the row ({FAULT}).
+     - ``offset.residual_mv`` 5.59 mV over 64 slicers of 16 seeds at tt (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic). The planted fault ``slicer_trim_weight`` draws the first fine unit of the upper slicer at a coarse unit's three fins and fails the row (16.43 mV in the same run's fault check).
    * - 14
      - Far delay jumps gave runts through a phase race between the new tap's rise and the old tap's fall, at any corner, and the half-period jump at ff left a 53.6 ps low pulse.
      - high
      - The line steps its own coarse tap one tap every second strobe period toward the written code through a Gray up/down register, and a ``reset`` input from the divider reset loads the written code and sets the phase of its stepping.
-     - ``delay.runts``, ``delay.lost_edges`` and ``delay.added_edges`` are 0 on ck and ckb at tt, ss and ff over one-tap moves both ways, every coarse boundary both ways, far jumps 120 to 56 and 120 to 88 and back at four phases of the strobe, late writes, a jump to code 127 and a start from rest ({DELAY_RUN}, schematic). ``strobe_delay_runts`` has no pending entry.
+     - ``delay.runts``, ``delay.lost_edges`` and ``delay.added_edges`` are 0 on ck and ckb at tt, ss and ff over one-tap moves both ways, every coarse boundary both ways, far jumps 120 to 56 and 120 to 88 and back at four phases of the strobe, late writes, a jump to code 127 and a start from rest (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, schematic). ``strobe_delay_runts`` has no pending entry.
    * - 15
      - With doubled wire loads at ss the delay table stepped back by 2.1 ps at every second coarse boundary, so the wire-load rerun had no figures at ss.
      - medium
      - The odd coarse codes' late read was mended at its cause (the block window is cleared on late alone), and the fine range lies between the coarse step less 6 ps and the coarse step.
-     - ``make wire-loads`` at all three corners, ``doc/wire_loads.md`` ({WIRE_RUN}).
+     - ``make wire-loads`` at all three corners, ``doc/wire_loads.md`` (2026-12-21: no symbol error at tt, ss or ff at 0.3 fF, code 5 at tap 3 at every corner).
    * - 16
      - The receive word clock is divided from ``ck2_i`` inside the logic and also feeds logic, so the flow's clock-tree step crashed, and ``zq_clk`` is assigned from the word clock inside the logic, so the word clock got no tree.
      - high
@@ -200,22 +200,22 @@ The changed plan (slicer trim, the line's own stepping, the logic's clocks, ener
      - The residual was budgeted as half a step, but a noiseless slicer gives counts of 0 or 128 on both sides of the crossing, so the search keeps the first code past it: 1.5 x 4 + 2.5 = 8.5 mV at a 4 mV unit. A 31-unit bank of 4 mV at ss also reaches only about 55 mV at ff.
      - high
      - A whole step is budgeted, with units of at most 3.3 mV and a range of 90 mV at every corner.
-     - ``slicer_offset`` ({RESID}), and the slicer bench at every corner (``signoff sim`` of the slicer bench, 2026-12-21, schematic): the range reaches +121.3 to +127.0 and -91.4 to -98.6 mV on the upper slicer and +92.8 to +117.2 and -122.7 to -133.8 mV on the lower one, and the largest fine unit is 3.13, 3.32 and 3.32 mV at tt, ss and ff (upper at ff, lower at ss), 0.02 mV over the 3.3 mV target after three recorded attempts (the note Slicers: trim range below 90 mV).
+     - ``slicer_offset`` (5.59 mV), and the slicer bench at every corner (``signoff sim`` of the slicer bench, 2026-12-21, schematic): the range reaches +121.3 to +127.0 and -91.4 to -98.6 mV on the upper slicer and +92.8 to +117.2 and -122.7 to -133.8 mV on the lower one, and the largest fine unit is 3.13, 3.32 and 3.32 mV at tt, ss and ff (upper at ff, lower at ss), 0.02 mV over the 3.3 mV target after three recorded attempts (the note Slicers: trim range below 90 mV).
    * - 22
      - The product's 8 settle and 16 count words on transistor slicers with the transistor ladder cost about 30 CPU minutes a seed.
      - high
      - One-period words and the ladder's Thevenin equivalent, checked against the transistor ladder in the bench; the product's words around the model in the logic bench; one seed at the product's words as a make target.
-     - The offset bench's CPU ({OFFSET_CPU}) and its check of the Thevenin ladder against the transistor ladder ({LADDER}), the logic bench's case ``trim_mismatch``, and ``make offset-product-words`` (seed 8: 3.47 mV on the slicers before their present sizes, recorded in the note Offset bench: the search between Icarus and the transistor slicers).
+     - The offset bench's CPU (18.5 CPU minutes in the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21, against the 10 it may take; 869 s when run beside other work) and its check of the Thevenin ladder against the transistor ladder (0.0004 mV, against 0.1 mV), the logic bench's case ``trim_mismatch``, and ``make offset-product-words`` (seed 8: 3.47 mV on the slicers before their present sizes, recorded in the note Offset bench: the search between Icarus and the transistor slicers).
    * - 23
      - A fine range that overlaps the coarse step reverses every boundary, and no change of the fine range fixed both the +13.7 and -2.1 ps steps at ss with doubled loads.
      - high
      - The fine range lies between the coarse step less 6 ps and the coarse step, and the odd-code error was mended at its cause.
-     - The ``delay`` bench at every corner ({DELAY_RUN}) and ``make wire-loads`` at ss ({WIRE_RUN}).
+     - The ``delay`` bench at every corner (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21) and ``make wire-loads`` at ss (2026-12-21: no symbol error at tt, ss or ff at 0.3 fF, code 5 at tap 3 at every corner).
    * - 24
      - The line's stepping register had no reset, so a deck from rest could walk 15 taps while the lane already compares, and the phase of its stepping was unset.
      - high
      - A ``reset`` input, driven by the divider reset, loads the written coarse code and sets the phase.
-     - The lane's 84 symbols at every corner ({LANE_RUN}) and the ``delay`` bench's start from rest.
+     - The lane's 84 symbols at every corner (the sign-off run of ``.ci/run`` on commit b740811, 2026-12-21) and the ``delay`` bench's start from rest.
    * - 25
      - A setup multicycle of 2 alone moves the hold check to the next ck0 edge, 500 ps of hold to repair at ff.
      - high

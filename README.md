@@ -33,10 +33,10 @@ This is a pre-layout design on predictive models. Every circuit is hand-written 
 | pad | `circuits/pad.sp` | 200 fF of pad and ESD |
 | channel | `circuits/channel.sp` | RLGC ladder with skin and dielectric branches, three coupled lines and the strobe pair (`doc/channel.md`) |
 | strobe_receiver | `circuits/strobe_receiver.sp` | differential strobe to CMOS |
-| strobe_delay_line | `circuits/strobe_delay_line.sp` | 16 buffered coarse taps, 8 fine codes mixed from two copies of the strobe one stage apart, taps switch while both are low or pass a new tap's pulse only if the tap rose lately (a second tree shows the next tap) |
+| strobe_delay_line | `circuits/strobe_delay_line.sp` | 16 buffered coarse taps and 8 fine codes mixed from two copies of the strobe one stage apart; a Gray up/down register inside the line steps the selected tap one tap every second strobe period toward the written code, taps switch while both are low, and a `reset` from the divider reset loads the written code |
 | clock_divider | `circuits/clock_divider.sp` | master-slave divide by 2 with quadrature outputs and reset |
 | reference_ladder | `circuits/reference_ladder.sp` | two 7-bit resistor DACs, 0.5 to 0.9 and 0.1 to 0.5 VDD |
-| slicer_upper, slicer_lower | `circuits/slicer_*.sp` | NMOS and PMOS input StrongARM slicers with signed trim and `cal` |
+| slicer_upper, slicer_lower | `circuits/slicer_*.sp` | NMOS and PMOS input StrongARM slicers with `cal` and a trim of a sign and two banks of equal units on the pair's tail, 13 coarse and 8 fine, each unit with its own switch and drain |
 | sr_latch | `circuits/sr_latch.sp` | NOR set/reset latch that holds through precharge |
 | demux | `circuits/demux.sp` | two edge-triggered flops, 1:2 to 2 GHz |
 
@@ -48,7 +48,7 @@ The word-clock logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 586346f on 2026-12-21 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit b740811 on 2026-12-21 (`signoff run signoff/julswingslice.toml`, every bench at every corner of its rows), unless a row names another run. Lane, impedance, offset, delay and energy figures are from the schematic (hand-written SPICE on the ASAP7 models, no layout). Bring-up figures are from the model with parameters measured on the schematic at that corner, and the logic bench runs the RTL around the model with synthetic parameters. Block-bench figures come from `make blocks` (`doc/blocks.md`). The lane runs the bring-up at the register defaults, tap 3 with its retry at tap 2, and uses the codes that it loads.
 
 | Row of the specification | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -56,36 +56,36 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | Symbols compared (lane) | at least 84 | 84 | 84 | 84 | met |
 | Edges of the quieter aggressor in the window (lane) | at least 40 | 51 | 50 | 51 | met |
 | Output impedance after calibration, 8 codes at 3 levels, tap 3 (impedance) | 45 to 55 ohm | 49.90 to 52.10 | 50.23 to 52.64 | 50.08 to 52.22 | met |
-| Upper over lower eye height at the pad, the window and its mirror image (lane) | at least 0.92 | 0.978 | 0.990 | 0.983 | met |
-| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 123.1 mV | 115.1 mV | 130.9 mV | met |
-| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.624 UI | 0.640 UI | 0.656 UI | met |
-| Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 8.59 mV | | | missed |
+| Upper over lower eye height at the pad, the window and its mirror image (lane) | at least 0.92 | 0.980 | 0.989 | 0.981 | met |
+| Eye height at the slicer input, selected code (lane) | at least 60 mV at ss | 122.2 mV | 114.3 mV | 130.1 mV | met |
+| Eye width at the slicer input, selected code (lane) | at least 0.40 UI at ss | 0.608 UI | 0.600 UI | 0.624 UI | met |
+| Residual slicer offset after trim, worst of 64 slicers over 16 seeds (offset) | at most 8 mV at tt | 5.59 mV | | | met |
 | Slicers trimmed, 16 seeds of four (offset) | at least 64 at tt | 64 | | | met |
-| Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 17.5 mV | | | met |
-| Strobe delay range, 128 codes (delay) | at least 125 ps | 401.6 ps | 655.3 ps | 257.5 ps | met |
-| Largest strobe delay step (delay) | at most 8 ps | 4.67 ps | 6.53 ps | 3.65 ps | met |
-| Strobe delay steps that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
-| Runt strobe pulses over every move, the project's row (delay) | 0 | 3 | 0 | 0 | missed at tt |
-| Lost strobe edges over every move, the project's row (delay) | 0 | 0 | 0 | 0 | met |
-| Energy at full swing, code 8 at tap 3, 36 bits (energy) | at most 2.0 pJ/bit at tt | 0.336 pJ/bit | | | met |
-| Bring-up time on the model (model) | at most 500 us | 176.9 us | 158.0 us | 220.5 us | met |
+| Spread of the untrimmed offsets (offset) | at least 15 mV at tt | 16.76 mV | | | met |
+| Strobe delay range, 128 codes (delay) | at least 125 ps | 397.6 ps | 643.9 ps | 256.9 ps | met |
+| Largest strobe delay step of ck and ckb (delay) | at most 8 ps | 3.93 ps | 6.49 ps | 2.63 ps | met |
+| Strobe delay steps of ck and ckb that do not increase the delay (delay) | 0 | 0 | 0 | 0 | met |
+| Runt pulses on ck and ckb over every move, the project's row (delay) | 0 | 0 | 0 | 0 | met |
+| Lost and added edges on ck and ckb over every move, the project's row (delay) | 0 | 0 | 0 | 0 | met |
+| Energy at full swing, code 8 at tap 3, 36 bits (energy) | at most 2.0 pJ/bit at tt | 0.337 pJ/bit | | | met |
+| Bring-up time on the model (model) | at most 500 us | 175.9 us | 158.0 us | 180.8 us | met |
 | Bring-up failures on the model (model) | 0 | 0 | 0 | 0 | met |
-| Model against transistors, eye height (lane) | at most 20% | 0.19% | 0.38% | 2.37% | met |
-| Model against transistors, eye width (lane) | at most 20% | 5.1% | 2.5% | 4.9% | met |
-| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.431 UI | 0.463 UI | 0.495 UI | met |
+| Model against transistors, eye height (lane) | at most 20% | 0.34% | 0.29% | 3.31% | met |
+| Model against transistors, eye width (lane) | at most 20% | 9.2% | 6.7% | 9.0% | met |
+| Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.447 UI | 0.439 UI | 0.463 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
-| Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.0014% | | | met |
+| Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.53% | | | met |
 | Flow rows, crosstalk (stretch) | | | | | pending: not built |
 
-The bring-up selected swing code 5 at tap 3 at tt and ss and code 6 at tap 3 at ff, each on its first pass. It loaded delay code 39, 14 and 79, ladder codes 33/92, 32/94 and 36/89, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.105, -0.096 and -0.058 UI from the transistor eye's centre, so at tt it misses the 0.1 UI design target by 0.005 UI. Against the linear estimate of the same symbols with the tap, the transistors lose 0.03 to 0.04 UI of width and no height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
+The bring-up selected swing code 5 at tap 3 at every corner, each on its first pass. It loaded delay code 39, 14 and 80, ladder codes 33/93 at every corner, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.126, -0.134 and -0.086 UI from the transistor eye's centre, so at tt and ss it misses the 0.1 UI design target by 0.026 and 0.034 UI; the eye is 0.60 UI wide or more at every corner, and none of the 84 symbols is in error. Against the linear estimate of the same symbols with the tap, the transistors lose 0.064 UI of width at every corner and at most 0.4 mV of height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
-The delay bench composes the 128-code table from a run that probes every tap, and holds each move only until the line shows it. Its moves are one-tap moves down, every coarse boundary crossed both ways, end to end, the half-period jump of case R1, and four codes written shortly before pick falls. The logic sends the coarse code in Gray code, and the line takes it into a register of its own and decodes it a period before its code register takes it, so a late write is taken whole and no move loses an edge at any corner. The line has a second tree that shows the next tap, so a newly chosen tap passes its pulse only if it rose lately. The jumps from 127 to 0 and from 0 to 127, which the sequencer never makes, leave 3 runts at tt (`doc/notes/strobe_delay_line-slow-corner.md`).
+The delay bench composes the 128-code table of ck and ckb from a run that probes every tap, and its step and monotonic figures are the worse of the two outputs. The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it; a `reset` input from the divider reset loads the written code and sets the phase of the stepping. The bench counts runts, lost edges (a cycle longer than 1.7 periods) and added edges (a cycle shorter than half a period) on ck and ckb over a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 to 56, 72, 104 and 127 at four phases of the strobe (the half-period jump of case R1 among them) and four late writes at the boundary 63/64 (`doc/notes/strobe_delay_line-coarse-stepping.md`).
 
-The residual slicer offset misses its row by 0.59 mV after five recorded attempts (`doc/notes/slicer_upper-calibration-against-data.md`). The trim steps are uneven at the carries and with the draws of the trim units, so a crossing can fall in a step of up to 10 mV. The planted `slicer_trim_weight` fault therefore catches nothing yet. The other two faults were caught: `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The rows not met are in `signoff/pending` with their reasons.
+Each slicer trims its offset with a sign and two banks of equal units on the input pair's tail, 13 coarse and 8 fine, each unit with its own switch and drain node; the search steps coarse units until the decision turns, steps back one and then steps fine units, and the logic decodes the trim register into 22 registered unit lines a slicer. The slicer bench reads a range of at least 91.4 mV on both signs of both slicers at tt, ss and ff, and a largest fine unit of 3.13, 3.32 and 3.32 mV at tt, ss and ff, 0.02 mV over the 3.3 mV design target after three recorded attempts (`signoff sim` of the slicer bench, 2026-12-21, schematic; `doc/notes/slicer_lower-trim-range.md`). Over 64 mismatched slicers of 16 seeds at tt the offset bench reads 5.59 mV of residual after the logic's own search, from untrimmed offsets of up to 50.1 mV (spread 16.76 mV); it runs each search and bisection with words of one strobe period on the transistor slicers, and its Thevenin ladder reads within 0.0004 mV of the transistor ladder. With the product's 8 settle and 16 count words, `make offset-product-words` read 3.47 mV on seed 8 on the slicers before their present sizes (`doc/notes/offset-cosimulation.md`). All three faults are caught: `slicer_trim_weight` fails `slicer_offset` at 16.43 mV, `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The rows not met are in `signoff/pending` with their reasons.
 
-`.ci/run` took 36.0 minutes on 8 cores and the sign-off run 168.9 CPU minutes, against 24.8 to 29.9 minutes and 111.4 to 134.7 CPU minutes for the two runs before the delay line's Gray register and the predriver's bleeds, rail inverters and trims (`doc/notes/ci-run-time.md`). The run misses the 30-minute aim. The spec check took 28.0 minutes and the faults 6.1. The lane bench at ff, the longest, took 17.9 CPU minutes with 8.7 for its lane and mirror decks, and its serialiser deck lost its time step twice before it ran through at a shorter step. The delay bench took 10.8 to 11.8 CPU minutes a corner and the offset bench 16.6, each with every core busy. The 511 tests took 3.0 minutes beside the sign-off run.
+`.ci/run` took 37.5 minutes on 8 cores and the sign-off run 179.6 CPU minutes, against a ceiling of 120 CPU minutes (the plan's is 50) and the 30-minute aim, all missed (`doc/notes/ci-run-time.md`). The spec check took 29.3 minutes and the faults 6.4. The lane and mirror decks took 20.0 to 22.6 CPU minutes a corner and the block measurements for the model 6.8 to 10.1, the delay bench 11.7 to 13.0 a corner and the offset bench 18.5, with as much again for its fault, each with every core busy. The 554 tests took 2.6 minutes beside the sign-off run.
 
-With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21, schematic for the lane and model for the bring-up) tt and ff run with no symbol error, and the eyes move by less than 1.6 mV and 0.032 UI (ff selects code 5 instead of 6). At ss the run failed in the block measurements, because the strobe table that the model takes steps back by 2.1 ps at every second coarse boundary with the doubled loads. The cause has not been found (Wire loads doubled, section Rerun with the Gray register and the present predriver). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`, schematic, the strobe, receive, slicer, driver and impedance benches on 2026-12-21 and the others on 2026-12-20) every block holds its targets except the slicers, which miss the same trim range as at the locked corners, and the driver's skews, which miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%). The driver bench's deck found no operating point at slow and cold and at fast with R and C +20% until the predriver got bleeds on its gates' series pairs, and the segment skew is now 1.9 to 2.8 ps at the locked corners (`signoff sim` of the driver bench, 2026-12-20 at ff and 2026-12-21 at tt and ss, schematic). The first version of that predriver lost the lane deck's time step at ff, because the outputs of its trims and rail inverters carried almost no capacitance, and those outputs now have a load (Predriver: operating point, section Time step collapse at ck0_in).
+With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21, schematic for the lane and model for the bring-up) every corner runs with no symbol error and selects code 5 at tap 3, and the eyes move by at most 2.6 mV and 0.016 UI (`doc/notes/wire-loads.md`). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`, 2026-12-21, schematic) no row fails, and every block holds its targets except these: the slicers reach -79.3 mV (upper) and +84.0 mV (lower) of trim range slow and cold against 90 mV, and a fine unit of 3.52 mV slow with R and C -20% against 3.3 mV; the delay line's largest step slow and cold is 6.07 ps against the 6 ps target at ss (8 ps row); and the driver's skews miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%) (`doc/notes/crossed-corners.md`). The predriver's outputs carry a load since its first version lost the lane deck's time step at ff (Predriver: operating point, section Time step collapse at ck0_in).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
 

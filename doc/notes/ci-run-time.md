@@ -122,3 +122,34 @@ A second run, of commit 033ac0e (the same benches, the tests with a shared fixtu
 
 The delay bench took about twice its CPU time in the run of ef27305 (5.5 to 5.8 minutes). Its tap run at tt, timed alone on a quiet machine, took 101.9 CPU seconds on this line and 91.9 on the line before the Gray register (2026-12-21), so most of the rise is elsewhere, and the move run has not been timed alone. The lane bench at ff finished last. Its serialiser deck lost its time step at 3 ps and at 2.4 ps before it ran through (the same at tt once), because that deck loads the predriver's outputs with a wire alone (note Predriver: operating point, section Time step collapse at ck0_in), and the reruns cost 2.1 CPU minutes at ff. Loading those outputs as the driver slices do, and a cheaper delay bench, are the next steps; neither has been tried.
 
+## Run of 2026-12-21 on the receive side's trim and line
+
+`.ci/run` on a clean clone of commit b740811 took 37.5 minutes on 8 cores, and the sign-off run
+179.6 CPU minutes as `make check` printed it (SIGNOFF OPEN, only the flow items and the parts not
+built yet on the pending list). The spec check took 29.3 minutes of wall time and the faults 6.4.
+The 554 tests took 2.6 minutes beside the sign-off run. The ceiling of 120 CPU minutes is missed
+by about 60. Where the time went, from the benches' own figures in that run:
+
+| Part | CPU minutes |
+|---|---|
+| Block measurements for the model, tt / ss / ff (shared by the lane, model and energy benches) | 8.0 / 6.8 / 10.1 |
+| Lane and mirror decks, tt / ss / ff | 21.2 / 20.0 / 22.6 |
+| Delay bench, tt / ss / ff | 11.9 / 11.7 / 13.0 |
+| Offset bench (searches 7.6, bisections 8.3, ZQ loop 2.5) | 18.5 |
+| Offset bench again under the `slicer_trim_weight` fault | about 18.5 |
+| Impedance bench at three corners, its fault, the model, energy and logic benches and the rest | about 17 |
+
+Against the run before (172.2 CPU minutes), the offset bench fell from 22 to 18.5 CPU minutes
+with shorter bisections and delayed read strobes, and the delay bench stayed near 12 a corner,
+while the block measurements grew: the model's trim tables now read the second decision, the
+model's strobe deck holds each fine code four periods, and at ff the serialiser deck lost its time
+step twice (130 of the 612 CPU s of the block measurements at ff in the model bench's own run of
+2026-12-21). The lane and mirror decks carry the slicers' 22 trim unit lines each.
+
+No cut of this size was made. The largest parts are the lane decks (64 CPU minutes), which scale
+with the transistors and Newton iterations of the whole slice and lost accuracy at a coarser step,
+the delay bench (37), whose 4 ps step moved its table by up to 1.1 ps and failed at ff
+(Strobe delay line: coarse stepping inside the line, section Run time), and the offset bench with
+its fault (37), which is at 869 to 1111 CPU s against 600 (Offset bench: the search between
+Icarus and the transistor slicers, section Cost, third round).
+

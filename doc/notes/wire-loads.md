@@ -66,5 +66,19 @@ one lost edge. On the final line the model bench runs through at ss with 0.3 fF 
 signoff/julswingslice.toml model --corner ss --at cwire=0.3e-15`, 2026-12-21, schematic): its
 strobe table has no reversal on ck or ckb, t_ck runs from 554.5 ps at code 0 to 1273.5 ps at code
 127, the bring-up takes 137.04 us with no failure at delay code 29, and the margin at 1e-12 is
-0.447 UI. `make wire-loads` has not been rerun, so `doc/wire_loads.md` still shows the failed ss
-run (Strobe delay line: coarse stepping inside the line, section Final runs).
+0.447 UI (Strobe delay line: coarse stepping inside the line, section Final runs).
+
+## Rerun on the present slice
+
+`doc/wire_loads.md` now holds all three corners: at 0.15 fF the sign-off run of `.ci/run` on a
+clean clone of commit b740811, and at 0.3 fF `signoff sim ... model lane --at cwire=0.3e-15`
+(2026-12-21, schematic for the lane, model for the bring-up). The first run at 0.3 fF stopped at
+ff in the block measurements, because the receiver load deck found no operating point with the
+present slicers; that deck failed the same way at 0.15 fF, and it now lets gmin stepping run first
+(Receiver load deck: no operating point at ff). The ff column at 0.3 fF is from the rerun after
+that change; tt and ss are from the first run, whose load deck converged there.
+
+With the loads doubled no corner has a symbol error, the bring-up selects code 5 at tap 3 at every
+corner, and the eye at the slicer moves by at most 2.6 mV and 0.016 UI. The strobe sits 0.122,
+0.103 and 0.098 UI from the transistor eye's centre at tt, ss and ff, against 0.126, 0.134 and
+0.086 UI at 0.15 fF, so at tt and ss it misses the 0.1 UI design target at both loads.
