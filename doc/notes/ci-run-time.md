@@ -153,3 +153,21 @@ the delay bench (37), whose 4 ps step moved its table by up to 1.1 ps and failed
 its fault (37), which is at 869 to 1111 CPU s against 600 (Offset bench: the search between
 Icarus and the transistor slicers, section Cost, third round).
 
+
+## CI run of commit 39abce0
+
+The CI run of commit 39abce0 (the same benches as b740811, with docs only after it) failed after
+38.8 minutes with "failed: spec" at 160.4 CPU minutes, while the clean-clone run of b740811 had
+ended SIGNOFF OPEN at 179.6. The part of its output that we could read does not name the item
+that failed, and every fault was caught. About 19 CPU minutes less than the run of b740811
+points again to a bench that signoff stopped at its time-out. The time-outs had been set from
+each bench's wall time with a few other runs beside it, and several sat near the wall time that a
+full machine gives: the lane bench runs its block measurements one deck at a time and then two
+decks at once (18 to 22 minutes alone, 30 allowed), the delay bench runs one deck at a time
+(about 12 CPU minutes a corner, 20 allowed), and the model bench runs one deck at a time (8 to 11
+CPU minutes a corner, 15 allowed).
+
+The time-outs are now about twice the longest wall time that each bench has shown on a loaded
+machine: lane 60 minutes, energy 60, model 40, impedance 40, offset 40, delay 50 and logic 30.
+They still end a hung run. The CPU of the sign-off run is unchanged by this, and its ceiling of
+120 CPU minutes stays missed.
