@@ -289,3 +289,140 @@ def test_reset_count_is_read():
 def test_reset_output_missing_or_garbled_fails(old, new):
     with pytest.raises(logic.BenchError):
         logic.reset_figure(RESET.replace(old, new))
+
+
+# ERROR MAP
+MAP = (CASES / "logic_map" / "map.txt").read_text()
+MAP_SLICE = next(run for run in logic.runs() if run.name == "map").slice
+
+
+@pytest.fixture
+def map_run(tmp_path):
+    """The bench's map slice with the steps of the known map, 8 delay and 8 ladder codes."""
+    run = logic.mapped("map", MAP_SLICE, 8, 8)
+    logic.prepare(run, tmp_path)
+    return run
+
+
+def judged(run, text):
+    run.output = text
+    run.figures = bringup.parse(text)
+    return logic.check_error_map(run, {})
+
+
+def with_errors(text, eye, delay, threshold, errors):
+    old = f"map point eye {eye} delay {delay} threshold {threshold} errors "
+    start = text.index(old)
+    end = text.index("\n", start)
+    return text[:start] + old + str(errors) + text[end:]
+
+
+def test_map_order_follows_the_steps():
+    order = cases.map_order(4, 4)
+    assert len(order) == 32 * 2 * 32
+    assert order[:2] == [(0, 0, 0), (0, 0, 4)]
+    assert order[32] == (1, 0, 0) and order[64] == (0, 4, 0)
+    assert cases.map_order(127, 100) == [(0, 0, 0), (0, 0, 100), (1, 0, 0), (1, 0, 100),
+                                         (0, 127, 0), (0, 127, 100), (1, 127, 0), (1, 127, 100)]
+    for steps in ((0, 4), (4, 128)):
+        with pytest.raises(cases.CaseError):
+            cases.map_order(*steps)
+
+
+def test_depth_counts_codes_to_the_other_side():
+    grid = np.zeros((10, 10), dtype=bool)
+    grid[2:7, 3:8] = True
+    assert cases.depth(grid, 4, 5, True) == 2
+    assert cases.depth(grid, 2, 5, True) == 0
+    assert cases.depth(grid, 4, 5, False) == -1
+    assert cases.depth(grid, 0, 0, False) == 2
+    assert cases.depth(grid, 4, 9, False) == 1
+    assert cases.depth(np.ones((4, 4), dtype=bool), 1, 1, True) == cases.CODES
+
+
+def test_known_map_agrees(map_run):
+    assert judged(map_run, MAP) == []
+    result = map_run.error_map
+    assert len(result.verdicts) == 512 and not result.missing and not result.extra
+    assert result.count(cases.INSIDE, False) == result.count(cases.INSIDE) == 90
+    assert result.count(cases.OUTSIDE, True) == result.count(cases.OUTSIDE) == 402
+
+
+def test_errors_inside_the_eye_fail(map_run):
+    judged(map_run, MAP)
+    verdict = next(v for v in map_run.error_map.verdicts if v.point == cases.MapPoint(0, 24, 24, 0))
+    assert (verdict.claim, verdict.depth) == (cases.INSIDE, 13)
+    problems = judged(map_run, with_errors(MAP, 0, 24, 24, 1))
+    assert problems == ["1 map points disagree with the eye, the worst: upper eye at delay 24 threshold 24, "
+                        "13 codes inside the margin, has 1 errors"]
+
+
+def test_clean_point_outside_the_eye_fails(map_run):
+    assert any("lower eye at delay 56 threshold 96" in p and "has no error" in p
+               for p in judged(map_run, with_errors(MAP, 1, 56, 96, 0)))
+
+
+def test_worst_disagreement_whatever_the_order(map_run):
+    judged(map_run, MAP)
+    text = with_errors(with_errors(MAP, 0, 32, 24, 7), 0, 24, 24, 3)
+    points = logic.map_points(text)
+    eyes, code, tap = map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap
+    for order in (points, points[::-1]):
+        result = cases.judge_map(order, eyes, code, tap, 8, 8, 29, 95)
+        assert len(result.disagreements) == 2
+        assert (result.worst.point, result.worst.depth) == (cases.MapPoint(0, 24, 24, 3), 13)
+    # on a tie the first in map order: delay 80 comes after delay 16 at the same depth
+    text = with_errors(with_errors(MAP, 0, 80, 24, 2), 0, 16, 24, 5)
+    points = logic.map_points(text)
+    for order in (points, points[::-1]):
+        worst = cases.judge_map(order, eyes, code, tap, 8, 8, 29, 95).worst
+        assert (worst.point, worst.depth) == (cases.MapPoint(0, 16, 24, 5), 8)
+
+
+def test_missing_or_extra_points_fail(map_run):
+    line = "map point eye 1 delay 64 threshold 8 errors "
+    start = MAP.index(line)
+    whole = MAP[start:MAP.index("\n", start) + 1]
+    missing = MAP.replace(whole, "").replace("map_points = 512", "map_points = 511")
+    assert any("1 map points asked for and not read, the first (1, 64, 8)" in p for p in judged(map_run, missing))
+    twice = MAP.replace(whole, whole + whole).replace("map_points = 512", "map_points = 513")
+    assert any("1 map points read that were not asked for or read twice" in p for p in judged(map_run, twice))
+    moved = MAP.replace(whole, whole.replace("threshold 8 ", "threshold 9 "))
+    problems = judged(map_run, moved)
+    assert any("asked for and not read" in p for p in problems)
+    assert any("not asked for" in p for p in problems)
+    assert any("map lines for" in p for p in judged(map_run, MAP.replace("map_points = 512", "map_points = 513")))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("threshold 8 errors 0\n", "threshold 8 errors\n"),
+    ("eye 1 delay 64 threshold 8", "eye 1 delay 64 threshold x"),
+    ("eye 1 delay 64 threshold 8", "eye 2 delay 64 threshold 8"),
+    ("eye 1 delay 64 threshold 8", "eye 1 delay 128 threshold 8"),
+    ("map_code_h = 29\n", ""),
+])
+def test_garbled_map_output_fails(map_run, old, new):
+    assert old in MAP
+    problems = judged(map_run, MAP.replace(old, new, 1))
+    assert problems and not map_run.error_map
+
+
+def test_map_that_leaves_other_settings_fails(map_run):
+    assert any("the map left" in p for p in judged(map_run, MAP.replace("map_code_l = 95", "map_code_l = 94")))
+    assert any("failure bits" in p for p in judged(map_run, MAP.replace("map_failures = 0", "map_failures = 1")))
+
+
+def test_bench_steps_cross_both_edges_of_both_eyes(map_run):
+    steps = (logic.MAP_DELAY_STEP, logic.MAP_THRESHOLD_STEP)
+    order = cases.map_order(*steps)
+    assert len(order) <= 2048
+    points = [cases.MapPoint(*key, 0) for key in order]
+    result = cases.judge_map(points, map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap,
+                             *steps, 29, 95)
+    assert result.crossings(0) == result.crossings(1) == (True, True)
+    # a step of a whole UI lands only near the tips of the eyes, where no point is claimed inside
+    points = [cases.MapPoint(*key, 1) for key in cases.map_order(64, 4)]
+    result = cases.judge_map(points, map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap,
+                             64, 4, 29, 95)
+    assert result.crossings(0) == result.crossings(1) == (False, False)
+    assert any("no delay of the map crosses both edges of the upper eye" in p for p in logic.map_problems(result))

@@ -270,9 +270,47 @@ module bringup_tb;
     end
   endtask
 
+  // ERROR MAP
+  // Every point is printed as it is popped. The register's finished bit rises only once the logic
+  // has reloaded the centred settings and aligned again, so the settings are read after it.
+  task automatic read_map(input int delay_step, input int threshold_step, input int limit_words);
+    logic [31:0] point, errors, status, state, receive;
+    int points = 0, start = words, failures = 0;
+    write_register(8'h2C, {17'd0, 7'(threshold_step), 1'b0, 7'(delay_step)});
+    write_register(8'h00, 32'h1);
+    forever begin
+      read_register(8'h30, point);
+      if (point[31]) begin
+        read_register(8'h34, errors);
+        $display("map point eye %0d delay %0d threshold %0d errors %0d", point[16], point[6:0], point[14:8],
+                 errors[11:0]);
+        points++;
+        write_register(8'h38, 32'd0);
+      end else if (point[30]) begin
+        break;
+      end else if (words - start > limit_words) begin
+        $display("bringup_tb: time-out, the map did not finish within %0d words", limit_words);
+        $fatal(1, "bringup_tb: time-out");
+      end
+    end
+
+    read_register(8'h04, status);
+    read_register(8'h08, state);
+    read_register(8'h1C, receive);
+    for (int b = 0; b < 15; b++) failures += int'(status[b]);
+    $display("map_points = %0d", points);
+    $display("map_words = %0d", words - start);
+    $display("map_done = %0d", state[0]);
+    $display("map_busy = %0d", state[3]);
+    $display("map_failures = %0d", failures);
+    $display("map_delay_code = %0d", receive[6:0]);
+    $display("map_code_h = %0d", receive[14:8]);
+    $display("map_code_l = %0d", receive[22:16]);
+  endtask
+
   // RUN
   initial begin
-    int limit_words, tap, user_words;
+    int limit_words, tap, user_words, map_delay_step, map_threshold_step, map_limit_words;
     real released_ps, done_ps;
     logic [31:0] code_errors;
 
@@ -280,6 +318,15 @@ module bringup_tb;
     user_words = 0;
     void'($value$plusargs("limit_words=%d", limit_words));
     void'($value$plusargs("user_words=%d", user_words));
+    map_delay_step = 0;
+    map_threshold_step = 0;
+    map_limit_words = 1000000;
+    void'($value$plusargs("map_delay_step=%d", map_delay_step));
+    void'($value$plusargs("map_threshold_step=%d", map_threshold_step));
+    void'($value$plusargs("map_limit_words=%d", map_limit_words));
+    if ((map_delay_step != 0 || map_threshold_step != 0) &&
+        (map_delay_step < 1 || map_delay_step > 127 || map_threshold_step < 1 || map_threshold_step > 127))
+      $fatal(1, "bringup_tb: +map_delay_step and +map_threshold_step run from 1 to 127");
     if (user_words < 0 || user_words > USER_LIMIT) $fatal(1, "bringup_tb: +user_words runs from 0 to %0d", USER_LIMIT);
 
     #10000;
@@ -313,6 +360,8 @@ module bringup_tb;
       $display("user_word_errors = %0d", user_errors());
       $display("user_code_errors = %0d", code_errors[15:0]);
     end
+
+    if (map_delay_step > 0 || map_threshold_step > 0) read_map(map_delay_step, map_threshold_step, map_limit_words);
 
     $display("delay_moves = %0d", delay_moves);
     $display("fifo_occupancy_max = %0d", occupancy_max);

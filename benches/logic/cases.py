@@ -643,3 +643,119 @@ def placed(slice_, code, tap, target, calibration):
     if moved.strobe_base_ps < 100:
         moved = replace(moved, strobe_base_ps=moved.strobe_base_ps + 2 * UI_PS)
     return moved
+
+
+# ERROR MAP
+# The logic's map visits every threshold of one eye at a delay, with the checker aligned on the
+# other eye at its loaded threshold. The model decides alike on every symbol, and a dwell of 128
+# words holds every symbol of the PRBS7 period eight times, so a point whose ladder code and delay
+# code lie one code inside the synthetic eye must be clean and one code outside must have errors.
+MAP_MARGIN = 1                  # delay and ladder codes
+INSIDE, OUTSIDE, EDGE, UNALIGNED = "inside", "outside", "edge", "unaligned"
+
+
+@dataclass(frozen=True)
+class MapPoint:
+    eye: int                        # 0 upper, 1 lower
+    delay: int
+    threshold: int
+    errors: int
+
+
+def map_order(delay_step, threshold_step):
+    """(eye, delay, threshold) of every point of the map, in the order that the logic visits them."""
+    if not (1 <= delay_step < CODES and 1 <= threshold_step < CODES):
+        raise CaseError(f"map steps {delay_step} and {threshold_step} are outside 1 to {CODES - 1}")
+    return [(eye, delay, threshold) for delay in range(0, CODES, delay_step) for eye in (0, 1)
+            for threshold in range(0, CODES, threshold_step)]
+
+
+def depth(grid, delay, threshold, value):
+    """Codes from a cell to the nearest cell of the other value, less one, in the larger of the
+    delay and ladder distances: 0 at an edge, and -1 where the cell itself has the other value."""
+    if bool(grid[delay, threshold]) != value:
+        return -1
+    rows, columns = np.nonzero(grid != value)
+    if not len(rows):
+        return CODES
+    return int(np.min(np.maximum(np.abs(rows - delay), np.abs(columns - threshold)))) - 1
+
+
+@dataclass
+class MapVerdict:
+    point: MapPoint
+    claim: str                      # INSIDE, OUTSIDE, EDGE or UNALIGNED
+    depth: int                      # codes past the margin's edge, where the claim is INSIDE or OUTSIDE
+
+    @property
+    def disagrees(self):
+        return (self.claim == INSIDE and self.point.errors > 0) or (self.claim == OUTSIDE and self.point.errors == 0)
+
+
+def judge_point(point, grids_, code_h, code_l):
+    """What the synthetic eyes say of one map point. A point inside its eye is claimed only where
+    the other eye is open around its loaded threshold too, because the checker aligns on that eye."""
+    grid = grids_[point.eye]
+    outside = depth(grid, point.delay, point.threshold, False)
+    if outside >= MAP_MARGIN:
+        return MapVerdict(point, OUTSIDE, outside)
+    inside = depth(grid, point.delay, point.threshold, True)
+    if inside < MAP_MARGIN:
+        return MapVerdict(point, EDGE, 0)
+    aligned = depth(grids_[1 - point.eye], point.delay, code_l if point.eye == 0 else code_h, True)
+    if aligned < MAP_MARGIN:
+        return MapVerdict(point, UNALIGNED, 0)
+    return MapVerdict(point, INSIDE, min(inside, aligned))
+
+
+@dataclass
+class MapResult:
+    verdicts: list
+    missing: list                   # (eye, delay, threshold) asked for and not read
+    extra: list                     # read and not asked for, or read twice
+
+    def count(self, claim, with_errors=None):
+        return sum(v.claim == claim and (with_errors is None or (v.point.errors > 0) == with_errors)
+                   for v in self.verdicts)
+
+    @property
+    def disagreements(self):
+        return [v for v in self.verdicts if v.disagrees]
+
+    @property
+    def worst(self):
+        """The disagreement deepest inside or outside its eye, the first in map order on a tie."""
+        return min(self.disagreements, default=None,
+                   key=lambda v: (-v.depth, v.point.delay, v.point.eye, v.point.threshold))
+
+    def crossings(self, eye):
+        """Whether the claims of one eye run outside, inside, outside along some delay and along
+        some threshold, so the map crosses both edges of that eye both ways."""
+        claims = {(v.point.delay, v.point.threshold): v.claim for v in self.verdicts if v.point.eye == eye}
+        delays = sorted({delay for delay, _ in claims})
+        thresholds = sorted({threshold for _, threshold in claims})
+
+        def crossed(line):
+            inside = [index for index, claim in enumerate(line) if claim == INSIDE]
+            return bool(inside) and OUTSIDE in line[:inside[0]] and OUTSIDE in line[inside[-1] + 1:]
+
+        along_threshold = any(crossed([claims.get((d, t)) for t in thresholds]) for d in delays)
+        along_delay = any(crossed([claims.get((d, t)) for d in delays]) for t in thresholds)
+        return along_threshold, along_delay
+
+
+def judge_map(points, eyes, code, tap, delay_step, threshold_step, code_h, code_l):
+    """Every point of a map read from the logic against the synthetic eyes of the loaded code, with
+    the points asked for and not read, and those read that were not asked for or read twice."""
+    asked = map_order(delay_step, threshold_step)
+    wanted = set(asked)
+    seen, extra, verdicts = set(), [], []
+    grids_ = grids_cached(eyes, code, tap)
+    for point in points:
+        key = (point.eye, point.delay, point.threshold)
+        if key not in wanted or key in seen:
+            extra.append(key)
+            continue
+        seen.add(key)
+        verdicts.append(judge_point(point, grids_, code_h, code_l))
+    return MapResult(verdicts, [key for key in asked if key not in seen], extra)

@@ -26,6 +26,9 @@ SLICER_OFFSETS_MV = {"uck": 41.3, "lck": -57.8, "ucb": -23.6, "lcb": 12.9}
 USER_WORDS = 300
 SIMULATIONS = 2                 # at a time
 TAP_ZERO = ("+ffe_tap=0", "+ffe_tap_retry=0")
+MAP_DELAY_STEP = 4              # 16 points a UI
+MAP_THRESHOLD_STEP = 4
+MAP_WORDS_PER_POINT = 300       # testbench limit; a point takes about 170
 
 
 class BenchError(Exception):
@@ -33,9 +36,10 @@ class BenchError(Exception):
 
 
 # RUNS
-# One simulation each. Unless a run is about the tap or the start thresholds, it runs at tap 0 on a
-# channel with little ISI, where the ideal thresholds that the delay sweep starts from sit at the
-# eye centres.
+# One simulation each. Unless a run is about the tap, the start thresholds or the error map, it runs
+# at tap 0 on a channel with little ISI, where the ideal thresholds that the delay sweep starts from
+# sit at the eye centres. The map runs on the lossy line, whose eyes close inside both the delay and
+# the ladder range.
 @dataclass
 class Run:
     name: str
@@ -46,6 +50,7 @@ class Run:
     slicer_offsets_mv: dict = None
     ffe_tap: int = 3
     ffe_tap_retry: int = 2
+    map_steps: tuple = None         # delay and threshold step of the error map
 
     # filled in by the bench
     calibration: cases.Calibration = None
@@ -53,6 +58,8 @@ class Run:
     figures: dict = None
     timed_out: str = None
     cpu_s: float = 0.0
+    output: str = None
+    error_map: cases.MapResult = None
 
 
 def clean(main=0.985):
@@ -63,9 +70,17 @@ def tap_zero(name, slice_, *plusargs, **knobs):
     return Run(name, slice_, TAP_ZERO + plusargs, ffe_tap=0, ffe_tap_retry=0, **knobs)
 
 
+def mapped(name, slice_, delay_step, threshold_step):
+    limit = MAP_WORDS_PER_POINT * len(cases.map_order(delay_step, threshold_step))
+    return Run(name, slice_, (f"+map_delay_step={delay_step}", f"+map_threshold_step={threshold_step}",
+                              f"+map_limit_words={limit}"), map_steps=(delay_step, threshold_step))
+
+
 def runs():
     return [
         Run("normal", cases.Slice(cases.lossy_line(fast_ps=45, tail=0.2, slow_ps=600))),
+        mapped("map", cases.Slice(cases.lossy_line(fast_ps=45, tail=0.2, slow_ps=600)), MAP_DELAY_STEP,
+               MAP_THRESHOLD_STEP),
         tap_zero("zq_low", clean(), "+rzq_ohm=60", rzq_ohm=60),
         tap_zero("zq_high", clean(), "+rzq_ohm=900", rzq_ohm=900),
         tap_zero("half_period", clean()),
@@ -107,6 +122,7 @@ def simulate(run, folder, run_dir):
     except bringup.BringupTimeout as timeout:
         run.timed_out = str(timeout)
         return
+    run.output = text
     run.figures = bringup.parse(text)
 
 
@@ -296,6 +312,92 @@ def check_trim_mismatch(run, runs_by_name):
     return problems
 
 
+# ERROR MAP
+MAP_LINE = re.compile(r"map point eye (\d+) delay (\d+) threshold (\d+) errors (\d+)")
+MAP_FIGURES = ("map_points", "map_words", "map_done", "map_busy", "map_failures", "map_delay_code", "map_code_h",
+               "map_code_l")
+EYE_NAMES = ("upper", "lower")
+
+
+def map_points(text):
+    """Map points in the order popped; a garbled or out-of-range point line is an error."""
+    points = []
+    for line in text.splitlines():
+        if line.split()[:1] != ["map"]:
+            continue
+        match = MAP_LINE.fullmatch(line.strip())
+        if not match:
+            raise BenchError(f"garbled map line: {line!r}")
+        eye, delay, threshold, errors = map(int, match.groups())
+        if eye > 1 or delay >= cases.CODES or threshold >= cases.CODES or errors > 0xFFF:
+            raise BenchError(f"map line out of range: {line!r}")
+        points.append(cases.MapPoint(eye, delay, threshold, errors))
+    return points
+
+
+def describe(verdict):
+    point = verdict.point
+    where = f"{EYE_NAMES[point.eye]} eye at delay {point.delay} threshold {point.threshold}"
+    if verdict.claim == cases.INSIDE:
+        return f"{where}, {verdict.depth} codes inside the margin, has {point.errors} errors"
+    return f"{where}, {verdict.depth} codes outside the margin, has no error"
+
+
+def map_problems(result):
+    problems = []
+    if result.missing:
+        problems.append(f"{len(result.missing)} map points asked for and not read, the first {result.missing[0]}")
+    if result.extra:
+        problems.append(f"{len(result.extra)} map points read that were not asked for or read twice, "
+                        f"the first {result.extra[0]}")
+    if result.disagreements:
+        problems.append(f"{len(result.disagreements)} map points disagree with the eye, the worst: "
+                        f"{describe(result.worst)}")
+    for eye, name in enumerate(EYE_NAMES):
+        along_threshold, along_delay = result.crossings(eye)
+        if not along_threshold:
+            problems.append(f"no delay of the map crosses both edges of the {name} eye")
+        if not along_delay:
+            problems.append(f"no threshold of the map crosses both edges of the {name} eye")
+    return problems
+
+
+def check_error_map(run, runs_by_name):
+    """The map at the selected code, read through the registers after bring-up, against the
+    synthetic eyes: every point asked for read once, clean inside the eye and in error outside."""
+    problems = selected(run)
+    if run.timed_out:
+        return problems
+    f = run.figures
+    missing = [name for name in MAP_FIGURES if name not in f]
+    if missing:
+        return problems + [f"the run printed no {', '.join(missing)}"]
+    if (f["map_done"], f["map_busy"], f["map_failures"]) != (1, 0, 0):
+        problems.append(f"after the map done {f['map_done']}, map_busy {f['map_busy']}, "
+                        f"{f['map_failures']} failure bits")
+    before = (f["delay_code"], f["code_h"], f["code_l"])
+    after = (f["map_delay_code"], f["map_code_h"], f["map_code_l"])
+    if after != before:
+        problems.append(f"the map left delay, code_h and code_l at {after}, not at {before}")
+    try:
+        points = map_points(run.output)
+    except BenchError as error:
+        return problems + [str(error)]
+    if len(points) != f["map_points"]:
+        problems.append(f"{len(points)} map lines for {f['map_points']} points popped")
+    run.error_map = cases.judge_map(points, run.calibration.eyes, run.selection.code, run.selection.tap,
+                                    *run.map_steps, f["code_h"], f["code_l"])
+    return problems + map_problems(run.error_map)
+
+
+def map_summary(result):
+    inside, outside = result.count(cases.INSIDE), result.count(cases.OUTSIDE)
+    return (f"{len(result.verdicts)} points, {result.count(cases.INSIDE, False)} of {inside} inside clean, "
+            f"{result.count(cases.OUTSIDE, True)} of {outside} outside in error, {result.count(cases.EDGE)} at "
+            f"an edge, {result.count(cases.UNALIGNED, True)} of {result.count(cases.UNALIGNED)} inside with the "
+            f"other eye closed in error")
+
+
 def check_records(run, runs_by_name):
     return [problem for case in runs_by_name.values() for problem in plausible_records(case)]
 
@@ -337,6 +439,7 @@ CASES = {
     "second_pass": ("second_pass", check_second_pass),
     "inner_thresholds": ("inner", check_inner),
     "trim_mismatch": ("trim_mismatch", check_trim_mismatch),
+    "error_map": ("map", check_error_map),
     "eye_records": ("normal", check_records),
 }
 
@@ -390,6 +493,8 @@ def main():
               f"code {f.get('swing_code')} tap {f.get('ffe_tap')} delay {f.get('delay_code')}; expected code "
               f"{run.selection.code} tap {run.selection.tap}, eye {want.height_upper}/{want.height_lower} steps "
               f"{want.width_upper:.2f}/{want.width_lower:.2f} UI", file=sys.stderr)
+        if run.error_map:
+            print(f"logic bench: run {run.name}: map of {map_summary(run.error_map)}", file=sys.stderr)
 
     unknown = reset_test(work)
     failures += unknown > 0
