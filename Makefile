@@ -3,7 +3,7 @@ CONFIG := signoff/julswingslice.toml
 CORNER ?= tt
 
 .PHONY: all venv test signoff check lane plots pending blocks crossed-corners wire-loads clean sim rtl-check \
-	offset-product-words
+	offset-product-words error-map
 
 all: check
 
@@ -42,10 +42,15 @@ lane: venv sim
 # the training and bathtub plots take the parameter folder that the lane run has just measured
 LANE_PARAMS := build/signoff/julswingslice.sim.lane/spec/lane/tt/params
 
-plots: venv sim
+plots: venv sim error-map
 	-LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) tools/plot_training.py $(LANE_PARAMS) doc/plots --corner tt --label "the tt block parameters of the lane bench"
 	-CHANNEL_PLOT=$(CURDIR)/doc/plots/channel_loss.png signoff sim $(CONFIG) channel --corner tt
+
+# the logic bench and the plot of its error map (the bench is also run by signoff run)
+error-map: venv sim
+	-signoff sim $(CONFIG) logic --corner tt --out build/error_map
+	$(PYTHON) tools/plot_error_map.py build/error_map/spec/logic/tt doc/plots/error_map.png
 
 # one seed of the offset bench with the product's 8 settle and 16 count words on the transistor
 # slicers, without the ZQ part, about 6 CPU minutes (not run by signoff run). The bench's rows over

@@ -1,5 +1,6 @@
 """The logic bench's synthetic slices, its expectations and its checks."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -426,3 +427,10 @@ def test_bench_steps_cross_both_edges_of_both_eyes(map_run):
                              64, 4, 29, 95)
     assert result.crossings(0) == result.crossings(1) == (False, False)
     assert any("no delay of the map crosses both edges of the upper eye" in p for p in logic.map_problems(result))
+
+
+def test_map_output_follows_the_testbench():
+    source = (Path(__file__).resolve().parents[1] / "benches" / "logic" / "bringup_tb.sv").read_text()
+    shown = re.search(r'"(map point [^"]*)"', source).group(1)
+    assert logic.MAP_LINE.fullmatch(shown.replace("%0d", "7"))
+    assert all(f'"{name} = %0d"' in source for name in logic.MAP_FIGURES)

@@ -192,6 +192,55 @@ The bring-up time in microseconds is `bring_up_words` x 0.002. A code scanned in
 
 Checks sit in `ifndef SYNTHESIS` blocks, so Icarus and Verilator run them and Yosys skips them. A failed check prints a line with `ASSERTION`. They cover the delay moving more than one coarse tap or moving with the divider running, swing codes outside 1..8, ZQ codes below 29, trims beyond 13 coarse or 8 fine units, unit lines that differ from their code, unknown slice settings, FIFO occupancy over its depth and writes into a full FIFO, and the handshakes (a calibration or a measurement started while busy, finished outside its step, a map point popped out of turn).
 
+## Logic bench
+
+The logic bench (`benches/logic/logic.py`, run by `signoff sim signoff/julswingslice.toml logic`) runs the bring-up testbench, the RTL around the slice model, on synthetic slices whose parameters are made from equations. For each slice the bench computes the eyes itself, from the same numbers that the model reads, and compares them with what the logic reports through its registers. Every case that finds a problem adds one to `logic.failures`.
+
+| Case | Run | Passes when |
+|---|---|---|
+| `normal` | lossy line, taps 3 and 2 | the lowest code that clears on the synthetic eyes is selected and loaded near the centre of its eye, with the ZQ codes and trims that the bench's own searches reach, no failure bit and no assertion |
+| `zq_range` | `rzq` at 60 and 900 ohm | the pull-up ends at code 127 and 29 with its failure bit |
+| `delay_one_tap` | eye centre half a strobe period from code 127 | the move from code 127 to the loaded code spans half a period |
+| `user_alignment` | 300 user words | every word arrives once, in order, with no code error |
+| `fifo_reset` | 300 user words | the FIFO never holds more than 8 words and sets no fault, over at least 100 delay changes |
+| `zq_geometric_mean` | comparator offset of +40 and -40 mV | pull-up to pull-down mismatch within 2% |
+| `selection_boundary` | code 2 at 35 and at 34 ladder steps | code 2 and code 3 are selected |
+| `slip_on_delay` | divider misses a ck pulse after each delay change | as `user_alignment` |
+| `start_inside_eye` | eye centre on delay code 0, wide and narrow eye | as `normal` |
+| `second_pass` | flat post-cursor and slow tail | code 6 is selected in the second pass |
+| `inner_thresholds` | eyes inside the nominal thresholds | code 6 is reached through the repeat at the inner thresholds |
+| `trim_mismatch` | four slicers with offsets of their own | each residual within the fine unit at zero code |
+| `error_map` | lossy line, taps 3 and 2, map of 4 delay and 4 ladder codes a step | below |
+| `eye_records` | every run | no scanned code is recorded higher or wider than its synthetic eye |
+
+### Error map case
+
+After bring-up the testbench writes `map_step` and `ctrl.map_request`, reads `map_point` and `map_errors` for every point, writes `map_pop`, and stops when `map_point` shows the map finished. The run uses the lossy line of `normal`, whose eyes at code 5 close inside both the delay and the ladder range, so the map crosses both edges of both eyes in both directions. At 4 codes a step the map has 32 delays and 32 thresholds an eye, 2048 points.
+
+The bench sorts every point by the synthetic eye of the selected code and tap:
+
+- inside, when the swept eye is open over one delay code and one ladder code around the point, and the other eye is open over one code around the point's delay and its loaded threshold. Such a point must have no error.
+- outside, when the swept eye is closed over one code around the point. Such a point must have errors.
+- at an edge, or inside with the other eye closed around its loaded threshold, where nothing is required.
+
+One code is enough, because the model decides alike on every symbol and a dwell of 128 words holds each symbol of the PRBS7 period eight times. The other eye matters because the checker aligns on it at its loaded threshold, and where it is closed the alignment can fail. The case also fails when a point asked for by `map_step` is missing, read twice or not asked for, when a map line is garbled, when the map sets a failure bit or leaves a delay or threshold other than the ones loaded before it, and when no delay or no threshold of the map crosses both edges of an eye. The worst disagreement is the one deepest inside or outside its eye, and the first in map order on a tie.
+
+The figures below come from the run `map` of `signoff sim signoff/julswingslice.toml logic --corner tt` at commit 2fc46f2 (RTL around the slice model with synthetic parameters, not the schematic).
+
+| Figure | Upper eye | Lower eye |
+|---|---|---|
+| Points read | 1024 | 1024 |
+| Inside, with no error | 174 of 174 | 170 of 170 |
+| Outside, with errors | 788 of 788 (at least 24 errors) | 804 of 804 (at least 40 errors) |
+| At an edge | 44 | 41 |
+| Inside with the other eye closed, with errors | 3 of 18 | 2 of 9 |
+
+Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run 29.1 CPU seconds. The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (`doc/notes/error-map-eye-tips.md`).
+
+![Error map](plots/error_map.png)
+
+The plot is drawn by `tools/plot_error_map.py` from the same run (`make error-map` runs the bench and draws it).
+
 ## Results
 
 The figures in the table come from the RTL before the coarse and fine trim search, which has not been rerun at 128 words a point, in its own testbench around the behavioural stand-in `tests/rtl/slice_standin.sv` (rectangular eyes, no waveforms), not from the model and not from the schematic. The logic bench runs the bring-up on the model over synthetic slices.
