@@ -647,9 +647,9 @@ def placed(slice_, code, tap, target, calibration):
 
 # ERROR MAP
 # The logic's map visits every threshold of one eye at a delay, with the checker aligned on the
-# other eye at its loaded threshold. The model decides alike on every symbol, and a dwell of 128
-# words holds every symbol of the PRBS7 period eight times, so a point whose ladder code and delay
-# code lie one code inside the synthetic eye must be clean and one code outside must have errors.
+# other eye at its loaded threshold. The model has no noise, and a dwell of 128 words holds every
+# symbol of the PRBS7 period eight times, so a point one delay code and one ladder code inside the
+# synthetic eye must be clean and one code outside must have errors.
 MAP_MARGIN = 1                  # delay and ladder codes
 INSIDE, OUTSIDE, EDGE, UNALIGNED = "inside", "outside", "edge", "unaligned"
 

@@ -223,7 +223,7 @@ The bench sorts every point by the synthetic eye of the selected code and tap:
 - outside, when the swept eye is closed over one code around the point. Such a point must have errors.
 - at an edge, or inside with the other eye closed around its loaded threshold, where nothing is required.
 
-One code is enough, because the model decides alike on every symbol and a dwell of 128 words holds each symbol of the PRBS7 period eight times. The other eye matters because the checker aligns on it at its loaded threshold, and where it is closed the alignment can fail. The case also fails when a point asked for by `map_step` is missing, read twice or not asked for, when a map line is garbled, when the map sets a failure bit or leaves a delay or threshold other than the ones loaded before it, and when no delay or no threshold of the map crosses both edges of an eye. The worst disagreement is the one deepest inside or outside its eye, and the first in map order on a tie.
+One code is enough, because the model has no noise, so a symbol is decided alike every time it comes, and a dwell of 128 words holds each symbol of the PRBS7 period eight times. The other eye matters because the checker aligns on it at its loaded threshold, and where it is closed the alignment can fail. The case also fails when a point asked for by `map_step` is missing, read twice or not asked for, when a map line is garbled, when the map sets a failure bit or leaves a delay or threshold other than the ones loaded before it, and when no delay or no threshold of the map crosses both edges of an eye. The worst disagreement is the one deepest inside or outside its eye, and the first in map order on a tie.
 
 The figures below come from the run `map` of `signoff sim signoff/julswingslice.toml logic --corner tt` at commit 2fc46f2 (RTL around the slice model with synthetic parameters, not the schematic).
 
@@ -235,7 +235,7 @@ The figures below come from the run `map` of `signoff sim signoff/julswingslice.
 | At an edge | 44 | 41 |
 | Inside with the other eye closed, with errors | 3 of 18 | 2 of 9 |
 
-Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run 29.1 CPU seconds. The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (`doc/notes/error-map-eye-tips.md`).
+Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run 29.1 CPU seconds. The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (design note "Sequencer: error map in error at the tips of an eye").
 
 ![Error map](plots/error_map.png)
 

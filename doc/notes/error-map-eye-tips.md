@@ -8,4 +8,4 @@ At a map point the checker aligns on the other eye at its loaded threshold, as i
 
 ## Status
 
-Not fixed. The logic bench's case `error_map` makes no claim at a point whose other eye is closed around its loaded threshold, and counts these points separately (`doc/logic.md`, Logic bench). A fix belongs in the sequencer's alignment at map points, for example aligning on the swept eye itself where the other eye is closed, and has not been tried.
+Not fixed. The logic bench's case `error_map` makes no claim at a point whose other eye is closed around its loaded threshold, and counts these points separately (Logic, section Logic bench). A fix belongs in the sequencer's alignment at map points, for example aligning on the swept eye itself where the other eye is closed, and has not been tried.
