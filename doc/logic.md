@@ -235,7 +235,7 @@ The figures below come from the run `map` of `signoff sim signoff/julswingslice.
 | At an edge | 44 | 41 |
 | Inside with the other eye closed, with errors | 3 of 18 | 2 of 9 |
 
-Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run 29.1 CPU seconds. The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (design note "Sequencer: error map in error at the tips of an eye").
+Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run took 29.1 CPU seconds (38.4 in a rerun at commit b6b2ec1, with the same map). The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (design note "Sequencer: error map in error at the tips of an eye").
 
 ![Error map](plots/error_map.png)
 
