@@ -209,27 +209,66 @@ module prbs #(
     end
   end
 
-  // STAGE C: BEST SLIP OF A WORD
-  // Ties go to the last alignment that had no errors, then to the lowest slip.
-  function automatic logic [10:0] best_of_word(input logic [79:0] uppers, input logic [79:0] lowers,
-                                               input logic [1:0] use_eyes, input logic prefer,
-                                               input logic [3:0] prefer_slip);
-    logic [5:0] metric;
-    logic [6:0] key;
-    logic [6:0] best;
-    logic [3:0] slip;
-    best = 7'h7F;
-    slip = 4'd0;
+  // STAGE C: SLIP TREE TO FOUR
+  // A slip's key is its errors on the aligned eyes, then 0 for the preferred slip of the last
+  // alignment without errors. Each pairwise minimum keeps its lower slip on a tie, so the tree picks
+  // the lowest slip of the smallest key. A pick is {key, slip}.
+  function automatic logic [10:0] lower_pick(input logic [10:0] low_side, input logic [10:0] high_side);
+    return (high_side[10:4] < low_side[10:4]) ? high_side : low_side;
+  endfunction
+
+  logic                  prefer;
+  logic [5:0]            metric[16];
+  logic [10:0]           slip_pick[16];
+  logic [10:0]           pair_pick[8];
+  logic [10:0]           quad_pick[4];
+  logic                  c_search;
+  logic                  c_first;         // first result of its search
+  logic [DELAY_BITS-1:0] c_delay;
+  logic [10:0]           c_pick[4];
+
+  assign prefer = good_valid && b_delay == good_delay;
+
+  always @* begin
     for (int s = 0; s < 16; s++) begin
-      metric = (use_eyes[0] ? {1'b0, uppers[5*s+:5]} : 6'd0) + (use_eyes[1] ? {1'b0, lowers[5*s+:5]} : 6'd0);
-      key = {metric, ~(prefer && prefer_slip == 4'(s))};
-      if (key < best) begin
-        best = key;
-        slip = 4'(s);
+      metric[s] = (eyes[0] ? {1'b0, b_upper[5*s+:5]} : 6'd0) + (eyes[1] ? {1'b0, b_lower[5*s+:5]} : 6'd0);
+      slip_pick[s] = {metric[s], ~(prefer && good_slip == 4'(s)), 4'(s)};
+    end
+    for (int i = 0; i < 8; i++) pair_pick[i] = lower_pick(slip_pick[2*i], slip_pick[2*i+1]);
+    for (int i = 0; i < 4; i++) quad_pick[i] = lower_pick(pair_pick[2*i], pair_pick[2*i+1]);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      c_search <= 1'b0;
+      c_first  <= 1'b0;
+      c_delay  <= '0;
+      for (int i = 0; i < 4; i++) c_pick[i] <= 11'd0;
+    end else begin
+      c_search <= (b_kind == SEARCH);
+      if (b_kind == SEARCH) begin
+        c_first <= (results == 8'd0);
+        c_delay <= b_delay;
+        for (int i = 0; i < 4; i++) c_pick[i] <= quad_pick[i];
       end
     end
-    return {best, slip};
-  endfunction
+  end
+
+  // STAGE D: BEST SLIP OF A WORD AND OF THE SEARCH
+  // A search word is counted in results as it enters stage C, so the pipeline adds no cycle to a
+  // scan point. The last word is then folded in on the edge where DRAIN acts, so DRAIN reads the
+  // folded values below rather than the registers.
+  logic [10:0]           word_best;
+  logic                  take_best;
+  logic [5:0]            final_errors;
+  logic [DELAY_BITS-1:0] final_delay;
+  logic [3:0]            final_slip;
+
+  assign word_best    = lower_pick(lower_pick(c_pick[0], c_pick[1]), lower_pick(c_pick[2], c_pick[3]));
+  assign take_best    = c_search && (c_first || word_best[10:4] < best_key);
+  assign final_errors = take_best ? word_best[10:5] : best_key[6:1];
+  assign final_delay  = take_best ? c_delay : best_delay;
+  assign final_slip   = take_best ? word_best[3:0] : best_slip;
 
   // WORD KIND
   always @* begin
@@ -247,8 +286,6 @@ module prbs #(
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
-    logic [10:0] word_best;
-    word_best = 11'd0;
     if (!rst_n) begin
       phase        <= IDLE;
       finished     <= 1'b0;
@@ -281,14 +318,13 @@ module prbs #(
       else if (quiet != 7'h7F) quiet <= quiet + 7'd1;
 
       // search results
-      if (b_kind == SEARCH) begin
-        word_best = best_of_word(b_upper, b_lower, eyes, good_valid && b_delay == good_delay, good_slip);
-        results <= results + 8'd1;
-        if (results == 8'd0 || word_best[10:4] < best_key) begin
-          best_key   <= word_best[10:4];
-          best_delay <= b_delay;
-          best_slip  <= word_best[3:0];
-        end
+      // The first COUNT word reaches stage B two cycles after DRAIN, so best_slip, which selects the
+      // slip it counts, has taken the last search word by then.
+      if (b_kind == SEARCH) results <= results + 8'd1;
+      if (take_best) begin
+        best_key   <= word_best[10:4];
+        best_delay <= c_delay;
+        best_slip  <= word_best[3:0];
       end
 
       // error counts
@@ -342,7 +378,7 @@ module prbs #(
 
         DRAIN: begin
           if (results == 8'(candidates)) begin
-            if (!search_full && best_key[6:1] != 6'd0) begin
+            if (!search_full && final_errors != 6'd0) begin
               // nothing clean nearby, so try every word delay
               phase       <= OFFER;
               search_full <= 1'b1;
@@ -351,13 +387,13 @@ module prbs #(
               offered      <= 8'd0;
               results     <= 8'd0;
             end else begin
-              locked     <= (best_key[6:1] == 6'd0);
-              lock_slip  <= best_slip;
-              lock_delay <= 4'(best_delay);
-              if (best_key[6:1] == 6'd0) begin
+              locked     <= (final_errors == 6'd0);
+              lock_slip  <= final_slip;
+              lock_delay <= 4'(final_delay);
+              if (final_errors == 6'd0) begin
                 good_valid <= 1'b1;
-                good_delay <= best_delay;
-                good_slip  <= best_slip;
+                good_delay <= final_delay;
+                good_slip  <= final_slip;
               end
               offered  <= 8'd0;
               results <= 8'd0;

@@ -1,10 +1,11 @@
-// Asynchronous receive FIFO from the divided strobe word clock into the word clock.
+// Asynchronous receive FIFO from the strobe's divided clock into the word clock.
 module rx_fifo #(
     parameter int WIDTH = 32,
     parameter int ADDRESS_BITS = 3
 ) (
     input  logic                    write_clock,
     input  logic                    write_rst_n,   // released in the write clock's domain
+    input  logic                    write_enable,  // low while write_rst_n is low
     input  logic [       WIDTH-1:0] write_data,
     input  logic                    read_clock,
     input  logic                    read_rst_n,    // asynchronous, from rst_n
@@ -32,6 +33,8 @@ module rx_fifo #(
   logic [WIDTH-1:0] memory[DEPTH];
 
   // WRITE SIDE
+  // Every write-side register moves only with write_enable, so the side behaves as if clocked at
+  // the enable's rate, synchroniser included.
   logic [ADDRESS_BITS:0] write_binary;
   logic [ADDRESS_BITS:0] write_gray;
   logic [ADDRESS_BITS:0] read_gray_meta;
@@ -50,7 +53,7 @@ module rx_fifo #(
       read_gray_meta <= '0;
       read_gray_sync <= '0;
       overflow       <= 1'b0;
-    end else begin
+    end else if (write_enable) begin
       read_gray_meta <= read_gray;
       read_gray_sync <= read_gray_meta;
       if (full) begin
@@ -62,9 +65,8 @@ module rx_fifo #(
     end
   end
 
-  // the write clock is still while the write side is held in reset
   always_ff @(posedge write_clock) begin
-    if (!full) memory[write_binary[ADDRESS_BITS-1:0]] <= write_data;
+    if (write_enable && !full) memory[write_binary[ADDRESS_BITS-1:0]] <= write_data;
   end
 
   // READ SIDE
@@ -122,11 +124,11 @@ module rx_fifo #(
 
   always_ff @(posedge write_clock or negedge write_rst_n) begin
     if (!write_rst_n) checking <= 1'b0;
-    else checking <= 1'b1;
+    else if (write_enable) checking <= 1'b1;
   end
 
   always @(posedge write_clock) begin
-    if (checking) begin
+    if (checking && write_enable) begin
       if (int'(occupancy) > DEPTH) $display("ASSERTION rx_fifo: occupancy %0d over depth %0d", occupancy, DEPTH);
       if (full) $display("ASSERTION rx_fifo: write into a full FIFO");
     end

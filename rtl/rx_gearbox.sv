@@ -12,7 +12,7 @@ module rx_gearbox (
     input  logic        q_lcb1,
     input  logic [ 3:0] slip,          // from the word clock, changed only while quiet
     output logic        rst_n,         // this block's reset after release, for the FIFO write side
-    output logic        word_clock,    // ck2_i / 4
+    output logic        word_enable,   // one ck2_i cycle in four, for the FIFO write side
     output logic [15:0] word_upper,    // bit j = symbol j, received in order of j
     output logic [15:0] word_lower
 );
@@ -75,7 +75,7 @@ module rx_gearbox (
   end
 
   // WORD ASSEMBLY
-  // Words change on the falling edge of word_clock and are taken on its rising edge.
+  // A word changes at count 3 and the FIFO takes it two ck2_i periods later, at count 1.
   logic [ 1:0] count;
   logic [11:0] gathered_upper;
   logic [11:0] gathered_lower;
@@ -100,8 +100,10 @@ module rx_gearbox (
       last_lower     <= 16'd0;
       word_upper     <= 16'd0;
       word_lower     <= 16'd0;
+      word_enable    <= 1'b0;
     end else begin
-      count <= count + 2'd1;
+      count       <= count + 2'd1;
+      word_enable <= (count == 2'd0);
       if (count == 2'd3) begin
         last_upper <= full_upper;
         last_lower <= full_lower;
@@ -113,7 +115,5 @@ module rx_gearbox (
       end
     end
   end
-
-  assign word_clock = count[1];
 
 endmodule

@@ -31,7 +31,6 @@ module slice_logic #(
     output logic [ 6:0] zq_pd,
     output logic        zq_step,
     output logic        zq_swap,
-    output logic        zq_clk,
     input  logic        zq_cmp,
 
     // receiver
@@ -73,8 +72,6 @@ module slice_logic #(
       .arst_n(rst_n),
       .rst_n (rst_2g_n)
   );
-
-  assign zq_clk = clk_word;
 
   // CONTROL WIRES
   logic        map_request, map_pop, code_errors_clear;
@@ -147,7 +144,7 @@ module slice_logic #(
 
   // RECEIVE PATH
   logic        gearbox_rst_n;
-  logic        word_clock;
+  logic        word_enable;
   logic [15:0] word_upper, word_lower;
   logic [31:0] fifo_data;
   logic        fifo_valid;
@@ -158,40 +155,41 @@ module slice_logic #(
   logic [15:0] rx_upper, rx_lower;
 
   rx_gearbox receive (
-      .ck2_i     (ck2_i),
-      .arst_n    (rst_n && !rx_reset),
-      .q_uck0    (q_uck0),
-      .q_uck1    (q_uck1),
-      .q_lck0    (q_lck0),
-      .q_lck1    (q_lck1),
-      .q_ucb0    (q_ucb0),
-      .q_ucb1    (q_ucb1),
-      .q_lcb0    (q_lcb0),
-      .q_lcb1    (q_lcb1),
-      .slip      (user_slip),
-      .rst_n     (gearbox_rst_n),
-      .word_clock(word_clock),
-      .word_upper(word_upper),
-      .word_lower(word_lower)
+      .ck2_i      (ck2_i),
+      .arst_n     (rst_n && !rx_reset),
+      .q_uck0     (q_uck0),
+      .q_uck1     (q_uck1),
+      .q_lck0     (q_lck0),
+      .q_lck1     (q_lck1),
+      .q_ucb0     (q_ucb0),
+      .q_ucb1     (q_ucb1),
+      .q_lcb0     (q_lcb0),
+      .q_lcb1     (q_lcb1),
+      .slip       (user_slip),
+      .rst_n      (gearbox_rst_n),
+      .word_enable(word_enable),
+      .word_upper (word_upper),
+      .word_lower (word_lower)
   );
 
   rx_fifo fifo (
-      .write_clock(word_clock),
-      .write_rst_n(gearbox_rst_n),
-      .write_data ({word_lower, word_upper}),
-      .read_clock (clk_word),
-      .read_rst_n (rst_word_n),
-      .read_clear (fifo_read_clear),
-      .read_data  (fifo_data),
-      .read_valid (fifo_valid),
-      .occupancy  (fifo_occupancy),
-      .overflow   (fifo_overflow),
-      .underflow  (fifo_underflow)
+      .write_clock (ck2_i),
+      .write_rst_n (gearbox_rst_n),
+      .write_enable(word_enable),
+      .write_data  ({word_lower, word_upper}),
+      .read_clock  (clk_word),
+      .read_rst_n  (rst_word_n),
+      .read_clear  (fifo_read_clear),
+      .read_data   (fifo_data),
+      .read_valid  (fifo_valid),
+      .occupancy   (fifo_occupancy),
+      .overflow    (fifo_overflow),
+      .underflow   (fifo_underflow)
   );
 
   assign {rx_lower, rx_upper} = fifo_data;
 
-  // the overflow flag lives on the divided strobe clock
+  // the overflow flag lives on ck2_i
   logic [1:0] overflow_sync;
   logic       fifo_overflow_word;
 

@@ -13,7 +13,10 @@ module tx_gearbox (
 );
 
   // WORD REGISTER
-  // The toggle marks each new word for the 2 GHz side.
+  // The toggle marks each new word for the 2 GHz side. held_up and held_dn are read on the second
+  // ck0 edge after the word edge, because the word clock's and ck0's trees are not balanced against
+  // each other. Their paths into the 2 GHz side are a multicycle of 2 for setup and 1 for hold, so
+  // hold is still checked on the launch edge. The toggle's own path is a single cycle.
   logic [15:0] held_up;
   logic [15:0] held_dn;
   logic        word_toggle;
@@ -31,10 +34,10 @@ module tx_gearbox (
   end
 
   // GROUP SELECT
-  // A new word is taken on the first ck0 edge after the word edge, so the word register has
-  // been stable for a whole 2 GHz period when it is read, and the other three groups come from
-  // a copy on the 2 GHz side.
-  logic        toggle_seen;
+  // The first ck0 edge after a word edge catches the toggle and the second loads the word, and the
+  // other three groups come from a copy on the 2 GHz side.
+  logic        toggle_caught;
+  logic        toggle_used;
   logic        new_word;
   logic [ 1:0] group;
   logic [15:0] copy_up;
@@ -42,7 +45,7 @@ module tx_gearbox (
   logic [ 3:0] next_up;
   logic [ 3:0] next_dn;
 
-  assign new_word = (word_toggle != toggle_seen);
+  assign new_word = (toggle_caught != toggle_used);
 
   always @* begin
     if (new_word) begin
@@ -57,16 +60,18 @@ module tx_gearbox (
   // OUTPUT GROUPS
   always_ff @(posedge clk_2g or negedge rst_2g_n) begin
     if (!rst_2g_n) begin
-      toggle_seen <= 1'b0;
-      group       <= 2'd0;
-      copy_up     <= 16'hFFFF;
-      copy_dn     <= 16'hFFFF;
-      d_up        <= 4'hF;
-      d_dn        <= 4'hF;
-      d_up_post   <= 4'hF;
-      d_dn_post   <= 4'hF;
+      toggle_caught <= 1'b0;
+      toggle_used   <= 1'b0;
+      group         <= 2'd0;
+      copy_up       <= 16'hFFFF;
+      copy_dn       <= 16'hFFFF;
+      d_up          <= 4'hF;
+      d_dn          <= 4'hF;
+      d_up_post     <= 4'hF;
+      d_dn_post     <= 4'hF;
     end else begin
-      toggle_seen <= word_toggle;
+      toggle_caught <= word_toggle;
+      toggle_used   <= toggle_caught;
       if (new_word) begin
         copy_up <= held_up;
         copy_dn <= held_dn;

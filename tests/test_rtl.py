@@ -25,6 +25,7 @@ UNIT_BENCHES = {
     "tb_swing_decoder": [],
     "tb_tx_path": [],
     "tb_rx_path": [STANDIN],
+    "tb_rx_write_enable": [],
     "tb_prbs_checker": [],
     "tb_edge_tracker": [],
     "tb_zq_calibration": [STANDIN],

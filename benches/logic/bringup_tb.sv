@@ -46,7 +46,7 @@ module bringup_tb;
   logic [ 3:0] d_up, d_dn, d_up_post, d_dn_post, seg_en, pt_en;
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
-  logic        zq_step, zq_swap, zq_clk, zq_cmp, cal, div_reset;
+  logic        zq_step, zq_swap, zq_cmp, cal, div_reset;
   logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
 
@@ -54,14 +54,14 @@ module bringup_tb;
     .clk_word, .clk_2g(ck0), .rst_n, .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata,
     .tx_word, .rx_word, .rx_valid, .done,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en,
-    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_clk, .zq_cmp,
+    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_cmp,
     .dly, .code_h, .code_l, .trim_uck, .trim_lck, .trim_ucb, .trim_lcb, .cal, .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
   slice_model analog (
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en,
-    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_clk, .zq_cmp,
+    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_clk(clk_word), .zq_cmp,
     .dly, .code_h, .code_l, .trim_uck, .trim_lck, .trim_ucb, .trim_lcb, .cal, .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
@@ -165,7 +165,7 @@ module bringup_tb;
   end
 
   // FIFO occupancy as the write side sees it, at every write
-  always @(posedge dut.word_clock) if (released && dut.gearbox_rst_n) begin
+  always @(posedge ck2_i) if (released && dut.gearbox_rst_n && dut.word_enable) begin
     if (int'(dut.fifo_occupancy) > occupancy_max) occupancy_max = int'(dut.fifo_occupancy);
     if (int'(dut.fifo_occupancy) > FIFO_DEPTH)
       fail($sformatf("FIFO occupancy %0d over its depth %0d", dut.fifo_occupancy, FIFO_DEPTH));

@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module reset_tb;
 
-  localparam int OUTPUTS = 25;   // every output of slice_logic
+  localparam int OUTPUTS = 24;   // every output of slice_logic
 
   // CLOCKS
   // The lane's timing: ck0 at 200 ps + m*500 ps, the word clock with every fourth ck0 rising edge
@@ -42,7 +42,7 @@ module reset_tb;
   logic [ 3:0] d_up, d_dn, d_up_post, d_dn_post, seg_en, pt_en;
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
-  logic        zq_step, zq_swap, zq_clk, cal, div_reset;
+  logic        zq_step, zq_swap, cal, div_reset;
   logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        zq_cmp = 0, ck2_i = 0, ck2_q = 0;
   logic [ 7:0] demux = 8'b1011_0010;
@@ -51,7 +51,7 @@ module reset_tb;
     .clk_word, .clk_2g, .rst_n, .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata,
     .tx_word, .rx_word, .rx_valid, .done,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en,
-    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_clk, .zq_cmp,
+    .zq_pu, .zq_pd, .zq_step, .zq_swap, .zq_cmp,
     .dly, .code_h, .code_l, .trim_uck, .trim_lck, .trim_ucb, .trim_lcb, .cal, .div_reset,
     .q_uck0(demux[0]), .q_uck1(demux[1]), .q_lck0(demux[2]), .q_lck1(demux[3]),
     .q_ucb0(demux[4]), .q_ucb1(demux[5]), .q_lcb0(demux[6]), .q_lcb1(demux[7]), .ck2_i, .ck2_q);
@@ -62,12 +62,12 @@ module reset_tb;
   always @(posedge wck) ck2_i <= div_reset !== 1'b0 ? 1'b0 : !ck2_i;
   always @(negedge wck) ck2_q <= div_reset !== 1'b0 ? 1'b0 : ck2_i;
   always @(posedge ck2_i) demux <= {demux[6:0], demux[7]};
-  always @(posedge zq_clk) zq_cmp <= !zq_cmp;
+  always @(posedge clk_word) zq_cmp <= !zq_cmp;
 
   // CHECKS
   string names [OUTPUTS] = '{"reg_rdata", "rx_word", "rx_valid", "done", "d_up", "d_dn", "d_up_post",
                              "d_dn_post", "seg_en", "tap_en", "pt_en", "zq_pu", "zq_pd", "zq_step",
-                             "zq_swap", "zq_clk", "dly", "code_h", "code_l", "trim_uck", "trim_lck",
+                             "zq_swap", "dly", "code_h", "code_l", "trim_uck", "trim_lck",
                              "trim_ucb", "trim_lcb", "cal", "div_reset"};
   bit unknown [OUTPUTS];
   int points = 0;
@@ -81,7 +81,7 @@ module reset_tb;
     logic [31:0] value [OUTPUTS];
     value = '{reg_rdata, 32'(rx_word), 32'(rx_valid), 32'(done), 32'(d_up), 32'(d_dn), 32'(d_up_post),
               32'(d_dn_post), 32'(seg_en), 32'(tap_en), 32'(pt_en), 32'(zq_pu), 32'(zq_pd), 32'(zq_step),
-              32'(zq_swap), 32'(zq_clk), 32'(dly), 32'(code_h), 32'(code_l), 32'(trim_uck), 32'(trim_lck),
+              32'(zq_swap), 32'(dly), 32'(code_h), 32'(code_l), 32'(trim_uck), 32'(trim_lck),
               32'(trim_ucb), 32'(trim_lcb), 32'(cal), 32'(div_reset)};
     for (int i = 0; i < OUTPUTS; i++)
       if (!known(value[i])) begin

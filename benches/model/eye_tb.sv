@@ -4,7 +4,7 @@ module eye_tb;
 
   localparam int LIMIT = 65536;
 
-  logic ck0 = 0, ck90 = 0, ck180 = 0, ck270 = 0, wck = 0;
+  logic ck0 = 0, ck90 = 0, ck180 = 0, ck270 = 0, wck = 0, clk_word = 0;
   logic [3:0] d_up = 4'b1111, d_dn = 4'b1111, d_up_post = 4'b1111, d_dn_post = 4'b1111;
   logic [3:0] seg_en = 0, pt_en = 0;
   logic [1:0] tap_en = 0;
@@ -16,7 +16,7 @@ module eye_tb;
   slice_model dut (
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd,
-    .zq_step(1'b0), .zq_swap(1'b0), .zq_clk(1'b0), .zq_cmp, .dly(7'd64), .code_h, .code_l,
+    .zq_step(1'b0), .zq_swap(1'b0), .zq_clk(clk_word), .zq_cmp, .dly(7'd64), .code_h, .code_l,
     .trim_uck(22'd0), .trim_lck(22'd0), .trim_ucb(22'd0), .trim_lcb(22'd0), .cal(1'b0), .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
@@ -72,10 +72,17 @@ module eye_tb;
   end
 
   // BENCH CLOCKS AND STROBE
+  // The word clock rises with every fourth ck0 rising edge.
   initial begin
+    int m;
+    m = 0;
     #200;
     forever begin
-      ck0 = 1; ck180 = 0; #125;
+      ck0 = 1; ck180 = 0;
+      if (m % 4 == 0) clk_word = 1;
+      if (m % 4 == 2) clk_word = 0;
+      m++;
+      #125;
       ck90 = 1; ck270 = 0; #125;
       ck180 = 1; ck0 = 0; #125;
       ck270 = 1; ck90 = 0; #125;

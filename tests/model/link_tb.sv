@@ -4,7 +4,7 @@ module link_tb;
 
   localparam int PERIOD = 254;
 
-  logic ck0 = 0, ck90 = 0, ck180 = 0, ck270 = 0, wck = 0;
+  logic ck0 = 0, ck90 = 0, ck180 = 0, ck270 = 0, wck = 0, clk_word = 0;
   logic [3:0] d_up = 0, d_dn = 0, d_up_post = 0, d_dn_post = 0;
   logic [3:0] seg_en, pt_en;
   logic [1:0] tap_en;
@@ -17,7 +17,7 @@ module link_tb;
   slice_model dut (
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd,
-    .zq_step(1'b0), .zq_swap(1'b0), .zq_clk(1'b0), .zq_cmp, .dly({dly[6], dly[6:4] ^ dly[5:3], dly[2:0]}), .code_h, .code_l,
+    .zq_step(1'b0), .zq_swap(1'b0), .zq_clk(clk_word), .zq_cmp, .dly({dly[6], dly[6:4] ^ dly[5:3], dly[2:0]}), .code_h, .code_l,
     .trim_uck(trim), .trim_lck(trim), .trim_ucb(trim), .trim_lcb(trim), .cal(1'b0), .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
@@ -67,10 +67,17 @@ module link_tb;
   end
 
   // BENCH CLOCKS
+  // The word clock rises with every fourth ck0 rising edge.
   initial begin
+    int m;
+    m = 0;
     #200;
     forever begin
-      ck0 = 1; ck180 = 0; #125;
+      ck0 = 1; ck180 = 0;
+      if (m % 4 == 0) clk_word = 1;
+      if (m % 4 == 2) clk_word = 0;
+      m++;
+      #125;
       ck90 = 1; ck270 = 0; #125;
       ck180 = 1; ck0 = 0; #125;
       ck270 = 1; ck90 = 0; #125;

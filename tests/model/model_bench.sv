@@ -10,14 +10,14 @@ module model_bench;
   logic [1:0] tap_en = 0;
   logic [6:0] zq_pu = 64, zq_pd = 64, dly = 64, code_h = 64, code_l = 64;
   logic [21:0] trim_uck = 0, trim_lck = 0, trim_ucb = 0, trim_lcb = 0;
-  logic zq_step = 0, zq_swap = 0, zq_clk = 0, cal = 0, div_reset = 1;
+  logic zq_step = 0, zq_swap = 0, clk_word = 0, cal = 0, div_reset = 1;
   logic zq_cmp, ck2_i, ck2_q;
   logic q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1;
 
   slice_model dut (
     .ck0_in(ck0), .ck90_in(ck90), .ck180_in(ck180), .ck270_in(ck270), .wck,
     .d_up, .d_dn, .d_up_post, .d_dn_post, .seg_en, .tap_en, .pt_en, .zq_pu, .zq_pd,
-    .zq_step, .zq_swap, .zq_clk, .zq_cmp, .dly({dly[6], dly[6:4] ^ dly[5:3], dly[2:0]}), .code_h, .code_l,
+    .zq_step, .zq_swap, .zq_clk(clk_word), .zq_cmp, .dly({dly[6], dly[6:4] ^ dly[5:3], dly[2:0]}), .code_h, .code_l,
     .trim_uck, .trim_lck, .trim_ucb, .trim_lcb, .cal, .div_reset,
     .q_uck0, .q_uck1, .q_lck0, .q_lck1, .q_ucb0, .q_ucb1, .q_lcb0, .q_lcb1, .ck2_i, .ck2_q);
 
@@ -61,8 +61,8 @@ module model_bench;
   initial begin
     #200;
     forever begin
-      zq_clk = 1; #1000;
-      zq_clk = 0; #1000;
+      clk_word = 1; #1000;
+      clk_word = 0; #1000;
     end
   end
 

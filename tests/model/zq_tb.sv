@@ -11,7 +11,7 @@ module zq_tb;
   logic seen = 0;
   int failures = 0;
 
-  always @(posedge bench.zq_clk) seen <= bench.zq_cmp;
+  always @(posedge bench.clk_word) seen <= bench.zq_cmp;
 
   task automatic add(int step_in, int swap_in, int pu_in, int pd_in, int want_in);
     step[count] = step_in;

@@ -12,7 +12,7 @@ module tb_rx_path;
   logic        read_clear = 1'b1;
   logic [3:0]  slip = 4'd0;
   logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
-  logic        gearbox_rst_n, word_clock;
+  logic        gearbox_rst_n, word_enable;
   logic [15:0] word_upper, word_lower;
   logic [31:0] read_data;
   logic        read_valid;
@@ -104,35 +104,36 @@ module tb_rx_path;
 
   // DEVICE
   rx_gearbox gearbox (
-      .ck2_i     (ck2_i),
-      .arst_n    (rst_n && !rx_reset),
-      .q_uck0    (q_uck0),
-      .q_uck1    (q_uck1),
-      .q_lck0    (q_lck0),
-      .q_lck1    (q_lck1),
-      .q_ucb0    (q_ucb0),
-      .q_ucb1    (q_ucb1),
-      .q_lcb0    (q_lcb0),
-      .q_lcb1    (q_lcb1),
-      .slip      (slip),
-      .rst_n     (gearbox_rst_n),
-      .word_clock(word_clock),
-      .word_upper(word_upper),
-      .word_lower(word_lower)
+      .ck2_i      (ck2_i),
+      .arst_n     (rst_n && !rx_reset),
+      .q_uck0     (q_uck0),
+      .q_uck1     (q_uck1),
+      .q_lck0     (q_lck0),
+      .q_lck1     (q_lck1),
+      .q_ucb0     (q_ucb0),
+      .q_ucb1     (q_ucb1),
+      .q_lcb0     (q_lcb0),
+      .q_lcb1     (q_lcb1),
+      .slip       (slip),
+      .rst_n      (gearbox_rst_n),
+      .word_enable(word_enable),
+      .word_upper (word_upper),
+      .word_lower (word_lower)
   );
 
   rx_fifo fifo (
-      .write_clock(word_clock),
-      .write_rst_n(gearbox_rst_n),
-      .write_data ({word_lower, word_upper}),
-      .read_clock (clk_word),
-      .read_rst_n (rst_n),
-      .read_clear (read_clear),
-      .read_data  (read_data),
-      .read_valid (read_valid),
-      .occupancy  (occupancy),
-      .overflow   (overflow),
-      .underflow  (underflow)
+      .write_clock (ck2_i),
+      .write_rst_n (gearbox_rst_n),
+      .write_enable(word_enable),
+      .write_data  ({word_lower, word_upper}),
+      .read_clock  (clk_word),
+      .read_rst_n  (rst_n),
+      .read_clear  (read_clear),
+      .read_data   (read_data),
+      .read_valid  (read_valid),
+      .occupancy   (occupancy),
+      .overflow    (overflow),
+      .underflow   (underflow)
   );
 
   // WATCH
@@ -156,8 +157,8 @@ module tb_rx_path;
     end
   end
 
-  always @(posedge word_clock) begin
-    if (gearbox_rst_n && occupancy > 4'd8) begin
+  always @(posedge ck2_i) begin
+    if (gearbox_rst_n && word_enable && occupancy > 4'd8) begin
       $display("FAIL occupancy %0d over the depth", occupancy);
       failures++;
     end

@@ -36,7 +36,7 @@ module tb_slice_logic #(
   logic [ 3:0] d_up, d_dn, d_up_post, d_dn_post, seg_en, pt_en;
   logic [ 1:0] tap_en;
   logic [ 6:0] zq_pu, zq_pd, dly, code_h, code_l;
-  logic        zq_step, zq_swap, zq_clk, zq_cmp, cal, div_reset;
+  logic        zq_step, zq_swap, zq_cmp, cal, div_reset;
   logic [21:0] trim_uck, trim_lck, trim_ucb, trim_lcb;
   logic        q_uck0, q_uck1, q_lck0, q_lck1, q_ucb0, q_ucb1, q_lcb0, q_lcb1, ck2_i, ck2_q;
 
@@ -47,7 +47,8 @@ module tb_slice_logic #(
   );
 
   slice_standin standin (
-      .ck0(clk_2g),
+      .ck0   (clk_2g),
+      .zq_clk(clk_word),
       .*
   );
 
@@ -221,7 +222,7 @@ module tb_slice_logic #(
   always @(posedge clk_word) begin
     // reduction rather than $isunknown, which misreads some concatenations in Icarus 13
     if ((^{reg_rdata, rx_word, rx_valid, done, d_up, d_dn, d_up_post, d_dn_post, seg_en, tap_en, pt_en, zq_pu, zq_pd,
-           zq_step, zq_swap, zq_clk, dly, code_h, code_l, trim_uck, trim_lck, trim_ucb, trim_lcb, cal,
+           zq_step, zq_swap, dly, code_h, code_l, trim_uck, trim_lck, trim_ucb, trim_lcb, cal,
            div_reset}) === 1'bx && checked_cycles > 2) begin
       if (unknown_outputs < 5) $display("FAIL unknown output at %0t", $time);
       unknown_outputs++;

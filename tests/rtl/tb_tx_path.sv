@@ -135,8 +135,8 @@ module tb_tx_path;
       return;
     end
 
-    // word 0 goes out in the group after the ck0 edge one period after a word edge
-    if (start % 4 != 0 || (int'(group_time[start/4] - 1.0) - 700) % 2000 != 0) begin
+    // word 0 goes out in the group after the ck0 edge two periods after a word edge
+    if (start % 4 != 0 || (int'(group_time[start/4] - 1.0) - 1200) % 2000 != 0) begin
       $display("FAIL %s: first symbol at position %0d of a group presented at %0.0f ps", name, start % 4,
                group_time[start/4] - 1.0);
       failures++;
