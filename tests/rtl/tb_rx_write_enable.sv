@@ -86,9 +86,9 @@ module tb_rx_write_enable;
   );
 
   // WRITE SIDE WATCH
-  // A divided clock from bit 1 of the gearbox's count rises on the edges after which the count
-  // is 2, that is on counted edge 4m+1, the first being the one after release. The enable must be
-  // high before exactly those edges, and the word must change only on counted edges 4m+3.
+  // Edges are counted from 0 at the first one after release. A clock divided from bit 1 of the
+  // gearbox's count would rise on edges 4m+1, so the enable must be high before exactly those
+  // edges, and the word must change only on edges 4m+3.
   int          edges = 0;        // ck2_i rising edges since the gearbox reset was released
   int          writes = 0;
   int          word_changes = 0;
@@ -206,7 +206,7 @@ module tb_rx_write_enable;
   localparam int TRIALS = 8;
   int  trial_phase[TRIALS] = '{0, 1, 2, 3, 2, 0, 1, 3};
   int  trial_offset_ps[TRIALS] = '{40, 130, 260, 400, 10, 480, 300, 90};
-  real trial_delay_ps[TRIALS] = '{0.0, 60.0, 125.0, 190.0, 250.0, 33.0, 0.0, 0.0};
+  real trial_delay_ps[TRIALS] = '{15.0, 60.0, 125.0, 190.0, 250.0, 33.0, 0.0, 0.0};
   bit  trial_divider[TRIALS] = '{1, 1, 1, 1, 1, 1, 0, 0};
 
   // the resets are asserted after time 0, so that every flop sees the edge

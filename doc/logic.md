@@ -8,8 +8,8 @@ The logic of julswingslice runs on the 500 MHz word clock (`clk_word`) and holds
 |---|---|---|
 | `slice_logic` | all | top, the pins of the analog slice plus clocks, reset, register port and user words |
 | `tx_gearbox` | `clk_word` to `clk_2g` | 16 symbols a word to groups of four at 2 GHz, main rails and the same rails one symbol later |
-| `rx_gearbox` | `ck2_i` | retiming of the eight demux bits, symbol order, 16-symbol words on `ck2_i` / 4, symbol slip |
-| `rx_fifo` | `ck2_i` / 4 to `clk_word` | asynchronous FIFO of eight words, Gray pointers and two-flop synchronisers |
+| `rx_gearbox` | `ck2_i` | retiming of the eight demux bits, symbol order, a 16-symbol word every fourth cycle with its write enable, symbol slip |
+| `rx_fifo` | `ck2_i` with an enable to `clk_word` | asynchronous FIFO of eight words, Gray pointers and two-flop synchronisers |
 | `pam3_map`, `pam3_demap` | none | 3 bits to a symbol pair and back, the unused pair and the no-symbol pattern flagged |
 | `prbs` | `clk_word` | PRBS7 and PRBS15 word generator and the checker with its alignment search |
 | `zq_calibration` | `clk_word` | pull-up and pull-down searches, each with the comparator both ways round |
@@ -21,6 +21,20 @@ The logic of julswingslice runs on the 500 MHz word clock (`clk_word`) and holds
 | `reset_sync` | each clock | asynchronous assertion, release on the second edge |
 
 `rst_n` is asserted asynchronously and released on the second edge of each clock. Register writes are taken from the third `clk_word` edge after `rst_n` rises.
+
+## Clocks
+
+Every clock enters `slice_logic` as a port, so the flow builds a tree for each, and no clock is divided, gated or forwarded inside the logic.
+
+| Clock | Frequency | Source | Clocks in the logic |
+|---|---|---|---|
+| `clk_word` | 500 MHz | ck0 / 4 from the slice's clock source | everything except the two 2 GHz sides below |
+| `clk_2g` | 2 GHz | ck0 | the group registers of `tx_gearbox`, which drive the serialiser inputs |
+| `ck2_i` | 2 GHz | the strobe's divider | `rx_gearbox` and the FIFO write side |
+
+The ZQ comparator takes `clk_word` from the slice side, not through the logic. `ck2_q` clocks the demuxes of the ck slicers, and the logic does not use it.
+
+`clk_word` and `clk_2g` come from one source, but their trees are not balanced against each other, so a word crosses into the 2 GHz side as a multicycle path (below). `ck2_i` moves with the strobe delay and has no fixed phase to the other two, so receive words cross into `clk_word` through the FIFO.
 
 ## Bring-up
 
@@ -95,17 +109,36 @@ A code clears when both eyes are at least 35 ladder steps high (72 mV at 0.4 x 0
 - The `dly` pins carry the code with its four coarse bits in Gray code, from a flop of their own that is loaded with the binary code (which the `receive` register shows). A one-tap move then changes one pin, and the line's Gray register, which is clocked from the line's own output, takes that pin on one tick or the next, wherever the write lands. With a binary code a write close to the register's clock edge could be taken by some bits a cycle after the others, and the line showed a third tap for a cycle.
 - The divider, `rx_gearbox` and both FIFO sides are held in reset from two words before the first step until two words after the last one. The divider is released first, `rx_gearbox` with the FIFO write side one word later and the FIFO read side one word after that, all inside the 8 settle words.
 
+## Transmit gearbox
+
+`tx_gearbox` registers each word on `clk_word` together with a toggle that marks it. The first ck0 edge after the word edge catches the toggle (an edge at the same instant does not count), and the second loads group 0 of the word into the serialiser inputs and the whole word into a copy on the 2 GHz side, from which the next three edges load groups 1 to 3. The word register has therefore been stable for two ck0 periods (1 ns) when it is read. Its paths into the 2 GHz side are a multicycle of 2 for setup and 1 for hold, so hold is still checked on the launch edge. The toggle's path is an ordinary single ck0 cycle with no logic. Symbol 0 of a word is presented after the ck0 edge two periods after its word edge (`tb_tx_path`).
+
+The post-cursor rails carry each symbol one slot later, with the last symbol of the previous group in slot 0.
+
 ## Receive path
 
 All eight demux bits are retimed for `rx_gearbox`, and the four symbols of a group in time order are (uck0, lck0), (ucb1, lcb1), (uck1, lck1), (ucb0, lcb0). Six of the bits are taken on `ck2_i` rising. q_ucb0 and q_lcb0 change on `ck2_i` rising, so they are taken on its falling edge and join the other six on the next rising edge. A flop sampling them on the rising edge would race their own update and move one symbol out of place in every group.
 
-Words are built on `ck2_i` / 4, a divided clock from a counter bit (`receive.count[1]`), which rises two `ck2_i` periods after the word it takes has changed. The symbol slip (0 to 15) selects 16 symbols out of the last two words, ahead of `pam3_demap`. It comes from the word clock through a synchroniser and is taken only after two equal samples.
+A two-bit counter on `ck2_i` builds the words, and the word register changes every fourth cycle. The FIFO's write side runs on `ck2_i` as well and takes each word with an enable (`word_enable`) that is high for one cycle in four, two `ck2_i` periods after the word has changed. Counter and enable are cleared by the gearbox reset, so after every divider and gearbox reset the first word is written on the second `ck2_i` edge after release and then on every fourth edge. Every register of the write side moves only with the enable, its pointer synchroniser included. The unit testbench `tb_rx_write_enable` checks this over eight restarts, two asserted at each of the four counter values, six of them with the divider reset and a new strobe delay and two of the gearbox alone, and checks that the words read are the words written, in order.
+
+The symbol slip (0 to 15) selects 16 symbols out of the last two words, ahead of `pam3_demap`. It comes from the word clock through a synchroniser and is taken only after two equal samples.
 
 The FIFO holds eight words. The read side starts once it sees two words and then reads every cycle, so the latency stays fixed when a pointer edge falls on a synchroniser edge. Overflow (write side) and underflow (read side) are flagged, reset with their side, and set the `fifo_fault` status bit. The steady occupancy seen by the write side is four or five words.
 
 ## PRBS checker
 
 The transmitter sends PRBS7 (or PRBS15) from seed 0x7F, 24 bits a word with the first bit of each triple as the MSB of its pair index, bit for bit as `lane/pam3.py` generates it. The checker keeps the generator's state for the last 16 words and aligns each received word against the stream that was sent. For every candidate word delay it computes the errors of all 16 slips at once, and the alignment with the fewest errors on the eyes in use wins. Ties go to the last alignment that had no errors. A point first tries three word delays around the last good one and searches all 16 when none of them is clean.
+
+The search over the slips of a word is a tree of pairwise minima. Each slip's key is its error count on the eyes in use, then whether it is the preferred slip of the last alignment without errors, and every minimum keeps the lower slip on a tie, so the tree picks the lowest slip with the smallest key. The checker is a pipeline on `clk_word`:
+
+| Stage | Work |
+|---|---|
+| A | window of the received word with its predecessor, expected word from the kept state |
+| B | errors of every slip on each eye |
+| C | keys, and the first two levels of the tree down to four candidates |
+| D | last two levels, and the comparison with the best alignment of the search so far |
+
+A search word is counted as it enters stage C, and the last one is folded in on the edge where the search ends, which therefore reads the folded result rather than the registers. The pipeline thus adds no word to a scan point. While the point dwells, stage B counts only the chosen slip, selected by `best_slip`. The first counted word reaches stage B two cycles after the search ends, so it always sees the final slip.
 
 We align on the sent stream rather than seeding from the received data for three reasons. The eyes are counted separately, and a threshold sweep drives one eye far into errors while the other stays clean, so the clean eye must carry the alignment. A checker that seeds itself needs a clean run of both eyes and multiplies each bit error by the taps of the polynomial. And a self-seeded PRBS locks at any bit offset, so it can never find the word boundary that user data needs.
 
@@ -230,5 +263,7 @@ The checks that were run on the RTL:
 - `yosys -p "read_slang rtl/*.sv; hierarchy -top slice_logic; proc; check -assert"` passes with no latch.
 - `synth -top slice_logic` gave about 14 700 cells, 2 406 of them flops, before the trim's unit lines, which add 88 flops and their decoding. Synthesis has not been run since. It gave one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
 - `tests/test_rtl.py` runs the unit testbenches and eleven bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
+- `yosys` `synth -top prbs -flatten` and `abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX`, then `ltp -noff`, gave a longest path of 36 gates, from stage C's register through stage D into the scan state, where the search in one cycle gave 160 (2026-12-21, a count of gate levels and not a timing). With the register after three levels of the tree instead of two, the longest path was 38, through stage C.
+- With every clock a port, the FIFO's write enable, the second-edge load in `tx_gearbox` and the pipelined slip tree, the eleven scenarios at 16 words a point printed the same reports as the RTL of commit 39abce0, line for line (Verilator 5.046). So did 14 of the 15 runs of the logic bench (`signoff sim signoff/julswingslice.toml logic --corner tt`, 2026-12-21, model), with all 13 cases passed. In `start_wide` the transmit stream, which leaves one ck0 period later than in that commit, cost one more delay move (208) and 0.35 us more bring-up (84.232 us) with the same codes.
 
 The place-and-route flow on ASAP7 has not been run.
