@@ -264,6 +264,7 @@ The checks that were run on the RTL:
 - `synth -top slice_logic` gave about 14 700 cells, 2 406 of them flops, before the trim's unit lines, which add 88 flops and their decoding. Synthesis has not been run since. It gave one warning, "The network is combinational" from the `scorr` step of ABC, which Yosys hands only the logic between the flops, so there is nothing sequential for that step to merge.
 - `tests/test_rtl.py` runs the unit testbenches and eleven bring-up scenarios in Icarus. The scenarios use 16 words a point to keep the run short.
 - `yosys` `synth -top prbs -flatten` and `abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX`, then `ltp -noff`, gave a longest path of 36 gates, from stage C's register through stage D into the scan state, where the search in one cycle gave 160 (2026-12-21, a count of gate levels and not a timing). With the register after three levels of the tree instead of two, the longest path was 38, through stage C.
+- A scratch proof outside the repository (Yosys `miter -equiv` and `sat -verify -prove-asserts`, 2026-12-21) showed that the tree of stages C and D, copied into one combinational module, gives the same key and slip as the search in one cycle for every input. The same proof failed when ties went to the higher slip.
 - With every clock a port, the FIFO's write enable, the second-edge load in `tx_gearbox` and the pipelined slip tree, the eleven scenarios at 16 words a point printed the same reports as the RTL of commit 39abce0, line for line (Verilator 5.046). So did 14 of the 15 runs of the logic bench (`signoff sim signoff/julswingslice.toml logic --corner tt`, 2026-12-21, model), with all 13 cases passed. In `start_wide` the transmit stream, which leaves one ck0 period later than in that commit, cost one more delay move (208) and 0.35 us more bring-up (84.232 us) with the same codes.
 
 The place-and-route flow on ASAP7 has not been run.
