@@ -115,6 +115,8 @@ module sequencer #(
     ALIGN_END,
     IDLE_DONE,
     MAP_DELAY,
+    MAP_OTHER,
+    MAP_CHOOSE,
     MAP_THRESHOLD,
     MAP_PUSH,
     MAP_POP_WAIT,
@@ -295,6 +297,7 @@ module sequencer #(
   logic        start_inner;       // at the inner thresholds
   logic [ 6:0] window_first;
   logic [ 6:0] window_last;
+  logic        map_other_open;    // the other eye is clean at its loaded threshold at this delay
 
   logic [14:0] failures;
 
@@ -527,6 +530,7 @@ module sequencer #(
       map_delay        <= 7'd0;
       map_threshold    <= 7'd0;
       map_errors       <= 12'd0;
+      map_other_open   <= 1'b0;
       track_clear      <= 1'b0;
       track_sample     <= 1'b0;
       track_code       <= 7'd0;
@@ -963,27 +967,41 @@ module sequencer #(
         end
 
         // ERROR MAP
-        // Delay is the outer loop, so each delay point is aligned once with both eyes centred.
+        // Delay is the outer loop, and each eye is swept with the other at its loaded threshold.
         MAP_DELAY: begin
+          map_eye       <= 1'b0;
+          map_threshold <= 7'd0;
+          state         <= MAP_OTHER;
+        end
+
+        // The other eye dwells at its loaded threshold first, and the sweep aligns on it only if it
+        // was clean. Near the tips of the swept eye the other eye is often closed, and an alignment
+        // on it can land on a wrong word and show open points as closed, so the sweep then aligns on
+        // its own eye. A closed point aligned on itself may pick a wrong word and overstate its
+        // count, so a clean other eye still carries the alignment.
+        MAP_OTHER: begin
           point_delay   <= map_delay;
           point_restart <= 1'b0;
           point_measure <= 1'b1;
-          point_dwell   <= 1'b0;
+          point_dwell   <= 1'b1;
           point_full    <= 1'b0;
-          point_eyes    <= 2'b11;
-          point_return  <= MAP_THRESHOLD;
-          map_eye       <= 1'b0;
-          map_threshold <= 7'd0;
+          point_eyes    <= map_eye ? 2'b01 : 2'b10;
+          point_return  <= MAP_CHOOSE;
           state         <= POINT_BEGIN;
+        end
+
+        MAP_CHOOSE: begin
+          map_other_open <= map_eye ? open_upper : open_lower;
+          state          <= MAP_THRESHOLD;
         end
 
         MAP_THRESHOLD: begin
           if (!map_eye) begin
             code_h     <= map_threshold;
-            point_eyes <= 2'b10;
+            point_eyes <= map_other_open ? 2'b10 : 2'b01;
           end else begin
             code_l     <= map_threshold;
-            point_eyes <= 2'b01;
+            point_eyes <= map_other_open ? 2'b01 : 2'b10;
           end
           point_delay  <= dly;
           point_dwell  <= 1'b1;
@@ -1018,7 +1036,7 @@ module sequencer #(
             code_h        <= centre_h;
             map_eye       <= 1'b1;
             map_threshold <= 7'd0;
-            state         <= MAP_THRESHOLD;
+            state         <= MAP_OTHER;
           end else begin
             code_l <= centre_l;
             if ({1'b0, map_delay} + {1'b0, map_delay_step} <= 8'd127 && map_delay_step != 7'd0) begin

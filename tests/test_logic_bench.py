@@ -345,7 +345,7 @@ def test_known_map_agrees(map_run):
     assert judged(map_run, MAP) == []
     result = map_run.error_map
     assert len(result.verdicts) == 512 and not result.missing and not result.extra
-    assert result.count(cases.INSIDE, False) == result.count(cases.INSIDE) == 90
+    assert result.count(cases.INSIDE, False) == result.count(cases.INSIDE) == 93
     assert result.count(cases.OUTSIDE, True) == result.count(cases.OUTSIDE) == 402
 
 
@@ -356,6 +356,17 @@ def test_errors_inside_the_eye_fail(map_run):
     problems = judged(map_run, with_errors(MAP, 0, 24, 24, 1))
     assert problems == ["1 map points disagree with the eye, the worst: upper eye at delay 24 threshold 24, "
                         "13 codes inside the margin, has 1 errors"]
+
+
+def test_errors_at_the_tip_of_an_eye_fail(map_run):
+    # the other eye is closed at its loaded threshold here, and a wrong alignment puts about half the
+    # symbols in error
+    judged(map_run, MAP)
+    verdict = next(v for v in map_run.error_map.verdicts if v.point == cases.MapPoint(0, 48, 24, 0))
+    assert (verdict.claim, verdict.depth) == (cases.INSIDE, 1)
+    problems = judged(map_run, with_errors(MAP, 0, 48, 24, 971))
+    assert problems == ["1 map points disagree with the eye, the worst: upper eye at delay 48 threshold 24, "
+                        "1 codes inside the margin, has 971 errors"]
 
 
 def test_clean_point_outside_the_eye_fails(map_run):
@@ -369,14 +380,14 @@ def test_worst_disagreement_whatever_the_order(map_run):
     points = logic.map_points(text)
     eyes, code, tap = map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap
     for order in (points, points[::-1]):
-        result = cases.judge_map(order, eyes, code, tap, 8, 8, 29, 95)
+        result = cases.judge_map(order, eyes, code, tap, 8, 8)
         assert len(result.disagreements) == 2
         assert (result.worst.point, result.worst.depth) == (cases.MapPoint(0, 24, 24, 3), 13)
     # on a tie the first in map order: delay 80 comes after delay 16 at the same depth
     text = with_errors(with_errors(MAP, 0, 80, 24, 2), 0, 16, 24, 5)
     points = logic.map_points(text)
     for order in (points, points[::-1]):
-        worst = cases.judge_map(order, eyes, code, tap, 8, 8, 29, 95).worst
+        worst = cases.judge_map(order, eyes, code, tap, 8, 8).worst
         assert (worst.point, worst.depth) == (cases.MapPoint(0, 16, 24, 5), 8)
 
 
@@ -419,14 +430,19 @@ def test_bench_steps_cross_both_edges_of_both_eyes(map_run):
     assert len(order) <= 2048
     points = [cases.MapPoint(*key, 0) for key in order]
     result = cases.judge_map(points, map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap,
-                             *steps, 29, 95)
+                             *steps)
     assert result.crossings(0) == result.crossings(1) == (True, True)
-    # a step of a whole UI lands only near the tips of the eyes, where no point is claimed inside
+    # a step of a whole UI lands near the tips of the eyes, where only the lower eye at delay 0 has a
+    # point inside, so no threshold crosses an eye along the delay
     points = [cases.MapPoint(*key, 1) for key in cases.map_order(64, 4)]
     result = cases.judge_map(points, map_run.calibration.eyes, map_run.selection.code, map_run.selection.tap,
-                             64, 4, 29, 95)
-    assert result.crossings(0) == result.crossings(1) == (False, False)
-    assert any("no delay of the map crosses both edges of the upper eye" in p for p in logic.map_problems(result))
+                             64, 4)
+    assert result.crossings(0) == (False, False)
+    assert result.crossings(1) == (True, False)
+    problems = logic.map_problems(result)
+    assert any("no delay of the map crosses both edges of the upper eye" in p for p in problems)
+    assert any("no threshold of the map crosses both edges of the lower eye" in p for p in problems)
+    assert not any("no delay of the map crosses both edges of the lower eye" in p for p in problems)
 
 
 def test_map_output_follows_the_testbench():

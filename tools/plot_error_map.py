@@ -48,11 +48,6 @@ def eye_panel(ax, run, eye):
                edgecolors=EYE_COLOURS[eye], linewidths=0.6, label="no error")
     ax.scatter([v.point.delay for v in errors], [v.point.threshold for v in errors], s=3, c="0.35",
                marker="x", linewidths=0.5, label="errors")
-    unaligned = [v for v in errors if v.claim == cases.UNALIGNED]
-    if unaligned:
-        ax.scatter([v.point.delay for v in unaligned], [v.point.threshold for v in unaligned], s=30,
-                   facecolors="none", edgecolors="black", linewidths=0.8,
-                   label="errors inside, other eye closed")
     loaded = run.figures["code_h" if eye == 0 else "code_l"]
     ax.axvline(run.figures["delay_code"], color="0.3", ls="--", lw=0.7)
     ax.axhline(loaded, color="0.3", ls="--", lw=0.7)

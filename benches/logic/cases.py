@@ -646,12 +646,12 @@ def placed(slice_, code, tap, target, calibration):
 
 
 # ERROR MAP
-# The logic's map visits every threshold of one eye at a delay, with the checker aligned on the
-# other eye at its loaded threshold. The model has no noise, and a dwell of 128 words holds every
-# symbol of the PRBS7 period eight times, so a point one delay code and one ladder code inside the
-# synthetic eye must be clean and one code outside must have errors.
+# The logic's map visits every threshold of one eye at a delay, with the checker aligned on that
+# eye. The model has no noise, and a dwell of 128 words holds every symbol of the PRBS7 period
+# eight times, so a point one delay code and one ladder code inside the synthetic eye must be clean
+# and one code outside must have errors.
 MAP_MARGIN = 1                  # delay and ladder codes
-INSIDE, OUTSIDE, EDGE, UNALIGNED = "inside", "outside", "edge", "unaligned"
+INSIDE, OUTSIDE, EDGE = "inside", "outside", "edge"
 
 
 @dataclass(frozen=True)
@@ -684,7 +684,7 @@ def depth(grid, delay, threshold, value):
 @dataclass
 class MapVerdict:
     point: MapPoint
-    claim: str                      # INSIDE, OUTSIDE, EDGE or UNALIGNED
+    claim: str                      # INSIDE, OUTSIDE or EDGE
     depth: int                      # codes past the margin's edge, where the claim is INSIDE or OUTSIDE
 
     @property
@@ -692,9 +692,8 @@ class MapVerdict:
         return (self.claim == INSIDE and self.point.errors > 0) or (self.claim == OUTSIDE and self.point.errors == 0)
 
 
-def judge_point(point, grids_, code_h, code_l):
-    """What the synthetic eyes say of one map point. A point inside its eye is claimed only where
-    the other eye is open around its loaded threshold too, because the checker aligns on that eye."""
+def judge_point(point, grids_):
+    """What the synthetic eye of its own side says of one map point."""
     grid = grids_[point.eye]
     outside = depth(grid, point.delay, point.threshold, False)
     if outside >= MAP_MARGIN:
@@ -702,10 +701,7 @@ def judge_point(point, grids_, code_h, code_l):
     inside = depth(grid, point.delay, point.threshold, True)
     if inside < MAP_MARGIN:
         return MapVerdict(point, EDGE, 0)
-    aligned = depth(grids_[1 - point.eye], point.delay, code_l if point.eye == 0 else code_h, True)
-    if aligned < MAP_MARGIN:
-        return MapVerdict(point, UNALIGNED, 0)
-    return MapVerdict(point, INSIDE, min(inside, aligned))
+    return MapVerdict(point, INSIDE, inside)
 
 
 @dataclass
@@ -744,7 +740,7 @@ class MapResult:
         return along_threshold, along_delay
 
 
-def judge_map(points, eyes, code, tap, delay_step, threshold_step, code_h, code_l):
+def judge_map(points, eyes, code, tap, delay_step, threshold_step):
     """Every point of a map read from the logic against the synthetic eyes of the loaded code, with
     the points asked for and not read, and those read that were not asked for or read twice."""
     asked = map_order(delay_step, threshold_step)
@@ -757,5 +753,5 @@ def judge_map(points, eyes, code, tap, delay_step, threshold_step, code_h, code_
             extra.append(key)
             continue
         seen.add(key)
-        verdicts.append(judge_point(point, grids_, code_h, code_l))
+        verdicts.append(judge_point(point, grids_))
     return MapResult(verdicts, [key for key in asked if key not in seen], extra)

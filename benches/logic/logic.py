@@ -386,7 +386,7 @@ def check_error_map(run, runs_by_name):
     if len(points) != f["map_points"]:
         problems.append(f"{len(points)} map lines for {f['map_points']} points popped")
     run.error_map = cases.judge_map(points, run.calibration.eyes, run.selection.code, run.selection.tap,
-                                    *run.map_steps, f["code_h"], f["code_l"])
+                                    *run.map_steps)
     return problems + map_problems(run.error_map)
 
 
@@ -394,8 +394,7 @@ def map_summary(result):
     inside, outside = result.count(cases.INSIDE), result.count(cases.OUTSIDE)
     return (f"{len(result.verdicts)} points, {result.count(cases.INSIDE, False)} of {inside} inside clean, "
             f"{result.count(cases.OUTSIDE, True)} of {outside} outside in error, {result.count(cases.EDGE)} at "
-            f"an edge, {result.count(cases.UNALIGNED, True)} of {result.count(cases.UNALIGNED)} inside with the "
-            f"other eye closed in error")
+            f"an edge")
 
 
 def check_records(run, runs_by_name):
