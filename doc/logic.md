@@ -193,7 +193,9 @@ Every step has a time-out in words, and every failure has its own status bit. Th
 
 ## Error map
 
-Writing 1 to `ctrl.map_request` after `done` starts the map at the selected code (a request before `done` is dropped). Delay is the outer loop, from 0 in steps of `map_step.delay` codes. At each delay point the receive path is aligned with both thresholds centred, then `code_h` is swept from 0 in steps of `map_step.threshold` while the checker aligns on the lower eye, then `code_l` while it aligns on the upper eye. Each point waits in `map_point` and `map_errors` until a write to `map_pop`. When the map ends the centred settings are loaded again and user alignment is repeated. While `state.map_busy` is set the transmitter sends PRBS and `rx_valid` stays low.
+Writing 1 to `ctrl.map_request` after `done` starts the map at the selected code (a request before `done` is dropped). Delay is the outer loop, from 0 in steps of `map_step.delay` codes. At each delay `code_h` is swept from 0 in steps of `map_step.threshold` with `code_l` at its centred value, and then `code_l` with `code_h` centred. Each point waits in `map_point` and `map_errors` until a write to `map_pop`. When the map ends the centred settings are loaded again and user alignment is repeated. While `state.map_busy` is set the transmitter sends PRBS and `rx_valid` stays low.
+
+Before each sweep the other eye dwells for one point at its centred threshold, aligned on itself. When it has no error there, every point of the sweep aligns on the other eye, and otherwise on the swept eye. Near the tips of an eye the other eye is often closed at its centred threshold, and an alignment on it can land on a wrong word, which shows an open point with about half its symbols in error. An open point always aligns on its own eye without error, but a closed point aligned on itself can pick a wrong word and show more errors than it has, so we keep the other eye wherever it is clean. The two dwells of a delay, in place of one alignment, lengthen the map by about 3 %.
 
 ## Registers
 
@@ -252,23 +254,24 @@ After bring-up the testbench writes `map_step` and `ctrl.map_request`, reads `ma
 
 The bench sorts every point by the synthetic eye of the selected code and tap:
 
-- inside, when the swept eye is open over one delay code and one ladder code around the point, and the other eye is open over one code around the point's delay and its loaded threshold. Such a point must have no error.
+- inside, when the swept eye is open over one delay code and one ladder code around the point. Such a point must have no error.
 - outside, when the swept eye is closed over one code around the point. Such a point must have errors.
-- at an edge, or inside with the other eye closed around its loaded threshold, where nothing is required.
+- at an edge, where nothing is required.
 
-One code is enough, because the model has no noise, so a symbol is decided alike every time it comes, and a dwell of 128 words holds each symbol of the PRBS7 period eight times. The other eye matters because the checker aligns on it at its loaded threshold, and where it is closed the alignment can fail. The case also fails when a point asked for by `map_step` is missing, read twice or not asked for, when a map line is garbled, when the map sets a failure bit or leaves a delay or threshold other than the ones loaded before it, and when no delay or no threshold of the map crosses both edges of an eye. The worst disagreement is the one deepest inside or outside its eye, and the first in map order on a tie.
+One code is enough, because the model has no noise, so a symbol is decided alike every time it comes, and a dwell of 128 words holds each symbol of the PRBS7 period eight times. The case also fails when a point asked for by `map_step` is missing, read twice or not asked for, when a map line is garbled, when the map sets a failure bit or leaves a delay or threshold other than the ones loaded before it, and when no delay or no threshold of the map crosses both edges of an eye. The worst disagreement is the one deepest inside or outside its eye, and the first in map order on a tie.
 
-The figures below come from the run `map` of `signoff sim signoff/julswingslice.toml logic --corner tt` at commit 2fc46f2 (RTL around the slice model with synthetic parameters, not the schematic).
+The figures below come from the run `map` of `make error-map` (`signoff sim signoff/julswingslice.toml logic --corner tt`) at commit 9ee6753 (RTL around the slice model with synthetic parameters, not the schematic).
 
 | Figure | Upper eye | Lower eye |
 |---|---|---|
 | Points read | 1024 | 1024 |
-| Inside, with no error | 174 of 174 | 170 of 170 |
+| Inside, with no error | 192 of 192 | 179 of 179 |
 | Outside, with errors | 788 of 788 (at least 24 errors) | 804 of 804 (at least 40 errors) |
 | At an edge | 44 | 41 |
-| Inside with the other eye closed, with errors | 3 of 18 | 2 of 9 |
 
-Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 340 822 words (681.6 us) after a bring-up of 92 651 words, and the run took 29.1 CPU seconds (38.4 in a rerun at commit b6b2ec1, with the same map). The five points in error inside an eye sit at its tips (upper eye at delay 48 and 112, lower eye at delay 4 and 68), where the other eye is closed at its loaded threshold. They count 872 to 1063 errors, about half the symbols of the dwell, as a wrong alignment gives. The map therefore shows some points at the tips of an eye as closed although the synthetic eye is open there (design note "Sequencer: error map in error at the tips of an eye").
+Code 5 at tap 3 was selected and loaded at delay 25 with `code_h` 29 and `code_l` 95, and the map left those settings in place. The map took 350 788 words (701.6 us) after a bring-up of 92 651 words, and the run took 42.3 CPU seconds (31.1 in an earlier run of the same logic). The 27 points inside an eye whose other eye is closed around its loaded threshold are all clean, among them the five at the tips of the eyes (upper eye at delay 48 and 112, lower eye at delay 4 and 68) that showed 872 to 1063 errors while every map point aligned on the other eye (design note "Sequencer: error map in error at the tips of an eye").
+
+The count of a closed point depends on its alignment. We compared the map with the same run on commit 6e7a03d, where every point aligned on the other eye. Of the 1636 points in error in both, the median count moved by 2 errors, because each dwell starts on another word. The 211 counts that moved by more than 20 all lie at delays 0, 4, 44 to 68 and 108 to 124, between the eyes and at their tips, where one eye is closed at its centred threshold and no alignment is sure.
 
 ![Error map](plots/error_map.png)
 
@@ -315,5 +318,6 @@ The checks that were run on the RTL:
 - `yosys` `synth -top prbs -flatten` and `abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX`, then `ltp -noff`, gave a longest path of 36 gates, from stage C's register through stage D into the scan state, where the search in one cycle gave 160 (2026-12-21, a count of gate levels and not a timing). With the register after three levels of the tree instead of two, the longest path was 38, through stage C.
 - A scratch proof outside the repository (Yosys `miter -equiv` and `sat -verify -prove-asserts`, 2026-12-21) showed that the tree of stages C and D, copied into one combinational module, gives the same key and slip as the search in one cycle for every input. The same proof failed when ties went to the higher slip.
 - With every clock a port, the FIFO's write enable, the second-edge load in `tx_gearbox` and the pipelined slip tree, the eleven scenarios at 16 words a point printed the same reports as the RTL of commit 39abce0, line for line (Verilator 5.046). So did 14 of the 15 runs of the logic bench (`signoff sim signoff/julswingslice.toml logic --corner tt`, 2026-12-21, model), with all 13 cases passed. In `start_wide` the transmit stream, which leaves one ck0 period later than in that commit, cost one more delay move (208) and 0.35 us more bring-up (84.232 us) with the same codes.
+- With the map's alignment chosen by the dwell of the other eye (commit 9ee6753), the eleven scenarios at 16 words a point printed the same reports as commit 6e7a03d, line for line (Verilator 5.046), scenario 1's map included. So did the reset test and 15 of the 16 runs of the logic bench (`make error-map`, model), all but the run `map`, with all 14 cases passed.
 
 The place-and-route flow on ASAP7 has not been run.

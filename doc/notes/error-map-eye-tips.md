@@ -6,6 +6,8 @@ On the logic bench's lossy-line slice, code 5 at tap 3, the map reported 872 to 
 
 At a map point the checker aligns on the other eye at its loaded threshold, as it does in the threshold sweeps of bring-up. At these five delays the other eye is closed at that threshold (`code_l` 95 at delay 48 and 112, `code_h` 29 at delay 4 and 68), so the alignment can land on a wrong word, and about half the symbols then count as errors. In the known map of the bench's tests, taken at 8 codes a step, the same upper-eye point at delay 48 and `code_h` 24 had no error, so the outcome depends on the alignment that the point starts from.
 
-## Status
+## Fix
 
-Not fixed. The logic bench's case `error_map` makes no claim at a point whose other eye is closed around its loaded threshold, and counts these points separately (Logic, section Logic bench). A fix belongs in the sequencer's alignment at map points, for example aligning on the swept eye itself where the other eye is closed, and has not been tried.
+Before each sweep of the map, the other eye now dwells for one point at its loaded threshold, aligned on itself. When that point has no error, the sweep aligns on the other eye as before, and otherwise every point of the sweep aligns on the swept eye. An open point then always aligns on its own eye without error. A clean other eye still carries the alignment where it can, because a closed point aligned on itself can pick a wrong word and overstate its count. Bring-up is unchanged.
+
+The case `error_map` now claims every point that is one code clear of an eye edge. In the run `map` of `make error-map` at commit 9ee6753, all 371 points inside an eye were clean, the five points above among them, and all 1592 points outside had errors. The map took 350 788 words instead of 340 822. The eleven bring-up scenarios, the reset test and the other 15 runs of the logic bench printed the same reports as before the change.
