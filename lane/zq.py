@@ -576,23 +576,31 @@ def parallel_devices(line, rng):
     return [f"{name}_{k} {rest} delvtrand={rng.normal(0.0, SIGMA_V):.6e}" for k in range(REPLICA_SLICES)]
 
 
+CODE_INVERTER = re.compile(r"N\S*\s+zq_pu_n\d\s+zq_pu\d\s", re.I)
+
+
 def mismatched_cells(netlist_text, seed, cell="zq_replica"):
     """Text of a copy of the replica and of each slice it holds, every transistor with its own
     delvtrand, and the copy's cell names: (text, replica name, {instance: slice name}).
 
     Draw order: the replica's transistors in netlist order, then each slice copy in the replica's
-    order of instances, its transistors in netlist order and the four of each line in turn, and last
-    the output leg's slice copy in the same way (in the map under OUTPUT). Each slice copy must be
-    instantiated with slices=4.
+    order of instances, its transistors in netlist order and the four of each line in turn, then
+    the output leg's slice copy in the same way (in the map under OUTPUT), and last the replica's code
+    inverters in netlist order. The inverters came after the other draws were fixed, and drawing them
+    last lets every other device keep its draw. Each slice copy must be instantiated with slices=4.
     """
     rng = np.random.default_rng(seed)
     replica = subckt_text(netlist_text, cell)
     driver = subckt_text(netlist_text, "driver_slice")
     name = f"{cell}_s{seed}"
     slices = {}
+    inverters = []
     out = [re.sub(rf"^\.subckt\s+{re.escape(cell)}", f".subckt {name}", replica[0], flags=re.I)]
     for line in replica[1:-1]:
-        if line[:1] in ("N", "n"):
+        if CODE_INVERTER.match(line):
+            inverters.append((len(out), strip_comment(line)))
+            out.append(None)
+        elif line[:1] in ("N", "n"):
             out.append(f"{strip_comment(line)} delvtrand={rng.normal(0.0, SIGMA_V):.6e}")
         elif SLICE_LINE.match(line):
             instance = line.split()[0]
@@ -614,6 +622,8 @@ def mismatched_cells(netlist_text, seed, cell="zq_replica"):
             else:
                 out.append(line)
         out.append(f".ends {copy}")
+    for position, line in inverters:
+        out[position] = f"{line} delvtrand={rng.normal(0.0, SIGMA_V):.6e}"
     return "\n".join(out) + "\n", name, slices
 
 

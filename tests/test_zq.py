@@ -242,6 +242,20 @@ def test_mismatched_copies_draw_in_a_fixed_order():
     assert zq.mismatched_cells(NETLIST, 3)[0] == text
 
 
+def test_code_inverters_of_the_replica_draw_last():
+    netlist = NETLIST.replace("\nNmn1 a b vss vss", "\nNmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 $ 8\nNmn1 a b vss vss")
+    text, _, _ = zq.mismatched_cells(netlist, 3)
+    plain, _, _ = zq.mismatched_cells(NETLIST, 3)
+    rng = np.random.default_rng(3)
+    draws = rng.normal(0.0, zq.SIGMA_V, 2 + 4 * (4 + 1))
+    # every other device keeps the draw it had without the inverter
+    assert [line for line in text.splitlines() if not line.startswith("Nmn_zq_pu_n0")] == plain.splitlines()
+    inverter = next(line for line in text.splitlines() if line.startswith("Nmn_zq_pu_n0"))
+    assert inverter.startswith("Nmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 delvtrand=")
+    assert float(inverter.split("delvtrand=")[1]) == pytest.approx(draws[-1], abs=1e-8)
+    assert text.index("Nmn_zq_pu_n0") < text.index("Nmn1 ")
+
+
 def test_comparator_cell_leaves_the_legs_out():
     cell = zq.comparator_cell(NETLIST)
     assert cell.startswith(".subckt zq_comparator a b vdd vss")
