@@ -3,7 +3,7 @@ CONFIG := signoff/julswingslice.toml
 CORNER ?= tt
 
 .PHONY: all venv test signoff check lane plots pending blocks crossed-corners wire-loads clean sim rtl-check \
-	offset-product-words
+	offset-product-words flow layout-plot
 
 all: check
 
@@ -109,6 +109,17 @@ build/sim/model_eye/eye_tb: benches/model/eye_tb.sv $(MODEL_SV)
 build/sim/reset/reset_tb.vvp: benches/logic/reset_tb.sv $(RTL_SV)
 	mkdir -p $(@D)
 	iverilog -g2012 -s reset_tb -o $@ $< $(RTL_SV)
+
+# LOGIC LAYOUT
+# the stock flow on the logic in build/flow, and the plot of its routed layout
+FLOW_RESULTS := build/flow/results/asap7/julswingslice/base
+
+flow: venv
+	sh flow/run.sh
+
+layout-plot:
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name the python with the klayout module)) \
+	  tools/plot_layout.py $(FLOW_RESULTS)/6_final.gds doc/plots/logic_layout.png
 
 # RTL CHECKS
 # no latch and no undriven net after proc, and Verilator's lint with every warning on
