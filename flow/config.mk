@@ -9,17 +9,21 @@ export SDC_FILE        = $(FLOW_DIR)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# Synthesis maps at the slow corner; the flow's default is the fast one.
+# Synthesis maps at the slow corner, where the flow's default is the fast one.
 export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 50
+# A site of padding on each side of every cell leaves the router room at the pins. Without it the
+# first pass of detailed routing left 4491 violations, and the route took most of the run.
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.65
+export PLACE_DENSITY    = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 10

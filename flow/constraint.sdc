@@ -26,6 +26,13 @@ set word_registers [get_cells {transmit.held_up* transmit.held_dn*}]
 set_multicycle_path 2 -setup -from $word_registers -to [get_clocks clk_2g]
 set_multicycle_path 1 -hold -from $word_registers -to [get_clocks clk_2g]
 
+# RECEIVE WORD
+# rx_gearbox loads a word at count 3 and the FIFO writes it with the enable two ck2_i periods
+# later, at count 1, so the word has two periods to reach the FIFO memory.
+set receive_words [get_cells {receive.word_upper* receive.word_lower*}]
+set_multicycle_path 2 -setup -from $receive_words -to [get_cells fifo.memory*]
+set_multicycle_path 1 -hold -from $receive_words -to [get_cells fifo.memory*]
+
 # SERIALISER INPUTS
 # Launched on ck0 rising and settled 20 ps before the serialiser's latch closes on ck0 falling,
 # and held 20 ps past it. d2 and d3 close later, on ck90 falling, so this budget covers them too.
