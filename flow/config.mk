@@ -16,8 +16,8 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
-# A site of padding on each side of every cell leaves the router room at the pins. Without it the
-# first pass of detailed routing left 4491 violations, and the route took most of the run.
+# A site of padding on each side of every cell and a lower density ease the router's first pass,
+# which left 4491 violations at 50% and 0.65 without padding, and 4026 with these settings.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
