@@ -125,7 +125,7 @@ Review of the post-cursor tap
 Review of the built slice at the corners
 ----------------------------------------
 
-The slice was reviewed as built, at transistor level, from its netlists, benches, measurements, logic and the logs of a clean sign-off run. The transmit side showed no serious fault. Findings 16 to 18 concern the logic's path through the kit's stock flow, which is not built yet; they stay open with the ``flow`` rows in ``signoff/pending``.
+The slice was reviewed as built, at transistor level, from its netlists, benches, measurements, logic and the logs of a clean sign-off run. The transmit side showed no serious fault. Findings 16 to 18 concern the logic's path through the kit's stock flow, which ``flow/`` now runs (``doc/logic.md``).
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +160,17 @@ The slice was reviewed as built, at transistor level, from its netlists, benches
      - The receive word clock is divided from ``ck2_i`` inside the logic and also feeds logic, so the flow's clock-tree step crashed, and ``zq_clk`` is assigned from the word clock inside the logic, so the word clock got no tree.
      - high
      - Every clock enters the logic as a port, the FIFO's write side runs on ``ck2_i`` with an enable, and the ZQ comparator's clock comes from the slice side.
-     - Open: the ``flow`` bench's rows, in ``signoff/pending`` until the flow script is built.
+     - The flow built a clock tree for each of ``clk_word``, ``clk_2g`` and ``ck2_i`` and routed the logic with no violation (``make flow``, 2026-12-21).
    * - 17
      - The PRBS checker's slip search is 16 compare-selects in series in one 2 ns cycle.
      - high
      - A tree of pairwise minima, the lower slip winning ties, with a pipeline stage.
-     - Open: the ``flow`` bench's setup row, and the logic bench's cases unchanged.
+     - The word clock's worst setup slack after routing is 501.33 ps at the slow corner (``make flow``, 2026-12-21). The setup row stays open on ``ck2_i`` paths of the receive side (``doc/notes/flow-receive-word-setup.md``).
    * - 18
      - The word-clock to 2 GHz handover in ``tx_gearbox`` relies on unbalanced trees, and a ``d_dn`` output misses the serialiser's latch by 3.3 ps.
      - high
      - The word is taken on the second ck0 edge, and the SDC holds both interface budgets.
-     - Open: the ``flow`` bench's setup and hold rows.
+     - After routing, ``clk_2g``'s worst setup slack is 29.57 ps at the slow corner, on the ``d_dn[2]`` output, and hold is met at both corners, 22.71 ps at worst (``make flow``, 2026-12-21).
    * - 19
      - The pending list left out the datasheet, the power budget block by block and the circuit fault that must move a row of the model, so the open verdict understated what was open.
      - medium

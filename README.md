@@ -75,7 +75,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.447 UI | 0.439 UI | 0.463 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
 | Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.53% | | | met |
-| Flow rows, crosstalk (stretch) | | | | | pending: not built |
+| Worst setup and hold slack of the routed logic at the slow and fast corners with a 5% derate, route violations (flow) | at least 0 ps, at least 0 ps, 0 | -13.41 ps, 22.71 ps, 0 | | | setup pending, hold and route met (`make flow`, `doc/logic.md`) |
+| Crosstalk (stretch) | | | | | pending: not built |
 
 The bring-up selected swing code 5 at tap 3 at every corner, each on its first pass. It loaded delay code 39, 14 and 80, ladder codes 33/93 at every corner, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.126, -0.134 and -0.086 UI from the transistor eye's centre, so at tt and ss it misses the 0.1 UI design target by 0.026 and 0.034 UI; the eye is 0.60 UI wide or more at every corner, and none of the 84 symbols is in error. Against the linear estimate of the same symbols with the tap, the transistors lose 0.064 UI of width at every corner and at most 0.4 mV of height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
@@ -103,7 +104,7 @@ The channel's loss between 50 ohm ports, 3.99 dB at 4 GHz (`channel` bench at tt
 
 ## Running it
 
-The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every figure against the locked limits in `signoff/julswingslice.limits.toml`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with `read_slang`, the OpenROAD flow scripts at `$FLOW_HOME` with the klayout module in `$PYTHON_EXE`, Python 3.11 with `venv`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every figure against the locked limits in `signoff/julswingslice.limits.toml`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
@@ -112,7 +113,7 @@ make lane      # the transistor lane at tt, with its eye plot in build/lane_eye_
 make check     # the tests beside signoff run on signoff/julswingslice.toml, then the pending list
 ```
 
-`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured. `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`. Two longer targets are not part of CI: `make wire-loads` reruns the model and the lane at every corner with the wire loads doubled and writes `doc/wire_loads.md`, and `make crossed-corners` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out and writes `doc/crossed_corners.md` (`doc/notes/crossed-corners.md`).
+`make lane` prints every figure of the lane and the rows it can judge, and exits non-zero while a row of the lane bench is unmet or not measured. `make check` is the test command that CI runs (`.ci/run`). It prints the CPU minutes of the sign-off run. `make lane CORNER=ss` runs another corner, and `make plots` renews the plots in `doc/plots/`. Two longer targets are not part of CI: `make wire-loads` reruns the model and the lane at every corner with the wire loads doubled and writes `doc/wire_loads.md`, and `make crossed-corners` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out and writes `doc/crossed_corners.md` (`doc/notes/crossed-corners.md`). `make flow` takes the logic through the OpenROAD flow in `build/flow`, as the bench `flow` does, and `make layout-plot` draws its routed layout into `doc/plots/logic_layout.png`.
 
 ## Layout of the repository
 
@@ -122,6 +123,7 @@ make check     # the tests beside signoff run on signoff/julswingslice.toml, the
 | `benches/blocks/` | block benches, one per block group |
 | `lane/` | the lane and model benches: deck, symbol comparison, eye measurement, block parameters for the model, margin estimate |
 | `rtl/` | the word-clock logic, one module a file |
+| `flow/` | the script, configuration and SDC that take the logic through the stock OpenROAD flow on ASAP7 |
 | `model/` | the real-number model of the slice and channel |
 | `benches/logic/` | the bring-up testbench around the model, the reset test and the logic bench's cases |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

@@ -267,4 +267,45 @@ The checks that were run on the RTL:
 - A scratch proof outside the repository (Yosys `miter -equiv` and `sat -verify -prove-asserts`, 2026-12-21) showed that the tree of stages C and D, copied into one combinational module, gives the same key and slip as the search in one cycle for every input. The same proof failed when ties went to the higher slip.
 - With every clock a port, the FIFO's write enable, the second-edge load in `tx_gearbox` and the pipelined slip tree, the eleven scenarios at 16 words a point printed the same reports as the RTL of commit 39abce0, line for line (Verilator 5.046). So did 14 of the 15 runs of the logic bench (`signoff sim signoff/julswingslice.toml logic --corner tt`, 2026-12-21, model), with all 13 cases passed. In `start_wide` the transmit stream, which leaves one ck0 period later than in that commit, cost one more delay move (208) and 0.35 us more bring-up (84.232 us) with the same codes.
 
-The place-and-route flow on ASAP7 has not been run.
+## Layout
+
+The logic goes through the kit's stock OpenROAD flow on ASAP7 by one script, `flow/run.sh`, which runs the flow at `$FLOW_HOME` with `flow/config.mk` and `flow/constraint.sdc` and then reads the flow's reports with `tools/flow_reports.py`. Its work folders go under `$SIGNOFF_DIR` when the bench `flow` runs it, and under `build/flow` for `make flow`. Synthesis reads the RTL through slang and maps at the slow corner. Placement, the clock trees, routing and every timing repair see both corners (`CORNERS = slow fast`, the kit's SS and FF libraries), and the final report times both after extraction. The SDC derates every cell and net by 5%, early and late.
+
+### Clocks and exceptions
+
+The SDC is in ps, as the kit's libraries are.
+
+| Clock | Period | Group | Note |
+|---|---|---|---|
+| `clk_word` | 2000 ps | word | ck0 / 4, edges on `clk_2g` edges |
+| `clk_2g` | 500 ps | word | ck0 |
+| `ck2_i` | 500 ps | strobe | from the strobe's divider |
+| `ck2_q` | 500 ps, rising at 125 ps | strobe | virtual, launches the ck-slicer demux outputs |
+
+The two groups are asynchronous, because `ck2_i` moves with the strobe delay and its words reach the word clock through the FIFO. The exceptions and budgets are the following.
+
+- The word registers of `tx_gearbox` (`held_up`, `held_dn`) reach `clk_2g` as a multicycle of 2 for setup and 1 for hold. The word is loaded on the second ck0 edge after the word clock's edge, because the two trees are not balanced, and hold stays on the launch edge. A setup multicycle alone would move hold to the next ck0 edge. The toggle that marks a new word keeps its single cycle.
+- The receive word of `rx_gearbox` reaches the FIFO memory as a multicycle of 2 for setup and 1 for hold, because the word is loaded at count 3 and the FIFO writes it with its enable two `ck2_i` periods later.
+- Each serialiser input (`d_up`, `d_dn`, `d_up_post`, `d_dn_post`) is launched on ck0 rising and must settle 20 ps before the latch closes on ck0 falling and hold 20 ps after it. The serialiser's d2 and d3 close later, on ck90 falling, so the same budget covers them.
+- Each demux output moves 18 to 47 ps after its clock edge (`demux_ck_to_q_max_ps` at ff and ss in the receive bench), q0 after the rising and q1 after the falling edge. The ckb-slicer outputs count from `ck2_i` and the ck-slicer outputs from `ck2_q`, a quarter period later, and the logic takes each inside its valid window of one period.
+- Host ports and the slice's codes and enables are held to 20% of the word clock (400 ps) on `clk_word`.
+
+The flow's timing after routing is read from its final report session, where a hook (`flow/corner_slack.tcl`) writes the worst setup and hold slack of each corner. Route violations are counted in the router's report and checked against the count that its log gives for the last pass.
+
+### Results
+
+These figures come from `make flow` (the bench's script, `sh flow/run.sh`) on the RTL and flow files of commit b23d635, 2026-12-21. The run also set `ABC_CLOCK_PERIOD_IN_PS = 500`, which is not in the configuration. It left the synthesised database byte for byte the same as without it (same checksum), so the run stands for the committed configuration. The bench itself has not been run through `signoff sim` on these files.
+
+| Figure | Slow corner | Fast corner | Row |
+|---|---|---|---|
+| Worst setup slack | -13.41 ps | 107.57 ps | at least 0, not met |
+| Worst hold slack | 43.06 ps | 22.71 ps | at least 0, met |
+| Route violations | 0 | | at most 0, met |
+
+The die is 82.99 um square, with the core placed at 40% utilisation (44% after repair) and 21 653 cells (taps and ties included, fill left out) of 2698.26 um2, 2546 of them flops. The clock trees hold 216 buffers and 91 inverters, and the timing repair added 822 buffers. The flow's own final report gives the same worst slacks over both corners, -13.41 ps setup and 22.71 ps hold.
+
+All 56 endpoints that miss setup are in `ck2_i` at the slow corner, 16 receive word bits behind the slip selection of `rx_gearbox` and 40 FIFO memory bits behind the full flag (`doc/notes/flow-receive-word-setup.md`). The run took 41 minutes and 73 CPU minutes on two threads, 53 of them in detailed routing, against the 15 CPU minutes that the bench should cost (`doc/notes/flow-detailed-route-time.md`).
+
+![Routed logic, M3 to M7](plots/logic_layout.png)
+
+The plot shows M3 to M7 of the routed layout, drawn by `make layout-plot` from the flow's final GDS of the same run. The power grid runs on M5 and M6.
