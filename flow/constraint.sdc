@@ -19,9 +19,9 @@ set_timing_derate -late 1.05
 
 # WORD HANDOVER
 # tx_gearbox loads each word on the second ck0 edge after the word clock's edge, because the word
-# clock's tree is not balanced against the 2 GHz tree. Hold stays on the launch edge: a setup
-# multicycle alone would move it to the next ck0 edge and ask for 500 ps of hold buffers. The
-# toggle that marks a new word is caught on the first ck0 edge and keeps its single cycle.
+# clock's tree is not balanced against the 2 GHz tree. Hold stays on the launch edge, because a
+# setup multicycle alone would move it to the next ck0 edge, 500 ps later. The toggle that marks a
+# new word is caught on the first ck0 edge and keeps its single cycle.
 set word_registers [get_cells {transmit.held_up* transmit.held_dn*}]
 set_multicycle_path 2 -setup -from $word_registers -to [get_clocks clk_2g]
 set_multicycle_path 1 -hold -from $word_registers -to [get_clocks clk_2g]
