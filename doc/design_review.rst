@@ -220,4 +220,4 @@ The changed plan (slicer trim, the line's own stepping, the logic's clocks, ener
      - A setup multicycle of 2 alone moves the hold check to the next ck0 edge, 500 ps of hold to repair at ff.
      - high
      - Multicycle 2 for setup and 1 for hold.
-     - Open: the ``flow`` bench's hold row.
+     - Hold met at both corners after routing, 22.71 ps at worst (``make flow``, 2026-12-21). The fault ``flow_handover_hold``, the setup multicycle without the hold one, read -220.08 ps of hold at the fast corner (``signoff sim`` of the ``flow`` bench on a patched copy, 2026-12-21).

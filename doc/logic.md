@@ -294,7 +294,7 @@ The flow's timing after routing is read from its final report session, where a h
 
 ### Results
 
-These figures come from `make flow` (the bench's script, `sh flow/run.sh`) on the RTL and flow files of commit b23d635, 2026-12-21. The run also set `ABC_CLOCK_PERIOD_IN_PS = 500`, which is not in the configuration. It left the synthesised database byte for byte the same as without it (same checksum), so the run stands for the committed configuration. The bench itself has not been run through `signoff sim` on these files.
+These figures come from `make flow` (the bench's script, `sh flow/run.sh`) on the RTL and flow files of commit b23d635, 2026-12-21. The run also set `ABC_CLOCK_PERIOD_IN_PS = 500`, which is not in the configuration. It left the synthesised database byte for byte the same as without it (same checksum), so the run stands for the committed configuration. The unpatched bench has not been run through `signoff sim` on these files, and the fault below has.
 
 | Figure | Slow corner | Fast corner | Row |
 |---|---|---|---|
@@ -309,3 +309,7 @@ All 56 endpoints that miss setup are in `ck2_i` at the slow corner, 16 receive w
 ![Routed logic, M3 to M7](plots/logic_layout.png)
 
 The plot shows M3 to M7 of the routed layout, drawn by `make layout-plot` from the flow's final GDS of the same run. The power grid runs on M5 and M6.
+
+### Layout fault
+
+The planted fault `flow_handover_hold` (`tests/faults/flow_handover_hold.patch`) leaves out the hold multicycle of the word handover and keeps its setup multicycle, so hold on the word's paths is checked on the next ck0 edge. After the clock tree the flow's hold repair found 42 endpoints, inserted 578 buffers and stopped at -187.33 ps (`transmit.copy_up[9]`). After routing the bench read -220.08 ps of hold at the fast corner, 0 route violations and -7.41 ps of setup at the slow corner, so the hold row catches the fault (`signoff sim signoff/julswingslice.toml flow --corner tt` on a copy with the patch applied, 2026-12-21, 39 minutes and 71 CPU minutes).
