@@ -40,10 +40,15 @@ module rx_fifo #(
   logic [ADDRESS_BITS:0] read_gray_meta;
   logic [ADDRESS_BITS:0] read_gray_sync;
   logic [ADDRESS_BITS:0] read_gray;
+  logic [ADDRESS_BITS:0] write_gray_next;
   logic                  full;
+  logic                  full_next;
 
-  assign full = (write_gray == {~read_gray_sync[ADDRESS_BITS:ADDRESS_BITS-1],
-                                read_gray_sync[ADDRESS_BITS-2:0]});
+  // The full flag is a register loaded with the pointers, so the memory's write enables start
+  // from a flop and not from a pointer compare.
+  assign write_gray_next = full ? write_gray : to_gray(write_binary + 1'b1);
+  assign full_next       = (write_gray_next == {~read_gray_meta[ADDRESS_BITS:ADDRESS_BITS-1],
+                                                read_gray_meta[ADDRESS_BITS-2:0]});
   assign occupancy = write_binary - from_gray(read_gray_sync);
 
   always_ff @(posedge write_clock or negedge write_rst_n) begin
@@ -52,10 +57,12 @@ module rx_fifo #(
       write_gray     <= '0;
       read_gray_meta <= '0;
       read_gray_sync <= '0;
+      full           <= 1'b0;
       overflow       <= 1'b0;
     end else if (write_enable) begin
       read_gray_meta <= read_gray;
       read_gray_sync <= read_gray_meta;
+      full           <= full_next;
       if (full) begin
         overflow <= 1'b1;
       end else begin

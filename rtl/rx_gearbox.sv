@@ -54,23 +54,24 @@ module rx_gearbox (
 
   // SLIP SYNCHRONISER
   // The slip is taken only when two samples in a row agree, so a change seen half way
-  // through its bits never reaches the word.
-  logic [3:0] slip_meta;
-  logic [3:0] slip_sync;
-  logic [3:0] slip_last;
-  logic [3:0] slip_used;
+  // through its bits never reaches the word. It is held one-hot, so the word's selection is
+  // an AND-OR of 16 inputs with no decoder in the 2 GHz path.
+  logic [ 3:0] slip_meta;
+  logic [ 3:0] slip_sync;
+  logic [ 3:0] slip_last;
+  logic [15:0] slip_used;
 
   always_ff @(posedge ck2_i or negedge rst_n) begin
     if (!rst_n) begin
       slip_meta <= 4'd0;
       slip_sync <= 4'd0;
       slip_last <= 4'd0;
-      slip_used <= 4'd0;
+      slip_used <= 16'd1;
     end else begin
       slip_meta <= slip;
       slip_sync <= slip_meta;
       slip_last <= slip_sync;
-      if (slip_sync == slip_last) slip_used <= slip_last;
+      if (slip_sync == slip_last) slip_used <= 16'd1 << slip_last;
     end
   end
 
@@ -83,13 +84,20 @@ module rx_gearbox (
   logic [15:0] last_lower;
   logic [15:0] full_upper;
   logic [15:0] full_lower;
-  logic [31:0] window_upper;
-  logic [31:0] window_lower;
+  logic [30:0] window_upper;           // slip 15 reaches bit 30
+  logic [30:0] window_lower;
+  logic [15:0] slipped_upper;
+  logic [15:0] slipped_lower;
 
   assign full_upper   = {group_upper, gathered_upper};
   assign full_lower   = {group_lower, gathered_lower};
-  assign window_upper = {full_upper, last_upper};
-  assign window_lower = {full_lower, last_lower};
+  assign window_upper = {full_upper[14:0], last_upper};
+  assign window_lower = {full_lower[14:0], last_lower};
+
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : selection
+    assign slipped_upper[bit_index] = |(slip_used & window_upper[bit_index+:16]);
+    assign slipped_lower[bit_index] = |(slip_used & window_lower[bit_index+:16]);
+  end
 
   always_ff @(posedge ck2_i or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,8 +115,8 @@ module rx_gearbox (
       if (count == 2'd3) begin
         last_upper <= full_upper;
         last_lower <= full_lower;
-        word_upper <= window_upper[{1'b0, slip_used}+:16];
-        word_lower <= window_lower[{1'b0, slip_used}+:16];
+        word_upper <= slipped_upper;
+        word_lower <= slipped_lower;
       end else begin
         gathered_upper[{count, 2'b00}+:4] <= group_upper;
         gathered_lower[{count, 2'b00}+:4] <= group_lower;
