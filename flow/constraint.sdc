@@ -33,6 +33,14 @@ set receive_words [get_cells {receive.word_upper* receive.word_lower*}]
 set_multicycle_path 2 -setup -from $receive_words -to [get_cells fifo.memory*]
 set_multicycle_path 1 -hold -from $receive_words -to [get_cells fifo.memory*]
 
+# FIFO WRITE SIDE
+# Every write-side register of the FIFO, its memory included, loads only with the write enable,
+# one ck2_i edge in four (an assertion in rx_fifo watches this), so paths among them have four
+# periods for setup and keep hold on the launch edge.
+set fifo_write [get_cells {fifo.write_binary* fifo.write_gray* fifo.read_gray_meta* fifo.read_gray_sync* fifo.overflow* fifo.memory*}]
+set_multicycle_path 4 -setup -from $fifo_write -to $fifo_write
+set_multicycle_path 3 -hold -from $fifo_write -to $fifo_write
+
 # SERIALISER INPUTS
 # Launched on ck0 rising and settled 20 ps before the serialiser's latch closes on ck0 falling,
 # and held 20 ps past it. d2 and d3 close later, on ck90 falling, so this budget covers them too.

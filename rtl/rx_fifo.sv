@@ -34,21 +34,17 @@ module rx_fifo #(
 
   // WRITE SIDE
   // Every write-side register moves only with write_enable, so the side behaves as if clocked at
-  // the enable's rate, synchroniser included.
+  // the enable's rate, synchroniser included. The flow's SDC relies on this: paths among these
+  // registers are a multicycle of four ck2_i periods.
   logic [ADDRESS_BITS:0] write_binary;
   logic [ADDRESS_BITS:0] write_gray;
   logic [ADDRESS_BITS:0] read_gray_meta;
   logic [ADDRESS_BITS:0] read_gray_sync;
   logic [ADDRESS_BITS:0] read_gray;
-  logic [ADDRESS_BITS:0] write_gray_next;
   logic                  full;
-  logic                  full_next;
 
-  // The full flag is a register loaded with the pointers, so the memory's write enables start
-  // from a flop and not from a pointer compare.
-  assign write_gray_next = full ? write_gray : to_gray(write_binary + 1'b1);
-  assign full_next       = (write_gray_next == {~read_gray_meta[ADDRESS_BITS:ADDRESS_BITS-1],
-                                                read_gray_meta[ADDRESS_BITS-2:0]});
+  assign full = (write_gray == {~read_gray_sync[ADDRESS_BITS:ADDRESS_BITS-1],
+                                read_gray_sync[ADDRESS_BITS-2:0]});
   assign occupancy = write_binary - from_gray(read_gray_sync);
 
   always_ff @(posedge write_clock or negedge write_rst_n) begin
@@ -57,12 +53,10 @@ module rx_fifo #(
       write_gray     <= '0;
       read_gray_meta <= '0;
       read_gray_sync <= '0;
-      full           <= 1'b0;
       overflow       <= 1'b0;
     end else if (write_enable) begin
       read_gray_meta <= read_gray;
       read_gray_sync <= read_gray_meta;
-      full           <= full_next;
       if (full) begin
         overflow <= 1'b1;
       end else begin
@@ -139,6 +133,20 @@ module rx_fifo #(
       if (int'(occupancy) > DEPTH) $display("ASSERTION rx_fifo: occupancy %0d over depth %0d", occupancy, DEPTH);
       if (full) $display("ASSERTION rx_fifo: write into a full FIFO");
     end
+  end
+
+  // The flow times the write side as a multicycle of four ck2_i periods.
+  logic [1:0] since_enable;
+
+  always_ff @(posedge write_clock or negedge write_rst_n) begin
+    if (!write_rst_n) since_enable <= 2'd3;
+    else if (write_enable) since_enable <= 2'd0;
+    else if (since_enable != 2'd3) since_enable <= since_enable + 2'd1;
+  end
+
+  always @(posedge write_clock) begin
+    if (write_enable && since_enable != 2'd3)
+      $display("ASSERTION rx_fifo: write enables less than four cycles apart");
   end
 `endif
 
