@@ -119,9 +119,9 @@ The post-cursor rails carry each symbol one slot later, with the last symbol of 
 
 All eight demux bits are retimed for `rx_gearbox`, and the four symbols of a group in time order are (uck0, lck0), (ucb1, lcb1), (uck1, lck1), (ucb0, lcb0). Six of the bits are taken on `ck2_i` rising. q_ucb0 and q_lcb0 change on `ck2_i` rising, so they are taken on its falling edge and join the other six on the next rising edge. A flop sampling them on the rising edge would race their own update and move one symbol out of place in every group.
 
-A two-bit counter on `ck2_i` builds the words, and the word register changes every fourth cycle. The FIFO's write side runs on `ck2_i` as well and takes each word with an enable (`word_enable`) that is high for one cycle in four, two `ck2_i` periods after the word has changed. Counter and enable are cleared by the gearbox reset, so after every divider and gearbox reset the first word is written on the second `ck2_i` edge after release and then on every fourth edge. Every register of the write side moves only with the enable, its pointer synchroniser included. The unit testbench `tb_rx_write_enable` checks this over eight restarts, two asserted at each of the four counter values, six of them with the divider reset and a new strobe delay and two of the gearbox alone, and checks that the words read are the words written, in order.
+A two-bit counter on `ck2_i` builds the words, and the word register changes every fourth cycle. The FIFO's write side runs on `ck2_i` as well and takes each word with an enable (`word_enable`) that is high for one cycle in four, two `ck2_i` periods after the word has changed. Counter and enable are cleared by the gearbox reset, so after every divider and gearbox reset the first word is written on the second `ck2_i` edge after release and then on every fourth edge. Every register of the write side moves only with the enable, its pointer synchroniser included, so the flow times the paths among them, the memory included, as a multicycle of four `ck2_i` periods. An assertion in `rx_fifo` reports enables less than four cycles apart. The unit testbench `tb_rx_write_enable` checks this over eight restarts, two asserted at each of the four counter values, six of them with the divider reset and a new strobe delay and two of the gearbox alone, and checks that the words read are the words written, in order.
 
-The symbol slip (0 to 15) selects 16 symbols out of the last two words, ahead of `pam3_demap`. It comes from the word clock through a synchroniser and is taken only after two equal samples.
+The symbol slip (0 to 15) selects 16 symbols out of the last two words, ahead of `pam3_demap`. It comes from the word clock through a synchroniser and is taken only after two equal samples. It is held one-hot, so each word bit is an AND-OR of 16 window bits and the 2 GHz path from the slip to the word register holds no decoder.
 
 The FIFO holds eight words. The read side starts once it sees two words and then reads every cycle, so the latency stays fixed when a pointer edge falls on a synchroniser edge. Overflow (write side) and underflow (read side) are flagged, reset with their side, and set the `fifo_fault` status bit. The steady occupancy seen by the write side is four or five words.
 
@@ -339,6 +339,7 @@ The two groups are asynchronous, because `ck2_i` moves with the strobe delay and
 
 - The word registers of `tx_gearbox` (`held_up`, `held_dn`) reach `clk_2g` as a multicycle of 2 for setup and 1 for hold. The word is loaded on the second ck0 edge after the word clock's edge, because the two trees are not balanced, and hold stays on the launch edge. A setup multicycle alone would move hold to the next ck0 edge. The toggle that marks a new word keeps its single cycle.
 - The receive word of `rx_gearbox` reaches the FIFO memory as a multicycle of 2 for setup and 1 for hold, because the word is loaded at count 3 and the FIFO writes it with its enable two `ck2_i` periods later.
+- The FIFO's write-side registers (`write_binary`, `write_gray`, the read pointer's synchroniser, `overflow` and the memory) reach each other as a multicycle of 4 for setup and 3 for hold, because every one of them loads only with the write enable, one `ck2_i` edge in four.
 - Each serialiser input (`d_up`, `d_dn`, `d_up_post`, `d_dn_post`) is launched on ck0 rising and must settle 20 ps before the latch closes on ck0 falling and hold 20 ps after it. The serialiser's d2 and d3 close later, on ck90 falling, so the same budget covers them.
 - Each demux output moves 18 to 47 ps after its clock edge (`demux_ck_to_q_max_ps` at ff and ss in the receive bench), q0 after the rising and q1 after the falling edge. The ckb-slicer outputs count from `ck2_i` and the ck-slicer outputs from `ck2_q`, a quarter period later, and the logic takes each inside its valid window of one period.
 - Host ports and the slice's codes and enables are held to 20% of the word clock (400 ps) on `clk_word`.
