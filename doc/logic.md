@@ -348,22 +348,22 @@ The flow's timing after routing is read from its final report session, where a h
 
 ### Results
 
-These figures come from `make flow` (the bench's script, `sh flow/run.sh`) on the RTL and flow files of commit b23d635, 2026-12-21. The run also set `ABC_CLOCK_PERIOD_IN_PS = 500`, which is not in the configuration. It left the synthesised database byte for byte the same as without it (same checksum), so the run stands for the committed configuration. The unpatched bench has not been run through `signoff sim` on these files, and the fault below has.
+These figures come from `make flow` (the bench's script, `sh flow/run.sh`, with `FLOW_CORES=5`) on the RTL and flow files of commit ffd95d1, 2026-12-21. The unpatched bench runs through `signoff sim` in every sign-off run, and the fault below was run through it once.
 
 | Figure | Slow corner | Fast corner | Row |
 |---|---|---|---|
-| Worst setup slack | -13.41 ps | 107.57 ps | at least 0, not met |
-| Worst hold slack | 43.06 ps | 22.71 ps | at least 0, met |
+| Worst setup slack | 18.19 ps | 112.09 ps | at least 0, met |
+| Worst hold slack | 41.10 ps | 25.94 ps | at least 0, met |
 | Route violations | 0 | | at most 0, met |
 
-The die is 82.99 um square, with the core placed at 40% utilisation (44% after repair) and 21 653 cells (taps and ties included, fill left out) of 2698.26 um2, 2546 of them flops. The clock trees hold 216 buffers and 91 inverters, and the timing repair added 822 buffers. The flow's own final report gives the same worst slacks over both corners, -13.41 ps setup and 22.71 ps hold.
+The die is 83.41 um square, and the core holds 21 637 cells (taps and ties included, fill left out) of 2711.94 um2, 43% of it after repair. The flow's own final report gives the same worst slacks over both corners. The run took 20.5 minutes on five threads and 66.5 CPU minutes, most of it in detailed routing, against the 15 CPU minutes that the bench should cost (`doc/notes/flow-detailed-route-time.md`).
 
-All 56 endpoints that miss setup are in `ck2_i` at the slow corner, 16 receive word bits behind the slip selection of `rx_gearbox` and 40 FIFO memory bits behind the full flag (`doc/notes/flow-receive-word-setup.md`). The run took 41 minutes and 73 CPU minutes on two threads, 53 of them in detailed routing, against the 15 CPU minutes that the bench should cost (`doc/notes/flow-detailed-route-time.md`).
+The first routed run, on commit b23d635, missed setup by 13.41 ps at the slow corner on 56 `ck2_i` endpoints, and two RTL repairs and the FIFO's multicycle closed it (`doc/notes/flow-receive-word-setup.md`).
 
 ![Routed logic, M3 to M7](plots/logic_layout.png)
 
-The plot shows M3 to M7 of the routed layout, drawn by `make layout-plot` from the flow's final GDS of the same run. The power grid runs on M5 and M6.
+The plot shows M3 to M7 of the routed layout, drawn by `make layout-plot` from the flow's final GDS of the same run (commit ffd95d1). The power grid runs on M5 and M6.
 
 ### Layout fault
 
-The planted fault `flow_handover_hold` (`tests/faults/flow_handover_hold.patch`) leaves out the hold multicycle of the word handover and keeps its setup multicycle, so hold on the word's paths is checked on the next ck0 edge. After the clock tree the flow's hold repair found 42 endpoints, inserted 578 buffers and stopped at -187.33 ps (`transmit.copy_up[9]`). After routing the bench read -220.08 ps of hold at the fast corner, 0 route violations and -7.41 ps of setup at the slow corner, so the hold row catches the fault (`signoff sim signoff/julswingslice.toml flow --corner tt` on a copy with the patch applied, 2026-12-21, 39 minutes and 71 CPU minutes).
+The planted fault `flow_handover_hold` (`tests/faults/flow_handover_hold.patch`) leaves out the hold multicycle of the word handover and keeps its setup multicycle, so hold on the word's paths is checked on the next ck0 edge. After the clock tree the flow's hold repair found 42 endpoints, inserted 578 buffers and stopped at -187.33 ps (`transmit.copy_up[9]`). After routing the bench read -220.08 ps of hold at the fast corner, 0 route violations and -7.41 ps of setup at the slow corner, so the hold row catches the fault (`signoff sim signoff/julswingslice.toml flow --corner tt` on a copy of commit b23d635 with the patch applied, 2026-12-21, 39 minutes and 71 CPU minutes). That run predates the receive side's repairs, and the sign-off run applies the patch to the present files.

@@ -8,3 +8,15 @@ After routing with the present configuration, setup still misses by 13.41 ps at 
 - 40 FIFO memory bits, from -12.52 ps (`fifo.read_gray_sync[0]` to `fifo.memory[6][30]`) to -0.76 ps. The synchronised read pointer goes through the full flag into the write enable of every memory word in one period.
 
 Both are RTL paths that run at the 2 GHz rate. The write side of the FIFO moves only with its enable, one `ck2_i` period in four, so its paths into the memory could be stated as a multicycle of 4 for setup and 3 for hold, and a registered one-hot copy of the slip, one for each half of the word, could take the fanout buffers and part of the selection off the word path. Neither was run.
+
+## Repairs
+
+We made three routed runs of `make flow` on 2026-12-21, each the whole flow with the settings of `flow/config.mk`.
+
+| Run | Change | Setup, slow | Hold, worst | Route violations |
+|---|---|---|---|---|
+| b23d635 | none (the run above) | -13.41 ps, 56 endpoints | 22.71 ps | 0 |
+| a62595a | the slip held one-hot in `rx_gearbox`, so each word bit is an AND-OR of 16; the FIFO's full flag a register loaded with the pointers' next values | 1.74 ps | 20.36 ps | 0 |
+| ffd95d1 | the one-hot slip kept; the full flag back to a compare of the synchronised pointers, and the FIFO's write side stated as a multicycle of 4 for setup and 3 for hold | 18.19 ps | 25.94 ps | 0 |
+
+The one-hot slip took the receive word bits off the list in the second run, but its registered full flag moved the miss onto the flag's own input (-15.86 ps after global routing), and detailed routing then closed it by 1.74 ps. That flag also read the first stage of the read pointer's synchroniser, which should feed no logic. The third run keeps the synchroniser as it was and times every write-side register, the memory included, over the four `ck2_i` periods in which they cannot change, which an assertion in `rx_fifo` watches. The third run is the one that the project keeps.
