@@ -160,17 +160,17 @@ The slice was reviewed as built, at transistor level, from its netlists, benches
      - The receive word clock is divided from ``ck2_i`` inside the logic and also feeds logic, so the flow's clock-tree step crashed, and ``zq_clk`` is assigned from the word clock inside the logic, so the word clock got no tree.
      - high
      - Every clock enters the logic as a port, the FIFO's write side runs on ``ck2_i`` with an enable, and the ZQ comparator's clock comes from the slice side.
-     - The flow built a clock tree for each of ``clk_word``, ``clk_2g`` and ``ck2_i`` and routed the logic with no violation (``make flow``, 2026-12-21).
+     - The flow built a clock tree for each of ``clk_word``, ``clk_2g`` and ``ck2_i`` and routed the logic with no violation, with setup met by 18.19 ps and hold by 25.94 ps over the slow and fast corners (``make flow`` on commit ffd95d1, 2026-12-21). The ``flow`` bench prints the three rows in every sign-off run.
    * - 17
      - The PRBS checker's slip search is 16 compare-selects in series in one 2 ns cycle.
      - high
      - A tree of pairwise minima, the lower slip winning ties, with a pipeline stage.
-     - The word clock's worst setup slack after routing is 501.33 ps at the slow corner (``make flow``, 2026-12-21). The setup row stays open on ``ck2_i`` paths of the receive side (``doc/notes/flow-receive-word-setup.md``).
+     - The word clock's worst setup slack after routing was 501.33 ps at the slow corner (``make flow`` on commit b23d635, 2026-12-21). The ``ck2_i`` paths of the receive side that missed in that run were mended, and setup is met by 18.19 ps over both corners (``make flow`` on commit ffd95d1, ``doc/notes/flow-receive-word-setup.md``). The logic bench's cases report as before.
    * - 18
      - The word-clock to 2 GHz handover in ``tx_gearbox`` relies on unbalanced trees, and a ``d_dn`` output misses the serialiser's latch by 3.3 ps.
      - high
      - The word is taken on the second ck0 edge, and the SDC holds both interface budgets.
-     - After routing, ``clk_2g``'s worst setup slack is 29.57 ps at the slow corner, on the ``d_dn[2]`` output, and hold is met at both corners, 22.71 ps at worst (``make flow``, 2026-12-21).
+     - After routing, ``clk_2g``'s worst setup slack was 29.57 ps at the slow corner, on the ``d_dn[2]`` output, and hold was met at both corners, 22.71 ps at worst (``make flow`` on commit b23d635, 2026-12-21). On commit ffd95d1 setup is met by 18.19 ps and hold by 25.94 ps over both corners.
    * - 19
      - The pending list left out the datasheet, the power budget block by block and the circuit fault that must move a row of the model, so the open verdict understated what was open.
      - medium
@@ -220,4 +220,4 @@ The changed plan (slicer trim, the line's own stepping, the logic's clocks, ener
      - A setup multicycle of 2 alone moves the hold check to the next ck0 edge, 500 ps of hold to repair at ff.
      - high
      - Multicycle 2 for setup and 1 for hold.
-     - Hold met at both corners after routing, 22.71 ps at worst (``make flow``, 2026-12-21). The fault ``flow_handover_hold``, the setup multicycle without the hold one, read -220.08 ps of hold at the fast corner (``signoff sim`` of the ``flow`` bench on a patched copy, 2026-12-21).
+     - Hold met at both corners after routing, 25.94 ps at worst (``make flow`` on commit ffd95d1, 2026-12-21). The fault ``flow_handover_hold``, the setup multicycle without the hold one, read -220.08 ps of hold at the fast corner (``signoff sim`` of the ``flow`` bench on a patched copy, 2026-12-21).

@@ -75,7 +75,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | Horizontal margin at an estimated 1e-12 symbol error rate, 1 ps rms jitter, 2 mV rms noise, stretch (model) | at least 0.25 UI | 0.447 UI | 0.439 UI | 0.463 UI | met |
 | Logic bench failures, reference resistor outside the range reported, unknown outputs after reset (logic) | 0, 1, 0 | 0, 1, 0 | | | met |
 | Pull-up to pull-down mismatch after ZQ calibration over 16 seeds, the project's row for case R5 (offset) | at most 2% at tt | 0.53% | | | met |
-| Worst setup and hold slack of the routed logic at the slow and fast corners with a 5% derate, route violations (flow) | at least 0 ps, at least 0 ps, 0 | -13.41 ps, 22.71 ps, 0 | | | setup pending, hold and route met (`make flow`, `doc/logic.md`) |
+| Worst setup and hold slack of the routed logic at the slow and fast corners with a 5% derate, route violations (flow) | at least 0 ps, at least 0 ps, 0 | 18.19 ps, 25.94 ps, 0 | | | met (`make flow` on commit ffd95d1, `doc/logic.md`) |
 | Crosstalk (stretch) | | | | | pending: not built |
 
 The bring-up selected swing code 5 at tap 3 at every corner, each on its first pass. It loaded delay code 39, 14 and 80, ladder codes 33/93 at every corner, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.126, -0.134 and -0.086 UI from the transistor eye's centre, so at tt and ss it misses the 0.1 UI design target by 0.026 and 0.034 UI; the eye is 0.60 UI wide or more at every corner, and none of the 84 symbols is in error. Against the linear estimate of the same symbols with the tap, the transistors lose 0.064 UI of width at every corner and at most 0.4 mV of height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
