@@ -8,8 +8,9 @@ work=${SIGNOFF_DIR:-$root/build/flow}
 export TMPDIR=/tmp
 
 # Detailed routing takes most of the run and scales with threads, and the bench and its fault
-# each run the whole flow, so the flow takes every core unless FLOW_CORES says otherwise.
-cores=${FLOW_CORES:-$(nproc)}
+# each run the whole flow, so the flow takes every core unless FLOW_CORES says otherwise. Plain
+# nproc would read the OMP_NUM_THREADS=1 that signoff sets for the simulators.
+cores=${FLOW_CORES:-$(nproc --all)}
 
 mkdir -p "$work"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish
