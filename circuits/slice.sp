@@ -1,7 +1,8 @@
 .subckt slice d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3
 + d_up_post0 d_up_post1 d_up_post2 d_up_post3 d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3
 + ck0_in ck90_in ck180_in ck270_in seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
-+ pt_en0 pt_en1 pt_en2 pt_en3 zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pu6
++ pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
++ zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6
 + agg1_tx agg2_tx agg1_rx agg2_rx wck_t_tx wck_c_tx
 + dly0 dly1 dly2 dly3 dly4 dly5 dly6
@@ -19,7 +20,8 @@
 xtx d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3
 + d_up_post0 d_up_post1 d_up_post2 d_up_post3 d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3
 + ck0_in ck90_in ck180_in ck270_in seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
-+ pt_en0 pt_en1 pt_en2 pt_en3 zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pu6
++ pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
++ zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 tx_pad vddq vss tx_slice
 
 * CHANNEL

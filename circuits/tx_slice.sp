@@ -1,7 +1,8 @@
 .subckt tx_slice d_up0 d_up1 d_up2 d_up3 d_dn0 d_dn1 d_dn2 d_dn3
 + d_up_post0 d_up_post1 d_up_post2 d_up_post3 d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3
 + ck0_in ck90_in ck180_in ck270_in seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
-+ pt_en0 pt_en1 pt_en2 pt_en3 zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pu6
++ pt_en0 pt_en1 pt_en2 pt_en3 pt_en_n0 pt_en_n1 pt_en_n2 pt_en_n3
++ zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd vss
 
 * CLOCKS
@@ -18,33 +19,6 @@ xser_dn_post d_dn_post0 d_dn_post1 d_dn_post2 d_dn_post3 ck0 ck90 ck180 ck270 dn
 xpre up dn up_post dn_post seg_en0 seg_en1 seg_en2 seg_en3 tap_en0 tap_en1
 + pu_a0 pu_a1 pu_a2 pu_a3 pd_a0 pd_a1 pd_a2 pd_a3 pu_b0 pu_b1 pu_b2 pu_b3 pd_b0 pd_b1 pd_b2 pd_b3
 + pu_tap_a0 pu_tap_a1 pd_tap_a0 pd_tap_a1 pu_tap_b0 pu_tap_b1 pd_tap_b0 pd_tap_b1 vdd vss predriver
-
-* ENABLE INVERTERS
-* The lines change only between words, so each inverter has at most 260 fins of gate on each of
-* its fins, and a code change settles in under a fifth of a word at ss. A ZQ bit reaches its finger
-* in all 51 slices, and a termination enable every pull-up data switch of its segment (176 fins a slice).
-Nmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 $ 51 gate fins
-Nmp_zq_pu_n0 zq_pu_n0 zq_pu0 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n1 zq_pu_n1 zq_pu1 vss vss nmos_rvt l=20n nfin=1 $ 153 gate fins
-Nmp_zq_pu_n1 zq_pu_n1 zq_pu1 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n2 zq_pu_n2 zq_pu2 vss vss nmos_rvt l=20n nfin=1 $ 255 gate fins
-Nmp_zq_pu_n2 zq_pu_n2 zq_pu2 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_zq_pu_n3 zq_pu_n3 zq_pu3 vss vss nmos_rvt l=20n nfin=3 $ 561 gate fins
-Nmp_zq_pu_n3 zq_pu_n3 zq_pu3 vdd vdd pmos_rvt l=20n nfin=3
-Nmn_zq_pu_n4 zq_pu_n4 zq_pu4 vss vss nmos_rvt l=20n nfin=6 $ 1122 gate fins
-Nmp_zq_pu_n4 zq_pu_n4 zq_pu4 vdd vdd pmos_rvt l=20n nfin=6
-Nmn_zq_pu_n5 zq_pu_n5 zq_pu5 vss vss nmos_rvt l=20n nfin=12 $ 2244 gate fins
-Nmp_zq_pu_n5 zq_pu_n5 zq_pu5 vdd vdd pmos_rvt l=20n nfin=12
-Nmn_zq_pu_n6 zq_pu_n6 zq_pu6 vss vss nmos_rvt l=20n nfin=24 $ 4488 gate fins
-Nmp_zq_pu_n6 zq_pu_n6 zq_pu6 vdd vdd pmos_rvt l=20n nfin=24
-Nmn_pt_en_n0 pt_en_n0 pt_en0 vss vss nmos_rvt l=20n nfin=1 $ 176 gate fins
-Nmp_pt_en_n0 pt_en_n0 pt_en0 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_pt_en_n1 pt_en_n1 pt_en1 vss vss nmos_rvt l=20n nfin=2 $ 352 gate fins
-Nmp_pt_en_n1 pt_en_n1 pt_en1 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_pt_en_n2 pt_en_n2 pt_en2 vss vss nmos_rvt l=20n nfin=4 $ 704 gate fins
-Nmp_pt_en_n2 pt_en_n2 pt_en2 vdd vdd pmos_rvt l=20n nfin=4
-Nmn_pt_en_n3 pt_en_n3 pt_en3 vss vss nmos_rvt l=20n nfin=8 $ 1408 gate fins
-Nmp_pt_en_n3 pt_en_n3 pt_en3 vdd vdd pmos_rvt l=20n nfin=8
 
 * DRIVER SEGMENTS
 * Half A follows up and half B follows dn; TX_400, TX_200, TX_100 and TX_50 hold 1, 2, 4 and 8
@@ -80,6 +54,7 @@ xffe_b200 pu_tap_b1 pd_tap_b1 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu
 
 * TERMINATION SEGMENTS
 * PT_800, PT_400, PT_200 and PT_100 hold 1, 2, 4 and 8 slices with both legs on while enabled.
+* The swing decoder's flops drive both polarities, so the gates need no inverter here.
 xt800 pt_en_n0 pt_en0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd vss driver_slice slices=1
 xt400 pt_en_n1 pt_en1 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
@@ -125,15 +100,4 @@ cw_pu_tap_b0 pu_tap_b0 vss {cwire*cspread}
 cw_pu_tap_b1 pu_tap_b1 vss {cwire*cspread}
 cw_pd_tap_b0 pd_tap_b0 vss {cwire*cspread}
 cw_pd_tap_b1 pd_tap_b1 vss {cwire*cspread}
-cw_zq_pu_n0 zq_pu_n0 vss {cwire*cspread}
-cw_zq_pu_n1 zq_pu_n1 vss {cwire*cspread}
-cw_zq_pu_n2 zq_pu_n2 vss {cwire*cspread}
-cw_zq_pu_n3 zq_pu_n3 vss {cwire*cspread}
-cw_zq_pu_n4 zq_pu_n4 vss {cwire*cspread}
-cw_zq_pu_n5 zq_pu_n5 vss {cwire*cspread}
-cw_zq_pu_n6 zq_pu_n6 vss {cwire*cspread}
-cw_pt_en_n0 pt_en_n0 vss {cwire*cspread}
-cw_pt_en_n1 pt_en_n1 vss {cwire*cspread}
-cw_pt_en_n2 pt_en_n2 vss {cwire*cspread}
-cw_pt_en_n3 pt_en_n3 vss {cwire*cspread}
 .ends tx_slice

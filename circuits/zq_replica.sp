@@ -1,4 +1,4 @@
-.subckt zq_replica zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pu6
+.subckt zq_replica zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 step swap rzq cmp_out clk vdd vss
 
 * CONTROL INVERTERS
@@ -6,23 +6,6 @@ Nmn_stepb stepb step vss vss nmos_rvt l=20n nfin=1
 Nmp_stepb stepb step vdd vdd pmos_rvt l=20n nfin=2
 Nmn_swapb swapb swap vss vss nmos_rvt l=20n nfin=1
 Nmp_swapb swapb swap vdd vdd pmos_rvt l=20n nfin=2
-
-* CODE INVERTERS
-* Sized as in tx_slice for the eight slices of the two pull-up copies.
-Nmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 $ 8 gate fins
-Nmp_zq_pu_n0 zq_pu_n0 zq_pu0 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n1 zq_pu_n1 zq_pu1 vss vss nmos_rvt l=20n nfin=1 $ 24 gate fins
-Nmp_zq_pu_n1 zq_pu_n1 zq_pu1 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n2 zq_pu_n2 zq_pu2 vss vss nmos_rvt l=20n nfin=1 $ 40 gate fins
-Nmp_zq_pu_n2 zq_pu_n2 zq_pu2 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n3 zq_pu_n3 zq_pu3 vss vss nmos_rvt l=20n nfin=1 $ 88 gate fins
-Nmp_zq_pu_n3 zq_pu_n3 zq_pu3 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n4 zq_pu_n4 zq_pu4 vss vss nmos_rvt l=20n nfin=1 $ 176 gate fins
-Nmp_zq_pu_n4 zq_pu_n4 zq_pu4 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n5 zq_pu_n5 zq_pu5 vss vss nmos_rvt l=20n nfin=2 $ 352 gate fins
-Nmp_zq_pu_n5 zq_pu_n5 zq_pu5 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_zq_pu_n6 zq_pu_n6 zq_pu6 vss vss nmos_rvt l=20n nfin=4 $ 704 gate fins
-Nmp_zq_pu_n6 zq_pu_n6 zq_pu6 vdd vdd pmos_rvt l=20n nfin=4
 
 * LEGS
 * Step 0 drives the rzq pin from the first pull-up copy. Step 1 turns that copy off and sets the
@@ -96,13 +79,6 @@ Nmn_h3 cmp_out outn vss vss nmos_rvt l=20n nfin=2
 Nmn_h4 cmp_out held_b vss vss nmos_rvt l=20n nfin=1
 
 * WIRE LOADS
-cw_zq_pu_n0 zq_pu_n0 vss {cwire*cspread}
-cw_zq_pu_n1 zq_pu_n1 vss {cwire*cspread}
-cw_zq_pu_n2 zq_pu_n2 vss {cwire*cspread}
-cw_zq_pu_n3 zq_pu_n3 vss {cwire*cspread}
-cw_zq_pu_n4 zq_pu_n4 vss {cwire*cspread}
-cw_zq_pu_n5 zq_pu_n5 vss {cwire*cspread}
-cw_zq_pu_n6 zq_pu_n6 vss {cwire*cspread}
 cw_stepb stepb vss {cwire*cspread}
 cw_swapb swapb vss {cwire*cspread}
 cw_rzq rzq vss {4*cwire*cspread} $ four slices and the pin

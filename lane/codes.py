@@ -26,7 +26,7 @@ class CodeError(ValueError):
 class Codes:
     swing_code: int             # 1..8
     tap: int                    # ffe_tap register, clipped by the swing decoder
-    zq_pu: int                  # active high, as the slice takes it
+    zq_pu: int                  # active high, the slice takes it inverted
     zq_pd: int
     delay_code: int
     code_h: int

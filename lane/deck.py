@@ -168,8 +168,8 @@ def serialiser_inputs():
 def transmitter_ties(codes):
     """Static ports of tx_slice from seg_en0 to zq_pd6, tied as the logic's flops hold them."""
     main, tap, pt = swing_enables(codes.swing_code, codes.tap)
-    return ([tie(b) for b in main] + [tie(b) for b in tap] + [tie(b) for b in pt]
-            + [tie(b) for b in bits(codes.zq_pu, 7)] + [tie(b) for b in bits(codes.zq_pd, 7)])
+    return ([tie(b) for b in main] + [tie(b) for b in tap] + [tie(b) for b in pt] + [tie(1 - b) for b in pt]
+            + [tie(1 - b) for b in bits(codes.zq_pu, 7)] + [tie(b) for b in bits(codes.zq_pd, 7)])
 
 
 def transient(run, probes, name, scale=1.0):

@@ -66,8 +66,7 @@ def point_name(swing, tap, level):
 
 
 def stage_deck(header, netlist, zq_pu, zq_pd, selected):
-    """One output stage per point with its pad, the ball resistor, a current into the far side and, as in
-    tx_slice, ZQ inverters of its own in front of the pull-up enables.
+    """One output stage per point with its pad, the ball resistor and a current into the far side.
 
     Segments in the same state are one instance whose slice count is their sum, which is exactly
     those slices in parallel (every element of the slice scales with its count) at a third of the
@@ -75,6 +74,7 @@ def stage_deck(header, netlist, zq_pu, zq_pd, selected):
     about it; the two outer points cost a few iterations each after the first operating point.
     """
     supply = deck.SUPPLY
+    ties = zq.code_ties(zq_pu, zq_pd)
     lines = [
         "julswingslice output stage impedance through the ball resistor",
         f".include {header}",
@@ -86,8 +86,6 @@ def stage_deck(header, netlist, zq_pu, zq_pd, selected):
     for swing, tap, level in selected:
         name = point_name(swing, tap, level)
         lines.append(f"* SWING CODE {swing}, TAP {tap}, LEVEL {level.upper()}")
-        inverters, ties = zq.slice_gates(zq_pu, zq_pd, name)
-        lines += inverters
         counts = {}
         for _, slices, state in segment_states(swing, tap, level):
             counts[state] = counts.get(state, 0) + slices

@@ -87,14 +87,15 @@ def legs_deck(header, netlist):
         f".include {netlist}",
         f"vsup {deck.SUPPLY} 0 {{vdd}}",
     ]
-    lines += zq.slice_gates(0, 0, "off")[0]
+    off_pu = " ".join([deck.SUPPLY] * 7)
+    off_pd = " ".join(["0"] * 7)
     for code in LEG_CODES:
-        inverters, pu_gates = zq.slice_gates(code, 0, f"pu{code}")
-        _, pd_gates = zq.slice_gates(0, code, "off")
-        lines += inverters
-        lines.append(f"xpu{code} 0 0 {pu_gates} opu{code} {deck.SUPPLY} 0 driver_slice")
+        on = codes.bits(code, 7)
+        pu_n = " ".join(deck.tie(1 - b) for b in on)
+        pd = " ".join(deck.tie(b) for b in on)
+        lines.append(f"xpu{code} 0 0 {pu_n} {off_pd} opu{code} {deck.SUPPLY} 0 driver_slice")
         lines.append(f"vpu{code} opu{code} 0 {{vdd/2}}")
-        lines.append(f"xpd{code} {deck.SUPPLY} {deck.SUPPLY} {pd_gates} opd{code} {deck.SUPPLY} 0 driver_slice")
+        lines.append(f"xpd{code} {deck.SUPPLY} {deck.SUPPLY} {off_pu} {pd} opd{code} {deck.SUPPLY} 0 driver_slice")
         lines.append(f"vpd{code} opd{code} 0 {{vdd/2}}")
     currents = " ".join(f"i(vpu{c}) i(vpd{c})" for c in LEG_CODES)
     lines += [
@@ -486,8 +487,8 @@ def tx_ports(zq_pu, zq_pd):
 
     No swing code enables them all, but the gates' timing does not depend on the pad's levels."""
     return (deck.serialiser_inputs() + [f"ck{p}_in" for p in (0, 90, 180, 270)]
-            + [deck.SUPPLY] * 6 + ["0"] * 4
-            + [deck.tie(b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)]
+            + [deck.SUPPLY] * 6 + ["0"] * 4 + [deck.SUPPLY] * 4
+            + [deck.tie(1 - b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)]
             + ["pad", deck.SUPPLY, "0"])
 
 
@@ -670,21 +671,19 @@ def stage_gates(swing_code):
 def stage_lines(zq_pu, zq_pd, swing_code, gates, out="out"):
     """Driver slices as tx_slice wires them at the swing code without a tap; gates maps each of
     stage_gates() to a node or a rail, and the segments left off (tap segments among them) are tied off."""
-    lines, zq_gates = zq.slice_gates(zq_pu, zq_pd, "stage")
+    zq = " ".join([deck.tie(1 - b) for b in codes.bits(zq_pu, 7)] + [deck.tie(b) for b in codes.bits(zq_pd, 7)])
     _, _, termination = codes.swing_enables(swing_code, 0)
-    inverters, pt_gates = zq.inverted_lines("pt_en", termination, "stage")
-    lines += inverters
     switching = stage_gates(swing_code)
+    lines = []
     for group in HALVES + TAP_HALVES:
         for segment, slices in enumerate(group_slices(group)):
             pu, pd = f"pu_{group}{segment}", f"pd_{group}{segment}"
             on = pu in switching
-            lines.append(f"x{group}{segment} {gates[pu] if on else deck.SUPPLY} {gates[pd] if on else '0'} {zq_gates} "
-                         f"{out} {deck.SUPPLY} 0 driver_slice slices={slices}")
+            lines.append(f"x{group}{segment} {gates[pu] if on else deck.SUPPLY} {gates[pd] if on else '0'} {zq} {out} "
+                         f"{deck.SUPPLY} 0 driver_slice slices={slices}")
     for segment, slices in enumerate(TERMINATION_SLICES):
         on = termination[segment]
-        lines.append(f"xt{segment} {pt_gates[segment]} {deck.tie(on)} {zq_gates} {out} {deck.SUPPLY} 0 driver_slice "
-                     f"slices={slices}")
+        lines.append(f"xt{segment} {deck.tie(1 - on)} {deck.tie(on)} {zq} {out} {deck.SUPPLY} 0 driver_slice slices={slices}")
     return lines
 
 

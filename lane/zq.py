@@ -1,7 +1,6 @@
 """ZQ calibration of the driver legs: the transistor replica's decks, the logic's search on the
 replica's model, and the search under comparator mismatch."""
 
-import functools
 import math
 import re
 import shutil
@@ -32,16 +31,17 @@ def sweep_deck(header, netlist):
         "julswingslice ZQ sweep of one driver slice",
         f".include {header}",
         f".include {netlist}",
-        f"vsupply {deck.SUPPLY} 0 {{vdd}}",
+        "vsupply vz 0 {vdd}",
     ]
-    lines += slice_gates(0, 0, "off")[0]
     for code in CODES:
-        inverters, pu_gates = slice_gates(code, 0, f"pu{code}")
-        _, pd_gates = slice_gates(0, code, "off")
-        lines += inverters
-        lines.append(f"xpu{code} 0 0 {pu_gates} opu{code} {deck.SUPPLY} 0 driver_slice")
+        on = [(code >> bit) & 1 for bit in range(7)]
+        pu_n = " ".join("0" if b else "vz" for b in on)
+        pd = " ".join("vz" if b else "0" for b in on)
+        off_pu = " ".join(["vz"] * 7)
+        off_pd = " ".join(["0"] * 7)
+        lines.append(f"xpu{code} 0 0 {pu_n} {off_pd} opu{code} vz 0 driver_slice")
         lines.append(f"vpu{code} opu{code} 0 {{vdd/2}}")
-        lines.append(f"xpd{code} {deck.SUPPLY} {deck.SUPPLY} {pd_gates} opd{code} {deck.SUPPLY} 0 driver_slice")
+        lines.append(f"xpd{code} vz vz {off_pu} {pd} opd{code} vz 0 driver_slice")
         lines.append(f"vpd{code} opd{code} 0 {{vdd/2}}")
     currents = " ".join(f"i(vpu{c}) i(vpd{c})" for c in CODES)
     lines += [".control", "op", f"print {currents}", ".endc", ".end"]
@@ -103,67 +103,10 @@ def printed(log_text, names, required=True):
 
 
 def code_ties(pu, pd):
-    """Code port nets of tx_slice or the replica at two codes, active high as the logic holds them."""
-    return " ".join(deck.tie((code >> bit) & 1) for code in (pu, pd) for bit in range(7))
-
-
-# ENABLE INVERTERS
-# The driver slice's pull-up enables and termination gates are active low, and tx_slice makes them
-# from the logic's lines with inverters of its own. A deck of bare driver slices copies those
-# inverters out of tx_slice, so that it holds the same devices between the logic's ties and the gates.
-TX_SLICE = ROOT / "circuits" / "tx_slice.sp"
-INVERTED = {"zq_pu": 7, "pt_en": 4}
-
-
-@functools.lru_cache(maxsize=None)
-def tx_inverters(path=TX_SLICE):
-    """tx_slice's inverter devices and wire loads by line: {(line, index): [element text, ...]}."""
-    lines = subckt_text(Path(path).read_text(), "tx_slice")
-    found = {}
-    for line in lines[1:-1]:
-        fields = strip_comment(line).split()
-        for name, count in INVERTED.items():
-            match = re.fullmatch(rf"{name}_n(\d)", fields[1]) if len(fields) > 2 else None
-            if not match or int(match.group(1)) >= count:
-                continue
-            index = int(match.group(1))
-            device = fields[0][:1] in ("N", "n") and fields[2] == f"{name}{index}"
-            wire = fields[0][:1] in ("C", "c") and fields[2] == "vss"
-            if device or wire:
-                found.setdefault((name, index), []).append(fields)
-    for name, count in INVERTED.items():
-        for index in range(count):
-            kinds = sorted(f[0][:1].upper() for f in found.get((name, index), []))
-            if kinds != ["C", "N", "N"]:
-                raise ZqError(f"tx_slice does not hold one inverter and one wire load on {name}_n{index}")
-    return found
-
-
-def inverted_lines(name, bits, label, path=TX_SLICE):
-    """tx_slice's inverters of one kind (zq_pu or pt_en) on ties of these bits, their outputs on nets
-    of their own: (element lines, output nets). Supplies become the deck's, and every element and net
-    takes the label, so that a deck can hold one set for each code that it needs."""
-    found = tx_inverters(path)
-    rails = {"vdd": deck.SUPPLY, "vss": "0"}
-    lines, nets = [], []
-    for index, bit in enumerate(bits):
-        out = f"{label}_{name}_n{index}"
-        for fields in found[(name, index)]:
-            nodes = {f"{name}_n{index}": out, f"{name}{index}": deck.tie(bit), **rails}
-            if fields[0][:1] in ("N", "n"):
-                body = [nodes.get(node, node) for node in fields[1:5]] + fields[5:]
-            else:
-                body = [nodes.get(node, node) for node in fields[1:3]] + fields[3:]
-            lines.append(" ".join([f"{fields[0]}_{label}"] + body))
-        nets.append(out)
-    return lines, nets
-
-
-def slice_gates(pu, pd, label, path=TX_SLICE):
-    """The code gates of bare driver slices: pull-up enables from tx_slice's inverters at code pu, pull-down
-    enables tied at code pd. (element lines, gate nets in port order)."""
-    lines, pu_n = inverted_lines("zq_pu", [(pu >> bit) & 1 for bit in range(7)], label, path)
-    return lines, " ".join(pu_n + [deck.tie((pd >> bit) & 1) for bit in range(7)])
+    """Port nets of a slice or the replica at two codes: the pull-up enables are active low."""
+    pu_n = [deck.tie(1 - ((pu >> bit) & 1)) for bit in range(7)]
+    pd_on = [deck.tie((pd >> bit) & 1) for bit in range(7)]
+    return " ".join(pu_n + pd_on)
 
 
 # FINGERS
@@ -182,18 +125,15 @@ def finger_deck(header, netlist, cells=None, slices=1, title="driver legs per fi
     supply = deck.SUPPLY
     lines = [f"julswingslice {title}", f".include {header}", f".include {netlist}", f"vsup {supply} 0 {{vdd}}"]
     names = []
-    banks = set()
     for label, (cell, legs) in cells.items():
         for leg in legs:
             for bit in (None, *range(7)):
                 code = 0 if bit is None else 1 << bit
                 key = f"{label}_{leg}{'off' if bit is None else bit}"
-                pu_code = code if leg == "pu" else 0
-                inverters, ties = slice_gates(pu_code, code if leg == "pd" else 0, f"pu{pu_code}")
-                if pu_code not in banks:
-                    banks.add(pu_code)
-                    lines += inverters
-                gates = "0 0" if leg == "pu" else f"{supply} {supply}"
+                if leg == "pu":
+                    ties, gates = code_ties(code, 0), "0 0"
+                else:
+                    ties, gates = code_ties(0, code), f"{supply} {supply}"
                 lines.append(f"x{key} {gates} {ties} o_{key} {supply} 0 {cell} slices={slices}")
                 lines.append(f"v{key} o_{key} 0 {{vdd/2}}")
                 names.append(f"i(v{key})")
@@ -576,31 +516,23 @@ def parallel_devices(line, rng):
     return [f"{name}_{k} {rest} delvtrand={rng.normal(0.0, SIGMA_V):.6e}" for k in range(REPLICA_SLICES)]
 
 
-CODE_INVERTER = re.compile(r"N\S*\s+zq_pu_n\d\s+zq_pu\d\s", re.I)
-
-
 def mismatched_cells(netlist_text, seed, cell="zq_replica"):
     """Text of a copy of the replica and of each slice it holds, every transistor with its own
     delvtrand, and the copy's cell names: (text, replica name, {instance: slice name}).
 
     Draw order: the replica's transistors in netlist order, then each slice copy in the replica's
-    order of instances, its transistors in netlist order and the four of each line in turn, then
-    the output leg's slice copy in the same way (in the map under OUTPUT), and last the replica's code
-    inverters in netlist order. The inverters came after the other draws were fixed, and drawing them
-    last lets every other device keep its draw. Each slice copy must be instantiated with slices=4.
+    order of instances, its transistors in netlist order and the four of each line in turn, and last
+    the output leg's slice copy in the same way (in the map under OUTPUT). Each slice copy must be
+    instantiated with slices=4.
     """
     rng = np.random.default_rng(seed)
     replica = subckt_text(netlist_text, cell)
     driver = subckt_text(netlist_text, "driver_slice")
     name = f"{cell}_s{seed}"
     slices = {}
-    inverters = []
     out = [re.sub(rf"^\.subckt\s+{re.escape(cell)}", f".subckt {name}", replica[0], flags=re.I)]
     for line in replica[1:-1]:
-        if CODE_INVERTER.match(line):
-            inverters.append((len(out), strip_comment(line)))
-            out.append(None)
-        elif line[:1] in ("N", "n"):
+        if line[:1] in ("N", "n"):
             out.append(f"{strip_comment(line)} delvtrand={rng.normal(0.0, SIGMA_V):.6e}")
         elif SLICE_LINE.match(line):
             instance = line.split()[0]
@@ -622,8 +554,6 @@ def mismatched_cells(netlist_text, seed, cell="zq_replica"):
             else:
                 out.append(line)
         out.append(f".ends {copy}")
-    for position, line in inverters:
-        out[position] = f"{line} delvtrand={rng.normal(0.0, SIGMA_V):.6e}"
     return "\n".join(out) + "\n", name, slices
 
 

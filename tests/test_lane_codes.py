@@ -30,8 +30,10 @@ def tied(nodes, port):
     return {deck.SUPPLY: 1, "0": 0}[nodes[port]]
 
 
-def value(nodes, prefix, width):
+def value(nodes, prefix, width, inverted=False):
     bits = [tied(nodes, f"{prefix}{bit}") for bit in range(width)]
+    if inverted:
+        bits = [1 - b for b in bits]
     return sum(b << n for n, b in enumerate(bits))
 
 
@@ -168,7 +170,7 @@ def test_lane_deck_ties_every_code_to_its_port():
     text = deck.build("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
     nodes = dict(zip(ports_of(ROOT / "circuits" / "slice.sp", "slice"), instance(text, "xslice")))
     assert len(nodes) == len(instance(text, "xslice"))
-    assert value(nodes, "zq_pu", 7) == 83
+    assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
     assert value(nodes, "zq_pd", 7) == 44
     assert value(nodes, "dly", 7) == 81      # delay code 97: coarse 12 in Gray code (10), fine 1
     assert value(nodes, "code_h", 7) == 61
@@ -178,7 +180,7 @@ def test_lane_deck_ties_every_code_to_its_port():
     assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [0, 0, 1, 1]
     assert [tied(nodes, f"tap_en{k}") for k in range(2)] == [0, 0]
     assert [tied(nodes, f"pt_en{k}") for k in range(4)] == [1, 1, 0, 0]
-    assert not [port for port in nodes if port.startswith(("pt_en_n", "zq_pu_n"))]
+    assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
     assert tied(nodes, "cal") == 0
     assert "vrefh)={(0.5 + 0.4*61/128)*vdd}" in text and "vrefl)={(0.1 + 0.4*70/128)*vdd}" in text
 
@@ -186,11 +188,11 @@ def test_lane_deck_ties_every_code_to_its_port():
 def test_mirror_deck_ties_the_same_transmitter_codes():
     text = deck.mirror("header", "netlist", ROOT, ["v(rx_pad)"], CODES, deck.LANE)
     nodes = dict(zip(ports_of(ROOT / "circuits" / "tx_slice.sp", "tx_slice"), instance(text, "xtx")))
-    assert value(nodes, "zq_pu", 7) == 83
+    assert value(nodes, "zq_pu_n", 7, inverted=True) == 83
     assert value(nodes, "zq_pd", 7) == 44
     assert len(nodes) == len(instance(text, "xtx"))
     assert [tied(nodes, f"seg_en{k}") for k in range(4)] == [0, 0, 1, 1]
-    assert [tied(nodes, f"pt_en{k}") for k in range(4)] == [1, 1, 0, 0]
+    assert [tied(nodes, f"pt_en_n{k}") for k in range(4)] == [0, 0, 1, 1]
     assert nodes["pad"] == "tx_pad"
 
 

@@ -467,13 +467,9 @@ def test_stage_ties_off_the_segments_that_code_7_leaves_off():
     assert by_name["xa3"][1:3] == ["pu_a3", "pd_a3"] and by_name["xa3"][-1] == "slices=8"
     assert by_name["xa0"][1:3] == [deck.SUPPLY, "0"] and by_name["xa0"][-1] == "slices=1"
     assert by_name["xtap_b1"][1:3] == [deck.SUPPLY, "0"] and by_name["xtap_b1"][-1] == "slices=2"
-    # PT_800 on with both legs, the others off, each pull-up gate from an inverter of tx_slice
-    assert by_name["xt0"][1:3] == ["stage_pt_en_n0", deck.SUPPLY] and by_name["xt1"][1:3] == ["stage_pt_en_n1", "0"]
-    assert by_name["Nmn_pt_en_n0_stage"][2] == deck.SUPPLY and by_name["Nmn_pt_en_n1_stage"][2] == "0"
-    assert by_name["xa3"][3:10] == [f"stage_zq_pu_n{k}" for k in range(7)]
-    assert by_name["Nmn_zq_pu_n0_stage"][2] == deck.SUPPLY and by_name["Nmn_zq_pu_n2_stage"][2] == "0"
-    slices = [line for line in lines if line.startswith("x")]
-    assert sum(int(line.split()[-1].split("=")[1]) for line in slices) == 51
+    # PT_800 on with both legs, the others off
+    assert by_name["xt0"][1:3] == ["0", deck.SUPPLY] and by_name["xt1"][1:3] == [deck.SUPPLY, "0"]
+    assert sum(int(line.split()[-1].split("=")[1]) for line in lines) == 51
     with pytest.raises(KeyError):
         params.stage_lines(83, 44, 7, {})
 

@@ -242,20 +242,6 @@ def test_mismatched_copies_draw_in_a_fixed_order():
     assert zq.mismatched_cells(NETLIST, 3)[0] == text
 
 
-def test_code_inverters_of_the_replica_draw_last():
-    netlist = NETLIST.replace("\nNmn1 a b vss vss", "\nNmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 $ 8\nNmn1 a b vss vss")
-    text, _, _ = zq.mismatched_cells(netlist, 3)
-    plain, _, _ = zq.mismatched_cells(NETLIST, 3)
-    rng = np.random.default_rng(3)
-    draws = rng.normal(0.0, zq.SIGMA_V, 2 + 4 * (4 + 1))
-    # every other device keeps the draw it had without the inverter
-    assert [line for line in text.splitlines() if not line.startswith("Nmn_zq_pu_n0")] == plain.splitlines()
-    inverter = next(line for line in text.splitlines() if line.startswith("Nmn_zq_pu_n0"))
-    assert inverter.startswith("Nmn_zq_pu_n0 zq_pu_n0 zq_pu0 vss vss nmos_rvt l=20n nfin=1 delvtrand=")
-    assert float(inverter.split("delvtrand=")[1]) == pytest.approx(draws[-1], abs=1e-8)
-    assert text.index("Nmn_zq_pu_n0") < text.index("Nmn1 ")
-
-
 def test_comparator_cell_leaves_the_legs_out():
     cell = zq.comparator_cell(NETLIST)
     assert cell.startswith(".subckt zq_comparator a b vdd vss")
@@ -318,67 +304,3 @@ def test_transmitter_codes_of_the_parameter_run_come_from_the_calibration(tmp_pa
     table = {c: (legs["pu"][c], legs["pd"][c]) for c in range(128)}
     direct = zq.calibrate_on_model(legs, 0.0, 0.0, VDD, tmp_path / "direct")
     assert params.zq_from_calibration(table, 0.0, 0.0, VDD, tmp_path / "params") == (direct["zq_pu"], direct["zq_pd"])
-
-
-# ENABLE INVERTERS
-def test_code_ties_are_active_high():
-    # 83 = 1010011 and 44 = 0101100, bit 0 first
-    ties = zq.code_ties(83, 44).split()
-    assert ties == ["vddq", "vddq", "0", "0", "vddq", "0", "vddq", "0", "0", "vddq", "vddq", "0", "vddq", "0"]
-
-
-def test_slice_gates_put_the_inverters_of_tx_slice_on_the_pull_up_code():
-    lines, gates = zq.slice_gates(83, 44, "stage")
-    gates = gates.split()
-    assert gates[:7] == [f"stage_zq_pu_n{k}" for k in range(7)]
-    assert gates[7:] == ["0", "0", "vddq", "vddq", "0", "vddq", "0"]
-    by_name = {line.split()[0]: line.split() for line in lines}
-    assert len(lines) == 21
-    # bit 6 is set: its inverter input is tied high, so the enable is pulled low by the NMOS
-    assert by_name["Nmn_zq_pu_n6_stage"][1:5] == ["stage_zq_pu_n6", "vddq", "0", "0"]
-    assert by_name["Nmp_zq_pu_n6_stage"][1:5] == ["stage_zq_pu_n6", "vddq", "vddq", "vddq"]
-    assert "nfin=24" in by_name["Nmn_zq_pu_n6_stage"]
-    # bit 2 is clear
-    assert by_name["Nmn_zq_pu_n2_stage"][2] == "0"
-    assert by_name["cw_zq_pu_n2_stage"][1:] == ["stage_zq_pu_n2", "0", "{cwire*cspread}"]
-    assert not [line for line in lines if "$" in line]
-
-
-def test_termination_inverters_follow_their_enables():
-    lines, gates = zq.inverted_lines("pt_en", [1, 0, 0, 1], "stage")
-    assert gates == [f"stage_pt_en_n{k}" for k in range(4)]
-    inputs = {line.split()[1]: line.split()[2] for line in lines if line.startswith("Nmn_")}
-    assert inputs == {"stage_pt_en_n0": "vddq", "stage_pt_en_n1": "0", "stage_pt_en_n2": "0", "stage_pt_en_n3": "vddq"}
-
-
-def test_a_tx_slice_without_an_inverter_fails(tmp_path):
-    text = zq.TX_SLICE.read_text()
-    for cut in ("Nmp_zq_pu_n3 ", "cw_pt_en_n2 "):
-        broken = tmp_path / f"{cut.strip()}.sp"
-        broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith(cut)) + "\n")
-        with pytest.raises(zq.ZqError):
-            zq.tx_inverters(broken)
-
-
-def test_driver_bench_holds_the_inverters_of_tx_slice():
-    deck = (ROOT / "benches" / "blocks" / "driver.sp").read_text()
-    held = {line.split()[0]: zq.strip_comment(line).split() for line in deck.splitlines()
-            if line.startswith(("Nmn_", "Nmp_", "cw_zq_pu_n", "cw_pt_en_n"))}
-    expected = {}
-    for elements in zq.tx_inverters().values():
-        for fields in elements:
-            expected[fields[0]] = ["0" if node == "vss" else node for node in fields]
-    assert held == expected
-
-
-def test_leg_decks_tie_no_active_low_code():
-    sweep = zq.sweep_deck("h.spice", "n.spice")
-    fingers, _ = zq.finger_deck("h.spice", "n.spice")
-    for text in (sweep, fingers):
-        for line in text.splitlines():
-            if "driver_slice" in line:
-                pull_up = line.split()[3:10]
-                assert all(net.endswith(f"_zq_pu_n{k}") for k, net in enumerate(pull_up)), line
-    # code 83's pull-up leg reads the bank tied at 83
-    inputs = {line.split()[1]: line.split()[2] for line in sweep.splitlines() if line.startswith("Nmn_")}
-    assert [inputs[f"pu83_zq_pu_n{k}"] for k in range(7)] == ["vddq", "vddq", "0", "0", "vddq", "0", "vddq"]

@@ -11,13 +11,13 @@ driver output stage at swing code 7 with its post-cursor tap, predriver and pad
 .csparam zq_code_pu={zq_pu}
 .csparam zq_code_pd={zq_pd}
 vsupply vdd 0 {vdd}
-vzq_pu0 zq_pu0 0 {vdd*(floor(zq_pu/1) - 2*floor(zq_pu/2))}
-vzq_pu1 zq_pu1 0 {vdd*(floor(zq_pu/2) - 2*floor(zq_pu/4))}
-vzq_pu2 zq_pu2 0 {vdd*(floor(zq_pu/4) - 2*floor(zq_pu/8))}
-vzq_pu3 zq_pu3 0 {vdd*(floor(zq_pu/8) - 2*floor(zq_pu/16))}
-vzq_pu4 zq_pu4 0 {vdd*(floor(zq_pu/16) - 2*floor(zq_pu/32))}
-vzq_pu5 zq_pu5 0 {vdd*(floor(zq_pu/32) - 2*floor(zq_pu/64))}
-vzq_pu6 zq_pu6 0 {vdd*(floor(zq_pu/64) - 2*floor(zq_pu/128))}
+vzq_pu_n0 zq_pu_n0 0 {vdd*(1 - floor(zq_pu/1) + 2*floor(zq_pu/2))}
+vzq_pu_n1 zq_pu_n1 0 {vdd*(1 - floor(zq_pu/2) + 2*floor(zq_pu/4))}
+vzq_pu_n2 zq_pu_n2 0 {vdd*(1 - floor(zq_pu/4) + 2*floor(zq_pu/8))}
+vzq_pu_n3 zq_pu_n3 0 {vdd*(1 - floor(zq_pu/8) + 2*floor(zq_pu/16))}
+vzq_pu_n4 zq_pu_n4 0 {vdd*(1 - floor(zq_pu/16) + 2*floor(zq_pu/32))}
+vzq_pu_n5 zq_pu_n5 0 {vdd*(1 - floor(zq_pu/32) + 2*floor(zq_pu/64))}
+vzq_pu_n6 zq_pu_n6 0 {vdd*(1 - floor(zq_pu/64) + 2*floor(zq_pu/128))}
 vzq_pd0 zq_pd0 0 {vdd*(floor(zq_pd/1) - 2*floor(zq_pd/2))}
 vzq_pd1 zq_pd1 0 {vdd*(floor(zq_pd/2) - 2*floor(zq_pd/4))}
 vzq_pd2 zq_pd2 0 {vdd*(floor(zq_pd/4) - 2*floor(zq_pd/8))}
@@ -39,9 +39,7 @@ vtap_en0 tap_en0 0 dc {vdd} pwl(0 0 4000p 0 4020p {vdd} 5260p {vdd} 5280p 0 6010
 + 6760p {vdd} 6780p 0 7510p 0 7530p {vdd})
 vtap_en1 tap_en1 0 dc {vdd} pwl(0 0 4000p 0 4020p {vdd} 5260p {vdd} 5280p 0 6760p 0 6780p {vdd})
 vpt_en0 pt_en0 0 dc {vdd}
-vpt_en1 pt_en1 0 dc 0
-vpt_en2 pt_en2 0 dc 0
-vpt_en3 pt_en3 0 dc 0
+vpt_en_n0 pt_en_n0 0 dc 0
 
 * SERIALISER OUTPUTS
 * Symbols from 100 ps in 125 ps steps: 0 0 0 +1 0 -1 0 +1 -1 +1 +1 0 0 -1 -1 0 +1 0 -1 +1,
@@ -106,42 +104,6 @@ cw_pu_tap_b1 pu_tap_b1 0 {2*cwire*cspread}
 cw_pd_tap_b0 pd_tap_b0 0 {cwire*cspread}
 cw_pd_tap_b1 pd_tap_b1 0 {2*cwire*cspread}
 
-* ENABLE INVERTERS
-* The same devices and wire loads as in tx_slice.
-Nmn_zq_pu_n0 zq_pu_n0 zq_pu0 0 0 nmos_rvt l=20n nfin=1 $ 51 gate fins
-Nmp_zq_pu_n0 zq_pu_n0 zq_pu0 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n1 zq_pu_n1 zq_pu1 0 0 nmos_rvt l=20n nfin=1 $ 153 gate fins
-Nmp_zq_pu_n1 zq_pu_n1 zq_pu1 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_zq_pu_n2 zq_pu_n2 zq_pu2 0 0 nmos_rvt l=20n nfin=1 $ 255 gate fins
-Nmp_zq_pu_n2 zq_pu_n2 zq_pu2 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_zq_pu_n3 zq_pu_n3 zq_pu3 0 0 nmos_rvt l=20n nfin=3 $ 561 gate fins
-Nmp_zq_pu_n3 zq_pu_n3 zq_pu3 vdd vdd pmos_rvt l=20n nfin=3
-Nmn_zq_pu_n4 zq_pu_n4 zq_pu4 0 0 nmos_rvt l=20n nfin=6 $ 1122 gate fins
-Nmp_zq_pu_n4 zq_pu_n4 zq_pu4 vdd vdd pmos_rvt l=20n nfin=6
-Nmn_zq_pu_n5 zq_pu_n5 zq_pu5 0 0 nmos_rvt l=20n nfin=12 $ 2244 gate fins
-Nmp_zq_pu_n5 zq_pu_n5 zq_pu5 vdd vdd pmos_rvt l=20n nfin=12
-Nmn_zq_pu_n6 zq_pu_n6 zq_pu6 0 0 nmos_rvt l=20n nfin=24 $ 4488 gate fins
-Nmp_zq_pu_n6 zq_pu_n6 zq_pu6 vdd vdd pmos_rvt l=20n nfin=24
-Nmn_pt_en_n0 pt_en_n0 pt_en0 0 0 nmos_rvt l=20n nfin=1 $ 176 gate fins
-Nmp_pt_en_n0 pt_en_n0 pt_en0 vdd vdd pmos_rvt l=20n nfin=1
-Nmn_pt_en_n1 pt_en_n1 pt_en1 0 0 nmos_rvt l=20n nfin=2 $ 352 gate fins
-Nmp_pt_en_n1 pt_en_n1 pt_en1 vdd vdd pmos_rvt l=20n nfin=2
-Nmn_pt_en_n2 pt_en_n2 pt_en2 0 0 nmos_rvt l=20n nfin=4 $ 704 gate fins
-Nmp_pt_en_n2 pt_en_n2 pt_en2 vdd vdd pmos_rvt l=20n nfin=4
-Nmn_pt_en_n3 pt_en_n3 pt_en3 0 0 nmos_rvt l=20n nfin=8 $ 1408 gate fins
-Nmp_pt_en_n3 pt_en_n3 pt_en3 vdd vdd pmos_rvt l=20n nfin=8
-cw_zq_pu_n0 zq_pu_n0 0 {cwire*cspread}
-cw_zq_pu_n1 zq_pu_n1 0 {cwire*cspread}
-cw_zq_pu_n2 zq_pu_n2 0 {cwire*cspread}
-cw_zq_pu_n3 zq_pu_n3 0 {cwire*cspread}
-cw_zq_pu_n4 zq_pu_n4 0 {cwire*cspread}
-cw_zq_pu_n5 zq_pu_n5 0 {cwire*cspread}
-cw_zq_pu_n6 zq_pu_n6 0 {cwire*cspread}
-cw_pt_en_n0 pt_en_n0 0 {cwire*cspread}
-cw_pt_en_n1 pt_en_n1 0 {cwire*cspread}
-cw_pt_en_n2 pt_en_n2 0 {cwire*cspread}
-cw_pt_en_n3 pt_en_n3 0 {cwire*cspread}
-
 * DATA SEGMENTS TX_400, TX_200, TX_100, TX_50
 xtx400_a pu_a0 pd_a0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd 0 driver_slice slices=1
@@ -174,11 +136,11 @@ xffe200_b pu_tap_b1 pd_tap_b1 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu
 * Code 7 holds both legs of PT_800 on at every tap. PT_400, PT_200 and PT_100 are off but load the pad.
 xpt800 pt_en_n0 pt_en0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd 0 driver_slice slices=1
-xpt400 pt_en_n1 pt_en1 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
+xpt400 vdd 0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd 0 driver_slice slices=2
-xpt200 pt_en_n2 pt_en2 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
+xpt200 vdd 0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd 0 driver_slice slices=4
-xpt100 pt_en_n3 pt_en3 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
+xpt100 vdd 0 zq_pu_n0 zq_pu_n1 zq_pu_n2 zq_pu_n3 zq_pu_n4 zq_pu_n5 zq_pu_n6
 + zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd6 pad vdd 0 driver_slice slices=8
 
 * PAD AND LOAD
@@ -532,6 +494,7 @@ alter vseg_en3 dc = $&zero
 alter vtap_en0 dc = $&zero
 alter vtap_en1 dc = $&zero
 alter vpt_en0 dc = $&zero
+alter vpt_en_n0 dc = $&vdd_value
 alter iprobe dc = 0
 ac lin 1 100meg 100meg
 let cap_total = imag(1/v(pad))/(2*pi*1e8)*1e15

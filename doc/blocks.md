@@ -68,36 +68,6 @@ The predriver's final stages (PMOS/NMOS fins) scale with the slices they drive, 
 | FFE_200 | 2 | 22/18, 23/18 | 14/11, 14/10 |
 | FFE_400 | 1 | 11/9, 15/11 | 7/6, 8/5 |
 
-tx_slice takes its static lines active high, as the logic's flops hold them, and makes the active-low
-gates of the driver slices with inverters of its own. The lines change only between words, so the
-inverters are small, with at most 260 fins of gate on each of their fins. We checked the settling
-with a deck of the inverters on their driver-slice loads (51 slices on a ZQ bit, its own segment on
-a termination enable), run with ngspice at ss and tt outside signoff on 2026-12-21 and not kept in
-the repository. Every line crossed 10% or 90% of VDD within 378 ps of its input at ss and 295 ps at
-tt, under a fifth of a word.
-
-| Port | Width | Drives | Inverter fins, NMOS/PMOS |
-|---|---|---|---|
-| `seg_en` | 4 | predriver, main segments TX_400 to TX_50 | none |
-| `tap_en` | 2 | predriver, tap segments FFE_400 and FFE_200 | none |
-| `pt_en` | 4 | pull-down gates of PT_800 to PT_100, and through an inverter their pull-up gates (176 fins a slice) | 1/1, 2/2, 4/4, 8/8 |
-| `zq_pu` | 7 | through an inverter, the pull-up enable of its finger in all 51 slices | 1/1, 1/1, 1/2, 3/3, 6/6, 12/12, 24/24 |
-| `zq_pd` | 7 | the pull-down enable of its finger in all 51 slices | none |
-
-The driver bench holds the same inverters in front of its slices, and the decks of bare driver slices
-in `lane/` (legs, fingers, output stage, impedance) copy them out of tx_slice. We ran the driver,
-impedance and lane benches at tt before and after the inverters went in (`signoff sim`, 2026-12-21,
-schematic):
-
-- The driver bench moved by at most 0.12 ohm on each output impedance and 0.32 ps on each segment
-  delay, with the same ZQ codes (65 and 65).
-- The impedance bench read 49.89 to 52.10 ohm against 49.90 to 52.10 ohm, within 0.05 ohm at every point.
-- The lane had no symbol error over 84 symbols, with an eye of 122.3 mV and 0.600 UI against 122.2 mV
-  and 0.608 UI. The model's fit of the output stage now sees the enable lines through the inverters
-  (its second capacitance went from 252.6 to 238.7 fF), and the bring-up on the model set vrefh one
-  ladder code higher (34 against 33). That placement cost one step of the 1 ps grid on the upper eye's
-  width.
-
 ## channel
 
 | Figure | Unit | Target | tt | ss | ff |
@@ -226,18 +196,3 @@ outside signoff on the same day.
 | zout_max_ohm | ohm | 52.5, limit 55 | 52.1 | 52.64 | 52.22 |
 | zq_mismatch_pct, worst of 16 seeds | % | at most 2 | 0.001 | 0.80 | 1.66 |
 | zq_offset_sigma_mv, 16 seeds | mV |  | 21.2 | 21.3 | 21.3 |
-
-The replica takes `zq_pu` active high as well and inverts it for its two pull-up copies (eight
-slices) with inverters of 1 to 4 fins, sized as in tx_slice. The mismatch loop draws these inverters
-after every other device, so the other devices keep their draws (ZQ replica: the mismatch loop,
-section Code inverters).
-
-| Port | Width | Role |
-|---|---|---|
-| `zq_pu` | 7 | pull-up code, active high |
-| `zq_pd` | 7 | pull-down code, active high |
-| `step` | 1 | low: first pull-up copy against `rzq`, high: second copy against the pull-down leg |
-| `swap` | 1 | comparator inputs swapped |
-| `rzq` | 1 | pin of the 200 ohm reference resistor |
-| `clk` | 1 | word clock, the comparator decides while it is high |
-| `cmp_out` | 1 | decision, held through the low half |

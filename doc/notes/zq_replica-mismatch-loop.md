@@ -24,17 +24,3 @@ that leg's pull-up and pull-down at the codes found. The worst mismatch is 0.53%
 codes 64 and 64), and 0.0014% on the nominal legs at the same codes (`signoff sim ... offset --corner
 tt`, 2026-12-21, schematic). A leg of four slices is a choice. The driver's own legs hold more slices
 in parallel at every swing code, so their draws average further.
-
-## Code inverters
-
-When the replica took `zq_pu` active high, its seven code inverters joined the loop's draws. In
-netlist order they come before the slice copies, so every later device drew a new shift. With those
-draws the worst mismatch at tt was 1.98% (seed 4, codes 64 and 65, 1.58% on the nominal legs at the
-same codes), against 0.53% before. The inverters hold static rails, and with them left undrawn the
-bench read 0.53% again (seed 15, codes 64 and 64). The loop now draws them last, so every other
-device keeps its shift, and it reads the same 0.53%. All three runs were `signoff sim ... offset
---corner tt` on 2026-12-21, on the schematic.
-
-The two figures come from the same design on two samples of 16 seeds. A search that stops one code
-apart on the two sides leaves about one code (1.6%) of mismatch before the legs' own draws, so the
-margin of the 2% row at tt is thinner than 0.53% suggests.
