@@ -86,6 +86,8 @@ Each slicer trims its offset with a sign and two banks of equal units on the inp
 
 `.ci/run` took 37.5 minutes on 8 cores and the sign-off run 179.6 CPU minutes, against a ceiling of 120 CPU minutes (the plan's is 50) and the 30-minute aim, all missed (`doc/notes/ci-run-time.md`). The spec check took 29.3 minutes and the faults 6.4. The lane and mirror decks took 20.0 to 22.6 CPU minutes a corner and the block measurements for the model 6.8 to 10.1, the delay bench 11.7 to 13.0 a corner and the offset bench 18.5, with as much again for its fault, each with every core busy. The 554 tests took 2.6 minutes beside the sign-off run.
 
+The sign-off run now also takes the logic through the stock flow, once for the `flow` bench and once for its fault, about 67 CPU minutes each on every core of the machine. The last whole `.ci/run` on a clean clone (commit 8ee2c1e, 2026-12-21) met 27 of the 30 spec items, with the flow's rows at 18.19 ps of setup, 25.94 ps of hold and 0 route violations, and its spec check took 38.1 minutes. The three items that it missed were the impedance rows at ff, whose stage deck found no operating point with the code inverters that that commit had put inside the transmit slice. Those inverters were taken out again (`doc/notes/tx-code-inverters-impedance-ff.md`), and the impedance bench at ff then met its rows at up to 52.215 ohm over 24 points (`signoff sim`, 2026-12-21, schematic). No whole sign-off run of the present commit has ended yet.
+
 With the wire loads doubled (`make wire-loads`, `doc/wire_loads.md`, 2026-12-21, schematic for the lane and model for the bring-up) every corner runs with no symbol error and selects code 5 at tap 3, and the eyes move by at most 2.6 mV and 0.016 UI (`doc/notes/wire-loads.md`). At the crossings of the specification's ranges (`make crossed-corners`, `doc/crossed_corners.md`, 2026-12-21, schematic) no row fails, and every block holds its targets except these: the slicers reach -79.3 mV (upper) and +84.0 mV (lower) of trim range slow and cold against 90 mV, and a fine unit of 3.52 mV slow with R and C -20% against 3.3 mV; the delay line's largest step slow and cold is 6.07 ps against the 6 ps target at ss (8 ps row); and the driver's skews miss the 3 ps target by less than 0.1 ps at two crossings (a segment skew of 3.07 ps fast, hot and at low supply, and 3.05 ps between the halves' pull-down edges slow with R and C -20%) (`doc/notes/crossed-corners.md`). The predriver's outputs carry a load since its first version lost the lane deck's time step at ff (Predriver: operating point, section Time step collapse at ck0_in).
 
 The eye at the slicer input at tt, from the lane bench (`make plots`, schematic):
