@@ -344,7 +344,7 @@ The two groups are asynchronous, because `ck2_i` moves with the strobe delay and
 - Each demux output moves 18 to 47 ps after its clock edge (`demux_ck_to_q_max_ps` at ff and ss in the receive bench), q0 after the rising and q1 after the falling edge. The ckb-slicer outputs count from `ck2_i` and the ck-slicer outputs from `ck2_q`, a quarter period later, and the logic takes each inside its valid window of one period.
 - Host ports and the slice's codes and enables are held to 20% of the word clock (400 ps) on `clk_word`.
 
-The flow's timing after routing is read from its final report session, where a hook (`flow/corner_slack.tcl`) writes the worst setup and hold slack of each corner. Route violations are counted in the router's report and checked against the count that its log gives for the last pass.
+The flow's timing after routing is read in the flow's final report step, where a hook (`flow/corner_slack.tcl`) writes the worst setup and hold slack of each corner. Route violations are counted in the router's report and checked against the count that its log gives for the last pass.
 
 ### Results
 

@@ -2,7 +2,7 @@
 
 After global routing the first configuration (before the cell padding) missed setup by 10.06 ps at the slow corner on 50 endpoints, the FIFO memory (`fifo.memory[4][11]`) and the receive words of `rx_gearbox` (`receive.word_lower[9]`) among them. The SDC timed the word into the FIFO in one `ck2_i` period, while `rx_gearbox` loads a word at count 3 and the FIFO writes it with its enable two periods later, at count 1. The SDC now states that path as a multicycle of 2 for setup and 1 for hold.
 
-After routing with the present configuration, setup still misses by 13.41 ps at the slow corner on 56 endpoints (-330.24 ps in all), all of them in `ck2_i` (`make flow`, 2026-12-21, endpoints listed by a scratch timing session on the final layout with the flow's own SDC and extraction).
+After routing with the present configuration, setup still misses by 13.41 ps at the slow corner on 56 endpoints (-330.24 ps in all), all of them in `ck2_i` (`make flow`, 2026-12-21, endpoints listed by a scratch timing run on the final layout with the flow's own SDC and extraction).
 
 - 16 receive word bits, from -13.41 ps (`receive.slip_used[1]` to `receive.word_lower[0]`) to -0.13 ps. The slip selection stays in one period, because a group taken on the previous edge goes straight into the word. The path is 98 ps from the clock to the output of the flop (`DFFASRHQNx1`, the kit's only flop with an asynchronous reset), 95 ps in two buffers that the flow added on the slip's fanout in placement, and eight gates of selection in 304 ps. The flow's repair left it at -12.64 ps on 25 endpoints after the clock tree, and at -23.12 ps on 106 endpoints with the global route's parasitics.
 - 40 FIFO memory bits, from -12.52 ps (`fifo.read_gray_sync[0]` to `fifo.memory[6][30]`) to -0.76 ps. The synchronised read pointer goes through the full flag into the write enable of every memory word in one period.
