@@ -366,4 +366,4 @@ The plot shows M3 to M7 of the routed layout, drawn by `make layout-plot` from t
 
 ### Layout fault
 
-The planted fault `flow_handover_hold` (`tests/faults/flow_handover_hold.patch`) leaves out the hold multicycle of the word handover and keeps its setup multicycle, so hold on the word's paths is checked on the next ck0 edge. After the clock tree the flow's hold repair found 42 endpoints, inserted 578 buffers and stopped at -187.33 ps (`transmit.copy_up[9]`). After routing the bench read -220.08 ps of hold at the fast corner, 0 route violations and -7.41 ps of setup at the slow corner, so the hold row catches the fault (`signoff sim signoff/julswingslice.toml flow --corner tt` on a copy of commit b23d635 with the patch applied, 2026-12-21, 39 minutes and 71 CPU minutes). That run predates the receive side's repairs, and the sign-off run applies the patch to the present files.
+The planted fault `flow_handover_hold` (`tests/faults/flow_handover_hold.patch`) leaves out the hold multicycle of the word handover and keeps its setup multicycle, so hold on the word's paths is checked on the next ck0 edge. After the clock tree the flow's hold repair found 42 endpoints, inserted 578 buffers and stopped at -187.33 ps (`transmit.copy_up[9]`). After routing the bench read -220.08 ps of hold at the fast corner, 0 route violations and -7.41 ps of setup at the slow corner, so the hold row catches the fault (`signoff sim signoff/julswingslice.toml flow --corner tt` on a copy of commit b23d635 with the patch applied, 2026-12-21, 39 minutes and 71 CPU minutes). That run predates the receive side's repairs. In the `.ci/run` of commit 8ee2c1e on a clean clone (2026-12-21), whose RTL and flow files are those of the present commit, the fault read -215.03 ps of hold at the fast corner with 0 route violations.
