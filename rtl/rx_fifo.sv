@@ -135,7 +135,7 @@ module rx_fifo #(
     end
   end
 
-  // The flow times the write side as a multicycle of four ck2_i periods.
+  // ENABLE SPACING
   logic [1:0] since_enable;
 
   always_ff @(posedge write_clock or negedge write_rst_n) begin
