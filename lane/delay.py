@@ -17,6 +17,7 @@ FINE_CODES = 8
 COARSE_TAPS = 16
 CODES = FINE_CODES * COARSE_TAPS
 MAX_STEP = 3e-12
+HELD_STEP = 1e-12                # the held run reads steps of a picosecond and less
 
 # RESET
 # The decks hold the line's reset, which is the divider's, until deck.RESET_END. Edges are counted
@@ -82,6 +83,22 @@ FAR_TOLERANCE = 0.1 * PERIOD    # the plan takes the tree's delay at tap 0 for e
 LATE_TAP = 8
 LATE_MOVES = ((63, 0.1), (71, 0.3), (63, 0.3), (64, 0.1))
 LATE_TOLERANCE = 5e-12
+
+# HELD CODES
+# Both codes of every coarse boundary, 8t - 1 and 8t, each loaded as the sequencer loads a delay
+# point: the divider reset rises a period before the write and falls RESET_HOLD periods after it,
+# and the line takes the code while it is held. Each code is held HELD_PERIODS from its write, long
+# enough at ss for a new fine code to pass tap 15, and ck and ckb are read on their last rises a
+# quarter period before the next reset pulse, while the divider still runs: under the reset ckb's
+# rise moves by up to 0.4 ps at ff. The rises also move by up to 0.4 ps from one period to the next
+# as the divider toggles, so a read must agree within HELD_STEADY_PS with the rise HELD_SAME_PHASE
+# periods before it, and every code is read at the same phase of the divider.
+HELD_CODES = tuple(code for tap in range(1, COARSE_TAPS) for code in (FINE_CODES * tap - 1, FINE_CODES * tap))
+HELD_PERIODS = 14
+HELD_SAME_PHASE = 4
+RESET_LEAD = 1
+RESET_HOLD = 3
+HELD_STEADY_PS = 0.3
 
 # TREE READS
 GATE_SPREAD = 3e-12
@@ -226,9 +243,22 @@ def code_sources(codes, times):
     return params.delay_code_sources(list(codes), list(times))
 
 
-def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROBES):
+def reset_source(pulses=()):
+    """The divider reset from the sequencer: high from rest until deck.RESET_END, and then high
+    over each (rise, fall) of pulses."""
+    points = [(0.0, 1), (deck.RESET_END, 1), (deck.RESET_END + deck.DATA_EDGE, 0)]
+    for rise, fall in pulses:
+        if rise < points[-1][0] or fall < rise + deck.DATA_EDGE:
+            raise DelayError(f"reset pulse from {rise * 1e12:.1f} to {fall * 1e12:.1f} ps overlaps the one before")
+        points += [(rise, 0), (rise + deck.DATA_EDGE, 1), (fall, 1), (fall + deck.DATA_EDGE, 0)]
+    text = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
+    return f"vreset reset_src 0 pwl({text})"
+
+
+def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROBES, resets=(), step=MAX_STEP):
     """The receiver, line and divider from rest, with codes[0] from the start and codes[k] from
-    times[k - 1]."""
+    times[k - 1], and the divider reset held over each pulse of resets as well as from rest, at a
+    largest time step of step."""
     width = deck.UI - deck.STROBE_EDGE
     lines = [
         f"julswingslice strobe receiver and delay line, {name}",
@@ -254,7 +284,7 @@ def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROB
     lines += [
         "",
         "* RECEIVER, DELAY LINE AND DIVIDER, WITH THE DIVIDER RESET FROM THE SEQUENCER",
-        f"vreset reset_src 0 pwl(0 {{vdd}} {deck.RESET_END:.4e} {{vdd}} {deck.RESET_END + deck.DATA_EDGE:.4e} 0)",
+        reset_source(resets),
         f"rreset reset_src reset {deck.DATA_SOURCE_OHM}",
         f"xrcv wck_t wck_c ck_rcv {deck.SUPPLY} 0 strobe_receiver",
         f"xdly ck_rcv {' '.join(f'dly{b}' for b in range(7))} reset ck ckb {deck.SUPPLY} 0 strobe_delay_line",
@@ -268,7 +298,7 @@ def delay_deck(header, netlist, codes, times, stop, name, scale=1.0, probes=PROB
         "",
         ".options klu",
         ".save " + " ".join(probes),
-        f".tran {MAX_STEP * scale:.3e} {stop:.7e} uic",
+        f".tran {step * scale:.3e} {stop:.7e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -292,6 +322,22 @@ def run_waves(path, stop, probes):
         return params.read_run(path, probes, stop)
     except params.ParamError as err:
         raise DelayError(str(err)) from None
+
+
+# HELD RUN SCHEDULE
+def held_plan(codes=HELD_CODES):
+    """Write times of the held run (codes[0] from rest, each later code HELD_PERIODS after the one
+    before), the divider reset around each write, and the stop time."""
+    first = FIRST_HOLD + HELD_PERIODS
+    times = np.array([wck(first + k * HELD_PERIODS) + CHANGE_AT for k in range(len(codes) - 1)])
+    resets = [(t - RESET_LEAD * PERIOD, t + RESET_HOLD * PERIOD) for t in times]
+    stop = wck(first + (len(codes) - 1) * HELD_PERIODS) + CHANGE_AT
+    return times, resets, stop
+
+
+def held_deck(header, netlist, scale=1.0):
+    times, resets, stop = held_plan()
+    return delay_deck(header, netlist, HELD_CODES, times, stop, "held", scale, PROBES, resets, HELD_STEP)
 
 
 # EDGES OF THE CHAIN
@@ -492,12 +538,19 @@ def compose(taps, tree0, tree):
     return t_ck, t_ckb
 
 
-def table_figures(t_ck):
-    """Range, steps and reversals of a delay table in code order (seconds in, picoseconds out)."""
+def table_figures(t_ck, boundary=None):
+    """Range, steps and reversals of a delay table in code order (seconds in, picoseconds out).
+    boundary, where given, holds the 15 steps across the coarse boundaries read at held codes,
+    which stand in for the table's own."""
     t_ck = np.asarray(t_ck, dtype=float)
     if t_ck.shape != (CODES,) or not np.all(np.isfinite(t_ck)):
         raise DelayError(f"a delay table needs {CODES} finite values")
     steps = np.diff(t_ck) * 1e12
+    if boundary is not None:
+        boundary = np.asarray(boundary, dtype=float)
+        if boundary.shape != (COARSE_TAPS - 1,) or not np.all(np.isfinite(boundary)):
+            raise DelayError(f"held boundary steps need {COARSE_TAPS - 1} finite values")
+        steps[FINE_CODES - 1::FINE_CODES] = boundary * 1e12
     boundary = steps[FINE_CODES - 1::FINE_CODES]
     fine = np.delete(steps, np.arange(FINE_CODES - 1, CODES - 1, FINE_CODES))
     return {
@@ -511,9 +564,11 @@ def table_figures(t_ck):
     }
 
 
-def both_figures(t_ck, t_ckb):
-    """Figures of ck and of ckb, and the worse of the two for the step and the reversals."""
-    ck, ckb = table_figures(t_ck), table_figures(t_ckb)
+def both_figures(t_ck, t_ckb, held_ck=None, held_ckb=None):
+    """Figures of ck and of ckb, and the worse of the two for the step and the reversals. With held
+    reads (code to delay, both codes of every boundary), the boundary steps are the held ones."""
+    ck = table_figures(t_ck, None if held_ck is None else held_boundary(held_ck))
+    ckb = table_figures(t_ckb, None if held_ckb is None else held_boundary(held_ckb))
     figures = {"range_ps": min(ck["range_ps"], ckb["range_ps"]),
                "max_step_ps": max(ck["max_step_ps"], ckb["max_step_ps"]),
                "nonmonotonic_steps": max(ck["nonmonotonic_steps"], ckb["nonmonotonic_steps"])}
@@ -522,9 +577,48 @@ def both_figures(t_ck, t_ckb):
     return figures
 
 
+def held_boundary(held):
+    """Steps across the 15 coarse boundaries from reads at held codes (code to delay)."""
+    try:
+        return np.array([held[FINE_CODES * tap] - held[FINE_CODES * tap - 1] for tap in range(1, COARSE_TAPS)])
+    except KeyError as err:
+        raise DelayError(f"no held read of code {err.args[0]}") from None
+
+
+def held_figures(held_ck, held_ckb, t_ck, t_ckb, line=None):
+    """Boundary figures of the held reads of ck and ckb, and their largest distance from the
+    composed tables. line, where given, holds ck_rcv's rise and fall phase per held code (from
+    line_phases); the steps are then also read from the line input, ck from ck_rcv's rise and ckb
+    from its fall, and the smallest step and the count of steps back cover both readings."""
+    source = np.concatenate([held_boundary(held_ck), held_boundary(held_ckb)]) * 1e12
+    errors = [abs(held[code] - table[code]) for held, table in ((held_ck, t_ck), (held_ckb, t_ckb))
+              for code in held]
+    figures = {"held_source_step_min_ps": float(np.min(source))}
+    steps = [source]
+    if line is not None:
+        rise, fall = line
+        on_line = np.concatenate([held_boundary({c: held_ck[c] - rise[c] for c in held_ck}),
+                                  held_boundary({c: held_ckb[c] - fall[c] for c in held_ckb})]) * 1e12
+        figures["held_line_step_min_ps"] = float(np.min(on_line))
+        steps.append(on_line)
+    figures.update({"held_boundary_step_min_ps": float(min(np.min(x) for x in steps)),
+                    "held_boundary_step_max_ps": float(max(np.max(x) for x in steps)),
+                    "held_nonmonotonic_steps": max(int(np.count_nonzero(x <= 0)) for x in steps),
+                    "held_error_ps": max(errors) * 1e12})
+    return figures
+
+
 def table_text(t_ck, t_ckb):
     rows = ["code t_ck_ps t_ckb_ps"]
     rows += [f"{c} {t_ck[c] * 1e12:.3f} {t_ckb[c] * 1e12:.3f}" for c in range(CODES)]
+    return "\n".join(rows) + "\n"
+
+
+def held_text(held_ck, held_ckb, rcv):
+    rise, fall = rcv
+    rows = ["code t_ck_ps t_ckb_ps ck_rcv_rise_ps ck_rcv_fall_ps"]
+    rows += [f"{c} {held_ck[c] * 1e12:.3f} {held_ckb[c] * 1e12:.3f} {rise[c] * 1e12:.3f} {fall[c] * 1e12:.3f}"
+             for c in sorted(held_ck)]
     return "\n".join(rows) + "\n"
 
 
@@ -617,6 +711,53 @@ def direct_reads(w, vdd, codes, times, reads, stop, t_ck):
     return found, misses
 
 
+def held_reads(w, vdd, codes, times, stop, guess):
+    """ck's and ckb's delays at each held code, from their last rises a quarter period before the
+    reset pulse that ends the code's hold, each HELD_SAME_PHASE periods after the rise that far
+    before it within HELD_STEADY_PS. guess gives a delay per code for each output (the composed tables), which only
+    picks the wck edge. Returns code to delay for ck and for ckb, and the largest spread of the
+    last HELD_SAME_PHASE rises of a code about their periods."""
+    ends = list(times) + [stop]
+    begins = [COUNT_FROM] + list(times)
+    held, spread = {}, 0.0
+    for name in ("ck", "ckb"):
+        rises = w.crossings(f"v({name})", vdd / 2, True)
+        held[name] = {}
+        for code, begin, end in zip(codes, begins, ends):
+            last = rises[(rises > begin) & (rises < end - (RESET_LEAD + 0.25) * PERIOD)]
+            if len(last) <= HELD_SAME_PHASE:
+                raise DelayError(f"fewer than {HELD_SAME_PHASE + 1} {name} rises in the hold of code {code}")
+            drift = last[-1] - last[-1 - HELD_SAME_PHASE] - HELD_SAME_PHASE * PERIOD
+            if abs(drift) > HELD_STEADY_PS * 1e-12:
+                raise DelayError(f"{name} is not steady at held code {code}: its last rise is "
+                                 f"{drift * 1e12:+.2f} ps from the one {HELD_SAME_PHASE} periods before")
+            phases = last[-HELD_SAME_PHASE:] - np.arange(HELD_SAME_PHASE) * PERIOD
+            spread = max(spread, float(np.ptp(phases)))
+            held[name][code] = delay_of(last[-1], guess[name][code])
+    return held["ck"], held["ckb"], spread
+
+
+def line_phases(w, vdd, codes, times, stop):
+    """Phase of ck_rcv's last rise and last fall in the read window of each held code, against the
+    wck edges, each unwrapped to within half a period of the first code's. The receiver's delay
+    moves with the code's load on ck_rcv, and these phases take it out of the held reads."""
+    ends = list(times) + [stop]
+    begins = [COUNT_FROM] + list(times)
+    phases = []
+    for rising in (True, False):
+        edges = w.crossings("v(ck_rcv)", vdd / 2, rising)
+        found = {}
+        for code, begin, end in zip(codes, begins, ends):
+            last = edges[(edges > begin) & (edges < end - (RESET_LEAD + 0.25) * PERIOD)]
+            if len(last) == 0:
+                raise DelayError(f"no ck_rcv edge in the hold of code {code}")
+            found[code] = (last[-1] - wck_reference()) % PERIOD
+        first = found[codes[0]]
+        phases.append({code: first + (value - first + PERIOD / 2) % PERIOD - PERIOD / 2
+                       for code, value in found.items()})
+    return phases[0], phases[1]
+
+
 def lead_check(leads, planned, tolerance=LATE_TOLERANCE):
     if not leads or len(leads) != len(planned) or np.any(np.abs(np.subtract(leads, planned)) > tolerance):
         raise DelayError("writes came " + ", ".join(f"{lead * 1e12:.1f}" for lead in leads)
@@ -654,12 +795,22 @@ def skew(w, vdd, start):
     return worst
 
 
-def measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, stop):
-    """Figures of the bench from the tap run and the move run."""
+def measure(w_taps, w, w_held, vdd, tap_run, taps, tree0, line, writes, times, reads, stop):
+    """Figures of the bench from the tap run, the move run and the held run."""
     tree, tree_spread = tree_table(tree_reads(w, vdd), tree0)
     taps = {**taps, **odd_taps(w, vdd, stop)}
     t_ck, t_ckb = compose(taps, tree0, tree)
-    figures = both_figures(t_ck, t_ckb)
+
+    # boundary steps from the held codes
+    held_times, _, held_stop = held_plan()
+    held_ck, held_ckb, held_spread = held_reads(w_held, vdd, HELD_CODES, held_times, held_stop,
+                                                {"ck": t_ck, "ckb": t_ckb})
+    figures = both_figures(t_ck, t_ckb, held_ck, held_ckb)
+    rcv = line_phases(w_held, vdd, HELD_CODES, held_times, held_stop)
+    figures.update(held_figures(held_ck, held_ckb, t_ck, t_ckb, rcv))
+    figures["held_spread_ps"] = held_spread * 1e12
+    held_counts = edge_counts(w_held, vdd, COUNT_FROM, held_stop)
+    figures.update({"held_runts": held_counts["runts"], "held_lost_edges": held_counts["lost_edges"]})
 
     # composed codes against the codes held and read in the move run
     codes = [0] + [write.code for write in writes]
@@ -683,12 +834,13 @@ def measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, st
         lead_check(found, planned, FAR_TOLERANCE if kind == "far" else LATE_TOLERANCE)
         figures[f"{kind}_lead_min_ps"] = min(found) * 1e12
         figures[f"{kind}_lead_max_ps"] = max(found) * 1e12
-    return figures, t_ck, t_ckb
+    return figures, t_ck, t_ckb, held_ck, held_ckb, rcv
 
 
 def run_bench(runner, run_dir, header, netlist, vdd):
     tap_run = tap_steps()
     runner.submit("taps", lambda scale: tap_deck(header, netlist, tap_run, scale))
+    runner.submit("held", lambda scale: held_deck(header, netlist, scale))
     runner.wait("taps")
     w_taps = run_waves(run_dir / "taps.data", tap_stop(tap_run), TAP_PROBES)
     taps = tap_table(w_taps, vdd, tap_run)
@@ -700,10 +852,14 @@ def run_bench(runner, run_dir, header, netlist, vdd):
     codes = [0] + [write.code for write in writes]
     runner.submit("moves", lambda scale: delay_deck(header, netlist, codes, times, stop, "moves", scale,
                                                     MOVE_PROBES))
+    runner.wait("held")
+    w_held = run_waves(run_dir / "held.data", held_plan()[2], PROBES)
     runner.wait("moves")
     w = run_waves(run_dir / "moves.data", stop, MOVE_PROBES)
-    figures, t_ck, t_ckb = measure(w_taps, w, vdd, tap_run, taps, tree0, line, writes, times, reads, stop)
+    figures, t_ck, t_ckb, held_ck, held_ckb, rcv = measure(w_taps, w, w_held, vdd, tap_run, taps, tree0, line,
+                                                      writes, times, reads, stop)
     (run_dir / "delay.txt").write_text(table_text(t_ck, t_ckb))
+    (run_dir / "held.txt").write_text(held_text(held_ck, held_ckb, rcv))
     return figures
 
 
@@ -715,7 +871,7 @@ def bench():
         return 1
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     run_dir = Path(os.environ["SIGNOFF_DIR"]) / "delay_decks"
-    runner = spice.Runner(run_dir, slots=1)
+    runner = spice.Runner(run_dir, slots=2)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         figures = run_bench(runner, run_dir, header, netlist, vdd)

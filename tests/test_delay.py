@@ -542,3 +542,244 @@ def test_the_tap_run_probes_every_tap():
 def test_missing_or_garbled_output_fails(name):
     with pytest.raises(delay.DelayError):
         delay.run_waves(CASES / name, delay.wck(6), delay.PROBES)
+
+
+# HELD CODES
+def held_table(back_at=None, back_by=0.5):
+    """ck's delay at every code: 3 ps a code and 4 ps across each coarse boundary, with the
+    boundary into code back_at stepping back by back_by picoseconds."""
+    steps = np.full(127, 3.0)
+    steps[delay.FINE_CODES - 1::delay.FINE_CODES] = 4.0
+    if back_at is not None:
+        steps[back_at - 1] = -back_by
+    return 150 * PS + np.concatenate([[0.0], np.cumsum(steps)]) * PS
+
+
+def held_of(table):
+    return {code: table[code] for code in delay.HELD_CODES}
+
+
+def test_the_held_codes_are_both_sides_of_every_coarse_boundary():
+    assert len(delay.HELD_CODES) == 30
+    assert delay.HELD_CODES[:4] == (7, 8, 15, 16)
+    assert delay.HELD_CODES[-2:] == (119, 120)
+
+
+def test_the_held_plan_loads_each_code_with_the_divider_reset_around_it():
+    times, resets, stop = delay.held_plan()
+    assert len(times) == len(delay.HELD_CODES) - 1
+    assert np.allclose(np.diff(times), delay.HELD_PERIODS * P)
+    assert times[0] == pytest.approx(delay.wck(delay.FIRST_HOLD + delay.HELD_PERIODS) + delay.CHANGE_AT)
+    for t, (rise, fall) in zip(times, resets):
+        assert t - rise == pytest.approx(P)
+        assert fall - t == pytest.approx(3 * P)
+    assert stop - times[-1] == pytest.approx(delay.HELD_PERIODS * P)
+
+
+def test_the_reset_source_rises_over_each_pulse():
+    text = delay.reset_source([(10e-9, 11e-9), (20e-9, 21e-9)])
+    points = text.split("pwl(")[1].rstrip(")").split()
+    values = dict(zip((float(t) for t in points[::2]), points[1::2]))
+    assert values[10e-9] == "0" and values[11e-9] == "{vdd}"
+    assert values[20e-9 + delay.deck.DATA_EDGE] == "{vdd}"
+    assert values[21e-9 + delay.deck.DATA_EDGE] == "0"
+
+
+def test_reset_pulses_that_overlap_fail():
+    with pytest.raises(delay.DelayError):
+        delay.reset_source([(10e-9, 12e-9), (11e-9, 13e-9)])
+
+
+def test_the_held_deck_writes_the_held_codes_and_pulses_the_reset():
+    text = delay.held_deck("h.spice", "n.spice")
+    reset = next(row for row in text.splitlines() if row.startswith("vreset "))
+    assert len(reset.split("pwl(")[1].split()) == 2 * (3 + 4 * (len(delay.HELD_CODES) - 1))
+    assert "held" in text.splitlines()[0]
+
+
+def test_held_boundary_steps_of_a_known_table():
+    steps = delay.held_boundary(held_of(held_table(back_at=32, back_by=0.6)))
+    assert len(steps) == delay.COARSE_TAPS - 1
+    assert steps[3] == pytest.approx(-0.6 * PS)
+    assert np.delete(steps, 3) == pytest.approx(np.full(14, 4.0 * PS))
+
+
+def test_a_held_code_that_was_not_read_fails():
+    held = held_of(held_table())
+    del held[64]
+    with pytest.raises(delay.DelayError):
+        delay.held_boundary(held)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_step_back_of_either_output_sets_the_held_figures(swap):
+    good, bad = held_table(), held_table(back_at=96, back_by=0.4)
+    ck, ckb = (bad, good) if swap else (good, bad)
+    figures = delay.held_figures(held_of(ck), held_of(ckb), good, good)
+    assert figures["held_boundary_step_min_ps"] == pytest.approx(-0.4)
+    assert figures["held_boundary_step_max_ps"] == pytest.approx(4.0)
+    assert figures["held_nonmonotonic_steps"] == 1
+    assert figures["held_error_ps"] == pytest.approx(4.4)
+
+
+def test_held_steps_stand_in_for_the_composed_boundary_steps():
+    composed = held_table()
+    figures = delay.both_figures(composed, composed, held_of(composed), held_of(held_table(back_at=32, back_by=0.6)))
+    assert figures["nonmonotonic_steps"] == 1
+    assert figures["ckb_boundary_step_min_ps"] == pytest.approx(-0.6)
+    assert figures["ck_boundary_step_min_ps"] == pytest.approx(4.0)
+    assert delay.both_figures(composed, composed)["nonmonotonic_steps"] == 0
+
+
+def test_held_boundary_steps_of_the_wrong_count_fail():
+    with pytest.raises(delay.DelayError):
+        delay.table_figures(held_table(), np.full(14, 4 * PS))
+
+
+def held_waves(ck_table, ckb_table, unsteady=None, wobble=0.0):
+    """ck and ckb of a line that holds each code of the held plan, each rising its own delay after
+    each wck edge and high for half a period, and wobble later after odd edges, as the divider's
+    load moves them. unsteady names a code whose edges drift 0.1 ps later each period."""
+    times, _, stop = delay.held_plan()
+    time = np.arange(0, stop + P, 0.5 * PS)
+    codes = delay.HELD_CODES
+
+    def code_at(t):
+        return codes[int(np.searchsorted(times, t, side="right"))]
+
+    def wave(table):
+        volts = np.zeros_like(time)
+        n = 0
+        while delay.wck(n) < stop:
+            t = delay.wck(n)
+            code = code_at(t)
+            rise = t + table[code]
+            if unsteady == code:
+                rise += 0.1 * PS * n
+            rise += wobble * (n % 2)
+            volts += VDD * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1)
+                            - np.clip((time - rise - P / 2) / (10 * PS) + 0.5, 0, 1))
+            n += 1
+        return volts
+
+    return waves.Waves(time, {"v(ck)": wave(ck_table), "v(ckb)": wave(ckb_table)})
+
+
+@pytest.fixture(scope="module")
+def held_run():
+    ck, ckb = held_table(), held_table(back_at=32, back_by=0.6) + 5 * PS
+    return ck, ckb, held_waves(ck, ckb)
+
+
+def test_held_reads_give_each_output_its_own_delay(held_run):
+    ck, ckb, w = held_run
+    times, _, stop = delay.held_plan()
+    held_ck, held_ckb, spread = delay.held_reads(w, VDD, delay.HELD_CODES, times, stop, {"ck": ck, "ckb": ckb})
+    for code in delay.HELD_CODES:
+        assert held_ck[code] == pytest.approx(ck[code], abs=0.05 * PS)
+        assert held_ckb[code] == pytest.approx(ckb[code], abs=0.05 * PS)
+    assert delay.held_boundary(held_ckb)[3] == pytest.approx(-0.6 * PS, abs=0.05 * PS)
+    assert spread < 0.05 * PS
+
+
+def test_a_code_that_is_not_steady_at_the_end_of_its_hold_fails():
+    ck = held_table()
+    w = held_waves(ck, ck, unsteady=64)
+    times, _, stop = delay.held_plan()
+    with pytest.raises(delay.DelayError):
+        delay.held_reads(w, VDD, delay.HELD_CODES, times, stop, {"ck": ck, "ckb": ck})
+
+
+def test_a_held_run_without_ckb_fails(held_run):
+    ck, ckb, w = held_run
+    times, _, stop = delay.held_plan()
+    lone = waves.Waves(w.time, {"v(ck)": w["v(ck)"]})
+    with pytest.raises(waves.WaveError):
+        delay.held_reads(lone, VDD, delay.HELD_CODES, times, stop, {"ck": ck, "ckb": ckb})
+
+
+def test_a_held_run_that_stops_early_fails(held_run):
+    ck, ckb, w = held_run
+    times, _, stop = delay.held_plan()
+    short = waves.Waves(w.time[w.time < times[10]], {k: w[k][w.time < times[10]] for k in ("v(ck)", "v(ckb)")})
+    with pytest.raises(delay.DelayError):
+        delay.held_reads(short, VDD, delay.HELD_CODES, times, stop, {"ck": ck, "ckb": ckb})
+
+
+def test_a_read_compares_rises_of_the_same_divider_phase():
+    ck = held_table()
+    w = held_waves(ck, ck, wobble=0.4 * PS)
+    times, _, stop = delay.held_plan()
+    held_ck, _, spread = delay.held_reads(w, VDD, delay.HELD_CODES, times, stop, {"ck": ck, "ckb": ck})
+    assert spread == pytest.approx(0.4 * PS, abs=0.05 * PS)
+    steps = delay.held_boundary(held_ck)
+    assert steps == pytest.approx(np.full(15, 4.0 * PS), abs=0.05 * PS)
+
+
+def test_the_held_run_takes_a_finer_time_step():
+    held = next(row for row in delay.held_deck("h.spice", "n.spice").splitlines() if row.startswith(".tran"))
+    moves = next(row for row in delay.delay_deck("h.spice", "n.spice", [0], [], 5e-9, "t").splitlines()
+                 if row.startswith(".tran"))
+    assert float(held.split()[1]) == pytest.approx(1e-12)
+    assert float(moves.split()[1]) == pytest.approx(3e-12)
+
+
+# READS FROM THE LINE INPUT
+def rcv_phases(shift_from=None, shift=0.0, base=60 * PS):
+    """ck_rcv's phase per held code: base, and base + shift from code shift_from on."""
+    return {c: base + (shift if shift_from is not None and c >= shift_from else 0.0) for c in delay.HELD_CODES}
+
+
+@pytest.mark.parametrize("output", ["ck", "ckb"])
+def test_a_receiver_that_moves_with_the_code_sets_the_line_reading(output):
+    good = held_of(held_table())
+    moved = rcv_phases(32, 4.5 * PS)
+    line = (moved, rcv_phases()) if output == "ck" else (rcv_phases(), moved)
+    figures = delay.held_figures(good, good, held_table(), held_table(), line)
+    assert figures["held_source_step_min_ps"] == pytest.approx(4.0)
+    assert figures["held_line_step_min_ps"] == pytest.approx(-0.5)
+    assert figures["held_boundary_step_min_ps"] == pytest.approx(-0.5)
+    assert figures["held_nonmonotonic_steps"] == 1
+
+
+def test_a_step_back_at_the_source_counts_when_the_line_reading_is_clean():
+    back = held_of(held_table(back_at=64, back_by=0.2))
+    figures = delay.held_figures(back, back, held_table(), held_table(), (rcv_phases(), rcv_phases()))
+    assert figures["held_line_step_min_ps"] == pytest.approx(-0.2)
+    assert figures["held_source_step_min_ps"] == pytest.approx(-0.2)
+    figures = delay.held_figures(back, back, held_table(), held_table(), (rcv_phases(64, 1.0 * PS), rcv_phases(64, 1.0 * PS)))
+    assert figures["held_line_step_min_ps"] == pytest.approx(-1.2)
+    assert figures["held_source_step_min_ps"] == pytest.approx(-0.2)
+    assert figures["held_boundary_step_min_ps"] == pytest.approx(-1.2)
+
+
+def rcv_waves(phase_of, stop):
+    """ck_rcv rising phase_of(code) after each wck edge of the held plan, high half a period."""
+    times, _, _ = delay.held_plan()
+    time = np.arange(0, stop + P, 0.5 * PS)
+    volts = np.zeros_like(time)
+    n = 0
+    while delay.wck(n) < stop:
+        code = delay.HELD_CODES[int(np.searchsorted(times, delay.wck(n), side="right"))]
+        rise = delay.wck(n) + phase_of(code)
+        volts += VDD * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1) - np.clip((time - rise - P / 2) / (10 * PS) + 0.5, 0, 1))
+        n += 1
+    return waves.Waves(time, {"v(ck_rcv)": volts})
+
+
+def test_line_phases_of_a_known_receiver_unwrapped_across_the_period():
+    times, _, stop = delay.held_plan()
+    # the first code's rise sits 0.5 ps before a wck edge, and later codes 1 ps later, across it
+    w = rcv_waves(lambda code: -0.5 * PS if code < 64 else 0.5 * PS, stop)
+    rise, fall = delay.line_phases(w, VDD, delay.HELD_CODES, times, stop)
+    assert rise[64] - rise[63] == pytest.approx(1.0 * PS, abs=0.05 * PS)
+    assert rise[63] - rise[7] == pytest.approx(0.0, abs=0.05 * PS)
+    assert fall[64] - fall[63] == pytest.approx(1.0 * PS, abs=0.05 * PS)
+    assert (fall[7] - rise[7]) % P == pytest.approx(P / 2, abs=0.05 * PS)
+
+
+def test_line_phases_without_ck_rcv_fail(held_run):
+    _, _, w = held_run
+    times, _, stop = delay.held_plan()
+    with pytest.raises(waves.WaveError):
+        delay.line_phases(w, VDD, delay.HELD_CODES, times, stop)
