@@ -2,7 +2,7 @@
 
 julswingslice is the write path of one GDDR-style data bit for the memory controller of an inference accelerator. It carries single-ended PAM3 at 8 GBd (12 Gb/s, 3 bits on 2 symbols) on ASAP7 0.7 V FinFETs, from a quarter-rate transmitter through package and 30 mm of coupled board microstrip to an unterminated DRAM-side receiver that samples with a forwarded 4 GHz strobe.
 
-The transmitter is a segmented voltage-mode push-pull driver with variable parallel termination, after the single-ended transmitter with variable parallel termination of Kim, Uh and Jang (Kumoh National Institute of Technology). Eight swing codes trade driver slices against termination slices so that 30 legs of 800 ohm are always in parallel, and the output stays at 26.67 ohm on chip plus 23.33 ohm off chip at every swing. The source match therefore absorbs the echo from the open receiver at every swing, which is what lets the logic pick the lowest swing that clears the eye with 20% to spare.
+The transmitter is a segmented voltage-mode push-pull driver with variable parallel termination, after the single-ended transmitter with variable parallel termination of Kim, Uh and Jang (Kumoh National Institute of Technology). Eight swing codes trade driver slices against termination slices so that 30 legs of 800 ohm are always in parallel, and the output stays at 26.67 ohm on chip plus 23.33 ohm off chip at every swing. The impedance calibration trims the legs against `rzq`, a 200 ohm resistor from the `rzq` pin to ground, off chip, the value that the calibration and the output impedance figures assume. The source match therefore absorbs the echo from the open receiver at every swing, which is what lets the logic pick the lowest swing that clears the eye with 20% to spare.
 
 This is a pre-layout design on predictive models. Every circuit is hand-written ngspice SPICE under `circuits/`.
 

@@ -41,7 +41,7 @@ The ZQ comparator takes `clk_word` from the slice side, not through the logic. `
 Bring-up starts by itself when reset is released.
 
 1. The receive path is started (divider, `rx_gearbox` and FIFO released as after a delay change) at the reset value of the delay (code 64).
-2. `zq_calibration` trims the pull-up against `rzq` and then the pull-down against the trimmed pull-up copy.
+2. `zq_calibration` trims the pull-up against `rzq` and then the pull-down against the trimmed pull-up copy. `rzq` is a 200 ohm resistor from the `rzq` pin to ground, off chip, the value that the calibration and the output impedance figures assume.
 3. `offset_calibration` trims the four slicers.
 4. The scan starts no earlier than 1024 words after reset release, so a register write in the first two microseconds still applies. `ffe_tap`, `ffe_tap_retry` and the PRBS order are latched at that moment.
 5. For each swing code from 1 up, the delay is swept at the start thresholds of that code (below), and once more at the inner thresholds when that sweep finds no joint opening. The upper and then the lower threshold are swept and centred at the middle of the eye that this sweep found, and the delay is swept again at the centred thresholds over a window around that eye and centred. The scan stops at the first code that clears the selection rule.
@@ -300,13 +300,7 @@ A bring-up with a repeat therefore takes at most 235 109 - 45 833 + 7 201 = 196 
 
 The stand-in's delay line spans 2 UI, as the real line does at ff, so its first sweep runs to code 127. Its upper and lower eyes share their edges, and on the model they do not, which can add up to four refined points a code on the centred sweep, about 6 800 words (14 us) over both passes. ZQ searches far from code 64 or with a large comparator offset take up to 2842 words (`tb_zq_calibration`, `rzq` at 80 ohm), which would add about 4 us.
 
-On the model the bring-up gave the following at the default taps, with the parameters that `signoff sim signoff/julswingslice.toml model` measured at each corner on the schematic. The model carries the transistor transmitter's edge timing (`doc/model.md`), and at tt and ss no code clears the width rule. Code 8 at tap 2 then stays loaded with its centred settings. Heights are counted at the rule's ladder step of 2.08 mV, as the testbench prints them.
-
-| Corner | Selected | Heights | Widths | Loaded delay, `code_h`, `code_l` | Bring-up |
-|---|---|---|---|---|---|
-| tt | none clears, code 8 at tap 2 | 151.7 and 164.2 mV | 0.425 and 0.450 UI | 19, 48, 71 | 349.6 us |
-| ss | none clears, code 8 at tap 2 | 93.5 and 122.6 mV | 0.320 and 0.320 UI | 7, 46, 80 | 320.1 us |
-| ff | code 5 at tap 3 | 97.7 and 97.7 mV | 0.532 and 0.548 UI | 36, 30, 90 | 163.1 us |
+On the model at the default taps, the sign-off run of `.ci/run` on a clean clone of commit b740811 (2026-12-21), with the parameters that `signoff sim signoff/julswingslice.toml model` measured at each corner on the schematic, selected swing code 5 at tap 3 at every corner, each on its first pass, after 175.9, 158.0 and 180.8 us at tt, ss and ff. It loaded delay codes 39, 14 and 80 and ladder codes 33/93 at every corner. These are the figures of the README's results.
 
 The checks that were run on the RTL:
 
