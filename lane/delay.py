@@ -711,20 +711,25 @@ def direct_reads(w, vdd, codes, times, reads, stop, t_ck):
     return found, misses
 
 
-def held_reads(w, vdd, codes, times, stop, guess):
-    """ck's and ckb's delays at each held code, from their last rises a quarter period before the
-    reset pulse that ends the code's hold, each HELD_SAME_PHASE periods after the rise that far
-    before it within HELD_STEADY_PS. guess gives a delay per code for each output (the composed tables), which only
-    picks the wck edge. Returns code to delay for ck and for ckb, and the largest spread of the
-    last HELD_SAME_PHASE rises of a code about their periods."""
+def held_windows(edges, codes, times, stop):
+    """The edges inside each held code's read window, from its write (or from COUNT_FROM for the
+    first) to a quarter period before the reset pulse that ends its hold, per code in order."""
     ends = list(times) + [stop]
     begins = [COUNT_FROM] + list(times)
+    return [(code, edges[(edges > begin) & (edges < end - (RESET_LEAD + 0.25) * PERIOD)])
+            for code, begin, end in zip(codes, begins, ends)]
+
+
+def held_reads(w, vdd, codes, times, stop, guess):
+    """ck's and ckb's delays at each held code, from their last rises in the read window, each
+    HELD_SAME_PHASE periods after the rise that far before it within HELD_STEADY_PS. guess gives a
+    delay per code for each output (the composed tables), which only picks the wck edge. Returns
+    code to delay for ck and for ckb, and the largest spread of the last HELD_SAME_PHASE rises of a
+    code about their periods."""
     held, spread = {}, 0.0
     for name in ("ck", "ckb"):
-        rises = w.crossings(f"v({name})", vdd / 2, True)
         held[name] = {}
-        for code, begin, end in zip(codes, begins, ends):
-            last = rises[(rises > begin) & (rises < end - (RESET_LEAD + 0.25) * PERIOD)]
+        for code, last in held_windows(w.crossings(f"v({name})", vdd / 2, True), codes, times, stop):
             if len(last) <= HELD_SAME_PHASE:
                 raise DelayError(f"fewer than {HELD_SAME_PHASE + 1} {name} rises in the hold of code {code}")
             drift = last[-1] - last[-1 - HELD_SAME_PHASE] - HELD_SAME_PHASE * PERIOD
@@ -741,14 +746,10 @@ def line_phases(w, vdd, codes, times, stop):
     """Phase of ck_rcv's last rise and last fall in the read window of each held code, against the
     wck edges, each unwrapped to within half a period of the first code's. The receiver's delay
     moves with the code's load on ck_rcv, and these phases take it out of the held reads."""
-    ends = list(times) + [stop]
-    begins = [COUNT_FROM] + list(times)
     phases = []
     for rising in (True, False):
-        edges = w.crossings("v(ck_rcv)", vdd / 2, rising)
         found = {}
-        for code, begin, end in zip(codes, begins, ends):
-            last = edges[(edges > begin) & (edges < end - (RESET_LEAD + 0.25) * PERIOD)]
+        for code, last in held_windows(w.crossings("v(ck_rcv)", vdd / 2, rising), codes, times, stop):
             if len(last) == 0:
                 raise DelayError(f"no ck_rcv edge in the hold of code {code}")
             found[code] = (last[-1] - wck_reference()) % PERIOD

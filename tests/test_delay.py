@@ -636,33 +636,35 @@ def test_held_boundary_steps_of_the_wrong_count_fail():
         delay.table_figures(held_table(), np.full(14, 4 * PS))
 
 
+def held_code_at(t):
+    """The code that the held plan has written by time t."""
+    times, _, _ = delay.held_plan()
+    return delay.HELD_CODES[int(np.searchsorted(times, t, side="right"))]
+
+
+def held_pulses(delay_of_edge, stop):
+    """A wave high for half a period from delay_of_edge(n, code) after each wck edge n of the held
+    plan, its edges 10 ps long and centred there."""
+    pulses, n = [], 0
+    while delay.wck(n) < stop:
+        pulses.append((delay.wck(n) + delay_of_edge(n, held_code_at(delay.wck(n))) - 5 * PS, P / 2))
+        n += 1
+    return square(pulses, stop + P, dt=0.5 * PS)
+
+
 def held_waves(ck_table, ckb_table, unsteady=None, wobble=0.0):
     """ck and ckb of a line that holds each code of the held plan, each rising its own delay after
     each wck edge and high for half a period, and wobble later after odd edges, as the divider's
     load moves them. unsteady names a code whose edges drift 0.1 ps later each period."""
-    times, _, stop = delay.held_plan()
-    time = np.arange(0, stop + P, 0.5 * PS)
-    codes = delay.HELD_CODES
-
-    def code_at(t):
-        return codes[int(np.searchsorted(times, t, side="right"))]
+    _, _, stop = delay.held_plan()
 
     def wave(table):
-        volts = np.zeros_like(time)
-        n = 0
-        while delay.wck(n) < stop:
-            t = delay.wck(n)
-            code = code_at(t)
-            rise = t + table[code]
-            if unsteady == code:
-                rise += 0.1 * PS * n
-            rise += wobble * (n % 2)
-            volts += VDD * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1)
-                            - np.clip((time - rise - P / 2) / (10 * PS) + 0.5, 0, 1))
-            n += 1
-        return volts
+        def at(n, code):
+            return table[code] + wobble * (n % 2) + (0.1 * PS * n if unsteady == code else 0.0)
+        return held_pulses(at, stop)
 
-    return waves.Waves(time, {"v(ck)": wave(ck_table), "v(ckb)": wave(ckb_table)})
+    time, ck = wave(ck_table)
+    return waves.Waves(time, {"v(ck)": ck, "v(ckb)": wave(ckb_table)[1]})
 
 
 @pytest.fixture(scope="module")
@@ -753,17 +755,10 @@ def test_a_step_back_at_the_source_counts_when_the_line_reading_is_clean():
     assert figures["held_boundary_step_min_ps"] == pytest.approx(-1.2)
 
 
-def rcv_waves(phase_of, stop):
-    """ck_rcv rising phase_of(code) after each wck edge of the held plan, high half a period."""
-    times, _, _ = delay.held_plan()
-    time = np.arange(0, stop + P, 0.5 * PS)
-    volts = np.zeros_like(time)
-    n = 0
-    while delay.wck(n) < stop:
-        code = delay.HELD_CODES[int(np.searchsorted(times, delay.wck(n), side="right"))]
-        rise = delay.wck(n) + phase_of(code)
-        volts += VDD * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1) - np.clip((time - rise - P / 2) / (10 * PS) + 0.5, 0, 1))
-        n += 1
+def rcv_waves(phase_of, stop, lag=3):
+    """ck_rcv rising phase_of(code) after each wck edge of the held plan, high half a period, where
+    code is the one written lag edges before, so a new code shows a few periods late."""
+    time, volts = held_pulses(lambda n, code: phase_of(held_code_at(delay.wck(max(n - lag, 0)))), stop)
     return waves.Waves(time, {"v(ck_rcv)": volts})
 
 
