@@ -222,7 +222,7 @@ The changed plan (slicer trim, the line's own stepping, the logic's clocks, ener
      - Multicycle 2 for setup and 1 for hold.
      - Hold met at both corners after routing, 25.94 ps at worst (``make flow`` on commit ffd95d1, 2026-12-21). The fault ``flow_handover_hold``, the setup multicycle without the hold one, read -220.08 ps of hold at the fast corner (``signoff sim`` of the ``flow`` bench on a patched copy, 2026-12-21).
    * - 26
-     - ckb stepped back 0.64 ps at 31/32 at tt: the slave node was the select line.
+     - ckb stepped back 0.65 ps at 31/32 at tt: the slave node was the select line.
      - medium
      - Selects from inverters; a stronger fine leg.
-     - ``delay.held_boundary_step_min_ps``: 1.51, 2.75, 0.29 ps (note Strobe delay line: steps across the coarse boundaries).
+     - ``delay.held_boundary_step_min_ps`` 1.51, 2.75, 0.29 ps (``signoff sim``, 2026-12-22, schematic).

@@ -81,7 +81,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 
 The bring-up selected swing code 5 at tap 3 at every corner, each on its first pass. It loaded delay code 39, 14 and 80, ladder codes 33/93 at every corner, and ZQ codes 65/65, 84/82 and 50/51 at tt, ss and ff. The strobe then sat -0.126, -0.134 and -0.086 UI from the transistor eye's centre, so at tt and ss it misses the 0.1 UI design target by 0.026 and 0.034 UI; the eye is 0.60 UI wide or more at every corner, and none of the 84 symbols is in error. Against the linear estimate of the same symbols with the tap, the transistors lose 0.064 UI of width at every corner and at most 0.4 mV of height. The serialiser's spread of edge times within a phase and direction is 0.25, 0.30 and 0.20 ps (`model.tx_serialiser_spread_ps`), against 15.7 and 24.6 ps at tt and ss before the serialiser became static (`doc/notes/serialiser-phase-skew.md`).
 
-The delay bench composes the 128-code table of ck and ckb from a run that probes every tap, and reads both outputs directly at the two codes on each side of every coarse boundary, each loaded by the divider reset as the sequencer loads it and held 14 strobe periods. The direct reads from the strobe source stand in for the composed table's boundary steps, and the step and monotonic figures are the worse of the two outputs. Each boundary step is also read from the line input (`ck_rcv`), whose delay moves with the code by up to 1.15 ps, and the project's row on the smallest boundary step takes the worse reading; at ff ck steps 0.29 ps from code 63 to 64 there against the row's 0.3 ps (`doc/notes/strobe_delay_line-boundary-steps.md`). The composed table lies 2.2 to 3.1 ps from the direct reads, most of it its runs' 3 ps time step against the held run's 1 ps. The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it; a `reset` input from the divider reset loads the written code and sets the phase of the stepping. The bench counts runts, lost edges (a cycle longer than 1.7 periods) and added edges (a cycle shorter than half a period) on ck and ckb over a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 to 56, 72, 104 and 127 at four phases of the strobe (the half-period jump of case R1 among them) and four late writes at the boundary 63/64 (`doc/notes/strobe_delay_line-coarse-stepping.md`).
+The delay bench composes the 128-code table of ck and ckb from a run that probes every tap, and reads both outputs directly at the two codes on each side of every coarse boundary, each loaded by the divider reset as the sequencer loads it and held 14 strobe periods. The direct reads from the strobe source stand in for the composed table's boundary steps, and the step and monotonic figures are the worse of the two outputs. Each boundary step is also read from the line input (`ck_rcv`), whose delay moves with the code by up to 1.15 ps, and the project's row on the smallest boundary step takes the worse reading; at ff ck steps 0.29 ps from code 63 to 64 there against the row's 0.3 ps. The composed table lies 2.2 to 3.1 ps from the direct reads, most of it its runs' 3 ps time step against the held run's 1 ps (`signoff sim` of the delay bench, 2026-12-22, schematic; `doc/notes/strobe_delay_line-boundary-steps.md`). The logic sends the coarse code in Gray code, and the line steps its own coarse tap one tap every second strobe period toward it; a `reset` input from the divider reset loads the written code and sets the phase of the stepping. The bench counts runts, lost edges (a cycle longer than 1.7 periods) and added edges (a cycle shorter than half a period) on ck and ckb over a start from rest, one-tap moves both ways at every fine code, every coarse boundary crossed both ways, far jumps from code 120 to 56, 72, 104 and 127 at four phases of the strobe (the half-period jump of case R1 among them) and four late writes at the boundary 63/64 (`doc/notes/strobe_delay_line-coarse-stepping.md`).
 
 Each slicer trims its offset with a sign and two banks of equal units on the input pair's tail, 13 coarse and 8 fine, each unit with its own switch and drain node; the search steps coarse units until the decision turns, steps back one and then steps fine units, and the logic decodes the trim register into 22 registered unit lines a slicer. The slicer bench reads a range of at least 91.4 mV on both signs of both slicers at tt, ss and ff, and a largest fine unit of 3.13, 3.32 and 3.32 mV at tt, ss and ff, 0.02 mV over the 3.3 mV design target after three recorded attempts (`signoff sim` of the slicer bench, 2026-12-21, schematic; `doc/notes/slicer_lower-trim-range.md`). Over 64 mismatched slicers of 16 seeds at tt the offset bench reads 5.59 mV of residual after the logic's own search, from untrimmed offsets of up to 50.1 mV (spread 16.76 mV); it runs each search and bisection with words of one strobe period on the transistor slicers, and its Thevenin ladder reads within 0.0004 mV of the transistor ladder. With the product's 8 settle and 16 count words, `make offset-product-words` read 3.47 mV on seed 8 on the slicers before their present sizes (`doc/notes/offset-cosimulation.md`). All three faults are caught: `slicer_trim_weight` fails `slicer_offset` at 16.43 mV, `driver_finger_resistor` fails `output_impedance_min` at 40.5 ohm (tt) and `sequencer_selection_row` fails the logic bench with 3 failures. The rows not met are in `signoff/pending` with their reasons.
 

@@ -3,10 +3,10 @@
 ## Fault
 
 With each code loaded by the divider reset, as the sequencer loads it, and read directly from the
-line input, ckb stepped back at tt by 0.64 ps from code 31 to 32 and by 0.36 ps from 95 to 96, where
-the monotonic row allows no step back. The same boundaries, where three or four select bits change,
-were the thinnest at the other corners too: ckb stepped 0.20 ps at 31/32 at ss, and ck 0.12 to 0.37
-ps at 63/64, 95/96 and 31/32 at ff.
+line input, ckb stepped back at tt by 0.65 ps from code 31 to 32 and by 0.37 ps from 95 to 96, where
+the monotonic row allows no step back (the table below gives the runs). The same boundaries, where
+three or four select bits change, were the thinnest at the other corners too: ckb stepped 0.22 ps at
+31/32 at ss, and ck -0.02, 0.13 and 0.39 ps at 63/64, 95/96 and 31/32 at ff.
 
 The delay bench did not see it. It composed ckb's table from the tap run and the tree's per-tap fall
 reads, and compared the composed table with codes read directly on ck alone.
@@ -33,6 +33,9 @@ smallest step of ck and ckb read either way, feeds the project's row `strobe_del
 (at least 0.3 ps, three times the reading's error of about 0.1 ps), and `delay.held_nonmonotonic_steps`
 counts the steps back in the worse reading. `delay.held_error_ps`, the largest distance of a direct
 read from the composed table, is 2.2 to 3.1 ps, most of it the composed runs' 3 ps time step.
+The figures of this section come from the runs of the mended line below (schematic), except the
+0.4 ps under the reset, which an earlier version of the held run read at ff at a 3 ps step
+(2026-12-22, schematic).
 
 On the line of commit 6514d7f the held run read the fault as it was found (`signoff sim
 signoff/julswingslice.toml delay --corner C`, 2026-12-22, schematic; the line-input figures were
@@ -56,7 +59,8 @@ so at those boundaries ckb lost more than ck's own step.
 
 ck's thin steps at ff have a second cause: the tree's delay is longer on branch 1 than on branch 0 at
 every level, on ck's rise by about 0.6, 0.3, 0.2 and 0.1 ps from the leaves to the root at tt (from
-the move run's tree reads after the mend of the selects), so a boundary that turns three or four bits
+the move run's tree reads of `signoff sim` of the delay bench at tt on the mended selects, 2026-12-22,
+schematic), so a boundary that turns three or four bits
 from 1 to 0 steps about 1 ps less than the others. At ff, where the coarse step is smallest, that
 leaves almost nothing.
 
@@ -73,7 +77,9 @@ boundary step grows, by about 0.35 ps at ff and 0.7 ps at ss.
 
 ## Runs of the mended line
 
-`signoff sim signoff/julswingslice.toml delay --corner C`, 2026-12-22, schematic, the committed line:
+`signoff sim signoff/julswingslice.toml delay --corner C`, 2026-12-22, schematic, on the line of
+commit 57e5bb6; the sign-off run of `.ci/run` on a clean clone of commit 95a0a9d (2026-12-22) gave
+the same figures:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -112,7 +118,8 @@ was tried on scratch decks; it changed the boundary steps little, and its figure
 
 ## Scratch decks
 
-The issue's surroundings were checked on scratch decks outside the repository: `rx_slice` alone,
+The surroundings where the fault was found were checked on scratch decks outside the repository
+(ngspice on the schematic, 2026-12-22): `rx_slice` alone,
 the strobe pair behind 50 ohm with 25 ps edges, `rx_pad` at VDD/2 behind 50 ohm, the `dly` pins and
 `reset` from 3 fin inverters, ladder codes 64/64, trims and `cal` low, every demux output and
 `ck2_i`/`ck2_q` into an inverter, codes held 14 periods and loaded by the divider reset, read from
